@@ -32,17 +32,27 @@ STAND_IN = {
 
 # Lock state of each corner: bank code, pump code and a first guess of the control voltage
 LOCK = {
-    "typical": {"band": 3, "icp": 16, "vctrl": 0.69},
-    "slow": {"band": 3, "icp": 16, "vctrl": 0.55},
-    "fast": {"band": 3, "icp": 16, "vctrl": 0.55},
+    "typical": {"band": 4, "icp": 16, "vctrl": 0.507},
+    "slow": {"band": 4, "icp": 16, "vctrl": 0.50},
+    "fast": {"band": 3, "icp": 16, "vctrl": 0.39},
 }
-KVCO_GUESS = 200e6
+
+# The varactors' well is on vctrl, so the oscillator's gain is negative
+KVCO_GUESS = -300e6
+
+# Pump code that holds Icp times Kvco at 40 uA times 200 MHz/V, as the calibration does: code 16 gives
+# 40 uA and each code step about 4.4 %
+NOMINAL_CODE = 16
+CODE_STEP = 1.044
+CODE_RANGE = (0, 31)
+NOMINAL_KVCO = 200e6
+GAIN_PROBE = 0.02
 CONTROL_WINDOW = (0.3, 0.8)
 TUNE_REFERENCE = 4e-9
 SLICE = 50e-9
 
-# The tank's common mode falls by about this much once it oscillates, and the varactor gates follow it
-GATE_OFFSET_GUESS = 0.03
+# Varactor gates start this far either side of their bias, which starts the oscillator
+GATE_KICK = 0.01
 
 CYCLES = 10
 CYCLES_TOLERANCE_PPM = 1000
@@ -61,6 +71,10 @@ MODULATOR = ROOT / "build" / "rtl" / "spread_mod_cosim.vvp"
 LPF_ZERO_NODE = "xlpf.nzero"
 VARACTOR_GATES = ["xvco.xcore.gatep", "xvco.xcore.gaten"]
 LPF_CAP_NODES = ["xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xc3.1"]
+
+# Clocked blocks, left out of the operating point: their latches defeat every method of finding it, so
+# their nodes start from zero in each run
+CLOCKED = {"refbuf", "pfd", "mmd", "outdiv", "spread_mod_cosim"}
 
 # Nodes kept in every run
 SAVED = ["ref", "fdiv", "outp", "outn", "vctrl", "vcp", "p0", "p1", "p2", "p3"]
@@ -134,7 +148,10 @@ def top_level(stand_ins, idle_pump):
 def controls(settings, lock, spread):
     """Static logic levels, each behind 1 kOhm as a gate's driver would be."""
     vdd = settings["vdd"]
-    levels = {"pd": 0, "rst_n": 1, "spread_en": int(spread), "preset_en": 0, "sel0": 0, "sel1": 0, "sel2": 0}
+    # settle holds the tail's filter switch closed: a noiseless run needs no filter, and the open
+    # filter would take tens of microseconds to settle
+    levels = {"pd": 0, "rst_n": 1, "spread_en": int(spread), "preset_en": 0, "sel0": 0, "sel1": 0, "sel2": 0,
+              "settle": 1}
     levels.update({f"band{bit}": (lock["band"] >> bit) & 1 for bit in range(3)})
     levels.update({f"icp{bit}": (lock["icp"] >> bit) & 1 for bit in range(5)})
     lines = []
@@ -177,27 +194,36 @@ def regular_edges(first, stop):
 
 
 def write_deck(settings, name, *, stop, start, reference_edges, stand_ins, idle_pump, spread, saved, probes=(),
-               operating_point=False, keep_from=0.0):
+               operating_point=False, node_list=False, keep_from=0.0):
     """Write one deck into the run folder and return its path."""
     run_dir = settings["dir"]
     lock = dict(LOCK[settings["corner"]], band=start.get("band", LOCK[settings["corner"]]["band"]))
+    lock["icp"] = start.get("icp", lock["icp"])
     top, includes = top_level(stand_ins, idle_pump)
     vdd = settings["vdd"]
 
     # Run the modulator's RTL in Icarus
-    modulator = [] if "spread_mod_cosim" in stand_ins else [
+    modulator = [] if "spread_mod_cosim" in stand_ins or operating_point else [
         f'.model spread_mod_logic d_cosim simulation="ivlng" sim_args=["{MODULATOR}"] delay=100p']
 
+    # Find the operating point of the analog blocks alone, with the tank damped. The resistor carries no
+    # current at the balanced point, and without it the fallback runs the oscillator for many minutes.
+    damping = []
     if operating_point:
+        clocked = CLOCKED | {STAND_IN[block] for block in CLOCKED}
+        top = [line for line in top if not (line.split() and line.split()[0].lower().startswith("x")
+                                              and line.split()[-1] in clocked)]
         analysis = ["op", "print all"]
+        damping = ["xdamp outp outn 0 rppd w=10e-6 l=4e-6 m=1 b=0"]
+    elif node_list:
+        analysis = [f"tran {STEP / 100:.4e} {STEP / 50:.4e} 0 {STEP / 100:.4e} uic", f"write {run_dir / (name + '.raw')}"]
     else:
-        uic = " uic" if "nodes" in start else ""
-        analysis = [f"tran {STEP:.4e} {stop:.6e} {keep_from:.6e} {STEP:.4e}{uic}", "rusage all",
+        analysis = [f"tran {STEP:.4e} {stop:.6e} {keep_from:.6e} {STEP:.4e}", "rusage all",
                     f"write {run_dir / (name + '.raw')}"]
 
-    # The divider's latches defeat ngspice's operating point. Every stepping method fails, and the
-    # transient fallback at its default 100 ns step runs for over 6 minutes, so the fallback step is
-    # 1 ns (about 90 s). rshunt gives the dynamic nodes a DC path and leaks 0.6 pA from the filter.
+    # A transient fallback for the operating point steps 1 ns for 500 ns, long enough for the tail's
+    # 100 pF gate cap to charge through its reference. rshunt gives the dynamic nodes a DC path and
+    # leaks 0.6 pA from the filter.
     # xtrtol keeps trap's usual trtol, which d_cosim would otherwise cut to 1 with twice the points.
     lines = [
         f"* taffrail-spread closed loop, {name}, corner {settings['corner']}",
@@ -220,16 +246,18 @@ def write_deck(settings, name, *, stop, start, reference_edges, stand_ins, idle_
         "* output loads: route and input of the clock distribution, as kit capacitance",
         "xload_ck ck 0 cparasitic C=50f",
         "xload_dqs dqs 0 cparasitic C=50f",
+        *damping,
         "",
         "* start state",
         *start_lines(start),
         "",
-        *([] if operating_point or saved is None else [".save " + " ".join(f"v({node})" for node in saved) + " i(vsupply)"]),
+        *([] if operating_point or node_list or saved is None
+          else [".save " + " ".join(f"v({node})" for node in saved) + " i(vsupply)"]),
         *[f".probe {probe}" for probe in probes],
         ".option method=trap klu rshunt=1e12 xtrtol=7",
         ".control",
         "set num_threads=1",
-        "optran 1 1 1 1n 100n 0",
+        "optran 1 1 1 1n 500n 0",
         *analysis,
         "quit 0",
         ".endc",
@@ -277,14 +305,14 @@ def edges_of(waves, vdd):
     return reference, divider, oscillator
 
 
-def operating_point(settings, stand_ins, vctrl, spread):
+def operating_point(settings, stand_ins, vctrl, spread, band):
     """Every node voltage at the operating point, with the pump idle."""
-    deck = write_deck(settings, "op", stop=0, start={"vctrl": vctrl}, reference_edges=[TUNE_REFERENCE],
+    deck = write_deck(settings, "op", stop=0, start={"vctrl": vctrl, "band": band}, reference_edges=[TUNE_REFERENCE],
                       stand_ins=stand_ins, idle_pump=True, spread=spread, saved=[], operating_point=True)
     output = run_ngspice(settings, deck)["output"]
     nodes = {}
     for name, value in re.findall(r"^(\S+) = ([-+0-9.eE]+)$", output, re.MULTILINE):
-        if "#" not in name and "(" not in name:
+        if "#" not in name and "(" not in name and not name.startswith("xdamp"):
             nodes[name] = float(value)
     if "outp" not in nodes or "outn" not in nodes:
         raise BenchError("the operating point printed no tank voltages")
@@ -301,68 +329,112 @@ def tank_frequency(waves, span):
     return (window.size - 1) / (window[-1] - window[0])
 
 
-def preset_nodes(settings, stand_ins, vctrl, spread):
-    """The operating point with the filter at vctrl and the varactor gates preset."""
-    nodes = operating_point(settings, stand_ins, vctrl, spread)
+def deck_nodes(settings, stand_ins, spread):
+    """Every node of the whole deck, from one step of a transient that starts from zero."""
+    if "nodes" not in settings:
+        deck = write_deck(settings, "nodes", stop=0, start={"vctrl": LOCK[settings["corner"]]["vctrl"]},
+                          reference_edges=[TUNE_REFERENCE], stand_ins=stand_ins, idle_pump=True, spread=spread,
+                          saved=None, node_list=True)
+        run_ngspice(settings, deck)
+        names = [name[2:-1] for name in measure.read_raw(settings["dir"] / "nodes.raw")
+                 if name.startswith("v(") and "#" not in name]
+        if "outp" not in names or "vctrl" not in names:
+            raise BenchError("the node list holds no tank or control node")
+        settings["nodes"] = names
+    return settings["nodes"]
+
+
+def preset_nodes(settings, stand_ins, vctrl, spread, band):
+    """Every node of the deck: the analog blocks at their operating point, the clocked blocks at zero,
+    the filter at vctrl and the varactor gates kicked apart.
+
+    Each run's operating point then holds every node at these values, so the devices' inner nodes
+    start consistent with them. A start with uic left those at zero, and the varactors' wells then
+    drew about 1 pC from vctrl in the first nanoseconds.
+    """
+    analog = operating_point(settings, stand_ins, vctrl, spread, band)
+    nodes = {name: analog.get(name, 0.0) for name in deck_nodes(settings, stand_ins, spread)}
     for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
         nodes[node] = vctrl
 
-    # Preset the varactor gates near their running charge and 20 mV apart, which starts the oscillator
-    for gate, kick in zip(VARACTOR_GATES, (0.01, -0.01)):
-        nodes[gate] = vctrl + GATE_OFFSET_GUESS + kick
+    # Preset the varactor gates 20 mV apart about their bias, which starts the oscillator
+    for gate, kick in zip(VARACTOR_GATES, (GATE_KICK, -GATE_KICK)):
+        nodes[gate] += kick
     return nodes
 
 
-def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tolerance_ppm=50):
+def pump_code(gain):
+    """The pump code that brings Icp times |Kvco| nearest to its nominal product."""
+    code = NOMINAL_CODE - np.log(abs(gain) / NOMINAL_KVCO) / np.log(CODE_STEP)
+    return int(np.clip(round(code), *CODE_RANGE))
+
+
+def tune_start(preset, first_guess, shift, band):
+    """Start state of one tuning run: the preset nodes with the filter moved by shift."""
+    if preset is None:
+        return {"vctrl": first_guess + shift, "band": band}
+    nodes = dict(preset)
+    for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
+        nodes[node] += shift
+    return {"nodes": nodes, "band": band}
+
+
+def tune_run(settings, name, start, stand_ins, spread, stop):
+    """One tuning run with the pump idle: its frequency over the last 12 ns, divider edges and reference delay."""
+    # Give the reference edges only at the end, so that the run matches the main run until the main
+    # run's first reference edge. The divider's start-up from its operating point is metastable, and
+    # the reference's breakpoints alone moved it by more than a nanosecond.
+    tune_edges = [stop - 2 * REFERENCE_PERIOD + 4e-9, stop - REFERENCE_PERIOD + 4e-9]
+    deck = write_deck(settings, name, stop=stop, start=start, reference_edges=tune_edges,
+                      stand_ins=stand_ins, idle_pump=True, spread=spread, saved=SAVED)
+    run_ngspice(settings, deck)
+    waves = measure.read_raw(settings["dir"] / f"{name}.raw")
+    reference, divider, _ = edges_of(waves, settings["vdd"])
+    if reference.size == 0:
+        raise BenchError(f"{name}: no reference edge")
+    return tank_frequency(waves, 12e-9), float(np.mean(waves["v(vctrl)"])), divider, reference[0] - tune_edges[0]
+
+
+def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tolerance_ppm=50, gain=False):
     """Find the start state for 3.000 GHz with the pump idle.
 
-    With the oscillator as transistors every run starts from the operating point with uic, the filter
-    at the first guess plus a shift and the varactor gates preset; with the stand-in the filter alone
-    is preset.
+    With the oscillator as transistors every run starts from the preset nodes, the filter at the first
+    guess plus a shift; with the stand-in the filter alone is preset. Returns the start state, the divider edges and reference delay of its run, and the
+    oscillator's local gain in Hz/V where one was measured (with gain set, a probe run measures it
+    when the first run was already within tolerance).
     """
-    vdd = settings["vdd"]
     band = LOCK[settings["corner"]]["band"]
-    preset = None if "vco" in stand_ins else preset_nodes(settings, stand_ins, first_guess, spread)
+    preset = None if "vco" in stand_ins else preset_nodes(settings, stand_ins, first_guess, spread, band)
     shift, points, band_steps = 0.0, [], 0
     for attempt in range(runs):
-        if preset is None:
-            start = {"vctrl": first_guess + shift, "band": band}
-        else:
-            nodes = dict(preset)
-            for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES, *VARACTOR_GATES):
-                nodes[node] += shift
-            start = {"nodes": nodes, "band": band}
-        # Give the reference edges only at the end, so that the run matches the main run until the main
-        # run's first reference edge. The divider's start-up from its operating point is metastable, and
-        # the reference's breakpoints alone moved it by more than a nanosecond.
-        tune_edges = [stop - 2 * REFERENCE_PERIOD + 4e-9, stop - REFERENCE_PERIOD + 4e-9]
-        deck = write_deck(settings, f"tune{attempt}", stop=stop, start=start, reference_edges=tune_edges,
-                          stand_ins=stand_ins, idle_pump=True, spread=spread, saved=SAVED)
-        run_ngspice(settings, deck)
-        waves = measure.read_raw(settings["dir"] / f"tune{attempt}.raw")
-        reference, divider, _ = edges_of(waves, vdd)
-        if reference.size == 0:
-            raise BenchError(f"tune{attempt}: no reference edge")
-        delay = reference[0] - tune_edges[0]
-
-        # Measure frequency over the last 12 ns
-        frequency = tank_frequency(waves, 12e-9)
+        start = tune_start(preset, first_guess, shift, band)
+        frequency, vctrl, divider, delay = tune_run(settings, f"tune{attempt}", start, stand_ins, spread, stop)
         error_ppm = (frequency / OSCILLATOR_HZ - 1) * 1e6
-        vctrl = float(np.mean(waves["v(vctrl)"]))
         log(f"tune{attempt}: band {band}, shift {shift * 1e3:+.2f} mV, vctrl {vctrl:.4f} V, "
             f"{frequency / 1e9:.6f} GHz ({error_ppm:+.0f} ppm)")
+        points.append((shift, frequency))
         if abs(error_ppm) < tolerance_ppm:
             log(f"reference source to detector input {delay * 1e12:.0f} ps")
-            return start, divider, delay
+            local_gain = None
+            if gain and len(points) < 2:
+                probe, _, _, _ = tune_run(settings, "gain", tune_start(preset, first_guess, shift + GAIN_PROBE, band),
+                                          stand_ins, spread, stop)
+                points.append((shift + GAIN_PROBE, probe))
+            if len(points) >= 2:
+                (v0, f0), (v1, f1) = points[-2:]
+                local_gain = (f1 - f0) / (v1 - v0)
+                log(f"oscillator gain at the start state {local_gain / 1e6:+.1f} MHz/V")
+                if local_gain * KVCO_GUESS <= 0:
+                    raise BenchError(f"oscillator gain {local_gain:.3g} Hz/V has the wrong sign")
+            return start, divider, delay, local_gain
 
         # Step the shift by secant, at the expected gain for the first step
-        points.append((shift, frequency))
         slope = KVCO_GUESS
         if len(points) >= 2 and points[-1][0] != points[-2][0]:
             (v0, f0), (v1, f1) = points[-2:]
             slope = (f1 - f0) / (v1 - v0)
-        if slope <= 0:
-            raise BenchError(f"tuning slope {slope:.3g} Hz/V is not positive")
+        if slope * KVCO_GUESS <= 0:
+            raise BenchError(f"tuning slope {slope:.3g} Hz/V has the wrong sign")
         shift += (OSCILLATOR_HZ - frequency) / slope
         if not CONTROL_WINDOW[0] < vctrl + (OSCILLATOR_HZ - frequency) / slope < CONTROL_WINDOW[1]:
             if band_steps == 2 or preset is None:
@@ -372,7 +444,7 @@ def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tol
             band += 1 if frequency > OSCILLATOR_HZ else -1
             band_steps += 1
             log(f"3.000 GHz lies outside the window; trying band {band}")
-            preset = preset_nodes(settings, stand_ins, first_guess, spread)
+            preset = preset_nodes(settings, stand_ins, first_guess, spread, band)
             shift, points = 0.0, []
     raise BenchError(f"oscillator not within {tolerance_ppm} ppm after {runs} runs")
 
@@ -400,13 +472,17 @@ def start_edges(divider, lag, delay, stop):
 def loop_bench(args, settings):
     stand_ins = set(args.stand_in)
     vdd = settings["vdd"]
-    start, divider, delay = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"])
+    start, divider, delay, gain = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"], gain=True)
+
+    # Set the pump code from the measured gain, as the loop-gain calibration does
+    start["icp"] = pump_code(gain)
+    log(f"pump code {start['icp']} for {gain / 1e6:+.1f} MHz/V")
 
     # Start the reference late against the divider, so that fdiv leads
     edges, _ = start_edges(divider, START_LAG, delay, args.stop)
 
     # Time a 50 ns slice of the same deck before the whole run
-    if args.stop > SLICE:
+    if args.slice and args.stop > SLICE:
         deck = write_deck(settings, "slice", stop=SLICE, start=start, reference_edges=edges,
                           stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED)
         usage = run_ngspice(settings, deck)
@@ -440,8 +516,8 @@ def loop_bench(args, settings):
 def cycles_bench(args, settings):
     stand_ins = set(args.stand_in)
     vdd = settings["vdd"]
-    start, divider, delay = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"], spread=True,
-                                 tolerance_ppm=CYCLES_TOLERANCE_PPM)
+    start, divider, delay, gain = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"], spread=True,
+                                       tolerance_ppm=CYCLES_TOLERANCE_PPM)
 
     # Start the reference late against the divider, so that fdiv leads and the pump must sink charge
     stop = divider[0] + (WARM_UP + CYCLES + 3.5) * REFERENCE_PERIOD
@@ -479,7 +555,10 @@ def cycles_bench(args, settings):
         raise BenchError(f"the run saved no {probe}")
     charge = measure.net_charge(t, -waves[probe], t[0], t[-1])
     log(f"pump net charge {charge * 1e15:+.1f} fC")
-    print(f"correction_sign = {int(charge * errors[0] > 0)}")
+
+    # The charge corrects when it moves the oscillator against the error: with a negative gain, charge
+    # of the error's own sign slows it, and fdiv late is a positive error
+    print(f"correction_sign = {int(charge * np.sign(KVCO_GUESS) * errors[0] > 0)}")
     window = (t[-1] - (CYCLES + 0.5) * REFERENCE_PERIOD, t[-1] - 0.5 * REFERENCE_PERIOD)
     print(f"power_mw = {measure.average_power_mw(t, -waves['i(vsupply)'], vdd, *window):.3f}")
 
@@ -513,6 +592,7 @@ def main():
     parser.add_argument("bench", choices=["loop", "cycles"])
     parser.add_argument("--plot", action="store_true", help="write doc/img/lock_transient.png")
     parser.add_argument("--stop", type=float, default=2e-6, help="length of the loop run, s")
+    parser.add_argument("--slice", action="store_true", help="time a 50 ns slice before the loop run")
     parser.add_argument("--stand-in", default=[], type=lambda text: [b for b in text.split(",") if b],
                         help="blocks replaced by their behavioural stand-ins while integrating")
     args = parser.parse_args()

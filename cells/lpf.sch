@@ -20,14 +20,14 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=42.4u l=42.4u m=1
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l5 lab=vcp}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l6 lab=vss}
 T {2.7 pF, pole 7x above crossover} 340 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=1u l=45.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=1u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l7 lab=vcp}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l8 lab=vctrl}
-T {11.7 kohm, low noise into vctrl} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {8.0 kohm with the oscillator's 1.7 pF input beside C3} 540 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=vctrl}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l10 lab=vss}
-T {2.0 pF, R3 C3 pole at 6.8 MHz} 740 45 0 0 0.15 0.15 {}
+T {1.5 pF, third pole near 6 MHz with the input, about 10x the crossover} 740 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l11 lab=vcp}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l12 lab=vss}

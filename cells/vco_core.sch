@@ -44,34 +44,23 @@ C {devices/lab_pin.sym} 500 -230 0 0 {name=l19 lab=outn}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l20 lab=gaten}
 T {4 pF, the vco_lp coupling scaled with the varactor, about five times its capacitance to keep its span} 400 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RGP w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l21 lab=vctrl}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l22 lab=gatep}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=RGN w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l23 lab=vctrl}
+C {devices/lab_pin.sym} 500 -30 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l24 lab=gaten}
-T {1.5 kohm bias settles the gates in about 7 ns and keeps noise and tank loading small} 400 60 0 0 0.15 0.15 {}
+T {gates held at vss through 1.5 kohm, which settles them in about 7 ns with no divider noise and keeps tank loading small} 400 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 600 -200 0 0 {name=MV1 l=0.3u w=214.7u ng=107 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l25 lab=gatep}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l26 lab=vvar}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=vvar}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l28 lab=vvar}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l26 lab=vctrl}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l27 lab=vctrl}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l28 lab=vctrl}
 C {sg13g2_pr/sg13_lv_rf_pmos.sym} 700 -200 0 0 {name=MV2 l=0.3u w=214.7u ng=107 m=1 rfmode=1 model=sg13_lv_pmos lvs_model=rfpmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l29 lab=gaten}
-C {devices/lab_pin.sym} 720 -230 0 1 {name=l30 lab=vvar}
-C {devices/lab_pin.sym} 720 -170 0 1 {name=l31 lab=vvar}
-C {devices/lab_pin.sym} 720 -200 0 1 {name=l32 lab=vvar}
-T {inversion-mode varactor, 2.33 times the vco_lp width because the simulated bands came out narrower; rfmode=1 keeps its channel loss} 600 -290 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 200 0 0 {name=RV1 w=0.5e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l33 lab=vdd}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l34 lab=vvar}
-C {sg13g2_pr/rppd.sym} 700 200 0 0 {name=RV2 w=0.5e-6 l=31.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 170 0 0 {name=l35 lab=vvar}
-C {devices/lab_pin.sym} 700 230 0 0 {name=l36 lab=vss}
-T {4.8 and 16.5 kohm put vvar at 0.775 vdd, the program's choice, so the C-V step sits in the control window} 600 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 200 0 0 {name=CV model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 170 0 0 {name=l37 lab=vvar}
-C {devices/lab_pin.sym} 800 230 0 0 {name=l38 lab=vss}
-T {3.75 pF holds vvar against the varactors' second harmonic, pole near 12 MHz} 600 280 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 720 -230 0 1 {name=l30 lab=vctrl}
+C {devices/lab_pin.sym} 720 -170 0 1 {name=l31 lab=vctrl}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l32 lab=vctrl}
+T {inversion-mode varactor with its well on vctrl, so vctrl carries about 1.7 pF and frequency falls as vctrl rises; 2.33 times the vco_lp width for the band span; rfmode=1 keeps its channel loss} 600 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=CB0P model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 0 {name=l39 lab=outp}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l40 lab=bankp0}

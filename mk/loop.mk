@@ -6,7 +6,7 @@
 loop: CORNER = typical
 loop: setup
 	$(MAKE) bench-setup CORNER=typical
-	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --plot
+	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --slice --plot
 
 # Ten reference cycles on transistors, spread on, at CORNER
 cycles: setup

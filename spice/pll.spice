@@ -1,7 +1,7 @@
 * pll: taffrail-spread top level
 
 .subckt pll vdd vss refin pd rst_n spread_en preset_en sel0 sel1 sel2 band0 band1 band2
-+ icp0 icp1 icp2 icp3 icp4 ck dqs
++ icp0 icp1 icp2 icp3 icp4 settle ck dqs
 
 * bias
 xbias vdd vss pd vbn vbp bias_cgm
@@ -10,14 +10,16 @@ xicpref vdd vss pd vtap iref icp_ref
 * detector and pump
 xrefbuf vdd vss refin ref refbuf
 xpfd vdd vss ref fdiv up upb dn dnb pfd
-xcp vdd vss pd up upb dn dnb icp0 icp1 icp2 icp3 icp4 iref vcp cp
+* The varactors' well is on vctrl, so frequency falls as vctrl rises and the detector's up
+* drives the pump's sink
+xcp vdd vss pd dn dnb up upb icp0 icp1 icp2 icp3 icp4 iref vcp cp
 
 * filter and preset
 xlpf vcp vctrl vss lpf
 xpreset vdd vss preset_en sel0 sel1 sel2 vcp vtap preset
 
 * oscillator and dividers
-xvco vdd vss vbp vctrl band0 band1 band2 outp outn vco
+xvco vdd vss vbn settle vctrl band0 band1 band2 outp outn vco
 xmmd vdd vss vbn outp outn p0 p1 p2 p3 fdiv mmd
 xoutdiv vdd vss vbn outp outn ck dqs outdiv
 xmod vdd vss fdiv rst_n spread_en p0 p1 p2 p3 spread_mod_cosim

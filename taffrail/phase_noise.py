@@ -156,3 +156,151 @@ def cyclostationary_phase_noise(offset, sensitivity, white, flicker_at_offset):
     white_part = np.mean(sensitivity ** 2 * white) / (2 * omega ** 2)
     flicker_part = np.mean(sensitivity * np.sqrt(flicker)) ** 2 / (2 * omega ** 2)
     return white_part, flicker_part
+
+
+def cyclostationary_harmonics(offset, sensitivity, white):
+    """Phase noise (1/Hz) of a white cyclostationary source, without its baseband part.
+
+    The baseband part is the square of the mean effective sensitivity, so what remains is the
+    noise that the harmonics of the cycle fold down. Use it for a source whose noise at the
+    offset is counted through a measured pushing instead.
+    """
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    white = np.asarray(white, dtype=float)
+    if sensitivity.shape != white.shape or sensitivity.size == 0:
+        raise ValueError("sensitivity and noise density must be equal, non-empty arrays")
+    if np.any(white < 0) or offset <= 0:
+        raise ValueError("negative noise density or offset")
+    effective = sensitivity * np.sqrt(white)
+    omega = 2 * math.pi * offset
+    return max(float(np.mean(effective ** 2) - np.mean(effective) ** 2), 0.0) / (2 * omega ** 2)
+
+
+def harmonic_powers(samples):
+    """Mean square of each harmonic (0, 1, 2, ...) of a periodic function sampled evenly over one period."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4 or not np.all(np.isfinite(samples)):
+        raise ValueError("a periodic function needs at least four finite samples")
+    coefficients = np.fft.rfft(samples) / samples.size
+    powers = np.abs(coefficients) ** 2
+    powers[1:] *= 2
+    if samples.size % 2 == 0:
+        powers[-1] /= 2
+    return powers
+
+
+def stationary_phase_noise(offset, sensitivity, densities):
+    """Phase noise (1/Hz) of a stationary source whose density differs from harmonic to harmonic.
+
+    sensitivity is the phase shift per unit charge (rad/C) at equal steps of the cycle and
+    densities[n - 1] the source's current density (A^2/Hz) near the n-th harmonic. Harmonics
+    beyond the last density take the last one, and the baseband term is left out.
+    """
+    densities = np.asarray(densities, dtype=float)
+    if densities.ndim != 1 or densities.size == 0 or np.any(densities < 0) or offset <= 0:
+        raise ValueError("densities must be a non-empty list of non-negative values, offset positive")
+    powers = harmonic_powers(sensitivity)[1:]
+    spread = np.concatenate([densities, np.full(max(powers.size - densities.size, 0), densities[-1])])
+    omega = 2 * math.pi * offset
+    return float(np.sum(powers * spread[:powers.size])) / (2 * omega ** 2)
+
+
+def pushing_phase_noise(offset, sensitivity, density):
+    """Phase noise (1/Hz) of a slow source through a frequency sensitivity.
+
+    sensitivity is in Hz per unit of the source (Hz/A for a current), density the source's
+    single-sided density at the offset, so L = (K * i)^2 / (2 f^2).
+    """
+    if offset <= 0 or not density >= 0 or not math.isfinite(sensitivity) or not math.isfinite(density):
+        raise ValueError("offset must be positive, density not negative and both finite")
+    return sensitivity ** 2 * density / (2 * offset ** 2)
+
+
+def central_slope(up, down, reference, step, max_curvature=0.2):
+    """Slope (per unit of step) from readings at +step and -step around a reference reading.
+
+    A bend larger than max_curvature of the difference means that the step is not small, so
+    it raises.
+    """
+    if not step > 0 or not all(math.isfinite(value) for value in (up, down, reference)):
+        raise ValueError("step must be positive and the readings finite")
+    difference = up - down
+    if difference == 0:
+        raise ValueError("the readings at +step and -step are equal")
+    if abs(up + down - 2 * reference) > max_curvature * abs(difference):
+        raise ValueError(f"readings {down:.6g}, {reference:.6g}, {up:.6g} bend by more than "
+                         f"{100 * max_curvature:.0f} % of their span")
+    return difference / (2 * step)
+
+
+def trapezoidal_factor(frequency, step):
+    """Ratio of the frequency that trapezoidal integration gives for a resonator to the true one."""
+    if frequency <= 0 or step <= 0:
+        raise ValueError("frequency and step must be positive")
+    return 1 - (2 * math.pi * frequency * step) ** 2 / 12
+
+
+def control_for(points, target):
+    """Control voltage at which a tuning curve of (control, frequency) points reaches target.
+
+    It interpolates between the two points that bracket target, so the curve must cross it.
+    """
+    if len(points) < 2:
+        raise ValueError("a tuning curve needs two points or more")
+    ordered = sorted((float(control), float(hertz)) for control, hertz in points)
+    controls = [control for control, _ in ordered]
+    if len(set(controls)) != len(controls) or not all(math.isfinite(value) for pair in ordered for value in pair):
+        raise ValueError("tuning points must have distinct, finite controls and frequencies")
+    for (low_control, low_hertz), (high_control, high_hertz) in zip(ordered, ordered[1:]):
+        if (low_hertz - target) * (high_hertz - target) <= 0 and low_hertz != high_hertz:
+            return low_control + (target - low_hertz) * (high_control - low_control) / (high_hertz - low_hertz)
+    raise ValueError(f"the curve from {ordered[0][1]:.6g} to {ordered[-1][1]:.6g} Hz does not reach {target:.6g} Hz")
+
+
+def noise_contributions(text):
+    """Output and input density and each device's output density from one printed ngspice noise plot.
+
+    text is what `print all` writes for a one-point noise analysis run with sqrnoise set. A
+    device's own generators are printed as its name with a suffix, so only the names that no
+    other name extends are kept. Their sum must match the output density.
+    """
+    values = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line:
+            continue
+        name, equals, number = line.rpartition("=")
+        name = name.strip()
+        if not equals or not name or " " in name.split("_")[0]:
+            raise ValueError(f"unparsed noise line: {line}")
+        try:
+            value = float(number)
+        except ValueError as error:
+            raise ValueError(f"unparsed noise value: {line}") from error
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"noise value is negative or not finite: {line}")
+        values[name] = value
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise ValueError(f"noise plot has no {name}")
+    output, inputs = values.pop("onoise_spectrum"), values.pop("inoise_spectrum")
+    values.pop("frequency", None)
+    names = [name for name in values if name.startswith("onoise_")]
+    if not names or len(names) != len(values):
+        raise ValueError("noise plot holds no device densities, or values that are not densities")
+    known = set(names)
+    devices = {}
+    for name in names:
+        cuts = [index for index, letter in enumerate(name) if letter == "_" and index > len("onoise")]
+        if not any(name[:index] in known for index in cuts):
+            devices[name[len("onoise_"):]] = values[name]
+    total = sum(devices.values())
+    if not output > 0 or not inputs > 0 or abs(total - output) > 0.01 * output:
+        raise ValueError(f"device densities add to {total:.4g}, the output density is {output:.4g}")
+    return output, inputs, devices
+
+
+def norton_densities(text):
+    """Each device's share of the input-referred density, from one printed noise plot."""
+    output, inputs, devices = noise_contributions(text)
+    return {name: value * inputs / output for name, value in devices.items()}

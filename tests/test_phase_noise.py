@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from taffrail.phase_noise import (NoiseSource, ReducedExpression, cyclostationary_phase_noise, kick_response,
-                                  periodic_interpolate, phase_noise, reduce_expression, rising_crossings,
-                                  thermal_current_psd)
+from taffrail.phase_noise import (NoiseSource, ReducedExpression, central_slope, control_for,
+                                  cyclostationary_harmonics, cyclostationary_phase_noise, harmonic_powers,
+                                  kick_response, noise_contributions, norton_densities, periodic_interpolate,
+                                  phase_noise, pushing_phase_noise, reduce_expression, rising_crossings,
+                                  stationary_phase_noise, thermal_current_psd, trapezoidal_factor)
 
 # Figures typed in from "Design and Optimization of a Low Noise 2.4 GHz CMOS VCO with Integrated
 # LC Tank and MOSCAP Tuning" (Ham and Hajimiri), Sections 2, 3.2 and 3.3: expression (2) and its
@@ -206,6 +208,9 @@ def test_cyclostationary_bad_input_fails():
 
 # Device-noise reading of the phase-noise bench
 
+CASES = Path(__file__).resolve().parent / "cases"
+
+
 def noise_bench():
     path = Path(__file__).resolve().parent.parent / "benches" / "vco_noise.py"
     spec = importlib.util.spec_from_file_location("vco_noise_bench", path)
@@ -214,28 +219,26 @@ def noise_bench():
     return module
 
 
-def noise_log(bench, white=1e-22, flicker=1e-15, skip=None, model_white=None):
-    lines = ["coil 0.002"]
+def noise_log(bench, white=1e-22, flicker=1e-15, skip=None, model_white=None, role="nmos"):
+    lines = []
     low_freq, high_freq = bench.NOISE_FREQS
     for index in range(bench.PHASES):
         if index == skip:
             continue
         lines.append(f"model nmos {index} 0 {model_white or white}")
-        lines.append(f"noise nmos {index} {white + flicker / low_freq} {white + flicker / high_freq}")
+        lines.append(f"noise {role} {index} {white + flicker / low_freq} {white + flicker / high_freq}")
     return "\n".join(lines) + "\n"
 
 
 def test_noise_log_splits_white_and_flicker():
     print("white 1e-22 and flicker 1e-15/f come apart, flicker read at the offset")
     bench = noise_bench()
-    coil, densities = bench.read_noise(noise_log(bench), ["nmos"])
-    white, flicker = densities["nmos"]
-    assert coil == pytest.approx(0.002)
+    white, flicker = bench.read_noise(noise_log(bench), ["nmos"])["nmos"]
     assert white == pytest.approx(np.full(bench.PHASES, 1e-22), rel=1e-6)
     assert flicker == pytest.approx(np.full(bench.PHASES, 1e-15 / bench.OFFSET), rel=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["missing_phase", "model_disagrees", "no_coil"])
+@pytest.mark.parametrize("damage", ["missing_phase", "model_disagrees", "unknown_device"])
 def test_damaged_noise_log_fails(damage):
     print(f"damaged noise log ({damage}) must fail")
     bench = noise_bench()
@@ -244,6 +247,174 @@ def test_damaged_noise_log_fails(damage):
     elif damage == "model_disagrees":
         text = noise_log(bench, model_white=2e-22)
     else:
-        text = noise_log(bench).replace("coil 0.002\n", "")
+        text = noise_log(bench) + "noise pmos 0 1e-22 1e-22\n"
     with pytest.raises(bench.BenchError):
         bench.read_noise(text, ["nmos"])
+
+
+# Slow sources through the pushing
+
+def test_bias_share_through_the_pushing_matches_hand_value():
+    print("bias_cgm's share of the tail path: K_I times its .noise current, by hand")
+    bench = noise_bench()
+    densities = bench.grouped_densities((CASES / "vco_noise_tail.txt").read_text(), "lf", {"xrgp"})
+
+    # The gain squared is 3.5e-21 / 8.75e-22 = 4, so bias_cgm's 3e-22 V^2/Hz is 7.5e-23 A^2/Hz
+    assert densities["bias_cgm"] == pytest.approx(7.5e-23, rel=1e-9)
+    path = bench.pushing_contributions(densities, -1.2e11)
+
+    # 1.44e22 * 7.5e-23 / (2 * 1e12) = 5.4e-13, of 1.44e22 * 8.75e-22 / 2e12 = 6.3e-12 in all
+    assert path["bias_cgm"] == pytest.approx(5.4e-13, rel=1e-9)
+    assert 100 * path["bias_cgm"] / sum(path.values()) == pytest.approx(8.5714, abs=1e-3)
+    assert path["tail"] == pytest.approx(3.6e-12, rel=1e-9)
+    assert path["xmc"] == pytest.approx(2.16e-12, rel=1e-9)
+
+
+def test_pushing_phase_noise_known_answer():
+    print("(K i)^2 / (2 f^2) for 90 MHz/mA and 35 pA/rtHz at 1 MHz")
+    value = pushing_phase_noise(1e6, -9.0e10, (35e-12) ** 2)
+    assert value == pytest.approx((9.0e10 * 35e-12) ** 2 / 2e12, rel=1e-12)
+    assert 10 * math.log10(value) == pytest.approx(-113.05, abs=0.01)
+    assert pushing_phase_noise(2e6, -9.0e10, (35e-12) ** 2) == pytest.approx(value / 4, rel=1e-12)
+    with pytest.raises(ValueError):
+        pushing_phase_noise(1e6, 1e10, -1e-24)
+    with pytest.raises(ValueError):
+        pushing_phase_noise(0.0, 1e10, 1e-24)
+
+
+def test_central_slope_reads_sign_and_size():
+    print("readings 2.9982 and 3.0018 GHz at -20 and +20 uA give +90 MHz/mA, swapped -90")
+    assert central_slope(3.0018e9, 2.9982e9, 3.0e9, 20e-6) == pytest.approx(9.0e10, rel=1e-9)
+    assert central_slope(2.9982e9, 3.0018e9, 3.0e9, 20e-6) == pytest.approx(-9.0e10, rel=1e-9)
+
+
+@pytest.mark.parametrize("readings", [(3.0018e9, 2.9982e9, 3.0010e9), (3.0e9, 3.0e9, 3.0e9),
+                                      (3.0018e9, float("nan"), 3.0e9)])
+def test_central_slope_refuses_bent_or_flat_readings(readings):
+    print(f"readings {readings} must fail")
+    with pytest.raises(ValueError):
+        central_slope(*readings, 20e-6)
+
+
+def test_control_for_interpolates_in_either_order():
+    print("3.0 GHz between 0.50 V (3.01 GHz) and 0.56 V (2.99 GHz) is at 0.53 V")
+    points = [(0.50, 3.01e9), (0.56, 2.99e9)]
+    assert control_for(points, 3.0e9) == pytest.approx(0.53, abs=1e-12)
+    assert control_for(points[::-1], 3.0e9) == pytest.approx(0.53, abs=1e-12)
+    assert control_for([(0.50, 3.01e9), (0.56, 2.99e9), (0.62, 2.97e9)], 2.98e9) == pytest.approx(0.59, abs=1e-12)
+
+
+@pytest.mark.parametrize("points", [[(0.50, 3.03e9), (0.56, 3.01e9)], [(0.5, 3.01e9)],
+                                    [(0.5, 3.01e9), (0.5, 2.99e9)]])
+def test_control_for_refuses_a_curve_that_misses(points):
+    print(f"{points} must fail")
+    with pytest.raises(ValueError):
+        control_for(points, 3.0e9)
+
+
+def test_trapezoidal_factor():
+    print("trapezoidal integration reads a 3 GHz resonator 83 ppm low at 1.67 ps")
+    assert trapezoidal_factor(3e9, 1.67e-12) == pytest.approx(1 - (2 * math.pi * 3e9 * 1.67e-12) ** 2 / 12, rel=1e-12)
+    assert 1 - trapezoidal_factor(3e9, 6.67e-12) == pytest.approx(4 * (1 - trapezoidal_factor(3e9, 3.335e-12)))
+
+
+# The tank's passive parts, harmonic by harmonic
+
+def test_harmonic_powers_of_a_known_wave():
+    print("0.3 + sin + 0.5 sin 3 phi: powers 0.09, 0.5, 0, 0.125")
+    phases = 2 * math.pi * np.arange(32) / 32
+    powers = harmonic_powers(0.3 + np.sin(phases) + 0.5 * np.sin(3 * phases))
+    assert powers[:4] == pytest.approx([0.09, 0.5, 0.0, 0.125], abs=1e-12)
+    assert np.sum(powers) == pytest.approx(np.mean((0.3 + np.sin(phases) + 0.5 * np.sin(3 * phases)) ** 2))
+    with pytest.raises(ValueError):
+        harmonic_powers([1.0, float("nan"), 1.0, 1.0])
+
+
+def test_stationary_phase_noise_weighs_each_harmonic():
+    print("sensitivity sin + 0.5 sin 3 phi with densities 1, 2, 3 at the harmonics")
+    phases = 2 * math.pi * np.arange(32) / 32
+    sensitivity = np.sin(phases) + 0.5 * np.sin(3 * phases)
+    omega = 2 * math.pi * 1e6
+    value = stationary_phase_noise(1e6, sensitivity, [1.0, 2.0, 3.0])
+    assert value == pytest.approx((0.5 * 1.0 + 0.125 * 3.0) / (2 * omega ** 2), rel=1e-9)
+    swapped = stationary_phase_noise(1e6, sensitivity, [3.0, 2.0, 1.0])
+    assert swapped == pytest.approx((0.5 * 3.0 + 0.125 * 1.0) / (2 * omega ** 2), rel=1e-9)
+    with pytest.raises(ValueError):
+        stationary_phase_noise(1e6, sensitivity, [])
+
+
+def test_cyclostationary_harmonics_drop_the_baseband():
+    print("the mean effective sensitivity goes to the pushing, the rest stays")
+    omega = 2 * math.pi
+    value = cyclostationary_harmonics(1.0, np.array([2.0, 0.0, 2.0, 0.0]), np.array([1.0, 3.0, 1.0, 3.0]))
+    assert value == pytest.approx((2.0 - 1.0) / (2 * omega ** 2))
+    assert cyclostationary_harmonics(1.0, np.full(4, 2.0), np.full(4, 3.0)) == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(ValueError):
+        cyclostationary_harmonics(1.0, np.ones(4), np.ones(3))
+
+
+# Reading ngspice noise plots
+
+def test_noise_contributions_keep_device_totals():
+    print("device totals from a printed plot, generators and their odd names left out")
+    output, inputs, devices = noise_contributions((CASES / "vco_noise_tail.txt").read_text())
+    assert output == pytest.approx(3.5e-21)
+    assert inputs == pytest.approx(8.75e-22)
+    assert devices["n.xtail_lf.xm1.nsg13_lv_pmos"] == pytest.approx(2e-21)
+    assert not any("flicker" in name or "idid" in name or " " in name for name in devices)
+    assert sum(norton_densities((CASES / "vco_noise_tail.txt").read_text()).values()) == pytest.approx(8.75e-22)
+
+
+@pytest.mark.parametrize("damage", ["no_output", "garbled_line", "lost_device", "negative", "not_a_number"])
+def test_damaged_noise_plot_fails(damage):
+    print(f"damaged noise plot ({damage}) must fail")
+    text = (CASES / "vco_noise_tail.txt").read_text()
+    text = {
+        "no_output": text.replace("onoise_spectrum = 3.5000000000e-21\n", ""),
+        "garbled_line": text + "Warning: something happened\n",
+        "lost_device": text.replace("onoise_n.xtail_lf.xmc.nsg13_hv_pmos = 1.2000000000e-21\n", "").replace(
+            "onoise_n.xtail_lf.xmc.nsg13_hv_pmos_igig = 1.2000000000e-21\n", ""),
+        "negative": text.replace("= 2.0000000000e-22", "= -2.0000000000e-22"),
+        "not_a_number": text.replace("= 2.0000000000e-22", "= nan"),
+    }[damage]
+    with pytest.raises(ValueError):
+        noise_contributions(text)
+
+
+def test_noisy_bench_element_and_missing_plot_fail():
+    print("a bench element that adds noise, or a plot that is not printed, must fail")
+    bench = noise_bench()
+    text = (CASES / "vco_noise_tail.txt").read_text()
+    noisy = text.replace("onoise_rtail_lf = 0.0000000000e+00", "onoise_rtail_lf = 1.0000000000e-21").replace(
+        "onoise_spectrum = 3.5000000000e-21", "onoise_spectrum = 4.5000000000e-21")
+    with pytest.raises(bench.BenchError):
+        bench.grouped_densities(noisy, "lf", set())
+    with pytest.raises(bench.BenchError):
+        bench.read_network(f"begin tail\n{text}end tail\n", ["tail", "gatep"], set())
+
+
+@pytest.mark.parametrize("name, key", [
+    ("n.xtail_rf.xm1.nsg13_lv_pmos", "tail"), ("n.xtail_rf.xmr.nsg13_lv_nmos", "xmr"),
+    ("n.xtail_rf.xi.xn0.nsg13_lv_nmos", "settle_switch"), ("n.xbias_rf.xm7.nsg13_lv_nmos", "bias_cgm"),
+    ("r.xcoil_rf.rmetalp", "coil"), ("n.xrgn_rf.nr1", "gate_resistors"), ("n.xrb2p_rf.nr1", "bank_resistors"),
+    ("n.xms1_rf.nsg13_lv_nmos", "bank_switches"), ("n.xnew_rf.nr1", "vco_core_xnew"),
+    ("n.xrgn_lf.nr1", None), ("rcm_rf", None)])
+def test_device_key(name, key):
+    print(f"{name} belongs to {key}")
+    assert noise_bench().device_key(name, "rf", {"xrgn", "xrb2p", "xms1", "xnew"}) == key
+
+
+def test_garbled_waves_fail(tmp_path):
+    print("a result table with a column missing or cut short must fail")
+    bench = noise_bench()
+    path = tmp_path / "waves.txt"
+    time = np.arange(2000) * 1e-12
+    np.savetxt(path, np.column_stack([time, np.sin(time * 1e10)]), header="time diff_ref", comments="")
+    assert bench.read_waves(path, 1, 1.9e-9).shape == (2000, 2)
+    with pytest.raises(bench.BenchError):
+        bench.read_waves(path, 2, 1.9e-9)
+    with pytest.raises(bench.BenchError):
+        bench.read_waves(path, 1, 5e-9)
+    path.write_text("time diff_ref\n0 garbled\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_waves(path, 1, 0.0)

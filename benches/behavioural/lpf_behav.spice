@@ -4,6 +4,6 @@
 r1 vcp nzero 13k
 c1 nzero vss 130p
 c2 vcp vss 2.7p
-r3 vcp vctrl 10k
-c3 vctrl vss 2.34p
+r3 vcp vctrl 8k
+c3 vctrl vss 1.5p
 .ends lpf_behav

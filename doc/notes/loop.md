@@ -11,7 +11,9 @@ Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, include coil, vco, mmd, outdiv a
 
 ## Sources and loads
 
-The supply is one source at {vdd}, so every block's current is in i(vsupply). The reference is a PWL source with 100 ps edges behind 50 Ohm into refbuf. Every static control (pd, rst_n, spread_en, preset_en, sel, band, icp) is a level behind 1 kOhm. rst_n is pulsed low from 0.1 to 0.5 ns, because the modulator's registers clear only on a falling edge and a level that starts low gives them none. CK and DQS drive 50 fF each. The modulator runs its RTL in Icarus through d_cosim with a 100 ps output delay.
+The supply is one source at {vdd}, so every block's current is in i(vsupply). The reference is a PWL source with 100 ps edges behind 50 Ohm into refbuf. Every static control (pd, rst_n, spread_en, preset_en, sel, band, icp, settle) is a level behind 1 kOhm. settle is held high, so the tail's filter switch stays closed: a noiseless transient needs no tail filter, and the open filter would take tens of microseconds to settle. The switch's opening step is measured on the tuning bench instead.
+
+The varactors' well is on vctrl, so the oscillator's gain is negative. spice/pll.spice crosses the detector's up and down into the pump's dn and up inputs, and the benches expect a negative gain. rst_n is pulsed low from 0.1 to 0.5 ns, because the modulator's registers clear only on a falling edge and a level that starts low gives them none. CK and DQS drive 50 fF each. The modulator runs its RTL in Icarus through d_cosim with a 100 ps output delay.
 
 Every deck uses trap with a maximum step of 1/50 of the oscillator period, KLU, and three options that the divider and the modulator need:
 
@@ -25,10 +27,12 @@ Every deck uses trap with a maximum step of 1/50 of the oscillator period, KLU, 
 
 The loop starts at its lock point with a phase error, not from a cold start. The bench finds that state before the main run, with the pump's switch inputs tied off so that it holds the filter:
 
-1. The operating point is found with the pump idle. Every node voltage is kept, and the filter nodes (with the internal nodes of their cap_cmim, which hold the charge behind 55 mOhm) are set to the first guess of vctrl.
-2. Each varactor gate is preset 30 mV above vctrl, because the tank's common mode falls by about that much once it oscillates and the gates follow it through their coupling caps. The two gates are set 20 mV apart, which starts the oscillator. A kick across the tank itself would force current through the coil's DC path at the operating point.
-3. Short runs of 60 ns start from those node voltages with uic, with the filter nodes and the gates moved by one shift. The frequency over the last 12 ns sets the next shift by secant (200 MHz/V for the first step), until it is within 50 ppm of 3.000 GHz (1000 ppm for the cycles bench). If 3.000 GHz lies outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input (81 ps at typical).
-4. The main run starts from the same node voltages with the last shift. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the last short run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
+1. The operating point is found for the analog blocks alone (bias, pump reference, pump, filter, preset and oscillator), with the pump idle and the tank damped by a resistor that carries no current at the balanced point. The clocked blocks (reference buffer, detector, dividers and modulator) are left out, because their latches defeat every method of finding an operating point, and the fast corner found none at all with them in.
+2. Every node of the whole deck is listed from one short step of a transient. Each node takes its operating-point voltage, or zero in the clocked blocks. The filter nodes (with the internal nodes of their cap_cmim, which hold the charge behind 55 mOhm) are set to the first guess of vctrl, and the two varactor gates are set 10 mV either side of their bias, which starts the oscillator.
+3. Every run holds every node at those values with .ic (without uic) for its own operating point, so the devices' internal nodes start consistent with them. A start with uic left those internal nodes at zero, and the varactors' wells, now on vctrl, then drew about 1 pC from the filter in the first nanoseconds.
+4. Short runs of 60 ns, with the pump idle, move the filter nodes by one shift. The frequency over the last 12 ns sets the next shift by secant (-300 MHz/V for the first step), until it is within 50 ppm of 3.000 GHz (1000 ppm for the cycles bench). If 3.000 GHz lies outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input. A gain of the wrong sign stops the bench.
+5. The loop bench then measures the oscillator's gain at the start state (a further run 20 mV away when the first run was already within tolerance) and sets the pump code as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
+6. The main run starts from the same node voltages with the last shift. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the last short run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
 
 | bench | preset error at the detector | sign |
 |---|---|---|
@@ -47,7 +51,7 @@ taffrail/measure.py takes edges at mid-supply (ref, fdiv) or at the zero crossin
 | phase_error_ps | mean error over the last 32 reference edges that are at least half a period before the end |
 | freq_error_ppm | oscillator edges over the last 32 reference periods, (count - 1) / span, against 24 x 125 MHz |
 | count_errors | divider cycles whose length in oscillator cycles differs from 16 + P. The length is the oscillator's phase at one fdiv edge minus its phase at the one before, rounded, and a length more than 0.35 cycle from a whole count matches no ratio. P is read 2 ns after an fdiv edge and sets the cycle that starts two edges later, as the divider retimes it. The first two cycles of a run are left out because their P was written before the run |
-| correction_sign | 1 when the integral of the pump's output current over the run has the sign of the preset error, with fdiv late taken as positive |
+| correction_sign | 1 when the integral of the pump's output current over the run, times the sign of the oscillator's gain (negative), has the sign of the preset error, with fdiv late taken as positive |
 | power_mw | mean of vdd x supply current over the last ten reference periods |
 
 The modulator leaves N = 24 only from the ninth fdiv edge after its reset, so the cycles run covers nine cycles of start-up and then ten reference cycles with the modulator running. It counts every divider cycle of the run after the first two.

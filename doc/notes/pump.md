@@ -46,17 +46,17 @@ pd high grounds iref and nc and pulls nb and vpu to vdd. The pump draws 262 uW a
 
 ## Loop filter
 
-The filter follows the loop plan. The crossover near 0.68 MHz comes from Icp times R1 times Kvco (40 uA, 13 kOhm, 200 MHz/V, N = 24). The zero sits 7 times below it, C2's pole 7 times above and R3 C3's pole near 10 times above. A linear calculation of the loop with these values (not a simulation) gives a closed-loop bandwidth of 1.03 MHz, 63 degrees of phase margin and 1.0 dB of peaking.
+The filter follows the loop plan. The crossover near 0.68 MHz comes from Icp times R1 times Kvco (40 uA, 13 kOhm, 200 MHz/V, N = 24). The zero sits 7 times below it, C2's pole 7 times above and the third pole, R3 with C3 and the oscillator's control input, 8 to 11 times above. The control input is about 1.7 pF behind 0.77 kOhm (ac run of vco_core at the typical lock point, doc/notes/vco.md), and the calculation takes 1.2 to 2.4 pF to cover its range. A linear calculation of the loop with these values and that load (not a simulation) gives a closed-loop bandwidth of 1.04 MHz, 57 to 62 degrees of phase margin and 1.04 to 1.18 dB of peaking.
 
 | part | device | value | reason |
 |---|---|---|---|
 | R1 | rppd w=1u l=50.5u | 13.0 kOhm | sets the crossover with Icp and Kvco |
 | C1 | cap_cmim 30u x 30u, m=96 | 130 pF | zero at 94 kHz, 7 times below the crossover |
 | C2 | cap_cmim 42.4u x 42.4u | 2.7 pF | pole at 4.5 MHz, 7 times above the crossover |
-| R3 | rppd w=1u l=45.3u | 11.7 kOhm | with C3, a pole at 6.8 MHz |
-| C3 | cap_cmim 36.5u x 36.5u | 2.0 pF | large against the oscillator's control input |
+| R3 | rppd w=1u l=31u | 8.0 kOhm | with C3 and the control input, a pole at 5 to 7 MHz |
+| C3 | cap_cmim 31.6u x 31.6u | 1.5 pF | beside the control input's 1.2 to 2.4 pF |
 
-R3 was kept at 11.7 kOhm (with C3 at 2 pF) rather than a smaller C3, because its thermal noise reaches vctrl directly. Note that any capacitance of the oscillator's vctrl input adds to C3 and moves that pole down.
+The first cut had R3 = 11.7 kOhm and C3 = 2.0 pF against an input of 9.2 pF, which left 37 degrees of margin and 4 dB of peaking in the same calculation. Any capacitance of the oscillator's vctrl input adds to C3 and moves the third pole down, so a change of the varactors must be checked against this table.
 
 ## Preset
 
