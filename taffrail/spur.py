@@ -4,6 +4,7 @@ import math
 import numpy as np
 
 from taffrail.measure import MeasureError, rising_edges
+from taffrail.tuning import TuningError, frequency as crossing_frequency
 
 
 def falling_edges(time, value, threshold):
@@ -206,11 +207,17 @@ def stored_level(data, areas):
     return sum(area * np.asarray(data[name], dtype=float) for name, area in areas.items()) / total
 
 
-def zero_charge_offset(slope_zero, slope_lead, lead):
-    """Ref lead at which the stored charge stops drifting, by a straight line through two probes."""
+def zero_charge_offset(slope_zero, slope_lead, lead, sense=1):
+    """Ref lead at which the stored charge stops drifting, by a straight line through two probes.
+
+    sense is the direction in which a ref lead must move the filter: -1 where frequency falls as
+    vctrl rises and the pump's inputs are crossed.
+    """
+    if sense not in (1, -1):
+        raise MeasureError(f"a pump's sense is 1 or -1, not {sense!r}")
     change = (slope_lead - slope_zero) / lead
-    if not (np.isfinite(change) and change > 0):
-        raise MeasureError(f"a ref lead of {lead * 1e12:.0f} ps did not raise the filter "
+    if not (np.isfinite(change) and change * sense > 0):
+        raise MeasureError(f"a ref lead of {lead * 1e12:.0f} ps did not {'raise' if sense > 0 else 'lower'} the filter "
                            f"(slopes {slope_zero:.4g} and {slope_lead:.4g} V/s)")
     return -slope_zero / change
 
@@ -247,3 +254,84 @@ def mash111(fraction, count, seed, bits=20):
     first, second, third = carries[:, 0], carries[:, 1], carries[:, 2]
     output = first[2:] + np.diff(second)[1:] + third[2:] - 2 * third[1:-1] + third[:-2]
     return output, step / modulus
+
+
+def oscillation_frequency(time, value, start, stop, min_swing=0.2):
+    """Mean frequency of a differential oscillator waveform from its rising zero crossings in [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("an oscillator waveform needs matching time and value arrays")
+    if not stop > start or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    kept = (time >= start) & (time <= stop)
+    try:
+        return float(crossing_frequency(time[kept], value[kept], min_swing=min_swing))
+    except TuningError as error:
+        raise MeasureError(str(error)) from error
+
+
+def control_gain(first, second, sense=-1):
+    """Oscillator gain in Hz/V from two (vctrl, frequency) points, held to the expected sign."""
+    try:
+        (control_a, hertz_a), (control_b, hertz_b) = [(float(control), float(hertz)) for control, hertz in (first, second)]
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"a gain needs two (vctrl, frequency) points, not {first!r} and {second!r}") from error
+    if not np.all(np.isfinite([control_a, hertz_a, control_b, hertz_b])):
+        raise MeasureError(f"a gain needs finite points, not {first} and {second}")
+    if hertz_a <= 0 or hertz_b <= 0:
+        raise MeasureError("an oscillator frequency must be positive")
+    if abs(control_b - control_a) < 1e-3:
+        raise MeasureError("the two control levels must lie at least 1 mV apart")
+    gain = (hertz_b - hertz_a) / (control_b - control_a)
+    if not gain * sense > 0:
+        direction = "fall" if sense < 0 else "rise"
+        raise MeasureError(f"frequency must {direction} as vctrl rises, but the gain is {gain / 1e6:+.1f} MHz/V")
+    return float(gain)
+
+
+def lock_control(first, second, target, sense=-1):
+    """vctrl at which the straight line through two (vctrl, frequency) points reaches target."""
+    gain = control_gain(first, second, sense)
+    return float(first[0] + (target - first[1]) / gain)
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split() for line in lines if line.strip() and not line.lstrip().startswith("*")]
+
+
+def subckt_ports(text, cell):
+    """Port names of a subcircuit, in order, from netlist text."""
+    found = [words[2:] for words in _logical_lines(text) if words[:2] == [".subckt", cell.lower()]]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} definitions of subcircuit {cell}")
+    ports = [word for word in found[0] if "=" not in word]
+    if not ports or len(set(ports)) != len(ports):
+        raise MeasureError(f"subcircuit {cell} has no ports or a repeated one")
+    return ports
+
+
+def instance_nodes(text, instance):
+    """Nodes and cell name of one subcircuit instance, from netlist text."""
+    found = [words[1:] for words in _logical_lines(text) if words[:1] == [instance.lower()]]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} instances named {instance}")
+    words = [word for word in found[0] if "=" not in word]
+    if len(words) < 2:
+        raise MeasureError(f"instance {instance} has no nodes")
+    return words[:-1], words[-1]
+
+
+def instance_line(instance, cell, ports, nets):
+    """Instance text that connects each port by name, failing on a port without a net or a net without a port."""
+    unconnected = [port for port in ports if port not in nets]
+    unknown = [port for port in nets if port not in ports]
+    if unconnected or unknown:
+        raise MeasureError(f"{cell}: ports {unconnected} have no net and nets {unknown} have no port")
+    return " ".join([instance, *(nets[port] for port in ports), cell])

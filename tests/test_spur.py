@@ -246,3 +246,119 @@ def test_zero_charge_offset_fails_when_the_lead_does_nothing():
     print("a ref lead that lowers the filter")
     with pytest.raises(MeasureError):
         spur.zero_charge_offset(100.0, 50.0, 50e-12)
+
+
+@pytest.mark.parametrize("zero, lead, expected", [(350.0, -1650.0, 8.75e-12), (-350.0, -2350.0, -8.75e-12)])
+def test_zero_charge_offset_of_a_crossed_pump(zero, lead, expected):
+    print(f"crossed pump, slopes {zero} and {lead} V/s over a 50 ps lead")
+    assert spur.zero_charge_offset(zero, lead, 50e-12, sense=-1) == pytest.approx(expected, rel=1e-9)
+
+
+def test_zero_charge_offset_fails_on_the_wrong_sense():
+    print("a crossed pump whose filter rises on a ref lead")
+    with pytest.raises(MeasureError):
+        spur.zero_charge_offset(-350.0, 1650.0, 50e-12, sense=-1)
+    with pytest.raises(MeasureError):
+        spur.zero_charge_offset(-350.0, 1650.0, 50e-12, sense=0)
+
+
+# Oscillator gain
+
+def oscillation(hertz, stop, decay=0.0, seed=5):
+    """Differential sine of 1.2 V peak on an uneven grid of about 6 ps."""
+    steps = np.random.default_rng(seed).uniform(4e-12, 8e-12, int(stop / 6e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time, 1.2 * np.exp(-decay * time) * np.sin(2 * np.pi * hertz * time + 0.3)
+
+
+@pytest.mark.parametrize("hertz", [2.98335e9, 3.00648e9])
+def test_frequency_of_a_known_oscillation(hertz):
+    print(f"sine at {hertz / 1e9:.5f} GHz, 80 to 120 ns")
+    time, value = oscillation(hertz, 125e-9)
+    assert spur.oscillation_frequency(time, value, 80e-9, 120e-9) == pytest.approx(hertz, rel=2e-6)
+
+
+def test_frequency_fails_on_a_dying_or_garbled_oscillation():
+    print("oscillation dying away, a value that is not finite, a window past the end")
+    time, value = oscillation(3e9, 125e-9, decay=1.5e8)
+    with pytest.raises(MeasureError):
+        spur.oscillation_frequency(time, value, 80e-9, 120e-9)
+    time, value = oscillation(3e9, 125e-9)
+    broken = value.copy()
+    broken[np.searchsorted(time, 100e-9)] = np.nan
+    with pytest.raises(MeasureError):
+        spur.oscillation_frequency(time, broken, 80e-9, 120e-9)
+    with pytest.raises(MeasureError):
+        spur.oscillation_frequency(time, value, 100e-9, 140e-9)
+    with pytest.raises(MeasureError):
+        spur.oscillation_frequency(time, value[:-1], 80e-9, 120e-9)
+
+
+def test_gain_of_a_known_slope_in_either_order():
+    print("-330 MHz/V through two points, given both ways round")
+    low, high = (0.49, 3.0066e9), (0.53, 3.0066e9 - 0.04 * 330e6)
+    assert spur.control_gain(low, high) == pytest.approx(-330e6, rel=1e-9)
+    assert spur.control_gain(high, low) == pytest.approx(-330e6, rel=1e-9)
+
+
+def test_gain_fails_on_a_swapped_sign():
+    print("frequency rising with vctrl where it must fall")
+    low, high = (0.49, 2.9934e9), (0.53, 3.0066e9)
+    with pytest.raises(MeasureError):
+        spur.control_gain(low, high, sense=-1)
+    assert spur.control_gain(low, high, sense=1) == pytest.approx(330e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((0.49, np.nan), (0.53, 2.99e9)), ((0.51, 3.0e9), (0.51, 2.99e9)),
+                                           ((0.49, 3.0e9), (0.53, -2.99e9)), ((0.49, "3 GHz"), (0.53, 2.99e9)),
+                                           ((0.49,), (0.53, 2.99e9)), (None, (0.53, 2.99e9))])
+def test_gain_fails_on_garbled_points(first, second):
+    print(f"points {first} and {second}")
+    with pytest.raises(MeasureError):
+        spur.control_gain(first, second)
+
+
+@pytest.mark.parametrize("levels", [(0.49, 0.53), (0.53, 0.49), (0.52, 0.56)])
+def test_lock_control_of_a_known_line(levels):
+    print(f"3 GHz at 0.51 V on a -330 MHz/V line, points at {levels}")
+    points = [(level, 3e9 - 330e6 * (level - 0.51)) for level in levels]
+    assert spur.lock_control(*points, 3e9) == pytest.approx(0.51, abs=1e-9)
+
+
+# Netlist connections
+
+NETLIST = """* two cells
+.subckt vco_core vdd vss vtail vctrl band0 band1
++ band2 outp outn
+XMV1 vctrl gatep vctrl vctrl sg13_lv_pmos w=214.7u l=0.3u ng=107 m=1 rfmode=1
+.ends
+xcp vdd vss pd dn dnb up upb icp0 icp1
++ icp2 icp3 icp4 iref vcp cp
+"""
+
+
+def test_ports_and_nodes_across_continuation_lines():
+    print("vco_core ports and the pump's nodes over two lines each")
+    assert spur.subckt_ports(NETLIST, "vco_core") == ["vdd", "vss", "vtail", "vctrl", "band0", "band1", "band2",
+                                                      "outp", "outn"]
+    nodes, cell = spur.instance_nodes(NETLIST, "xcp")
+    assert cell == "cp" and nodes[3:7] == ["dn", "dnb", "up", "upb"] and len(nodes) == 14
+
+
+def test_instance_line_connects_by_name():
+    print("ports given out of order")
+    line = spur.instance_line("Xtail", "vco_tail", ["vdd", "vss", "vbn", "settle", "vtail"],
+                              {"vtail": "vtail", "settle": "settle", "vss": "0", "vbn": "vbn", "vdd": "vdd_ana"})
+    assert line == "Xtail vdd_ana 0 vbn settle vtail vco_tail"
+
+
+def test_connections_fail_on_a_missing_cell_or_port():
+    print("no such cell, no such instance, a port without a net and a net without a port")
+    with pytest.raises(MeasureError):
+        spur.subckt_ports(NETLIST, "vco_tail")
+    with pytest.raises(MeasureError):
+        spur.instance_nodes(NETLIST, "xpfd")
+    with pytest.raises(MeasureError):
+        spur.instance_line("Xt", "vco_tail", ["vdd", "vss"], {"vdd": "vdd_ana"})
+    with pytest.raises(MeasureError):
+        spur.instance_line("Xt", "vco_tail", ["vdd"], {"vdd": "vdd_ana", "vbp": "vbp"})

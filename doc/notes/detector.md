@@ -80,37 +80,64 @@ The detector and buffer together draw 66 uW at most, against the budget of 0.3 m
 
 ## Spur bench
 
-You run the spur bench with `make spur CORNER=typical`, or `make spur-corners`. benches/spur.py holds the detector, the pump (cp at code 16, with icp_ref and the preset's tap, preset disabled) and the filter at the lock point. vctrl is loaded with a copy of the oscillator's control input from vco_core: the two rppd gate resistors, the 52 um cap_cmim coupling caps (their tank side at ground) and the PMOS varactors with their bias divider. The ref and fdiv networks are those of the detector bench. Every filter node starts at the lock voltage (0.55 V) by .ic.
+You run the spur bench with `make spur CORNER=typical`, or `make spur-corners`. benches/spur.py measures its own corner's oscillator gain first. It runs spice/vco.spice with bias_cgm, the lock code on the bank and settle asserted (the tail's filter switch closed), all driven from kit inverters. The tank carries the top level's 8 fF wires and the tuning bench's divider loads (25 fF into an input held at mid-supply), and vctrl is set by a test source behind a kit resistor and capacitor. Two 120 ns transients hold vctrl 20 mV either side of a first guess at the lock point. The frequency of each is taken from the rising zero crossings between 80 and 120 ns, and the straight line through the two points gives Kvco and the vctrl of 3.000 GHz. When that vctrl lies more than 10 mV from the centre of the pair, the pair is run again around it, three times at most. The bench fails when frequency rises with vctrl, because the top level crosses the pump's inputs.
 
-The bench first finds the static phase offset that makes the net charge zero. It measures the drift of the capacitance-weighted mean of the filter and gate voltages over six cycles at zero offset and six at a 50 ps ref lead, and takes the zero of the straight line through them. Then it runs 8 cycles to settle and 16 to measure at that offset with a constant fdiv period (spread off). The spread-on run uses the same offset, and its fdiv edges follow a 2.985 GHz oscillator divided by 23 plus a MASH 1-1-1 sequence at 0.88 (20-bit accumulators, seed 11), 8 cycles to settle and 32 to measure. The ripple is the 125 MHz component of vctrl, taken by correlation under a Hann window after a straight line is removed. It is converted to a spur at the oscillator as spur_dbc = 20 log10(Kvco A / (2 f_ref)).
+The detector, the pump (cp at code 16, with icp_ref and the preset's tap, preset disabled) and the filter are then held at that lock point. The pump is connected as xcp in spice/pll.spice, so the detector's up drives the pump's sink. vctrl is loaded by vco_core and vco_tail from the netlist under test, with bias_cgm, the lock code on the bank and the filter switch open as in lock. A kit rppd of about 7 Ohm across the tank stands in for the coil's DC path, so the pairs sit at their operating point and cannot oscillate. vctrl then sees the varactors' channel and well, the 4 pF coupling caps to the tank and the 1.5 kOhm gate resistors exactly as the netlist has them. The bench fails when the held core swings more than 20 mV across its tank. The ref and fdiv networks are those of the detector bench, and every filter node starts at the lock voltage by .ic.
+
+Note that signoff passes a bench only the netlists of the cells in its cell list. The spur bench needs bias_cgm, vco_tail and vco_core in that list in signoff/taffrail.toml, besides its six detector and pump cells. Without them it stops at its first deck, as `signoff sim signoff/taffrail.toml spur --corner typical` did on 22 December 2026 at 06:20 UTC.
+
+The bench then finds the static phase offset that makes the net charge zero. It measures the drift of the capacitance-weighted mean of the filter voltages over six cycles at zero offset and six at a 50 ps ref lead, and takes the zero of the straight line through them. A ref lead must lower the filter, and the bench fails when it does not. Then it runs 8 cycles to settle and 16 to measure at that offset with a constant fdiv period (spread off). The spread-on run uses the same offset, and its fdiv edges follow a 2.985 GHz oscillator divided by 23 plus a MASH 1-1-1 sequence at 0.88 (20-bit accumulators, seed 11), 8 cycles to settle and 32 to measure. The ripple is the 125 MHz component of vctrl, taken by correlation under a Hann window after a straight line is removed. It is converted to a spur at the oscillator as spur_dbc = 20 log10(|Kvco| A / (2 f_ref)). Time steps are held to 20 ps.
+
+| figure | meaning |
+|---|---|
+| kvco_mhz_per_v | oscillator gain at the lock point, signed |
+| lock_code, lock_v | bank code and vctrl of 3.000 GHz |
+| static_offset_ps | ref lead at zero net charge, negative when fdiv leads |
+| ripple_off_uv, ripple_on_uv | peak 125 MHz ripple on vctrl |
+| spur_off_dbc, spur_on_dbc | reference spur from the vctrl ripple, the figures that the rows hold |
+| spur_varactor_off_dbc, spur_varactor_on_dbc | the same from the ripple across the varactors (vctrl less the gate) |
+| gain_wall_s, wall_s | wall time of the gain transients and of the whole bench |
 
 The spurs are estimates. They assume:
 
-- Kvco of 200 MHz/V at 0.55 V, the nominal loop design, unless KVCO_FILE names the tuning bench's record (build/run/vco_tuning-CORNER/tuning.json), whose lock gain and voltage are then used,
-- a narrow-band FM sideband, with the ripple on vctrl rather than at the varactor gate, which sees less (spur_gate_*_dbc),
-- an ideal oscillator and divider, with the detector inputs driven from sources,
+- a narrow-band FM sideband, with |Kvco| from the 3.000 GHz lock point for both runs, since the spread-on run starts its filter at the same voltage,
+- the whole ripple on vctrl acting on the varactors, while their gates follow part of it through the coupling caps, so the varactor figures are 1.2 to 1.6 dB lower,
+- a still core, whose varactors are not averaged over the oscillation as they are in the loop,
+- an ideal divider, with the detector inputs driven from sources,
 - the pump code held at 16, with no calibration,
 - a spread-on ripple from one short, seeded modulator sequence, with the net charge nulled for spread off only.
 
-Note that the make target passes KVCO_FILE only when that record exists, and that under signoff the bench always uses the nominal values, because benches share no results.
-
 ## Spur results
 
-From the schematic, benches/spur.py at each corner, Kvco 200 MHz/V. Every figure is far inside the specification's -40 dBc and the -45 dBc stretch row.
+From the schematic with estimated wire loads, benches/spur.py run once at each corner outside signoff, with the corner headers and the netlist of every leaf that `make bench-setup` wrote. The runs started on 22 December 2026 at the UTC times in the first row. Every figure is far inside the specification's -40 dBc and the -45 dBc stretch row.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| static_offset_ps | 8.89 | 14.26 | 5.50 |
-| ripple_off_uv | 1.61 | 1.75 | 1.58 |
-| ripple_on_uv | 5.42 | 4.12 | 7.63 |
-| spur_off_dbc | -117.8 | -117.1 | -117.9 |
-| spur_on_dbc | -107.3 | -109.6 | -104.3 |
-| spur_gate_off_dbc | -140.3 | -141.3 | -138.8 |
-| spur_gate_on_dbc | -129.8 | -133.9 | -125.2 |
+| run started (UTC) | 06:04 | 06:09 | 06:13 |
+| lock_code | 4 | 4 | 3 |
+| lock_v | 0.5092 | 0.4877 | 0.4447 |
+| kvco_mhz_per_v | -328.0 | -425.8 | -191.8 |
+| static_offset_ps | -8.11 | -12.74 | -1.14 |
+| ripple_off_uv | 1.359 | 1.480 | 1.160 |
+| ripple_on_uv | 3.082 | 1.764 | 5.657 |
+| spur_off_dbc | -115.0 | -112.0 | -121.0 |
+| spur_on_dbc | -107.9 | -110.4 | -107.3 |
+| spur_varactor_off_dbc | -116.4 | -113.2 | -122.6 |
+| spur_varactor_on_dbc | -109.3 | -111.7 | -108.8 |
+| wall_s | 251 | 235 | 263 |
 
-The spread-on figure depends on the modulator sequence. At typical, seeds 12 and 13 gave -108.3 and -110.4 dBc against -107.3 dBc for the bench's seed 11. With the tuning bench's record at typical read through KVCO_FILE (305.5 MHz/V at a lock point of 0.464 V when it was run), the bench gave -114.5 dBc spread off and -104.0 dBc spread on, so the margin holds for a Kvco well above the nominal 200 MHz/V.
+The slow corner has the highest Kvco and the worst spread-off spur. The spread-on figure depends on the modulator sequence, and no other seed was run on this core. A run at typical with the header and netlist that signoff wrote for the bench, with bias_cgm, vco_tail and vco_core appended to that netlist, gave the same figures (started at 06:20 UTC).
 
-A rerun of the spread-off deck at typical with reltol=1e-6 and a 5 ps step gave 1.62 uV on vctrl, against 1.61 uV at the bench's reltol=1e-4 and 10 ps, so the ripple is not set by the simulator's tolerance.
+Earlier runs of the same bench with 10 ps steps, started at 05:39 (typical), 05:45 (slow) and 05:53 UTC (fast), gave the same lock points and Kvco within 0.5 MHz/V. Their other figures show what the 20 ps step costs.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| static_offset_ps | -8.21 | -12.89 | -2.54 |
+| ripple_off_uv | 1.377 | 1.503 | 1.132 |
+| ripple_on_uv | 3.014 | 1.756 | 5.442 |
+| spur_off_dbc | -114.9 | -111.8 | -121.2 |
+| spur_on_dbc | -108.1 | -110.5 | -107.6 |
+| wall time of the probe and ripple runs | 337 s | 343 s | 372 s |
 
 ## Crossings
 
@@ -123,6 +150,8 @@ Both benches were run once outside CI at the crossings that the specification's 
 | slow with fast passives | ss, 1.14 V, 125 C, passives bcs | 652.4 | 1.032 | 2.0 | 1 | 51.6 | -112.7 | -104.4 |
 | fast with slow passives | ff, 1.26 V, -40 C, passives wcs | 334.1 | 1.018 | 2.0 | 1 | 67.6 | -122.7 | -110.0 |
 
+The spur columns come from the bench as it was before the oscillator's repair, with a hand copy of the older core's control input and a Kvco of 200 MHz/V. The crossings were not run again with the present bench.
+
 ## Design failures
 
 | failure | cause | fix |
@@ -131,6 +160,7 @@ Both benches were run once outside CI at the crossings that the specification's 
 | up and upb edges 9.5 ps apart on the rise and 6.5 ps on the fall, with 2 um gate loads | the first inverter's PMOS was slower than the pass gate | first PMOS widened to 1.5 um, pass gate to 0.7 and 1.4 um, cross-coupled pair to 0.5 um (3.9 and 2 ps) |
 | 15 cycles of net up in the 126 MHz beat at typical | an fdiv edge inside the reset pulse is lost, so up follows | none needed, since the mean is dn at every corner, and the count is printed |
 | spur bench stopped before its first ripple run | the last fdiv fall ran past the stop time | stop moved to 0.75 period after the last reference edge |
+| spur bench took 376 to 479 s a corner once it measured Kvco and held vco_core | 10 ps steps, and first guesses at the lock point up to 135 mV off, which took up to three gain pairs | 20 ps steps, within 0.3 dB of 10 ps, and first guesses at the lock points that the bench found |
 
 ## Run times
 
@@ -139,4 +169,4 @@ Wall times of one run on one core.
 | bench | typical | slow | fast |
 |---|---|---|---|
 | pfd | 122 s | 129 s | 122 s |
-| spur | 229 s | 250 s | 222 s |
+| spur (runs of 22 December 2026 from 06:04 UTC) | 251 s | 235 s | 263 s |
