@@ -33,7 +33,7 @@ STAND_IN = {
 # Lock state of each corner: bank code, pump code and a first guess of the control voltage
 LOCK = {
     "typical": {"band": 4, "icp": 16, "vctrl": 0.507},
-    "slow": {"band": 4, "icp": 16, "vctrl": 0.50},
+    "slow": {"band": 4, "icp": 16, "vctrl": 0.505},
     "fast": {"band": 3, "icp": 16, "vctrl": 0.39},
 }
 

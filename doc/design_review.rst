@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
-requirements and the plan. A second reading of the plan added four cases (R11 to R14). Each row gives
+requirements and the plan. A second reading of the plan added four cases (R11 to R14), and a review of
+the first transistor landing and of its repairs added R15 to R28. Each row gives
 the failing case, its severity, the fix taken into the plan or the reason for none, and the run that
 covers it. A run marked *not built yet* stands in ``signoff/pending`` until it exists.
 
@@ -109,3 +110,92 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - After lock, the accumulated difference between fdiv and reference counts drops lock when it
        moves by more than one.
      - Logic bench case with a steady 300 ppm error (not built yet).
+   * - R15
+     - The oscillator's control input read 9.2 pF behind 0.82 kOhm (the gates' 4 pF coupling caps),
+       which pulled the third pole to 1.2 MHz: 37 degrees of margin and 4 to 5.5 dB of peaking.
+     - serious
+     - The varactors' well is on vctrl and their gates are AC-coupled to the tank and held at vss
+       through 1.5 kOhm, so vctrl carries about 1.7 pF behind 0.77 kOhm. R3 and C3 were re-chosen
+       with that load (8 kOhm, 1.5 pF), which keeps the third pole 8 to 11 times above the crossover.
+     - ac run of the control input (``doc/notes/vco.md``); behavioural stand-in carries the load;
+       ``loop`` bench at typical; model peaking at every corner (not built yet).
+   * - R16
+     - The tail copied bias_cgm 110 times through a 0.7 MHz filter, which put phase noise near
+       -91 dBc/Hz at 1 MHz.
+     - serious
+     - The tail has its own 400 uA reference (mirror ratio 5.5) and a 300 kOhm, 100 pF gate filter
+       (corner near 5 kHz) with a fast-settle switch across the resistor.
+     - ``vco_noise`` with every device of the oscillator and its bias as a source.
+   * - R17
+     - After start the oscillator settled with a 370 ns time constant (within 100 ppm only after
+       1.7 us), so the loop could not reach 50 ps in a 2 us run.
+     - serious
+     - While settle is high the gate is driven by the reference diode (0.46 kOhm). The tuning bench
+       reads 109 to 148 ns to within 100 ppm, and -20 to -52 ppm at 200 ns, over the corners.
+     - ``vco_tuning`` settling figure; ``loop`` bench lock rows.
+   * - R18
+     - The whole transistor deck found no operating point at the fast corner.
+     - serious
+     - The operating point is taken of the analog blocks alone, and every run holds every node of
+       the deck at that state (clocked blocks at zero) for its own operating point.
+     - ``cycles`` at every corner; the pump fault at every corner.
+   * - R19
+     - CK-to-strobe error of 17 degrees at 3 sigma against 4.
+     - serious
+     - Converters designed for matching (not built yet).
+     - ``quadrature`` row, 30 samples at every corner.
+   * - R20
+     - The oscillator followed the supply at -330 MHz/V and drifted -86 MHz from 25 to 125 C with
+       code and vctrl held.
+     - moderate
+     - The vvar divider is gone with the well on vctrl, and supply pushing is -39 to -105 MHz/V.
+       The temperature drift (-83 to -88 MHz hot) remains, mostly from the bias current's
+       temperature coefficient (not fixed yet).
+     - ``vco_tuning`` drift and pushing figures; model case calibrated at one temperature end and
+       run at the other (not built yet).
+   * - R21
+     - The phase-noise and spur figures came from stale or simplified runs.
+     - moderate
+     - Phase noise at the lock point with every source; the spur bench measures its own corner's
+       oscillator gain.
+     - ``vco_noise`` and ``spur`` benches; runs recorded in ``doc/notes/``.
+   * - R22
+     - The jitter budget was spent before the model existed.
+     - moderate
+     - The model's linear noise budget with every source (not built yet).
+     - Model jitter rows with each source's share (not built yet).
+   * - R23
+     - With the loop bench added, CI takes about 90 minutes.
+     - moderate
+     - The loop bench runs beside the corner benches, its slice is timed outside CI, and the CI
+       wall time is recorded at each landing.
+     - Wall time of ``.ci/run`` in ``doc/notes/ci.md``.
+   * - R24
+     - A switch across the filter resistor alone cannot settle a quiet tail filter in 200 ns from
+       bias_cgm's diode.
+     - serious
+     - The tail's own reference diode (0.46 kOhm) drives the gate while settle is high.
+     - ``vco_tuning`` settling figure at every corner.
+   * - R25
+     - The tail bias path could not fit its 0.2 ps jitter share.
+     - serious
+     - Quieter reference and 5 kHz filter (R16); the budget line comes from the model (not built
+       yet).
+     - Model jitter rows (not built yet).
+   * - R26
+     - Calibration holds Icp R1 Kvco, so the filter resistors' jitter grows with Kvco squared.
+     - serious
+     - Not fixed yet: the gain in lock is -195 to -412 MHz/V over the corners after the repair.
+     - Model jitter rows at each corner's measured Kvco (not built yet).
+   * - R27
+     - The transistor loop cannot start with the tail filter open (5 us recovery).
+     - serious
+     - The loop and cycles benches hold settle high (switch closed); the opening step is shown on
+       the tuning bench.
+     - ``loop`` bench lock rows; ``vco_tuning`` opening step.
+   * - R28
+     - With the well on vctrl the tuning sense reverses, so an unchanged loop has positive feedback.
+     - moderate
+     - The top level crosses up and down into the pump, the benches sign the oscillator's gain, and
+       the gates' bias is vss itself, so there is no bias divider whose noise reaches the varactors.
+     - ``cycles`` correction sign at every corner; the pump fault.

@@ -161,3 +161,106 @@ def startup_gain(real_admittance, gm_n, gm_p):
     if tank <= 0:
         raise TuningError(f"tank conductance comes out at {tank:g} S; the admittance was not taken at resonance")
     return float(negative / tank)
+
+
+def input_load(hertz, voltage, current):
+    """Series capacitance (F) and resistance (Ohm) of a port from its complex voltage and current at hertz.
+
+    current is the ac current into the port. A port that does not read as a passive capacitive
+    load (an inductive or negative reading usually means the current's sign is swapped) fails.
+    """
+    try:
+        hertz = float(hertz)
+        voltage = complex(voltage)
+        current = complex(current)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"input load needs numbers: {error}") from error
+    if not all(np.isfinite([hertz, voltage.real, voltage.imag, current.real, current.imag])):
+        raise TuningError("input load holds a value that is not finite")
+    if hertz <= 0 or current == 0 or voltage == 0:
+        raise TuningError(f"input load needs a positive frequency and a nonzero voltage and current "
+                          f"({hertz:g} Hz, {voltage} V, {current} A)")
+    impedance = voltage / current
+    if impedance.imag >= 0 or impedance.real < 0:
+        raise TuningError(f"port impedance {impedance:.4g} Ohm is not a passive capacitive load")
+    return float(-1 / (2 * np.pi * hertz * impedance.imag)), float(impedance.real)
+
+
+def window_frequencies(time, value, centres, width, min_swing=MIN_SWING):
+    """Frequency in a window of the given width around each centre, from the rising crossings.
+
+    A window gives NaN, which a settling test counts as outside any limit, where it holds fewer
+    than three crossings, under min_swing peak-to-peak, or crossings that leave over one and a
+    half periods uncovered at either end (an oscillation that starts or stops inside it).
+    """
+    time, value = _waveform(time, value)
+    centres = np.asarray(centres, dtype=float)
+    if centres.ndim != 1 or centres.size == 0 or not np.all(np.isfinite(centres)) or not width > 0:
+        raise TuningError("window centres must be finite and the width positive")
+    edges = rising_crossings(time, value)
+    hertz = np.full(centres.shape, np.nan)
+    for index, centre in enumerate(centres):
+        start, stop = centre - width / 2, centre + width / 2
+        if start < time[0] or stop > time[-1]:
+            raise TuningError(f"window around {centre:g} s runs outside the waveform")
+        kept = edges[(edges >= start) & (edges <= stop)]
+        first, last = np.searchsorted(time, [start, stop])
+        samples = value[first:last]
+        if kept.size < 3 or samples.size < 3 or samples.max() - samples.min() < min_swing:
+            continue
+        period = (kept[-1] - kept[0]) / (kept.size - 1)
+        if kept[0] - start > 1.5 * period or stop - kept[-1] > 1.5 * period:
+            continue
+        hertz[index] = 1 / period
+    return hertz
+
+
+def error_ppm(hertz, final):
+    """Deviation of hertz from final in ppm."""
+    final = float(final)
+    if not np.isfinite(final) or final <= 0:
+        raise TuningError(f"final frequency {final:g} Hz is not a positive number")
+    return 1e6 * (np.asarray(hertz, dtype=float) / final - 1)
+
+
+def settling_time(centres, hertz, final, tolerance_ppm):
+    """Centre of the first window from which every later window stays within tolerance_ppm of final."""
+    centres = np.asarray(centres, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if centres.ndim != 1 or centres.shape != hertz.shape or centres.size < 2 or np.any(np.diff(centres) <= 0):
+        raise TuningError("settling needs rising window centres with a frequency each")
+    if not tolerance_ppm > 0:
+        raise TuningError(f"tolerance {tolerance_ppm!r} ppm is not positive")
+    outside = ~(np.abs(error_ppm(hertz, final)) <= tolerance_ppm)
+    if outside[-1]:
+        raise TuningError(f"still outside {tolerance_ppm:g} ppm in the last window at {centres[-1]:g} s")
+    if not outside.any():
+        return float(centres[0])
+    return float(centres[np.nonzero(outside)[0][-1] + 1])
+
+
+def pushing(low_hz, high_hz, change):
+    """Frequency change per unit of a stimulus, from the frequencies at -change and +change about a point."""
+    values = np.array([low_hz, high_hz, change], dtype=float)
+    if not np.all(np.isfinite(values)) or low_hz <= 0 or high_hz <= 0 or change <= 0:
+        raise TuningError(f"pushing needs two positive frequencies and a positive change: {values}")
+    return float((high_hz - low_hz) / (2 * change))
+
+
+def opening_step(centres, hertz, before_hz, opened, skip=100e-9, min_windows=10):
+    """Step (ppm) at skip after the switch opens, and the slope (ppm/s) over the rest of the run.
+
+    A straight line is fitted to the window frequencies from opened + skip to the end, relative
+    to before_hz, the frequency just before opening. The step is that line at opened + skip.
+    """
+    centres = np.asarray(centres, dtype=float)
+    hertz = np.asarray(hertz, dtype=float)
+    if centres.ndim != 1 or centres.shape != hertz.shape:
+        raise TuningError("opening step needs a frequency for each window centre")
+    kept = centres >= opened + skip
+    if np.count_nonzero(kept) < min_windows:
+        raise TuningError(f"fewer than {min_windows} windows later than {skip:g} s after opening")
+    if not np.all(np.isfinite(hertz[kept])):
+        raise TuningError("a window after opening holds no frequency; the oscillator stopped")
+    slope, step = np.polyfit(centres[kept] - opened - skip, error_ppm(hertz[kept], before_hz), 1)
+    return float(step), float(slope)

@@ -211,3 +211,232 @@ def test_bench_needs_its_netlist(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(bench.BenchError):
         bench.corner_settings()
+
+
+# Control input load
+
+def series_rc(farad, ohm, hertz=1e6):
+    return ohm + 1 / (2j * math.pi * hertz * farad)
+
+
+def test_input_load_known_series_rc():
+    voltage = 0.8 + 0.1j
+    current = voltage / series_rc(1.7e-12, 770.0)
+    farad, ohm = tuning.input_load(1e6, voltage, current)
+    assert farad == pytest.approx(1.7e-12, rel=1e-9)
+    assert ohm == pytest.approx(770.0, rel=1e-9)
+    # Twice the capacitance reads twice, not the same
+    assert tuning.input_load(1e6, 1.0, 1 / series_rc(3.4e-12, 770.0))[0] == pytest.approx(3.4e-12, rel=1e-9)
+
+
+def test_input_load_swapped_current_fails():
+    with pytest.raises(tuning.TuningError):
+        tuning.input_load(1e6, 1.0, -1 / series_rc(1.7e-12, 770.0))
+
+
+@pytest.mark.parametrize("hertz, voltage, current", [
+    (1e6, 1.0, 0.0),
+    (0.0, 1.0, 1e-5j),
+    (1e6, float("nan"), 1e-5j),
+    (1e6, "garbled", 1e-5j),
+    (1e6, 1.0, 1e-5),
+])
+def test_input_load_garbled_fails(hertz, voltage, current):
+    with pytest.raises(tuning.TuningError):
+        tuning.input_load(hertz, voltage, current)
+
+
+# Settling, pushing and opening from a swept waveform
+
+def chirp(profile, stop, amplitude=0.6, rate=25, nominal=3.0e9):
+    """Sine whose frequency follows profile(time), sampled rate times a cycle."""
+    time = np.arange(0.0, stop, 1 / (nominal * rate))
+    hertz = profile(time)
+    phase = np.concatenate([[0.0], np.cumsum(math.pi * (hertz[1:] + hertz[:-1]) * np.diff(time))])
+    return time, amplitude * np.sin(phase + 0.3)
+
+
+def settling(time, start_ppm, tau=40e-9, final=3.0e9):
+    return final * (1 + 1e-6 * start_ppm * np.exp(-time / tau))
+
+
+@pytest.mark.parametrize("start_ppm", [-400.0, 400.0])
+def test_settling_time_of_known_exponential(start_ppm):
+    # 400 ppm decaying with 40 ns is inside 100 ppm after 40 ns * ln 4
+    time, value = chirp(lambda t: settling(t, start_ppm), 400e-9)
+    centres = np.arange(5e-9, 395e-9, 1e-9)
+    hertz = tuning.window_frequencies(time, value, centres, 10e-9, 0.2)
+    assert tuning.settling_time(centres, hertz, 3.0e9, 100) == pytest.approx(40e-9 * math.log(4), abs=1.5e-9)
+    check = tuning.window_frequencies(time, value, [200e-9], 10e-9, 0.2)
+    assert tuning.error_ppm(check, 3.0e9)[0] == pytest.approx(start_ppm * math.exp(-5), abs=0.5)
+
+
+def test_settling_counts_a_silent_start_as_unsettled():
+    time, value = chirp(lambda t: np.full_like(t, 3.0e9), 200e-9)
+    value[time < 30e-9] = 0.0
+    centres = np.arange(5e-9, 195e-9, 1e-9)
+    hertz = tuning.window_frequencies(time, value, centres, 10e-9, 0.2)
+    assert np.isnan(hertz[0])
+    assert tuning.settling_time(centres, hertz, 3.0e9, 100) == pytest.approx(35e-9, abs=1.5e-9)
+
+
+def test_settling_that_never_ends_fails():
+    centres = np.arange(5e-9, 100e-9, 1e-9)
+    hertz = 3.0e9 * (1 + 150e-6 * np.ones_like(centres))
+    with pytest.raises(tuning.TuningError):
+        tuning.settling_time(centres, hertz, 3.0e9, 100)
+    with pytest.raises(tuning.TuningError):
+        tuning.settling_time(centres, hertz[:-1], 3.0e9, 100)
+    with pytest.raises(tuning.TuningError):
+        tuning.settling_time(centres, hertz, float("nan"), 100)
+
+
+def test_window_outside_waveform_fails():
+    time, value = sine(3.0e9, cycles=30)
+    with pytest.raises(tuning.TuningError):
+        tuning.window_frequencies(time, value, [time[-1]], 2e-9)
+
+
+def test_pushing_sign_and_size():
+    # 2 MHz over 60 mV
+    assert tuning.pushing(2.999e9, 3.001e9, 0.03) == pytest.approx(2e6 / 0.06)
+    assert tuning.pushing(3.001e9, 2.999e9, 0.03) == pytest.approx(-2e6 / 0.06)
+
+
+@pytest.mark.parametrize("values", [(2.999e9, 3.001e9, 0.0), (float("nan"), 3.001e9, 0.03), (-3e9, 3.001e9, 0.03)])
+def test_pushing_garbled_fails(values):
+    with pytest.raises(tuning.TuningError):
+        tuning.pushing(*values)
+
+
+@pytest.mark.parametrize("step, slope", [(20.0, -10e6), (-35.0, 25e6)])
+def test_opening_step_and_slope(step, slope):
+    opened, before = 1e-6, 3.0e9
+    centres = np.arange(opened + 5e-9, opened + 1e-6, 5e-9)
+    late = centres - opened
+    ppm = step + slope * late
+    # A kick in the first 100 ns must not count
+    ppm[late < 100e-9] += 300.0
+    hertz = before * (1 + 1e-6 * ppm)
+    found_step, found_slope = tuning.opening_step(centres, hertz, before, opened, skip=100e-9)
+    assert found_step == pytest.approx(step + slope * 100e-9, abs=1e-6)
+    assert found_slope == pytest.approx(slope, rel=1e-6)
+
+
+def test_opening_step_needs_frequencies():
+    centres = np.arange(5e-9, 1e-6, 5e-9)
+    hertz = np.full_like(centres, 3.0e9)
+    hertz[-1] = np.nan
+    with pytest.raises(tuning.TuningError):
+        tuning.opening_step(centres, hertz, 3.0e9, 0.0)
+    with pytest.raises(tuning.TuningError):
+        tuning.opening_step(centres[:20], hertz[:20], 3.0e9, 0.0)
+
+
+# Lock run of the bench
+
+def pwl_level(text, time):
+    pairs = [float(value) for value in text[len("pwl("):-1].split()]
+    return float(np.interp(time, pairs[0::2], pairs[1::2]))
+
+
+def test_bench_lock_sources_step_in_order():
+    bench = bench_module()
+    times = bench.lock_times()
+    sources = bench.lock_sources(1.2)
+    tail, settle, supply = sources["tail_source"], sources["settle_source"], sources["supply_source"]
+
+    # Steady through the settling part
+    for time in (0.0, times["tail_high"] - 1e-9):
+        assert (pwl_level(tail, time), pwl_level(settle, time), pwl_level(supply, time)) == (0.0, 1.2, 1.2)
+
+    # Tail current up, then down, then off with the switch still closed
+    assert pwl_level(tail, times["tail_low"] - 1e-9) == pytest.approx(bench.TAIL_TEST)
+    assert pwl_level(tail, times["tail_zero"] - 1e-9) == pytest.approx(-bench.TAIL_TEST)
+    assert pwl_level(tail, times["opened"] - 1e-9) == 0.0
+    assert pwl_level(settle, times["opened"] - 1e-9) == 1.2
+
+    # Settle falls to open the switch and rises again before the supply steps
+    assert pwl_level(settle, times["opened"] + 1e-9) == 0.0
+    assert pwl_level(settle, times["closed"] - 1e-9) == 0.0
+    assert pwl_level(settle, times["closed"] + 1e-9) == 1.2
+    assert pwl_level(supply, times["closed"] - 1e-9) == 1.2
+    assert pwl_level(supply, times["supply_low"] - 1e-9) == pytest.approx(1.2 + bench.SUPPLY_TEST)
+    assert pwl_level(supply, times["stop"]) == pytest.approx(1.2 - bench.SUPPLY_TEST)
+
+
+def test_bench_reads_input_loads_from_log():
+    bench = bench_module()
+    current = 1 / series_rc(1.7e-12, 770.0)
+    log = "\n".join(["tail_node_v = 7.7e-01", "load_lock_vre = 1.0", "load_lock_vim = 0.0",
+                     f"load_lock_ire = {current.real:.10e}", f"load_lock_iim = {current.imag:.10e}"])
+    farad, ohm = bench.input_loads(log, ["lock"])["lock"]
+    assert farad == pytest.approx(1.7e-12, rel=1e-6)
+    assert ohm == pytest.approx(770.0, rel=1e-3)
+    bench.tail_node_check(log, 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.input_loads(log, ["lock", "030"])
+    with pytest.raises(bench.BenchError):
+        bench.input_loads(log.replace(f"{current.imag:.10e}", f"{-current.imag:.10e}"), ["lock"])
+
+
+@pytest.mark.parametrize("log", ["tail_node_v = 0.0", "tail_node_v = 1.5", "no figures"])
+def test_bench_rejects_loose_tail_node(log):
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.tail_node_check(log, 1.2)
+
+
+def test_bench_corner_temperature(tmp_path):
+    bench = bench_module()
+    header = tmp_path / "header.spice"
+    header.write_text("* corner slow\n.temp 125\n.param vdd=1.14\n")
+    assert bench.corner_temperature(header) == 125.0
+    header.write_text("* corner slow\n.param vdd=1.14\n")
+    assert bench.corner_temperature(header) is None
+
+
+def lock_profile(times, tail_gain=-80e9, supply_gain=-60e6, step_ppm=20.0, slope=-10e6, nominal=3.0e9):
+    """Frequency of a made-up lock run with known settling, pushing and opening."""
+    def profile(time):
+        hertz = settling(time, -400.0, final=nominal)
+        tail = (time >= times["tail_high"]) & (time < times["tail_zero"])
+        hertz[tail] = nominal + tail_gain * np.where(time[tail] < times["tail_low"], 22e-6, -22e-6)
+        opened = (time >= times["opened"]) & (time < times["closed"])
+        hertz[opened] = nominal * (1 + 1e-6 * (step_ppm + slope * (time[opened] - times["opened"])))
+        steps = time >= times["closed"]
+        hertz[steps] = nominal + supply_gain * np.where(time[steps] < times["supply_low"], 0.03, -0.03)
+        return hertz
+    return profile
+
+
+def test_bench_lock_figures_known_answers(tmp_path):
+    bench = bench_module()
+    times = bench.lock_times()
+    time, value = chirp(lock_profile(times), times["stop"] + 1e-10)
+    path = tmp_path / "lock.txt"
+    np.savetxt(path, np.column_stack([time, value, np.full_like(time, -2e-3)]), header="time diff supply",
+               comments="")
+    figures, series, _ = bench.lock_figures(path, 1.2)
+    assert figures["settle_s"] == pytest.approx(40e-9 * math.log(4), abs=1.5e-9)
+    assert figures["settle_check_ppm"] == pytest.approx(-400 * math.exp(-5), abs=0.5)
+    assert figures["tail_pushing_hz_per_a"] == pytest.approx(-80e9, rel=1e-2)
+    assert figures["supply_pushing_hz_per_v"] == pytest.approx(-60e6, rel=1e-2)
+    assert figures["open_step_ppm"] == pytest.approx(20.0 - 10e6 * 100e-9, abs=0.3)
+    assert figures["open_drift_ppm_per_s"] == pytest.approx(-10e6, rel=0.03)
+    assert series["settle_ppm"][0][1] is None or abs(series["settle_ppm"][0][1]) > 100
+
+
+def test_bench_lock_figures_reject_short_or_garbled_run(tmp_path):
+    bench = bench_module()
+    times = bench.lock_times()
+    time, value = chirp(lock_profile(times), times["closed"])
+    path = tmp_path / "lock.txt"
+    np.savetxt(path, np.column_stack([time, value, np.full_like(time, -2e-3)]), header="time diff supply",
+               comments="")
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures(path, 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures(CASES / "vco_point_garbled.txt", 1.2)
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures(CASES / "vco_point_missing.txt", 1.2)

@@ -3,7 +3,7 @@
 The oscillator is a complementary cross-coupled LC oscillator at 3.0 GHz. An NMOS pair and a PMOS pair share the tank, and the PMOS pair's sources are fed from a PMOS tail source (vco_tail). The tank holds the coil, two inversion-mode PMOS varactors and a 3-bit switched cap_cmim bank. spice/vco.spice ties the three parts together:
 
 ```
-.subckt vco vdd vss vbp vctrl band0 band1 band2 outp outn
+.subckt vco vdd vss vbn settle vctrl band0 band1 band2 outp outn
 ```
 
 The coil is the project's differential pi model in spice/coil.spice, because the kit has no inductor model. It stays outside the drawn core (cells/vco_core.sch). The series resistance sets Q = 10 at 3 GHz and 25 C and follows the top metal's temperature coefficient (tc1 = 0.37 %/K, referred to 25 C). Each port has an oxide capacitance of 40 fF into 400 Ohm and 15 fF of substrate. Those branches are estimates, and they bring the whole model's Q at 3 GHz to 9.4 at 25 C, 7.0 at 125 C and 12.3 at -40 C (2.35 nH, ngspice ac).
@@ -13,8 +13,9 @@ The coil is the project's differential pi model in spice/coil.spice, because the
 | port | direction | meaning |
 |---|---|---|
 | vdd, vss | supply | 1.2 V |
-| vbp | in | bias_cgm PMOS gate (20 uA in 4u/1u) |
-| vctrl | in | control voltage, 0.3 to 0.8 V; frequency rises with it |
+| vbn | in | bias_cgm NMOS gate (20 uA in 2u/1u) |
+| settle | in | CMOS; high closes the tail filter's fast-settle switch |
+| vctrl | in | control voltage, 0.3 to 0.8 V; frequency falls as it rises |
 | band0, band1, band2 | in | CMOS bank code, band0 the LSB |
 | outp, outn | out | tank nodes, about 1.3 V peak-to-peak differential |
 
@@ -22,11 +23,15 @@ A bank bit that is high switches its capacitance in, so frequency falls as the c
 
 ## Design
 
-The varactors are sg13_lv_pmos devices in rfmode=1, with source, drain and well tied to vvar. vvar is 0.775 vdd, from an rppd divider with a 3.75 pF bypass. Each gate is AC-coupled to its tank node through a 4 pF cap_cmim and biased from vctrl through 1.5 kOhm of rppd. As vctrl rises the varactor leaves inversion, its capacitance falls and the frequency rises. sg13g2_svaricap is not used, because it stops a transient above 50 C.
+The varactors are sg13_lv_pmos devices in rfmode=1 whose source, drain and well are tied to vctrl. Each gate is AC-coupled to its tank node through a 4 pF cap_cmim and held at vss through 1.5 kOhm of rppd. As vctrl rises the gate falls further below the channel, the varactor goes deeper into inversion, its capacitance rises and the frequency falls. The loop therefore crosses up and down into the pump at the top level. With the gates on vss there is no bias divider whose noise would reach the varactors at full Kvco, and none that follows the supply. sg13g2_svaricap is not used, because it stops a transient above 50 C.
+
+The control input carries the varactors' channel and well, about 1.7 pF behind 0.77 kOhm at the typical lock point (ac run at code 4 and 0.544 V, 22 December 05:05 UTC). The first cut put the gates on vctrl through their coupling caps, and vctrl then carried 9.2 pF behind 0.82 kOhm, which pulled the filter's third pole down to 1.2 MHz. The filter's R3 and C3 are chosen with the lighter load (doc/notes/pump.md).
 
 Each bank bit is a cap_cmim on each side with an sg13_lv_nmos switch between them. A kit inverter drives 10 kOhm of rppd to each side, so an off branch sits at vdd and its junctions stay reverse biased under the swing, and an on branch sits at vss.
 
-vco_tail mirrors bias_cgm's 4u/1u PMOS reference 110 times (2.2 mA). Its gate is filtered by 26 kOhm of rppd into 3.75 pF to vdd and the tail's own gate capacitance of about 5 pF (near 0.7 MHz).
+vco_tail has a reference of its own. An NMOS mirror copies bias_cgm's unit current 20 times into a PMOS diode (400 uA), and the 440u/1u tail copies the diode 5.5 times (about 2.2 mA). The tail's gate is filtered by 300 kOhm of rppd into a thick-oxide PMOS gate cap of 74 to 115 pF over the corners (about 100 pF at typical), which puts the corner near 5 kHz. At 1 MHz the filter resistor's noise then reaches the tail about 11 dB below the tail's own, and the reference's and bias_cgm's noise about 45 dB below what it was through the first cut's 0.7 MHz filter.
+
+A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of 0.46 kOhm) then drives the gate cap with a time constant of about 50 ns, so the oscillator is within 100 ppm of its final frequency well inside 200 ns of its start (-53, -51 and -19 ppm at 200 ns at typical, slow and fast, in transients at each corner's lock point with the settle switch closed). When settle opens, the gate moves by the tail's own gate leakage across the filter resistor (about 2.5 nA, or 0.75 mV) and by the switch's charge injection, and it settles with the filter's 30 us time constant. A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (3.1 fF/um2, no gate current in the model).
 
 The sizes start from the linear program's report in doc/notes/vco_sizing.md (run of 22:38 UTC). The pairs, their length, the varactor length and bias, and the switch-to-cap ratio are the program's. The tail, the coil, the varactor and the bank were changed after simulation, and the schematic says so beside each device:
 
@@ -35,6 +40,8 @@ The sizes start from the linear program's report in doc/notes/vco_sizing.md (run
 | NMOS pair, each | 146.8u / 0.18u, 73 fingers | same | |
 | PMOS pair, each | 293.7u / 0.18u, 147 fingers | same | |
 | tail | 440u / 1u, 44 fingers (2.2 mA) | 3.04 mA | at 3.04 mA the swing neared 2 V, and the pairs' capacitance in deep triode put the fast corner lowest, with 16 % overlap |
+| tail reference | 80u / 1u diode, 400 uA | none | 1/gm of 0.46 kOhm settles the gate cap in about 50 ns while settle is high |
+| tail gate filter | 300 kOhm rppd, 1600u / 20u thick-oxide PMOS | none | corner near 5 kHz with the resistor's noise about 11 dB under the tail's own at 1 MHz |
 | coil | 2.35 nH | 2.8 nH | the pairs' large-signal capacitance is about 20 % above the program's small-signal figure, and 2.8 nH ran at 2.66 to 2.97 GHz |
 | varactor, each | 214.7u / 0.3u, 107 fingers | 92.1u | the program's width gave 70 MHz bands (Kvco near 140 MHz/V) |
 | coupling cap, each | 51.8 um square (4.0 pF) | 1.92 pF | kept near five times the varactor |
@@ -88,7 +95,7 @@ Every corner meets the specification's coverage and overlap (2.93 to 3.07 GHz, 3
 
 Start-up loop gain. The program reports gm/G = 3.99 at slow, but the bench measures 1.90 at slow (2.64 at typical and 3.12 at fast), worst at code 7. At slow and code 7 the bench finds (gmn + gmp)/2 = 10.7 mS and G = 5.6 mS, where the program has about 15.2 mS and 3.8 mS. The program takes gm at 3.04 mA with 0.1 V across the tail, but at the balanced point the tail is in triode and the pairs pass much less. G is higher because of the bias resistors, the divider loads and the smaller coil. Every transient at every corner starts and reaches full swing, but the plan's constraint (gm/G of at least 3 at slow) is not met, and no fix within the headroom was found.
 
-Temperature drift. With code and vctrl held, the frequency moves by +47 MHz at -40 C and -86 MHz at 125 C at typical, against about 17 MHz of band margin in the plan. The main cause is the tail current, which follows bias_cgm upward with temperature and raises the swing, and the pairs' and varactors' capacitance grows with the swing. An earlier revision (2.25 nH, 800u tail) with an ideal 20 uA bias drifted the other way, -32 MHz cold and +15 MHz hot, so a tail reference with a smaller temperature coefficient than bias_cgm's should cancel much of it. Until then, a code chosen at one end of the temperature range can run out of control range at the other, and the loop then relies on its loss-of-lock restart to choose again.
+Temperature drift. With code and vctrl held, the frequency moves by +40 MHz at -40 C and -87 MHz at 125 C at typical (-83 and -88 MHz hot at slow and fast), against about 17 MHz of band margin in the plan (`benches/vco_tuning.py`, 22 December 05:10 to 05:17 UTC, with the tail's own reference). The first cut moved +47 and -86 MHz. The main cause is the tail current, which follows bias_cgm upward with temperature and raises the swing, and the pairs' and varactors' capacitance grows with the swing. An earlier revision (2.25 nH, 800u tail) with an ideal 20 uA bias drifted the other way, -32 MHz cold and +15 MHz hot, so a tail reference with a smaller temperature coefficient than bias_cgm's should cancel much of it. Until then, a code chosen at one end of the temperature range can run out of control range at the other, and the loop then relies on its loss-of-lock restart to choose again.
 
 The crossings were run once on this design with the bench's previous version, which started every code from its operating point and measured after 100 ns, and so read 20 to 30 MHz low. Both meet the coverage and overlap rows:
 
@@ -100,6 +107,103 @@ The crossings were run once on this design with the bench's previous version, wh
 The high edge at fast and hot has the least margin (62 MHz), which the extracted core's extra capacitance will take from.
 
 Not run yet: the extracted core, supply pushing, and phase noise, which the vco_noise bench estimates.
+
+## Phase noise
+
+benches/vco_noise.py estimates the oscillator's phase noise at 1 MHz offset for the row vco_phase_noise (at most -106 dBc/Hz). ngspice has no periodic noise analysis, so the figure is an estimate. It combines the impulse sensitivity found by charge kicks, the frequency pushing measured with small test currents, and .noise device noise at the cycle's operating points. Every figure below comes from the schematic with estimated wire loads, because nothing is drawn yet.
+
+You run the bench with `make vco-noise CORNER=typical|slow|fast`, and signoff runs it at each corner. It writes its decks and logs into build/run/vco_noise-CORNER/ (or $SIGNOFF_DIR). `make test-sizing` runs its tests.
+
+### Bench
+
+Each deck holds one or more copies of the oscillator. A copy has its own bias_cgm, kit inverters for the bank code and for settle, vctrl from a source through 59 Ohm of rppd with 2.4 pF, and the tuning bench's two divider loads on each tank node. Settle is low, so the tail filter's switch is open as in lock. Every deck starts from the DC operating point, which is already the settled state of the tail filter, because its 100 pF would need tens of microseconds from any other start. The bench flattens vco_core into each copy so that it can reach the varactor gates and the bank nodes.
+
+The bench finds the lock point and then measures there, in four steps:
+
+1. Two copies at the guess below, 30 mV either side, run 40 ns at 50 steps a cycle. Their frequencies over the last 10 ns are carried over to the kick run's 200 steps a cycle with the trapezoidal rule's known frequency error, (2 pi f h)^2 / 12, and vctrl for 3.000 GHz is interpolated between them. When the guess misses, a second run is aimed by the measured slope, and it moves to the next code beyond the 0.3 to 0.8 V range.
+2. Eight copies at the lock point run 35 ns at 50 steps a cycle, each with a constant test current from the operating point on. The test currents are 20 uA each way into the tail node, 3.3 uA each way into both varactor gates (about 5 mV), and 5 uA into both nodes of one bank bit. Each copy's frequency over the last 10 ns, less the undisturbed copy's, gives the pushing in Hz/A. The tail and gate readings must bend by less than 20 % of their span.
+3. Three copies run 60 ns and then 149 cycles at 1.67 ps steps. One stays undisturbed, one takes 20 kicks of 20 fC at outp and one 20 kicks at the tail node. The kicks are seven cycles apart, and each falls 1/20 of a cycle later in the cycle than the one before. Each phase shift is read against the undisturbed copy four cycles after the kick, which cancels the drift that the copies share. The remaining drift must also be small, so the change of frequency over the kick window, taken as phase over one kick's seven cycles, must stay under 10 % of the tank kicks' rms phase shift.
+4. Each pair device and the tail device are held alone at 32 points of the last cycle for .noise at 1 MHz and 1 GHz, which separates flicker from white noise. A second deck takes .noise of three networks and lists each device's part. The tail with its reference and bias_cgm, with the tail node held at its mean voltage in the cycle, gives the tail current's Norton noise at 1 MHz. The core without its pairs, with the tank nodes held at their means, gives the Norton noise at each varactor gate and bank node at 1 MHz. The core without its pairs but with the coil gives the tank's differential Norton noise at the first five harmonics.
+
+| corner | code | vctrl guess |
+|---|---|---|
+| typical | 4 | 0.53 V |
+| slow | 4 | 0.51 V |
+| fast | 3 | 0.49 V |
+
+Each source reaches the phase by its own path:
+
+| source | path |
+|---|---|
+| NMOS and PMOS pairs | noise over the cycle through the tank's sensitivity (for the PMOS, the tank's less the tail node's), flicker through its mean |
+| tail XM1 | noise at 1 MHz through the tail pushing, noise at the harmonics through the tail node's sensitivity |
+| XMR, XMD, XRF, XMC, settle switch, bias_cgm | their part of the tail current's noise at 1 MHz through the tail pushing |
+| XRGP, XRGN, varactors | noise at each gate at 1 MHz through half of the gates' pushing, and loading of the tank at the harmonics |
+| bank resistors, switches and inverters | noise at each bank node at 1 MHz through half of that bit's pushing, and loading of the tank |
+| coil | loading of the tank |
+
+A slow source adds L(f) = (K i_n)^2 / (2 f^2), where K is the pushing at its node in Hz/A and i_n its Norton current density at 1 MHz. A source across the tank adds the sum over n of P_n S_n / (2 (2 pi f)^2), where P_n is the power in the n-th harmonic of the differential sensitivity s(phi) - s(phi + pi) and S_n the source's density at the n-th harmonic. The tail's harmonic part leaves out its own baseband term, because the pushing already counts it.
+
+The estimate leaves out the divider loads and the vctrl source, which belong to the bench, and the supply and the loop. The varactors and the bank are taken at their mean bias for their tank loading, and the tank nodes' common-mode sensitivity is neglected for the core's passive parts.
+
+| figure | meaning |
+|---|---|
+| pn_1mhz_dbc | phase noise at 1 MHz offset, every source |
+| freq_ghz, lock_code, lock_vctrl_v | frequency of the kick run's undisturbed copy, and the code and vctrl used |
+| kvco_lock_mhz_per_v | slope between the lock search's two copies |
+| swing_v | differential peak-to-peak over the kick window, as the tuning bench takes it |
+| tail_pushing_mhz_per_ma | tail pushing K_I from the test currents |
+| isf_tail_pushing_mhz_per_ma | the same from the mean of the tail node's kick sensitivity, as a check |
+| gate_pushing_mhz_per_v, bankN_pushing_mhz_per_ma | pushing of one varactor gate in MHz/V, and of each bank bit |
+| tail_noise_pa_rthz | Norton noise of the tail current at 1 MHz |
+| pn_tail_path_dbc, pn_gate_path_dbc | phase noise through the tail pushing and through the gates' pushing |
+| drift_ppm, drift_share_pct | frequency change over the kick window, and its phase as a share of the kicks' |
+| share_SOURCE_pct | each source's share of pn_1mhz_dbc; share_pair_flicker_pct is the pairs' flicker |
+| run_seconds | wall time of the whole bench |
+
+The bench exits non-zero when ngspice fails or prints an error, a result is missing or garbled, no code reaches 3.000 GHz, the kick run reads more than 2 MHz from it, a pushing reading bends, the kicks leave more than pi/4 of the cycle unsampled or drift too much, or a noise plot's devices do not add up to its total.
+
+### Phase-noise results
+
+The figures come from benches/vco_noise.py at each corner, run one after another on 22 December (typical 06:04 to 06:08 UTC, slow 06:08 to 06:11 UTC, fast 06:11 to 06:15 UTC) while five or six other simulations shared the eight cores. They are estimates from the impulse sensitivity, the measured pushing and device noise, on the schematic.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| pn_1mhz_dbc | -110.65 | -111.62 | -107.30 |
+| freq_ghz | 3.0004 | 3.0005 | 3.0004 |
+| lock_code, lock_vctrl_v | 4, 0.5342 | 4, 0.5077 | 3, 0.4861 |
+| kvco_lock_mhz_per_v | -334.3 | -419.3 | -219.1 |
+| swing_v | 1.385 | 1.268 | 1.524 |
+| tail_pushing_mhz_per_ma | -90.08 | -49.73 | -138.76 |
+| isf_tail_pushing_mhz_per_ma | -87.28 | -48.51 | -141.72 |
+| gate_pushing_mhz_per_v | 171.5 | 212.7 | 110.5 |
+| tail_noise_pa_rthz | 35.05 | 31.76 | 40.17 |
+| pn_tail_path_dbc | -113.02 | -119.04 | -108.09 |
+| pn_gate_path_dbc | -121.65 | -117.94 | -126.96 |
+| drift_share_pct | 1.3 | 4.8 | 0.3 |
+| run_seconds | 218 | 211 | 206 |
+
+| share (%) | typical | slow | fast |
+|---|---|---|---|
+| tail (XM1) | 32.28 | 15.45 | 31.38 |
+| XMC (tail filter cap) | 27.78 | 5.34 | 50.64 |
+| gate resistors | 8.61 | 24.27 | 1.41 |
+| NMOS pair | 8.25 | 12.91 | 3.39 |
+| PMOS pair | 8.06 | 18.35 | 3.52 |
+| coil | 6.43 | 13.16 | 2.23 |
+| varactors | 6.24 | 9.13 | 2.94 |
+| bias_cgm | 1.03 | 0.18 | 2.48 |
+| XRF | 0.79 | 0.17 | 1.88 |
+| bank resistors | 0.26 | 0.39 | 0.06 |
+| bank switches | 0.24 | 0.60 | 0.06 |
+| XMR, XMD, settle switch, bank inverters and caps, coupling caps | under 0.05 | under 0.05 | under 0.05 |
+| pairs' flicker (within the pairs' shares) | 0.53 | 0.74 | 0.33 |
+
+Every corner meets the row, fast with the least margin (1.3 dB). At typical and fast the tail current's noise at 1 MHz dominates, about equally from XM1 itself and from its gate cap XMC, and fast has the largest tail pushing. At slow the tail pushing is small and the varactor gates lead, because Kvco is highest there.
+
+bias_cgm now reaches the phase at about -130 dBc/Hz at typical (-123 dBc/Hz at fast), where the review's hand figure for the first cut was -91 dBc/Hz, because the tail's gate is filtered near 5 kHz. XMR and XMD stay at 0.01 % or less for the same reason. XMC is the largest single part behind the tail. Its .noise is PSP's induced gate noise, which at 1 MHz gives its gate 4.8e-18 V^2/Hz at typical, as much as about 290 Ohm in series with its 102 pF. The model's own ac admittance shows only 22 Ohm there, but a hand estimate of the distributed channel resistance of its 20 um fingers in moderate inversion gives about 200 Ohm, so the noise is taken as the model gives it (an ac and .noise run of XMC alone at typical, 22 December 05:40 UTC). A gate cap with shorter fingers would cut this share.
+
+The kicks agree with the pushing. The mean of the tail node's kick sensitivity is within 4 % of the pushing from the test currents at every corner. A check run of the same bench at typical with 10 fC kicks (22 December, 05:59 to 06:03 UTC) gave -110.61 dBc/Hz, against -110.65 dBc/Hz with 20 fC in the typical run above, so the kicks are small enough.
 
 ## Design failures
 
@@ -114,6 +218,9 @@ Not run yet: the extracted core, supply pushing, and phase noise, which the vco_
 | a dying oscillation gave a frequency | zero crossings alone were counted | the last quarter of each window must swing 0.2 V |
 | a stale tuning.json could outlive a failed run | the file was only written on success | the bench deletes it first |
 | program's start-up margin not seen | see Open points | none yet |
+| control input loaded the loop filter with 9.2 pF behind 0.82 kOhm (peaking 4 to 5.5 dB) | the varactor gates sat on vctrl through 1.5 kOhm, so vctrl carried both 4 pF coupling caps | varactor well on vctrl and gates held at vss, 1.7 pF; R3 and C3 re-chosen; pump sense crossed at the top level |
+| frequency crept for about 1.7 us after start (370 ns time constant) and the tail's bias put phase noise near -91 dBc/Hz | the tail copied bias_cgm 110 times through a 0.7 MHz filter, and its gate charge returned slowly through that filter and bias_cgm's diode | own 400 uA reference, 300 kOhm and 100 pF gate filter, fast-settle switch driven by the diode |
+| tail gate 24 mV off its reference with the settle switch open | a thin-oxide MOS gate cap leaked about 40 nA across the 600 kOhm filter resistor then tried | thick-oxide gate cap and 300 kOhm; the tail's own gate leakage still moves the gate about 0.75 mV |
 
 ## Run times
 
