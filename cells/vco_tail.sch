@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l25 lab=vbpf}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l27 lab=vtail}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l28 lab=vdd}
-T {2.2 mA, under the vco_lp 3.04 mA to keep the swing out of deep triode; its gate leaks about 2.5 nA, so the gate moves 0.75 mV when settle opens} 880 60 0 0 0.15 0.15 {}
+T {2.2 mA, under the vco_lp 3.04 mA to keep the swing out of deep triode; its DC gate leakage of 2.5 to 4 nA moves the gate about 1 mV when settle opens} 880 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l29 lab=vtail}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l30 lab=vss}

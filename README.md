@@ -17,26 +17,30 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as `signoff sim signoff/taffrail.toml BENCH` printed them at each corner (runs of 22 December, 00:44 to 00:58 UTC), except where a row says otherwise. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function and .noise device noise, and the spurs are estimates from the detector and pump bench.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each). Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.825 GHz | typical | met |
-| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.247 GHz | fast | met |
-| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 44.6 % | fast | met |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.1 dBc/Hz | fast | met (estimate) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -117.4 dBc | slow | met (estimate) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -104.4 dBc | fast | met (estimate) |
-| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 17.0 degrees | fast | missed, pending |
-| divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | typical, slow | met there; fast finds no operating point, pending |
-| pump correction sign (`cycles.correction_sign`) | 1 | 1 | typical, slow | met there; fast as above, pending |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 7.74 mW | typical | met (run of 22 December, 01:40 UTC, `signoff sim ... cycles`) |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | | typical | not met yet, pending |
+| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.798 GHz | typical | met |
+| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.194 GHz | fast | met |
+| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 34.3 % | fast | met |
+| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -107.3 dBc/Hz | fast | met (estimate) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.0 dBc | slow | met (estimate) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.3 dBc | fast | met (estimate) |
+| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 17.0 degrees | fast | missed, pending (first-cut runs of 22 December, 00:44 to 00:58 UTC; the output path has not changed since) |
+| divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
+| pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 6.88 mW | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | LOOP_FIGURES | typical | LOOP_STATUS |
 | jitter, bandwidth, peaking, triangle error, model agreement | | | | the model is not built yet, pending |
 | lock at every corner from the settling run | | | | not built yet, pending |
 | logic bench and flow | | | | not built yet, pending |
 
-The whole transistor loop has not locked yet. The oscillator's frequency keeps rising for hundreds of nanoseconds after it starts, because the tail's gate charge returns slowly through its filter and the bias, and the loop can't hold 50 ps while it lasts. `doc/img/lock_transient.png` shows the loop with every block as its behavioural stand-in, which locks from a 560 ps start. `doc/notes/loop.md` records the transistor runs.
+LOOP_TEXT
+
+The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 109 to 148 ns after it starts. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R28) give the details.
+
+![tuning curves at typical](doc/img/vco_tuning.png)
 
 Only a row that `signoff run` reports as met is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
@@ -48,10 +52,10 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, and `doc/img/lock_transient.png` (about 76 minutes; it does not lock yet) |
+| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 80 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`.
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 90 minutes (`doc/notes/ci.md`).
 
 ## Layout of the project
 

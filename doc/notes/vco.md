@@ -31,7 +31,7 @@ Each bank bit is a cap_cmim on each side with an sg13_lv_nmos switch between the
 
 vco_tail has a reference of its own. An NMOS mirror copies bias_cgm's unit current 20 times into a PMOS diode (400 uA), and the 440u/1u tail copies the diode 5.5 times (about 2.2 mA). The tail's gate is filtered by 300 kOhm of rppd into a thick-oxide PMOS gate cap of 74 to 115 pF over the corners (about 100 pF at typical), which puts the corner near 5 kHz. At 1 MHz the filter resistor's noise then reaches the tail about 11 dB below the tail's own, and the reference's and bias_cgm's noise about 45 dB below what it was through the first cut's 0.7 MHz filter.
 
-A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of 0.46 kOhm) then drives the gate cap with a time constant of about 50 ns, so the oscillator is within 100 ppm of its final frequency well inside 200 ns of its start (-53, -51 and -19 ppm at 200 ns at typical, slow and fast, in transients at each corner's lock point with the settle switch closed). When settle opens, the gate moves by the tail's own gate leakage across the filter resistor (about 2.5 nA, or 0.75 mV) and by the switch's charge injection, and it settles with the filter's 30 us time constant. A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (3.1 fF/um2, no gate current in the model).
+A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of 0.46 kOhm) then drives the gate cap with a time constant of about 50 ns, so the oscillator is within 100 ppm of its final frequency well inside 200 ns of its start (the tuning bench reads 109 to 148 ns, and -20 to -52 ppm at 200 ns, over the corners). When settle opens, the gate was expected to move only by the tail's DC gate leakage across the filter resistor (2.5 to 4 nA, about 1 mV) and by the switch's charge injection, settling with the filter's 30 us time constant. The tuning bench shows more than that: about 30 nA leaves the gate node while the oscillator runs, and the frequency falls about 100 ppm/us after the opening (see Tuning bench). That drift is an open point. A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (3.1 fF/um2, no gate current in the model).
 
 The sizes start from the linear program's report in doc/notes/vco_sizing.md (run of 22:38 UTC). The pairs, their length, the varactor length and bias, and the switch-to-cap ratio are the program's. The tail, the coil, the varactor and the bank were changed after simulation, and the schematic says so beside each device:
 
@@ -50,15 +50,43 @@ The sizes start from the linear program's report in doc/notes/vco_sizing.md (run
 
 ## Tuning bench
 
-You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to redraw doc/img/vco_tuning.png), or all three corners in turn with `make vco-tuning-corners`. `make test-tuning` runs the tests of taffrail/tuning.py.
+You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to redraw doc/img/vco_tuning.png), or all three corners in turn with `make vco-tuning-corners`. `make test-tuning` runs the tests of taffrail/tuning.py and of the bench's own timing and parsing.
 
-benches/vco_tuning.py writes its decks into build/run/vco_tuning-CORNER/ (or $SIGNOFF_DIR). The oscillator's bias comes from bias_cgm. The bank code comes from kit inverters, and vctrl from a source through 59 Ohm of rppd with 2.4 pF, as the loop filter's large capacitors hold it. Each tank node carries two 25 fF cap_cmim loads into 1 pF inputs held at mid-supply through 10 kOhm, which stand in for the two dividers. The oscillator alone is on vdd, so the power is its own.
+benches/vco_tuning.py writes its decks into build/run/vco_tuning-CORNER/ (or $SIGNOFF_DIR). The oscillator's vbn comes from bias_cgm, and settle is driven high through 1 kOhm, as the sequencer holds it through calibration. The bank code comes from kit inverters, and vctrl from a source through 59 Ohm of rppd with 2.4 pF, as the loop filter's large capacitors hold it. A 0 V source between that network and the vctrl pin carries the control input's current. Each tank node carries two 25 fF cap_cmim loads into 1 pF inputs held at mid-supply through 10 kOhm, which stand in for the two dividers. The oscillator alone is on vdd, so the power is its own.
 
-One transient visits every code at every control level. vctrl steps up through 0.3, 0.4, 0.5, 0.55, 0.6, 0.7 and 0.8 V on even codes and back down on odd ones, so no step is larger than 0.1 V. Each change has a 1 ns ramp on vctrl or on the inverters' inputs. The first step lasts 600 ns and the others 35 ns, and the frequency is taken from the rising zero crossings of outp - outn over the last 15 ns of each step. The time step is 6 ps, about 50 steps a cycle, with trap integration.
+The bench makes three ngspice runs (sweep, start-up and lock run) and prints the wall time of each part as it finishes. Every transient uses a 6 ps time step, about 50 steps a cycle, with trap integration, and takes frequency from the rising zero crossings of outp - outn.
 
-The long first step is there because the start disturbs the bias. At the balanced operating point the tail sits near triode, and when the oscillation pulls vtail down by about 0.16 V its gate charge moves onto the tail's filter and back into bias_cgm. vbp dips by about 10 mV and recovers over a few hundred ns, and the frequency creeps up with it. A run at typical, code 4 and 0.55 V read 3025.7 MHz from 85 to 100 ns and 3035.9 MHz from 285 to 300 ns, still rising by about 1 MHz every 20 ns. Within the one transient, a change of code or control level only needs the varactor gates to settle (about 7 ns). A first version that dropped vctrl from 0.8 to 0.3 V at each change of code read the 0.3 V points high.
+### Sweep
 
-A second deck takes the start-up loop gain of every code at vctrl = 0.55 V. It solves the balanced operating point, reads gm of one NMOS and one PMOS of the pairs, and finds the real part of the differential admittance at the small-signal resonance with an ac run. The tank conductance G is that real part plus (gmn + gmp)/2, and the figure is (gmn + gmp)/2G. A third deck holds the code and vctrl at the 3.000 GHz point and runs 200 ns at 25, -40 and 125 C with the corner's own models. Each of its readings still carries the start-up creep (15 to 20 MHz at 200 ns, checked at typical only), which is taken to cancel in the differences.
+One transient visits every code at every control level. vctrl steps up through 0.3, 0.4, 0.5, 0.55, 0.6, 0.7 and 0.8 V on even codes and back down on odd ones, so no step is larger than 0.1 V. Each change has a 1 ns ramp on vctrl or on the inverters' inputs. The first step lasts 300 ns, because the oscillator starts in it, and the others 35 ns. The frequency is taken over the last 15 ns of each step. With the tail's own reference the start is within 100 ppm after about 150 ns (settle_ns below), so 300 ns leaves a few tens of ppm on the first point. The step was 600 ns while the tail's bias took microseconds to recover, and the shorter step moved f_max_ghz at typical by 0.1 MHz. Within the one transient, a change of code or control level only needs the varactor gates to settle (about 7 ns). A first version that dropped vctrl from 0.8 to 0.3 V at each change of code read the 0.3 V points high.
+
+### Start-up gain
+
+A second deck takes the start-up loop gain of every code at vctrl = 0.55 V. It solves the balanced operating point, reads gm of one NMOS and one PMOS of the pairs, and finds the real part of the differential admittance at the small-signal resonance with an ac run. The tank conductance G is that real part plus (gmn + gmp)/2, and the figure is (gmn + gmp)/2G.
+
+### Lock run
+
+The third deck holds lock_code and lock_vctrl_v, the 3.000 GHz point of the sweep. It first runs ac at 1 MHz from the vctrl source, at lock_vctrl_v and at 0.3 and 0.8 V. The control input's impedance (the voltage at the pin over the probe's current) is reported as a series capacitance and resistance. This is the load at the balanced operating point, without oscillation.
+
+One transient of 2530 ns then runs the following sequence:
+
+| time (ns) | stimulus | measured over |
+|---|---|---|
+| 0 | start from the operating point with a 0.2 V differential kick, settle high | 10 ns windows from 0 to 800 ns against the mean of 750 to 800 ns |
+| 800 | +22 uA test current into vtail, 1 ns ramp | 825 to 840 ns |
+| 840 | -22 uA | 865 to 880 ns |
+| 880 | test current off | |
+| 930 | settle falls in 100 ps | reference 915 to 930 ns, then 10 ns windows every 5 ns up to 1930 ns |
+| 1930 | settle rises again, and vdd steps +30 mV in 1 ns | 2215 to 2230 ns |
+| 2230 | vdd steps to -30 mV | 2515 to 2530 ns |
+
+The test current is about 1 % of the 2.2 mA tail. It comes from a current source of the bench on the oscillator's internal tail node, which ngspice names xvco.vtail, and the bench checks that this node sits at a biased voltage before it trusts the pushing. For the supply steps only vdd moves, so bias_cgm and the code drivers stay where they were.
+
+The supply holds are 300 ns because, with the switch closed, a supply step reaches the tail gate through the tail's reference and its filter capacitor with a time constant of about 70 ns. About a third of the change appears at once and the rest over the next 300 ns, so a hold of a few tens of ns reads about half the pushing. At typical the frequency still moved about 2 ppm in the last 20 ns of each hold, and supply_pushing_mhz_per_v is estimated to read about 2 % low.
+
+For the opening, a straight line is fitted to the window frequencies from 100 ns after the edge to the end of the open part. open_step_ppm is that line at 100 ns, relative to the frequency just before the edge, and open_drift_ppm_per_us is its slope.
+
+The lock run's window from 185 to 200 ns serves as the drift point at the corner's own temperature. After the lock transient the deck runs 200 ns at each of the other two of 25, -40 and 125 C, with the corner's own models. Each drift reading still carries the start-up creep (settle_200ns_ppm, up to about -50 ppm), which is taken to cancel in the differences.
 
 | figure | meaning |
 |---|---|
@@ -72,24 +100,64 @@ A second deck takes the start-up loop gain of every code at vctrl = 0.55 V. It s
 | startup_gain, startup_gain_code | smallest start-up loop gain gm/G and its code |
 | drift_mhz | the larger change from 25 C to -40 C or 125 C at fixed code and vctrl (drift_cold_mhz and drift_hot_mhz each end) |
 | codeN_f_low_ghz, codeN_f_high_ghz, overlap_codeN_M_pct | each band and each overlap |
+| input_load_pf, input_load_kohm | control input's load at lock_vctrl_v and 1 MHz, as a capacitance behind a series resistance |
+| input_load_030_pf, input_load_030_kohm, input_load_080_pf, input_load_080_kohm | the same at 0.3 and 0.8 V |
+| settle_ns | time from the start after which every 10 ns window up to 800 ns is within 100 ppm of the final frequency; a window that the oscillation does not yet fill counts as outside |
+| settle_200ns_ppm | error of the window centred on 200 ns |
+| tail_pushing_mhz_per_ma | frequency change over the test current, from -22 uA to +22 uA |
+| supply_pushing_mhz_per_v | frequency change over vdd, from -30 mV to +30 mV, with the switch closed |
+| open_step_ppm | change from just before settle falls to 100 ns after |
+| open_drift_ppm_per_us | slope of the frequency from 100 ns to 1000 ns after settle falls |
 
-The curves go into tuning.json in the run folder. The bench exits non-zero when ngspice fails or prints an error, a result file is missing, a window holds fewer than ten cycles or under 0.2 V of swing, a measure fails, or no code reaches 3.000 GHz.
+The curves, the lock run's figures and its window series go into tuning.json in the run folder. The bench exits non-zero when ngspice fails or prints an error, a result file is missing, a window holds fewer than ten cycles or under 0.2 V of swing, a measure or a printed figure is missing, no code reaches 3.000 GHz, the tail node reads outside 0.2 V to vdd, the control input does not read as a passive capacitive load, the oscillator is still outside 100 ppm at the end of the settling part, or a window after the opening holds no frequency.
+
+### Lock run results
+
+Schematic with estimated wire loads, from benches/vco_tuning.py at each corner, run one after another on 22 December 2026 (typical 06:03 to 06:15 UTC, slow 06:15 to 06:26 UTC, fast 06:26 to 06:36 UTC).
+
+| corner | lock_code, lock_vctrl_v | input_load_pf, kohm | at 0.3 V | at 0.8 V | settle_ns | settle_200ns_ppm | tail_pushing_mhz_per_ma | supply_pushing_mhz_per_v | open_step_ppm | open_drift_ppm_per_us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 4, 0.527 V | 1.663, 0.773 | 0.819, 0.799 | 1.821, 0.830 | 148 | -51.9 | -91.6 | -61.4 | -4.3 | -106.4 |
+| slow | 4, 0.503 V | 1.535, 0.831 | 0.923, 0.847 | 1.728, 0.862 | 127 | -44.2 | -50.3 | -39.4 | +22.6 | -89.1 |
+| fast | 3, 0.468 V | 1.697, 0.720 | 0.848, 0.757 | 1.913, 0.840 | 109 | -19.9 | -142.3 | -105.2 | -22.9 | -102.4 |
+
+The same runs print these band figures, which meet their rows at every corner:
+
+| corner | f_min_ghz | f_max_ghz | overlap_min_pct | kvco_lock_mhz_per_v | drift_mhz (cold, hot) |
+|---|---|---|---|---|---|
+| typical | 2.7976 | 3.3160 | 47.4 | -333.8 | +39.8, -86.5 |
+| slow | 2.7711 | 3.3719 | 54.2 | -412.2 | +37.8, -83.1 |
+| fast | 2.7691 | 3.1941 | 34.3 | -195.5 | +43.3, -88.0 |
+
+The oscillator is within 100 ppm 109 to 148 ns after its start at every corner, inside the 200 ns that the plan requires. The control input is largest at 0.8 V (1.7 to 1.9 pF behind 0.83 to 0.86 kOhm), and the loop filter must be chosen with that figure.
+
+The switch's opening is not the small step that the design expects. Within 100 ns the change is -23 to +23 ppm, and its sign differs between corners. After that, the frequency keeps falling at about 90 to 106 ppm/us for the whole microsecond followed. Diagnostic runs of the same deck at typical (code 4, 0.527 V, 22 December 2026, 06:39 to 06:45 UTC, the last with the switch opened 300 ns after the start and sense sources on the gate node) show where it comes from. Averaged over 10 to 20 ns, the tail gate falls 56 uV in the 200 ns after opening, about 0.28 mV/us, and the frequency follows it. The gate node holds 107 pF (ac at the operating point, switch open), so about 30 nA leaves it. The tail's gate tunnelling in the model is only about 4 nA there (igs, igd, igcs and igcd of the operating point and of the transient), so most of the current is not the leakage that the design accounts for, and its source has not been found. If that current holds, the gate settles about 9 mV away with the filter's time constant of about 32 us, which is an estimated 3000 ppm against the 100 ppm that the opening was meant to cost. The loop bench runs with the switch closed and does not see this.
+
+Phase noise and jitter are not estimated by this bench. Every figure above comes from the schematic, because nothing is drawn yet.
+
+| run | wall time |
+|---|---|
+| vco_tuning, typical (sweep 301 s, start-up 1 s, lock run 393 s) | 11 min 36 s |
+| vco_tuning, slow (sweep 279 s, start-up 1 s, lock run 342 s) | 10 min 22 s |
+| vco_tuning, fast (sweep 287 s, start-up 1 s, lock run 343 s) | 10 min 31 s |
+
+These runs shared the machine with four to six other ngspice runs. The previous version of the bench took 7 min 29 s at typical in the same conditions (22 December 2026, 05:39 UTC), and the run times below record 5 min 6 s for it on an idle machine with the first cut of the oscillator, so this version should take roughly 7 to 8 min a corner on an idle core.
 
 ## Results
 
-Schematic with estimated wire loads, from benches/vco_tuning.py at each corner (runs of 22 December, 00:14 to 00:31 UTC, one after another).
+Schematic with estimated wire loads, from benches/vco_tuning.py at each corner (runs of 22 December, 06:03 to 06:36 UTC, one after another, with the varactors' well on vctrl and the tail's own reference).
 
 | corner | f_min_ghz | f_max_ghz | overlap_min_pct | kvco_mhz_per_v | kvco_lock_mhz_per_v | swing_v | power_mw | startup_gain | drift_mhz (cold, hot) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 2.825 | 3.352 | 52.1 | 254 | 280 | 1.31 | 2.54 | 2.64 | +47.2, -85.6 |
-| slow | 2.803 | 3.415 | 55.4 | 308 | 359 | 1.27 | 2.71 | 1.90 | +41.1, -75.6 |
-| fast | 2.801 | 3.247 | 44.6 | 203 | 219 | 1.33 | 2.58 | 3.12 | +53.2, -96.6 |
+| typical | 2.798 | 3.316 | 47.4 | -241 | -334 | 1.30 | 3.02 | 2.44 | +39.8, -86.5 |
+| slow | 2.771 | 3.372 | 54.2 | -297 | -412 | 1.18 | 3.05 | 1.68 | +37.8, -83.1 |
+| fast | 2.769 | 3.194 | 34.3 | -171 | -196 | 1.40 | 3.25 | 3.19 | +43.3, -88.0 |
 
-At typical, 3.000 GHz is reached at code 5 with vctrl = 0.561 V. doc/img/vco_tuning.png shows the typical curves.
+At typical, 3.000 GHz is reached at code 4 with vctrl = 0.527 V. doc/img/vco_tuning.png shows the typical curves (drawn from that run's tuning.json).
 
 ![tuning curves at typical](../img/vco_tuning.png)
 
-Every corner meets the specification's coverage and overlap (2.93 to 3.07 GHz, 30 %). The smallest overlap is 45 % at fast, under the plan's aim of 50 %. Kvco is above the plan's 200 MHz/V, which the pump's calibration absorbs, since its code reaches 0.5 times nominal. The oscillator draws 2.5 to 2.7 mW, under the plan's 4 to 6 mW, because the tail was cut to keep the swing moderate.
+Every corner meets the specification's coverage and overlap (2.93 to 3.07 GHz, 30 %). The smallest overlap is 34.3 % at fast, under the plan's aim of 50 % and 10 points below the first cut, because the tail's new reference gives the fast corner more current and swing. The oscillator's gain is steepest near 0.5 V and flattens above 0.7 V, so the gain in lock spreads from -196 to -412 MHz/V over the corners. The oscillator draws 3.0 to 3.3 mW with its reference.
 
 ## Open points
 
@@ -106,7 +174,9 @@ The crossings were run once on this design with the bench's previous version, wh
 
 The high edge at fast and hot has the least margin (62 MHz), which the extracted core's extra capacitance will take from.
 
-Not run yet: the extracted core, supply pushing, and phase noise, which the vco_noise bench estimates.
+Switch opening. With settle low the tail gate loses about 30 nA while the oscillator runs, which is several times the model's DC gate tunnelling, and the frequency falls about 100 ppm/us after the opening at every corner. If it holds, the gate settles about 9 mV away, an estimated 3000 ppm, against the band margin of about 17 MHz (5700 ppm). The source has not been found. One candidate is charge pumped through the tail's gate-drain capacitance, which changes with the drain's swing over each cycle. A cascoded tail or a capacitor that holds vtail at twice the oscillation frequency would remove that path, and a thick-oxide tail would remove the tunnelling. The loop and cycles benches hold the switch closed, so they do not see it.
+
+Not run yet: the extracted core, and the crossings on the repaired core.
 
 ## Phase noise
 
