@@ -76,6 +76,9 @@ LPF_CAP_NODES = ["xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xc3.1"]
 # their nodes start from zero in each run
 CLOCKED = {"refbuf", "pfd", "mmd", "outdiv", "spread_mod_cosim"}
 
+# Detector outputs at rest: up and dn low, their complements high
+PUMP_IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+
 # Nodes kept in every run
 SAVED = ["ref", "fdiv", "outp", "outn", "vctrl", "vcp", "p0", "p1", "p2", "p3"]
 
@@ -357,6 +360,12 @@ def preset_nodes(settings, stand_ins, vctrl, spread, band):
     for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
         nodes[node] = vctrl
 
+    # Start the detector's outputs idle, as the operating point had the pump's inputs. With the
+    # complements at zero too, the pump's inner nodes started off their idle state and pushed vcp
+    # about 20 mV up in the first 50 ns of the loop run.
+    for node, level in PUMP_IDLE.items():
+        nodes[node] = level * settings["vdd"]
+
     # Preset the varactor gates 20 mV apart about their bias, which starts the oscillator
     for gate, kick in zip(VARACTOR_GATES, (GATE_KICK, -GATE_KICK)):
         nodes[gate] += kick
@@ -507,8 +516,13 @@ def loop_bench(args, settings):
     if args.stop < 32 * REFERENCE_PERIOD:
         log("run too short for the lock figures")
         return
-    print(f"phase_error_ps = {measure.mean_phase_error_ps(reference, divider, stop):.2f}")
-    print(f"freq_error_ppm = {measure.frequency_error_ppm(oscillator, stop):.2f}")
+    # The rows bound the size of each error, so the figures are magnitudes beside their signed values
+    phase_error = measure.mean_phase_error_ps(reference, divider, stop)
+    frequency_error = measure.frequency_error_ppm(oscillator, stop)
+    print(f"phase_error_signed_ps = {phase_error:.2f}")
+    print(f"freq_error_signed_ppm = {frequency_error:.2f}")
+    print(f"phase_error_ps = {abs(phase_error):.2f}")
+    print(f"freq_error_ppm = {abs(frequency_error):.2f}")
     if args.plot:
         plot(waves, reference, errors, ROOT / "doc" / "img" / "lock_transient.png", settings, stand_ins)
 

@@ -58,14 +58,18 @@ The modulator leaves N = 24 only from the ninth fdiv edge after its reset, so th
 
 ## Results on transistors
 
-Every block as schematic transistors with estimated wire loads, the modulator in d_cosim, netlists of the cells as they stood at 00:36 UTC on 22 December.
+Every block as schematic transistors with estimated wire loads and the modulator in d_cosim, with the repaired oscillator (varactors' well on vctrl, the tail's own reference with settle held high). Runs of 22 December between 06:10 and 06:35 UTC, each with four to six other ngspice runs on the machine.
 
-| run | corner | count_errors | correction_sign | power_mw | preset error, first and last | wall time |
-|---|---|---|---|---|---|---|
-| `benches/pll.py cycles` | typical | 0 | 1 (-1867 fC) | 7.743 | -999 ps, -1180 ps | 12.6 min |
-| `benches/pll.py cycles` | slow | 0 | 1 (-1621 fC) | 7.312 | -999 ps, -776 ps | 8.4 min |
+| run | corner | start state | count_errors | correction_sign | power_mw | preset error, first and last | wall time |
+|---|---|---|---|---|---|---|---|
+| `benches/pll.py cycles` | typical | band 4, 0.507 V, +123 ppm, -329 MHz/V | 0 | 1 (+846 fC) | 6.882 | -1000 ps, -323 ps | 11.2 min |
+| `benches/pll.py cycles` | slow | band 4, 0.510 V, -812 ppm, -434 MHz/V | 0 | 1 (+458 fC) | 6.554 | -1000 ps, -488 ps | 10.4 min |
+| `benches/pll.py cycles` | fast | band 3, 0.394 V, -556 ppm, -170 MHz/V | 0 | 1 (+1062 fC) | 7.553 | -1000 ps, -720 ps | 13.9 min |
+| the same with the planted pump fault, in a patched copy | typical | band 4, 0.509 V, -101 ppm | 0 | 0 (-1150 fC) | 6.881 | | 10.0 min |
 
-The typical run started in band 3 with the filter at 0.72 V, at -937 ppm after its first short run, and the slow run in band 3 at 0.41 V, at +151 ppm after three. The modulator commanded 23, 26 and 23 in the cycles it reached, and every count matched. The error grew from -999 to -1180 ps over the run although the pump sank 1867 fC in all, because the oscillator's frequency was still creeping up (see Open problems). The loop bench has not run on transistors, so phase_error_ps and freq_error_ppm have no transistor figure yet.
+The fast corner now runs, since the operating point leaves the clocked blocks out. The modulator commanded 23, 26 and 23 in the cycles it reached at every corner, and every count matched. With the oscillator's gain negative, positive charge slows it, which is what a divider that leads (a negative error) needs. The planted swap pumps the other way and reads 0.
+
+LOOP_RESULTS
 
 ## Behavioural loop
 
@@ -75,8 +79,9 @@ Before the blocks existed the loop was closed on stand-ins in benches/behavioura
 |---|---|---|---|---|
 | `pll.py loop --stand-in` every block, 2 us, typical, pulse reference | -600.2 | 31.8 | 25.4 | 20 s |
 | the same with the PWL reference and the start search of the final bench | -560.0 | 38.9 | 22.2 | 19 s |
+| the same after the repair: a tuning line of -200 MHz/V with the control input's 1.7 pF behind 770 Ohm, R3 = 8 kOhm, C3 = 1.5 pF, pump crossed at the top level | -560.0 | 38.9 | 20.6 | 19 s |
 
-The error crosses zero after about 0.3 us, overshoots to about 85 ps and then decays slowly through the zero at R1 C1, so less than a fifth of the 50 ps row is left at 2 us. doc/img/lock_transient.png is the plot of the second run, made by `--plot`, and its title names the stand-ins. It will be replaced by the transistor run's plot when that run exists.
+The error crosses zero after about 0.3 us, overshoots to about 85 ps and then decays slowly through the zero at R1 C1, so less than a fifth of the 50 ps row is left at 2 us. A linear calculation of the same loop (not a simulation) gives 34 ps for the mean over the last 32 reference cycles at 2 us, 26 ps with 20 % more loop gain and 22 ps with 40 % more.
 
 The cycles bench on the same stand-ins, with the modulator in d_cosim and the stand-in divider fixed at 24, printed count_errors = 3 (the modulator's first 23, 26, 23 against 24 counted), correction_sign = 1 (-779 fC against a -1000 ps start) and power_mw = 0.063 (the stand-ins' bias only). With P also held at 8 by the modulator's stand-in it printed count_errors = 0. That pair shows the count check catching a divider that ignores P.
 
@@ -105,6 +110,9 @@ Blocks went from stand-in to transistors at the typical corner, in this order.
 | tuning oscillated between two control voltages | the slope guess of 200 MHz/V was half the first-cut oscillator's local gain | secant steps |
 | reltol=2e-3 (30 % faster) lost the operating point | Newton no longer converged at the looser tolerance | left at 1e-3 |
 | uic with .ic on the filter's nodes left C1 at 0 V | cap_cmim holds its charge on an internal node behind 55 mOhm | the cap's internal nodes are preset too |
+| with the repaired core the operating point took over 10 minutes and then aborted, cycling through gmin stepping, source stepping and the transient fallback | the fallback's 100 ns ended with the oscillator running and the tail's 100 pF gate cap still charging, so no Newton step from there converged | the operating point covers the analog blocks alone, with the tank damped by a resistor that carries no current at balance (1.4 s) |
+| vctrl dipped 120 mV in the first 2 ns of each run and the frequency crept 1 MHz a ns for 60 ns | uic starts the devices' internal nodes at 0 V, and the varactors' wells, now on vctrl, charged theirs from the filter | every node of the deck is given by .ic without uic, so each run's own operating point sets the internal nodes |
+| the typical start state landed at 0.77 V in band 3, where the gain is -100 MHz/V | band 3 cannot reach 2.985 GHz at typical, so the band that the calibration keeps is band 4 | start bands per corner as the band search would choose them |
 
 ## Open problems
 

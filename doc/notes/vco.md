@@ -296,9 +296,13 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 
 | run | wall time |
 |---|---|
-| vco_tuning, typical | 5 min 6 s |
-| vco_tuning, slow | 5 min 16 s |
-| vco_tuning, fast | 5 min 17 s |
+| vco_tuning, typical (repaired core, new figures, 4 to 6 other ngspice runs on the machine) | 11 min 36 s |
+| vco_tuning, slow (same) | 10 min 22 s |
+| vco_tuning, fast (same) | 10 min 31 s |
+| vco_noise, one corner (same load) | 3 min 26 s to 3 min 38 s |
+| vco_tuning, typical, first cut | 5 min 6 s |
+| vco_tuning, slow, first cut | 5 min 16 s |
+| vco_tuning, fast, first cut | 5 min 17 s |
 | vco_tuning, slow and cold (previous bench version) | 4 min 10 s |
 | vco_tuning, fast and hot at 1.14 V (previous bench version) | 4 min 35 s |
 | tests/test_tuning.py | under 1 s |
