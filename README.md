@@ -31,12 +31,12 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 6.88 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | LOOP_FIGURES | typical | LOOP_STATUS |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | -253.4 ps, -165.7 ppm | typical | missed, pending (CI clean-clone run of 22 December) |
 | jitter, bandwidth, peaking, triangle error, model agreement | | | | the model is not built yet, pending |
 | lock at every corner from the settling run | | | | not built yet, pending |
 | logic bench and flow | | | | not built yet, pending |
 
-LOOP_TEXT
+The whole transistor loop now runs in CI, but it has not locked within its 2 us run yet. From a -560 ps start the error first fell to about -320 ps, went back to -570 ps by 0.65 us and was still shrinking at 2 us. The pump's inputs started at zero rather than idle, which pushed the filter about 20 mV up in the first 50 ns, and the varactors draw about 0.17 uA from vctrl while the oscillator runs. `doc/img/lock_transient.png` is that run's plot, and `doc/notes/loop.md` records it.
 
 The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 109 to 148 ns after it starts. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R28) give the details.
 

@@ -24,3 +24,7 @@ Bench wall times of one corner on one core, from each block's notes:
 | quadrature, one sample | 11 to 13 s |
 | cycles | 8 to 13 min (fast stops at the operating point after about 5 min) |
 | pump, pfd, mmd (make targets only) | 1.5, 2 and 5 min |
+
+## With the loop bench
+
+A clean-clone run of `.ci/run` on 22 December 2026 (commit d62b216, started 06:48 UTC) took 5244 s (87 minutes) in all: `make test` with 307 tests in 39 s, the spec check 4678 s and the faults check 517 s. The loop bench ran beside the corner benches, which had all finished within about 15 minutes, and its 2 us run alone took 63.7 minutes after three tuning runs, so it sets CI's length. The run ended SIGNOFF FAIL, because the lock rows had been taken off the pending list before the loop's result was known; the loop missed them (-253.4 ps, -165.7 ppm), and they are back on the list. Every other row gave the same figure as the runs recorded in the block notes, and the planted pump fault was caught. No clean-clone run of the later commits has been made.

@@ -69,7 +69,21 @@ Every block as schematic transistors with estimated wire loads and the modulator
 
 The fast corner now runs, since the operating point leaves the clocked blocks out. The modulator commanded 23, 26 and 23 in the cycles it reached at every corner, and every count matched. With the oscillator's gain negative, positive charge slows it, which is what a divider that leads (a negative error) needs. The planted swap pumps the other way and reads 0.
 
-LOOP_RESULTS
+The loop bench on the repaired transistors started in band 4 at 0.508 V within 1 ppm of 3.000 GHz, measured -333 MHz/V there and set the pump to code 4 (about 23.7 uA). From -560 ps it printed a mean error of -265.6 ps and -176.0 ppm over the last 32 reference cycles (`make loop` at typical, 22 December 06:28 to 07:32 UTC, 65.6 min for the 2 us run), and the CI clean-clone run of the same deck printed -253.4 ps and -165.7 ppm (63.7 min). The lock rows are missed. doc/img/lock_transient.png is the plot of the first run.
+
+| time | frequency error | vctrl, time average |
+|---|---|---|
+| 0 to 40 ns | -2464 ppm | 0.514 V |
+| 50 to 90 ns | -2130 ppm | 0.535 V |
+| 300 to 340 ns | +879 ppm | 0.535 V |
+| 700 to 740 ns | -142 ppm | 0.546 V |
+| 1000 to 1040 ns | -327 ppm | 0.547 V |
+| 1950 to 1990 ns | -163 ppm | 0.546 V |
+
+The tuning run that set the start ended within 1 ppm of 3.000 GHz, yet the loop run was 2000 ppm slow from its first nanoseconds, with vcp about 20 mV above the tuning run's. The clocked blocks' nodes, the detector's outputs among them, started at zero, so the pump saw both up and its complement low in its own operating point, unlike the idle inputs of the tuning runs, and its inner nodes pushed the filter up as they recovered. The error then swung back to -570 ps at 0.65 us and was still shrinking at the end. The detector's outputs now start idle (up and dn low, their complements high); a 400 ns run checks the start, and no 2 us run has finished with that change yet.
+
+A second cause is a leak. With the oscillator running at its typical lock point, about 0.17 uA flows from vctrl into the varactors (143 to 185 nA averaged over whole cycles, a transient of the oscillator alone, 22 December), against 0.6 nA at its operating point. The gates swing about 0.6 V either side of vss while the channel sits near 0.5 V, so the thin oxide tunnels at the peaks. At 23.7 uA of pump current that leak alone holds about -57 ps of phase error. A thick-oxide varactor or a gate bias nearer the channel would remove it, at a cost in tuning span.
+
 
 ## Behavioural loop
 
@@ -116,15 +130,10 @@ Blocks went from stand-in to transistors at the typical corner, in this order.
 
 ## Open problems
 
-No transistor run of the loop bench has been made, so it has printed neither phase_error_ps nor freq_error_ppm on transistors. These are the reasons, in the order in which they would spoil a run.
-
-1. The oscillator's frequency creeps for hundreds of nanoseconds after it starts. The start pulls the tail node down, its gate charge returns slowly through the tail's filter (xvco.xtail.vbpf) and bias_cgm, and the frequency rises with it. In the loop deck at typical, band 4 and 0.63 V, the frequency still rose by about 57 ppm a ns at 300 ns (1 MHz in 6 ns), with vbpf 37 mV below vbp. Referred to the detector that ramp is about 4.5e13 rad/s2, against a loop whose natural frequency squared is about 3.6e12 rad2/s2, so the loop can't hold a phase error near 50 ps while it lasts. Setting vbpf to vbp in the snapshot moved the frequency by -3.5 % instead of settling it. The creep has to be removed in the oscillator (a faster tail filter, or a bias that the tail's gate charge does not move) before the lock rows can be judged.
-2. A start from a settled state was tried and dropped. A 300 ns run with the pump idle was stopped at a tank peak 1 ns after an fdiv edge, and the short runs and the main run restarted from every node voltage there with uic. The restart did not reproduce the settled state: in band 3 the settling run read 2.9946 GHz over its last 10 ns and the restart read 2.9158 GHz over 24 to 36 ns. The device models' internal nodes (rppd and PSP) can't be given an .ic and start at 0 V, and the coil's currents start at zero. vctrl also moved from 0.630 to 0.650 V during the settling run with the pump idle, pushed by the varactor gates' network.
-3. The operating point converges only through ngspice's transient fallback since the 00:04 divider (about 90 s a deck), and its result is not a clean DC point: the tank nodes came out 90 mV apart, which puts 20 mA in the coil.
-
-In the loop deck the oscillator also runs lower than in its tuning bench. At code 5 and 0.561 V, where the tuning bench reads 3.000 GHz, the loop deck read 2.917 GHz after 300 ns, so the loop needs code 4 or 3. The tuning bench loads each tank node with a 25 fF stand-in for each divider, while the loop has the dividers themselves and 8 fF more of route per node.
-
-The oscillator's control input carries two 4 pF coupling caps behind 1.5 kOhm of gate bias, about 8 pF in all. With R3 = 11.7 kOhm and C3 = 2 pF that moves the third pole from 6.8 MHz to about 1.4 MHz, twice the crossover, which costs about 20 degrees of phase margin. The filter's C3 and R3 should be chosen with that load.
+1. The loop has not locked within 2 us (see Results on transistors). The start of the detector's outputs has been changed, and the whole run must be repeated with it.
+2. The varactors' gate tunnelling draws about 0.17 uA from vctrl while the oscillator runs, worth about -57 ps of static phase error at the calibrated pump current.
+3. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
+4. The gain in lock spreads from -170 to -434 MHz/V over the corners (cycles start states), so the pump code runs from 0 to about 9 and the filter resistors' jitter must be closed at each corner's gain.
 
 The top level's wire loads (spice/pll.spice) sit on nets whose cells already carry their own route estimates for some of them (fdiv in mmd_retime, ref in refbuf, up and dn in pfd, p0 to p3 in spread_mod_cosim, vbn and vbp in bias_cgm, vctrl in lpf and vco_core). Those nets are counted twice, which errs on the heavy side until the top level is drawn.
 
@@ -143,5 +152,10 @@ Wall times on this machine with one ngspice. The loop bench's own 50 ns slice ha
 | 60 ns short runs, with xtrtol | all | 1.75 | 3.46 | 151 |
 | closed loop, cycles run of 212 ns, typical | all | 1.85 | 3.50 | 151 |
 | operating point by the 1 ns transient fallback | all | about 90 s a deck | | |
+| operating point of the analog blocks alone, repaired core | analog only | 1.4 s a deck | | |
+| 60 ns short runs, repaired core, 4 to 6 other runs on the machine | all | 2.0 to 2.4 | 3.46 | 151 |
+| 50 ns slice of the loop bench, repaired core, same load | all | 2.315 | 3.46 | 152 |
+| whole 2 us loop run, repaired core (`make loop`) | all | 1.966 | 3.50 | 152 |
+| whole 2 us loop run in the CI clean-clone run | all | 1.911 | 3.50 | 152 |
 
 From these, the loop bench at typical needs about 70 minutes (operating point 1.5, three short runs of 60 ns 5.3, slice 1.6, the 2 us run about 62), and the cycles bench about 13 minutes a corner (operating point 1.5, one or two short runs 1.8 each, the run of about 210 ns 6.5), or 17 when it has to move one bank code.
