@@ -32,9 +32,9 @@ STAND_IN = {
 
 # Lock state of each corner: bank code, pump code and a first guess of the control voltage
 LOCK = {
-    "typical": {"band": 4, "icp": 16, "vctrl": 0.507},
-    "slow": {"band": 4, "icp": 16, "vctrl": 0.505},
-    "fast": {"band": 3, "icp": 16, "vctrl": 0.39},
+    "typical": {"band": 4, "icp": 16, "vctrl": 0.547},
+    "slow": {"band": 4, "icp": 16, "vctrl": 0.521},
+    "fast": {"band": 3, "icp": 16, "vctrl": 0.504},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative
@@ -73,11 +73,17 @@ VARACTOR_GATES = ["xvco.xcore.gatep", "xvco.xcore.gaten"]
 LPF_CAP_NODES = ["xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xc3.1"]
 
 # Clocked blocks, left out of the operating point: their latches defeat every method of finding it, so
-# their nodes start from zero in each run
+# the dividers start from a warm run's state and the others from zero
 CLOCKED = {"refbuf", "pfd", "mmd", "outdiv", "spread_mod_cosim"}
 
 # Detector outputs at rest: up and dn low, their complements high
 PUMP_IDLE = {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+
+# Dividers whose nodes start from a running state: their current mirrors hang on vbn, and a start
+# from zero kicked vbn 19 mV, which took the oscillator 4000 ppm over 300 ns to recover
+RUNNING = ("xmmd.", "xoutdiv.")
+RUNNING_NETS = ("fdiv", "ck", "dqs")
+WARM_UP_RUN = 40e-9
 
 # Nodes kept in every run
 SAVED = ["ref", "fdiv", "outp", "outn", "vctrl", "vcp", "p0", "p1", "p2", "p3"]
@@ -347,9 +353,10 @@ def deck_nodes(settings, stand_ins, spread):
     return settings["nodes"]
 
 
-def preset_nodes(settings, stand_ins, vctrl, spread, band):
-    """Every node of the deck: the analog blocks at their operating point, the clocked blocks at zero,
-    the filter at vctrl and the varactor gates kicked apart.
+def preset_nodes(settings, stand_ins, vctrl, spread, band, running=None):
+    """Every node of the deck: the analog blocks at their operating point, the dividers at their running
+    state where given, the other clocked blocks at zero, the filter at vctrl and the varactor gates
+    kicked apart.
 
     Each run's operating point then holds every node at these values, so the devices' inner nodes
     start consistent with them. A start with uic left those at zero, and the varactors' wells then
@@ -357,6 +364,7 @@ def preset_nodes(settings, stand_ins, vctrl, spread, band):
     """
     analog = operating_point(settings, stand_ins, vctrl, spread, band)
     nodes = {name: analog.get(name, 0.0) for name in deck_nodes(settings, stand_ins, spread)}
+    nodes.update(running or {})
     for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
         nodes[node] = vctrl
 
@@ -370,6 +378,24 @@ def preset_nodes(settings, stand_ins, vctrl, spread, band):
     for gate, kick in zip(VARACTOR_GATES, (GATE_KICK, -GATE_KICK)):
         nodes[gate] += kick
     return nodes
+
+
+def running_nodes(settings, stand_ins, spread, band, first_guess):
+    """The dividers' node voltages at the end of a short run from the preset state."""
+    names = [name for name in deck_nodes(settings, stand_ins, spread)
+             if name.startswith(RUNNING) or name in RUNNING_NETS]
+    if not names:
+        return {}
+    start = {"nodes": preset_nodes(settings, stand_ins, first_guess, spread, band), "band": band}
+    deck = write_deck(settings, "warm", stop=WARM_UP_RUN, start=start, reference_edges=[WARM_UP_RUN - 4e-9],
+                      stand_ins=stand_ins, idle_pump=True, spread=spread, saved=SAVED + names)
+    run_ngspice(settings, deck)
+    waves = measure.read_raw(settings["dir"] / "warm.raw")
+    missing = [name for name in names if f"v({name})" not in waves]
+    if missing:
+        raise BenchError(f"warm run saved no {missing[0]}")
+    log(f"warm run: {len(names)} divider nodes taken from its end")
+    return {name: float(waves[f"v({name})"][-1]) for name in names}
 
 
 def pump_code(gain):
@@ -413,7 +439,8 @@ def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tol
     when the first run was already within tolerance).
     """
     band = LOCK[settings["corner"]]["band"]
-    preset = None if "vco" in stand_ins else preset_nodes(settings, stand_ins, first_guess, spread, band)
+    running = {} if "vco" in stand_ins else running_nodes(settings, stand_ins, spread, band, first_guess)
+    preset = None if "vco" in stand_ins else preset_nodes(settings, stand_ins, first_guess, spread, band, running)
     shift, points, band_steps = 0.0, [], 0
     for attempt in range(runs):
         start = tune_start(preset, first_guess, shift, band)
@@ -453,7 +480,8 @@ def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tol
             band += 1 if frequency > OSCILLATOR_HZ else -1
             band_steps += 1
             log(f"3.000 GHz lies outside the window; trying band {band}")
-            preset = preset_nodes(settings, stand_ins, first_guess, spread, band)
+            running = running_nodes(settings, stand_ins, spread, band, first_guess)
+            preset = preset_nodes(settings, stand_ins, first_guess, spread, band, running)
             shift, points = 0.0, []
     raise BenchError(f"oscillator not within {tolerance_ppm} ppm after {runs} runs")
 

@@ -137,7 +137,8 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - The whole transistor deck found no operating point at the fast corner.
      - serious
      - The operating point is taken of the analog blocks alone, and every run holds every node of
-       the deck at that state (clocked blocks at zero) for its own operating point.
+       the deck at that state for its own operating point. The dividers take the state of a 40 ns
+       warm run, because their start from zero kicked vbn and the tail current for about 300 ns.
      - ``cycles`` at every corner; the pump fault at every corner.
    * - R19
      - CK-to-strobe error of 17 degrees at 3 sigma against 4.

@@ -30,13 +30,15 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 17.0 degrees | fast | missed, pending (first-cut runs of 22 December, 00:44 to 00:58 UTC; the output path has not changed since) |
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 6.88 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | -253.4 ps, -165.7 ppm | typical | missed, pending (CI clean-clone run of 22 December) |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 6.79 mW | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 20.7 ps, 27.6 ppm | typical | met |
 | jitter, bandwidth, peaking, triangle error, model agreement | | | | the model is not built yet, pending |
 | lock at every corner from the settling run | | | | not built yet, pending |
 | logic bench and flow | | | | not built yet, pending |
 
-The whole transistor loop now runs in CI, but it has not locked within its 2 us run yet. From a -560 ps start the error first fell to about -320 ps, went back to -570 ps by 0.65 us and was still shrinking at 2 us. The pump's inputs started at zero rather than idle, which pushed the filter about 20 mV up in the first 50 ns, and the varactors draw about 0.17 uA from vctrl while the oscillator runs. `doc/img/lock_transient.png` is that run's plot, and `doc/notes/loop.md` records it.
+The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.37 us, overshoots to 84 ps and is down to a mean of 20.7 ps and 27.6 ppm over the last 32 reference cycles at 2 us. The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is the run's plot, and `doc/notes/loop.md` records it with the two earlier runs that missed.
+
+![lock transient at typical](doc/img/lock_transient.png)
 
 The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 109 to 148 ns after it starts. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R28) give the details.
 

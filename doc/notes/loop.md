@@ -29,10 +29,11 @@ The loop starts at its lock point with a phase error, not from a cold start. The
 
 1. The operating point is found for the analog blocks alone (bias, pump reference, pump, filter, preset and oscillator), with the pump idle and the tank damped by a resistor that carries no current at the balanced point. The clocked blocks (reference buffer, detector, dividers and modulator) are left out, because their latches defeat every method of finding an operating point, and the fast corner found none at all with them in.
 2. Every node of the whole deck is listed from one short step of a transient. Each node takes its operating-point voltage, or zero in the clocked blocks. The filter nodes (with the internal nodes of their cap_cmim, which hold the charge behind 55 mOhm) are set to the first guess of vctrl, and the two varactor gates are set 10 mV either side of their bias, which starts the oscillator.
-3. Every run holds every node at those values with .ic (without uic) for its own operating point, so the devices' internal nodes start consistent with them. A start with uic left those internal nodes at zero, and the varactors' wells, now on vctrl, then drew about 1 pC from the filter in the first nanoseconds.
-4. Short runs of 60 ns, with the pump idle, move the filter nodes by one shift. The frequency over the last 12 ns sets the next shift by secant (-300 MHz/V for the first step), until it is within 50 ppm of 3.000 GHz (1000 ppm for the cycles bench). If 3.000 GHz lies outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input. A gain of the wrong sign stops the bench.
-5. The loop bench then measures the oscillator's gain at the start state (a further run 20 mV away when the first run was already within tolerance) and sets the pump code as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
-6. The main run starts from the same node voltages with the last shift. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the last short run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
+3. A warm run of 40 ns from that state, with the pump idle, gives the dividers' nodes (mmd, outdiv, fdiv, ck and dqs) a running state. Every later run starts them from the warm run's last time point. The dividers' mirrors hang on vbn, and when they started from zero they kicked vbn up 19 mV, which bias_cgm took about 150 ns to pull back. The tail's reference follows vbn, so the oscillator crept 4000 ppm over 300 ns, and every tuning run ended before it settled.
+4. Every run holds every node at those values with .ic (without uic) for its own operating point, so the devices' internal nodes start consistent with them. A start with uic left those internal nodes at zero, and the varactors' wells, now on vctrl, then drew about 1 pC from the filter in the first nanoseconds.
+5. Short runs of 60 ns, with the pump idle, move the filter nodes by one shift. The frequency over the last 12 ns sets the next shift by secant (-300 MHz/V for the first step), until it is within 50 ppm of 3.000 GHz (1000 ppm for the cycles bench). If 3.000 GHz lies outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input. A gain of the wrong sign stops the bench.
+6. The loop bench then measures the oscillator's gain at the start state (a further run 20 mV away when the first run was already within tolerance) and sets the pump code as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
+7. The main run starts from the same node voltages with the last shift. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the last short run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
 
 | bench | preset error at the detector | sign |
 |---|---|---|
@@ -58,32 +59,44 @@ The modulator leaves N = 24 only from the ninth fdiv edge after its reset, so th
 
 ## Results on transistors
 
-Every block as schematic transistors with estimated wire loads and the modulator in d_cosim, with the repaired oscillator (varactors' well on vctrl, the tail's own reference with settle held high). Runs of 22 December between 06:10 and 06:35 UTC, each with four to six other ngspice runs on the machine.
+Every block as schematic transistors with estimated wire loads and the modulator in d_cosim, with the repaired oscillator (varactors' well on vctrl, the tail's own reference with settle held high) and the dividers started from the warm run's state. Runs of 22 December between 14:26 and 14:41 UTC, each with five to seven other ngspice runs on the machine. The start state gives the filter's preset level, the tuning run's error and the gain measured where the search made two runs.
 
 | run | corner | start state | count_errors | correction_sign | power_mw | preset error, first and last | wall time |
 |---|---|---|---|---|---|---|---|
-| `benches/pll.py cycles` | typical | band 4, 0.507 V, +123 ppm, -329 MHz/V | 0 | 1 (+846 fC) | 6.882 | -1000 ps, -323 ps | 11.2 min |
-| `benches/pll.py cycles` | slow | band 4, 0.510 V, -812 ppm, -434 MHz/V | 0 | 1 (+458 fC) | 6.554 | -1000 ps, -488 ps | 10.4 min |
-| `benches/pll.py cycles` | fast | band 3, 0.394 V, -556 ppm, -170 MHz/V | 0 | 1 (+1062 fC) | 7.553 | -1000 ps, -720 ps | 13.9 min |
-| the same with the planted pump fault, in a patched copy | typical | band 4, 0.509 V, -101 ppm | 0 | 0 (-1150 fC) | 6.881 | | 10.0 min |
+| `benches/pll.py cycles` | typical | band 4, 0.547 V, -112 ppm | 0 | 1 (+758 fC) | 6.790 | -1000 ps, -234 ps | 10.1 min |
+| `benches/pll.py cycles` | slow | band 4, 0.521 V, -15 ppm, -436 MHz/V | 0 | 1 (+546 fC) | 6.484 | -1000 ps, -415 ps | 12.8 min |
+| `benches/pll.py cycles` | fast | band 3, 0.507 V, -586 ppm, -221 MHz/V | 0 | 1 (+887 fC) | 7.479 | -1000 ps, -284 ps | 14.4 min |
+
+Before the warm run, the same bench set the start states 30 to 110 mV lower (0.507, 0.510 and 0.394 V), because each tuning run read the oscillator while the dividers' start was still pulling on vbn. The runs of 06:10 to 06:35 UTC from those states also passed (count_errors 0 and correction_sign 1 at every corner, 6.882 mW at typical), and the planted pump fault read 0 there (-1150 fC at typical).
 
 The fast corner now runs, since the operating point leaves the clocked blocks out. The modulator commanded 23, 26 and 23 in the cycles it reached at every corner, and every count matched. With the oscillator's gain negative, positive charge slows it, which is what a divider that leads (a negative error) needs. The planted swap pumps the other way and reads 0.
 
-The loop bench on the repaired transistors started in band 4 at 0.508 V within 1 ppm of 3.000 GHz, measured -333 MHz/V there and set the pump to code 4 (about 23.7 uA). From -560 ps it printed a mean error of -265.6 ps and -176.0 ppm over the last 32 reference cycles (`make loop` at typical, 22 December 06:28 to 07:32 UTC, 65.6 min for the 2 us run), and the CI clean-clone run of the same deck printed -253.4 ps and -165.7 ppm (63.7 min). The lock rows are missed. doc/img/lock_transient.png is the plot of the first run.
+The loop bench locks. From a -560 ps start (fdiv leading) it printed a mean error of +20.66 ps and +27.57 ppm over the last 32 reference cycles, against 50 ps and 100 ppm (`benches/pll.py loop --plot` at typical, 22 December 14:26 to 15:44 UTC, 65.2 min for the 2 us run at 1.955 s a simulated ns, with up to seven other ngspice runs on the machine). It started in band 4 with the filter at 0.547 V, 23 ppm above 3.000 GHz, measured -362 MHz/V there and set the pump to code 2 (about 22 uA). doc/img/lock_transient.png is the plot of this run.
 
-| time | frequency error | vctrl, time average |
-|---|---|---|
-| 0 to 40 ns | -2464 ppm | 0.514 V |
-| 50 to 90 ns | -2130 ppm | 0.535 V |
-| 300 to 340 ns | +879 ppm | 0.535 V |
-| 700 to 740 ns | -142 ppm | 0.546 V |
-| 1000 to 1040 ns | -327 ppm | 0.547 V |
-| 1950 to 1990 ns | -163 ppm | 0.546 V |
+| time | phase error at the detector | frequency error, 40 ns windows | vctrl, time average |
+|---|---|---|---|
+| 0 | -560.0 ps | -2550 ppm | 0.540 V |
+| 87 ns | -429.0 ps | -1938 ppm (50 to 90 ns) | 0.561 V |
+| 327 ns | -46.1 ps | -1054 ppm (300 to 340 ns) | 0.554 V |
+| 407 ns | +20.2 ps | | |
+| 647 ns | +84.2 ps | +43 ppm (700 to 740 ns) | 0.544 V |
+| 1047 ns | +56.9 ps | +85 ppm (1000 to 1040 ns) | 0.544 V |
+| 1527 ns | +31.0 ps | +37 ppm (1500 to 1540 ns) | 0.544 V |
+| 1927 ns | +19.0 ps | +27 ppm (1950 to 1990 ns) | 0.544 V |
 
-The tuning run that set the start ended within 1 ppm of 3.000 GHz, yet the loop run was 2000 ppm slow from its first nanoseconds, with vcp about 20 mV above the tuning run's. The clocked blocks' nodes, the detector's outputs among them, started at zero, so the pump saw both up and its complement low in its own operating point, unlike the idle inputs of the tuning runs, and its inner nodes pushed the filter up as they recovered. The error then swung back to -570 ps at 0.65 us and was still shrinking at the end. The detector's outputs now start idle (up and dn low, their complements high); a 400 ns run checks the start, and no 2 us run has finished with that change yet.
+The error crosses zero after 0.37 us, overshoots to 84 ps and then decays through the zero at R1 C1, as the behavioural loop does (below). The first 40 ns run slow while the varactors draw their start-up charge from vctrl, which the pump's first corrections add to.
 
-A second cause is a leak. With the oscillator running at its typical lock point, about 0.17 uA flows from vctrl into the varactors (143 to 185 nA averaged over whole cycles, a transient of the oscillator alone, 22 December), against 0.6 nA at its operating point. The gates swing about 0.6 V either side of vss while the channel sits near 0.5 V, so the thin oxide tunnels at the peaks. At 23.7 uA of pump current that leak alone holds about -57 ps of phase error. A thick-oxide varactor or a gate bias nearer the channel would remove it, at a cost in tuning span.
+Two earlier runs missed the rows, and both started from states that the tuning runs had misread:
 
+| attempt | start | phase_error_ps | freq_error_ppm | run |
+|---|---|---|---|---|
+| 1 | band 4, 0.508 V, code 4; detector outputs and every clocked node from zero | -265.6 and -253.4 (signed) | -176.0 and -165.7 | `make loop`, 22 December 06:28 to 07:32 UTC, and the CI clean-clone run of the same deck |
+| 2 | band 4, 0.507 V, code 5; detector outputs idle, the other clocked nodes from zero | -253.39 | -165.71 | `benches/pll.py loop`, 22 December 14:00 to 15:08 UTC |
+| 3 | band 4, 0.547 V, code 2; dividers from the warm run's state | +20.66 | +27.57 | as above |
+
+In the first two runs the loop began about 2500 ppm slow and settled near 0.546 V, 40 mV above its start. The dividers' start from zero had kicked vbn, and every tuning run read the oscillator before the tail current had come back (see the design failures below). Starting the detector's outputs idle changed nothing measurable. With the dividers started from the warm run, vbn holds and the tuning finds the state that the loop keeps.
+
+The varactors' gate current, from the model, is about 1.0 nA while the oscillator runs at typical (doc/notes/vco.md), which is an estimated 0.4 ps of static error at 22 uA (calculation). An earlier estimate of 0.17 uA and -57 ps came from the mean current at the vctrl pin, which at the 6.7 ps step is a residue of the integration and not a leak. That residue, 25 to 40 nA in oscillator-alone runs, is also in this bench and is worth an estimated 9 to 15 ps of the mean error.
 
 ## Behavioural loop
 
@@ -127,19 +140,20 @@ Blocks went from stand-in to transistors at the typical corner, in this order.
 | with the repaired core the operating point took over 10 minutes and then aborted, cycling through gmin stepping, source stepping and the transient fallback | the fallback's 100 ns ended with the oscillator running and the tail's 100 pF gate cap still charging, so no Newton step from there converged | the operating point covers the analog blocks alone, with the tank damped by a resistor that carries no current at balance (1.4 s) |
 | vctrl dipped 120 mV in the first 2 ns of each run and the frequency crept 1 MHz a ns for 60 ns | uic starts the devices' internal nodes at 0 V, and the varactors' wells, now on vctrl, charged theirs from the filter | every node of the deck is given by .ic without uic, so each run's own operating point sets the internal nodes |
 | the typical start state landed at 0.77 V in band 3, where the gain is -100 MHz/V | band 3 cannot reach 2.985 GHz at typical, so the band that the calibration keeps is band 4 | start bands per corner as the band search would choose them |
+| the tuning runs set the typical start at 0.507 V, but the loop settled near 0.546 V, and it began 2000 ppm slow | the dividers started from zero and kicked vbn 19 mV up, which moved the tail current for about 300 ns, so each 60 ns tuning run read the oscillator 4000 ppm away from its settled frequency | the dividers start from the running state of a warm run, and vbn then holds within 0.5 mV |
 
 ## Open problems
 
-1. The loop has not locked within 2 us (see Results on transistors). The start of the detector's outputs has been changed, and the whole run must be repeated with it.
-2. The varactors' gate tunnelling draws about 0.17 uA from vctrl while the oscillator runs, worth about -57 ps of static phase error at the calibrated pump current.
-3. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
-4. The gain in lock spreads from -170 to -434 MHz/V over the corners (cycles start states), so the pump code runs from 0 to about 9 and the filter resistors' jitter must be closed at each corner's gain.
+1. The pump code comes from the gain between the last two tuning runs. At typical those were 1.1 mV apart, so the -362 MHz/V that set code 2 carries the runs' frequency noise of a few ppm (the tuning bench reads -334 MHz/V near 0.53 V). A probe 20 mV away is run only when the first tuning run already lands within tolerance.
+2. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
+3. The gain in lock spreads from -221 to -436 MHz/V over the corners (cycles start states), so the pump code runs from 14 at fast down to 0 at slow, where the gain asks for about 2 codes less current than code 0 gives, and the filter resistors' jitter must be closed at each corner's gain.
+4. The bench's 6.7 ps step leaves a residue of 25 to 40 nA on vctrl (see Results on transistors).
 
 The top level's wire loads (spice/pll.spice) sit on nets whose cells already carry their own route estimates for some of them (fdiv in mmd_retime, ref in refbuf, up and dn in pfd, p0 to p3 in spread_mod_cosim, vbn and vbp in bias_cgm, vctrl in lpf and vco_core). Those nets are counted twice, which errs on the heavy side until the top level is drawn.
 
 ## Run times
 
-Wall times on this machine with one ngspice. The loop bench's own 50 ns slice has not run on transistors. The closed transistor loop was timed instead in the cycles run, which is the same deck with the modulator spreading.
+Wall times on this machine with one ngspice. The first rows timed the closed transistor loop in the cycles run, which is the same deck with the modulator spreading, before the loop bench's own 50 ns slice ran on transistors.
 
 | run | blocks as transistors | seconds a simulated ns | iterations a step | steps a ns |
 |---|---|---|---|---|
@@ -157,5 +171,7 @@ Wall times on this machine with one ngspice. The loop bench's own 50 ns slice ha
 | 50 ns slice of the loop bench, repaired core, same load | all | 2.315 | 3.46 | 152 |
 | whole 2 us loop run, repaired core (`make loop`) | all | 1.966 | 3.50 | 152 |
 | whole 2 us loop run in the CI clean-clone run | all | 1.911 | 3.50 | 152 |
+| 40 ns warm run, 5 to 7 other runs on the machine | all | 1.7 to 2.2 | 3.16 to 3.61 | 151 |
+| whole 2 us loop run from the warm run's state, 1 to 7 other runs | all | 1.955 | 3.50 | 152 |
 
-From these, the loop bench at typical needs about 70 minutes (operating point 1.5, three short runs of 60 ns 5.3, slice 1.6, the 2 us run about 62), and the cycles bench about 13 minutes a corner (operating point 1.5, one or two short runs 1.8 each, the run of about 210 ns 6.5), or 17 when it has to move one bank code.
+From these, the loop bench at typical needs about 72 minutes (operating point and warm run 1.5, two or three short runs of 60 ns 4.5 to 6.5, the 2 us run about 65; `make loop` adds the 1.6 minute slice), and the cycles bench 10 to 15 minutes a corner (operating point and warm run 1.5, one to three short runs of about 2 each, the run of about 210 ns 6.5), or about 20 when it has to move one bank code.

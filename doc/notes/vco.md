@@ -174,9 +174,23 @@ The crossings were run once on this design with the bench's previous version, wh
 
 The high edge at fast and hot has the least margin (62 MHz), which the extracted core's extra capacitance will take from.
 
-Switch opening. With settle low the tail gate loses about 30 nA while the oscillator runs, which is several times the model's DC gate tunnelling, and the frequency falls about 100 ppm/us after the opening at every corner. If it holds, the gate settles about 9 mV away, an estimated 3000 ppm, against the band margin of about 17 MHz (5700 ppm). The source has not been found. One candidate is charge pumped through the tail's gate-drain capacitance, which changes with the drain's swing over each cycle. A cascoded tail or a capacitor that holds vtail at twice the oscillation frequency would remove that path, and a thick-oxide tail would remove the tunnelling. The loop and cycles benches hold the switch closed, so they do not see it.
+Switch opening. With settle low the tail gate loses about 30 nA while the oscillator runs (at the 6.7 ps step), which is several times the model's DC gate tunnelling, and the frequency falls about 100 ppm/us after the opening at every corner. If it holds, the gate settles about 9 mV away, an estimated 3000 ppm, against the band margin of about 17 MHz (5700 ppm). The source has not been found. One candidate is charge pumped through the tail's gate-drain capacitance, which changes with the drain's swing over each cycle. A cascoded tail or a capacitor that holds vtail at twice the oscillation frequency would remove that path, and a thick-oxide tail would remove the tunnelling. The loop and cycles benches hold the switch closed, so they do not see it.
 
 Not run yet: the extracted core, and the crossings on the repaired core.
+
+Control input leakage. The varactors' gate tunnelling, the model's own gate current (ige) of both devices averaged over whole cycles, is 0.58 nA at the typical lock point's operating point (code 4, 0.527 V) and 1.0 nA while the oscillator runs (0.93 nA at a 2 ps step), and 0.39 nA at slow. That sits at the 1 nA that the plan allows the filter. An earlier reading of 0.17 uA came from the mean current of a 0 V source at the vctrl pin at the benches' 6.7 ps step, and that figure is not a leak. It scatters by 50 to 70 nA between 100 ns blocks and reads the same with a thick-oxide varactor that has no gate current in the model. With vctrl fed through 10 MOhm, the pin node drifts 7 to 10 mV/us at a 6 ps step and 0.6 to 2.2 mV/us at 2 ps, so it comes from the integration of the varactors' large charge swing and shrinks with the step. In the loop bench, which runs at the 6.7 ps step, that residue acts as 25 to 40 nA on vctrl, an estimated 9 to 15 ps of static phase error at the typical pump current (calculation, not a simulation). The switch opening's 30 nA has the same signature and has not been checked at a smaller step. These oscillator-alone runs were made on 22 December 2026 between 14:16 and 14:50 UTC with a study script outside the project, on the schematic.
+
+### Thick-oxide varactor trial
+
+A copy of the core with sg13_hv_pmos varactors (392u / 0.4u in 196 fingers, rfmode=1, the same coupling, gate bias and well connection) was run through the tuning and noise benches at the three corners on 22 December 2026 between 14:23 and 14:39 UTC, on the schematic. Its gate current is zero in the kit's model, and the varactor's loss at 3 GHz is 25 to 30 % lower, so the swing rises 0.1 to 0.17 V. The gain stays negative.
+
+| corner | f_min_ghz | f_max_ghz | overlap_min_pct | lock code, vctrl | gain at lock | input load | pn_1mhz_dbc |
+|---|---|---|---|---|---|---|---|
+| typical | 2.8232 | 3.3711 | 57.5 | 5, 0.563 V | -307 MHz/V | 1.12 pF, 0.79 kOhm | -108.91 |
+| slow | 2.7987 | 3.4404 | 62.3 | 5, 0.555 V | -391 MHz/V | 1.20 pF, 0.85 kOhm | -111.15 |
+| fast | 2.7787 | 3.2350 | 55.5 | 3, 0.637 V | -288 MHz/V | 1.53 pF, 0.67 kOhm | -106.89 |
+
+Every band row holds with more margin than the present core (overlap 55.5 % against 34.3 % at fast), and the gain spreads less (-288 to -391 against -196 to -412 MHz/V). The phase-noise margin at fast falls from 1.3 to 0.9 dB, because the larger swing raises the tail pushing. A width of 330u gives bands of the present widths (102 to 182 MHz) with 50.2 % overlap at fast, but leaves 0.4 dB of noise margin at fast. The trial was not taken into the core, because the whole loop, the spur bench and the crossings have not run with it, and the tail current would be trimmed with it. The kit's sg13_hv_svaricap was not tried.
 
 ## Phase noise
 
