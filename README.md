@@ -17,7 +17,7 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each). Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each), and for the cycles and loop benches between 14:26 and 15:44 UTC. The CI clean-clone run of 22 December (15:46 to 17:21 UTC) printed the same worst figures. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 6.79 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 20.7 ps, 27.6 ppm | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 20.7 ps, 27.6 ppm | typical | met (CI clean-clone run of 22 December) |
 | jitter, bandwidth, peaking, triangle error, model agreement | | | | the model is not built yet, pending |
 | lock at every corner from the settling run | | | | not built yet, pending |
 | logic bench and flow | | | | not built yet, pending |
@@ -57,7 +57,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 80 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 90 minutes (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 95 minutes (`doc/notes/ci.md`).
 
 ## Layout of the project
 

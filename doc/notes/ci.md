@@ -28,3 +28,9 @@ Bench wall times of one corner on one core, from each block's notes:
 ## With the loop bench
 
 A clean-clone run of `.ci/run` on 22 December 2026 (commit d62b216, started 06:48 UTC) took 5244 s (87 minutes) in all: `make test` with 307 tests in 39 s, the spec check 4678 s and the faults check 517 s. The loop bench ran beside the corner benches, which had all finished within about 15 minutes, and its 2 us run alone took 63.7 minutes after three tuning runs, so it sets CI's length. The run ended SIGNOFF FAIL, because the lock rows had been taken off the pending list before the loop's result was known; the loop missed them (-253.4 ps, -165.7 ppm), and they are back on the list. Every other row gave the same figure as the runs recorded in the block notes, and the planted pump fault was caught. No clean-clone run of the later commits has been made.
+
+## With the loop locking
+
+A clean-clone run of `.ci/run` on 22 December 2026 (commit b1d2e55, started 15:46 UTC, with nothing beside the clone) took 5709 s (95 minutes) and ended SIGNOFF OPEN with exit 0. `make test` passed 307 tests in 37 s, the spec check took 5039 s and the faults check 630 s. The loop bench ran from about 15:48 to 17:11 UTC, with its 2 us run taking 69.7 minutes at 2.09 s a simulated ns while the corner benches shared the machine in its first quarter hour. It printed 20.66 ps and 27.57 ppm, exactly as the run outside CI. The warm run adds about 1.5 minutes to each loop and cycles bench, so the faults check also grew, from 517 to 630 s. With the signoff lock check run without ../shared beside the clone, that check read "not applicable".
+
+95 minutes leaves 5 minutes under the 100 that CI must stay within. The loop bench's 2 us run sets that length, and any further bench run after the spec check, or a slower machine, would cross it.

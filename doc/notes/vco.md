@@ -174,11 +174,11 @@ The crossings were run once on this design with the bench's previous version, wh
 
 The high edge at fast and hot has the least margin (62 MHz), which the extracted core's extra capacitance will take from.
 
-Switch opening. With settle low the tail gate loses about 30 nA while the oscillator runs (at the 6.7 ps step), which is several times the model's DC gate tunnelling, and the frequency falls about 100 ppm/us after the opening at every corner. If it holds, the gate settles about 9 mV away, an estimated 3000 ppm, against the band margin of about 17 MHz (5700 ppm). The source has not been found. One candidate is charge pumped through the tail's gate-drain capacitance, which changes with the drain's swing over each cycle. A cascoded tail or a capacitor that holds vtail at twice the oscillation frequency would remove that path, and a thick-oxide tail would remove the tunnelling. The loop and cycles benches hold the switch closed, so they do not see it.
+Switch opening. With settle low the tail gate loses about 30 nA while the oscillator runs (at the 6.7 ps step), which is several times the model's DC gate tunnelling, and the frequency falls about 100 ppm/us after the opening at every corner. If it holds, the gate settles about 9 mV away, an estimated 3000 ppm, against the band margin of about 17 MHz (5700 ppm). The source has not been found. One candidate is charge pumped through the tail's gate-drain capacitance, which changes with the drain's swing over each cycle. A cascoded tail or a capacitor that holds vtail at twice the oscillation frequency would remove that path, and a thick-oxide tail would remove the tunnelling. The loop and cycles benches hold the switch closed, so they do not see it. At a 2 ps step the drift falls to -18.6 ppm/us at typical (see Control input leakage below), so most of it is the integration's residue, and the remainder of an estimated 600 ppm is still open.
 
 Not run yet: the extracted core, and the crossings on the repaired core.
 
-Control input leakage. The varactors' gate tunnelling, the model's own gate current (ige) of both devices averaged over whole cycles, is 0.58 nA at the typical lock point's operating point (code 4, 0.527 V) and 1.0 nA while the oscillator runs (0.93 nA at a 2 ps step), and 0.39 nA at slow. That sits at the 1 nA that the plan allows the filter. An earlier reading of 0.17 uA came from the mean current of a 0 V source at the vctrl pin at the benches' 6.7 ps step, and that figure is not a leak. It scatters by 50 to 70 nA between 100 ns blocks and reads the same with a thick-oxide varactor that has no gate current in the model. With vctrl fed through 10 MOhm, the pin node drifts 7 to 10 mV/us at a 6 ps step and 0.6 to 2.2 mV/us at 2 ps, so it comes from the integration of the varactors' large charge swing and shrinks with the step. In the loop bench, which runs at the 6.7 ps step, that residue acts as 25 to 40 nA on vctrl, an estimated 9 to 15 ps of static phase error at the typical pump current (calculation, not a simulation). The switch opening's 30 nA has the same signature and has not been checked at a smaller step. These oscillator-alone runs were made on 22 December 2026 between 14:16 and 14:50 UTC with a study script outside the project, on the schematic.
+Control input leakage. The varactors' gate tunnelling, the model's own gate current (ige) of both devices averaged over whole cycles, is 0.58 nA at the typical lock point's operating point (code 4, 0.527 V) and 1.0 nA while the oscillator runs (0.93 nA at a 2 ps step), and 0.39 nA at slow. That sits at the 1 nA that the plan allows the filter. An earlier reading of 0.17 uA came from the mean current of a 0 V source at the vctrl pin at the benches' 6.7 ps step, and that figure is not a leak. It scatters by 50 to 70 nA between 100 ns blocks and reads the same with a thick-oxide varactor that has no gate current in the model. With vctrl fed through 10 MOhm, the pin node drifts 7 to 10 mV/us at a 6 ps step and 0.6 to 2.2 mV/us at 2 ps, so it comes from the integration of the varactors' large charge swing and shrinks with the step. In the loop bench, which runs at the 6.7 ps step, that residue acts as 25 to 40 nA on vctrl, an estimated 9 to 15 ps of static phase error at the typical pump current (calculation, not a simulation). The switch opening's drift has the same signature. The tuning bench at a 2 ps step (typical, a copy with STEP set to 2p, 22 December 16:00 to 16:34 UTC) reads -18.6 ppm/us for it against -106.4 at 6 ps, with +5.3 ppm for the opening step itself. The same run reads f_min_ghz 2.8000 and f_max_ghz 3.3199, 2.4 and 3.9 MHz above the 6 ps figures, which is the trapezoidal rule's frequency error of about (2 pi f h)^2 / 12, and the same 47.4 % overlap. Slow and fast have not been run at 2 ps. These oscillator-alone runs were made on 22 December 2026 between 14:16 and 14:50 UTC with a study script outside the project, on the schematic.
 
 ### Thick-oxide varactor trial
 
