@@ -353,10 +353,9 @@ def deck_nodes(settings, stand_ins, spread):
     return settings["nodes"]
 
 
-def preset_nodes(settings, stand_ins, vctrl, spread, band, running=None):
-    """Every node of the deck: the analog blocks at their operating point, the dividers at their running
-    state where given, the other clocked blocks at zero, the filter at vctrl and the varactor gates
-    kicked apart.
+def preset_nodes(settings, stand_ins, vctrl, spread, band):
+    """Every node of the deck: the analog blocks at their operating point, the clocked blocks at zero,
+    the filter at vctrl and the varactor gates kicked apart.
 
     Each run's operating point then holds every node at these values, so the devices' inner nodes
     start consistent with them. A start with uic left those at zero, and the varactors' wells then
@@ -364,7 +363,6 @@ def preset_nodes(settings, stand_ins, vctrl, spread, band, running=None):
     """
     analog = operating_point(settings, stand_ins, vctrl, spread, band)
     nodes = {name: analog.get(name, 0.0) for name in deck_nodes(settings, stand_ins, spread)}
-    nodes.update(running or {})
     for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
         nodes[node] = vctrl
 
@@ -380,22 +378,23 @@ def preset_nodes(settings, stand_ins, vctrl, spread, band, running=None):
     return nodes
 
 
-def running_nodes(settings, stand_ins, spread, band, first_guess):
-    """The dividers' node voltages at the end of a short run from the preset state."""
-    names = [name for name in deck_nodes(settings, stand_ins, spread)
-             if name.startswith(RUNNING) or name in RUNNING_NETS]
+def start_nodes(settings, stand_ins, vctrl, spread, band):
+    """The preset nodes, with the dividers' nodes taken from the end of a short warm run from them."""
+    nodes = preset_nodes(settings, stand_ins, vctrl, spread, band)
+    names = [name for name in nodes if name.startswith(RUNNING) or name in RUNNING_NETS]
     if not names:
-        return {}
-    start = {"nodes": preset_nodes(settings, stand_ins, first_guess, spread, band), "band": band}
-    deck = write_deck(settings, "warm", stop=WARM_UP_RUN, start=start, reference_edges=[WARM_UP_RUN - 4e-9],
-                      stand_ins=stand_ins, idle_pump=True, spread=spread, saved=SAVED + names)
+        return nodes
+    deck = write_deck(settings, "warm", stop=WARM_UP_RUN, start={"nodes": nodes, "band": band},
+                      reference_edges=[WARM_UP_RUN - 4e-9], stand_ins=stand_ins, idle_pump=True, spread=spread,
+                      saved=SAVED + names)
     run_ngspice(settings, deck)
     waves = measure.read_raw(settings["dir"] / "warm.raw")
     missing = [name for name in names if f"v({name})" not in waves]
     if missing:
         raise BenchError(f"warm run saved no {missing[0]}")
     log(f"warm run: {len(names)} divider nodes taken from its end")
-    return {name: float(waves[f"v({name})"][-1]) for name in names}
+    nodes.update({name: float(waves[f"v({name})"][-1]) for name in names})
+    return nodes
 
 
 def pump_code(gain):
@@ -439,8 +438,7 @@ def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tol
     when the first run was already within tolerance).
     """
     band = LOCK[settings["corner"]]["band"]
-    running = {} if "vco" in stand_ins else running_nodes(settings, stand_ins, spread, band, first_guess)
-    preset = None if "vco" in stand_ins else preset_nodes(settings, stand_ins, first_guess, spread, band, running)
+    preset = None if "vco" in stand_ins else start_nodes(settings, stand_ins, first_guess, spread, band)
     shift, points, band_steps = 0.0, [], 0
     for attempt in range(runs):
         start = tune_start(preset, first_guess, shift, band)
@@ -480,8 +478,7 @@ def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tol
             band += 1 if frequency > OSCILLATOR_HZ else -1
             band_steps += 1
             log(f"3.000 GHz lies outside the window; trying band {band}")
-            running = running_nodes(settings, stand_ins, spread, band, first_guess)
-            preset = preset_nodes(settings, stand_ins, first_guess, spread, band, running)
+            preset = start_nodes(settings, stand_ins, first_guess, spread, band)
             shift, points = 0.0, []
     raise BenchError(f"oscillator not within {tolerance_ppm} ppm after {runs} runs")
 
