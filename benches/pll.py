@@ -12,7 +12,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import model  # noqa: E402
 from taffrail import measure  # noqa: E402
+from taffrail.model import linear  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
 OSCILLATOR_HZ = 3e9
@@ -550,6 +553,61 @@ def loop_bench(args, settings):
     print(f"freq_error_ppm = {abs(frequency_error):.2f}")
     if args.plot:
         plot(waves, reference, errors, ROOT / "doc" / "img" / "lock_transient.png", settings, stand_ins)
+
+    # Compare the phase-error response with the model's, at this run's own loop parameters
+    if stand_ins:
+        log("stand-ins in the loop, so the model comparison is not made")
+        return
+    params = model_parameters(settings, start, gain)
+    np.savetxt(settings["dir"] / "step_errors.txt", errors, header="detector error at each reference edge, s")
+    print(f"step_mismatch_pct = {step_mismatch_pct(errors, params):.2f}")
+
+
+def model_parameters(settings, start, gain):
+    """Loop parameters of the run: its gain and pump code, with pump, filter and input load measured here."""
+    folder = settings["dir"] / "model"
+    folder.mkdir(exist_ok=True)
+    header, netlist, vdd = str(settings["SIGNOFF_HEADER"]), str(settings["SIGNOFF_NETLIST"]), settings["vdd"]
+    vctrl = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
+    try:
+        values, _ = model.measure_filter(header, netlist, folder)
+        (up,), (down,) = model.pump_currents(header, netlist, folder, vdd, round(vctrl, 3), [start["icp"]],
+                                             "pump_lock")
+        common = {"corner": settings["corner"], "header": header, "netlist": netlist, "root": ROOT}
+        farad, ohm = model.control_input(folder, common, vdd, start["band"], vctrl)
+    except (model.BenchError, model.MeasureError, model.vco_tuning.BenchError) as error:
+        raise BenchError(f"model parameters: {error}") from error
+    try:
+        params = linear.LoopParameters(icp_a=(up + down) / 2, kvco_hz_per_v=gain, input_r=ohm, input_c=farad, **values)
+    except ValueError as error:
+        raise BenchError(f"model parameters: {error}") from error
+    log(f"model: {params.icp_a * 1e6:.2f} uA, {gain / 1e6:.1f} MHz/V, R1 {params.r1:.0f} Ohm, "
+        f"C1 {params.c1 * 1e12:.1f} pF, C2 {params.c2 * 1e12:.2f} pF, R3 {params.r3:.0f} Ohm, "
+        f"C3 {params.c3 * 1e12:.2f} pF, input {farad * 1e12:.3f} pF behind {ohm:.0f} Ohm")
+    return params
+
+
+def step_mismatch_pct(errors, params):
+    """Largest gap between the run's per-cycle detector error and the model's, in % of the start error.
+
+    A reference edge at the end of the run with no divider edge beside it is dropped; one
+    inside the run is refused.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2:
+        raise BenchError("the comparison needs the error of two reference cycles or more")
+    finite = np.isfinite(errors)
+    last = int(np.nonzero(finite)[0][-1]) + 1 if finite.any() else 0
+    if last < 2 or not finite[:last].all():
+        raise BenchError("a reference edge inside the run has no divider edge beside it")
+    errors = errors[:last]
+    if errors[0] == 0:
+        raise BenchError("the run starts with no phase error")
+    try:
+        response = linear.phase_step_response_sampled(params, errors.size)
+    except ValueError as error:
+        raise BenchError(f"model step response: {error}") from error
+    return float(100 * np.max(np.abs(errors / errors[0] - response)))
 
 
 def cycles_bench(args, settings):

@@ -21,7 +21,8 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        source leaves saturation and the chosen code comes out 1.5 to 2.6 times too high.
      - serious
      - No charge is pumped open-loop. Kvco is counted with vctrl held at two preset taps.
-     - Logic bench around the model, lock point at both window ends (not built yet).
+     - ``logic`` bench cases ``lock_typical_spread_off`` to ``lock_fast_spread_on`` (code within 1 of
+       the fit's Kvco count); ``tests/test_model_calibrate.py``.
    * - R2
      - Pump current from the constant-gm bias goes as 1/(mu R^2): calibrated at 25 C it is 1.48 times
        high at 125 C and 0.48 at -40 C, so bandwidth leaves its row.
@@ -29,29 +30,32 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - ``icp_ref`` forces a preset tap across an rppd of R1's type, so Icp R1 is a resistor ratio
        times the supply. The code clamps and flags at its ends.
      - ``pump`` bench prints Icp with the code held at both temperature ends (``make pump``);
-       model calibrated at one end and run at the other (not built yet).
+       ``logic`` bench cases ``cold_to_hot`` and ``hot_to_cold`` (listed misses, see R11); the
+       planted fault ``icp_ref_wrong_resistor`` moves ``model.bandwidth_mhz`` to 0.28 MHz.
    * - R3
      - Holding Kvco Icp/C leaves crossover following R1 C, and a 4-bit code lets bandwidth move
        +34 % and -22 % with up to 1.5 dB peaking.
      - serious
      - Calibrate the product Icp R1 Kvco; 5-bit geometric code, about 4.5 % a step.
-     - Model at slow and fast with the code one step either side (not built yet).
+     - ``model`` bench prints bandwidth and peaking at the code one step either side at every
+       corner (0.91 to 1.19 MHz, at most 1.36 dB, runs of 22 December).
    * - R4
      - 75 MHz bands with 30 % overlap and a 256-cycle count let the search keep a band that can't
        reach 2.985 GHz, and the restart repeats the same choice forever.
      - serious
      - 4096-cycle counts, search toward the spread's centre, check the chosen code and its neighbour
        at the 0.3 V and 0.8 V taps, cal_fail after three failed locks.
-     - Logic bench cases: target between two codes, railed loop 0.1 % off, calibration that can't
-       succeed (not built yet).
+     - ``logic`` bench cases ``target_between_codes``, ``railed_0p1pct``, ``railed_0p075pct``,
+       ``cal_impossible_8pct`` and ``fdiv_stopped``.
    * - R5
      - At each turn-around the loop overshoots by 136 to 169 ppm and with modulator noise the
        triangle error reaches 200 to 239 ppm at low bandwidth.
      - serious
      - Pre-emphasis of each turn-around (about 157 ppm, time constant R1 C1), error averaged over
        8 reference cycles.
-     - RTL bench checks the pre-emphasis sequence; model prints triangle error at every corner
-       (not built yet).
+     - RTL bench checks the pre-emphasis sequence; ``model`` bench prints ``triangle_error_ppm`` at
+       every corner (44 to 49 ppm); ``tests/test_model_linear.py`` forces 0.6 and 1.4 MHz with and
+       without pre-emphasis (93 and 64 ppm with it, 215 and 123 ppm without).
    * - R6
      - The whole transistor loop from a 500 ps error needs about 2 us, or 300,000 steps of about 450
        devices, estimated at 20 to 45 minutes.
@@ -70,13 +74,13 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - moderate
      - Spreading starts at a top with the modulator cleared and stops only at a top with the residual
        under 1/16 of a period.
-     - RTL bench, stop cases (see R12).
+     - RTL bench, stop cases (see R12); ``logic`` bench case ``spread_start_stop``.
    * - R9
      - A binary fdiv counter read across the clock boundary can return 0x1FF or 0x000 and restart a
        locked loop.
      - moderate
      - Gray-coded counter on fdiv, sampled by two flops on the reference's falling edge.
-     - Logic bench with fdiv at 124 and 126.08 MHz and a synchroniser aperture model (not built yet).
+     - ``logic`` bench cases ``synchroniser_124mhz`` and ``synchroniser_126p08mhz``.
    * - R10
      - A 3-bit bank with 75 MHz bands leaves about 4 % for corner, supply and extraction drift.
      - moderate
@@ -90,8 +94,9 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - serious
      - Drift with the code and vctrl held is measured by ``vco_tuning`` (``drift_mhz``). Recalibration
        or tracking belongs with the sequencer and the model.
-     - ``vco_tuning`` figure ``drift_mhz``; a model case that calibrates at one end and holds lock at the
-       other (not built yet).
+     - ``vco_tuning`` figure ``drift_mhz``; ``logic`` bench cases ``cold_to_hot`` and ``hot_to_cold``,
+       both listed misses: the loop loses lock after a full sweep (pending row
+       temperature-recalibration).
    * - R12
      - The spread's stop condition can stay false: the residual's fraction is the same at every top,
        so a stop request can wait for ever.
@@ -109,7 +114,7 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - moderate
      - After lock, the accumulated difference between fdiv and reference counts drops lock when it
        moves by more than one.
-     - Logic bench case with a steady 300 ppm error (not built yet).
+     - ``logic`` bench case ``steady_300ppm``.
    * - R15
      - The oscillator's control input read 9.2 pF behind 0.82 kOhm (the gates' 4 pF coupling caps),
        which pulled the third pole to 1.2 MHz: 37 degrees of margin and 4 to 5.5 dB of peaking.
@@ -118,7 +123,7 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        through 1.5 kOhm, so vctrl carries about 1.7 pF behind 0.77 kOhm. R3 and C3 were re-chosen
        with that load (8 kOhm, 1.5 pF), which keeps the third pole 8 to 11 times above the crossover.
      - ac run of the control input (``doc/notes/vco.md``); behavioural stand-in carries the load;
-       ``loop`` bench at typical; model peaking at every corner (not built yet).
+       ``loop`` bench at typical; ``model`` bench peaking and third-pole ratio at every corner.
    * - R16
      - The tail copied bias_cgm 110 times through a 0.7 MHz filter, which put phase noise near
        -91 dBc/Hz at 1 MHz.
@@ -143,7 +148,9 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
    * - R19
      - CK-to-strobe error of 17 degrees at 3 sigma against 4.
      - serious
-     - Converters designed for matching (not built yet).
+     - The output path has a converter of its own, quad2cmos (resistor-loaded pairs into
+       AC-coupled self-biased inverters): 4.8 to 6.4 degrees at 3 sigma. Still missed; div2_quad
+       and the inverter's NMOS must improve.
      - ``quadrature`` row, 30 samples at every corner.
    * - R20
      - The oscillator followed the supply at -330 MHz/V and drifted -86 MHz from 25 to 125 C with
@@ -152,8 +159,8 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - The vvar divider is gone with the well on vctrl, and supply pushing is -39 to -105 MHz/V.
        The temperature drift (-83 to -88 MHz hot) remains, mostly from the bias current's
        temperature coefficient (not fixed yet).
-     - ``vco_tuning`` drift and pushing figures; model case calibrated at one temperature end and
-       run at the other (not built yet).
+     - ``vco_tuning`` drift and pushing figures; ``logic`` bench cases ``cold_to_hot`` and
+       ``hot_to_cold`` (listed misses).
    * - R21
      - The phase-noise and spur figures came from stale or simplified runs.
      - moderate
@@ -163,8 +170,8 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
    * - R22
      - The jitter budget was spent before the model existed.
      - moderate
-     - The model's linear noise budget with every source (not built yet).
-     - Model jitter rows with each source's share (not built yet).
+     - The model's linear noise budget with every source (``taffrail/model/linear.py``).
+     - ``model`` bench jitter rows with each source's share.
    * - R23
      - With the loop bench added, CI takes about 90 minutes.
      - moderate
@@ -180,14 +187,14 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
    * - R25
      - The tail bias path could not fit its 0.2 ps jitter share.
      - serious
-     - Quieter reference and 5 kHz filter (R16); the budget line comes from the model (not built
-       yet).
-     - Model jitter rows (not built yet).
+     - Quieter reference and 5 kHz filter (R16); the tail's share comes from the model.
+     - ``model`` bench jitter rows (the tail's share is printed beside them).
    * - R26
      - Calibration holds Icp R1 Kvco, so the filter resistors' jitter grows with Kvco squared.
      - serious
-     - Not fixed yet: the gain in lock is -195 to -412 MHz/V over the corners after the repair.
-     - Model jitter rows at each corner's measured Kvco (not built yet).
+     - Not fixed: the gain in lock is -195 to -429 MHz/V over the corners. The model closes the
+       budget at each corner's gain (1.44 ps at slow, where R1 and R3 give 0.75 ps).
+     - ``model`` bench jitter rows at each corner's measured Kvco.
    * - R27
      - The transistor loop cannot start with the tail filter open (5 us recovery).
      - serious

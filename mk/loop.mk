@@ -1,17 +1,22 @@
 # Closed loop: the whole transistor PLL
 
-.PHONY: loop cycles test-measure
+.PHONY: loop cycles settle test-measure
 
 # Lock from a preset state at typical, with the plot
 loop: CORNER = typical
 loop: setup
 	$(MAKE) bench-setup CORNER=typical
-	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --slice --plot
+	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --stop 1.8e-6 --slice --plot
 
 # Ten reference cycles on transistors, spread on, at CORNER
 cycles: setup
 	$(MAKE) bench-setup CORNER=$(CORNER)
 	$(BENCH_ENV) $(PYTHON) benches/pll.py cycles
+
+# Lock at CORNER with the oscillator and divider fitted there and every other block on transistors
+settle: setup
+	$(MAKE) bench-setup CORNER=$(CORNER)
+	$(BENCH_ENV) $(PYTHON) benches/settle.py
 
 test-measure:
 	$(PYTHON) -m pytest -q tests/test_measure.py

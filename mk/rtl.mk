@@ -1,5 +1,5 @@
-# Modulator logic: co-simulation image, Icarus bench, synthesis check
-.PHONY: rtl rtl-test rtl-synth cosim-check
+# Logic: modulator co-simulation image, Icarus benches, synthesis checks
+.PHONY: rtl rtl-test rtl-synth cosim-check ctrl-synth ctrl-smoke
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
@@ -15,8 +15,22 @@ rtl-test:
 
 rtl-synth:
 	@mkdir -p $(BUILD)/rtl
-	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang rtl/*.sv; synth -top spread_mod; check -assert; stat"
+	yosys -q -l $(BUILD)/rtl/synth.log -p "read_slang --top spread_mod rtl/*.sv; synth -top spread_mod; check -assert; stat"
 	@! grep -q -i 'latch inferred\|\$$_DLATCH' $(BUILD)/rtl/synth.log
+
+# Control logic: synthesis with read_slang, then the netlist check for latches and undefined outputs
+CTRL_TOP ?= taffrail_ctrl
+CTRL_SOURCES ?= $(RTL_SOURCES)
+LATCH_CELLS := t:\$$_DLATCH* t:\$$dlatch t:\$$adlatch t:\$$_SR_* t:\$$sr
+
+ctrl-synth:
+	@mkdir -p $(BUILD)/rtl
+	yosys -q -l $(BUILD)/rtl/$(CTRL_TOP)_synth.log -p "read_slang --top $(CTRL_TOP) $(CTRL_SOURCES); synth -top $(CTRL_TOP); \
+		check -assert; select -assert-none $(LATCH_CELLS); stat; write_json $(BUILD)/rtl/$(CTRL_TOP).json"
+	$(PYTHON) tests/test_ctrl_synth.py $(BUILD)/rtl/$(CTRL_TOP).json $(CTRL_TOP)
+
+ctrl-smoke:
+	$(PYTHON) -m pytest -q tests/test_ctrl_smoke.py
 
 cosim-check: rtl bench-setup
 	$(BENCH_ENV) $(PYTHON) benches/cosim_check.py

@@ -151,8 +151,8 @@ def test_net_charge_sign():
     time = np.array([0, 1e-9, 1e-9, 2e-9, 2e-9, 3e-9, 3e-9, 4e-9])
     current = np.array([40e-6, 40e-6, 0, 0, -40e-6, -40e-6, 0, 0])
     time = time + np.arange(time.size) * 1e-18
-    assert measure.net_charge(time, current, 0, 2e-9) == pytest.approx(40e-15, rel=1e-3)
-    assert measure.net_charge(time, current, 2e-9, 4e-9) == pytest.approx(-40e-15, rel=1e-3)
+    assert measure.net_charge(time, current, 0, 2e-9) == pytest.approx(40e-15, rel=1e-3, abs=0)
+    assert measure.net_charge(time, current, 2e-9, 4e-9) == pytest.approx(-40e-15, rel=1e-3, abs=0)
     assert abs(measure.net_charge(time, current, 0, 4e-9)) < 1e-18
 
 

@@ -75,7 +75,7 @@ def test_general_expression_matches_closed_form():
     print("one thermal source against the closed form")
     conductance = 2e-3
     psd = thermal_current_psd(conductance, 25.0)
-    assert psd == pytest.approx(4 * 1.380649e-23 * 298.15 * conductance, rel=1e-12)
+    assert psd == pytest.approx(4 * 1.380649e-23 * 298.15 * conductance, rel=1e-12, abs=0)
     dbc, shares = phase_noise(1e6, 3e9, 2e-9, 0.8, [NoiseSource("coil", psd)])
     omega = 2 * math.pi * 3e9
     expected = 10 * math.log10((2e-9) ** 2 * omega ** 4 * psd * 0.5 / (8 * math.pi ** 2 * 1e12 * 0.64))
@@ -234,8 +234,8 @@ def test_noise_log_splits_white_and_flicker():
     print("white 1e-22 and flicker 1e-15/f come apart, flicker read at the offset")
     bench = noise_bench()
     white, flicker = bench.read_noise(noise_log(bench), ["nmos"])["nmos"]
-    assert white == pytest.approx(np.full(bench.PHASES, 1e-22), rel=1e-6)
-    assert flicker == pytest.approx(np.full(bench.PHASES, 1e-15 / bench.OFFSET), rel=1e-6)
+    assert white == pytest.approx(np.full(bench.PHASES, 1e-22), rel=1e-6, abs=0)
+    assert flicker == pytest.approx(np.full(bench.PHASES, 1e-15 / bench.OFFSET), rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("damage", ["missing_phase", "model_disagrees", "unknown_device"])
@@ -260,7 +260,7 @@ def test_bias_share_through_the_pushing_matches_hand_value():
     densities = bench.grouped_densities((CASES / "vco_noise_tail.txt").read_text(), "lf", {"xrgp"})
 
     # The gain squared is 3.5e-21 / 8.75e-22 = 4, so bias_cgm's 3e-22 V^2/Hz is 7.5e-23 A^2/Hz
-    assert densities["bias_cgm"] == pytest.approx(7.5e-23, rel=1e-9)
+    assert densities["bias_cgm"] == pytest.approx(7.5e-23, rel=1e-9, abs=0)
     path = bench.pushing_contributions(densities, -1.2e11)
 
     # 1.44e22 * 7.5e-23 / (2 * 1e12) = 5.4e-13, of 1.44e22 * 8.75e-22 / 2e12 = 6.3e-12 in all

@@ -85,7 +85,7 @@ def test_unreset_output_fails(tmp_path):
 def test_synthesis_has_no_latch(tmp_path):
     assert shutil.which("yosys"), "yosys not on PATH"
     log = tmp_path / "synth.log"
-    result = subprocess.run(["yosys", "-l", str(log), "-p", "read_slang rtl/*.sv; synth -top spread_mod; check -assert"],
+    result = subprocess.run(["yosys", "-l", str(log), "-p", "read_slang --top spread_mod rtl/*.sv; synth -top spread_mod; check -assert"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr
     text = log.read_text()

@@ -1,0 +1,519 @@
+"""Logic cases around the loop model"""
+import math
+import os
+
+import cocotb
+
+from checks import (WINDOW, Case, between_codes, control_for, gain_code, holds_spread, load_fit_dict, scaled_bands,
+                    scaled_gain, unknown_names)
+from harness import Fit, Harness, record
+
+CTRL, STATUS, SPREAD, OVERRIDE = range(4)
+ENABLE, SPREAD_ON = 1, 2
+
+# Limits by count: the longest calibration is about 71,000 reference cycles
+CALIBRATION_CYCLES = 110_000
+FAIL_CYCLES = 400_000
+HOLD_WINDOWS = 3
+SEED = int(os.environ.get("LOGIC_SEED", "1"))
+STOP_RUNS = int(os.environ.get("LOGIC_STOP_RUNS", "6"))
+
+
+def fit_named(name):
+    return Fit.from_dict(load_fit_dict(name))
+
+
+async def calibrate(bench, fit, spread=False, cycles=CALIBRATION_CYCLES):
+    """Reset, enable and run until locked or failed; returns the cycles taken, or None."""
+    await bench.start()
+    bench.use_model(fit)
+    await bench.reset()
+    await bench.write(CTRL, ENABLE | (SPREAD_ON if spread else 0))
+    taken = await bench.run(cycles, until=lambda state: state["locked"] or state["cal_fail"])
+    return taken if bench.state["locked"] else None
+
+
+def lock_figures(case, bench, fit):
+    """Band, code and the control voltage at lock against the fit."""
+    state = bench.state
+    model = bench.source
+    case.figure("band", state["band"])
+    case.figure("icp_code", state["icp"])
+    case.figure("vctrl_v", round(model.control_voltage(), 4))
+    low, high = fit.tap_voltage(1), fit.tap_voltage(3)
+    difference = (fit.frequency(state["band"], low) - fit.frequency(state["band"], high)) / 24 / 125e6 * WINDOW
+    expected, clamped = gain_code(difference)
+    case.figure("icp_code_expected", expected)
+    return expected, clamped
+
+
+async def hold(bench, windows, case, what):
+    """Run whole windows and check that lock holds in every cycle."""
+    lost = await bench.run(windows * WINDOW, until=lambda state: not state["locked"])
+    held = bench.state["locked"] == 1
+    case.check(held, f"{what}: lock lost after {lost} cycles")
+    return held
+
+
+async def calibration_case(dut, corner, spread):
+    name = f"lock_{corner}_spread_{'on' if spread else 'off'}"
+    case = Case(name)
+    fit = fit_named(corner)
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, fit, spread)
+    case.check(taken is not None, "no lock within the calibration's cycle limit")
+    if taken is not None:
+        case.figure("cycles_to_lock", taken)
+        expected, _ = lock_figures(case, bench, fit)
+        state = bench.state
+        case.check(holds_spread(fit, state["band"]), f"band {state['band']} does not hold 2.985 to 3.000 GHz")
+        case.check(abs(state["icp"] - expected) <= 1, f"pump code {state['icp']} against {expected} from the fit")
+        case.check(state["cal_done"] and not state["cal_fail"] and not state["preset"], "status after lock")
+        await hold(bench, HOLD_WINDOWS, case, "after lock")
+        if spread:
+            ratios = bench.p_history[-WINDOW:]
+            mean = sum(ratios) / len(ratios) + 16
+            case.figure("mean_ratio", round(mean, 4))
+            case.check(min(ratios) != max(ratios), "p does not move while spreading")
+            case.check(23.90 < mean < 24.0, f"mean ratio {mean:.4f} outside the spread")
+        else:
+            case.check(set(bench.p_history[-WINDOW:]) == {8}, "p leaves 8 with spreading off")
+    record(case)
+
+
+@cocotb.test()
+async def lock_typical_spread_off(dut):
+    await calibration_case(dut, "typical", False)
+
+
+@cocotb.test()
+async def lock_typical_spread_on(dut):
+    await calibration_case(dut, "typical", True)
+
+
+@cocotb.test()
+async def lock_slow_spread_off(dut):
+    await calibration_case(dut, "slow", False)
+
+
+@cocotb.test()
+async def lock_slow_spread_on(dut):
+    await calibration_case(dut, "slow", True)
+
+
+@cocotb.test()
+async def lock_fast_spread_off(dut):
+    await calibration_case(dut, "fast", False)
+
+
+@cocotb.test()
+async def lock_fast_spread_on(dut):
+    await calibration_case(dut, "fast", True)
+
+
+# Calibration edge cases
+@cocotb.test()
+async def target_between_codes(dut):
+    case = Case("target_between_codes")
+    data = between_codes(load_fit_dict("typical"), 4, "target between codes 3 and 4 at the 0.55 V tap")
+    fit = Fit.from_dict(data)
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, fit)
+    case.check(taken is not None, "no lock with the target between two codes")
+    if taken is not None:
+        lock_figures(case, bench, fit)
+        case.check(bench.state["band"] in (3, 4), f"band {bench.state['band']} is neither neighbour")
+        case.check(holds_spread(fit, bench.state["band"]), "chosen band does not hold the spread")
+        await hold(bench, 2, case, "after lock")
+    record(case)
+
+
+def railed_fit(offset):
+    """Typical fit whose band 4 reaches only offset above 3.000 GHz at the top of the window, no opening drift."""
+    data = load_fit_dict("typical")
+    fit = Fit.from_dict(data)
+    factor = 3.0e9 * (1 + offset) / fit.frequency(4, fit.tap_voltage(4))
+    data = scaled_bands(data, factor, f"railed {offset * 100:g} % high")
+    data["settle_open_ppm"] = 0.0
+    return Fit.from_dict(data)
+
+
+def override_word(band, icp):
+    return 1 | (band << 1) | (1 << 4) | (icp << 5)
+
+
+@cocotb.test()
+async def railed_0p1pct(dut):
+    await railed_case(dut, "railed_0p1pct", 0.001)
+
+
+# Three counts a window off sits just outside the lock window of two counts
+@cocotb.test()
+async def railed_0p075pct(dut):
+    await railed_case(dut, "railed_0p075pct", 0.00075)
+
+
+async def railed_case(dut, name, offset):
+    case = Case(name)
+    fit = railed_fit(offset)
+    bench = Harness(dut, SEED)
+    await bench.start()
+    bench.use_model(fit)
+    await bench.reset()
+    await bench.write(OVERRIDE, override_word(4, 16))
+    await bench.write(CTRL, ENABLE)
+    seen = {"locked": 0, "released": 0, "vctrl": math.nan, "hertz": math.nan}
+
+    def watch(state):
+        seen["locked"] |= state["locked"]
+        if not state["preset"]:
+            seen["released"] = 1
+            seen["vctrl"], seen["hertz"] = bench.source.control_voltage(), bench.source.frequency()
+
+    bench.on_cycle = watch
+    taken = await bench.run(FAIL_CYCLES, until=lambda state: state["cal_fail"])
+    case.figure("cycles_to_cal_fail", taken)
+    case.figure("closed_vctrl_v", round(seen["vctrl"], 4))
+    case.figure("closed_freq_error_ppm", round((seen["hertz"] / 3.0e9 - 1) * 1e6, 1))
+    case.check(seen["released"], "the loop was never closed")
+    case.check(not seen["locked"], f"lock declared on a loop railed {offset * 100:g} % off")
+    case.check(bench.state["cal_fail"] and bench.state["preset"], "no cal_fail with the loop preset")
+    record(case)
+
+
+@cocotb.test()
+async def steady_300ppm(dut):
+    case = Case("steady_300ppm")
+    fit = fit_named("typical")
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, fit)
+    case.check(taken is not None, "no lock before the error")
+    if taken is not None:
+        await hold(bench, 1, case, "before the error")
+        start = bench.cycle
+        bench.source = FixedSourceAfter(bench.source, 125e6 * (1 + 300e-6))
+        lost = await bench.run(4 * WINDOW, until=lambda state: not state["locked"])
+        case.figure("cycles_to_loss", lost)
+        case.check(not bench.state["locked"], "lock held against a steady 300 ppm error")
+        case.check(bench.cycle - start <= 3 * WINDOW, "lock dropped later than three windows")
+    record(case)
+
+
+class FixedSourceAfter:
+    """A fixed fdiv frequency taking over from the model at its next edge."""
+
+    def __init__(self, model, hertz):
+        from checks import FixedSource
+        edge = model.time + model.to_edge / model.frequency()
+        self.fixed = FixedSource(hertz, edge)
+
+    def __getattr__(self, name):
+        return getattr(self.fixed, name)
+
+
+@cocotb.test()
+async def fdiv_stopped(dut):
+    case = Case("fdiv_stopped")
+    fit = fit_named("typical")
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, fit)
+    case.check(taken is not None, "no lock before fdiv stops")
+    if taken is not None:
+        bench.source = FixedSourceAfter(bench.source, 0)
+        order = []
+
+        def watch(state):
+            if not state["locked"] and "lost" not in order:
+                order.append("lost")
+            if state["cal_fail"] and "cal_fail" not in order:
+                order.append("cal_fail")
+
+        bench.on_cycle = watch
+        taken = await bench.run(2 * WINDOW, until=lambda state: state["cal_fail"])
+        case.figure("cycles_to_cal_fail", taken)
+        case.check(order == ["lost", "cal_fail"], f"events {order}, expected loss of lock and then cal_fail")
+        case.check(bench.state["cal_fail"] and bench.state["preset"] and not bench.state["locked"],
+                   "not failed with the loop preset")
+        names = unknown_names(await bench.scan_outputs())
+        case.figure("unknown_outputs", len(names))
+        case.check(not names, f"unknown with fdiv stopped: {', '.join(names)}")
+    record(case)
+
+
+async def impossible_case(dut, name, factor):
+    case = Case(name)
+    data = scaled_bands(load_fit_dict("typical"), factor, f"every band {factor - 1:.0%} high")
+    fit = Fit.from_dict(data)
+    holding = [band for band in range(8) if holds_spread(fit, band)]
+    case.figure("bands_holding_spread", len(holding))
+    bench = Harness(dut, SEED)
+    await calibrate(bench, fit, cycles=FAIL_CYCLES)
+    state = bench.state
+    case.figure("band", state["band"])
+    failed = state["cal_fail"] and state["preset"] and not state["locked"]
+    if holding and not failed:
+        case.listed_miss(f"bands {holding} still hold 2.985 to 3.000 GHz inside 0.3 to 0.8 V with every band "
+                         f"{factor - 1:.0%} high, so calibration succeeds (locked {state['locked']} in band "
+                         f"{state['band']})")
+    else:
+        case.check(failed, "no cal_fail with the loop preset")
+    record(case)
+
+
+@cocotb.test()
+async def cal_impossible_3pct(dut):
+    await impossible_case(dut, "cal_impossible_3pct", 1.03)
+
+
+@cocotb.test()
+async def cal_impossible_8pct(dut):
+    await impossible_case(dut, "cal_impossible_8pct", 1.08)
+
+
+# Loop-gain code at its clamps
+async def clamp_case(dut, name, factor, code):
+    case = Case(name)
+    data = scaled_gain(load_fit_dict("typical"), factor, f"gain times {factor:g}")
+    fit = Fit.from_dict(data)
+    data = scaled_bands(data, 2.9925e9 / fit.frequency(4, fit.tap_voltage(2)), "band 4 centred on the spread")
+    fit = Fit.from_dict(data)
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, fit)
+    state = bench.state
+    case.figure("icp_code", state["icp"])
+    case.figure("icp_clamped", state["icp_clamped"])
+    case.check(state["icp"] == code and state["icp_clamped"], f"code {state['icp']}, clamped {state['icp_clamped']}")
+    case.check(taken is not None, "the loop does not lock at the clamped code")
+    if taken is not None:
+        lock_figures(case, bench, fit)
+        await hold(bench, 2, case, "at the clamp")
+    record(case)
+
+
+@cocotb.test()
+async def icp_clamp_code0(dut):
+    await clamp_case(dut, "icp_clamp_code0", 2.0, 0)
+
+
+@cocotb.test()
+async def icp_clamp_code31(dut):
+    await clamp_case(dut, "icp_clamp_code31", 0.25, 31)
+
+
+# Spreading started and stopped while locked
+class StopWatch:
+    """Phase residual at each stop, as the modulator's own bench takes it: ratios sent minus words fed in."""
+
+    ONE = 1 << 20
+
+    def __init__(self, modulator):
+        self.modulator = modulator
+        self.sum_ratio = self.sum_input = self.sum_at_top = 0
+        self.was_active = self.was_running = self.stopping = False
+        self.residuals = []
+        self.stop_edges = []
+        self.edge = 0
+
+    def __call__(self, p):
+        modulator = self.modulator
+        self.edge += 1
+        ratio = p + 16
+        self.sum_ratio += (ratio - 24) * self.ONE
+        active = bool(int(modulator.x_active.value))
+        if active and not self.was_active:
+            self.sum_ratio = self.sum_input = self.sum_at_top = 0
+        self.was_active = active
+        if active:
+            if int(modulator.x_top.value):
+                self.sum_at_top = self.sum_input
+            self.sum_input += int(modulator.x_word.value) - 24 * self.ONE
+        running = bool(int(modulator.running.value))
+        if self.was_running and not running and not active:
+            self.stopping = True
+        self.was_running = running
+        if (self.stopping and not int(modulator.cancelling.value) and not int(modulator.s3_active.value)
+                and ratio == 24):
+            self.stopping = False
+            self.residuals.append(abs(self.sum_ratio - self.sum_at_top) / self.ONE)
+            self.stop_edges.append(self.edge)
+
+
+@cocotb.test()
+async def spread_start_stop(dut):
+    import random
+    case = Case("spread_start_stop")
+    fit = fit_named("typical")
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, fit)
+    case.check(taken is not None, "no lock before spreading")
+    if taken is not None:
+        watch = StopWatch(dut.dut.modulator)
+        bench.spread_watch = watch
+        chooser = random.Random(SEED)
+        latest = []
+        for run in range(STOP_RUNS):
+            await bench.write(CTRL, ENABLE | SPREAD_ON)
+            spread_for = chooser.randrange(1000, 9000)
+            lost = await bench.run(spread_for, until=lambda state: not state["locked"])
+            case.check(bench.state["locked"], f"run {run}: lock lost {lost} cycles after spreading started")
+            stops = len(watch.residuals)
+            requested = bench.cycle
+            await bench.write(CTRL, ENABLE)
+            waited = await bench.run(5000, until=lambda state: len(watch.residuals) > stops or not state["locked"])
+            case.check(len(watch.residuals) > stops, f"run {run}: no stop within 5000 cycles of the request")
+            case.check(bench.state["locked"], f"run {run}: lock lost while stopping")
+            if len(watch.residuals) > stops:
+                latest.append(bench.cycle - requested)
+                case.check(watch.residuals[-1] < 1 / 16,
+                           f"run {run}: residual {watch.residuals[-1]:.4f} cycles at the stop")
+            settle = chooser.randrange(500, 3000)
+            lost = await bench.run(settle, until=lambda state: not state["locked"])
+            case.check(bench.state["locked"], f"run {run}: lock lost after the stop")
+            case.check(set(bench.p_history[-100:]) == {8}, f"run {run}: p not back at 8 after the stop")
+        case.figure("stops", len(watch.residuals))
+        case.figure("residual_max_cycles", max(watch.residuals, default=math.nan))
+        case.figure("stop_latency_max_cycles", max(latest, default=math.nan))
+    record(case)
+
+
+# Count synchroniser with fdiv off frequency
+async def synchroniser_case(dut, name, hertz):
+    case = Case(name)
+    bench = Harness(dut, SEED)
+    await bench.start()
+    bench.use_fixed(hertz)
+    bench.aperture = True
+    await bench.reset()
+    await bench.write(OVERRIDE, override_word(4, 16))
+    await bench.write(CTRL, ENABLE)
+    counter = dut.dut.fdiv_count
+    seen = {"locked": 0, "jumps": 0, "first": None, "last": None, "cycles": 0}
+
+    def watch(state):
+        seen["locked"] |= state["locked"]
+        count = int(counter.value)
+        if seen["last"] is not None and (count - seen["last"]) % (1 << 14) > 2:
+            seen["jumps"] += 1
+        if seen["first"] is None:
+            seen["first"], seen["edges"] = count, bench.source.edges
+        seen["last"] = count
+        seen["cycles"] += 1
+
+    bench.on_cycle = watch
+    taken = await bench.run(FAIL_CYCLES, until=lambda state: state["cal_fail"])
+    counted = (seen["last"] - seen["first"]) % (1 << 14)
+    driven = (bench.source.edges - seen["edges"]) % (1 << 14)
+    case.figure("aperture_hits", bench.aperture_hits)
+    case.figure("aperture_flips", bench.aperture_flips)
+    case.figure("cycles_to_cal_fail", taken)
+    case.figure("count_error", counted - driven)
+    case.check(bench.aperture_flips > 0, "no sample inside the aperture took the other value")
+    case.check(not seen["locked"], f"lock declared with fdiv at {hertz / 1e6:g} MHz")
+    case.check(seen["jumps"] == 0, f"{seen['jumps']} cycles where the count moved by more than 2")
+    case.check(abs(counted - driven) <= 2, f"count {counted} against {driven} edges driven")
+    case.check(bench.state["cal_fail"], "no cal_fail")
+    record(case)
+
+
+@cocotb.test()
+async def synchroniser_124mhz(dut):
+    await synchroniser_case(dut, "synchroniser_124mhz", 124e6)
+
+
+@cocotb.test()
+async def synchroniser_126p08mhz(dut):
+    await synchroniser_case(dut, "synchroniser_126p08mhz", 126.08e6)
+
+
+# Outputs after reset, fdiv running and stopped
+@cocotb.test()
+async def unknown_outputs(dut):
+    case = Case("unknown_outputs")
+    bench = Harness(dut, SEED)
+    await bench.start()
+    unknown = set()
+    for hertz, label in ((125e6, "running"), (0, "stopped")):
+        bench.use_fixed(hertz)
+        await bench.reset()
+        await bench.run(8)
+        names = unknown_names(await bench.scan_outputs())
+        unknown |= {f"{name} ({label})" for name in names}
+    case.figure("unknown_outputs", len(unknown))
+    case.check(not unknown, f"unknown after reset: {', '.join(sorted(unknown))}")
+    record(case)
+
+
+# Calibrated at one temperature, run at the other
+class Blend:
+    """Fit whose curves move from one fit to another as weight goes from 0 to 1."""
+
+    def __init__(self, first, second):
+        self.first, self.second, self.weight = first, second, 0.0
+
+    def __getattr__(self, name):
+        return getattr(self.first, name)
+
+    def frequency(self, band, vctrl):
+        return (1 - self.weight) * self.first.frequency(band, vctrl) + self.weight * self.second.frequency(band, vctrl)
+
+    def icp(self, code):
+        return (1 - self.weight) * self.first.icp(code) + self.weight * self.second.icp(code)
+
+    def curve(self, band):
+        blend, first, second = self, self.first.curve(band), self.second.curve(band)
+
+        class Curve:
+            def __call__(self, vctrl):
+                return (1 - blend.weight) * first(vctrl) + blend.weight * second(vctrl)
+
+            def slope(self, vctrl):
+                return (1 - blend.weight) * first.slope(vctrl) + blend.weight * second.slope(vctrl)
+
+        return Curve()
+
+
+RAMP_WINDOWS = 8
+
+
+async def temperature_case(dut, name, first, second):
+    case = Case(name)
+    blend = Blend(fit_named(first), fit_named(second))
+    bench = Harness(dut, SEED)
+    taken = await calibrate(bench, blend)
+    case.check(taken is not None, f"no lock on the {first} fit")
+    if taken is None:
+        record(case)
+        return
+    band = bench.state["band"]
+    needed = control_for(blend.second, band, 3.0e9)
+    case.figure("band", band)
+    case.figure("vctrl_at_lock_v", round(bench.source.control_voltage(), 4))
+    case.figure("vctrl_needed_v", round(needed, 4) if math.isfinite(needed) else "none")
+
+    # Move the curves over RAMP_WINDOWS windows, far faster than any temperature change
+    ramp = RAMP_WINDOWS * WINDOW
+
+    def step(state):
+        blend.weight = min(1.0, blend.weight + 1 / ramp)
+
+    bench.on_cycle = step
+    lost = await bench.run(ramp + 2 * WINDOW, until=lambda state: not state["locked"])
+    held = bench.state["locked"] == 1
+    case.figure("lock_held", int(held))
+    case.figure("vctrl_v", round(bench.source.control_voltage(), 4))
+    case.figure("freq_error_ppm", round((bench.source.frequency() / 3.0e9 - 1) * 1e6, 1))
+    if not held:
+        window = (blend.second.tap_voltage(0), blend.second.tap_voltage(4))
+        case.listed_miss(f"lock lost {lost} cycles into the move to the {second} fit; band {band} needs "
+                         f"{needed:.3f} V for 3.000 GHz against the pump's window {window[0]:.2f} to {window[1]:.2f} V")
+    record(case)
+
+
+@cocotb.test()
+async def cold_to_hot(dut):
+    await temperature_case(dut, "cold_to_hot", "typical_cold", "typical_hot")
+
+
+@cocotb.test()
+async def hot_to_cold(dut):
+    await temperature_case(dut, "hot_to_cold", "typical_hot", "typical_cold")

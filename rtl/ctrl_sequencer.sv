@@ -1,0 +1,400 @@
+// Start-up sequencer and lock detector
+
+`timescale 1ns / 1ps
+
+module ctrl_sequencer #(
+    parameter int BIAS_SETTLE  = 1024,   // reference cycles with the tail switch closed before the first preset
+    parameter int TAP_SETTLE   = 2048,   // reference cycles after a change of tap or code before a count
+    parameter int FDIV_TIMEOUT = 64,     // reference cycles without an fdiv edge that mean fdiv has stopped
+    parameter int LOCK_WINDOWS = 8,      // windows allowed to reach lock after the loop closes
+    parameter int HOLD_WINDOWS = 16,     // locked windows that clear the failed-lock count
+    parameter int DRAIN_EDGES  = 8192    // fdiv edges given to the modulator to stop before the next count
+) (
+    input  logic        clock,
+    input  logic        reset_n,
+    input  logic        enable,
+    input  logic        spread_enable,
+    input  logic        restart,
+    input  logic        force_band,
+    input  logic [2:0]  forced_band,
+    input  logic        force_icp,
+    input  logic [13:0] fdiv_count,
+    output logic [2:0]  band,
+    output logic [4:0]  icp,
+    output logic        preset,
+    output logic [2:0]  tap,
+    output logic        settle,
+    output logic        spread_request,
+    output logic        locked,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic        icp_clamped,
+    output logic [3:0]  state_code
+);
+
+    localparam int WINDOW = 4096;
+
+    // Count targets, in fdiv edges a window, some doubled to keep the half count
+    localparam int SEARCH_TARGET  = 4086;    // N = 23.94, 4085.76 rounded up
+    localparam int SPREAD_TOP_2X  = 8192;    // 3.000 GHz
+    localparam int SPREAD_FOOT_2X = 8151;    // 2.985 GHz
+    localparam int LOCK_COUNT     = 4096;
+    localparam int LOCK_TOLERANCE = 2;
+
+    localparam logic [2:0] TAP_030 = 3'd0;
+    localparam logic [2:0] TAP_045 = 3'd1;
+    localparam logic [2:0] TAP_055 = 3'd2;
+    localparam logic [2:0] TAP_065 = 3'd3;
+    localparam logic [2:0] TAP_080 = 3'd4;
+
+    localparam logic [3:0] IDLE      = 4'd0;
+    localparam logic [3:0] BIAS      = 4'd1;
+    localparam logic [3:0] PRESET    = 4'd2;
+    localparam logic [3:0] SEARCH    = 4'd3;
+    localparam logic [3:0] CHECK     = 4'd4;
+    localparam logic [3:0] KVCO      = 4'd5;
+    localparam logic [3:0] OPEN      = 4'd6;
+    localparam logic [3:0] ACQUIRE   = 4'd7;
+    localparam logic [3:0] LOCKED    = 4'd8;
+    localparam logic [3:0] SPREADING = 4'd9;
+    localparam logic [3:0] FAILED    = 4'd10;
+
+    logic [3:0]         state;
+    logic [12:0]        timer;
+    logic               counting;
+    logic [13:0]        window_start;
+    logic [1:0]         step;
+    logic [2:0]         trial;
+    logic [2:0]         chosen;
+    logic [2:0]         neighbour;
+    logic [13:0]        first_count;
+    logic signed [16:0] first_margin;
+    logic [4:0]         icp_code;
+    logic               clamped;
+    logic               calibrated;
+    logic [1:0]         good_windows;
+    logic [3:0]         windows;
+    logic [4:0]         held;
+    logic signed [3:0]  slip;
+    logic [1:0]         failures;
+    logic [2:0]         failed_band;
+    logic [6:0]         stall;
+    logic [13:0]        drain;
+    logic [13:0]        last_count;
+
+    // Edges since the last cycle and since the window began
+    logic [13:0] delta;
+    logic [13:0] window_count;
+    assign delta = fdiv_count - last_count;
+    assign window_count = fdiv_count - window_start;
+
+    logic timer_done;
+    logic window_done;
+    assign timer_done = (timer == '0);
+    assign window_done = counting && timer_done;
+
+    // Watch for a stopped fdiv once the oscillator should be running
+    logic watching;
+    logic fdiv_stopped;
+    assign watching = (state >= PRESET) && (state <= SPREADING);
+    assign fdiv_stopped = (stall >= 7'(FDIV_TIMEOUT));
+
+    // Judge a lock window
+    logic window_good;
+    assign window_good = (window_count >= 14'(LOCK_COUNT - LOCK_TOLERANCE))
+                         && (window_count <= 14'(LOCK_COUNT + LOCK_TOLERANCE));
+
+    // Track fdiv against the reference in lock, one count each way allowed
+    logic signed [15:0] slip_sum;
+    logic               slipped;
+    assign slip_sum = 16'(slip) + $signed({2'b00, delta}) - 16'sd1;
+    assign slipped = (slip_sum > 16'sd1) || (slip_sum < -16'sd1);
+
+    // Margin of a code against the spread, in half counts: the worse of the two ends
+    logic signed [16:0] top_margin;
+    logic signed [16:0] foot_margin;
+    logic signed [16:0] margin;
+    assign top_margin = 17'(2 * int'(first_count) - SPREAD_TOP_2X);
+    assign foot_margin = 17'(SPREAD_FOOT_2X - 2 * int'(window_count));
+    assign margin = (top_margin < foot_margin) ? top_margin : foot_margin;
+
+    // Next trial of the binary search: drop the bit under test if the count fell short, then try the next bit
+    logic [2:0] search_result;
+    logic [2:0] search_next;
+    always_comb begin
+        search_result = trial;
+        if (window_count < 14'(SEARCH_TARGET))
+            search_result[step] = 1'b0;
+        search_next = search_result;
+        if (step != 2'd0)
+            search_next[step - 2'd1] = 1'b1;
+    end
+
+    // Pump code from the Kvco count difference
+    logic signed [14:0] kvco_difference;
+    logic [4:0]         gain_code;
+    logic               gain_clamped;
+    assign kvco_difference = $signed({1'b0, first_count}) - $signed({1'b0, window_count});
+
+    ctrl_gain_code gain (
+        .difference(kvco_difference),
+        .code(gain_code),
+        .clamped(gain_clamped)
+    );
+
+    // Failed locks on the same code
+    logic [1:0] failures_next;
+    assign failures_next = (failures != 2'd0 && failed_band == chosen) ? failures + 2'd1 : 2'd1;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            state <= IDLE;
+            timer <= '0;
+            counting <= 1'b0;
+            window_start <= '0;
+            step <= '0;
+            trial <= 3'd4;
+            chosen <= 3'd4;
+            neighbour <= 3'd5;
+            first_count <= '0;
+            first_margin <= '0;
+            icp_code <= 5'd16;
+            clamped <= 1'b0;
+            calibrated <= 1'b0;
+            good_windows <= '0;
+            windows <= '0;
+            held <= '0;
+            slip <= '0;
+            failures <= '0;
+            failed_band <= '0;
+            stall <= '0;
+            drain <= '0;
+            last_count <= '0;
+        end else begin
+            last_count <= fdiv_count;
+
+            if (delta != '0)
+                stall <= '0;
+            else if (!fdiv_stopped)
+                stall <= stall + 7'd1;
+
+            // Give the modulator time to stop at a top before anything is counted
+            if (spread_request && state != SPREADING)
+                drain <= 14'(DRAIN_EDGES);
+            else if (drain > delta)
+                drain <= drain - delta;
+            else
+                drain <= '0;
+
+            if (!timer_done)
+                timer <= timer - 13'd1;
+
+            if (!enable) begin
+                state <= IDLE;
+                counting <= 1'b0;
+                calibrated <= 1'b0;
+                failures <= '0;
+            end else if (restart || state == IDLE) begin
+                state <= BIAS;
+                timer <= 13'(BIAS_SETTLE - 1);
+                counting <= 1'b0;
+                calibrated <= 1'b0;
+                clamped <= 1'b0;
+                trial <= 3'd4;
+                if (restart)
+                    failures <= '0;
+            end else if (watching && fdiv_stopped) begin
+                state <= FAILED;
+                counting <= 1'b0;
+                calibrated <= 1'b0;
+            end else begin
+                case (state)
+                    BIAS:
+                        if (timer_done) begin
+                            state <= PRESET;
+                            timer <= 13'(TAP_SETTLE - 1);
+                        end
+
+                    // Hold the 0.55 V tap until it has settled and the modulator has stopped
+                    PRESET:
+                        if (timer_done && drain == '0) begin
+                            timer <= 13'(TAP_SETTLE - 1);
+                            counting <= 1'b0;
+                            if (force_band) begin
+                                chosen <= forced_band;
+                                state <= force_icp ? OPEN : KVCO;
+                                step <= 2'd0;
+                                if (force_icp)
+                                    timer <= 13'(WINDOW - 1);
+                            end else begin
+                                state <= SEARCH;
+                                trial <= 3'd4;
+                                step <= 2'd2;
+                            end
+                        end
+
+                    SEARCH, CHECK, KVCO:
+                        if (!counting && timer_done) begin
+                            counting <= 1'b1;
+                            timer <= 13'(WINDOW - 1);
+                            window_start <= fdiv_count;
+                        end else if (window_done) begin
+                            counting <= 1'b0;
+                            timer <= 13'(TAP_SETTLE - 1);
+
+                            case (state)
+                                // Binary search at 0.55 V toward the spread's centre
+                                SEARCH:
+                                    if (step != 2'd0) begin
+                                        trial <= search_next;
+                                        step <= step - 2'd1;
+                                    end else begin
+                                        chosen <= search_result;
+                                        neighbour <= (search_result == 3'd7) ? 3'd6 : search_result + 3'd1;
+                                        state <= CHECK;
+                                    end
+
+                                // Each code at 0.3 V then 0.8 V; keep the larger margin, or fail if neither holds
+                                CHECK: begin
+                                    step <= step + 2'd1;
+                                    if (!step[0])
+                                        first_count <= window_count;
+                                    else if (!step[1])
+                                        first_margin <= margin;
+                                    else if (first_margin < 0 && margin < 0) begin
+                                        state <= FAILED;
+                                    end else begin
+                                        if (margin > first_margin)
+                                            chosen <= neighbour;
+                                        step <= 2'd0;
+                                        if (force_icp) begin
+                                            state <= OPEN;
+                                            timer <= 13'(WINDOW - 1);
+                                        end else begin
+                                            state <= KVCO;
+                                        end
+                                    end
+                                end
+
+                                // Kvco between 0.45 V and 0.65 V
+                                default:
+                                    if (step == 2'd0) begin
+                                        first_count <= window_count;
+                                        step <= 2'd1;
+                                    end else begin
+                                        icp_code <= gain_code;
+                                        clamped <= gain_clamped;
+                                        state <= OPEN;
+                                        timer <= 13'(WINDOW - 1);
+                                    end
+                            endcase
+                        end
+
+                    // Tail switch open for one window, then release the preset
+                    OPEN: begin
+                        calibrated <= 1'b1;
+                        if (timer_done) begin
+                            state <= ACQUIRE;
+                            counting <= 1'b1;
+                            timer <= 13'(WINDOW - 1);
+                            window_start <= fdiv_count;
+                            good_windows <= '0;
+                            windows <= '0;
+                        end
+                    end
+
+                    // Lock after two good windows in a row
+                    ACQUIRE:
+                        if (window_done) begin
+                            timer <= 13'(WINDOW - 1);
+                            window_start <= fdiv_count;
+                            windows <= windows + 4'd1;
+                            if (window_good && good_windows != '0) begin
+                                state <= spread_enable ? SPREADING : LOCKED;
+                                slip <= '0;
+                                held <= '0;
+                            end else if (windows >= 4'(LOCK_WINDOWS - 1)) begin
+                                failures <= failures_next;
+                                failed_band <= chosen;
+                                state <= (failures_next == 2'd3) ? FAILED : BIAS;
+                                timer <= 13'(BIAS_SETTLE - 1);
+                                counting <= 1'b0;
+                                calibrated <= 1'b0;
+                                clamped <= 1'b0;
+                            end else begin
+                                good_windows <= window_good ? 2'd1 : 2'd0;
+                            end
+                        end
+
+                    // Lose lock on one bad window or a slip of two edges
+                    LOCKED, SPREADING:
+                        if (slipped || (window_done && !window_good)) begin
+                            failures <= failures_next;
+                            failed_band <= chosen;
+                            state <= (failures_next == 2'd3) ? FAILED : BIAS;
+                            timer <= 13'(BIAS_SETTLE - 1);
+                            counting <= 1'b0;
+                            calibrated <= 1'b0;
+                            clamped <= 1'b0;
+                        end else begin
+                            slip <= slip_sum[3:0];
+                            state <= spread_enable ? SPREADING : LOCKED;
+                            if (window_done) begin
+                                timer <= 13'(WINDOW - 1);
+                                window_start <= fdiv_count;
+                                if (held != 5'(HOLD_WINDOWS))
+                                    held <= held + 5'd1;
+                                else
+                                    failures <= '0;
+                            end
+                        end
+
+                    // Stay preset until restarted
+                    FAILED:
+                        calibrated <= 1'b0;
+
+                    default:
+                        state <= IDLE;
+                endcase
+            end
+        end
+
+    // Register the controls from the state, so the analog inputs see no decoding glitch
+    logic [2:0] band_next;
+    logic [2:0] tap_next;
+    assign band_next = (state == SEARCH) ? trial
+                     : (state == CHECK) ? (step >= 2'd2 ? neighbour : chosen)
+                     : (state == PRESET) ? 3'd4
+                     : chosen;
+    assign tap_next = (state == CHECK) ? (step == 2'd1 || step == 2'd3 ? TAP_080 : TAP_030)
+                    : (state == KVCO) ? (step == 2'd1 ? TAP_065 : TAP_045)
+                    : TAP_055;
+
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            band <= 3'd4;
+            icp <= 5'd16;
+            preset <= 1'b1;
+            tap <= TAP_055;
+            settle <= 1'b1;
+            spread_request <= 1'b0;
+            locked <= 1'b0;
+            cal_done <= 1'b0;
+            cal_fail <= 1'b0;
+            icp_clamped <= 1'b0;
+        end else begin
+            band <= band_next;
+            icp <= icp_code;
+            preset <= !(state == ACQUIRE || state == LOCKED || state == SPREADING);
+            tap <= tap_next;
+            settle <= (state <= KVCO) || (state == FAILED);
+            spread_request <= (state == SPREADING);
+            locked <= (state == LOCKED || state == SPREADING);
+            cal_done <= calibrated;
+            cal_fail <= (state == FAILED);
+            icp_clamped <= clamped;
+        end
+
+    assign state_code = state;
+
+endmodule

@@ -1,0 +1,1 @@
+"""Phase-domain model of the loop"""

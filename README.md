@@ -11,13 +11,14 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
    mmd_retime <- P[3:0] <- MASH 1-1-1 <- triangle     +---- vco: vco_core + coil + vco_tail
       |                    (spread_mod, on fdiv)      |        band[2:0]
       v                                               v
-   mmd: div23_cml -> cml2cmos -> 3 x div23_tspc     outdiv: div2_quad -> 2 x cml2cmos -> outbuf -> ck, dqs
+   mmd: div23_cml -> cml2cmos -> 3 x div23_tspc     outdiv: div2_quad -> 2 x quad2cmos -> outbuf -> ck, dqs
  bias_cgm -> every analog block        preset and icp_ref: control-voltage taps and the pump's reference
+ taffrail_ctrl (ref and fdiv domains): sequencer, band search, Kvco count, pump code, lock detector, registers
 ```
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each), and for the cycles and loop benches between 14:26 and 15:44 UTC. The CI clean-clone run of 22 December (15:46 to 17:21 UTC) printed the same worst figures. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each), and for the cycles and loop benches between 14:26 and 15:44 UTC. The CI clean-clone run of 22 December (15:46 to 17:21 UTC) printed the same worst figures. The model, settle and logic benches ran outside signoff between 19:48 and 20:21 UTC (`doc/notes/model_bench.md`, `doc/notes/settle.md`, `doc/notes/logic.md`), and the quadrature figures come from 30 mismatch samples a corner run outside signoff. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
@@ -27,14 +28,20 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -107.3 dBc/Hz | fast | met (estimate) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.3 dBc | fast | met (estimate) |
-| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 17.0 degrees | fast | missed, pending (first-cut runs of 22 December, 00:44 to 00:58 UTC; the output path has not changed since) |
+| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 6.40 degrees | slow | missed, pending (quad2cmos, 30 samples a corner, runs of 22 December 20:21 to 20:31 UTC; typical 5.76, fast 4.78) |
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 6.79 mW | typical | met |
 | lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 20.7 ps, 27.6 ppm | typical | met (CI clean-clone run of 22 December) |
-| jitter, bandwidth, peaking, triangle error, model agreement | | | | the model is not built yet, pending |
-| lock at every corner from the settling run | | | | not built yet, pending |
-| logic bench and flow | | | | not built yet, pending |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.436 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.442 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.953 to 1.146 MHz | fast, typical | met (model) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 18.5 % | typical | met |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.5 ps, 20.9 ppm | slow, fast | met |
+| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 20, 0 | | met (before the 0.075 % railed case was added) |
+| logic through the OpenROAD flow | | | | not built yet, pending |
 
 The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.37 us, overshoots to 84 ps and is down to a mean of 20.7 ps and 27.6 ppm over the last 32 reference cycles at 2 us. The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is the run's plot, and `doc/notes/loop.md` records it with the two earlier runs that missed.
 
@@ -43,6 +50,19 @@ The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) 
 The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 109 to 148 ns after it starts. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R28) give the details.
 
 ![tuning curves at typical](doc/img/vco_tuning.png)
+
+## Control logic
+
+taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the 0.45 V and 0.65 V taps, sets the pump code, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096. Lock takes about 565 us from enable. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
+
+The register port is synchronous to the reference (reg_write, reg_addr, reg_wdata, with reg_rdata read combinationally).
+
+| register | address | fields |
+|---|---|---|
+| CTRL | 0 | bit 0 enable, bit 1 spread_en, bit 2 restart (write 1, reads 0) |
+| STATUS | 1 | read-only: bit 0 locked, 1 cal_done, 2 cal_fail, 3 icp_clamped, 6:4 band, 11:7 pump code (both as driven, after OVERRIDE), 15:12 sequencer state |
+| SPREAD | 2 | read-only: bits 17:0 depth in 2^-20 of the ratio (125829 is 0.12), bits 29:18 period in reference cycles (4000); writes are ignored and the built-in values kept |
+| OVERRIDE | 3 | bit 0 force_band, 3:1 band, 4 force_icp, 9:5 icp, 10 force_settle, 11 settle; every field value is valid, and unlisted bits read 0 |
 
 Only a row that `signoff run` reports as met is signed off. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
@@ -54,7 +74,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 80 minutes) |
+| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 75 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
 CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 95 minutes (`doc/notes/ci.md`).
@@ -65,9 +85,9 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole,
 |---|---|
 | `cells/` | leaf cells as xschem schematics, netlisted by `make netlist` into `build/cells/` |
 | `spice/` | hand-written SPICE levels above the leaves (coil, vco, mmd, outdiv, the loop's top level, the modulator's co-simulation) |
-| `rtl/` | SystemVerilog of the modulator, triangle profile and spread select |
+| `rtl/` | SystemVerilog of the control logic (taffrail_ctrl and its ctrl_ blocks) and of the modulator, triangle profile and spread select |
 | `benches/` | command benches that signoff runs, one script a bench |
-| `taffrail/` | measurement code, the oscillator's linear program and its phase-noise expression |
+| `taffrail/` | measurement code, the oscillator's linear program and its phase-noise expression, and the phase-domain model (`taffrail/model/`: time part, linear part, calibration replay and the per-corner fits) |
 | `tests/` | pytest tests, the modulator's Icarus bench, test cases and planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `doc/` | the design review, design notes and plots |
@@ -89,5 +109,9 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole,
 | `make mmd CORNER=...` | divider counts over changing ratios, its speed and power |
 | `make quadrature CORNER=...` | CK-to-strobe phase error, duty cycle and power |
 | `make cosim-check` | the modulator running in ngspice through d_cosim |
+| `make model CORNER=...` | block measurements, calibration and the linear model (bandwidth, peaking, jitter by source, triangle error) |
+| `make settle CORNER=...` | lock with the oscillator and divider fitted at the corner and every other block on transistors |
+| `make logic` | the control logic in Icarus with cocotb, closed around the time model |
+| `make ctrl-synth`, `make ctrl-smoke` | the control logic through Yosys (no latch) and its short Icarus smoke bench |
 
 Targets that take a corner default to `CORNER=typical`. Each writes its decks and logs under `build/run/`. The design notes for each block are in `doc/notes/`, and the design review is `doc/design_review.rst`.

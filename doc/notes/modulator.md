@@ -107,7 +107,7 @@ Results of the bench run (RTL in Icarus):
 
 Each of the patches in tests/rtl/faults/, applied to a copy of rtl/, must make the bench fail. Swapping the ramps fails the direction, depth and model checks. Removing the correction and the trim leaves a residual of about 0.40 cycle at every stop. Removing the ratio register's reset leaves the output unknown in reset.
 
-`make rtl-synth` runs `yosys -p "read_slang rtl/*.sv; synth -top spread_mod"` with `check -assert`. It passes with no latch and 3609 generic cells.
+`make rtl-synth` runs `yosys -p "read_slang --top spread_mod rtl/*.sv; synth -top spread_mod"` with `check -assert`. It passes with no latch and 3609 generic cells.
 
 `make cosim-check CORNER=...` runs benches/cosim_check.py, a deck with the kit's header and $SIGNOFF_NETLIST. A 125 MHz pulse behind 200 Ohm drives a kit inverter whose output is fdiv, rst_n and spread_en come from kit inverters driven by PWL sources behind 1 kOhm, and each code drives a kit flip-flop (sg13g2_dfrbpq_1) as the divider's retiming input does. The code is read half a period after each fdiv edge. It must read 8 on every spread-off cycle and take at least three values within 4 to 12 once spreading runs.
 

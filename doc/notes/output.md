@@ -1,6 +1,6 @@
 # Output divider and drivers
 
-The output path divides the 3 GHz tank by two in quadrature and drives CK and DQS at 1.5 GHz to the DRAM interface's clock distribution. It is spice/outdiv.spice, which holds one CML divide-by-two (cells/div2_quad.sch), two cml2cmos converters and two CMOS drivers (cells/outbuf.sch). CK comes from the master latch and DQS from the slave. The slave copies the master half a tank period later, so DQS rises 90 degrees after CK.
+The output path divides the 3 GHz tank by two in quadrature and drives CK and DQS at 1.5 GHz to the DRAM interface's clock distribution. It is spice/outdiv.spice, which holds one CML divide-by-two (cells/div2_quad.sch), two quad2cmos converters (cells/quad2cmos.sch) and two CMOS drivers (cells/outbuf.sch). CK comes from the master latch and DQS from the slave. The slave copies the master half a tank period later, so DQS rises 90 degrees after CK.
 
 | port | direction | use |
 |---|---|---|
@@ -28,7 +28,7 @@ Note that the divider has a balanced DC point. The quadrature bench starts the m
 
 ## Converters and drivers
 
-Each half uses the cml2cmos cell of the multi-modulus divider (followers, a PMOS pair with an NMOS mirror load, two inverters), with inputs ip/in and qp/qn. outbuf is two inverters, 8u/4u and then 20u/10u, sized to drive the next stage at a fan-out of about 2.5. The first stage is wide because its delay adds straight into the CK-to-DQS skew.
+Each half has its own quad2cmos converter, with inputs ip/in and qp/qn, followed by an outbuf. outbuf is two inverters, 8u/4u and then 20u/10u, sized to drive the next stage at a fan-out of about 2.5. The first stage is wide because its delay adds straight into the CK-to-DQS skew. The converter is described in its own section below. The feedback divider keeps the cml2cmos cell, which is not used on this path any more.
 
 ## Quadrature bench
 
@@ -36,13 +36,23 @@ You run the bench at one corner with `make quadrature CORNER=typical` (or slow, 
 
 The deck drives clkp and clkn as the tank does. Each node carries a 3.0 GHz sinusoid of 0.8 V peak-to-peak around 0.6 V, in antiphase, through a rppd of about 100 Ohm (w = 4u, l = 1.2u). That is the least swing that the oscillator is sized for (a differential amplitude of 0.8 V at the slow corner). vbn comes from bias_cgm on its own supply. Each output drives the DRAM interface's clock distribution input, modelled as a kit sg13g2_inv_4 with 50 fF of cparasitic wiring. The divider has a supply of its own, and power_mw is its mean current times the supply.
 
-The transient uses trap integration with a 1.67 ps step (200 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. Running on to 26 ns moves the phase by under 0.01 degrees. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
+The transient uses trap integration with a 1.67 ps step (200 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
 
-The bench takes its models only from $SIGNOFF_HEADER and sets no seed, so the mismatch samples come from the header's _mismatch sections and seed. It instantiates bias_cgm, div2_quad, cml2cmos and outbuf from $SIGNOFF_NETLIST, so its cell list must name all four.
+The bench takes its models only from $SIGNOFF_HEADER and sets no seed, so the mismatch samples come from the header's _mismatch sections and seed. It instantiates bias_cgm, div2_quad, quad2cmos and outbuf from $SIGNOFF_NETLIST, so its cell list must name all four.
 
 ## Results
 
-Schematic (transistor) figures from `make quadrature CORNER=...`, without mismatch:
+Schematic (transistor) figures without mismatch, from benches/quadrature.py with the build headers, run on 2026-12-22 at 20:35 UTC with quad2cmos in place:
+
+| corner | phase_error_deg | duty_ck_pct | power_mw | wall time |
+|---|---|---|---|---|
+| typical | 0.083 | 52.4 | 3.40 | 12 s |
+| slow | 0.217 | 51.8 | 3.17 | 12 s |
+| fast | 0.023 | 52.4 | 3.99 | 10 s |
+
+The two converters draw 1.74 mA of the 2.83 mA at typical (2.09 mW of 3.40 mW, measured with the converters on a supply of their own in a copy of the deck). The power is inside the 3 to 4 mW that the plan allows, with the fast corner at its top. The figures below, down to the crossings, are from the cml2cmos version of the path and were not rerun.
+
+Earlier figures with cml2cmos, from `make quadrature CORNER=...`:
 
 | corner | phase_error_deg | duty_ck_pct | power_mw | wall time |
 |---|---|---|---|---|
@@ -65,7 +75,26 @@ With the drive changed in the deck, the divider divides at half the tank swing (
 
 ## Mismatch
 
-Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error to 4 degrees at 3 sigma. The figures below come from local runs of the bench on the final design, with SIGNOFF_HEADER pointed at a header that loads the kit's _mismatch sections and sets `.option seed=N` for seeds 1 to N. They are schematic figures.
+Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error to 4 degrees at 3 sigma. The figures come from local runs of benches/quadrature.py, with SIGNOFF_HEADER pointed at a copy of the corner's build header that loads the kit's _mismatch sections for MOS, resistors and capacitors and sets `.option seed=N` for seeds 1 to 30. They are schematic figures.
+
+With quad2cmos, run on 2026-12-22 from 20:21 to 20:31 UTC, two runs at a time (about 10 s each, 3.5 minutes a corner):
+
+| corner | samples | mean | sigma | 3 sigma about the mean | duty_ck_pct, mean and sigma | power_mw |
+|---|---|---|---|---|---|---|
+| typical | 30 | 0.59 | 1.73 | 5.76 | 52.4, 0.27 | 3.41 |
+| slow | 30 | 0.83 | 1.86 | 6.40 | 51.8, 0.28 | 3.17 |
+| fast | 30 | 0.46 | 1.44 | 4.78 | 52.4, 0.27 | 4.00 |
+
+The row is still not met, although the error is about a third of what it was with cml2cmos. To find the shares at typical, mismatch was turned off in groups of devices (mm_ok=0 on their instances in a copy of the netlist), with seeds 1 to 16 (20:31 UTC):
+
+| mismatch left on | samples | sigma (degrees) |
+|---|---|---|
+| quad2cmos alone | 16 | 1.04 |
+| div2_quad, outbuf and bias_cgm | 16 | 0.93 |
+
+The converter pair and the rest now contribute about equally, so the row needs both halves cut. In quad2cmos the NMOS of the self-biased inverter (MNA) dominates. In the previous version with a 6u MNA, a 5 mV step on its gate moved the phase by 0.63 degrees, against 0.28 degrees for the output PMOS and under 0.06 degrees for any device of the two pairs. Because ab is slewed by MNA alone with a small overdrive, its Vt sets the delay of the edge that becomes the CK and DQS rising edge, and the self-bias loop does not remove that. The next steps are a faster ab edge (a larger swing at a, or a second AC-coupled stage) and, in div2_quad, clock pairs that match better within the tank's 25 fF load budget.
+
+The cml2cmos figures that led to the new converter are kept below. They were taken with the same method:
 
 | corner | samples | mean | sigma | mean + 3 sigma | duty_ck_pct, mean and sigma |
 |---|---|---|---|---|---|
@@ -73,20 +102,47 @@ Under signoff the bench runs 30 mismatch samples at each corner, and the specifi
 | slow | 10 | 3.42 | 3.92 | 15.2 | 54.2, 2.2 |
 | fast | 10 | 3.19 | 4.13 | 15.6 | 48.1, 2.0 |
 
-The row is not met. The two cml2cmos converters set the error. To find the shares, mismatch was turned off in groups of devices (mm_ok=0 on their instances in a copy of the netlist) at typical. The cml2cmos rows were run on an earlier divider with 47 fF couplings and the same CML outputs, and the three div2_quad and outbuf rows on the version with 4u cross-coupled pairs:
-
 | mismatch left on | samples | sigma (degrees) |
 |---|---|---|
 | cml2cmos alone | 8 | 4.3 |
 | cml2cmos followers and their sinks | 6 | 1.9 |
 | cml2cmos PMOS pair and tail | 6 | 2.3 |
 | cml2cmos NMOS mirror | 6 | 3.3 |
-| everything but cml2cmos, final design | 12 | 1.20 (3.63 at 3 sigma) |
+| everything but cml2cmos | 12 | 1.20 (3.63 at 3 sigma) |
 | div2_quad clock pairs alone | 8 | 0.81 |
 | div2_quad latches, loads and tails alone | 8 | 0.55 |
 | outbuf alone | 8 | 0.53 |
 
-The converter's delay is about 240 ps. Its single-ended mirror node x is slewed by an 80 uA tail, so an offset there or at the first inverter becomes a large time shift. A copy with twice its widths and currents gave 2.0 degrees in 8 samples, which is still too much. The converter must be designed for matching (about 0.6 degrees rms for the pair, to leave room for the 1.2 degrees of the divider and drivers) before this row can be met.
+The cml2cmos delay was about 240 ps. Its single-ended mirror node x was slewed by an 80 uA tail, so an offset there or at the first inverter became a large time shift.
+
+## Converter (quad2cmos)
+
+quad2cmos takes the divider's CML outputs (0.51 V single-ended swing around 0.93 V at typical) and gives a CMOS clock in phase with inp. Two resistor-loaded NMOS pairs amplify the differential signal, where the slope is twice that of one side. Each output of the second pair is AC-coupled through 150 fF of cap_cmim into an inverter that is biased at its own threshold by about 40 kOhm of rppd from its output. The inverter on the ip side (a to ab) drives the output inverter, and the one on the other side is a matching load for the second pair. Both tails copy vbn (20 uA into the 2u/1u reference).
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.2 V |
+| vbn | in | bias_cgm's NMOS gate |
+| inp, inn | in | CML outputs of div2_quad |
+| out | out | CMOS clock to outbuf |
+
+| device | size | reason |
+|---|---|---|
+| MT1, MT2 | 32u/1u, 16 fingers | 320 uA for each pair, 16 units of the reference |
+| M1, M2 | 10u/0.26u, 4 fingers | about 2.4 mV of Vt sigma, 0.7 of that of a 0.13u pair of the same width |
+| RL1, RL2 | rppd 2u x 11.5u (1.5 kOhm) | fast into the second pair's gates |
+| M3, M4 | 8u/0.13u, 4 fingers | its offset is divided by the first pair's gain |
+| RL3, RL4 | rppd 2u x 15.4u (2 kOhm) | about 0.57 V swing, as far as the pair stays out of triode |
+| CA, CB | cap_cmim 10u x 10u (150 fF) | keeps 0.38 V of swing at a (typical) against the inverter's Miller load |
+| RA, RB | rppd 0.5u x 80u (about 40 kOhm) | little feedback at 1.5 GHz. The bias settles with a time constant of about 3 ns |
+| MPA, MNA (MPB, MNB) | 8u/0.13u and 10u/0.13u | MNA alone makes the falling edge of ab that becomes the rising output edge, so it is widened for its Vt |
+| MPO, MNO | 8u/0.13u and 4u/0.13u | drives outbuf's 8u/4u input at a fan-out of about one |
+
+Junction areas are left to the kit, which computes them from w and ng. The schematic carries estimated wire loads of 2 fF on a, b, ab and bb and 5 fF on out. Each first-pair gate adds load to the CML output it senses. That load was not measured.
+
+In the typical nominal run, a slews at 3.1 V/ns rising and 4.2 V/ns falling, and ab at 9.3 V/ns both ways. The self-bias loop holds the average of ab to the average of a, and the CK duty cycle moves to about 52.4 % because the ab edges are not symmetric.
+
+The bench starts the divider from `.ic` on ip and in, so the coupling caps charge to that state in the operating point. The average of a then rises from 0.45 V at 1 ns to 0.555 V at 8 ns and 0.567 V at 18 ns, so about 12 mV of the settling falls inside the measured window from 8 ns. Both converters settle together (the CK and DQS sides differ by under 1 mV from 4 ns on), so the phase error is hardly affected, but the duty figure is taken before the bias has settled. A shorter RA would settle faster at the cost of more feedback at 1.5 GHz. That trade was not run. The loop bench starts the output divider from a warm run's state, so this start does not apply there.
 
 ## Design failures
 
@@ -96,4 +152,8 @@ The converter's delay is about 240 ps. Its single-ended mirror node x is slewed 
 4. A 600 uA version with 1 kOhm loads, 16u clock pairs and 47 fF couplings loaded each tank node with 29 fF, over its 25 fF budget. It also stopped dividing at half the tank swing at slow and fast, and its faster edges did not reduce the skew under mismatch. The tails went back to 300 uA, the coupling caps to 31 fF and the clock pairs to 12u (about 21 fF).
 5. The first outbuf (3u/1.5u, then 9u/4.5u) added about 0.7 degrees rms of skew under mismatch in 8 samples. It was widened to 8u/4u and 20u/10u.
 6. At the fast, hot, 1.14 V crossing the divider failed at 0.6 V peak-to-peak a node. With 4u cross-coupled pairs the loop free-ran near 3 GHz at its output, twice the wanted rate, so 3 GHz was far from its best sensitivity. Doubling the cross-coupled pairs to 8u brought the free-running rate to about 1.8 GHz, and the divider now divides at 0.3 V peak-to-peak there.
-7. The CK-to-DQS error under mismatch misses its row because of cml2cmos (see Mismatch). This is open.
+7. The CK-to-DQS error under mismatch missed its row by a factor of four because of cml2cmos. It was replaced by quad2cmos on this path only, because cml2cmos also serves the feedback divider.
+8. The first quad2cmos was a pair of AC-coupled self-biased inverters on ip and in, with a weak cross-coupled pair between their outputs and no preamplifier. The inverters saw about 0.37 V of swing and switched over about 200 ps, and the converter pair alone gave 3.5 degrees sigma in 16 samples at typical. The inverters' own devices gave 1.9 degrees, and the cross-coupled pair and output inverter the rest, because the pair fought each edge. It was dropped, and an NMOS pair with rppd loads now comes first.
+9. With one pair (160 uA, 3 kOhm loads) ahead of 4u/2u self-biased inverters, the converter pair alone gave 2.3 degrees sigma. The pair itself gave 0.33 degrees. The rest came from the inverters and the output inverter, whose inputs slewed at 4 to 8 V/ns. A self-bias loop with a saturated output holds only the average of the output to that of the input. It therefore shrinks the inverter's offset by an estimated factor of 2.5 instead of cancelling it, and it turns edge asymmetry into a time shift. Larger tails, a second pair and wider inverters raised the slew rate. Widening the output inverter to 16u/8u made the error worse, because it slowed ab.
+10. A longer inverter NMOS (4u/0.26u) gave 1.56 degrees against 0.84 degrees for 6u/0.13u in 10 samples, because the slower edge outweighed the better Vt matching. The final cell uses 10u/0.13u.
+11. With quad2cmos the row is still missed: 5.8, 6.4 and 4.8 degrees at 3 sigma at typical, slow and fast (see Mismatch). This is open. Both the converter and the divider with its drivers must improve.
