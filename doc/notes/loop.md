@@ -125,6 +125,21 @@ Blocks went from stand-in to transistors at the typical corner, in this order.
 | mmd, outdiv | 3 s a simulated ns against 0.85 without them | the divider left its operating point with cycles of 8 and 16 tank cycles, so an extra fdiv edge came before the first reference edge | the reference's first edges followed the divider's start-up edges |
 | mmd (00:04 cut) | | no operating point by any stepping method; a kick across the tank gave 3 kA in the coil at the operating point | transient fallback at 1 ns, every run started from the operating point's node voltages with uic, and the kick moved to the varactor gates |
 
+## Run length and the model comparison
+
+The loop bench in signoff runs for 1.8 us (`--stop 1.8e-6`, also used by `make loop`). With the model, settle and logic benches added, a 2 us run would leave CI only a minute or two under its 100-minute cap. A second 2 us run of the same deck (`benches/pll.py loop` at typical, 22 December 19:05 to 20:13 UTC, 63.4 min at 1.903 s a simulated ns) repeated the figures above exactly, and its waveform gives the figures that shorter runs would have printed, each taken over the last 32 reference cycles before the stop:
+
+| stop | phase_error_ps | freq_error_ppm |
+|---|---|---|
+| 1.4 us | 42.5 | 53.4 |
+| 1.6 us | 33.4 | 37.9 |
+| 1.8 us | 26.5 | 31.0 |
+| 2.0 us | 20.7 | 27.6 |
+
+At 1.8 us the error is still falling by about 3 ps every 100 ns, and both rows keep more than 20 units of margin. The run length is a choice of CI time, and the lock rows are unchanged.
+
+The loop bench also prints step_mismatch_pct, the largest gap between the transistors' per-cycle detector error and the linear model's phase-step response (taffrail/model/linear.py), as a share of the start error. The model takes the run's own gain and pump code, the pump current at that code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. On the 19:05 UTC run it gave 18.51 %, with the largest gap at cycle 22 (transistors -247 ps, model -351 ps). After the overshoot the two agree within 2.3 % of the step. The likely cause of the early gap is the oscillator's first 40 ns, which run about 2550 ppm slow while the varactors take their start-up charge (estimated 100 ps at fdiv), and which the model, started in frequency lock, does not see. tests/cases/loop_step_errors.txt keeps that run's errors for the comparison's test.
+
 ## Design failures
 
 | failure | cause | fix |
