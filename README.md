@@ -18,7 +18,7 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each), and for the cycles and loop benches between 14:26 and 15:44 UTC. The CI clean-clone run of 22 December (15:46 to 17:21 UTC) printed the same worst figures. The model, settle and logic benches ran outside signoff between 19:48 and 20:21 UTC (`doc/notes/model_bench.md`, `doc/notes/settle.md`, `doc/notes/logic.md`), and the quadrature figures come from 30 mismatch samples a corner run outside signoff. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each), and for the cycles and loop benches between 14:26 and 15:44 UTC. The CI clean-clone run of 22 December (15:46 to 17:21 UTC) printed the same worst figures. The model, settle and logic benches ran outside signoff between 19:48 and 20:21 UTC (`doc/notes/model_bench.md`, `doc/notes/settle.md`, `doc/notes/logic.md`), and the quadrature figures come from 30 mismatch samples a corner. The CI clean-clone run of 22 December (started 20:55 UTC) printed the same figures for these rows, the whole loop's new figures at 1.8 us and 8.28 mW of power with the output path's new converter. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
@@ -31,19 +31,19 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 6.40 degrees | slow | missed, pending (quad2cmos, 30 samples a corner, runs of 22 December 20:21 to 20:31 UTC; typical 5.76, fast 4.78) |
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 6.79 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 20.7 ps, 27.6 ppm | typical | met (CI clean-clone run of 22 December) |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 8.28 mW | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 23.7 ps, 30.1 ppm | typical | met (1.8 us run, CI clean-clone run of 22 December 20:55 UTC) |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.436 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.442 ps | slow | met (model estimate, as above) |
 | loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.953 to 1.146 MHz | fast, typical | met (model) |
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 18.5 % | typical | met |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 18.3 % | typical | met (CI run) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.5 ps, 20.9 ppm | slow, fast | met |
-| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 20, 0 | | met (before the 0.075 % railed case was added) |
+| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 21, 0 | | met (CI run; three listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
 
-The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.37 us, overshoots to 84 ps and is down to a mean of 20.7 ps and 27.6 ppm over the last 32 reference cycles at 2 us. The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is the run's plot, and `doc/notes/loop.md` records it with the two earlier runs that missed.
+The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.39 us, overshoots to 74 ps and is down to a mean of 23.7 ps and 30.1 ppm over the last 32 reference cycles at 1.8 us (CI clean-clone run of 22 December, started 20:55 UTC). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
@@ -77,7 +77,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 75 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 95 minutes (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 93 minutes (`doc/notes/ci.md`).
 
 ## Layout of the project
 

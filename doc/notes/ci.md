@@ -34,3 +34,17 @@ A clean-clone run of `.ci/run` on 22 December 2026 (commit d62b216, started 06:4
 A clean-clone run of `.ci/run` on 22 December 2026 (commit b1d2e55, started 15:46 UTC, with nothing beside the clone) took 5709 s (95 minutes) and ended SIGNOFF OPEN with exit 0. `make test` passed 307 tests in 37 s, the spec check took 5039 s and the faults check 630 s. The loop bench ran from about 15:48 to 17:11 UTC, with its 2 us run taking 69.7 minutes at 2.09 s a simulated ns while the corner benches shared the machine in its first quarter hour. It printed 20.66 ps and 27.57 ppm, exactly as the run outside CI. The warm run adds about 1.5 minutes to each loop and cycles bench, so the faults check also grew, from 517 to 630 s. With the signoff lock check run without ../shared beside the clone, that check read "not applicable".
 
 95 minutes leaves 5 minutes under the 100 that CI must stay within. The loop bench's 2 us run sets that length, and any further bench run after the spec check, or a slower machine, would cross it.
+
+## With the logic, the model and the settle bench
+
+A clean-clone run of `.ci/run` on 22 December 2026 (commit ee1daea, started 20:55 UTC, beside a copy of the shared folder, so the lock check ran and passed) took 5570 s (92.8 minutes). It ended SIGNOFF OPEN with exit 0.
+
+| part | wall time |
+|---|---|
+| netlists, co-simulation image and `make test` (487 tests) | about 2 minutes, with 67 s for the tests |
+| spec check: every corner bench, 90 quadrature samples, model and settle at three corners, logic once, and the loop | 4506 s (75 minutes) |
+| faults check: the pump fault (cycles at three corners), the pump reference's resistor (model at three corners) and the lock window (logic) | 994 s (16.6 minutes) |
+
+The corner benches, model, settle and logic had all finished within about 22 minutes. After that the loop ran alone. Its three tuning runs took about 17 minutes under the early load, and its 1.8 us run 59.8 minutes at 1.993 s a simulated ns. The faults check grew from 630 s to 994 s, because the model bench runs again at every corner under its fault.
+
+92.8 minutes leaves 7 minutes under the 100 that CI must stay within. The loop bench still sets the spec check's length, and the faults check now adds about 17 minutes after it. A fourth tuning run, or a model bench that takes longer under its fault, would use most of that margin.

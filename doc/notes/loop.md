@@ -138,6 +138,8 @@ The loop bench in signoff runs for 1.8 us (`--stop 1.8e-6`, also used by `make l
 
 At 1.8 us the error is still falling by about 3 ps every 100 ns, and both rows keep more than 20 units of margin. The run length is a choice of CI time, and the lock rows are unchanged.
 
+The CI clean-clone run of 22 December (started 20:55 UTC) ran the 1.8 us deck with the output path's new converter (quad2cmos), whose bias copies load vbn. Its three tuning runs read -317, +58 and -4 ppm and put the start at band 4, 0.5357 V, where it measured -379.4 MHz/V and chose pump code 1 (21.3 uA). The 1.8 us run took 59.8 min at 1.993 s a simulated ns with the machine otherwise idle for most of it. It printed +23.68 ps and +30.08 ppm, and step_mismatch_pct = 18.33. The error crossed zero at 0.39 us and overshot to +73.6 ps at 0.68 us. doc/img/lock_transient.png is drawn from that run's loop.raw with the bench's own plot function.
+
 The loop bench also prints step_mismatch_pct, the largest gap between the transistors' per-cycle detector error and the linear model's phase-step response (taffrail/model/linear.py), as a share of the start error. The model takes the run's own gain and pump code, the pump current at that code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. On the 19:05 UTC run it gave 18.51 %, with the largest gap at cycle 22 (transistors -247 ps, model -351 ps). After the overshoot the two agree within 2.3 % of the step. The likely cause of the early gap is the oscillator's first 40 ns, which run about 2550 ppm slow while the varactors take their start-up charge (estimated 100 ps at fdiv), and which the model, started in frequency lock, does not see. tests/cases/loop_step_errors.txt keeps that run's errors for the comparison's test.
 
 ## Design failures
