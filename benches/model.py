@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import pump as pump_bench  # noqa: E402
+import vco_noise  # noqa: E402
 import vco_tuning  # noqa: E402
 from taffrail import measure, spur  # noqa: E402
 from taffrail.model import calibrate, fits, linear  # noqa: E402
@@ -127,21 +128,11 @@ def oscillator_sources(figures):
 # Filter
 
 def subckt_lines(text, name):
-    """Element lines of one subcircuit, continuations joined and comments dropped."""
-    found = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text,
-                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise BenchError(f"the netlist holds no .subckt {name}")
-    lines = []
-    for line in found.group(2).splitlines():
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return found.group(1).split(), lines
+    """Ports and element lines of one subcircuit, as the oscillator's noise bench reads them."""
+    try:
+        return vco_noise.subckt_body(text, name)
+    except vco_noise.BenchError as error:
+        raise BenchError(f"the netlist holds no .subckt {name}") from error
 
 
 def filter_parts(netlist_text):
