@@ -5,9 +5,11 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -61,11 +63,18 @@ SETTLE_OPEN_PPM = -3000.0
 SETTLE_OPEN_TAU_S = 32e-6
 PRESET_SOURCE_OHM = 4e3
 
+# Independent runs side by side, one ngspice thread each
+WORKERS = 3
+
 FIGURE = re.compile(r"^([A-Za-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
 
 class BenchError(RuntimeError):
     pass
+
+
+class ReversedPump(BenchError):
+    """The pump sinks on UP and sources on DN, so the loop that the top level closes has positive feedback."""
 
 
 def log(message):
@@ -263,9 +272,24 @@ set num_threads=1
     results = pump_bench.run_deck(folder, name, text, names)
     up = [results[f"up{code}"] for code in codes]
     down = [-results[f"dn{code}"] for code in codes]
-    if min(up) <= 0 or min(down) <= 0:
-        raise BenchError("a pump code gives no UP or no DN current")
+    if pump_polarity(up, down) < 0:
+        raise ReversedPump(f"the pump sinks {-up[0] * 1e6:.2f} uA on UP and sources {-down[0] * 1e6:.2f} uA on DN "
+                           f"at code {codes[0]}")
     return up, down
+
+
+def pump_polarity(up, down):
+    """1 when UP sources and DN sinks at every code, -1 when every code does the reverse.
+
+    up is the current into the held vcp with UP on alone, down the current out of it with DN on alone.
+    """
+    if not up or len(up) != len(down) or not all(math.isfinite(value) for value in (*up, *down)):
+        raise BenchError("the pump currents are missing or not finite")
+    if min(up) > 0 and min(down) > 0:
+        return 1
+    if max(up) < 0 and max(down) < 0:
+        return -1
+    raise BenchError("a pump code gives no UP or no DN current")
 
 
 def pump_noise_deck(header, netlist, vdd, code, vcp):
@@ -417,14 +441,14 @@ def tuning_steps(supply):
 def tuning_curves(folder, common, supply):
     steps, sources = tuning_steps(supply)
     ends = vco_tuning.segment_ends(len(steps))
-    points = vco_tuning.SWEEP.format(step=vco_tuning.STEP, stop=f"{ends[-1]:.5g}",
+    points = vco_tuning.SWEEP.format(temperature="", step=vco_tuning.STEP, stop=f"{ends[-1]:.5g}",
                                      start=f"{vco_tuning.FIRST - vco_tuning.WINDOW - 1e-9:.5g}", name="sweep.txt")
     log(f"tuning staircase: {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient")
-    deck = vco_tuning.BENCH.format(points=points, **sources, **vco_tuning.STEADY, **common)
+    deck = vco_tuning.BENCH.format(points=points, **sources, **vco_tuning.STEADY, **vco_tuning.PLAIN, **common)
     seconds = vco_tuning.run_deck(folder, "tuning.cir", deck, ["sweep.txt"])
     log(f"tuning staircase took {seconds:.0f} s")
     curves = {}
-    for (code, level), (hertz, _, _) in zip(steps, vco_tuning.read_windows(folder / "sweep.txt", supply, ends)):
+    for (code, level), (hertz, *_) in zip(steps, vco_tuning.read_windows(folder / "sweep.txt", supply, ends)):
         curves.setdefault(code, []).append((level, hertz))
     return {code: sorted(points) for code, points in curves.items()}
 
@@ -434,10 +458,17 @@ def control_input(folder, common, supply, band, vctrl):
     points = ("alter iacp acmag=0\nalter iacn acmag=0\nalter vtune acmag=1\n"
               + vco_tuning.LOAD.format(control=f"{vctrl:.4f}", hertz=LOAD_HERTZ, label="lock"))
     deck = vco_tuning.BENCH.format(points=points, tune=f"{vctrl:.4f}", **vco_tuning.code_voltages(band, supply),
-                                   **vco_tuning.STEADY, **common)
+                                   **vco_tuning.STEADY, **vco_tuning.PLAIN, **common)
     logs = []
     vco_tuning.run_deck(folder, "input.cir", deck, [], logs)
     return vco_tuning.input_loads(logs[0], ["lock"])["lock"]
+
+
+def timed_oscillator_noise(folder):
+    started = time.monotonic()
+    sources = oscillator_sources(oscillator_noise(folder))
+    log(f"oscillator noise took {time.monotonic() - started:.0f} s")
+    return sources
 
 
 def oscillator_noise(folder):
@@ -467,6 +498,48 @@ def budget_floor(params, sources, name, budget_s, field_name):
     return TRIAL_FLOOR_DBC + 20 * math.log10(budget_s / jitter)
 
 
+def side_by_side(calls, workers=WORKERS):
+    """Each call, a function and its arguments, in a pool of threads; results in order, the first error raised
+    once every call has ended."""
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+    return [future.result() for future in futures]
+
+
+def gather(pool, futures):
+    """Results of the futures in order. At the first error the pool's other runs are stopped and it is raised."""
+    done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+    failed = [future for future in futures if future in done and future.exception() is not None]
+    if failed:
+        pool.shutdown(wait=False, cancel_futures=True)
+        end_runs()
+        raise failed[0].exception()
+    return [future.result() for future in futures]
+
+
+def end_runs():
+    """Stop every process that this bench started, and the processes they started."""
+    # The benches' own runners keep their processes to themselves, so they are found by parent in /proc
+    children = {}
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            pid, rest = stat.read_text().split(" (", 1)
+            children.setdefault(int(rest.rsplit(") ", 1)[1].split()[1]), []).append(int(pid))
+        except (OSError, ValueError, IndexError):
+            continue
+    found, waiting = [], [os.getpid()]
+    while waiting:
+        for child in children.get(waiting.pop(), []):
+            found.append(child)
+            waiting.append(child)
+    for pid in found:
+        try:
+            os.kill(pid, signal.SIGTERM)
+        except ProcessLookupError:
+            continue
+    return found
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -486,17 +559,26 @@ def main():
     stamp = now()
     log(f"{corner} corner, {supply:g} V, {temperature:g} C, runs in {folder}")
 
-    # Measure the passive and clocked blocks first, since they take seconds
-    filter_values_, _ = measure_filter(header, netlist, folder)
-    log("filter " + ", ".join(f"{name} {value:.4g}" for name, value in filter_values_.items()))
-    up, down = pump_currents(header, netlist, folder, supply)
-    icp = [(high + low) / 2 for high, low in zip(up, down)]
-    log(f"pump {icp[0] * 1e6:.2f}, {icp[16] * 1e6:.2f} and {icp[31] * 1e6:.2f} uA at codes 0, 16 and 31")
-    reset_s = reset_pulse(folder, header, netlist, supply)
-    log(f"detector reset pulse {reset_s * 1e12:.1f} ps")
-
-    # Sweep the oscillator over every code at the taps
-    curves = tuning_curves(folder, common, supply)
+    # Start the oscillator's sweep and noise bench, and measure the passive and clocked blocks beside them.
+    # A pump that sinks on UP stops every run, because the loop then has no lock to take figures from, so
+    # nothing more is queued until its currents are in.
+    with ThreadPoolExecutor(WORKERS) as pool:
+        long_runs = [pool.submit(tuning_curves, folder, common, supply), pool.submit(timed_oscillator_noise, folder)]
+        try:
+            (filter_values_, _), (up, down) = gather(pool, [pool.submit(measure_filter, header, netlist, folder),
+                                                            pool.submit(pump_currents, header, netlist, folder, supply)])
+        except ReversedPump as error:
+            log(f"{error}: with the top level's crossing the loop has positive feedback, so it has no lock, "
+                f"bandwidth, peaking or jitter")
+            print("pump_polarity = -1")
+            return 0
+        log("filter " + ", ".join(f"{name} {value:.4g}" for name, value in filter_values_.items()))
+        icp = [(high + low) / 2 for high, low in zip(up, down)]
+        log(f"pump {icp[0] * 1e6:.2f}, {icp[16] * 1e6:.2f} and {icp[31] * 1e6:.2f} uA at codes 0, 16 and 31")
+        reset_s, ratios = gather(pool, [pool.submit(reset_pulse, folder, header, netlist, supply),
+                                        pool.submit(modulator_ratios, folder)])
+        log(f"detector reset pulse {reset_s * 1e12:.1f} ps")
+        curves, oscillator = gather(pool, long_runs)
     bands = [{"band": code, "vctrl": [level for level, _ in curves[code]],
               "freq_hz": [hertz for _, hertz in curves[code]]} for code in CODES]
 
@@ -521,27 +603,21 @@ def main():
         raise BenchError(f"calibration failed: {result.reason}")
     log(f"calibration: band {result.band}, code {result.code}{' (clamped)' if result.clamped else ''}, "
         f"vctrl {result.vctrl_lock:.4f} V, {result.kvco_lock_hz_per_v / 1e6:.1f} MHz/V at lock")
-    farad, ohm = control_input(folder, common, supply, result.band, result.vctrl_lock)
-    log(f"control input {farad * 1e12:.3f} pF behind {ohm:.0f} Ohm")
 
-    # Pump mismatch and noise at the calibrated code and the lock voltage
-    (lock_up,), (lock_down,) = pump_currents(header, netlist, folder, supply, round(result.vctrl_lock, 3),
-                                             [result.code], "pump_lock")
+    # Control input, and pump mismatch and noise at the calibrated code and the lock voltage
+    (farad, ohm), ((lock_up,), (lock_down,)), noise = side_by_side([
+        (control_input, folder, common, supply, result.band, result.vctrl_lock),
+        (pump_currents, header, netlist, folder, supply, round(result.vctrl_lock, 3), [result.code], "pump_lock"),
+        (pump_bench.run_deck, folder, "pump_noise",
+         pump_noise_deck(header, netlist, supply, result.code, round(result.vctrl_lock, 3)),
+         ["noise_low", "noise_high", "noise_low_hz", "noise_high_hz"])])
+    log(f"control input {farad * 1e12:.3f} pF behind {ohm:.0f} Ohm")
     mismatch = (lock_up - lock_down) / ((lock_up + lock_down) / 2)
-    noise = pump_bench.run_deck(folder, "pump_noise",
-                                pump_noise_deck(header, netlist, supply, result.code, round(result.vctrl_lock, 3)),
-                                ["noise_low", "noise_high", "noise_low_hz", "noise_high_hz"])
     if not (math.isclose(noise["noise_low_hz"], NOISE_LOW_HZ) and math.isclose(noise["noise_high_hz"], NOISE_HIGH_HZ)):
         raise BenchError("the pump's noise run did not read at its two offsets")
     pump_white, pump_corner = flicker_fit(noise["noise_low"], noise["noise_high"])
     log(f"pump mismatch {100 * mismatch:+.2f} %, noise {math.sqrt(pump_white) * 1e12:.2f} pA/rtHz, "
         f"flicker corner {pump_corner / 1e3:.1f} kHz")
-
-    # Run the oscillator's noise bench
-    log("oscillator noise bench (benches/vco_noise.py)")
-    noise_started = time.monotonic()
-    oscillator = oscillator_sources(oscillator_noise(folder))
-    log(f"oscillator noise took {time.monotonic() - noise_started:.0f} s")
 
     # Assemble the fit and the loop
     data.update(pump_mismatch=mismatch, control_input={"r_ohm": ohm, "c_f": farad})
@@ -565,7 +641,6 @@ def main():
     # Spread-off and spread-on budgets, and the triangle from the modulator's own ratios
     off = linear.noise_budget(params, sources, spread=False)
     on = linear.noise_budget(params, sources, spread=True)
-    ratios = modulator_ratios(folder)
     log(f"modulator sent {ratios.size} ratios, {ratios.min():.0f} to {ratios.max():.0f}")
     triangle = linear.triangle_error_ppm(params, ratios)
 
@@ -598,7 +673,7 @@ def main():
         "pn_1mhz_dbc": 10 * math.log10(sum(10 ** (level / 10) * (1 + corner_hz / 1e6)
                                            for _, level, corner_hz in oscillator)),
         "reference_floor_dbc": reference_floor, "output_floor_dbc": output_floor,
-        "reference_measured": 0, "output_measured": 0, "run_seconds": time.monotonic() - started,
+        "reference_measured": 0, "output_measured": 0, "pump_polarity": 1, "run_seconds": time.monotonic() - started,
     })
     print_figures(figures)
     return 0

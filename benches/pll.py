@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -49,8 +50,15 @@ NOMINAL_CODE = 16
 CODE_STEP = 1.044
 CODE_RANGE = (0, 31)
 NOMINAL_KVCO = 200e6
-GAIN_PROBE = 0.02
 CONTROL_WINDOW = (0.3, 0.8)
+
+# Tuning runs side by side, one ngspice each: the first round 20 mV apart about the first guess, which
+# also gives the gain, then rounds about the interpolated point only while none is within tolerance
+TUNE_SPREAD = 0.02
+TUNE_ROUNDS = 3
+TUNE_HEDGE = 1.5
+LEAST_GAIN_SPAN = 0.02
+TUNE_WINDOW = 12e-9
 TUNE_REFERENCE = 4e-9
 SLICE = 50e-9
 
@@ -74,6 +82,9 @@ MODULATOR = ROOT / "build" / "rtl" / "spread_mod_cosim.vvp"
 LPF_ZERO_NODE = "xlpf.nzero"
 VARACTOR_GATES = ["xvco.xcore.gatep", "xvco.xcore.gaten"]
 LPF_CAP_NODES = ["xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xc3.1"]
+
+# The oscillator core's local cap on vctrl starts with the filter, or it takes its charge from vctrl
+VCTRL_CAP_NODES = ["xvco.xcore.xcv.1"]
 
 # Clocked blocks, left out of the operating point: their latches defeat every method of finding it, so
 # the dividers start from a warm run's state and the others from zero
@@ -368,6 +379,9 @@ def preset_nodes(settings, stand_ins, vctrl, spread, band):
     nodes = {name: analog.get(name, 0.0) for name in deck_nodes(settings, stand_ins, spread)}
     for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
         nodes[node] = vctrl
+    for node in VCTRL_CAP_NODES:
+        if node in nodes:
+            nodes[node] = vctrl
 
     # Start the detector's outputs idle, as the operating point had the pump's inputs. With the
     # complements at zero too, the pump's inner nodes started off their idle state and pushed vcp
@@ -413,11 +427,15 @@ def tune_start(preset, first_guess, shift, band):
     nodes = dict(preset)
     for node in ("vcp", "vctrl", LPF_ZERO_NODE, *LPF_CAP_NODES):
         nodes[node] += shift
+    for node in VCTRL_CAP_NODES:
+        if node in nodes:
+            nodes[node] += shift
     return {"nodes": nodes, "band": band}
 
 
 def tune_run(settings, name, start, stand_ins, spread, stop):
-    """One tuning run with the pump idle: its frequency over the last 12 ns, divider edges and reference delay."""
+    """One tuning run with the pump idle: its frequency and mean vctrl over the last 12 ns, divider edges and
+    reference delay."""
     # Give the reference edges only at the end, so that the run matches the main run until the main
     # run's first reference edge. The divider's start-up from its operating point is metastable, and
     # the reference's breakpoints alone moved it by more than a nanosecond.
@@ -429,61 +447,96 @@ def tune_run(settings, name, start, stand_ins, spread, stop):
     reference, divider, _ = edges_of(waves, settings["vdd"])
     if reference.size == 0:
         raise BenchError(f"{name}: no reference edge")
-    return tank_frequency(waves, 12e-9), float(np.mean(waves["v(vctrl)"])), divider, reference[0] - tune_edges[0]
+    end = waves["time"][-1]
+    vctrl = measure.time_average(waves["time"], waves["v(vctrl)"], end - TUNE_WINDOW, end)
+    return tank_frequency(waves, TUNE_WINDOW), vctrl, divider, reference[0] - tune_edges[0]
 
 
-def tune(settings, stand_ins, first_guess, spread=False, runs=6, stop=60e-9, tolerance_ppm=50, gain=False):
+def side_by_side(function, calls):
+    """function(*call) for every call at once, one thread each; results in order, the first error raised once all end."""
+    with ThreadPoolExecutor(max(1, len(calls))) as pool:
+        futures = [pool.submit(function, *call) for call in calls]
+    return [future.result() for future in futures]
+
+
+def tuning_round(runs, tolerance_ppm):
+    """Verdict on the tuning runs of one band, given as (shift, vctrl, frequency).
+
+    The gain is that of the tuning line of frequency against the runs' own mean vctrl, since the filter
+    moves by more than the preset's shift while the varactors draw their start-up charge. Returns the
+    index of the run nearest 3.000 GHz when it is within tolerance (else None), the gain, the vctrl that
+    the line puts at 3.000 GHz, and the shifts of the next round: the point that the line of frequency
+    against shift interpolates, with one run either side of it so that one of them lands within
+    tolerance where the curve bends.
+    """
+    shifts, vctrls, frequencies = ([run[column] for run in runs] for column in range(3))
+    try:
+        gain, _ = measure.tuning_line(vctrls, frequencies, LEAST_GAIN_SPAN)
+        lock = measure.tuning_step(vctrls, frequencies, gain, OSCILLATOR_HZ)
+        shift_gain, _ = measure.tuning_line(shifts, frequencies, LEAST_GAIN_SPAN)
+        target = measure.tuning_step(shifts, frequencies, shift_gain, OSCILLATOR_HZ)
+    except measure.MeasureError as error:
+        raise BenchError(f"tuning: {error}") from error
+    if gain * KVCO_GUESS <= 0 or shift_gain * KVCO_GUESS <= 0:
+        raise BenchError(f"oscillator gain {gain:.3g} Hz/V has the wrong sign")
+    errors = [abs(frequency / OSCILLATOR_HZ - 1) * 1e6 for frequency in frequencies]
+    nearest = int(np.argmin(errors))
+    if errors[nearest] < tolerance_ppm:
+        return nearest, gain, lock, []
+    hedge = TUNE_HEDGE * tolerance_ppm * 1e-6 * OSCILLATOR_HZ / abs(shift_gain)
+    return None, gain, lock, [target - hedge, target, target + hedge]
+
+
+def tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tolerance_ppm):
+    """Rounds of tuning runs in one band: the chosen run and the gain or, where 3.000 GHz lies outside
+    the control window, None and the step of bank code toward it."""
+    runs, shifts = [], [-TUNE_SPREAD, 0.0, TUNE_SPREAD]
+    for round_number in range(1, TUNE_ROUNDS + 1):
+        names = [f"tune{band}_{len(runs) + index}" for index in range(len(shifts))]
+        starts = [tune_start(preset, first_guess, shift, band) for shift in shifts]
+        log(f"tuning round {round_number} in band {band}: {len(shifts)} runs side by side")
+        results = side_by_side(tune_run, [(settings, name, start, stand_ins, spread, stop)
+                                          for name, start in zip(names, starts)])
+        for name, shift, start, (frequency, vctrl, divider, delay) in zip(names, shifts, starts, results):
+            log(f"{name}: band {band}, shift {shift * 1e3:+.2f} mV, vctrl {vctrl:.4f} V, "
+                f"{frequency / 1e9:.6f} GHz ({(frequency / OSCILLATOR_HZ - 1) * 1e6:+.0f} ppm)")
+            runs.append({"name": name, "shift": shift, "frequency": frequency, "vctrl": vctrl, "divider": divider,
+                         "delay": delay, "start": start})
+        chosen, gain, lock, shifts = tuning_round([(run["shift"], run["vctrl"], run["frequency"]) for run in runs],
+                                                  tolerance_ppm)
+        log(f"tuning line through {len(runs)} runs: {gain / 1e6:+.1f} MHz/V, 3.000 GHz at {lock:.4f} V")
+        if chosen is not None:
+            return runs[chosen], gain
+
+        # Give up on the band when the interpolated point lies outside the control window
+        if not CONTROL_WINDOW[0] < lock < CONTROL_WINDOW[1]:
+            return None, 1 if lock > CONTROL_WINDOW[1] else -1
+    raise BenchError(f"oscillator not within {tolerance_ppm} ppm after {len(runs)} tuning runs in band {band}")
+
+
+def tune(settings, stand_ins, first_guess, spread=False, stop=60e-9, tolerance_ppm=50):
     """Find the start state for 3.000 GHz with the pump idle.
 
     With the oscillator as transistors every run starts from the preset nodes, the filter at the first
-    guess plus a shift; with the stand-in the filter alone is preset. Returns the start state, the divider edges and reference delay of its run, and the
-    oscillator's local gain in Hz/V where one was measured (with gain set, a probe run measures it
-    when the first run was already within tolerance).
+    guess plus a shift; with the stand-in the filter alone is preset. Returns the start state, the
+    divider edges and reference delay of its run, and the oscillator's gain in Hz/V from the tuning
+    line through the band's runs. Where 3.000 GHz lies outside the window, the bench moves one bank
+    code and starts again from the operating point, at most twice.
     """
+    started = time.monotonic()
     band = LOCK[settings["corner"]]["band"]
-    preset = None if "vco" in stand_ins else start_nodes(settings, stand_ins, first_guess, spread, band)
-    shift, points, band_steps = 0.0, [], 0
-    for attempt in range(runs):
-        start = tune_start(preset, first_guess, shift, band)
-        frequency, vctrl, divider, delay = tune_run(settings, f"tune{attempt}", start, stand_ins, spread, stop)
-        error_ppm = (frequency / OSCILLATOR_HZ - 1) * 1e6
-        log(f"tune{attempt}: band {band}, shift {shift * 1e3:+.2f} mV, vctrl {vctrl:.4f} V, "
-            f"{frequency / 1e9:.6f} GHz ({error_ppm:+.0f} ppm)")
-        points.append((shift, frequency))
-        if abs(error_ppm) < tolerance_ppm:
-            log(f"reference source to detector input {delay * 1e12:.0f} ps")
-            local_gain = None
-            if gain and len(points) < 2:
-                probe, _, _, _ = tune_run(settings, "gain", tune_start(preset, first_guess, shift + GAIN_PROBE, band),
-                                          stand_ins, spread, stop)
-                points.append((shift + GAIN_PROBE, probe))
-            if len(points) >= 2:
-                (v0, f0), (v1, f1) = points[-2:]
-                local_gain = (f1 - f0) / (v1 - v0)
-                log(f"oscillator gain at the start state {local_gain / 1e6:+.1f} MHz/V")
-                if local_gain * KVCO_GUESS <= 0:
-                    raise BenchError(f"oscillator gain {local_gain:.3g} Hz/V has the wrong sign")
-            return start, divider, delay, local_gain
-
-        # Step the shift by secant, at the expected gain for the first step
-        slope = KVCO_GUESS
-        if len(points) >= 2 and points[-1][0] != points[-2][0]:
-            (v0, f0), (v1, f1) = points[-2:]
-            slope = (f1 - f0) / (v1 - v0)
-        if slope * KVCO_GUESS <= 0:
-            raise BenchError(f"tuning slope {slope:.3g} Hz/V has the wrong sign")
-        shift += (OSCILLATOR_HZ - frequency) / slope
-        if not CONTROL_WINDOW[0] < vctrl + (OSCILLATOR_HZ - frequency) / slope < CONTROL_WINDOW[1]:
-            if band_steps == 2 or preset is None:
-                raise BenchError(f"3.000 GHz needs vctrl outside the control window in band {band}")
-
-            # Move one bank code and start again from the operating point
-            band += 1 if frequency > OSCILLATOR_HZ else -1
-            band_steps += 1
+    for band_steps in range(3):
+        if band_steps:
             log(f"3.000 GHz lies outside the window; trying band {band}")
-            preset = start_nodes(settings, stand_ins, first_guess, spread, band)
-            shift, points = 0.0, []
-    raise BenchError(f"oscillator not within {tolerance_ppm} ppm after {runs} runs")
+        preset = None if "vco" in stand_ins else start_nodes(settings, stand_ins, first_guess, spread, band)
+        run, found = tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tolerance_ppm)
+        if run is not None:
+            log(f"start from {run['name']}: reference source to detector input {run['delay'] * 1e12:.0f} ps; "
+                f"tuning took {time.monotonic() - started:.0f} s")
+            return run["start"], run["divider"], run["delay"], found
+        if preset is None or band_steps == 2:
+            raise BenchError(f"3.000 GHz needs vctrl outside the control window in band {band}")
+        band += found
 
 
 def start_edges(divider, lag, delay, stop):
@@ -509,11 +562,16 @@ def start_edges(divider, lag, delay, stop):
 def loop_bench(args, settings):
     stand_ins = set(args.stand_in)
     vdd = settings["vdd"]
-    start, divider, delay, gain = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"], gain=True)
+    started = time.monotonic()
+    start, divider, delay, gain = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"])
 
     # Set the pump code from the measured gain, as the loop-gain calibration does
     start["icp"] = pump_code(gain)
     log(f"pump code {start['icp']} for {gain / 1e6:+.1f} MHz/V")
+    if args.tune_only:
+        print(f"pump_code = {start['icp']}")
+        print_start(start, gain, time.monotonic() - started)
+        return
 
     # Start the reference late against the divider, so that fdiv leads
     edges, _ = start_edges(divider, START_LAG, delay, args.stop)
@@ -533,6 +591,7 @@ def loop_bench(args, settings):
     usage = run_ngspice(settings, deck)
     log(f"{usage['cpu_s'] / (args.stop * 1e9):.3f} s a simulated ns, "
         f"{usage['iterations'] / usage['points']:.2f} iterations a step, {usage['wall_s'] / 60:.1f} min")
+    print_run_time(usage, args.stop)
 
     waves = measure.read_raw(settings["dir"] / "loop.raw")
     reference, divider, oscillator = edges_of(waves, vdd)
@@ -613,8 +672,12 @@ def step_mismatch_pct(errors, params):
 def cycles_bench(args, settings):
     stand_ins = set(args.stand_in)
     vdd = settings["vdd"]
+    started = time.monotonic()
     start, divider, delay, gain = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"], spread=True,
                                        tolerance_ppm=CYCLES_TOLERANCE_PPM)
+    if args.tune_only:
+        print_start(start, gain, time.monotonic() - started)
+        return
 
     # Start the reference late against the divider, so that fdiv leads and the pump must sink charge
     stop = divider[0] + (WARM_UP + CYCLES + 3.5) * REFERENCE_PERIOD
@@ -623,6 +686,7 @@ def cycles_bench(args, settings):
                       idle_pump=False, spread=True, saved=SAVED, probes=[f"i(xcp,{PUMP_OUTPUT_PIN})"])
     usage = run_ngspice(settings, deck)
     log(f"{usage['cpu_s'] / (stop * 1e9):.3f} s a simulated ns, {usage['wall_s'] / 60:.1f} min")
+    print_run_time(usage, stop)
 
     waves = measure.read_raw(settings["dir"] / "cycles.raw")
     t = waves["time"]
@@ -660,6 +724,21 @@ def cycles_bench(args, settings):
     print(f"power_mw = {measure.average_power_mw(t, -waves['i(vsupply)'], vdd, *window):.3f}")
 
 
+def print_start(start, gain, seconds):
+    """Figures of the start state, for a run that stops after tuning."""
+    preset = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
+    print(f"start_band = {start['band']}")
+    print(f"preset_vctrl_v = {preset:.4f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"tuning_s = {seconds:.0f}")
+
+
+def print_run_time(usage, stop):
+    """CPU seconds a simulated ns of the main run, and its wall time."""
+    print(f"run_s_per_ns = {usage['cpu_s'] / (stop * 1e9):.3f}")
+    print(f"run_minutes = {usage['wall_s'] / 60:.1f}")
+
+
 def plot(waves, reference, errors, path, settings, stand_ins):
     import matplotlib
     matplotlib.use("Agg")
@@ -690,6 +769,7 @@ def main():
     parser.add_argument("--plot", action="store_true", help="write doc/img/lock_transient.png")
     parser.add_argument("--stop", type=float, default=2e-6, help="length of the loop run, s")
     parser.add_argument("--slice", action="store_true", help="time a 50 ns slice before the loop run")
+    parser.add_argument("--tune-only", action="store_true", help="stop once the start state is found")
     parser.add_argument("--stand-in", default=[], type=lambda text: [b for b in text.split(",") if b],
                         help="blocks replaced by their behavioural stand-ins while integrating")
     args = parser.parse_args()

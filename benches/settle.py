@@ -72,7 +72,7 @@ def sweep_steps(bands, vdd):
 
 def oscillator_deck(settings, points, **sources):
     """The tuning bench's deck, with the top level's wire loads on the tank."""
-    values = {"supply_source": "{vdd}", "settle_source": "{vdd}", "tail_source": "0"}
+    values = {"supply_source": "{vdd}", "settle_source": "{vdd}", "tail_source": "0", **vco_tuning.PLAIN}
     values.update(sources)
     text = vco_tuning.BENCH.format(points=points, corner=settings["corner"], header=settings["SIGNOFF_HEADER"],
                                    netlist=settings["SIGNOFF_NETLIST"], root=ROOT, **values)
@@ -90,14 +90,14 @@ def fit_oscillator(settings, bands):
     for bit in range(3):
         sources[f"codeb{bit}"] = vco_tuning.staircase([vdd * (1 - ((band >> bit) & 1)) for band, _ in steps])
     ends = vco_tuning.segment_ends(len(steps))
-    points = vco_tuning.SWEEP.format(step=vco_tuning.STEP, stop=f"{ends[-1]:.5g}",
+    points = vco_tuning.SWEEP.format(temperature="", step=vco_tuning.STEP, stop=f"{ends[-1]:.5g}",
                                      start=f"{vco_tuning.FIRST - vco_tuning.WINDOW - 1e-9:.5g}", name="oscillator.txt")
     log(f"oscillator fit: bands {', '.join(map(str, bands))}, {len(steps)} steps, {ends[-1] * 1e9:.0f} ns")
     seconds = vco_tuning.run_deck(settings["dir"], "oscillator.cir", oscillator_deck(settings, points, **sources),
                                   ["oscillator.txt"])
     log(f"oscillator fit took {seconds:.0f} s")
     curves, swings = {}, {}
-    for (band, control), (hertz, swing, _) in zip(steps, vco_tuning.read_windows(settings["dir"] / "oscillator.txt",
+    for (band, control), (hertz, swing, *_) in zip(steps, vco_tuning.read_windows(settings["dir"] / "oscillator.txt",
                                                                                   vdd, ends)):
         curves.setdefault(band, []).append((control, hertz))
         swings[(band, round(control, 6))] = swing

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,10 +24,17 @@ STEP = "6p"
 FIRST = 300e-9
 HOLD = 35e-9
 WINDOW = 15e-9
-DRIFT_STOP = 200e-9
 DRIFT_TEMPS = [25, -40, 125]
 TIMEOUT = 1800
 MIN_SWING = 0.2
+
+# At most this many ngspice runs at once, one thread each
+SLOTS = 4
+
+# Control window, spread and supply tolerance for the hold figures
+CONTROL_WINDOW = (0.3, 0.8)
+SPREAD_HZ = (2.985e9, 3.000e9)
+SUPPLY_SPAN = 0.05
 
 BENCH = """\
 * vco_tuning {corner}
@@ -88,14 +96,14 @@ xindivn divn 0 cap_cmim w=26e-6 l=26e-6 m=1
 iacp 0 outp dc 0 ac 0.5
 iacn 0 outn dc 0 ac -0.5
 
-* unbalance the start so the oscillation grows at once
-.ic v(outp)=0.7 v(outn)=0.5
+{extra}
+{initial}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn vdd#branch vctrl vload#branch xvco.vtail
+save outp outn vdd#branch vctrl vload#branch xvco.vtail{saves}
 {points}
 quit
 .endc
@@ -103,21 +111,10 @@ quit
 """
 
 SWEEP = """\
-tran {step} {stop} {start} {step}
+{temperature}tran {step} {stop} {start} {step}
 let diff = v(outp) - v(outn)
 let supply = vdd#branch
 wrdata {name} diff supply
-"""
-
-POINT = """\
-{temperature}alter vcode0 dc={codeb0}
-alter vcode1 dc={codeb1}
-alter vcode2 dc={codeb2}
-tran {step} {stop} {start} {step}
-let diff = v(outp) - v(outn)
-let supply = vdd#branch
-wrdata {name} diff supply
-destroy all
 """
 
 STARTUP = """\
@@ -131,11 +128,62 @@ print gmn_{code} gmp_{code}
 ac lin 801 1.5e9 4.5e9
 let yreal = real(0.5 / (v(outp) - v(outn)))
 let yimag = imag(0.5 / (v(outp) - v(outn)))
+let yslope = deriv(yimag)
 meas ac fres_{code} when yimag=0
 meas ac greal_{code} find yreal when yimag=0
+meas ac bslope_{code} find yslope when yimag=0
 destroy all
 """
 STARTUP_CONTROL = 0.55
+
+# Two kit resistors of the derating width on their own nodes, read at the start-up deck's op
+DERATE_WIDTH = 2e-6
+DERATE_TRIALS = {"short": 2e-6, "long": 10e-6}
+DERATE_CURRENT = 10e-6
+TRIAL = """\
+xrtrial_{label} trial_{label} 0 0 rppd w={width:.4g} l={length:.4g} m=1 b=0
+itrial_{label} 0 trial_{label} dc {current:g}
+"""
+TRIAL_READ = """\
+op
+{lets}print {names}
+destroy all
+"""
+
+# Start run: the tank derated by a resistor across it, from a small kick
+DERATE = 1.5
+DERATE_TOLERANCE = 0.05
+START_KICK = 0.02
+START_STOP = 300e-9
+START_FINAL = 20e-9
+START_FRACTION = 0.9
+DERATE_RESISTOR = """\
+* derating resistor across the tank, of the kit's rppd
+xrderate outp outn 0 rppd w={width:.4g} l={length:.4g} m=1 b=0
+
+* differential charge kick into the balanced tank
+ikick outn outp pulse(0 {current:.4g} {delay:g} {edge:g} {edge:g} {duration:g} 1)
+"""
+KICK_DELAY = 10e-12
+KICK_EDGE = 1e-12
+KICK_WIDTH = 10e-12
+START = """\
+op
+let start_gmn = @n.xvco.xcore.xmn1.nsg13_lv_nmos[gm]
+let start_gmp = @n.xvco.xcore.xmp1.nsg13_lv_pmos[gm]
+print start_gmn start_gmp
+ac lin 801 1.5e9 4.5e9
+let yreal = real(0.5 / (v(outp) - v(outn)))
+let yimag = imag(0.5 / (v(outp) - v(outn)))
+meas ac start_fres when yimag=0
+meas ac start_greal find yreal when yimag=0
+destroy all
+shell echo vco_tuning-part derating
+tran {step} {stop} 0 {step}
+let diff = v(outp) - v(outn)
+let supply = vdd#branch
+wrdata {name} diff supply
+"""
 
 # Control input's load at the lock point, then at the control window's ends
 LOAD = """\
@@ -163,12 +211,28 @@ shell echo vco_tuning-part loads
 tran {step} {stop}
 let diff = v(outp) - v(outn)
 let supply = vdd#branch
-wrdata {name} diff supply
+let control = v(vctrl)
+wrdata {name} diff supply control
 destroy all
 shell echo vco_tuning-part lock
-{points}"""
+"""
 LOAD_HERTZ = 1e6
 LOAD_CONTROLS = {"030": 0.3, "080": 0.8}
+
+# Opening at a 2 ps step, in a deck of its own
+OPEN_STEP = "2p"
+OPEN_CLOSED = 300e-9
+OPEN_AFTER = 700e-9
+OPENING = """\
+tran {step} {stop}
+let diff = v(outp) - v(outn)
+let supply = vdd#branch
+wrdata {name} diff supply
+"""
+
+# Control pin's tones in the settled part of the lock run
+TONE_HARMONIC = 2
+REFERENCE_HZ = 125e6
 
 # Lock run timing
 SETTLE_STOP = 800e-9
@@ -191,6 +255,8 @@ SUPPLY_HOLD = 300e-9
 RAMP = 1e-9
 EDGE = 100e-12
 STEADY = {"supply_source": "{vdd}", "settle_source": "{vdd}", "tail_source": "0"}
+PLAIN = {"extra": "", "saves": "",
+         "initial": "* unbalance the start so the oscillation grows at once\n.ic v(outp)=0.7 v(outn)=0.5"}
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 PART = re.compile(r"vco_tuning-part (\w+)\n")
 
@@ -199,6 +265,16 @@ FAILURE = re.compile(r"^(error|.*timestep too small|.*simulation\(s\) aborted|.*
 
 class BenchError(RuntimeError):
     pass
+
+
+REPORT = threading.Lock()
+
+
+def report(message):
+    # Decks report from their own threads, so each line goes out whole
+    with REPORT:
+        sys.stdout.write(f"vco_tuning: {message}\n")
+        sys.stdout.flush()
 
 
 def corner_settings():
@@ -249,13 +325,6 @@ def sweep_sources(supply):
     return steps, sources
 
 
-def point_lines(name, code, supply, stop, temperature=None):
-    return POINT.format(
-        temperature="" if temperature is None else f"option temp={temperature}\n",
-        step=STEP, stop=f"{stop:.4g}", start=f"{stop - WINDOW - 1e-9:.4g}", name=name,
-        **code_voltages(code, supply))
-
-
 def code_voltages(code, supply):
     # Drive each inverter with the complement of its bit
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -276,6 +345,85 @@ def startup_gains(log, codes):
         except tuning.TuningError as error:
             raise BenchError(f"code {code}: {error}") from error
     return gains
+
+
+def log_figures(log):
+    return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+def worst_tank(log, code):
+    """Tank conductance (S) and differential capacitance (F) of one code from the start-up run's log.
+
+    The susceptance of a parallel tank rises at 2C per rad/s through resonance.
+    """
+    figures = log_figures(log)
+    names = [f"greal_{code}", f"gmn_{code}", f"gmp_{code}", f"bslope_{code}"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"start-up run printed no {', '.join(missing)}")
+    try:
+        tank = tuning.tank_conductance(*(figures[name] for name in names[:3]))
+    except tuning.TuningError as error:
+        raise BenchError(f"code {code}: {error}") from error
+    capacitance = figures[names[3]] / (4 * np.pi)
+    if not capacitance > 0:
+        raise BenchError(f"code {code}: tank susceptance falls through resonance ({figures[names[3]]:g} S/Hz)")
+    return tank, capacitance
+
+
+def kick_current(capacitance):
+    """Pulse height that leaves START_KICK across the tank."""
+    return START_KICK * capacitance / (KICK_WIDTH + KICK_EDGE)
+
+
+def trial_lines():
+    """Kit resistors of the derating width at two lengths, each fed a small DC current."""
+    return "".join(TRIAL.format(label=label, width=DERATE_WIDTH, length=length, current=DERATE_CURRENT)
+                   for label, length in DERATE_TRIALS.items())
+
+
+def trial_read():
+    lets = "".join(f"let trial_{label}_ohm = v(trial_{label}) / {DERATE_CURRENT:g}\n" for label in DERATE_TRIALS)
+    return TRIAL_READ.format(lets=lets, names=" ".join(f"trial_{label}_ohm" for label in DERATE_TRIALS))
+
+
+def derate_length(log, tank):
+    """Length of the derating resistor that adds (DERATE - 1) of the tank conductance."""
+    figures = log_figures(log)
+    names = [f"trial_{label}_ohm" for label in DERATE_TRIALS]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"start-up run printed no {', '.join(missing)}")
+    try:
+        return tuning.resistor_length(list(DERATE_TRIALS.values()), [figures[name] for name in names],
+                                      1 / ((DERATE - 1) * tank))
+    except tuning.TuningError as error:
+        raise BenchError(f"derating resistor: {error}") from error
+
+
+def derated_ratio(log, tank):
+    """Derated tank conductance over the undisturbed one, from the start run's op and ac."""
+    figures = log_figures(log)
+    names = ["start_greal", "start_gmn", "start_gmp", "start_fres"]
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"start run printed no {', '.join(missing)}")
+    try:
+        ratio = tuning.tank_conductance(*(figures[name] for name in names[:3])) / tank
+    except tuning.TuningError as error:
+        raise BenchError(f"start run: {error}") from error
+    if abs(ratio / DERATE - 1) > DERATE_TOLERANCE:
+        raise BenchError(f"start run derates the tank {ratio:.3f} times, not {DERATE:g} within {DERATE_TOLERANCE:.0%}")
+    return ratio
+
+
+def start_figures(path):
+    """Time to 90 % of the final swing and the final swing of the start run."""
+    seconds, diff = read_table(path, START_STOP)[:2]
+    try:
+        return tuning.startup_time(seconds, diff, START_FRACTION, START_FINAL, min_swing=MIN_SWING)
+    except tuning.TuningError as error:
+        raise BenchError(f"{path}: {error}") from error
 
 
 def lock_times():
@@ -307,6 +455,29 @@ def lock_sources(supply):
     vdd = pwl([(0.0, supply), (times["supply_high"], supply), (times["supply_high"] + RAMP, supply + SUPPLY_TEST),
                (times["supply_low"], supply + SUPPLY_TEST), (times["supply_low"] + RAMP, supply - SUPPLY_TEST)])
     return {"tail_source": tail, "settle_source": settle, "supply_source": vdd}
+
+
+def open_sources(supply):
+    """Settle held high, then falling in one logic edge; everything else steady."""
+    settle = pwl([(0.0, supply), (OPEN_CLOSED, supply), (OPEN_CLOSED + EDGE, 0.0)])
+    return {**STEADY, "settle_source": settle}
+
+
+def open_figures(path, supply):
+    """Step and slope of the frequency after the opening at the fine step."""
+    stop = OPEN_CLOSED + OPEN_AFTER
+    table = read_table(path, stop)
+    seconds, diff = table[:2]
+    before = read_windows(path, supply, [OPEN_CLOSED], table)[0][0]
+    # The last window ends one grid step before the run does
+    centres = np.arange(OPEN_CLOSED + SETTLE_WIDTH / 2, stop - SETTLE_WIDTH / 2 - OPEN_GRID / 2, OPEN_GRID)
+    try:
+        hertz = tuning.window_frequencies(seconds, diff, centres, SETTLE_WIDTH, MIN_SWING)
+        step, slope = tuning.opening_step(centres, hertz, before, OPEN_CLOSED, OPEN_SKIP)
+    except tuning.TuningError as error:
+        raise BenchError(f"{path}: {error}") from error
+    series = {"open_ppm": pairs(centres, tuning.error_ppm(hertz, before))}
+    return {"open_step_ppm": step, "open_drift_ppm_per_s": slope}, series
 
 
 def input_loads(log, labels):
@@ -342,13 +513,14 @@ def pairs(times, values):
 
 
 def lock_figures(path, supply):
-    """Settling, pushing and the switch's opening step from the lock run."""
+    """Settling, pushing, the switch's opening step and the control pin's tones from the lock run."""
     times = lock_times()
-    table = read_table(path, times["stop"])
-    seconds, diff, _ = table
+    table = read_table(path, times["stop"], columns=4)
+    seconds, diff, _, control = table
     ends = [times["tail_low"], times["tail_zero"], times["opened"], times["supply_low"], times["stop"]]
-    tail_high, tail_low, before, supply_high, supply_low = [hertz for hertz, _, _ in
-                                                            read_windows(path, supply, ends, table)]
+    windows = read_windows(path, supply, ends, table)
+    tail_high, tail_low, before, supply_high, supply_low = [window[0] for window in windows]
+    drawn_high, drawn_low = windows[3][3], windows[4][3]
     try:
         # Settling from the start against the last 50 ns before the steps
         kept = (seconds >= SETTLE_STOP - SETTLE_FINAL) & (seconds <= SETTLE_STOP)
@@ -367,11 +539,20 @@ def lock_figures(path, supply):
         opened_hz = tuning.window_frequencies(seconds, diff, opened, SETTLE_WIDTH, MIN_SWING)
         step, slope = tuning.opening_step(opened, opened_hz, before, times["opened"], OPEN_SKIP)
 
+        # Take the control pin's tones over whole cycles of the settled part
+        first, last, cycles = tuning.whole_cycles(seconds, diff, SETTLE_STOP - SETTLE_FINAL, SETTLE_STOP)
+        harmonic = tuning.tone_amplitude(seconds, control, TONE_HARMONIC * cycles / (last - first), first, last)
+        periods = int(np.floor(SETTLE_FINAL * REFERENCE_HZ + 1e-9))
+        start = SETTLE_STOP - SETTLE_FINAL
+        reference = tuning.tone_amplitude(seconds, control, REFERENCE_HZ, start, start + periods / REFERENCE_HZ)
+
         figures = {
             "final_hz": final, "settle_s": settle, "settle_check_ppm": float(check),
             "tail_pushing_hz_per_a": tuning.pushing(tail_low, tail_high, TAIL_TEST),
             "supply_pushing_hz_per_v": tuning.pushing(supply_low, supply_high, SUPPLY_TEST),
+            "tail_supply_pct_per_v": tuning.relative_sensitivity_pct(drawn_low, drawn_high, SUPPLY_TEST),
             "open_step_ppm": step, "open_drift_ppm_per_s": slope,
+            "vctrl_harmonic_v": harmonic, "vctrl_reference_v": reference,
         }
     except tuning.TuningError as error:
         raise BenchError(f"{path}: {error}") from error
@@ -382,75 +563,129 @@ def lock_figures(path, supply):
     return figures, series, table
 
 
+class Decks:
+    """ngspice runs side by side in subprocesses, at most SLOTS at once."""
+
+    def __init__(self, folder, slots=SLOTS, command=("ngspice", "-b")):
+        self.folder = folder
+        self.command = list(command)
+        self.pool = ThreadPoolExecutor(max_workers=slots)
+        self.running = set()
+        self.lock = threading.Lock()
+        self.stopped = threading.Event()
+        self.seconds = {}
+
+    def submit(self, deck_name, text, expected):
+        """Start a deck as soon as a slot is free; the future gives its log."""
+        return self.pool.submit(self.run, deck_name, text, expected)
+
+    def stop(self):
+        # Kill only the runs this bench started, then let the queue drain
+        self.stopped.set()
+        with self.lock:
+            for process in self.running:
+                process.kill()
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+    def close(self):
+        self.pool.shutdown(wait=True)
+
+    def run(self, deck_name, text, expected):
+        if self.stopped.is_set():
+            raise BenchError(f"{deck_name}: not run, the bench is stopping")
+        folder = self.folder
+
+        # Clear old results so a failed run can't pass with stale data
+        for name in expected:
+            (folder / name).unlink(missing_ok=True)
+        deck = folder / deck_name
+        deck.write_text(text)
+        started = mark = time.monotonic()
+        try:
+            process = subprocess.Popen([*self.command, deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True)
+        except FileNotFoundError as error:
+            raise BenchError(f"{self.command[0]} is not installed") from error
+        with self.lock:
+            self.running.add(process)
+        report(f"{deck_name} started")
+        timed_out = threading.Event()
+
+        def expire():
+            timed_out.set()
+            process.kill()
+
+        timer = threading.Timer(TIMEOUT, expire)
+        timer.start()
+
+        # Report each part as its marker comes through
+        lines = []
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                part = PART.search(line)
+                if part:
+                    now = time.monotonic()
+                    report(f"{deck_name}: {part.group(1)} took {now - mark:.0f} s")
+                    mark = now
+            process.wait()
+        finally:
+            timer.cancel()
+            with self.lock:
+                self.running.discard(process)
+
+        # Drop the markers, which can land inside a line that ngspice flushes later
+        log = PART.sub("", "".join(lines))
+        (folder / deck.with_suffix(".log").name).write_text(log)
+        seconds = time.monotonic() - started
+        if timed_out.is_set():
+            raise BenchError(f"{deck_name}: ngspice ran over {TIMEOUT} s")
+        if self.stopped.is_set():
+            raise BenchError(f"{deck_name}: stopped")
+        if process.returncode != 0:
+            raise BenchError(f"{deck_name}: ngspice exited {process.returncode}; see {deck.with_suffix('.log')}")
+        failure = FAILURE.search(log)
+        if failure:
+            raise BenchError(f"{deck_name}: {failure.group(0).strip()}")
+        missing = [name for name in expected if not (folder / name).is_file()]
+        if missing:
+            raise BenchError(f"{deck_name}: no result for {', '.join(missing[:4])}")
+        self.seconds[deck_name] = seconds
+        report(f"{deck_name} took {seconds:.0f} s")
+        return log
+
+
 def run_deck(folder, deck_name, text, expected, log_out=None):
-    # Clear old results so a failed point can't pass with stale data
-    for name in expected:
-        (folder / name).unlink(missing_ok=True)
-    deck = folder / deck_name
-    deck.write_text(text)
-    started = mark = time.monotonic()
+    """One deck on its own, for the benches that build on this one's decks; returns its wall time."""
+    decks = Decks(folder, slots=1)
     try:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError as error:
-        raise BenchError("ngspice is not installed") from error
-    timed_out = threading.Event()
-
-    def expire():
-        timed_out.set()
-        process.kill()
-
-    timer = threading.Timer(TIMEOUT, expire)
-    timer.start()
-
-    # Report each part as its marker comes through
-    lines = []
-    try:
-        for line in process.stdout:
-            lines.append(line)
-            part = PART.search(line)
-            if part:
-                now = time.monotonic()
-                print(f"vco_tuning: {part.group(1)} took {now - mark:.0f} s", flush=True)
-                mark = now
-        process.wait()
+        log = decks.run(deck_name, text, expected)
     finally:
-        timer.cancel()
-    # Drop the markers, which can land inside a line that ngspice flushes later
-    log = PART.sub("", "".join(lines))
-    (folder / deck.with_suffix(".log").name).write_text(log)
-    if timed_out.is_set():
-        raise BenchError(f"{deck_name}: ngspice ran over {TIMEOUT} s")
+        decks.close()
     if log_out is not None:
         log_out.append(log)
-    if process.returncode != 0:
-        raise BenchError(f"{deck_name}: ngspice exited {process.returncode}; see {deck.with_suffix('.log')}")
-    failure = FAILURE.search(log)
-    if failure:
-        raise BenchError(f"{deck_name}: {failure.group(0).strip()}")
-    missing = [name for name in expected if not (folder / name).is_file()]
-    if missing:
-        raise BenchError(f"{deck_name}: no result for {', '.join(missing[:4])}")
-    return time.monotonic() - started
+    return decks.seconds[deck_name]
 
 
-def read_table(path, stop):
-    """Time, outp - outn and supply current of a wrdata file that must reach stop."""
+def read_table(path, stop, columns=3):
+    """Time and vectors (outp - outn, supply current, and the control pin where saved) of a wrdata file
+    that must reach stop."""
     try:
         table = np.loadtxt(path, skiprows=1)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: unreadable ({error})") from error
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise BenchError(f"{path}: expected three columns")
+    if table.ndim != 2 or table.shape[1] != columns:
+        raise BenchError(f"{path}: expected {columns} columns")
     seconds = table[:, 0]
     if seconds[-1] < stop - 1e-12:
         raise BenchError(f"{path}: ends at {seconds[-1]:g} s, before {stop:g} s")
-    return seconds, table[:, 1], table[:, 2]
+    return tuple(table[:, column] for column in range(columns))
 
 
 def read_windows(path, supply, ends, table=None):
-    """Frequency, differential peak-to-peak and supply power over the last WINDOW before each end."""
-    seconds, diff, current = read_table(path, ends[-1]) if table is None else table
+    """Frequency, differential peak-to-peak, supply power and supply current over the last WINDOW
+    before each end."""
+    seconds, diff, current = (read_table(path, ends[-1]) if table is None else table)[:3]
     results = []
     for end in ends:
         kept = (seconds >= end - WINDOW) & (seconds <= end)
@@ -459,8 +694,73 @@ def read_windows(path, supply, ends, table=None):
             peak_to_peak = tuning.swing(seconds[kept], diff[kept])
         except tuning.TuningError as error:
             raise BenchError(f"{path}, window ending {end:g} s: {error}") from error
-        results.append((hertz, peak_to_peak, -float(np.mean(current[kept])) * supply))
+        drawn = -float(np.mean(current[kept]))
+        results.append((hertz, peak_to_peak, drawn * supply, drawn))
     return results
+
+
+def sweep_tables(path, supply, steps, ends):
+    """Curves of frequency and of supply current, and the swing and power of each step."""
+    curves, currents, swings, powers = {}, {}, {}, {}
+    for (code, control), (hertz, peak_to_peak, power, drawn) in zip(steps, read_windows(path, supply, ends)):
+        curves.setdefault(code, []).append((control, hertz))
+        currents.setdefault(code, []).append((control, drawn))
+        swings[(code, control)] = peak_to_peak
+        powers[(code, control)] = power
+    return ({code: sorted(points) for code, points in curves.items()},
+            {code: sorted(points) for code, points in currents.items()}, swings, powers)
+
+
+def temperature_figures(curves, currents, code, control, tail_pushing):
+    """Drift at held code and vctrl, its split by the tail current, and the hold after calibration.
+
+    curves and currents map each of -40, 25 and 125 C to that sweep's tables.
+    """
+    missing = [temperature for temperature in DRIFT_TEMPS if temperature not in curves or temperature not in currents]
+    if missing:
+        raise BenchError(f"no sweep at {', '.join(f'{temperature} C' for temperature in missing)}")
+    try:
+        hertz = {temperature: tuning.at_control(curves[temperature], code, control) for temperature in DRIFT_TEMPS}
+        drawn = {temperature: tuning.at_control(currents[temperature], code, control) for temperature in DRIFT_TEMPS}
+        figures = {f"tail_a_{temperature}": drawn[temperature] for temperature in DRIFT_TEMPS}
+        figures["tail_tc_ppm_per_k"] = tuning.endpoint_tc_ppm(drawn[-40], drawn[125], drawn[25], -40, 125)
+        for end, temperature in (("cold", -40), ("hot", 125)):
+            drift = hertz[temperature] - hertz[25]
+            tail, rest = tuning.drift_split(drift, drawn[temperature] - drawn[25], tail_pushing)
+            figures.update({f"drift_{end}_hz": drift, f"drift_tail_{end}_hz": tail, f"drift_rest_{end}_hz": rest})
+
+        # Calibrate at one end, then hold at the other end and at 25 C
+        for name, calibrated, running in (("cold_to_hot", -40, 125), ("hot_to_cold", 125, -40),
+                                          ("cold_to_mid", -40, 25), ("hot_to_mid", 125, 25)):
+            chosen, hold = tuning.hold_after(curves[calibrated], curves[running], *SPREAD_HZ, CONTROL_WINDOW)
+            figures[f"hold_{name}_v"] = hold
+            figures[f"hold_{name}_code"] = chosen
+    except tuning.TuningError as error:
+        raise BenchError(f"temperature sweeps: {error}") from error
+    figures["drift_hz"] = max(figures["drift_cold_hz"], figures["drift_hot_hz"], key=abs)
+    figures["drift_tail_hz"] = max(figures["drift_tail_cold_hz"], figures["drift_tail_hot_hz"], key=abs)
+    figures["drift_rest_hz"] = max(figures["drift_rest_cold_hz"], figures["drift_rest_hot_hz"], key=abs)
+    figures["hold_margin_v"] = min(figures[f"hold_{name}_v"]
+                                   for name in ("cold_to_hot", "hot_to_cold", "cold_to_mid", "hot_to_mid"))
+    return figures
+
+
+def supply_figures(curves, code, control, supply, pushing):
+    """Control shift that holds the lock frequency at +5 % and -5 % of supply, and what is left of the window."""
+    shifts = {}
+    targets = []
+    try:
+        for name, sign in (("high", 1), ("low", -1)):
+            target = TARGET_HZ - pushing * sign * SUPPLY_SPAN * supply
+            controls = tuning.controls_for(curves, code, target)
+            if len(controls) != 1:
+                raise tuning.TuningError(f"code {code} gives {target:g} Hz at {len(controls)} control voltages")
+            shifts[f"supply_shift_{name}_v"] = controls[0] - control
+            targets.append(target)
+        shifts["supply_hold_v"] = tuning.hold_distance(curves, code, targets, CONTROL_WINDOW)
+    except tuning.TuningError as error:
+        raise BenchError(f"supply hold: {error}") from error
+    return shifts
 
 
 def plot(curves, corner, path):
@@ -484,6 +784,10 @@ def plot(curves, corner, path):
     print(f"vco_tuning: wrote {path}")
 
 
+def temperature_label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="write doc/img/vco_tuning.png")
@@ -493,73 +797,114 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tuning.json").unlink(missing_ok=True)
     common = {"corner": corner, "header": header, "netlist": netlist, "root": ROOT}
+    started = time.monotonic()
 
-    # Step through every code and control level in one running transient
+    # One sweep at the corner's own temperature, and one at each other drift temperature
     steps, sources = sweep_sources(supply)
     ends = segment_ends(len(steps))
-    points = SWEEP.format(step=STEP, stop=f"{ends[-1]:.5g}", start=f"{FIRST - WINDOW - 1e-9:.5g}", name="sweep.txt")
-    print(f"vco_tuning: {corner} corner, {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient in {folder}",
-          flush=True)
-    seconds = run_deck(folder, "tuning.cir", BENCH.format(points=points, **sources, **STEADY, **common),
-                       ["sweep.txt"])
-    print(f"vco_tuning: sweep took {seconds:.0f} s", flush=True)
+    native = corner_temperature(header)
+    sweep_files = {"corner": "sweep.txt"}
+    for temperature in DRIFT_TEMPS:
+        if temperature != native:
+            sweep_files[temperature] = f"sweep_{temperature_label(temperature)}.txt"
+    report(f"{corner} corner, {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient at "
+           f"{len(sweep_files)} temperatures, up to {SLOTS} ngspice runs at once in {folder}")
 
-    # Measure each step
-    curves, swings, powers = {}, {}, {}
-    for (code, control), (hertz, peak_to_peak, power) in zip(steps, read_windows(folder / "sweep.txt", supply, ends)):
-        curves.setdefault(code, []).append((control, hertz))
-        swings[(code, control)] = peak_to_peak
-        powers[(code, control)] = power
-    curves = {code: sorted(points) for code, points in curves.items()}
-
-    # Take the small-signal loop gain of every code at the balanced operating point
-    points = "".join(STARTUP.format(code=code, **code_voltages(code, supply)) for code in CODES)
-    logs = []
-    deck = BENCH.format(points=points, tune=STARTUP_CONTROL, codeb0=0, codeb1=0, codeb2=0, **STEADY, **common)
-    seconds = run_deck(folder, "startup.cir", deck, [], logs)
-    gains = startup_gains(logs[0], CODES)
-    worst_code = min(gains, key=gains.get)
-    print(f"vco_tuning: start-up took {seconds:.0f} s", flush=True)
-
-    # Find coverage, overlap and the lock point
+    decks = Decks(folder)
     try:
-        low, high = tuning.coverage(curves)
-        overlap, worst_pair = tuning.overlap_min_pct(curves)
-        shares = tuning.overlaps(curves)
-        lock_code, lock_control, lock_gain = tuning.lock_point(curves, TARGET_HZ)
-        mean_gain = tuning.kvco(curves, lock_code)
-    except tuning.TuningError as error:
-        raise BenchError(str(error)) from error
+        # Queue the start-up deck first, since the start run waits for it
+        points = trial_read() + "".join(STARTUP.format(code=code, **code_voltages(code, supply)) for code in CODES)
+        deck = BENCH.format(points=points, tune=STARTUP_CONTROL, codeb0=0, codeb1=0, codeb2=0, **STEADY, **common,
+                            extra=trial_lines(), saves="".join(f" trial_{label}" for label in DERATE_TRIALS),
+                            initial=PLAIN["initial"])
+        startup = decks.submit("startup.cir", deck, [])
 
-    # Hold the lock point: input load, settling, pushing and opening, then the other temperatures
-    control = f"{lock_control:.4f}"
-    loads = "".join(LOAD.format(control=value, hertz=LOAD_HERTZ, label=label)
-                    for label, value in {"lock": control, **LOAD_CONTROLS}.items())
+        # Queue every sweep
+        sweeps = {}
+        for key, name in sweep_files.items():
+            option = "" if key == "corner" else f"option temp={key}\n"
+            points = SWEEP.format(temperature=option, step=STEP, stop=f"{ends[-1]:.5g}",
+                                  start=f"{FIRST - WINDOW - 1e-9:.5g}", name=name)
+            deck_name = "tuning.cir" if key == "corner" else name.replace(".txt", ".cir")
+            sweeps[key] = decks.submit(deck_name, BENCH.format(points=points, **sources, **STEADY, **common, **PLAIN),
+                                       [name])
 
-    # The lock run at the corner's own temperature stands in for that drift point. The other drift
-    # points stop at 200 ns, inside the part where the lock run's sources are still steady.
-    native = next((temperature for temperature in DRIFT_TEMPS if temperature == corner_temperature(header)), None)
-    drift_names = {temperature: f"drift_{temperature}.txt" for temperature in DRIFT_TEMPS if temperature != native}
-    points = "".join(point_lines(name, lock_code, supply, DRIFT_STOP, temperature)
-                     for temperature, name in drift_names.items())
-    times = lock_times()
-    lock = LOCK.format(loads=loads, control=control, step=STEP, stop=f"{times['stop']:.6g}", name="lock.txt",
-                       points=points + "shell echo vco_tuning-part drift\n")
-    print(f"vco_tuning: lock run at code {lock_code}, vctrl {lock_control:.3f} V, "
-          f"{times['stop'] * 1e9:.0f} ns, then drift at {', '.join(f'{temperature} C' for temperature in drift_names)}", flush=True)
-    deck = BENCH.format(points=lock, tune=control, **code_voltages(lock_code, supply), **lock_sources(supply), **common)
-    logs = []
-    seconds = run_deck(folder, "lock.cir", deck, ["lock.txt", *drift_names.values()], logs)
-    print(f"vco_tuning: lock run took {seconds:.0f} s", flush=True)
-    tail_node_check(logs[0], supply)
-    input_load = input_loads(logs[0], ["lock", *LOAD_CONTROLS])
-    locked, series, table = lock_figures(folder / "lock.txt", supply)
-    drift = {temperature: read_windows(folder / name, supply, [DRIFT_STOP])[0][0]
-             for temperature, name in drift_names.items()}
-    if native is not None:
-        drift[native] = read_windows(folder / "lock.txt", supply, [DRIFT_STOP], table)[0][0]
-    drift = {temperature: drift[temperature] for temperature in DRIFT_TEMPS}
-    drift_mhz = max((drift[-40] - drift[25]) / 1e6, (drift[125] - drift[25]) / 1e6, key=abs)
+        # Start the worst code from a small kick with the tank derated
+        startup_log = startup.result()
+        gains = startup_gains(startup_log, CODES)
+        worst_code = min(gains, key=gains.get)
+        tank, capacitance = worst_tank(startup_log, worst_code)
+        length = derate_length(startup_log, tank)
+        extra = DERATE_RESISTOR.format(width=DERATE_WIDTH, length=length, current=kick_current(capacitance),
+                                       delay=KICK_DELAY, edge=KICK_EDGE, duration=KICK_WIDTH)
+        points = START.format(step=STEP, stop=f"{START_STOP:.4g}", name="start.txt")
+        deck = BENCH.format(points=points, tune=STARTUP_CONTROL, **code_voltages(worst_code, supply), **STEADY,
+                            **common, extra=extra, saves="", initial="")
+        report(f"start run at code {worst_code}, {length * 1e6:.2f} um of rppd across the tank, "
+               f"{START_KICK * 1e3:.0f} mV kick")
+        start = decks.submit("start.cir", deck, ["start.txt"])
+
+        # Find coverage, overlap and the lock point on the corner's own sweep
+        sweeps["corner"].result()
+        curves, currents, swings, powers = sweep_tables(folder / "sweep.txt", supply, steps, ends)
+        try:
+            low, high = tuning.coverage(curves)
+            overlap, worst_pair = tuning.overlap_min_pct(curves)
+            shares = tuning.overlaps(curves)
+            lock_code, lock_control, lock_gain = tuning.lock_point(curves, TARGET_HZ)
+            mean_gain = tuning.kvco(curves, lock_code)
+        except tuning.TuningError as error:
+            raise BenchError(str(error)) from error
+
+        # Hold the lock point: input load, settling, pushing, opening and supply steps
+        control = f"{lock_control:.4f}"
+        loads = "".join(LOAD.format(control=value, hertz=LOAD_HERTZ, label=label)
+                        for label, value in {"lock": control, **LOAD_CONTROLS}.items())
+        times = lock_times()
+        points = LOCK.format(loads=loads, control=control, step=STEP, stop=f"{times['stop']:.6g}", name="lock.txt")
+        report(f"lock run and opening at code {lock_code}, vctrl {lock_control:.3f} V")
+        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **lock_sources(supply),
+                            **common, **PLAIN)
+        lock = decks.submit("lock.cir", deck, ["lock.txt"])
+
+        # Open the switch again at the fine step
+        points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
+        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **open_sources(supply),
+                            **common, **PLAIN)
+        opening = decks.submit("open.cir", deck, ["open.txt"])
+
+        # Wait for the rest
+        for future in (*sweeps.values(), start, lock, opening):
+            future.result()
+        start_log, lock_log = start.result(), lock.result()
+    except BaseException:
+        decks.stop()
+        raise
+    decks.close()
+
+    # Read the sweeps, with the corner's own standing in at its temperature
+    tables = {}
+    for key, name in sweep_files.items():
+        if key != "corner":
+            tables[key] = sweep_tables(folder / name, supply, steps, ends)[:2]
+    if native in DRIFT_TEMPS:
+        tables[DRIFT_TEMPS[DRIFT_TEMPS.index(native)]] = (curves, currents)
+
+    # Lock run, opening and start run
+    tail_node_check(lock_log, supply)
+    input_load = input_loads(lock_log, ["lock", *LOAD_CONTROLS])
+    locked, series, _ = lock_figures(folder / "lock.txt", supply)
+    opened, opened_series = open_figures(folder / "open.txt", supply)
+    ratio = derated_ratio(start_log, tank)
+    start_seconds, start_swing = start_figures(folder / "start.txt")
+
+    # Temperature and supply holds
+    temperature = temperature_figures({key: value[0] for key, value in tables.items()},
+                                      {key: value[1] for key, value in tables.items()},
+                                      lock_code, lock_control, locked["tail_pushing_hz_per_a"])
+    supply_hold = supply_figures(curves, lock_code, lock_control, supply, locked["supply_pushing_hz_per_v"])
+    drift = {key: tuning.at_control(tables[key][0], lock_code, lock_control) for key in DRIFT_TEMPS}
+    run_seconds = time.monotonic() - started
 
     # Keep the curves
     record = {
@@ -567,11 +912,19 @@ def main():
         "curves_hz": {str(code): curves[code] for code in sorted(curves)},
         "swing_v": {f"{code}_{control:.2f}": value for (code, control), value in swings.items()},
         "power_w": {f"{code}_{control:.2f}": value for (code, control), value in powers.items()},
+        "sweeps": {str(key): {"curves_hz": {str(code): value[0][code] for code in sorted(value[0])},
+                              "supply_a": {str(code): value[1][code] for code in sorted(value[1])}}
+                   for key, value in tables.items()},
         "lock": {"code": lock_code, "vctrl_v": lock_control, "gain_hz_per_v": lock_gain},
-        "drift_hz": {str(temperature): value for temperature, value in drift.items()},
+        "drift_hz": {str(key): value for key, value in drift.items()},
+        "temperature": temperature, "supply_hold": supply_hold,
         "startup_gain": {str(code): value for code, value in gains.items()},
+        "start_run": {"code": worst_code, "tank_s": tank, "tank_f": capacitance, "length_m": length, "ratio": ratio,
+                      "seconds": start_seconds, "swing_v": start_swing},
         "input_load": {label: {"farad": farad, "ohm": ohm} for label, (farad, ohm) in input_load.items()},
         "lock_run": {"times_s": times, **locked, **series},
+        "open_2ps": {"closed_s": OPEN_CLOSED, "stop_s": OPEN_CLOSED + OPEN_AFTER, **opened, **opened_series},
+        "deck_seconds": decks.seconds, "run_seconds": run_seconds,
     }
     (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
     if args.plot:
@@ -599,9 +952,9 @@ def main():
     print(f"power_mw = {np.mean(lock_powers) * 1e3:.2f}")
     print(f"startup_gain = {gains[worst_code]:.2f}")
     print(f"startup_gain_code = {worst_code}")
-    print(f"drift_mhz = {drift_mhz:.1f}")
-    print(f"drift_cold_mhz = {(drift[-40] - drift[25]) / 1e6:.1f}")
-    print(f"drift_hot_mhz = {(drift[125] - drift[25]) / 1e6:.1f}")
+    print(f"drift_mhz = {temperature['drift_hz'] / 1e6:.1f}")
+    print(f"drift_cold_mhz = {temperature['drift_cold_hz'] / 1e6:.1f}")
+    print(f"drift_hot_mhz = {temperature['drift_hot_hz'] / 1e6:.1f}")
     print(f"input_load_pf = {input_load['lock'][0] * 1e12:.3f}")
     print(f"input_load_kohm = {input_load['lock'][1] / 1e3:.3f}")
     for label in LOAD_CONTROLS:
@@ -613,6 +966,33 @@ def main():
     print(f"supply_pushing_mhz_per_v = {locked['supply_pushing_hz_per_v'] / 1e6:.1f}")
     print(f"open_step_ppm = {locked['open_step_ppm']:.1f}")
     print(f"open_drift_ppm_per_us = {locked['open_drift_ppm_per_s'] / 1e6:.1f}")
+
+    # Temperature split and holds
+    for key in DRIFT_TEMPS:
+        print(f"tail_ma_{temperature_label(key)} = {temperature[f'tail_a_{key}'] * 1e3:.4f}")
+    print(f"tail_tc_ppm_per_k = {temperature['tail_tc_ppm_per_k']:.0f}")
+    for part in ("tail", "rest"):
+        print(f"drift_{part}_mhz = {temperature[f'drift_{part}_hz'] / 1e6:.1f}")
+        for end in ("cold", "hot"):
+            print(f"drift_{part}_{end}_mhz = {temperature[f'drift_{part}_{end}_hz'] / 1e6:.1f}")
+    for name in ("cold_to_hot", "hot_to_cold", "cold_to_mid", "hot_to_mid"):
+        print(f"hold_{name}_v = {temperature[f'hold_{name}_v']:.3f}")
+        print(f"hold_{name}_code = {temperature[f'hold_{name}_code']}")
+    print(f"hold_margin_v = {temperature['hold_margin_v']:.3f}")
+
+    # Supply, start run, fine-step opening and the control pin's tones
+    print(f"supply_shift_high_v = {supply_hold['supply_shift_high_v']:.4f}")
+    print(f"supply_shift_low_v = {supply_hold['supply_shift_low_v']:.4f}")
+    print(f"supply_hold_v = {supply_hold['supply_hold_v']:.3f}")
+    print(f"tail_supply_pct_per_v = {locked['tail_supply_pct_per_v']:.2f}")
+    print(f"startup_derate_ratio = {ratio:.3f}")
+    print(f"startup_derated_ns = {start_seconds * 1e9:.1f}")
+    print(f"startup_derated_swing_v = {start_swing:.3f}")
+    print(f"open_step_2ps_ppm = {opened['open_step_ppm']:.1f}")
+    print(f"open_drift_2ps_ppm_per_us = {opened['open_drift_ppm_per_s'] / 1e6:.1f}")
+    print(f"vctrl_2f_mv = {locked['vctrl_harmonic_v'] * 1e3:.2f}")
+    print(f"vctrl_ref_mv = {locked['vctrl_reference_v'] * 1e3:.4f}")
+    print(f"run_seconds = {run_seconds:.0f}")
     return 0
 
 

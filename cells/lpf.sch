@@ -23,11 +23,11 @@ T {2.7 pF, pole 7x above crossover} 340 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3 w=1u l=31u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l7 lab=vcp}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l8 lab=vctrl}
-T {8.0 kohm with the oscillator's 1.7 pF input beside C3} 540 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+T {8.0 kohm with the oscillator's 2.7 pF input beside C3} 540 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C3 model=cap_cmim w=18.3u l=18.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=vctrl}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l10 lab=vss}
-T {1.5 pF, third pole near 6 MHz with the input, about 10x the crossover} 740 45 0 0 0.15 0.15 {}
+T {0.5 pF, with the oscillator's 1.0 pF local cap and input the third pole stays near 6 MHz} 740 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C4 model=cparasitic C=50f spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l11 lab=vcp}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l12 lab=vss}

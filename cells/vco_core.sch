@@ -35,7 +35,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l13 lab=outp}
 C {devices/lab_pin.sym} 220 -30 0 1 {name=l14 lab=outn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
-T {NMOS pair from the vco_lp program, sized there for start-up gm/G of 3 at slow; l=0.18u for lower gds; 2u fingers} 0 60 0 0 0.15 0.15 {}
+T {NMOS pair from the vco_lp program (gm/G of 3 at slow in the program, shown on transistors by the derated start run); l=0.18u for lower gds; 2u fingers} 0 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CCP model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l18 lab=gatep}
@@ -134,4 +134,8 @@ C {devices/lab_pin.sym} 2000 30 0 0 {name=l84 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -30 0 0 {name=l85 lab=vctrl}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CV model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 -30 0 0 {name=l87 lab=vctrl}
+C {devices/lab_pin.sym} 2200 30 0 0 {name=l88 lab=vss}
+T {1.0 pF returns the varactors' 6 GHz current inside the core; taken from the filter's C3} 2180 60 0 0 0.15 0.15 {}
 T {tank wiring to the coil, bank and both divider taps} 1900 60 0 0 0.15 0.15 {}

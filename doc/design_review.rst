@@ -3,7 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. A second reading of the plan added four cases (R11 to R14), and a review of
-the first transistor landing and of its repairs added R15 to R28. Each row gives
+the first transistor landing and of its repairs added R15 to R28. A review of the second landing
+(logic, model and every corner) found R29 to R44. The oscillator's and CI's cases among them are in
+the table, and R33 and R35 to R43 (the loop's spur, quadrature, the cycles' ratios, the lock figures,
+model agreement, jitter, the Kvco count, lock detection, crossing constraints and the logic's cases)
+are not addressed yet. Each row gives
 the failing case, its severity, the fix taken into the plan or the reason for none, and the run that
 covers it. A run marked *not built yet* stands in ``signoff/pending`` until it exists.
 
@@ -207,3 +211,50 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - The top level crosses up and down into the pump, the benches sign the oscillator's gain, and
        the gates' bias is vss itself, so there is no bias divider whose noise reaches the varactors.
      - ``cycles`` correction sign at every corner; the pump fault.
+   * - R29
+     - One calibration cannot hold lock from -40 to 125 C: with code and vctrl held the oscillator
+       moves +40 and -86 MHz about 25 C (typical), more than a band keeps on either side.
+     - serious
+     - Not fixed yet. The tail's constant-gm current keeps the swing constant over temperature and
+       corners. A near-zero-coefficient tail (a core of its own with rsil) cut the drift to 35 to 66 MHz
+       peak to peak but left the fast corner 4 MHz above 3.07 GHz and the slow corner at 0.9 V of swing,
+       so it was not taken. The slow centring loop (an auxiliary varactor on an integrator that holds
+       vctrl at the 0.55 V tap, reset while settle is high) is the chosen next step. Rejected options
+       and their figures are in ``doc/notes/vco.md``.
+     - ``vco_tuning`` ``hold_margin_v`` (row ``temperature_hold``, pending) and the drift split at
+       every corner; ``logic`` cases ``cold_to_hot`` and ``hot_to_cold`` (listed misses).
+   * - R30
+     - The tail filter's 20 um-finger thick-oxide gate cap made half the phase noise at fast through
+       its channel resistance; the row kept 1.3 dB.
+     - moderate
+     - The cap is drawn in 2 um fingers (200 pF). The estimate is -111.95, -111.83 and -110.09 dBc/Hz
+       at typical, slow and fast, with the cap at 0.6 to 8.6 %.
+     - ``vco_noise`` at every corner, each source's share printed.
+   * - R31
+     - Gate tunnelling of the thin-oxide tail (3 to 4 nA) across the 300 kOhm filter resistor moves the
+       oscillator 1 to 3 MHz after the settle switch opens.
+     - moderate
+     - The filter resistor is halved (150 kOhm) and its cap doubled; the reference's current doubled
+       so the diode still settles the cap in about 50 ns. A thick-oxide tail was tried and left the
+       NMOS mirror 0.235 V at slow, so it was not taken.
+     - ``vco_tuning`` ``open_drift_2ps_ppm_per_us`` at every corner (row ``tail-gate-drift``, pending
+       with its figure).
+   * - R32
+     - The start-up rule gm/G of 3 was read at balance, where the tail is in triode.
+     - minor
+     - A start run from a 20 mV kick with the tank's conductance derated 1.5 times replaces it: the
+       swing reaches 90 % of its final value in 2.3, 7.8 and 1.1 ns (typical, slow, fast).
+     - ``vco_tuning`` ``startup_derated_ns`` (row ``vco_startup_derated``).
+   * - R34
+     - About 1 mA of varactor current at 6 GHz flows along the control route.
+     - moderate
+     - A 1.0 pF cap_cmim on vctrl inside vco_core returns it locally; the filter's C3 gave up the same
+       1.0 pF. The tuning bench reads 6.2 to 8.0 mV at 6 GHz on vctrl, against 8.3 to 10.5 mV without it.
+     - ``vco_tuning`` ``vctrl_2f_mv``; the loop run at a 2 ps step is not run yet.
+   * - R44
+     - CI had no room under its 120-minute limit (119.2 minutes loaded, 92.8 idle).
+     - serious
+     - The loop and cycles benches' tuning runs go three at a time, the model bench runs its
+       independent decks side by side, and the swapped-pump fault is aimed at the model bench, which
+       reads the pump's sense in its first half minute.
+     - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

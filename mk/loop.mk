@@ -1,12 +1,17 @@
 # Closed loop: the whole transistor PLL
 
-.PHONY: loop cycles settle test-measure
+.PHONY: loop loop-tune cycles settle test-measure
 
 # Lock from a preset state at typical, with the plot
 loop: CORNER = typical
 loop: setup
 	$(MAKE) bench-setup CORNER=typical
 	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --stop 1.8e-6 --slice --plot
+
+# The loop bench's start-state search alone, with its wall time
+loop-tune: setup
+	$(MAKE) bench-setup CORNER=$(CORNER)
+	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --tune-only
 
 # Ten reference cycles on transistors, spread on, at CORNER
 cycles: setup

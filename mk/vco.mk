@@ -14,4 +14,4 @@ vco-tuning-corners: netlist
 	$(MAKE) vco-tuning CORNER=fast
 
 test-tuning:
-	$(PYTHON) -m pytest -q tests/test_tuning.py
+	$(PYTHON) -m pytest -q tests/test_tuning.py tests/test_tuning_hold.py

@@ -36,7 +36,7 @@ RESET_PULSE_S = {"typical": 457.0e-12, "slow": 652.7e-12, "fast": 334.0e-12}
 # Filter at typical (doc/notes/pump.md); the corners scale rppd by its sheet resistance
 # (260, 286 and 234 Ohm/sq, tc1 170e-6/K, tc2 0.4e-6/K^2) and cap_cmim by 1.0, 1.1 and 0.9,
 # as the kit's corner libraries set them
-FILTER_TYPICAL = {"r1": 13.0e3, "c1": 130e-12, "c2": 2.7e-12, "r3": 8.0e3, "c3": 1.5e-12}
+FILTER_TYPICAL = {"r1": 13.0e3, "c1": 130e-12, "c2": 2.7e-12, "r3": 8.0e3, "c3": 0.5e-12}
 SHEET = {"typ": 1.0, "wcs": 286.0 / 260.0, "bcs": 234.0 / 260.0}
 CAP_AREA = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 RPPD_TC1, RPPD_TC2 = 170e-6, 0.4e-6
@@ -85,9 +85,9 @@ def build(name, record, run, command):
     figures = conditions["figures"]
     try:
         load = record["input_load"]["lock"]
-        lock_run = record["lock_run"]
-        drift_ppm_per_s = lock_run["open_drift_ppm_per_s"]
-        step_ppm = lock_run["open_step_ppm"]
+        opening = record["open_2ps"]
+        drift_ppm_per_s = opening["open_drift_ppm_per_s"]
+        step_ppm = opening["open_step_ppm"]
         supply = record["supply_v"]
     except (KeyError, TypeError) as error:
         raise FitError(f"tuning.json: no {error}") from error
@@ -96,7 +96,7 @@ def build(name, record, run, command):
     open_ppm = drift_ppm_per_s * SETTLE_OPEN_TAU_S
     source = (
         f"Tuning curves, control input ({load['farad'] * 1e12:.3f} pF behind {load['ohm']:.0f} Ohm at the lock point) "
-        f"and the settle switch's opening ({step_ppm:+.1f} ppm after 100 ns, {drift_ppm_per_s / 1e6:+.1f} ppm/us, "
+        f"and the settle switch's opening at a 2 ps step ({step_ppm:+.1f} ppm after 100 ns, {drift_ppm_per_s / 1e6:+.1f} ppm/us, "
         f"extrapolated over {SETTLE_OPEN_TAU_S * 1e6:.0f} us to {open_ppm:+.0f} ppm) from benches/vco_tuning.py, "
         f"{run}, on the schematic. Pump table geometric through codes 0, 16 and 31 and its mismatch from "
         f"doc/notes/pump.md ({figures} corner"

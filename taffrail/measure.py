@@ -188,3 +188,48 @@ def count_errors(counts, commanded):
     if counts.size == 0 or counts.shape != commanded.shape:
         raise MeasureError(f"{counts.size} counts against {commanded.size} commanded ratios")
     return int(np.count_nonzero(counts != commanded))
+
+
+def _tuning_runs(controls, frequencies, least_runs):
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequencies.shape or controls.size < least_runs:
+        raise MeasureError(f"tuning runs need matching control and frequency lists of {least_runs} run(s) or more")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("a tuning run holds a value that is not finite")
+    return controls, frequencies
+
+
+def tuning_line(controls, frequencies, least_span):
+    """Gain and intercept of the least-squares line of frequency against control voltage, in Hz/V and Hz.
+
+    The runs must spread over least_span volts or more, since a gain read from runs a millivolt
+    apart carries their own frequency noise.
+    """
+    controls, frequencies = _tuning_runs(controls, frequencies, 2)
+    if not least_span > 0:
+        raise MeasureError(f"least span {least_span!r} V is not positive")
+    span = float(np.ptp(controls))
+    if span < least_span:
+        raise MeasureError(f"the tuning runs span {span * 1e3:.1f} mV, and a gain needs {least_span * 1e3:.0f} mV")
+    offsets = controls - controls.mean()
+    gain = float(np.sum(offsets * (frequencies - frequencies.mean())) / np.sum(offsets ** 2))
+    if gain == 0:
+        raise MeasureError("the tuning runs give no gain")
+    return gain, float(frequencies.mean() - gain * controls.mean())
+
+
+def tuning_step(controls, frequencies, gain, target):
+    """Control voltage for the target frequency, a step along gain from the run nearest it."""
+    controls, frequencies = _tuning_runs(controls, frequencies, 1)
+    if not (np.isfinite(gain) and gain != 0 and np.isfinite(target) and target > 0):
+        raise MeasureError(f"no step for gain {gain!r} Hz/V and target {target!r} Hz")
+    nearest = int(np.argmin(np.abs(frequencies - target)))
+    return float(controls[nearest] + (target - frequencies[nearest]) / gain)
+
+
+def time_average(time, value, start, stop):
+    """Mean of value over time between start and stop, by the trapezoid rule."""
+    if not stop > start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    return net_charge(time, value, start, stop) / (stop - start)

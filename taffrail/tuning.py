@@ -153,14 +153,18 @@ def startup_gain(real_admittance, gm_n, gm_p):
     resonance at the balanced operating point; the pairs give (gm_n + gm_p)/2 of negative
     conductance, and what is left over is the tank's own conductance G.
     """
+    return float((gm_n + gm_p) / 2 / tank_conductance(real_admittance, gm_n, gm_p))
+
+
+def tank_conductance(real_admittance, gm_n, gm_p):
+    """Tank conductance G in S: the real admittance at resonance less the pairs' (gm_n + gm_p)/2."""
     values = np.array([real_admittance, gm_n, gm_p], dtype=float)
     if not np.all(np.isfinite(values)) or gm_n <= 0 or gm_p <= 0:
         raise TuningError(f"start-up inputs are not usable: {values}")
-    negative = (gm_n + gm_p) / 2
-    tank = real_admittance + negative
+    tank = real_admittance + (gm_n + gm_p) / 2
     if tank <= 0:
         raise TuningError(f"tank conductance comes out at {tank:g} S; the admittance was not taken at resonance")
-    return float(negative / tank)
+    return float(tank)
 
 
 def input_load(hertz, voltage, current):
@@ -264,3 +268,236 @@ def opening_step(centres, hertz, before_hz, opened, skip=100e-9, min_windows=10)
         raise TuningError("a window after opening holds no frequency; the oscillator stopped")
     slope, step = np.polyfit(centres[kept] - opened - skip, error_ppm(hertz[kept], before_hz), 1)
     return float(step), float(slope)
+
+
+def at_control(curves, code, control):
+    """Value of one code's curve at a control voltage inside its points, linearly interpolated."""
+    table = _check_table(curves)
+    if code not in table:
+        raise TuningError(f"no code {code!r} in the table")
+    points, values = table[code]
+    control = float(control)
+    if not np.isfinite(control) or control < points[0] - 1e-9 or control > points[-1] + 1e-9:
+        raise TuningError(f"control {control:g} V lies outside code {code}'s points {points[0]:g} to {points[-1]:g} V")
+    return float(np.interp(control, points, values))
+
+
+def controls_for(curves, code, hertz):
+    """Every control voltage at which one code's curve gives hertz.
+
+    Inside the points the piecewise-linear curve is solved. Beyond them the end segment on the
+    far side is extended, which understates how far outside the answer lies where the curve
+    flattens toward its ends, as the oscillator's does. An empty list means the code cannot
+    reach hertz.
+    """
+    table = _check_table(curves)
+    if code not in table:
+        raise TuningError(f"no code {code!r} in the table")
+    points, values = table[code]
+    try:
+        target = float(hertz)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"frequency {hertz!r} is not a number") from error
+    if not np.isfinite(target) or target <= 0:
+        raise TuningError(f"frequency {hertz!r} is not a positive number")
+
+    # Solve each segment that brackets the target
+    found = []
+    for index in range(points.size - 1):
+        first, second = values[index] - target, values[index + 1] - target
+        if first == 0:
+            found.append(float(points[index]))
+        elif first * second < 0:
+            found.append(float(points[index] + first / (first - second) * (points[index + 1] - points[index])))
+    if values[-1] == target:
+        found.append(float(points[-1]))
+    if found:
+        return sorted(set(found))
+
+    # Extend the end segment that holds the curve's extreme on the target's side
+    extreme = int(np.argmax(values) if target > values.max() else np.argmin(values))
+    if extreme not in (0, points.size - 1):
+        return []
+    inner = 1 if extreme == 0 else points.size - 2
+    slope = (values[inner] - values[extreme]) / (points[inner] - points[extreme])
+    if slope == 0:
+        return []
+    control = float(points[extreme] + (target - values[extreme]) / slope)
+    outward = control < points[0] if extreme == 0 else control > points[-1]
+    return [control] if outward else []
+
+
+def window_distance(control, window):
+    """Distance of a control voltage from the nearer edge of the window (low, high); negative outside."""
+    low, high = (float(edge) for edge in window)
+    control = float(control)
+    if not (np.isfinite(low) and np.isfinite(high) and high > low) or not np.isfinite(control):
+        raise TuningError(f"control {control!r} or window {window!r} is not usable")
+    return min(control - low, high - control)
+
+
+def hold_distance(curves, code, frequencies, window):
+    """Smallest window distance of the control voltages that one code needs for each frequency.
+
+    A frequency the code cannot reach, and any distance beyond the window's width outside it,
+    reads minus the window's width.
+    """
+    width = float(window[1]) - float(window[0])
+    distances = []
+    for hertz in frequencies:
+        controls = controls_for(curves, code, hertz)
+        if not controls:
+            distances.append(-width)
+        distances += [window_distance(control, window) for control in controls]
+    if not distances:
+        raise TuningError("hold distance needs at least one frequency")
+    return max(min(distances), -width)
+
+
+def calibration_code(curves, low_hz, high_hz):
+    """Code whose band holds low_hz to high_hz with the larger margin, as the logic keeps it.
+
+    Returns (code, margin in Hz); the margin is negative where no code holds the range, and a
+    tie keeps the lower code.
+    """
+    table = _check_table(curves)
+    low_hz, high_hz = float(low_hz), float(high_hz)
+    if not (np.isfinite(low_hz) and np.isfinite(high_hz)) or not 0 < low_hz <= high_hz:
+        raise TuningError(f"range {low_hz!r} to {high_hz!r} Hz is not usable")
+    margins = {code: min(float(hertz.max()) - high_hz, low_hz - float(hertz.min()))
+               for code, (_, hertz) in table.items()}
+    code = max(sorted(margins), key=lambda candidate: margins[candidate])
+    return code, margins[code]
+
+
+def hold_after(calibrated, running, low_hz, high_hz, window):
+    """Code chosen on the calibrated table and its hold distance on the running table.
+
+    A calibration that finds no code holding the range never locks, so it reads minus the
+    window's width.
+    """
+    code, margin = calibration_code(calibrated, low_hz, high_hz)
+    if margin < 0:
+        return code, -(float(window[1]) - float(window[0]))
+    return code, hold_distance(running, code, (low_hz, high_hz), window)
+
+
+def endpoint_tc_ppm(cold, hot, reference, cold_temperature, hot_temperature):
+    """Temperature coefficient in ppm/K of the straight line through the two ends, relative to reference."""
+    values = np.array([cold, hot, reference, cold_temperature, hot_temperature], dtype=float)
+    if not np.all(np.isfinite(values)) or reference <= 0 or hot_temperature <= cold_temperature:
+        raise TuningError(f"temperature coefficient inputs are not usable: {values}")
+    return float(1e6 * (hot - cold) / (reference * (hot_temperature - cold_temperature)))
+
+
+def drift_split(drift_hz, current_change_a, pushing_hz_per_a):
+    """Part of a drift carried by the tail current's change through the tail pushing, and the rest."""
+    values = np.array([drift_hz, current_change_a, pushing_hz_per_a], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise TuningError(f"drift split inputs are not finite: {values}")
+    tail = float(current_change_a * pushing_hz_per_a)
+    return tail, float(drift_hz - tail)
+
+
+def relative_sensitivity_pct(low, high, change):
+    """Change from -change to +change about a point, in percent of the mean per unit of the stimulus."""
+    values = np.array([low, high, change], dtype=float)
+    if not np.all(np.isfinite(values)) or low <= 0 or high <= 0 or change <= 0:
+        raise TuningError(f"sensitivity needs two positive readings and a positive change: {values}")
+    return float(100 * (high - low) / (2 * change) / ((high + low) / 2))
+
+
+def resistor_length(lengths, ohms, target_ohm):
+    """Length that gives target_ohm, from resistances at two or more lengths of one width."""
+    lengths = np.asarray(lengths, dtype=float)
+    ohms = np.asarray(ohms, dtype=float)
+    if lengths.ndim != 1 or lengths.shape != ohms.shape or lengths.size < 2 or np.unique(lengths).size < 2:
+        raise TuningError("resistor length needs resistances at two different lengths")
+    if not (np.all(np.isfinite(lengths)) and np.all(np.isfinite(ohms)) and np.isfinite(target_ohm)):
+        raise TuningError("resistor readings are not finite")
+    slope, offset = np.polyfit(lengths, ohms, 1)
+    if slope <= 0:
+        raise TuningError(f"resistance does not grow with length ({slope:g} Ohm/m)")
+    length = (float(target_ohm) - offset) / slope
+    if length <= 0:
+        raise TuningError(f"{target_ohm:g} Ohm is below the contacts' {offset:g} Ohm")
+    return float(length)
+
+
+def cycle_swings(time, value):
+    """Centre and peak-to-peak of each cycle between successive rising zero crossings."""
+    time, value = _waveform(time, value)
+    edges = rising_crossings(time, value)
+    if edges.size < 2:
+        raise TuningError("fewer than two rising crossings; the waveform holds no whole cycle")
+    centres, swings = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        kept = value[(time >= first) & (time <= last)]
+        if kept.size < 2:
+            raise TuningError(f"the cycle from {first:g} s holds fewer than two samples")
+        centres.append((first + last) / 2)
+        swings.append(kept.max() - kept.min())
+    return np.array(centres), np.array(swings)
+
+
+def startup_time(time, value, fraction=0.9, final_span=20e-9, tolerance=0.05, min_swing=0.2):
+    """Time from the waveform's start at which the cycle swing first reaches fraction of its final value.
+
+    The final value is the mean swing over the last final_span. It must reach min_swing and
+    agree within tolerance with the span before, or the oscillator has not started (or not
+    finished starting) within the run. Returns (seconds, final peak-to-peak).
+    """
+    time, value = _waveform(time, value)
+    if not 0 < fraction < 1 or not final_span > 0 or not tolerance > 0:
+        raise TuningError(f"start-up settings are not usable: {fraction!r}, {final_span!r}, {tolerance!r}")
+    try:
+        centres, swings = cycle_swings(time, value)
+    except TuningError as error:
+        raise TuningError(f"the oscillator never starts: {error}") from error
+    last = centres >= time[-1] - final_span
+    before = (centres >= time[-1] - 2 * final_span) & ~last
+    if np.count_nonzero(last) < 3 or np.count_nonzero(before) < 3:
+        raise TuningError("the oscillator never starts: the end of the run holds too few cycles")
+    final, previous = float(np.mean(swings[last])), float(np.mean(swings[before]))
+    if final < min_swing:
+        raise TuningError(f"the oscillator never starts: {final:.3g} peak-to-peak at the end of the run")
+    if abs(previous / final - 1) > tolerance:
+        raise TuningError(f"the swing still moves at the end of the run ({previous:.3g} then {final:.3g})")
+    reached = np.nonzero(swings >= fraction * final)[0]
+    return float(centres[reached[0]] - time[0]), final
+
+
+def whole_cycles(time, value, start, stop):
+    """First and last rising crossing inside start to stop, and the whole cycles between them."""
+    time, value = _waveform(time, value)
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start or start < time[0] or stop > time[-1]:
+        raise TuningError(f"window {start!r} to {stop!r} s lies outside the waveform")
+    edges = rising_crossings(time, value)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_CYCLES + 1:
+        raise TuningError(f"only {edges.size} rising crossings from {start:g} to {stop:g} s")
+    return float(edges[0]), float(edges[-1]), int(edges.size - 1)
+
+
+def tone_amplitude(time, value, hertz, start, stop, samples_per_period=10):
+    """Peak amplitude of the component at hertz over start to stop (a single DFT bin).
+
+    The window should hold a whole number of periods of every strong component, so that they
+    do not leak into the bin. The waveform is interpolated linearly onto the window's ends.
+    """
+    time, value = _waveform(time, value)
+    hertz = float(hertz)
+    if not np.isfinite(hertz) or hertz <= 0:
+        raise TuningError(f"tone frequency {hertz!r} is not positive")
+    if not (np.isfinite(start) and np.isfinite(stop)) or stop <= start or start < time[0] or stop > time[-1]:
+        raise TuningError(f"window {start!r} to {stop!r} s lies outside the waveform")
+    if (stop - start) * hertz < 1 - 1e-9:
+        raise TuningError(f"window of {stop - start:g} s holds less than one period of {hertz:g} Hz")
+    inner = (time > start) & (time < stop)
+    seconds = np.concatenate([[start], time[inner], [stop]])
+    samples = np.concatenate([[np.interp(start, time, value)], value[inner], [np.interp(stop, time, value)]])
+    if np.max(np.diff(seconds)) > 1 / (samples_per_period * hertz):
+        raise TuningError(f"samples are too sparse for {hertz:g} Hz")
+    product = samples * np.exp(-2j * np.pi * hertz * seconds)
+    integral = np.sum((product[1:] + product[:-1]) / 2 * np.diff(seconds))
+    return float(2 * abs(integral) / (stop - start))

@@ -410,14 +410,28 @@ def lock_profile(times, tail_gain=-80e9, supply_gain=-60e6, step_ppm=20.0, slope
     return profile
 
 
+def lock_columns(times, time, value):
+    """Supply current and control pin of a made-up lock run: 1 % more current per 30 mV of supply,
+    and 12 mV at twice the oscillation with 0.5 mV at the reference frequency on the pin."""
+    current = np.full_like(time, -2e-3)
+    current[time >= times["closed"]] = np.where(time[time >= times["closed"]] < times["supply_low"], -2.02e-3, -1.98e-3)
+    control = 0.55 + 12e-3 * np.sin(2 * math.pi * 6.0e9 * time + 0.4) + 0.5e-3 * np.cos(2 * math.pi * 125e6 * time)
+    return current, control
+
+
 def test_bench_lock_figures_known_answers(tmp_path):
     bench = bench_module()
     times = bench.lock_times()
     time, value = chirp(lock_profile(times), times["stop"] + 1e-10)
+    current, control = lock_columns(times, time, value)
     path = tmp_path / "lock.txt"
-    np.savetxt(path, np.column_stack([time, value, np.full_like(time, -2e-3)]), header="time diff supply",
+    np.savetxt(path, np.column_stack([time, value, current, control]), header="time diff supply control",
                comments="")
     figures, series, _ = bench.lock_figures(path, 1.2)
+    assert figures["vctrl_harmonic_v"] == pytest.approx(12e-3, rel=0.01)
+    assert figures["vctrl_reference_v"] == pytest.approx(0.5e-3, rel=0.05)
+    # 0.04 mA over 60 mV on 2 mA
+    assert figures["tail_supply_pct_per_v"] == pytest.approx(100 * 0.04 / 0.06 / 2.0, rel=1e-6)
     assert figures["settle_s"] == pytest.approx(40e-9 * math.log(4), abs=1.5e-9)
     assert figures["settle_check_ppm"] == pytest.approx(-400 * math.exp(-5), abs=0.5)
     assert figures["tail_pushing_hz_per_a"] == pytest.approx(-80e9, rel=1e-2)
@@ -431,8 +445,16 @@ def test_bench_lock_figures_reject_short_or_garbled_run(tmp_path):
     bench = bench_module()
     times = bench.lock_times()
     time, value = chirp(lock_profile(times), times["closed"])
+    current, control = lock_columns(times, time, value)
     path = tmp_path / "lock.txt"
-    np.savetxt(path, np.column_stack([time, value, np.full_like(time, -2e-3)]), header="time diff supply",
+    np.savetxt(path, np.column_stack([time, value, current, control]), header="time diff supply control",
+               comments="")
+    with pytest.raises(bench.BenchError):
+        bench.lock_figures(path, 1.2)
+
+    # A whole run without the control pin's column
+    time, value = chirp(lock_profile(times), times["stop"] + 1e-10)
+    np.savetxt(path, np.column_stack([time, value, current[:1].repeat(time.size)]), header="time diff supply",
                comments="")
     with pytest.raises(bench.BenchError):
         bench.lock_figures(path, 1.2)

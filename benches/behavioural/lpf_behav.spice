@@ -5,5 +5,5 @@ r1 vcp nzero 13k
 c1 nzero vss 130p
 c2 vcp vss 2.7p
 r3 vcp vctrl 8k
-c3 vctrl vss 1.5p
+c3 vctrl vss 0.5p
 .ends lpf_behav

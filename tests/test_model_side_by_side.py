@@ -1,0 +1,158 @@
+"""Tests of the model bench's runs side by side and its pump polarity"""
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model  # noqa: E402
+
+UP = [20.3e-6 * 1.044 ** code for code in range(32)]
+DOWN = [20.2e-6 * 1.044 ** code for code in range(32)]
+
+
+# Pump polarity
+
+def test_polarity_of_a_pump_that_sources_on_up():
+    print("UP sources and DN sinks at every code")
+    assert model.pump_polarity(UP, DOWN) == 1
+
+
+def test_polarity_of_a_reversed_pump():
+    print("UP sinks and DN sources at every code")
+    assert model.pump_polarity([-value for value in UP], [-value for value in DOWN]) == -1
+
+
+@pytest.mark.parametrize("up, down", [
+    (UP[:5] + [0.0] + UP[6:], DOWN),
+    (UP, DOWN[:31] + [-1e-6]),
+    ([-value for value in UP], DOWN),
+    (UP, [-value for value in DOWN]),
+])
+def test_polarity_refuses_mixed_codes(up, down):
+    print("a code with no current, or UP and DN of one sign, has no polarity")
+    with pytest.raises(model.BenchError, match="no UP or no DN"):
+        model.pump_polarity(up, down)
+    with pytest.raises(model.BenchError, match="no UP or no DN"):
+        model.pump_polarity(down, up)
+
+
+@pytest.mark.parametrize("up, down", [([], []), (UP, DOWN[:4]), (UP[:3] + [float("nan")], DOWN[:4])])
+def test_polarity_refuses_garbled_currents(up, down):
+    print("missing or garbled currents")
+    with pytest.raises(model.BenchError):
+        model.pump_polarity(up, down)
+
+
+def pump_readings(sign):
+    """RESULT values as the pump deck echoes them: i(vforce), positive into the held vcp."""
+    def run_deck(folder, name, text, names):
+        readings = {f"up{code}": sign * UP[code] for code in range(32)}
+        readings.update({f"dn{code}": -sign * DOWN[code] for code in range(32)})
+        return {label: readings[label] for label in names}
+    return run_deck
+
+
+def test_pump_currents_of_a_working_pump(monkeypatch, tmp_path):
+    print("pump currents of every code, signs as the deck reads them")
+    monkeypatch.setattr(model.pump_bench, "run_deck", pump_readings(1))
+    up, down = model.pump_currents("header", "netlist", tmp_path, 1.2)
+    assert up == pytest.approx(UP) and down == pytest.approx(DOWN)
+
+
+def test_pump_currents_of_a_reversed_pump(monkeypatch, tmp_path):
+    print("a pump whose UP sinks is reported as reversed, with its currents")
+    monkeypatch.setattr(model.pump_bench, "run_deck", pump_readings(-1))
+    with pytest.raises(model.ReversedPump, match="sinks 20.30 uA on UP and sources 20.20 uA on DN at code 0"):
+        model.pump_currents("header", "netlist", tmp_path, 1.2)
+
+
+# Runs side by side
+
+def test_side_by_side_keeps_the_order_of_its_calls():
+    print("results come back in the order asked, whichever ends first")
+    running, most, guard = [0], [0], threading.Lock()
+
+    def job(seconds, value):
+        with guard:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(seconds)
+        with guard:
+            running[0] -= 1
+        return value
+
+    results = model.side_by_side([(job, 0.2, "sweep"), (job, 0.05, "filter"), (job, 0.1, "pump"), (job, 0.01, "detector")])
+    assert results == ["sweep", "filter", "pump", "detector"]
+    assert most[0] == model.WORKERS
+
+
+def test_side_by_side_raises_once_every_call_has_ended():
+    print("a failed call is raised after the others have finished")
+    ended = []
+
+    def fails():
+        raise model.BenchError("detector: ngspice exited 1")
+
+    def slow():
+        time.sleep(0.1)
+        ended.append("sweep")
+        return 1
+
+    with pytest.raises(model.BenchError, match="detector"):
+        model.side_by_side([(fails,), (slow,)])
+    assert ended == ["sweep"]
+
+
+def test_reversed_pump_stops_the_long_runs(monkeypatch, tmp_path, capsys):
+    print("a reversed pump prints its polarity and no loop figures, and ends the sweep and noise runs")
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_tt\n.temp 25\n.param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(model.vco_tuning, "corner_settings", lambda: ("typical", str(header), "netlist", 1.2))
+    monkeypatch.setattr(model.pump_bench, "run_deck", pump_readings(-1))
+    monkeypatch.setattr(model, "measure_filter", lambda header, netlist, folder: ({"r1": 13e3}, {}))
+    monkeypatch.setattr(model, "reset_pulse", lambda folder, header, netlist, vdd: 457e-12)
+    monkeypatch.setattr(model, "modulator_ratios", lambda folder: [24])
+    ended = []
+
+    def long_run(*args):
+        result = subprocess.run(["sleep", "60"])
+        ended.append(result.returncode)
+
+    monkeypatch.setattr(model, "tuning_curves", long_run)
+    monkeypatch.setattr(model, "timed_oscillator_noise", long_run)
+    started = time.monotonic()
+    assert model.main() == 0
+    assert time.monotonic() - started < 20
+    assert sorted(ended) == [-15, -15]
+    assert model.read_figures(capsys.readouterr().out) == {"pump_polarity": -1}
+
+
+def test_failed_block_run_stops_the_others(monkeypatch, tmp_path):
+    print("a short run that fails ends the long ones and is raised")
+    with model.ThreadPoolExecutor(model.WORKERS) as pool:
+        sleeper = pool.submit(subprocess.run, ["sleep", "60"])
+
+        def fails():
+            time.sleep(0.2)
+            raise model.BenchError("filter: ngspice exited 1")
+
+        started = time.monotonic()
+        with pytest.raises(model.BenchError, match="filter"):
+            model.gather(pool, [pool.submit(fails)])
+    assert sleeper.result().returncode == -15
+    assert time.monotonic() - started < 20
+
+
+def test_gather_keeps_order():
+    print("gathered results in the order of their futures")
+    with model.ThreadPoolExecutor(model.WORKERS) as pool:
+        futures = [pool.submit(time.sleep, 0.1), pool.submit(lambda: "pump"), pool.submit(lambda: "filter")]
+        assert model.gather(pool, futures) == [None, "pump", "filter"]

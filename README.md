@@ -18,36 +18,44 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 22 December 2026 between 05:10 and 06:36 UTC (run outside signoff with the same headers and netlists, one ngspice each), and for the cycles and loop benches between 14:26 and 15:44 UTC. The CI clean-clone run of 22 December (15:46 to 17:21 UTC) printed the same worst figures. The model, settle and logic benches ran outside signoff between 19:48 and 20:21 UTC (`doc/notes/model_bench.md`, `doc/notes/settle.md`, `doc/notes/logic.md`), and the quadrature figures come from 30 mismatch samples a corner. The CI clean-clone run of 22 December (started 20:55 UTC) printed the same figures for these rows, the whole loop's new figures at 1.8 us and 8.28 mW of power with the output path's new converter. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 23 December 2026 between 04:24 and 06:50 UTC (run outside signoff with the same headers and netlists, one ngspice thread a run), with the 2 um-finger tail filter, the 150 kOhm filter resistor, the 800 uA tail reference and the oscillator's local vctrl cap. The spur, quadrature and crossing figures were not rerun with the new oscillator outside CI: the spur at typical (05:49 to 05:52 UTC) read -114.9 and -107.9 dBc, and the quadrature figures come from 30 mismatch samples a corner in the runs of 22 December 20:21 to 20:31 UTC, whose output path has not changed. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.798 GHz | typical | met |
+| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.797 GHz | typical | met |
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.194 GHz | fast | met |
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 34.3 % | fast | met |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -107.3 dBc/Hz | fast | met (estimate) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.0 dBc | slow | met (estimate) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.3 dBc | fast | met (estimate) |
+| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -110.1 dBc/Hz | fast | met (estimate) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -114.9 dBc | typical | met (estimate; slow and fast not rerun with the new oscillator) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.9 dBc | typical | met (estimate; slow and fast not rerun with the new oscillator) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 6.40 degrees | slow | missed, pending (quad2cmos, 30 samples a corner, runs of 22 December 20:21 to 20:31 UTC; typical 5.76, fast 4.78) |
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 8.28 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 23.7 ps, 30.1 ppm | typical | met (1.8 us run, CI clean-clone run of 22 December 20:55 UTC) |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.436 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.442 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.953 to 1.146 MHz | fast, typical | met (model) |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 8.75 mW | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 24.7 ps, 28.5 ppm | typical | met (1.8 us run) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.428 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.434 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.950 to 1.148 MHz | fast, typical | met (model) |
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 18.3 % | typical | met (CI run) |
-| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.5 ps, 20.9 ppm | slow, fast | met |
-| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 21, 0 | | met (CI run; three listed misses in `doc/notes/logic.md`) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 21.1 % | typical | missed, pending (the gain now comes from the tuning line through runs 20 mV apart; `doc/notes/loop.md`) |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.6 ps, 20.8 ppm | slow, fast | met |
+| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 21, 0 | | met (three listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
 
-The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.39 us, overshoots to 74 ps and is down to a mean of 23.7 ps and 30.1 ppm over the last 32 reference cycles at 1.8 us (CI clean-clone run of 22 December, started 20:55 UTC). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The project adds three rows of its own on the tuning bench, at every corner:
+
+| row | limit | worst figure | corner | status |
+|---|---|---|---|---|
+| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending (typical -0.419, slow -0.113; `doc/notes/vco.md`, Temperature) |
+| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.133 V | fast | met |
+| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 7.8 ns | slow | met |
+
+The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.34 us, overshoots to 92.8 ps at 0.59 us and is down to a mean of 24.7 ps and 28.5 ppm over the last 32 reference cycles at 1.8 us (loop bench outside signoff, 23 December 2026, 05:30 to 06:24 UTC, 1.568 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
-The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 109 to 148 ns after it starts. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R28) give the details.
+The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R34) give the details.
 
 ![tuning curves at typical](doc/img/vco_tuning.png)
 
@@ -100,8 +108,9 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole,
 | `make test` | the pytest suite, including the modulator's Icarus bench and its planted faults |
 | `make signoff` | `signoff run signoff/taffrail.toml`, whole |
 | `make loop` | the whole transistor loop at typical and `doc/img/lock_transient.png` |
+| `make loop-tune CORNER=...` | the loop bench's start-state search alone (three tuning runs side by side) |
 | `make cycles CORNER=...` | ten reference cycles on transistors, spread on |
-| `make vco-tuning CORNER=...` | every bank code over the control window (`PLOT=1` redraws `doc/img/vco_tuning.png`) |
+| `make vco-tuning CORNER=...` | every bank code over the control window at -40, 25 and 125 C, the temperature and supply holds, the derated start run and the switch opening at a 2 ps step (`PLOT=1` redraws `doc/img/vco_tuning.png`) |
 | `make vco-noise CORNER=...` | the oscillator's phase-noise estimate |
 | `make vco-lp` | the oscillator's linear program, which rewrites the results part of `doc/notes/vco_sizing.md` |
 | `make pump CORNER=...` | pump currents, mismatch, code range, leakage and bias |

@@ -48,3 +48,52 @@ A clean-clone run of `.ci/run` on 22 December 2026 (commit ee1daea, started 20:5
 The corner benches, model, settle and logic had all finished within about 22 minutes. After that the loop ran alone. Its three tuning runs took about 17 minutes under the early load, and its 1.8 us run 59.8 minutes at 1.993 s a simulated ns. The faults check grew from 630 s to 994 s, because the model bench runs again at every corner under its fault.
 
 92.8 minutes leaves 7 minutes under the 100 that CI must stay within. The loop bench still sets the spec check's length, and the faults check now adds about 17 minutes after it. A fourth tuning run, or a model bench that takes longer under its fault, would use most of that margin.
+
+## Runs side by side
+
+CI must stay under 85 minutes on this machine when it is idle, with the faults check under 10 minutes. The loop and model benches now run their independent ngspice runs side by side, three at a time with one thread each, and one planted fault is caught by a shorter bench.
+
+| part | what changed |
+|---|---|
+| loop and cycles benches (benches/pll.py) | three 60 ns tuning runs side by side at -20, 0 and +20 mV from the first guess, then, only when none is within tolerance, three more about the interpolated point (`doc/notes/loop.md`). The gain comes from the tuning line through runs at least 20 mV apart. Each bench prints run_s_per_ns and run_minutes for its main run, and `--tune-only` (`make loop-tune`) stops after the start state |
+| model bench (benches/model.py) | the tuning staircase and the oscillator's noise bench start at once, and the filter, pump, detector and modulator run beside them, so the bench takes about as long as its staircase. Every figure is the same as before |
+| pump fault (cp_up_down_swapped) | aimed at spec:loop_bandwidth. The model bench reads the pump's polarity in its first 20 s, and a pump that sinks on UP stops it with pump_polarity = -1 and no loop figures |
+| bench minutes | unchanged: loop 160, cycles 30 and model 20 are each over twice the idle wall times below (about 65, 8 and 4.3 minutes) |
+
+signoff runs the corners of a bench side by side, and the three faults side by side. Each fault's rerun gets 8 // 3 = 2 cores, so it runs two corners at a time and the third after them: a fault costs twice its bench's wall time. A command bench takes one core in signoff's count, whatever it runs inside, so while the corner benches run at the start of the spec check the machine has more threads than cores.
+
+The logic bench still runs its cases one after another. Split into four Icarus runs side by side it took 157 s instead of 538 s, but railed_0p1pct and railed_0p075pct then printed other figures (closed_vctrl_v 0.8 against 0.8005 V, closed_freq_error_ppm 998.8 against 985.3), because those cases depend on the cases that ran before them in the same simulator. Run alone, railed_0p1pct prints 0.8003 V and 989.7 ppm. Every check still passed in both runs.
+
+### Measured wall times
+
+Every run below was made on 23 December 2026 at typical, on a copy of commit b37582e, so that both sides saw the same schematic netlists (nothing is extracted yet). Each was one bench run outside signoff, one ngspice thread a run, with other work on the machine: 2 to 9 ngspice runs in all and a load average of 2 to 8, unless the row says otherwise.
+
+| bench part | before | after |
+|---|---|---|
+| model bench, whole | 479 s (04:13:50 to 04:21:51 UTC, idle until 04:20) | 257 s (05:05:06 to 05:09:23 UTC, load 2.4 to 4.9) |
+| model bench: staircase, oscillator noise | 252 s, 197 s one after the other | 255 s, 172 s side by side |
+| loop bench, start state (operating point, 40 ns warm run, tuning runs) | 400 s: warm run 74 s, three tuning runs one after another 107 to 109 s each (04:33:08 to 04:39:48 UTC, load 4.8 to 7, beside the cycles bench's run) | 289 s: warm run 62 s, three tuning runs side by side 102 to 107 s, three more 116 to 118 s (05:09:23 to 05:14:14 UTC, load 3.7 to 4.9) |
+| cycles bench, whole | 508 s: warm run 72 s, one tuning run 108 s, 186 ns run 324 s at 1.733 s a simulated ns (04:33:08 to 04:41:36 UTC) | 467 s: warm run 63 s, three tuning runs side by side 98 to 100 s, 186 ns run 301 s at 1.608 s a simulated ns (04:47:43 to 04:55:30 UTC) |
+| model bench under the pump fault | not run: the bench stops after its pump run on "a pump code gives no UP or no DN current" and exits 1, which signoff counts as an error and not as a catch | 19 s, exit 0, pump_polarity = -1 (05:00:11 to 05:00:30 UTC) |
+| model bench under the pump reference's fault | | 267 s, bandwidth_mhz = 0.278 (05:00:39 to 05:05:06 UTC) |
+| logic bench | 538 s (04:20:24 to 04:29:22 UTC) | unchanged |
+| model bench through `signoff sim signoff/taffrail.toml model --corner typical` | | 255 s, the same rows (05:18:21 to 05:22:36 UTC). In the copy with the pump fault it took 20 s and gave every loop row of the model no value |
+
+The model bench's 72 figures and its fit were the same in both runs, but for the fit's time stamp. The cycles bench printed count_errors = 0, correction_sign = 1 (+743.0 fC) and power_mw = 8.275 in both, from the same start state, since at typical its first guess is within 1000 ppm. Its three tuning runs take the time of one, so it gains one run's time (about 2 minutes) only where the old search needed two runs, as at fast in the runs of 22 December 14:26 UTC.
+
+The loop bench's 1.8 us run was not made. At the 1.993 s a simulated ns of the last CI clean-clone run it takes 59.8 minutes, so the whole loop bench is expected to take about 65 minutes idle, against about 77 minutes in that run under the early load.
+
+### Expected CI time
+
+No clean-clone run of `.ci/run` and no faults check was made with these changes, since the faults check alone reruns the whole spec check when it runs without it. From the runs above, on an idle machine:
+
+| part | expected wall time |
+|---|---|
+| netlists, co-simulation image and `make test` | about 2 minutes |
+| spec check, set by the loop bench | about 66 minutes (start state about 5 minutes under the corner benches' load, 1.8 us run 59.8 minutes) |
+| faults check: the pump reference's fault (model, two rounds of corners) | about 9 minutes |
+| faults check: the lock window (logic, once) | about 8 to 9 minutes, beside the above |
+| faults check: the pump fault (model, two rounds of 20 s) | about 1 minute, beside the above |
+| whole run | about 77 minutes |
+
+The faults check is set by the model bench under the pump reference's fault and by the logic bench, both close to 9 minutes, so a slower staircase or a longer logic case would take it over 10 minutes.

@@ -4,10 +4,12 @@ The top level, spice/pll.spice, connects the blocks as the block diagram shows a
 
 | bench | command | what it prints |
 |---|---|---|
-| loop | `make loop` (`python3 benches/pll.py loop --plot`) | start_phase_error_ps, phase_error_ps, freq_error_ppm, and doc/img/lock_transient.png |
-| cycles | `make cycles CORNER=typical` (`python3 benches/pll.py cycles`) | count_errors, correction_sign, power_mw |
+| loop | `make loop` (`python3 benches/pll.py loop --plot`) | start_phase_error_ps, phase_error_ps, freq_error_ppm, step_mismatch_pct, run_s_per_ns, and doc/img/lock_transient.png |
+| cycles | `make cycles CORNER=typical` (`python3 benches/pll.py cycles`) | count_errors, correction_sign, power_mw, run_s_per_ns |
 
-Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, include coil, vco, mmd, outdiv and spread_mod_cosim from spice/, and work in $SIGNOFF_DIR (else build/run/BENCH-CORNER/). They exit non-zero when ngspice fails, when a measure finds no event, or when the start state can't be found. `make test-measure` runs the tests of taffrail/measure.py.
+Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, include coil, vco, mmd, outdiv and spread_mod_cosim from spice/, and work in $SIGNOFF_DIR (else build/run/BENCH-CORNER/). They exit non-zero when ngspice fails, when a measure finds no event, or when the start state can't be found. `make test-measure` runs the tests of taffrail/measure.py, and `python3 -m pytest -q tests/test_loop_tuning.py` those of the tuning search.
+
+Both benches print run_s_per_ns, the CPU seconds of ngspice for each simulated ns of the main run, and run_minutes, its wall time. With `--tune-only` (`make loop-tune` for the loop bench) a bench stops once it has found its start state and prints the band, the preset's vctrl, the gain, the pump code (loop bench) and tuning_s, the wall time of the search.
 
 ## Sources and loads
 
@@ -28,12 +30,12 @@ Every deck uses trap with a maximum step of 1/50 of the oscillator period, KLU, 
 The loop starts at its lock point with a phase error, not from a cold start. The bench finds that state before the main run, with the pump's switch inputs tied off so that it holds the filter:
 
 1. The operating point is found for the analog blocks alone (bias, pump reference, pump, filter, preset and oscillator), with the pump idle and the tank damped by a resistor that carries no current at the balanced point. The clocked blocks (reference buffer, detector, dividers and modulator) are left out, because their latches defeat every method of finding an operating point, and the fast corner found none at all with them in.
-2. Every node of the whole deck is listed from one short step of a transient. Each node takes its operating-point voltage, or zero in the clocked blocks. The filter nodes (with the internal nodes of their cap_cmim, which hold the charge behind 55 mOhm) are set to the first guess of vctrl, and the two varactor gates are set 10 mV either side of their bias, which starts the oscillator.
+2. Every node of the whole deck is listed from one short step of a transient. Each node takes its operating-point voltage, or zero in the clocked blocks. The filter nodes (with the internal nodes of their cap_cmim, which hold the charge behind 55 mOhm, and of the oscillator core's local cap on vctrl) are set to the first guess of vctrl, and the two varactor gates are set 10 mV either side of their bias, which starts the oscillator.
 3. A warm run of 40 ns from that state, with the pump idle, gives the dividers' nodes (mmd, outdiv, fdiv, ck and dqs) a running state. Every later run starts them from the warm run's last time point. The dividers' mirrors hang on vbn, and when they started from zero they kicked vbn up 19 mV, which bias_cgm took about 150 ns to pull back. The tail's reference follows vbn, so the oscillator crept 4000 ppm over 300 ns, and every tuning run ended before it settled.
 4. Every run holds every node at those values with .ic (without uic) for its own operating point, so the devices' internal nodes start consistent with them. A start with uic left those internal nodes at zero, and the varactors' wells, now on vctrl, then drew about 1 pC from the filter in the first nanoseconds.
-5. Short runs of 60 ns, with the pump idle, move the filter nodes by one shift. The frequency over the last 12 ns sets the next shift by secant (-300 MHz/V for the first step), until it is within 50 ppm of 3.000 GHz (1000 ppm for the cycles bench). If 3.000 GHz lies outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input. A gain of the wrong sign stops the bench.
-6. The loop bench then measures the oscillator's gain at the start state (a further run 20 mV away when the first run was already within tolerance) and sets the pump code as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
-7. The main run starts from the same node voltages with the last shift. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the last short run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
+5. Tuning runs of 60 ns, with the pump idle, move the filter nodes by one shift each. Three run side by side, one ngspice each, at -20, 0 and +20 mV from the first guess of vctrl. Each gives the frequency and the mean vctrl over its last 12 ns. The gain is the slope of the least-squares line of frequency against those vctrl values, which must spread over at least 20 mV. The run nearest 3.000 GHz is kept when it is within 50 ppm (1000 ppm for the cycles bench). Otherwise the line of frequency against shift, stepped from the nearest run, gives the shift for 3.000 GHz, and a second round of three runs sits at that shift and 1.5 tolerance widths either side of it, so that one of them lands within tolerance where the curve bends. A band gets at most three rounds. If the line puts 3.000 GHz outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input. A gain of the wrong sign stops the bench.
+6. The gain is taken against the runs' own vctrl and not against the shift. The varactors draw their start-up charge from the filter, so over the last 12 ns vctrl sits 2 to 4 mV below its preset level and moves 1.05 times the shift (typical, schematic, tuning runs of 23 December 05:09 UTC). Against the shift the same runs read -352.1 MHz/V, and against vctrl -335.7 MHz/V, as the tuning and model benches read the curve there. The loop bench sets the pump code from that gain as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
+7. The main run starts from the same node voltages as the kept run. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the kept run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
 
 | bench | preset error at the detector | sign |
 |---|---|---|
@@ -140,6 +142,8 @@ At 1.8 us the error is still falling by about 3 ps every 100 ns, and both rows k
 
 The CI clean-clone run of 22 December (started 20:55 UTC) ran the 1.8 us deck with the output path's new converter (quad2cmos), whose bias copies load vbn. Its three tuning runs read -317, +58 and -4 ppm and put the start at band 4, 0.5357 V, where it measured -379.4 MHz/V and chose pump code 1 (21.3 uA). The 1.8 us run took 59.8 min at 1.993 s a simulated ns with the machine otherwise idle for most of it. It printed +23.68 ps and +30.08 ppm, and step_mismatch_pct = 18.33. The error crossed zero at 0.39 us and overshot to +73.6 ps at 0.68 us. doc/img/lock_transient.png is drawn from that run's loop.raw with the bench's own plot function.
 
+A run of the bench outside signoff on 23 December 2026 (05:30 to 06:24 UTC, typical, with the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA reference and local vctrl cap, the tuning runs side by side) kept band 4 at 0.5451 V after two rounds of three tuning runs (the first round read -229 ppm at the first guess), measured -336.3 MHz/V on the tuning line and set pump code 4 (24.3 uA). The 1.8 us run took 47.0 minutes at 1.568 s a simulated ns with four to eleven other ngspice runs on the machine. It printed start_phase_error_ps = -560.0, phase_error_ps = 24.66 and freq_error_ppm = 28.51. The error crossed zero at 0.34 us and overshot to +92.8 ps at 0.59 us. The bench then stopped in the model comparison, because benches/model.py had been changed after the run started, and the comparison was finished from the same run's waveform with the bench's own functions: step_mismatch_pct = 21.07, over the row's 20 %. doc/img/lock_transient.png is drawn from this run's loop.raw.
+
 The loop bench also prints step_mismatch_pct, the largest gap between the transistors' per-cycle detector error and the linear model's phase-step response (taffrail/model/linear.py), as a share of the start error. The model takes the run's own gain and pump code, the pump current at that code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. On the 19:05 UTC run it gave 18.51 %, with the largest gap at cycle 22 (transistors -247 ps, model -351 ps). After the overshoot the two agree within 2.3 % of the step. The likely cause of the early gap is the oscillator's first 40 ns, which run about 2550 ppm slow while the varactors take their start-up charge (estimated 100 ps at fdiv), and which the model, started in frequency lock, does not see. tests/cases/loop_step_errors.txt keeps that run's errors for the comparison's test.
 
 ## Design failures
@@ -154,6 +158,7 @@ The loop bench also prints step_mismatch_pct, the largest gap between the transi
 | tuning oscillated between two control voltages | the slope guess of 200 MHz/V was half the first-cut oscillator's local gain | secant steps |
 | reltol=2e-3 (30 % faster) lost the operating point | Newton no longer converged at the looser tolerance | left at 1e-3 |
 | uic with .ic on the filter's nodes left C1 at 0 V | cap_cmim holds its charge on an internal node behind 55 mOhm | the cap's internal nodes are preset too |
+| the first tuning run at typical read vctrl 0.488 V for a 0.547 V preset (6000 ppm fast) once the core had its local vctrl cap | that cap's internal node took the operating point's 0.087 V and drew its charge from vctrl | the core's local cap is preset with the filter (0.544 V and -229 ppm in the same run after the fix, 23 December 05:30 UTC) |
 | with the repaired core the operating point took over 10 minutes and then aborted, cycling through gmin stepping, source stepping and the transient fallback | the fallback's 100 ns ended with the oscillator running and the tail's 100 pF gate cap still charging, so no Newton step from there converged | the operating point covers the analog blocks alone, with the tank damped by a resistor that carries no current at balance (1.4 s) |
 | vctrl dipped 120 mV in the first 2 ns of each run and the frequency crept 1 MHz a ns for 60 ns | uic starts the devices' internal nodes at 0 V, and the varactors' wells, now on vctrl, charged theirs from the filter | every node of the deck is given by .ic without uic, so each run's own operating point sets the internal nodes |
 | the typical start state landed at 0.77 V in band 3, where the gain is -100 MHz/V | band 3 cannot reach 2.985 GHz at typical, so the band that the calibration keeps is band 4 | start bands per corner as the band search would choose them |
@@ -161,7 +166,7 @@ The loop bench also prints step_mismatch_pct, the largest gap between the transi
 
 ## Open problems
 
-1. The pump code comes from the gain between the last two tuning runs. At typical those were 1.1 mV apart, so the -362 MHz/V that set code 2 carries the runs' frequency noise of a few ppm (the tuning bench reads -334 MHz/V near 0.53 V). A probe 20 mV away is run only when the first tuning run already lands within tolerance.
+1. The pump code comes from the tuning line through runs 20 mV apart, against the runs' own vctrl (-335.8 MHz/V and code 4 at typical in the run of 23 December 05:09 UTC). The runs recorded above took it from the last two tuning runs, 1.1 mV apart at typical (-362 MHz/V, code 2), so their lock and step_mismatch_pct figures belong to code 2. No whole-loop run has been made at the new gain yet. The 19:05 UTC run's errors (tests/cases/loop_step_errors.txt) read 18.51 % against the model at that run's -362.1 MHz/V, and 21.31 % against the same model at -335.7 MHz/V, over the 20 % row (a calculation on the recorded errors, not a run). A whole-loop run at code 4 has a different transistor response as well, so step_mismatch_pct must be read from the next whole-loop run.
 2. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
 3. The gain in lock spreads from -221 to -436 MHz/V over the corners (cycles start states), so the pump code runs from 14 at fast down to 0 at slow, where the gain asks for about 2 codes less current than code 0 gives, and the filter resistors' jitter must be closed at each corner's gain.
 4. The bench's 6.7 ps step leaves a residue of 25 to 40 nA on vctrl (see Results on transistors).
@@ -190,5 +195,9 @@ Wall times on this machine with one ngspice. The first rows timed the closed tra
 | whole 2 us loop run in the CI clean-clone run | all | 1.911 | 3.50 | 152 |
 | 40 ns warm run, 5 to 7 other runs on the machine | all | 1.7 to 2.2 | 3.16 to 3.61 | 151 |
 | whole 2 us loop run from the warm run's state, 1 to 7 other runs | all | 1.955 | 3.50 | 152 |
+| 60 ns tuning runs, three side by side, 2 to 5 ngspice runs on the machine (23 December 05:09 UTC) | all | 1.70 to 1.96 (wall) | 3.47 to 3.54 | 151 |
+| 186 ns cycles run at typical, 2 to 5 ngspice runs on the machine (23 December 04:51 UTC) | all | 1.608 | 3.47 | 152 |
 
-From these, the loop bench at typical needs about 72 minutes (operating point and warm run 1.5, two or three short runs of 60 ns 4.5 to 6.5, the 2 us run about 65; `make loop` adds the 1.6 minute slice), and the cycles bench 10 to 15 minutes a corner (operating point and warm run 1.5, one to three short runs of about 2 each, the run of about 210 ns 6.5), or about 20 when it has to move one bank code.
+From these, the loop bench at typical needs about 65 minutes: operating point and warm run about 1 minute, two rounds of three tuning runs side by side about 4 (289 s in all in the run of 23 December 05:09 UTC, against 400 s for three runs one after another on the same netlists at 04:33 UTC), and the 1.8 us run about 60 at the 1.993 s a simulated ns of the last CI clean-clone run. Each bench prints run_s_per_ns and run_minutes for its main run. The cycles bench takes about 8 minutes a corner (467 s at typical at 04:47 UTC: warm run 63 s, one round of tuning runs 100 s, the 186 ns run 301 s), or about 2 more minutes when the first round misses and about 5 more when it has to move one bank code.
+
+The start states of those runs at typical were the same: the old search kept its third run (shift -2.68 mV, -4 ppm) and the new one its round-two centre (shift -2.70 mV, -1 ppm). The old search took its gain from its last two runs, 0.49 mV apart, and read -379.4 MHz/V (pump code 1). The new line through the six runs reads -335.8 MHz/V (code 4).

@@ -9,7 +9,9 @@ SIGNOFF_HEADER=$PWD/build/header-slow.spice SIGNOFF_NETLIST=$PWD/build/cells.spi
 SPICE_USERINIT_DIR=$PWD/build/spiceinit SIGNOFF_DIR=/tmp/model-slow python3 benches/model.py
 ```
 
-Decks, logs, the oscillator noise bench's own folder (vco_noise/) and fit.json go into $SIGNOFF_DIR, or build/run/model-CORNER/. The bench exits non-zero when a simulation fails, a result is missing, the calibration fails (it then prints cal_fail = 1) or the fit is refused. `python3 -m pytest -q tests/test_model_bench.py tests/test_model_calibrate.py` runs the tests of its measurements and of the calibration replay.
+Decks, logs, the oscillator noise bench's own folder (vco_noise/) and fit.json go into $SIGNOFF_DIR, or build/run/model-CORNER/. The bench exits non-zero when a simulation fails, a result is missing, the calibration fails (it then prints cal_fail = 1) or the fit is refused. A pump that sinks current on UP and sources it on DN at every code is a circuit that fails, not a bench that can't run: with the top level's crossing the loop then has positive feedback and no lock. The bench then stops its other runs, prints pump_polarity = -1 and no loop figures, and exits 0, so that signoff reports the loop rows as missed. `python3 -m pytest -q tests/test_model_bench.py tests/test_model_calibrate.py tests/test_model_side_by_side.py` runs the tests of its measurements, of the calibration replay and of the runs side by side.
+
+The independent runs go side by side, three at a time with one ngspice thread each. The tuning staircase and the oscillator's noise bench start at once, and the filter, pump currents, detector and modulator run one after another beside them. The control input, the pump's currents at the calibrated code and its noise follow the calibration, again side by side. Every deck is the same as in a run one after another, so the figures are too.
 
 ## Measurements
 
@@ -17,7 +19,7 @@ Decks, logs, the oscillator noise bench's own folder (vco_noise/) and fit.json g
 |---|---|---|
 | tuning curves | the tuning bench's deck (vco_tuning.BENCH) with one staircase over every code at 6, 9, 10, 11, 12, 13 and 16 twenty-fourths of vdd, 300 ns first step and 35 ns steps, frequency over the last 15 ns of each | the fit's bands. The five taps are the levels that the calibration counts at, and the two extra levels sit either side of the lock point |
 | control input | ac run at 1 MHz of the same deck at the calibrated band and lock voltage (vco_tuning.LOAD) | series C and R |
-| pump currents | operating points of cp with icp_ref and the preset (benches/pump.py's pump_core), UP alone and DN alone at every code, vcp held at 0.55 V | icp_a, the mean of UP and DN |
+| pump currents | operating points of cp with icp_ref and the preset (benches/pump.py's pump_core), UP alone and DN alone at every code, vcp held at 0.55 V | icp_a, the mean of UP and DN, and pump_polarity (1 when UP sources and DN sinks at every code, -1 when every code does the reverse) |
 | pump mismatch | the same at the calibrated code with vcp at the lock voltage | (UP - DN) / mean |
 | pump noise | .noise with UP and DN both on at the calibrated code, read across a 1 Ohm sense to a held vcp at 10 kHz and 10 MHz | white level and flicker corner of S(f) = W (1 + fc / f) |
 | filter | the lpf subcircuit is read from $SIGNOFF_NETLIST and each element is sorted by where it connects (R1 from vcp to the zero node, C1 on that node, C2 on vcp, R3 from vcp to vctrl, C3 on vctrl). Each element is then simulated alone, a resistor by an operating point from 1 V and a capacitor by an ac run at 1 MHz | R1, C1, C2, R3, C3 at the corner's passives, wire estimates included |
@@ -85,7 +87,7 @@ Every corner meets the specification's rows 5 to 7 in the model (1.5 and 3 ps, 0
 
 The counted gain differs from the gain at lock by -8.4 % at typical, -10.0 % at slow and +14.5 % at fast, because the calibration counts a secant between the 0.45 and 0.65 V taps and the curve is steeper or flatter at the lock point. At fast that is more than the ±12 % that the architecture allows for the whole calibration residual, which is why the bandwidth there is 0.95 MHz, but every corner still holds bandwidth and peaking.
 
-The bench runs the sweep in about 290 s and the oscillator's noise bench in about 190 s on a loaded machine. Everything else takes under 40 s, so it takes 8.5 to 9 minutes a corner on one core.
+The staircase takes about 255 s and the oscillator's noise bench about 175 s, and everything else under 40 s. Side by side the bench takes about as long as its staircase: 257 s at typical against 479 s with every run after the other (23 December 2026, 05:05 and 04:13 UTC, on the same netlists, with two to five other ngspice runs on the machine in the first and none for most of the second). Both printed the same 72 figures and the same fit, but for its time stamp. A pump that sinks on UP (the planted fault cp_up_down_swapped) stops the bench after 19 s with pump_polarity = -1 (05:00 UTC).
 
 ## Model against transistors
 

@@ -25,13 +25,15 @@ A bank bit that is high switches its capacitance in, so frequency falls as the c
 
 The varactors are sg13_lv_pmos devices in rfmode=1 whose source, drain and well are tied to vctrl. Each gate is AC-coupled to its tank node through a 4 pF cap_cmim and held at vss through 1.5 kOhm of rppd. As vctrl rises the gate falls further below the channel, the varactor goes deeper into inversion, its capacitance rises and the frequency falls. The loop therefore crosses up and down into the pump at the top level. With the gates on vss there is no bias divider whose noise would reach the varactors at full Kvco, and none that follows the supply. sg13g2_svaricap is not used, because it stops a transient above 50 C.
 
-The control input carries the varactors' channel and well, about 1.7 pF behind 0.77 kOhm at the typical lock point (ac run at code 4 and 0.544 V, 22 December 05:05 UTC). The first cut put the gates on vctrl through their coupling caps, and vctrl then carried 9.2 pF behind 0.82 kOhm, which pulled the filter's third pole down to 1.2 MHz. The filter's R3 and C3 are chosen with the lighter load (doc/notes/pump.md).
+The control input carries the varactors' channel and well, about 1.7 pF behind 0.77 kOhm at the typical lock point (ac run at code 4 and 0.544 V, 22 December 05:05 UTC), and the local 1.0 pF described below. The first cut put the gates on vctrl through their coupling caps, and vctrl then carried 9.2 pF behind 0.82 kOhm, which pulled the filter's third pole down to 1.2 MHz. The filter's R3 and C3 are chosen with the lighter load (doc/notes/pump.md).
 
 Each bank bit is a cap_cmim on each side with an sg13_lv_nmos switch between them. A kit inverter drives 10 kOhm of rppd to each side, so an off branch sits at vdd and its junctions stay reverse biased under the swing, and an on branch sits at vss.
 
-vco_tail has a reference of its own. An NMOS mirror copies bias_cgm's unit current 20 times into a PMOS diode (400 uA), and the 440u/1u tail copies the diode 5.5 times (about 2.2 mA). The tail's gate is filtered by 300 kOhm of rppd into a thick-oxide PMOS gate cap of 74 to 115 pF over the corners (about 100 pF at typical), which puts the corner near 5 kHz. At 1 MHz the filter resistor's noise then reaches the tail about 11 dB below the tail's own, and the reference's and bias_cgm's noise about 45 dB below what it was through the first cut's 0.7 MHz filter.
+vco_tail has a reference of its own. An NMOS mirror copies bias_cgm's unit current 40 times into a PMOS diode (800 uA), and the 440u/1u tail copies the diode 2.75 times (about 2.2 mA). The tail's gate is filtered by 150 kOhm of rppd into a thick-oxide PMOS gate cap of about 200 pF at typical, drawn in 2 um fingers, which puts the corner near 5 kHz. At 1 MHz the reference's and bias_cgm's noise reach the phase 12 to 20 dB under the tail device's own (Phase-noise results).
 
-A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of 0.46 kOhm) then drives the gate cap with a time constant of about 50 ns, so the oscillator is within 100 ppm of its final frequency well inside 200 ns of its start (the tuning bench reads 109 to 148 ns, and -20 to -52 ppm at 200 ns, over the corners). When settle opens, the gate was expected to move only by the tail's DC gate leakage across the filter resistor (2.5 to 4 nA, about 1 mV) and by the switch's charge injection, settling with the filter's 30 us time constant. The tuning bench shows more than that: about 30 nA leaves the gate node while the oscillator runs, and the frequency falls about 100 ppm/us after the opening (see Tuning bench). That drift is an open point. A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (3.1 fF/um2, no gate current in the model).
+A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of about 0.23 kOhm) then drives the gate cap with a time constant of about 50 ns, so the oscillator is within 100 ppm of its final frequency inside 200 ns of its start. When settle opens, the gate moves by the tail's gate tunnelling across the filter resistor and by the switch's charge injection, and settles with the filter's 30 us time constant. The filter was 300 kOhm and 100 pF before. Half the resistor halves the tunnelling's offset (3 to 4 nA, which the tail's gate gain in oscillation of 1.2 MHz/mV at typical and 2.8 MHz/mV at fast turned into 1 to 3 MHz), and twice the cap keeps the corner. The reference's current doubled so that the diode settles the larger cap as fast as before. A thick-oxide tail was tried and not taken (see Temperature). A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (no gate current in the model). Its first cut used 20 um fingers, whose channel resistance made half of the oscillator's noise at fast through PSP's induced gate noise. The 2 um fingers take that share to 0.6 to 9 % (Phase-noise results).
+
+A 1.0 pF cap_cmim from vctrl to vss sits inside vco_core. The varactors draw about 1 mA at twice the oscillation frequency from vctrl, and the local cap returns it before it reaches the control route and the filter. The filter's C3 gave up the same 1.0 pF (it is 0.5 pF now), so the third pole stays where it was.
 
 The sizes start from the linear program's report in doc/notes/vco_sizing.md (run of 22:38 UTC). The pairs, their length, the varactor length and bias, and the switch-to-cap ratio are the program's. The tail, the coil, the varactor and the bank were changed after simulation, and the schematic says so beside each device:
 
@@ -40,8 +42,8 @@ The sizes start from the linear program's report in doc/notes/vco_sizing.md (run
 | NMOS pair, each | 146.8u / 0.18u, 73 fingers | same | |
 | PMOS pair, each | 293.7u / 0.18u, 147 fingers | same | |
 | tail | 440u / 1u, 44 fingers (2.2 mA) | 3.04 mA | at 3.04 mA the swing neared 2 V, and the pairs' capacitance in deep triode put the fast corner lowest, with 16 % overlap |
-| tail reference | 80u / 1u diode, 400 uA | none | 1/gm of 0.46 kOhm settles the gate cap in about 50 ns while settle is high |
-| tail gate filter | 300 kOhm rppd, 1600u / 20u thick-oxide PMOS | none | corner near 5 kHz with the resistor's noise about 11 dB under the tail's own at 1 MHz |
+| tail reference | 160u / 1u diode, 800 uA | none | 1/gm of about 0.23 kOhm settles the 200 pF gate cap in about 50 ns while settle is high |
+| tail gate filter | 150 kOhm rppd, 32000u / 2u thick-oxide PMOS in 1600 fingers | none | corner near 5 kHz; half the tunnelling offset of the first filter, and short fingers for little induced gate noise |
 | coil | 2.35 nH | 2.8 nH | the pairs' large-signal capacitance is about 20 % above the program's small-signal figure, and 2.8 nH ran at 2.66 to 2.97 GHz |
 | varactor, each | 214.7u / 0.3u, 107 fingers | 92.1u | the program's width gave 70 MHz bands (Kvco near 140 MHz/V) |
 | coupling cap, each | 51.8 um square (4.0 pF) | 1.92 pF | kept near five times the varactor |
@@ -50,29 +52,48 @@ The sizes start from the linear program's report in doc/notes/vco_sizing.md (run
 
 ## Tuning bench
 
-You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to redraw doc/img/vco_tuning.png), or all three corners in turn with `make vco-tuning-corners`. `make test-tuning` runs the tests of taffrail/tuning.py and of the bench's own timing and parsing.
+You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to redraw doc/img/vco_tuning.png), or all three corners in turn with `make vco-tuning-corners`. `make test-tuning` runs the tests of taffrail/tuning.py and of the bench's own timing and parsing (tests/test_tuning.py and tests/test_tuning_hold.py).
 
 benches/vco_tuning.py writes its decks into build/run/vco_tuning-CORNER/ (or $SIGNOFF_DIR). The oscillator's vbn comes from bias_cgm, and settle is driven high through 1 kOhm, as the sequencer holds it through calibration. The bank code comes from kit inverters, and vctrl from a source through 59 Ohm of rppd with 2.4 pF, as the loop filter's large capacitors hold it. A 0 V source between that network and the vctrl pin carries the control input's current. Each tank node carries two 25 fF cap_cmim loads into 1 pF inputs held at mid-supply through 10 kOhm, which stand in for the two dividers. The oscillator alone is on vdd, so the power is its own.
 
-The bench makes three ngspice runs (sweep, start-up and lock run) and prints the wall time of each part as it finishes. Every transient uses a 6 ps time step, about 50 steps a cycle, with trap integration, and takes frequency from the rising zero crossings of outp - outn.
+The bench runs its decks side by side as ngspice subprocesses, one thread each and never more than four at once, and prints the wall time of each deck and of its parts as they finish. The start-up deck and the three sweeps start together, and the start run follows the start-up deck. The lock run and the fine-step opening need the lock point, so they wait for the sweep at the corner's own temperature. The bench therefore takes about one sweep plus the opening deck. Every transient except the opening deck uses a 6 ps time step, about 50 steps a cycle, with trap integration, and takes frequency from the rising zero crossings of outp - outn.
+
+| deck | contents | starts after |
+|---|---|---|
+| tuning.cir | sweep at the corner's own temperature (sweep.txt) | |
+| sweep_m40.cir, sweep_25.cir, sweep_125.cir | the same sweep at each of -40, 25 and 125 C that is not the corner's own (`option temp`) | |
+| startup.cir | start-up gain of every code, two trial resistors | |
+| start.cir | start run with the tank derated | startup.cir |
+| lock.cir | control input load, then the lock transient | tuning.cir |
+| open.cir | the settle switch's opening at a 2 ps step | tuning.cir |
 
 ### Sweep
 
-One transient visits every code at every control level. vctrl steps up through 0.3, 0.4, 0.5, 0.55, 0.6, 0.7 and 0.8 V on even codes and back down on odd ones, so no step is larger than 0.1 V. Each change has a 1 ns ramp on vctrl or on the inverters' inputs. The first step lasts 300 ns, because the oscillator starts in it, and the others 35 ns. The frequency is taken over the last 15 ns of each step. With the tail's own reference the start is within 100 ppm after about 150 ns (settle_ns below), so 300 ns leaves a few tens of ppm on the first point. The step was 600 ns while the tail's bias took microseconds to recover, and the shorter step moved f_max_ghz at typical by 0.1 MHz. Within the one transient, a change of code or control level only needs the varactor gates to settle (about 7 ns). A first version that dropped vctrl from 0.8 to 0.3 V at each change of code read the 0.3 V points high.
+One transient visits every code at every control level. vctrl steps up through 0.3, 0.4, 0.5, 0.55, 0.6, 0.7 and 0.8 V on even codes and back down on odd ones, so no step is larger than 0.1 V. Each change has a 1 ns ramp on vctrl or on the inverters' inputs. The first step lasts 300 ns, because the oscillator starts in it, and the others 35 ns. The frequency and the oscillator's supply current are taken over the last 15 ns of each step. With the tail's own reference the start is within 100 ppm after about 150 ns (settle_ns below), so 300 ns leaves a few tens of ppm on the first point. The step was 600 ns while the tail's bias took microseconds to recover, and the shorter step moved f_max_ghz at typical by 0.1 MHz. Within the one transient, a change of code or control level only needs the varactor gates to settle (about 7 ns). A first version that dropped vctrl from 0.8 to 0.3 V at each change of code read the 0.3 V points high.
+
+The same sweep runs at -40, 25 and 125 C with the corner's own models and supply. The corner's own temperature is one of the three, so its sweep gives the band figures, the lock point and that temperature's tables.
 
 ### Start-up gain
 
-A second deck takes the start-up loop gain of every code at vctrl = 0.55 V. It solves the balanced operating point, reads gm of one NMOS and one PMOS of the pairs, and finds the real part of the differential admittance at the small-signal resonance with an ac run. The tank conductance G is that real part plus (gmn + gmp)/2, and the figure is (gmn + gmp)/2G.
+The start-up deck takes the start-up loop gain of every code at vctrl = 0.55 V. It solves the balanced operating point, reads gm of one NMOS and one PMOS of the pairs, and finds the real part of the differential admittance at the small-signal resonance with an ac run. The tank conductance G is that real part plus (gmn + gmp)/2, and the figure is (gmn + gmp)/2G. The tail is in triode at the balanced point, so startup_gain is kept for information and the start run below replaces it as the start-up check.
+
+The deck also reads the slope of the differential susceptance through resonance, which is twice the tank's differential capacitance per rad/s, and the resistance of two rppd resistors 2 um wide and 2 and 10 um long on nodes of their own, each fed 10 uA at the operating point.
+
+### Start run
+
+The start run takes the code with the smallest startup_gain at vctrl = 0.55 V and derates its tank 1.5 times. An rppd resistor 2 um wide across outp and outn adds half of that code's G. Its length comes from the straight line through the two trial resistors, so the corner's sheet resistance, contacts and temperature are those of the kit. The deck checks the derating with its own op and ac, and the bench fails unless the derated conductance is 1.5 times G within 5 %.
+
+The transient starts from the balanced operating point with settle high. A 10 ps differential current pulse into outp and out of outn then leaves 20 mV across the tank (its charge is 20 mV times the measured tank capacitance), and the run lasts 300 ns. A start from `.ic` with 20 mV across the tank would be no small kick, because the operating point then drives 20 mV across the coil's few ohms, and the coil's current leaves about ten times that across the tank when it is released. Each cycle's swing is its peak-to-peak between rising crossings of outp - outn, and the final swing is the mean over the last 20 ns. The bench fails when the final swing is under 0.2 V or differs by more than 5 % from the mean of the 20 ns before, which means that the oscillator has not started within the run.
 
 ### Lock run
 
-The third deck holds lock_code and lock_vctrl_v, the 3.000 GHz point of the sweep. It first runs ac at 1 MHz from the vctrl source, at lock_vctrl_v and at 0.3 and 0.8 V. The control input's impedance (the voltage at the pin over the probe's current) is reported as a series capacitance and resistance. This is the load at the balanced operating point, without oscillation.
+The lock deck holds lock_code and lock_vctrl_v, the 3.000 GHz point of the corner's sweep. It first runs ac at 1 MHz from the vctrl source, at lock_vctrl_v and at 0.3 and 0.8 V. The control input's impedance (the voltage at the pin over the probe's current) is reported as a series capacitance and resistance. This is the load at the balanced operating point, without oscillation.
 
 One transient of 2530 ns then runs the following sequence:
 
 | time (ns) | stimulus | measured over |
 |---|---|---|
-| 0 | start from the operating point with a 0.2 V differential kick, settle high | 10 ns windows from 0 to 800 ns against the mean of 750 to 800 ns |
+| 0 | start from an operating point with outp and outn held 0.2 V apart, settle high | 10 ns windows from 0 to 800 ns against the mean of 750 to 800 ns |
 | 800 | +22 uA test current into vtail, 1 ns ramp | 825 to 840 ns |
 | 840 | -22 uA | 865 to 880 ns |
 | 880 | test current off | |
@@ -80,13 +101,27 @@ One transient of 2530 ns then runs the following sequence:
 | 1930 | settle rises again, and vdd steps +30 mV in 1 ns | 2215 to 2230 ns |
 | 2230 | vdd steps to -30 mV | 2515 to 2530 ns |
 
-The test current is about 1 % of the 2.2 mA tail. It comes from a current source of the bench on the oscillator's internal tail node, which ngspice names xvco.vtail, and the bench checks that this node sits at a biased voltage before it trusts the pushing. For the supply steps only vdd moves, so bias_cgm and the code drivers stay where they were.
+Holding the tank nodes apart in the operating point also drives a current through the coil's few ohms, which is released at the start, so this is a large kick. The first cycle swings about 2.2 V peak-to-peak at typical, well above the 1.3 V of swing_v. The test current is about 1 % of the 2.2 mA tail. It comes from a current source of the bench on the oscillator's internal tail node, which ngspice names xvco.vtail, and the bench checks that this node sits at a biased voltage before it trusts the pushing. For the supply steps only vdd moves, so bias_cgm and the code drivers stay where they were.
 
 The supply holds are 300 ns because, with the switch closed, a supply step reaches the tail gate through the tail's reference and its filter capacitor with a time constant of about 70 ns. About a third of the change appears at once and the rest over the next 300 ns, so a hold of a few tens of ns reads about half the pushing. At typical the frequency still moved about 2 ppm in the last 20 ns of each hold, and supply_pushing_mhz_per_v is estimated to read about 2 % low.
 
 For the opening, a straight line is fitted to the window frequencies from 100 ns after the edge to the end of the open part. open_step_ppm is that line at 100 ns, relative to the frequency just before the edge, and open_drift_ppm_per_us is its slope.
 
-The lock run's window from 185 to 200 ns serves as the drift point at the corner's own temperature. After the lock transient the deck runs 200 ns at each of the other two of 25, -40 and 125 C, with the corner's own models. Each drift reading still carries the start-up creep (settle_200ns_ppm, up to about -50 ppm), which is taken to cancel in the differences.
+The oscillator's supply current over the last 15 ns of each supply hold gives tail_supply_pct_per_v, the dependence of the tail and its reference on the supply with the switch closed.
+
+The deck writes the vctrl pin (behind the bench's 0 V probe) beside outp - outn. Over the whole cycles of outp - outn between 750 and 800 ns, a single DFT bin at exactly twice the measured frequency gives vctrl_2f_mv. A bin at 125 MHz over the six reference periods from 750 ns gives vctrl_ref_mv. The bench has no reference clock and no pump, so vctrl_ref_mv is only the floor beside which a loop run's reference tone can be read.
+
+### Opening at a 2 ps step
+
+At the 6 ps step the trapezoidal rule's residue on the varactors' large charge swing makes most of open_drift_ppm_per_us (see Control input leakage under Open points). A deck of its own therefore repeats the opening at a 2 ps step, at lock_code and lock_vctrl_v. Settle is high from the start (which is the lock run's) and falls in 100 ps at 300 ns, and the run ends 700 ns later. The frequency just before the edge is taken over 285 to 300 ns, and the line is fitted to 10 ns windows every 5 ns from 400 ns to the end, as in the lock run. This is the bench's longest deck.
+
+### Temperature and supply holds
+
+Every temperature figure is read at lock_code and lock_vctrl_v of the corner's own sweep, interpolated linearly between the sweep points at each temperature. The drift therefore no longer carries a start-up creep. The tail current is the oscillator's supply current at that point. It holds the tail and its reference (about 0.4 mA of the 2.5 mA in the tail of commit b37582e), because the tail node is internal to spice/vco.spice and a probe cannot be placed there from the bench. drift_tail_mhz therefore overstates the tail's part by the reference's share. The split is also of first order, because it uses the tail pushing of the lock run, at the corner's own temperature, for the whole change.
+
+For each hold figure the code is chosen at one temperature as the logic chooses it, which is the code whose band over 0.3 to 0.8 V holds 2.985 to 3.000 GHz with the larger margin (a tie keeps the lower code). The choice is made on frequencies, without the count's quantization. At the other temperature the same code's curve gives the vctrl for 2.985 GHz and for 3.000 GHz, and the figure is the smaller distance of the two from 0.3 V or 0.8 V, negative outside. A vctrl beyond the sweep is extrapolated along the end segment, which understates how far outside it lies, because the curves flatten toward both ends. A frequency that the code cannot reach, a distance of more than the window's width outside it, and a calibration that finds no code all read -0.500 V. The junction passes through 25 C on its way from one end to the other, so hold_margin_v takes the two holds at 25 C as well.
+
+For the supply hold, supply_pushing_mhz_per_v times 5 % of the corner's supply moves the lock frequency each way. The lock code's curve then gives the vctrl that returns it to 3.000 GHz. The pushing is measured over 30 mV each way and is taken as linear to 5 %.
 
 | figure | meaning |
 |---|---|
@@ -97,8 +132,8 @@ The lock run's window from 185 to 200 ns serves as the drift point at the corner
 | kvco_lock_mhz_per_v | gain of lock_code between the two steps around lock_vctrl_v |
 | swing_v | smallest differential peak-to-peak of lock_code; swing_min_v is the smallest of every code |
 | power_mw | oscillator supply power, mean over lock_code's steps |
-| startup_gain, startup_gain_code | smallest start-up loop gain gm/G and its code |
-| drift_mhz | the larger change from 25 C to -40 C or 125 C at fixed code and vctrl (drift_cold_mhz and drift_hot_mhz each end) |
+| startup_gain, startup_gain_code | smallest start-up loop gain gm/G at the balanced point and its code, for information |
+| drift_mhz | the larger change from 25 C to -40 C or 125 C at lock_code and lock_vctrl_v, from the sweeps (drift_cold_mhz and drift_hot_mhz each end) |
 | codeN_f_low_ghz, codeN_f_high_ghz, overlap_codeN_M_pct | each band and each overlap |
 | input_load_pf, input_load_kohm | control input's load at lock_vctrl_v and 1 MHz, as a capacitance behind a series resistance |
 | input_load_030_pf, input_load_030_kohm, input_load_080_pf, input_load_080_kohm | the same at 0.3 and 0.8 V |
@@ -108,12 +143,30 @@ The lock run's window from 185 to 200 ns serves as the drift point at the corner
 | supply_pushing_mhz_per_v | frequency change over vdd, from -30 mV to +30 mV, with the switch closed |
 | open_step_ppm | change from just before settle falls to 100 ns after |
 | open_drift_ppm_per_us | slope of the frequency from 100 ns to 1000 ns after settle falls |
+| tail_ma_m40, tail_ma_25, tail_ma_125 | oscillator supply current (tail and its reference) at lock_code and lock_vctrl_v at each temperature |
+| tail_tc_ppm_per_k | that current's change from -40 C to 125 C over 165 K, relative to 25 C |
+| drift_tail_cold_mhz, drift_tail_hot_mhz | that current's change from 25 C at each end times tail_pushing_mhz_per_ma; drift_tail_mhz is the larger |
+| drift_rest_cold_mhz, drift_rest_hot_mhz | the rest of drift_cold_mhz and drift_hot_mhz; drift_rest_mhz is the larger |
+| hold_cold_to_hot_v, hold_hot_to_cold_v | hold at 125 C after calibration at -40 C, and at -40 C after calibration at 125 C |
+| hold_cold_to_mid_v, hold_hot_to_mid_v | hold at 25 C after calibration at -40 C and at 125 C |
+| hold_cold_to_hot_code, hold_hot_to_cold_code, hold_cold_to_mid_code, hold_hot_to_mid_code | code that each calibration chooses |
+| hold_margin_v | smallest of the four holds |
+| supply_shift_high_v, supply_shift_low_v | vctrl shift that holds 3.000 GHz at +5 % and -5 % of supply |
+| supply_hold_v | smaller distance of the two shifted lock points from 0.3 V or 0.8 V |
+| tail_supply_pct_per_v | change of the oscillator's supply current over vdd from -30 mV to +30 mV, with the switch closed, in % of its mean per V |
+| startup_derate_ratio | tank conductance with the derating resistor over G, at the start run's code |
+| startup_derated_ns | time from the start run's start at which a cycle's swing first reaches 90 % of the final swing |
+| startup_derated_swing_v | final differential peak-to-peak of the start run |
+| open_step_2ps_ppm, open_drift_2ps_ppm_per_us | open_step_ppm and open_drift_ppm_per_us of the 2 ps deck (the slope from 100 ns to 700 ns after settle falls) |
+| vctrl_2f_mv | amplitude of vctrl at twice the oscillation frequency, 750 to 800 ns of the lock run |
+| vctrl_ref_mv | amplitude of vctrl at 125 MHz, 750 to 798 ns of the lock run |
+| run_seconds | wall time of the whole bench |
 
-The curves, the lock run's figures and its window series go into tuning.json in the run folder. The bench exits non-zero when ngspice fails or prints an error, a result file is missing, a window holds fewer than ten cycles or under 0.2 V of swing, a measure or a printed figure is missing, no code reaches 3.000 GHz, the tail node reads outside 0.2 V to vdd, the control input does not read as a passive capacitive load, the oscillator is still outside 100 ppm at the end of the settling part, or a window after the opening holds no frequency.
+The curves and supply currents of every sweep, the lock run's figures and window series, the start run and the 2 ps opening go into tuning.json in the run folder. The bench exits non-zero when ngspice fails or prints an error, a result file is missing, a window holds fewer than ten cycles or under 0.2 V of swing, a measure or a printed figure is missing, no code reaches 3.000 GHz, the tail node reads outside 0.2 V to vdd, the control input does not read as a passive capacitive load, the oscillator is still outside 100 ppm at the end of the settling part, or a window after the opening holds no frequency. It also fails when the derating misses 1.5 times G by more than 5 %, when the start run's oscillator does not start or is still changing at the end of the run, when the lock code's curve gives no single vctrl for a shifted supply, or when a deck runs over 30 minutes. A failing deck stops the decks still running.
 
 ### Lock run results
 
-Schematic with estimated wire loads, from benches/vco_tuning.py at each corner, run one after another on 22 December 2026 (typical 06:03 to 06:15 UTC, slow 06:15 to 06:26 UTC, fast 06:26 to 06:36 UTC).
+Schematic with estimated wire loads, from benches/vco_tuning.py at each corner, run one after another on 22 December 2026 (typical 06:03 to 06:15 UTC, slow 06:15 to 06:26 UTC, fast 06:26 to 06:36 UTC). These runs came before the temperature sweeps, and their drift was read 200 ns after a start at each temperature.
 
 | corner | lock_code, lock_vctrl_v | input_load_pf, kohm | at 0.3 V | at 0.8 V | settle_ns | settle_200ns_ppm | tail_pushing_mhz_per_ma | supply_pushing_mhz_per_v | open_step_ppm | open_drift_ppm_per_us |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -133,37 +186,84 @@ The oscillator is within 100 ppm 109 to 148 ns after its start at every corner, 
 
 The switch's opening is not the small step that the design expects. Within 100 ns the change is -23 to +23 ppm, and its sign differs between corners. After that, the frequency keeps falling at about 90 to 106 ppm/us for the whole microsecond followed. Diagnostic runs of the same deck at typical (code 4, 0.527 V, 22 December 2026, 06:39 to 06:45 UTC, the last with the switch opened 300 ns after the start and sense sources on the gate node) show where it comes from. Averaged over 10 to 20 ns, the tail gate falls 56 uV in the 200 ns after opening, about 0.28 mV/us, and the frequency follows it. The gate node holds 107 pF (ac at the operating point, switch open), so about 30 nA leaves it. The tail's gate tunnelling in the model is only about 4 nA there (igs, igd, igcs and igcd of the operating point and of the transient), so most of the current is not the leakage that the design accounts for, and its source has not been found. If that current holds, the gate settles about 9 mV away with the filter's time constant of about 32 us, which is an estimated 3000 ppm against the 100 ppm that the opening was meant to cost. The loop bench runs with the switch closed and does not see this.
 
+### Temperature, supply and start-up results
+
+One run of this version of the bench at typical, on the schematic of commit b37582e (netlist and header copied before the run), 23 December 2026, 04:36 to 04:46 UTC. Every figure that the previous version printed came out as in the runs above, except drift_mhz, which the sweeps now give as +39.7 and -86.2 MHz against +39.8 and -86.5 MHz from the 200 ns points.
+
+| figure | typical |
+|---|---|
+| tail_ma_m40, tail_ma_25, tail_ma_125 | 2.030, 2.519, 3.405 |
+| tail_tc_ppm_per_k | 3307 |
+| drift_tail_cold_mhz, drift_tail_hot_mhz | +44.8, -81.2 |
+| drift_rest_cold_mhz, drift_rest_hot_mhz | -5.1, -5.1 |
+| hold_cold_to_hot_v (code) | -0.244 (5) |
+| hold_hot_to_cold_v (code) | -0.424 (3) |
+| hold_cold_to_mid_v, hold_hot_to_mid_v | +0.035, -0.132 |
+| hold_margin_v | -0.424 |
+| supply_shift_high_v, supply_shift_low_v | -0.0110, +0.0110 |
+| supply_hold_v | 0.216 |
+| tail_supply_pct_per_v | 36.9 |
+| startup_derate_ratio | 1.500 (code 7, 2.58 um of rppd) |
+| startup_derated_ns, startup_derated_swing_v | 2.3, 0.871 |
+| open_step_2ps_ppm, open_drift_2ps_ppm_per_us | +7.2, -16.7 |
+| vctrl_2f_mv, vctrl_ref_mv | 10.18, 0.0003 |
+
+Calibrated at -40 C, code 5 needs about 0.06 V for 3.000 GHz at 125 C, and calibrated at 125 C, code 3 is out of the window at -40 C by more than 0.4 V (both extrapolated), as design review finding 29 describes. The split gives almost the whole drift to the tail current, where the review's run with a fixed tail current left -12 and -35 MHz. The supply current holds the reference's share, and the small-signal pushing at 25 C is used for changes of 0.5 to 0.9 mA, so the split can only say that the tail current dominates.
+
 Phase noise and jitter are not estimated by this bench. Every figure above comes from the schematic, because nothing is drawn yet.
 
 | run | wall time |
 |---|---|
-| vco_tuning, typical (sweep 301 s, start-up 1 s, lock run 393 s) | 11 min 36 s |
-| vco_tuning, slow (sweep 279 s, start-up 1 s, lock run 342 s) | 10 min 22 s |
-| vco_tuning, fast (sweep 287 s, start-up 1 s, lock run 343 s) | 10 min 31 s |
+| vco_tuning, typical, this version (decks side by side: sweeps 268 to 276 s, start-up 1 s, start run 38 s, lock run 292 s, 2 ps opening 320 s; load average 3.3 to 4.2 from other work) | 9 min 54 s |
+| vco_tuning, typical, previous version (sweep 301 s, start-up 1 s, lock run 393 s) | 11 min 36 s |
+| vco_tuning, slow, previous version (sweep 279 s, start-up 1 s, lock run 342 s) | 10 min 22 s |
+| vco_tuning, fast, previous version (sweep 287 s, start-up 1 s, lock run 343 s) | 10 min 31 s |
 
-These runs shared the machine with four to six other ngspice runs. The previous version of the bench took 7 min 29 s at typical in the same conditions (22 December 2026, 05:39 UTC), and the run times below record 5 min 6 s for it on an idle machine with the first cut of the oscillator, so this version should take roughly 7 to 8 min a corner on an idle core.
+The previous version's runs shared the machine with four to six other ngspice runs. This version's wall time is the corner's sweep followed by the 2 ps opening, and its decks take about 24 minutes of processor time in all.
 
 ## Results
 
-Schematic with estimated wire loads, from benches/vco_tuning.py at each corner (runs of 22 December, 06:03 to 06:36 UTC, one after another, with the varactors' well on vctrl and the tail's own reference).
+Schematic with estimated wire loads, from benches/vco_tuning.py at each corner (runs of 23 December 2026, 05:17 to 05:29 UTC, side by side with seven to eleven other ngspice runs on the machine, with the 150 kOhm and 200 pF tail filter, the 800 uA reference and the local vctrl cap).
 
-| corner | f_min_ghz | f_max_ghz | overlap_min_pct | kvco_mhz_per_v | kvco_lock_mhz_per_v | swing_v | power_mw | startup_gain | drift_mhz (cold, hot) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 2.798 | 3.316 | 47.4 | -241 | -334 | 1.30 | 3.02 | 2.44 | +39.8, -86.5 |
-| slow | 2.771 | 3.372 | 54.2 | -297 | -412 | 1.18 | 3.05 | 1.68 | +37.8, -83.1 |
-| fast | 2.769 | 3.194 | 34.3 | -171 | -196 | 1.40 | 3.25 | 3.19 | +43.3, -88.0 |
+| corner | f_min_ghz | f_max_ghz | overlap_min_pct | kvco_lock_mhz_per_v | swing_v | power_mw | settle_ns | startup_derated_ns | drift_mhz (cold, hot) | hold_margin_v | supply_hold_v | vctrl_2f_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.7972 | 3.3156 | 47.4 | -334.4 | 1.30 | 3.50 | 126 | 2.3 | +39.8, -86.0 | -0.419 | 0.214 | 7.69 |
+| slow | 2.7708 | 3.3716 | 54.2 | -411.4 | 1.18 | 3.54 | 86 | 7.8 | +38.1, -83.3 | -0.113 | 0.196 | 6.24 |
+| fast | 2.7689 | 3.1939 | 34.3 | -196.9 | 1.41 | 3.76 | 94 | 1.1 | +43.0, -87.0 | -0.500 | 0.133 | 8.02 |
 
-At typical, 3.000 GHz is reached at code 4 with vctrl = 0.527 V. doc/img/vco_tuning.png shows the typical curves (drawn from that run's tuning.json).
+The band figures moved by under 0.5 MHz from the runs of 22 December (06:03 to 06:36 UTC) with the first filter and reference. The oscillator now draws about 0.5 mW more for its reference. The control input reads 2.6 to 2.7 pF behind 0.28 to 0.31 kOhm at the lock point with the local cap.
+
+At typical, 3.000 GHz is reached at code 4 with vctrl = 0.525 V. doc/img/vco_tuning.png shows the typical curves (drawn from the run of 22 December 06:03 UTC, whose curves are within 0.5 MHz of these).
 
 ![tuning curves at typical](../img/vco_tuning.png)
 
 Every corner meets the specification's coverage and overlap (2.93 to 3.07 GHz, 30 %). The smallest overlap is 34.3 % at fast, under the plan's aim of 50 % and 10 points below the first cut, because the tail's new reference gives the fast corner more current and swing. The oscillator's gain is steepest near 0.5 V and flattens above 0.7 V, so the gain in lock spreads from -196 to -412 MHz/V over the corners. The oscillator draws 3.0 to 3.3 mW with its reference.
 
+## Temperature
+
+One calibration must hold lock from -40 to 125 C, because the junction heats after the band search. With the code and vctrl held the oscillator moves about +40 MHz at -40 C and -86 MHz at 125 C from 25 C, at every corner's process (Temperature, supply and start-up results), while the chosen code keeps only 28 to 51 MHz to the nearer end of its band. The tuning bench's hold figures show the result: a code chosen at one end needs a vctrl outside 0.3 to 0.8 V at the other end at every corner, and hold_margin_v reads -0.419, -0.113 and -0.500 V at typical, slow and fast (-0.500 V stands for a point that the code cannot reach). The split by cause is first order only, because it scales the 25 C pushing by changes of 0.6 to 1.9 mA (at fast it gives -180 MHz for the tail and +93 MHz for the rest). The row temperature_hold (hold_margin_v of at least 0 V) therefore stands in signoff/pending.
+
+The drift has two parts. The tail copies bias_cgm's constant-gm current, which rises about 3300 ppm/K (the oscillator's supply current, tail and its 0.8 mA reference, is 2.35, 2.92 and 3.95 mA at -40, 25 and 125 C at typical). That rise holds the swing nearly constant (1.37 to 1.40 V), because the coil's Q falls as the current rises, and the devices and the coil then lower the frequency by about 0.76 MHz/K. With a fixed reference current in a study deck (an ideal 400 uA source in place of the reference mirror, a diagnostic and not the product) the swing falls from 1.58 V at -40 C to 1.12 V at 125 C and the drift becomes -10 and -35 MHz, because the pairs' large-signal capacitance falls with the swing and cancels most of the devices' slope. What remains is mostly curvature.
+
+These options were evaluated on the schematic (study decks of 23 December 2026, 04:11 to 04:27 UTC, typical unless stated, code 4 and vctrl 0.527 V held, 300 ns from the start; tuning bench runs as named):
+
+| option | figures | result |
+|---|---|---|
+| near-zero-coefficient tail: a constant-gm core of the tail's own whose resistor is 10 % rppd and 90 % rsil by value | core current 20.56, 20.03 and 20.67 uA at -40, 25 and 125 C (typical process), 16.0 to 16.3 uA (slow), 25.9 to 26.7 uA (fast); drift -16.7 and -39.2 MHz (typical), +2.0 and -63.7 MHz (slow process), -35.0 and -17.3 MHz (fast process). Tuning bench at the corners (b37582e's bench, 04:31 to 04:43 UTC): fast f_max_ghz 3.0739, overlap 32.9 %, swing 1.69 V, lock code 1; slow swing 0.90 V, gain at lock -576 MHz/V, start-up gain 1.51. This bench (05:29 to 05:43 UTC): hold_margin_v +0.117 V at typical (77 ppm/K) and -0.220 V at fast (code 1, supply_hold_v 0.013 V); at slow the start run with the tank derated 1.5 times never started (0.096 V peak-to-peak after 300 ns). | not taken. The sign-off corners pair wcs resistors with 125 C and bcs with -40 C, and a constant-gm current goes as 1/R^2, so without its temperature rise the tail spreads from 0.81 to 1.3 times typical over the corners. The fast corner keeps 4 MHz above the 3.07 GHz row, with no room for the drawn core, and the slow corner's gain would raise the filter resistors' jitter. At slow the oscillator no longer starts with the tank derated 1.5 times, and at fast the code chosen hot cannot reach 3.000 GHz cold. |
+| thick-oxide tail and reference diode (sg13_hv_pmos, 2, 4 and 8 times the width) | at slow (1.14 V) the diode leaves 0.235 V across the NMOS mirror; at 8 times the width the tail still carries 2 to 4 % less than the thin-oxide copy | not taken; the filter resistor was halved and its cap doubled instead |
+| varactor gate bias that follows the PMOS threshold | the gates would need +2.3 mV/K with the constant-gm tail (0.38 V over the range), which moves the C-V step out of the control window; with a near-zero-coefficient tail +0.46 mV/K removes the linear part and leaves about 21 MHz peak to peak at typical, with a different shape at each process | not taken |
+| fourth bank bit with the search on inner taps | halves the step between bands, which raises the worst-case margin from about 17 to about 30 MHz | not enough alone for 126 MHz |
+| slow centring loop: an auxiliary varactor whose well an integrator drives so that vctrl sits at the 0.55 V tap, reset to the tap while settle is high | an auxiliary pair of 65u (30 % of the main varactor) on the main gates spans 70 MHz over 0.2 to 0.9 V and lowers every band by 93 MHz at its mid-point; 130u spans 116 MHz and lowers them by 163 MHz | chosen as the next step |
+
+The centring loop is chosen because its range does not depend on the drift's shape, on the band placement or on the process, and because the tail keeps the constant-gm current that holds the swing over temperature and corners. The integrator is reset while settle is high, so the band search, the Kvco count and the transistor loop benches (which hold settle high) see a fixed auxiliary varactor. The loop's crossover must sit at least two decades under the main loop's 0.68 MHz. An integrator of about 2 uS into 100 pF with an auxiliary gain of 0.7 times Kvco puts it near 2 kHz, where its own noise reaches the phase near -143 dBc/Hz at 1 MHz (a calculation). To cover 126 MHz with margin the auxiliary varactor must span about 150 MHz, which needs about 150u a side, and the coil and bank must be rebalanced for the capacitance it adds. It is not built yet.
+
+The supply holds. A 5 % step of the supply moves the lock point by about 11 mV at typical, and supply_hold_v keeps 0.13 to 0.21 V to the window's edges (row supply_hold).
+
 ## Open points
 
-Start-up loop gain. The program reports gm/G = 3.99 at slow, but the bench measures 1.90 at slow (2.64 at typical and 3.12 at fast), worst at code 7. At slow and code 7 the bench finds (gmn + gmp)/2 = 10.7 mS and G = 5.6 mS, where the program has about 15.2 mS and 3.8 mS. The program takes gm at 3.04 mA with 0.1 V across the tail, but at the balanced point the tail is in triode and the pairs pass much less. G is higher because of the bias resistors, the divider loads and the smaller coil. Every transient at every corner starts and reaches full swing, but the plan's constraint (gm/G of at least 3 at slow) is not met, and no fix within the headroom was found.
+Start-up. The program reports gm/G = 3.99 at slow, but the balanced point that gm/G is read at has the tail in triode, so the bench's 1.68 at slow says little. The start run replaces it: with the tank's conductance derated 1.5 times, the swing reaches 90 % of its final value 2.3, 7.8 and 1.1 ns after a 20 mV kick at typical, slow and fast (runs of 23 December 2026, 05:17 to 05:29 UTC), and the row vco_startup_derated holds it under 50 ns.
 
-Temperature drift. With code and vctrl held, the frequency moves by +40 MHz at -40 C and -87 MHz at 125 C at typical (-83 and -88 MHz hot at slow and fast), against about 17 MHz of band margin in the plan (`benches/vco_tuning.py`, 22 December 05:10 to 05:17 UTC, with the tail's own reference). The first cut moved +47 and -86 MHz. The main cause is the tail current, which follows bias_cgm upward with temperature and raises the swing, and the pairs' and varactors' capacitance grows with the swing. An earlier revision (2.25 nH, 800u tail) with an ideal 20 uA bias drifted the other way, -32 MHz cold and +15 MHz hot, so a tail reference with a smaller temperature coefficient than bias_cgm's should cancel much of it. Until then, a code chosen at one end of the temperature range can run out of control range at the other, and the loop then relies on its loss-of-lock restart to choose again.
+Temperature. One calibration does not yet hold lock over -40 to 125 C (see Temperature).
 
 The crossings were run once on this design with the bench's previous version, which started every code from its operating point and measured after 100 ns, and so read 20 to 30 MHz low. Both meet the coverage and overlap rows:
 
@@ -174,7 +274,7 @@ The crossings were run once on this design with the bench's previous version, wh
 
 The high edge at fast and hot has the least margin (62 MHz), which the extracted core's extra capacitance will take from.
 
-Switch opening. With settle low the tail gate loses about 30 nA while the oscillator runs (at the 6.7 ps step), which is several times the model's DC gate tunnelling, and the frequency falls about 100 ppm/us after the opening at every corner. If it holds, the gate settles about 9 mV away, an estimated 3000 ppm, against the band margin of about 17 MHz (5700 ppm). The source has not been found. One candidate is charge pumped through the tail's gate-drain capacitance, which changes with the drain's swing over each cycle. A cascoded tail or a capacitor that holds vtail at twice the oscillation frequency would remove that path, and a thick-oxide tail would remove the tunnelling. The loop and cycles benches hold the switch closed, so they do not see it. At a 2 ps step the drift falls to -18.6 ppm/us at typical (see Control input leakage below), so most of it is the integration's residue, and the remainder of an estimated 600 ppm is still open.
+Switch opening. At a 2 ps step, with the filter resistor halved and its cap doubled, the frequency drifts -2.0, +0.6 and +9.7 ppm/us after the switch opens at typical, slow and fast, against -16.7, +0.7 and +20.4 ppm/us with the first filter (runs of 23 December 2026, 04:36 to 05:29 UTC). Over the filter's 30 us that is an estimated -60, +18 and +290 ppm, so fast still exceeds the 100 ppm that the opening should cost. The 6 ps lock run reads -48 to -55 ppm/us, most of it the integration's residue. The loop and cycles benches hold the switch closed, so they do not see this.
 
 Not run yet: the extracted core, and the crossings on the repaired core.
 
@@ -249,45 +349,43 @@ The bench exits non-zero when ngspice fails or prints an error, a result is miss
 
 ### Phase-noise results
 
-The figures come from benches/vco_noise.py at each corner, run one after another on 22 December (typical 06:04 to 06:08 UTC, slow 06:08 to 06:11 UTC, fast 06:11 to 06:15 UTC) while five or six other simulations shared the eight cores. They are estimates from the impulse sensitivity, the measured pushing and device noise, on the schematic.
+The figures come from benches/vco_noise.py at each corner on 23 December 2026 (slow and fast side by side from 04:24 to 04:27 UTC, typical from 04:28 to 04:32 UTC) with five to seven other ngspice runs on the machine. They are estimates from the impulse sensitivity, the measured pushing and device noise, on the schematic with the 2 um-finger tail filter cap, the 150 kOhm filter resistor and the local vctrl cap.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| pn_1mhz_dbc | -110.65 | -111.62 | -107.30 |
+| pn_1mhz_dbc | -111.95 | -111.83 | -110.09 |
 | freq_ghz | 3.0004 | 3.0005 | 3.0004 |
-| lock_code, lock_vctrl_v | 4, 0.5342 | 4, 0.5077 | 3, 0.4861 |
-| kvco_lock_mhz_per_v | -334.3 | -419.3 | -219.1 |
-| swing_v | 1.385 | 1.268 | 1.524 |
-| tail_pushing_mhz_per_ma | -90.08 | -49.73 | -138.76 |
-| isf_tail_pushing_mhz_per_ma | -87.28 | -48.51 | -141.72 |
-| gate_pushing_mhz_per_v | 171.5 | 212.7 | 110.5 |
-| tail_noise_pa_rthz | 35.05 | 31.76 | 40.17 |
-| pn_tail_path_dbc | -113.02 | -119.04 | -108.09 |
-| pn_gate_path_dbc | -121.65 | -117.94 | -126.96 |
-| drift_share_pct | 1.3 | 4.8 | 0.3 |
-| run_seconds | 218 | 211 | 206 |
+| lock_code, lock_vctrl_v | 4, 0.5325 | 4, 0.5069 | 3, 0.4828 |
+| kvco_lock_mhz_per_v | -334.9 | -419.2 | -219.5 |
+| swing_v | 1.386 | 1.267 | 1.528 |
+| tail_pushing_mhz_per_ma | -90.02 | -49.71 | -138.95 |
+| isf_tail_pushing_mhz_per_ma | -87.45 | -48.67 | -142.10 |
+| gate_pushing_mhz_per_v | 171.6 | 212.7 | 109.6 |
+| tail_noise_pa_rthz | 26.00 | 27.18 | 26.40 |
+| pn_tail_path_dbc | -115.62 | -120.40 | -111.72 |
+| pn_gate_path_dbc | -121.65 | -117.94 | -127.03 |
+| drift_share_pct | 1.5 | 4.8 | 0.1 |
+| run_seconds | 183 | 181 | 182 |
 
 | share (%) | typical | slow | fast |
 |---|---|---|---|
-| tail (XM1) | 32.28 | 15.45 | 31.38 |
-| XMC (tail filter cap) | 27.78 | 5.34 | 50.64 |
-| gate resistors | 8.61 | 24.27 | 1.41 |
-| NMOS pair | 8.25 | 12.91 | 3.39 |
-| PMOS pair | 8.06 | 18.35 | 3.52 |
-| coil | 6.43 | 13.16 | 2.23 |
-| varactors | 6.24 | 9.13 | 2.94 |
-| bias_cgm | 1.03 | 0.18 | 2.48 |
-| XRF | 0.79 | 0.17 | 1.88 |
-| bank resistors | 0.26 | 0.39 | 0.06 |
-| bank switches | 0.24 | 0.60 | 0.06 |
-| XMR, XMD, settle switch, bank inverters and caps, coupling caps | under 0.05 | under 0.05 | under 0.05 |
-| pairs' flicker (within the pairs' shares) | 0.53 | 0.74 | 0.33 |
+| tail (XM1) | 43.63 | 16.26 | 60.03 |
+| gate resistors | 11.64 | 25.55 | 2.64 |
+| NMOS pair | 11.09 | 13.47 | 6.45 |
+| PMOS pair | 11.03 | 19.33 | 6.67 |
+| coil | 8.73 | 13.85 | 4.24 |
+| varactors | 8.48 | 9.61 | 5.58 |
+| XMC (tail filter cap) | 2.88 | 0.57 | 8.62 |
+| bias_cgm | 1.30 | 0.18 | 4.00 |
+| XRF | 0.51 | 0.09 | 1.52 |
+| bank resistors | 0.35 | 0.41 | 0.11 |
+| bank switches | 0.33 | 0.64 | 0.11 |
+| XMR, XMD, settle switch, bank inverters and caps, coupling caps, local vctrl cap | under 0.05 | under 0.05 | under 0.05 |
+| pairs' flicker (within the pairs' shares) | 0.73 | 0.78 | 0.63 |
 
-Every corner meets the row, fast with the least margin (1.3 dB). At typical and fast the tail current's noise at 1 MHz dominates, about equally from XM1 itself and from its gate cap XMC, and fast has the largest tail pushing. At slow the tail pushing is small and the varactor gates lead, because Kvco is highest there.
+Every corner meets the row with 4.1 dB or more, and the aim of -109 dBc/Hz on the schematic, which leaves room for the drawn core, holds at every corner. The 20 um fingers of the first filter cap made 27.8 % of the noise at typical and 50.6 % at fast (runs of 22 December 06:04 to 06:15 UTC, -110.65, -111.62 and -107.30 dBc/Hz). With 2 um fingers the tail device itself leads at typical and fast, and the varactors' gate resistors at slow, where Kvco is highest.
 
-bias_cgm now reaches the phase at about -130 dBc/Hz at typical (-123 dBc/Hz at fast), where the review's hand figure for the first cut was -91 dBc/Hz, because the tail's gate is filtered near 5 kHz. XMR and XMD stay at 0.01 % or less for the same reason. XMC is the largest single part behind the tail. Its .noise is PSP's induced gate noise, which at 1 MHz gives its gate 4.8e-18 V^2/Hz at typical, as much as about 290 Ohm in series with its 102 pF. The model's own ac admittance shows only 22 Ohm there, but a hand estimate of the distributed channel resistance of its 20 um fingers in moderate inversion gives about 200 Ohm, so the noise is taken as the model gives it (an ac and .noise run of XMC alone at typical, 22 December 05:40 UTC). A gate cap with shorter fingers would cut this share.
-
-The kicks agree with the pushing. The mean of the tail node's kick sensitivity is within 4 % of the pushing from the test currents at every corner. A check run of the same bench at typical with 10 fC kicks (22 December, 05:59 to 06:03 UTC) gave -110.61 dBc/Hz, against -110.65 dBc/Hz with 20 fC in the typical run above, so the kicks are small enough.
+The kicks agree with the pushing. The mean of the tail node's kick sensitivity is within 3 % of the pushing from the test currents at every corner. A check run at typical with 10 fC kicks (22 December, 05:59 to 06:03 UTC, first filter cap) gave -110.61 dBc/Hz against -110.65 dBc/Hz with 20 fC, so the kicks are small enough.
 
 ## Design failures
 
@@ -301,19 +399,24 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | frequencies read 20 to 45 MHz low | each point started from the operating point and was measured 5 to 16 ns later, while the varactor gates, vctrl (5 kOhm source) and the tail's bias were still recovering from the start | gate bias 1.5 kOhm, vctrl source 59 Ohm, and one running transient for all codes with a 600 ns first step and steps of at most 0.1 V |
 | a dying oscillation gave a frequency | zero crossings alone were counted | the last quarter of each window must swing 0.2 V |
 | a stale tuning.json could outlive a failed run | the file was only written on success | the bench deletes it first |
-| program's start-up margin not seen | see Open points | none yet |
+| program's start-up margin not seen | gm/G was read at balance, where the tail is in triode | a start run with the tank derated 1.5 times replaces it |
 | control input loaded the loop filter with 9.2 pF behind 0.82 kOhm (peaking 4 to 5.5 dB) | the varactor gates sat on vctrl through 1.5 kOhm, so vctrl carried both 4 pF coupling caps | varactor well on vctrl and gates held at vss, 1.7 pF; R3 and C3 re-chosen; pump sense crossed at the top level |
 | frequency crept for about 1.7 us after start (370 ns time constant) and the tail's bias put phase noise near -91 dBc/Hz | the tail copied bias_cgm 110 times through a 0.7 MHz filter, and its gate charge returned slowly through that filter and bias_cgm's diode | own 400 uA reference, 300 kOhm and 100 pF gate filter, fast-settle switch driven by the diode |
 | tail gate 24 mV off its reference with the settle switch open | a thin-oxide MOS gate cap leaked about 40 nA across the 600 kOhm filter resistor then tried | thick-oxide gate cap and 300 kOhm; the tail's own gate leakage still moves the gate about 0.75 mV |
+| phase noise at fast -107.3 dBc/Hz, half of it from one capacitor | PSP's induced gate noise in the 20 um fingers of the tail filter's MOS cap | 2 um fingers, -110.1 dBc/Hz at fast |
+| the oscillator moved 1 to 3 MHz after the settle switch opened | the thin-oxide tail's gate tunnelling across the 300 kOhm filter resistor, times the tail's gate gain in oscillation | 150 kOhm and twice the cap, with the reference at 800 uA to keep the settling |
+| one calibration could not hold lock from -40 to 125 C | the oscillator moves about 126 MHz at held code and vctrl | not fixed; see Temperature |
+| about 10 mV at 6 GHz on vctrl | the varactors' current at twice the oscillation frequency returned through the control route | 1.0 pF local cap in vco_core, taken from C3 |
+| the loop's first tuning run read vctrl 60 mV below its preset | the new local cap's inner node was not preset and took its charge from vctrl | the loop bench presets it with the filter |
 
 ## Run times
 
 | run | wall time |
 |---|---|
-| vco_tuning, typical (repaired core, new figures, 4 to 6 other ngspice runs on the machine) | 11 min 36 s |
-| vco_tuning, slow (same) | 10 min 22 s |
-| vco_tuning, fast (same) | 10 min 31 s |
-| vco_noise, one corner (same load) | 3 min 26 s to 3 min 38 s |
+| vco_tuning with its decks side by side, one corner (three corners at once, 7 to 11 other ngspice runs on the machine, 23 December) | 11 min 41 s to 11 min 53 s |
+| vco_tuning, typical, with its decks side by side (load average 3.3 to 4.2) | 9 min 53 s |
+| vco_tuning, typical (repaired core, decks one after another, 4 to 6 other ngspice runs on the machine) | 11 min 36 s |
+| vco_noise, one corner (5 to 7 other ngspice runs, 23 December) | 3 min 1 s to 3 min 3 s |
 | vco_tuning, typical, first cut | 5 min 6 s |
 | vco_tuning, slow, first cut | 5 min 16 s |
 | vco_tuning, fast, first cut | 5 min 17 s |
