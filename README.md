@@ -18,7 +18,7 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 23 December 2026 between 04:24 and 06:50 UTC (run outside signoff with the same headers and netlists, one ngspice thread a run), with the 2 um-finger tail filter, the 150 kOhm filter resistor, the 800 uA tail reference and the oscillator's local vctrl cap. The spur, quadrature and crossing figures were not rerun with the new oscillator outside CI: the spur at typical (05:49 to 05:52 UTC) read -114.9 and -107.9 dBc, and the quadrature figures come from 30 mismatch samples a corner in the runs of 22 December 20:21 to 20:31 UTC, whose output path has not changed. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 23 December 2026 between 04:24 and 06:50 UTC (run outside signoff with the same headers and netlists, one ngspice thread a run), with the 2 um-finger tail filter, the 150 kOhm filter resistor, the 800 uA tail reference and the oscillator's local vctrl cap. The spur figures at slow and fast come from the CI clean-clone run of 23 December 2026 (commit 753092f, started 06:32 UTC), which printed the same figures as the runs outside signoff for every other row. The quadrature figures come from 30 mismatch samples a corner in the runs of 22 December 20:21 to 20:31 UTC, whose output path has not changed, and the crossings were not rerun with the new oscillator. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
@@ -26,8 +26,8 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.194 GHz | fast | met |
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 34.3 % | fast | met |
 | phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -110.1 dBc/Hz | fast | met (estimate) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -114.9 dBc | typical | met (estimate; slow and fast not rerun with the new oscillator) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.9 dBc | typical | met (estimate; slow and fast not rerun with the new oscillator) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.0 dBc | slow | met (estimate) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.2 dBc | fast | met (estimate) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 6.40 degrees | slow | missed, pending (quad2cmos, 30 samples a corner, runs of 22 December 20:21 to 20:31 UTC; typical 5.76, fast 4.78) |
 | divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
@@ -82,10 +82,10 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 75 minutes) |
+| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 60 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 93 minutes (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 81 minutes on an idle machine (`doc/notes/ci.md`).
 
 ## Layout of the project
 

@@ -97,3 +97,18 @@ No clean-clone run of `.ci/run` and no faults check was made with these changes,
 | whole run | about 77 minutes |
 
 The faults check is set by the model bench under the pump reference's fault and by the logic bench, both close to 9 minutes, so a slower staircase or a longer logic case would take it over 10 minutes.
+
+## With the oscillator's repairs and the benches side by side
+
+A clean-clone run of `.ci/run` on 23 December 2026 (commit 753092f, started 06:32 UTC, beside a copy of the shared folder, with an empty HOME and nothing else running on the machine) took 4877 s (81.3 minutes) of wall time and 295 CPU-minutes (`time`: real 81m17s, user 295m15s, sys 2m0s). It ended SIGNOFF OPEN with exit 0. The lock check passed, and every failed item of the spec check is on the pending list.
+
+| part | wall time |
+|---|---|
+| netlists, co-simulation image and `make test` (577 tests) | about 2 minutes, with 74 s for the tests |
+| spec check | 4269 s (71.2 minutes) |
+| faults check: the pump fault (model), the pump reference's resistor (model) and the lock window (logic), side by side | 530 s (8.8 minutes), 3 of 3 caught |
+
+The loop bench sets the spec check's length, and it starts late. signoff dispatches the runs in the order of the rows, eight at a time, and the loop's first row (model_agreement) comes after 103 corner runs of the tuning, noise, spur, quadrature, model and cycles benches. The loop therefore started about 11 minutes into the spec check. Its tuning took about 8 minutes, and its 1.8 us run 51.3 minutes at 1.710 s a simulated ns. The other benches took, at each corner under the early load, 16.5 to 16.8 minutes (vco_tuning, which runs up to four decks at once), 10.5 to 11 minutes (settle), 7.5 to 7.6 minutes (model) and 5.1 to 5.6 minutes (vco_noise).
+
+81.3 minutes leaves 3.7 minutes under the 85 that CI must stay within on an idle machine. The loop's late start costs about 11 minutes of that, so lighter corner benches ahead of it in the rows' order (the tuning bench's four decks at three corners, the 90 quadrature samples) would give the most room.
+

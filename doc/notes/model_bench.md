@@ -68,7 +68,25 @@ From the schematic with estimated wire loads. Runs of 22 December 2026 in /tmp/r
 | pn_1mhz_dbc | -110.7 | -111.6 | -107.3 |
 | wall time | 521 s | 511 s | 508 s |
 
-Shares of the spread-off jitter variance, in percent:
+With the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA reference and local vctrl cap, and the bench's runs side by side (runs of 23 December 2026, typical 06:03 to 06:07 UTC, slow and fast side by side 06:09 to 06:13 UTC, with two to nine other ngspice runs on the machine), the figures become:
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band, icp_code | 4, 6 | 4, 2 | 3, 12 |
+| kvco_lock_mhz_per_v (counted) | -336.6 (-311.3) | -428.9 (-385.5) | -194.6 (-223.2) |
+| bandwidth_mhz | 1.148 | 1.138 | 0.950 |
+| peaking_db | 1.06 | 0.99 | 1.33 |
+| third_pole_ratio | 8.6 | 7.8 | 11.5 |
+| jitter_off_ps | 0.875 | 1.428 | 0.660 |
+| jitter_on_ps | 0.889 | 1.434 | 0.680 |
+| triangle_error_ppm | 44.1 | 49.3 | 48.6 |
+| pn_1mhz_dbc | -111.95 | -111.83 | -110.09 |
+| jitter shares: pump, R1, R3, tail device, tail filter cap (%) | 38.5, 19.4, 13.2, 6.9, 0.5 | 58.5, 17.9, 12.3, 1.0, 0.04 | 14.6, 9.5, 6.3, 27.8, 4.0 |
+| wall time | 249 s | 240 s | 246 s |
+
+The loop figures barely move, because the filter's third pole keeps its capacitance and the oscillator's gain in lock is unchanged. Spread-off jitter at fast falls from 0.786 to 0.660 ps with the short-finger filter cap, and at slow it is still 1.428 ps against 1.5, set by the pump and the filter resistors.
+
+The table below is from the runs of 22 December. Shares of the spread-off jitter variance, in percent:
 
 | source | typical | slow | fast |
 |---|---|---|---|

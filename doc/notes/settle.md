@@ -66,6 +66,14 @@ These are schematic figures with estimated wire loads for the transistor blocks 
 | slow | 4, 53.3 MHz | 0.4883 V | -428.5 MHz/V | 0 | 1.512 pF, 0.831 kOhm | 174.5 ps | -702.4 ps | 41.50 (+41.50) | 6.37 (+6.37) |
 | fast | 3, 21.4 MHz | 0.4473 V | -190.1 MHz/V | 17 | 1.646 pF, 0.717 kOhm | 215.1 ps | -659.7 ps | 32.18 (+32.18) | 20.88 (+20.88) |
 
+With the oscillator's 150 kOhm and 200 pF tail filter, 800 uA reference and 1.0 pF local vctrl cap (C3 now 0.5 pF), the same bench printed these figures on 23 December 2026 (typical 06:03 to 06:12 UTC, slow and fast side by side 06:14 to 06:23 UTC, with three to nine other ngspice runs on the machine):
+
+| corner | band, margin | lock vctrl | gain | pump code | control input | phase_error_ps (signed) | freq_error_ppm (signed) | wall time |
+|---|---|---|---|---|---|---|---|---|
+| typical | 4, 44.9 MHz | 0.5090 V | -327.1 MHz/V | 5 | 2.638 pF, 0.296 kOhm | 36.10 (+36.10) | 12.08 (+12.08) | 505 s |
+| slow | 4, 53.6 MHz | 0.4872 V | -428.5 MHz/V | 0 | 2.613 pF, 0.277 kOhm | 41.56 (+41.56) | 6.41 (+6.41) | 525 s |
+| fast | 3, 21.2 MHz | 0.4450 V | -191.6 MHz/V | 17 | 2.542 pF, 0.298 kOhm | 32.37 (+32.37) | 20.81 (+20.81) | 534 s |
+
 Every corner meets both rows. The calibration's rule keeps the same bands as pll.LOCK: band 4 at typical and slow, and band 3 at fast. An earlier typical run of the same decks (19:41 to 19:51 UTC) printed the same figures. That run differed only in the names of the tap figures. Every run read the cell netlist build/cells.spice as it was built at 14:00 UTC, so it has the div23_cml schematic from before that cell's change at 19:58 UTC. The divider's delay only sets where the start is placed, and the start is measured (start_phase_error_ps), so the lock figures do not depend on that change.
 
 The error settles the same way at every corner. It crosses zero after 0.38 to 0.45 us and overshoots to between 100 and 111 ps at 0.66 to 0.72 us. It then decays through the zero at R1 C1. The slow corner is left with the most error at 2 us, because its pump code is clamped at 0 and its loop gain is about 8 % above nominal. The typical run in detail:

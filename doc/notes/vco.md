@@ -117,7 +117,7 @@ At the 6 ps step the trapezoidal rule's residue on the varactors' large charge s
 
 ### Temperature and supply holds
 
-Every temperature figure is read at lock_code and lock_vctrl_v of the corner's own sweep, interpolated linearly between the sweep points at each temperature. The drift therefore no longer carries a start-up creep. The tail current is the oscillator's supply current at that point. It holds the tail and its reference (about 0.4 mA of the 2.5 mA in the tail of commit b37582e), because the tail node is internal to spice/vco.spice and a probe cannot be placed there from the bench. drift_tail_mhz therefore overstates the tail's part by the reference's share. The split is also of first order, because it uses the tail pushing of the lock run, at the corner's own temperature, for the whole change.
+Every temperature figure is read at lock_code and lock_vctrl_v of the corner's own sweep, interpolated linearly between the sweep points at each temperature. The drift therefore no longer carries a start-up creep. The tail current is the oscillator's supply current at that point. It holds the tail and its reference (0.4 mA of 2.5 mA in commit b37582e, 0.8 mA of 2.9 mA since the reference doubled), because the tail node is internal to spice/vco.spice and a probe cannot be placed there from the bench. drift_tail_mhz therefore overstates the tail's part by the reference's share. The split is also of first order, because it uses the tail pushing of the lock run, at the corner's own temperature, for the whole change.
 
 For each hold figure the code is chosen at one temperature as the logic chooses it, which is the code whose band over 0.3 to 0.8 V holds 2.985 to 3.000 GHz with the larger margin (a tie keeps the lower code). The choice is made on frequencies, without the count's quantization. At the other temperature the same code's curve gives the vctrl for 2.985 GHz and for 3.000 GHz, and the figure is the smaller distance of the two from 0.3 V or 0.8 V, negative outside. A vctrl beyond the sweep is extrapolated along the end segment, which understates how far outside it lies, because the curves flatten toward both ends. A frequency that the code cannot reach, a distance of more than the window's width outside it, and a calibration that finds no code all read -0.500 V. The junction passes through 25 C on its way from one end to the other, so hold_margin_v takes the two holds at 25 C as well.
 
@@ -250,9 +250,9 @@ These options were evaluated on the schematic (study decks of 23 December 2026, 
 | option | figures | result |
 |---|---|---|
 | near-zero-coefficient tail: a constant-gm core of the tail's own whose resistor is 10 % rppd and 90 % rsil by value | core current 20.56, 20.03 and 20.67 uA at -40, 25 and 125 C (typical process), 16.0 to 16.3 uA (slow), 25.9 to 26.7 uA (fast); drift -16.7 and -39.2 MHz (typical), +2.0 and -63.7 MHz (slow process), -35.0 and -17.3 MHz (fast process). Tuning bench at the corners (b37582e's bench, 04:31 to 04:43 UTC): fast f_max_ghz 3.0739, overlap 32.9 %, swing 1.69 V, lock code 1; slow swing 0.90 V, gain at lock -576 MHz/V, start-up gain 1.51. This bench (05:29 to 05:43 UTC): hold_margin_v +0.117 V at typical (77 ppm/K) and -0.220 V at fast (code 1, supply_hold_v 0.013 V); at slow the start run with the tank derated 1.5 times never started (0.096 V peak-to-peak after 300 ns). | not taken. The sign-off corners pair wcs resistors with 125 C and bcs with -40 C, and a constant-gm current goes as 1/R^2, so without its temperature rise the tail spreads from 0.81 to 1.3 times typical over the corners. The fast corner keeps 4 MHz above the 3.07 GHz row, with no room for the drawn core, and the slow corner's gain would raise the filter resistors' jitter. At slow the oscillator no longer starts with the tank derated 1.5 times, and at fast the code chosen hot cannot reach 3.000 GHz cold. |
-| thick-oxide tail and reference diode (sg13_hv_pmos, 2, 4 and 8 times the width) | at slow (1.14 V) the diode leaves 0.235 V across the NMOS mirror; at 8 times the width the tail still carries 2 to 4 % less than the thin-oxide copy | not taken; the filter resistor was halved and its cap doubled instead |
-| varactor gate bias that follows the PMOS threshold | the gates would need +2.3 mV/K with the constant-gm tail (0.38 V over the range), which moves the C-V step out of the control window; with a near-zero-coefficient tail +0.46 mV/K removes the linear part and leaves about 21 MHz peak to peak at typical, with a different shape at each process | not taken |
-| fourth bank bit with the search on inner taps | halves the step between bands, which raises the worst-case margin from about 17 to about 30 MHz | not enough alone for 126 MHz |
+| thick-oxide tail and reference diode (sg13_hv_pmos, 2, 4 and 8 times the width) | at 4 times the width the diode leaves 0.235 V across the NMOS mirror at slow (1.14 V); at 8 times the width the oscillator's supply current still differs from the thin-oxide copy's by -4.5 to +2.8 % over the corners | not taken; the filter resistor was halved and its cap doubled instead |
+| varactor gate bias that follows the PMOS threshold | calculated from the drifts above and the gain at lock: the gates would need +2.3 mV/K with the constant-gm tail (0.38 V over the range), which moves the C-V step out of the control window; with a near-zero-coefficient tail +0.46 mV/K removes the linear part and leaves about 21 MHz peak to peak at typical, with a different shape at each process | not taken |
+| fourth bank bit with the search on inner taps | halves the step between bands, which raises the worst-case margin from about 17 to about 30 MHz (a calculation from the band widths and overlaps) | not enough alone for 126 MHz |
 | slow centring loop: an auxiliary varactor whose well an integrator drives so that vctrl sits at the 0.55 V tap, reset to the tap while settle is high | an auxiliary pair of 65u (30 % of the main varactor) on the main gates spans 70 MHz over 0.2 to 0.9 V and lowers every band by 93 MHz at its mid-point; 130u spans 116 MHz and lowers them by 163 MHz | chosen as the next step |
 
 The centring loop is chosen because its range does not depend on the drift's shape, on the band placement or on the process, and because the tail keeps the constant-gm current that holds the swing over temperature and corners. The integrator is reset while settle is high, so the band search, the Kvco count and the transistor loop benches (which hold settle high) see a fixed auxiliary varactor. The loop's crossover must sit at least two decades under the main loop's 0.68 MHz. An integrator of about 2 uS into 100 pF with an auxiliary gain of 0.7 times Kvco puts it near 2 kHz, where its own noise reaches the phase near -143 dBc/Hz at 1 MHz (a calculation). To cover 126 MHz with margin the auxiliary varactor must span about 150 MHz, which needs about 150u a side, and the coil and bank must be rebalanced for the capacitance it adds. It is not built yet.
