@@ -18,7 +18,7 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 23 December 2026 between 04:24 and 06:50 UTC (run outside signoff with the same headers and netlists, one ngspice thread a run), with the 2 um-finger tail filter, the 150 kOhm filter resistor, the 800 uA tail reference and the oscillator's local vctrl cap. The spur figures at slow and fast come from the CI clean-clone run of 23 December 2026 (commit 753092f, started 06:32 UTC), which printed the same figures as the runs outside signoff for every other row. The quadrature figures come from 30 mismatch samples a corner in the runs of 22 December 20:21 to 20:31 UTC, whose output path has not changed, and the crossings were not rerun with the new oscillator. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 23 December 2026 between 04:24 and 06:24 UTC (run outside signoff with the same headers and netlists, one ngspice thread a run), with the 2 um-finger tail filter, the 150 kOhm filter resistor, the 800 uA tail reference and the oscillator's local vctrl cap. The spur figures at slow and fast come from the CI clean-clone run of 23 December 2026 (commit 753092f, started 06:32 UTC), which printed the same figures as the runs outside signoff for every other row. The quadrature figures come from 30 mismatch samples a corner in the runs of 22 December 20:21 to 20:31 UTC, whose output path has not changed, and the crossings were not rerun with the new oscillator. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
