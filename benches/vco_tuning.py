@@ -723,6 +723,7 @@ def temperature_figures(curves, currents, code, control, tail_pushing):
         hertz = {temperature: tuning.at_control(curves[temperature], code, control) for temperature in DRIFT_TEMPS}
         drawn = {temperature: tuning.at_control(currents[temperature], code, control) for temperature in DRIFT_TEMPS}
         figures = {f"tail_a_{temperature}": drawn[temperature] for temperature in DRIFT_TEMPS}
+        figures["held_hz"] = hertz
         figures["tail_tc_ppm_per_k"] = tuning.endpoint_tc_ppm(drawn[-40], drawn[125], drawn[25], -40, 125)
         for end, temperature in (("cold", -40), ("hot", 125)):
             drift = hertz[temperature] - hertz[25]
@@ -903,7 +904,6 @@ def main():
                                       {key: value[1] for key, value in tables.items()},
                                       lock_code, lock_control, locked["tail_pushing_hz_per_a"])
     supply_hold = supply_figures(curves, lock_code, lock_control, supply, locked["supply_pushing_hz_per_v"])
-    drift = {key: tuning.at_control(tables[key][0], lock_code, lock_control) for key in DRIFT_TEMPS}
     run_seconds = time.monotonic() - started
 
     # Keep the curves
@@ -916,8 +916,9 @@ def main():
                               "supply_a": {str(code): value[1][code] for code in sorted(value[1])}}
                    for key, value in tables.items()},
         "lock": {"code": lock_code, "vctrl_v": lock_control, "gain_hz_per_v": lock_gain},
-        "drift_hz": {str(key): value for key, value in drift.items()},
-        "temperature": temperature, "supply_hold": supply_hold,
+        "drift_hz": {str(key): value for key, value in temperature["held_hz"].items()},
+        "temperature": {key: value for key, value in temperature.items() if key != "held_hz"},
+        "supply_hold": supply_hold,
         "startup_gain": {str(code): value for code, value in gains.items()},
         "start_run": {"code": worst_code, "tank_s": tank, "tank_f": capacitance, "length_m": length, "ratio": ratio,
                       "seconds": start_seconds, "swing_v": start_swing},

@@ -127,14 +127,9 @@ def lock_point(curves, target):
     The tuning curve of the chosen code must be monotonic. Returns (code, control, gain in Hz/V).
     """
     table = _check_table(curves)
-    best = None
-    for code, (control, hertz) in table.items():
-        margin = min(target - hertz.min(), hertz.max() - target)
-        if margin >= 0 and (best is None or margin > best[1]):
-            best = (code, margin)
-    if best is None:
+    code, margin = calibration_code(curves, target, target)
+    if margin < 0:
         raise TuningError(f"no code reaches {target:g} Hz")
-    code = best[0]
     control, hertz = table[code]
     slopes = np.diff(hertz)
     if not (np.all(slopes > 0) or np.all(slopes < 0)):
