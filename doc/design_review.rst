@@ -219,8 +219,11 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        corners. A near-zero-coefficient tail (a core of its own with rsil) cut the drift to 35 to 66 MHz
        peak to peak but left the fast corner 4 MHz above 3.07 GHz and the slow corner at 0.9 V of swing,
        so it was not taken. The slow centring loop (an auxiliary varactor on an integrator that holds
-       vctrl at the 0.55 V tap, reset while settle is high) is the chosen next step. Rejected options
-       and their figures are in ``doc/notes/vco.md``.
+       vctrl at the 0.55 V tap, reset while settle is high) is built on the branch centring-loop and
+       not merged: with the 440u tail the slow corner no longer starts with its tank derated, and with
+       a 572u tail hold_margin_v is +0.009, -0.015 and -0.500 V at typical, slow and fast but the settle
+       bench at slow misses lock_corner_phase (59.97 ps). Rejected options and their figures are in
+       ``doc/notes/vco.md``.
      - ``vco_tuning`` ``hold_margin_v`` (row ``temperature_hold``, pending) and the drift split at
        every corner; ``logic`` cases ``cold_to_hot`` and ``hot_to_cold`` (listed misses).
    * - R30

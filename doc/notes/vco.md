@@ -255,9 +255,20 @@ These options were evaluated on the schematic (study decks of 23 December 2026, 
 | fourth bank bit with the search on inner taps | halves the step between bands, which raises the worst-case margin from about 17 to about 30 MHz (a calculation from the band widths and overlaps) | not enough alone for 126 MHz |
 | slow centring loop: an auxiliary varactor whose well an integrator drives so that vctrl sits at the 0.55 V tap, reset to the tap while settle is high | an auxiliary pair of 65u (30 % of the main varactor) on the main gates spans 70 MHz over 0.2 to 0.9 V and lowers every band by 93 MHz at its mid-point; 130u spans 116 MHz and lowers them by 163 MHz | chosen as the next step |
 
-The centring loop is chosen because its range does not depend on the drift's shape, on the band placement or on the process, and because the tail keeps the constant-gm current that holds the swing over temperature and corners. The integrator is reset while settle is high, so the band search, the Kvco count and the transistor loop benches (which hold settle high) see a fixed auxiliary varactor. The loop's crossover must sit at least two decades under the main loop's 0.68 MHz. An integrator of about 2 uS into 100 pF with an auxiliary gain of 0.7 times Kvco puts it near 2 kHz, where its own noise reaches the phase near -143 dBc/Hz at 1 MHz (a calculation). To cover 126 MHz with margin the auxiliary varactor must span about 150 MHz, which needs about 150u a side, and the coil and bank must be rebalanced for the capacitance it adds. It is not built yet.
+The centring loop is chosen because its range does not depend on the drift's shape, on the band placement or on the process, and because the tail keeps the constant-gm current that holds the swing over temperature and corners. The integrator is reset while settle is high, so the band search, the Kvco count and the transistor loop benches (which hold settle high) see a fixed auxiliary varactor. The loop's crossover must sit at least two decades under the main loop's 0.68 MHz. An integrator of about 2 uS into 100 pF with an auxiliary gain of 0.7 times Kvco puts it near 2 kHz, where its own noise reaches the phase near -143 dBc/Hz at 1 MHz (a calculation). To cover 126 MHz with margin the auxiliary varactor must span about 150 MHz, which needs about 150u a side, and the coil and bank must be rebalanced for the capacitance it adds. It is built on the branch centring-loop and not merged yet (next section).
 
 The supply holds. A 5 % step of the supply moves the lock point by about 11 mV at typical, and supply_hold_v keeps 0.13 to 0.21 V to the window's edges (row supply_hold).
+
+### Centring loop on the branch centring-loop
+
+The centring loop is built on the branch centring-loop: a centring varactor pair (200u/0.3u a side on the main varactors' gates, well on vcen), a Gm-C integrator (cells/centring.sch, with its bench benches/centring.py) that holds vctrl at the 0.55 V tap and is reset to 0.40 V while settle is high, a 2.10 nH coil, the tuning bench's holds with the integrator acting, and the time model and logic bench with a centring record. It is not on main, because each cut so far breaks a row that main meets. All figures below are from the schematic, in runs outside signoff on 23 December 2026.
+
+| cut | change | hold_margin_v (typical, slow, fast) | what breaks |
+|---|---|---|---|
+| first (attempt 2) | centring pair, 440u tail | +0.038 V at typical, fast -0.500 V (tuning runs of 11:46 to 12:50 UTC) | at slow the oscillator does not start with the tank derated 1.5 times (gm/G 1.44 against 1.68), so vco_startup_derated fails |
+| second (attempt 3) | tail 30 % wider (572u), integrator output copies 0.7u/4u | +0.009, -0.015 and -0.500 V (tuning runs of 15:30 to 16:26 UTC); derated start 2.3, 13.3 and 1.1 ns; phase noise -111.61, -110.82 and -110.73 dBc/Hz (estimate, 16:31 to 16:36 UTC); model jitter spread off 0.785, 1.212 and 0.616 ps | the settle bench at slow reads 59.97 ps against the 50 ps of lock_corner_phase (run of 16:41 to 16:52 UTC; typical 36.25 ps and fast 35.05 ps, 17:27 to 17:40 UTC) |
+
+In the second cut the settle bench's calibration at slow chooses band 4 with vctrl at 0.379 V, 144 mV under the preset tap, against band 4 at 0.487 V on main. The larger swing flattens the tuning curves above about 0.6 V, so the rule (the band whose 6/24 and 16/24 taps hold 2.985 to 3.000 GHz with the larger margin) prefers low lock points, and bands 3 and 4 at slow are within 6 MHz of each other in that margin (25.2 against 30.8 MHz). The loop then has more to acquire from the preset, overshoots to 117 ps and is left at 60 ps after 2 us. A uniform shift of the bands by -0.5 % would move slow to band 3 at 0.494 V but leave fast with 4.7 MHz of calibration margin (a calculation on the settle bench's own curves), so no placement of the bands serves all three corners. A tail 20 % wider instead of 30 % (23.1 ns derated start at slow in a study deck) keeps less swing, but the settle bench still reads 57.99 ps at slow (band 4 at 0.407 V), 44.38 ps at typical and 30.38 ps at fast (runs of 17:34 to 17:45 UTC), so the tail current alone does not decide it. The next cut must give the calibration a lock point near the preset at slow, for example by counting the band's margin on taps around the preset (the loop issue's Kvco work touches the same rule) or by a centring pair that leaves the curves' upper half steeper.
 
 ## Open points
 
