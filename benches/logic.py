@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Logic bench"""
 import argparse
+import ast
 import os
+import re
 import shutil
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,6 +18,10 @@ from checks import BenchError, read_records, tally  # noqa: E402
 
 TOP = "logic_tb"
 TEST_MODULE = "test_ctrl"
+
+# Each case runs in a simulator of its own, so that no case inherits another's state and its figures do not
+# depend on the order; four run side by side, one Icarus process each
+WORKERS = 4
 
 
 def sources(rtl):
@@ -43,7 +50,43 @@ def test_results(path):
     return names, failed
 
 
-def run(rtl, folder, tests=None):
+def case_names(module=TESTBENCH / f"{TEST_MODULE}.py"):
+    """Names of the functions in the test module that carry @cocotb.test(), in the file's order."""
+    tree = ast.parse(Path(module).read_text())
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            for decorator in node.decorator_list:
+                target = decorator.func if isinstance(decorator, ast.Call) else decorator
+                if ast.unparse(target) == "cocotb.test":
+                    names.append(node.name)
+    if not names:
+        raise BenchError(f"{module}: no cocotb test")
+    return names
+
+
+def run_case(build, folder, name):
+    """One case in a simulator of its own, in its own folder: its records, names run and names failed."""
+    from cocotb_tools.runner import get_runner
+
+    case = folder / "cases" / name
+    shutil.rmtree(case, ignore_errors=True)
+    case.mkdir(parents=True)
+    records, results = case / "cases.jsonl", case / "results.xml"
+    environment = {"LOGIC_RECORDS": str(records), "PYTHONPATH": str(TESTBENCH)}
+    try:
+        get_runner("icarus").test(hdl_toplevel=TOP, hdl_toplevel_lang="verilog", test_module=TEST_MODULE,
+                                  test_dir=case, build_dir=build, results_xml=str(results), extra_env=environment,
+                                  test_filter=rf"\.{re.escape(name)}$", log_file=case / "sim.log")
+    except SystemExit as error:
+        raise BenchError(f"{name}: the simulation did not finish (see {case / 'sim.log'})") from error
+    names, failed = test_results(results)
+    if names != [name]:
+        raise BenchError(f"{results}: ran {names} for the case {name}")
+    return (read_records(records) if records.is_file() else []), names, failed
+
+
+def run(rtl, folder, tests=None, workers=WORKERS):
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -53,10 +96,9 @@ def run(rtl, folder, tests=None):
         raise BenchError("iverilog is not installed")
     files = sources(rtl)
     folder.mkdir(parents=True, exist_ok=True)
-    records = folder / "cases.jsonl"
-    records.unlink(missing_ok=True)
-    results = folder / "results.xml"
-    results.unlink(missing_ok=True)
+    known = case_names()
+    if unknown := [name for name in tests or [] if name not in known]:
+        raise BenchError(f"no case named {unknown[0]}")
 
     # Build
     runner = get_runner("icarus")
@@ -68,15 +110,16 @@ def run(rtl, folder, tests=None):
     except Exception as error:
         raise BenchError(f"the RTL does not compile: {error}") from error
 
-    # Simulate
-    environment = {"LOGIC_RECORDS": str(records), "PYTHONPATH": str(TESTBENCH)}
-    try:
-        runner.test(hdl_toplevel=TOP, test_module=TEST_MODULE, test_dir=TESTBENCH, build_dir=folder / "sim",
-                    results_xml=str(results), extra_env=environment, testcase=tests, log_file=folder / "sim.log")
-    except SystemExit as error:
-        raise BenchError(f"the simulation did not finish (see {folder / 'sim.log'})") from error
-    names, failed = test_results(results)
-    return read_records(records), names, failed
+    # Simulate each case on its own, side by side; the results are gathered in the test module's order
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        futures = [pool.submit(run_case, folder / "sim", folder, name) for name in tests or known]
+    records, names, failed = [], [], []
+    for future in futures:
+        case_records, case_names_run, case_failed = future.result()
+        records += case_records
+        names += case_names_run
+        failed += case_failed
+    return records, names, failed
 
 
 def main():

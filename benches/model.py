@@ -31,6 +31,10 @@ TAP_FRACTIONS = [6 / 24, 9 / 24, 11 / 24, 13 / 24, 16 / 24]
 # Tuning levels as supply fractions: the five taps, and 0.5 and 0.6 V either side of the lock point
 LEVEL_FRACTIONS = [6 / 24, 9 / 24, 10 / 24, 11 / 24, 12 / 24, 13 / 24, 16 / 24]
 CODES = range(8)
+
+# The staircase is cut in two transients of four codes each, run side by side; each starts up on its first
+# code as the whole staircase does on code 0
+STAIRCASES = (range(0, 4), range(4, 8))
 LOAD_HERTZ = 1e6
 
 # Pump: currents held at this vcp, noise read at two offsets for white level and flicker corner
@@ -63,8 +67,9 @@ SETTLE_OPEN_PPM = -3000.0
 SETTLE_OPEN_TAU_S = 32e-6
 PRESET_SOURCE_OHM = 4e3
 
-# Independent runs side by side, one ngspice thread each
-WORKERS = 3
+# Independent runs side by side, one ngspice thread each: the two staircases, the oscillator's noise bench,
+# and the filter and pump beside them
+WORKERS = 5
 
 FIGURE = re.compile(r"^([A-Za-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 
@@ -428,27 +433,29 @@ def parse_ratios(text, cycles):
 
 # Oscillator
 
-def tuning_steps(supply):
-    """Code and control staircases that visit every code at every level in one transient."""
+def tuning_steps(supply, codes=CODES):
+    """Code and control staircases that visit every level of each code in one transient."""
     levels = [fraction * supply for fraction in LEVEL_FRACTIONS]
-    steps = [(code, level) for code in CODES for level in (levels if code % 2 == 0 else levels[::-1])]
+    steps = [(code, level) for code in codes for level in (levels if code % 2 == 0 else levels[::-1])]
     sources = {"tune": vco_tuning.staircase([level for _, level in steps])}
     for bit in range(3):
         sources[f"codeb{bit}"] = vco_tuning.staircase([supply * (1 - ((code >> bit) & 1)) for code, _ in steps])
     return steps, sources
 
 
-def tuning_curves(folder, common, supply):
-    steps, sources = tuning_steps(supply)
+def tuning_curves(folder, common, supply, codes=CODES, name="sweep"):
+    """Frequency against control level for each of the codes, from one staircase transient."""
+    steps, sources = tuning_steps(supply, codes)
     ends = vco_tuning.segment_ends(len(steps))
     points = vco_tuning.SWEEP.format(temperature="", step=vco_tuning.STEP, stop=f"{ends[-1]:.5g}",
-                                     start=f"{vco_tuning.FIRST - vco_tuning.WINDOW - 1e-9:.5g}", name="sweep.txt")
-    log(f"tuning staircase: {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient")
+                                     start=f"{vco_tuning.FIRST - vco_tuning.WINDOW - 1e-9:.5g}", name=f"{name}.txt")
+    log(f"tuning staircase {name}: codes {codes[0]} to {codes[-1]}, {len(steps)} steps in one "
+        f"{ends[-1] * 1e9:.0f} ns transient")
     deck = vco_tuning.BENCH.format(points=points, **sources, **vco_tuning.STEADY, **vco_tuning.PLAIN, **common)
-    seconds = vco_tuning.run_deck(folder, "tuning.cir", deck, ["sweep.txt"])
-    log(f"tuning staircase took {seconds:.0f} s")
+    seconds = vco_tuning.run_deck(folder, f"{name}.cir", deck, [f"{name}.txt"])
+    log(f"tuning staircase {name} took {seconds:.0f} s")
     curves = {}
-    for (code, level), (hertz, *_) in zip(steps, vco_tuning.read_windows(folder / "sweep.txt", supply, ends)):
+    for (code, level), (hertz, *_) in zip(steps, vco_tuning.read_windows(folder / f"{name}.txt", supply, ends)):
         curves.setdefault(code, []).append((level, hertz))
     return {code: sorted(points) for code, points in curves.items()}
 
@@ -563,7 +570,9 @@ def main():
     # A pump that sinks on UP stops every run, because the loop then has no lock to take figures from, so
     # nothing more is queued until its currents are in.
     with ThreadPoolExecutor(WORKERS) as pool:
-        long_runs = [pool.submit(tuning_curves, folder, common, supply), pool.submit(timed_oscillator_noise, folder)]
+        long_runs = [pool.submit(timed_oscillator_noise, folder)]
+        long_runs += [pool.submit(tuning_curves, folder, common, supply, codes, f"sweep{part}")
+                      for part, codes in enumerate(STAIRCASES)]
         try:
             (filter_values_, _), (up, down) = gather(pool, [pool.submit(measure_filter, header, netlist, folder),
                                                             pool.submit(pump_currents, header, netlist, folder, supply)])
@@ -578,7 +587,10 @@ def main():
         reset_s, ratios = gather(pool, [pool.submit(reset_pulse, folder, header, netlist, supply),
                                         pool.submit(modulator_ratios, folder)])
         log(f"detector reset pulse {reset_s * 1e12:.1f} ps")
-        curves, oscillator = gather(pool, long_runs)
+        oscillator, *parts = gather(pool, long_runs)
+    curves = {code: points for part in parts for code, points in part.items()}
+    if sorted(curves) != list(CODES):
+        raise BenchError(f"the staircases gave codes {sorted(curves)}")
     bands = [{"band": code, "vctrl": [level for level, _ in curves[code]],
               "freq_hz": [hertz for _, hertz in curves[code]]} for code in CODES]
 

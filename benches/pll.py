@@ -34,9 +34,11 @@ STAND_IN = {
     "outdiv": "outdiv_behav", "spread_mod_cosim": "spread_mod_behav",
 }
 
-# Lock state of each corner: bank code, pump code and a first guess of the control voltage
+# Lock state of each corner: bank code, pump code and a first guess of the filter's preset level. At typical
+# it is the preset that held 3.000 GHz within 2 ppm in the loop bench's tuning of 23 December 2026 (0.5451 V,
+# with vctrl's mean 3 mV under it), so that the first round of tuning runs lands inside its tolerance
 LOCK = {
-    "typical": {"band": 4, "icp": 16, "vctrl": 0.547},
+    "typical": {"band": 4, "icp": 16, "vctrl": 0.5451},
     "slow": {"band": 4, "icp": 16, "vctrl": 0.521},
     "fast": {"band": 3, "icp": 16, "vctrl": 0.504},
 }

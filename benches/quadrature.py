@@ -16,7 +16,9 @@ TANK_COMMON = 0.6
 TANK_AMPLITUDE = 0.4
 SETTLE = 8e-9
 STOP = 20e-9
-STEP = 1 / (200 * TANK_HZ)
+# 100 steps a tank period: against 200, four mismatch samples at typical moved by 0.002 degrees or less and ran
+# in half the time (23 December 2026)
+STEP = 1 / (100 * TANK_HZ)
 WAVES = ("ck", "dqs")
 
 DECK = """* quadrature bench at {corner}

@@ -219,8 +219,8 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        corners. A near-zero-coefficient tail (a core of its own with rsil) cut the drift to 35 to 66 MHz
        peak to peak but left the fast corner 4 MHz above 3.07 GHz and the slow corner at 0.9 V of swing,
        so it was not taken. The slow centring loop (an auxiliary varactor on an integrator that holds
-       vctrl at the 0.55 V tap, reset while settle is high) is built on the branch centring-loop and
-       not merged: with the 440u tail the slow corner no longer starts with its tank derated, and with
+       vctrl at the 0.55 V tap, reset while settle is high) was built on a side branch
+       (centring-loop, not kept in this repository) and not merged: with the 440u tail the slow corner no longer starts with its tank derated, and with
        a 572u tail hold_margin_v is +0.009, -0.015 and -0.500 V at typical, slow and fast but the settle
        bench at slow misses lock_corner_phase (59.97 ps). Rejected options and their figures are in
        ``doc/notes/vco.md``.
@@ -259,5 +259,9 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - serious
      - The loop and cycles benches' tuning runs go three at a time, the model bench runs its
        independent decks side by side, and the swapped-pump fault is aimed at the model bench, which
-       reads the pump's sense in its first half minute.
+       reads the pump's sense in its first half minute. Then, after a clean-clone run of 105.8 minutes:
+       every bench but the loop runs its simulators at nice 10 so that the loop keeps its cores, the
+       loop's first guess at typical lands its first round of tuning runs inside tolerance, the model
+       bench's staircase runs as two transients side by side, the logic bench runs each case in a
+       simulator of its own, four at a time, and the quadrature samples take a 3.33 ps step.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

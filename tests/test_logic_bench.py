@@ -119,3 +119,21 @@ def test_compile_error_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert "compile" in result.stderr
     assert "failures =" not in result.stdout
+
+
+def test_case_names_are_the_decorated_cases_in_order():
+    print("two cocotb cases among a helper and a plain function; a module with none fails")
+    sys.path.insert(0, str(ROOT / "benches"))
+    import logic
+    assert logic.case_names(CASES / "logic_case_names.py") == ["first", "second"]
+    with pytest.raises(BenchError):
+        logic.case_names(CASES / "logic_no_cases.py")
+    assert "cold_to_hot" in logic.case_names() and "hold" not in logic.case_names()
+
+
+def test_unknown_case_fails(tmp_path):
+    print("a case name that the test module does not hold")
+    result = run_bench("--test", "no_such_case", tmp_path=tmp_path)
+    assert result.returncode != 0
+    assert "no_such_case" in result.stderr
+    assert "failures =" not in result.stdout

@@ -88,9 +88,11 @@ def test_side_by_side_keeps_the_order_of_its_calls():
             running[0] -= 1
         return value
 
-    results = model.side_by_side([(job, 0.2, "sweep"), (job, 0.05, "filter"), (job, 0.1, "pump"), (job, 0.01, "detector")])
-    assert results == ["sweep", "filter", "pump", "detector"]
-    assert most[0] == model.WORKERS
+    calls = [(job, 0.2, "sweep0"), (job, 0.15, "sweep1"), (job, 0.05, "filter"), (job, 0.1, "pump"),
+             (job, 0.01, "detector"), (job, 0.12, "noise")]
+    results = model.side_by_side(calls)
+    assert results == ["sweep0", "sweep1", "filter", "pump", "detector", "noise"]
+    assert most[0] == model.WORKERS == 5
 
 
 def test_side_by_side_raises_once_every_call_has_ended():
@@ -111,7 +113,7 @@ def test_side_by_side_raises_once_every_call_has_ended():
 
 
 def test_reversed_pump_stops_the_long_runs(monkeypatch, tmp_path, capsys):
-    print("a reversed pump prints its polarity and no loop figures, and ends the sweep and noise runs")
+    print("a reversed pump prints its polarity and no loop figures, and ends both staircases and the noise run")
     header = tmp_path / "header.spice"
     header.write_text(".lib models mos_tt\n.temp 25\n.param vdd=1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
@@ -131,7 +133,7 @@ def test_reversed_pump_stops_the_long_runs(monkeypatch, tmp_path, capsys):
     started = time.monotonic()
     assert model.main() == 0
     assert time.monotonic() - started < 20
-    assert sorted(ended) == [-15, -15]
+    assert sorted(ended) == [-15, -15, -15]
     assert model.read_figures(capsys.readouterr().out) == {"pump_polarity": -1}
 
 
@@ -156,3 +158,16 @@ def test_gather_keeps_order():
     with model.ThreadPoolExecutor(model.WORKERS) as pool:
         futures = [pool.submit(time.sleep, 0.1), pool.submit(lambda: "pump"), pool.submit(lambda: "filter")]
         assert model.gather(pool, futures) == [None, "pump", "filter"]
+
+
+def test_staircases_cover_every_code_once():
+    print("the two staircases hold codes 0 to 3 and 4 to 7, each level of a code once, serpentine")
+    assert [code for part in model.STAIRCASES for code in part] == list(model.CODES)
+    steps, sources = model.tuning_steps(1.2, model.STAIRCASES[1])
+    assert [code for code, _ in steps[::len(model.LEVEL_FRACTIONS)]] == [4, 5, 6, 7]
+    levels = [level for _, level in steps[:2 * len(model.LEVEL_FRACTIONS)]]
+    assert levels[:7] == sorted(levels[:7]) and levels[7:] == sorted(levels[7:], reverse=True)
+    assert sorted(sources) == ["codeb0", "codeb1", "codeb2", "tune"]
+    # code 4 is 100 in binary: bit 2 set, so its switch level is low; code 5 sets bit 0 too
+    assert sources["codeb2"].startswith("pwl(0 0 ")
+    assert sources["codeb0"].startswith("pwl(0 1.2 ")

@@ -1,0 +1,5 @@
+"""A test module with no cocotb case"""
+
+
+async def helper(dut):
+    pass

@@ -33,11 +33,11 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 8.75 mW | typical | met |
 | lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 24.7 ps, 28.5 ppm | typical | met (1.8 us run) |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.428 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.434 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.950 to 1.148 MHz | fast, typical | met (model) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.390 ps | slow | met (model estimate; reference and output path at their budget shares, not measured; model bench runs of 23 December 2026, 22:16 to 22:22 UTC) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.396 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.064 to 1.165 MHz | fast, slow | met (model, runs as above) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.25 dB | fast | met (model, runs as above) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.9 ppm | slow | met (model, runs as above) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 21.1 % | typical | missed, pending (the gain now comes from the tuning line through runs 20 mV apart; `doc/notes/loop.md`) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.6 ps, 20.8 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 21, 0 | | met (three listed misses in `doc/notes/logic.md`) |
@@ -47,7 +47,7 @@ The project adds three rows of its own on the tuning bench, at every corner:
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (typical -0.419, slow -0.113; the centring loop on the branch centring-loop gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
+| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (typical -0.419, slow -0.113; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.133 V | fast | met |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 7.8 ns | slow | met |
 

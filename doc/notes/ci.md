@@ -112,3 +112,19 @@ The loop bench sets the spec check's length, and it starts late. signoff dispatc
 
 81.3 minutes leaves 3.7 minutes under the 85 that CI must stay within on an idle machine. The loop's late start costs about 11 minutes of that, so lighter corner benches ahead of it in the rows' order (the tuning bench's four decks at three corners, the 90 quadrature samples) would give the most room.
 
+
+## The run of e23fb7a, and what was cut after it
+
+A clean-clone run of `.ci/run` on 23 December 2026 (commit e23fb7a, started 17:45:50 UTC, with an empty HOME and nothing beside the clone, so the lock check read "not applicable"; both limits files were compared with the lock by hand and are equal) took 6347 s (105.8 minutes) of wall time and 358 CPU-minutes (`time`: real 105m47s, user 357m52s). It ended SIGNOFF OPEN with exit 0: the spec check passed 23 of 29 items in 5675 s, every failed item on the pending list, and the faults check caught 3 of 3 in 593 s. The loop bench's 1.8 us run ran at 2.383 CPU seconds a simulated ns, against 1.710 in the run of 753092f, on the same loop code, and printed the same figures (24.66 ps, 28.51 ppm, step mismatch 21.07 %). It started about 13 minutes into the spec check. The cause of the slower loop was not found; the CPU time of the same deck rises with the other runs on the machine (a 50 ns slice read 90.8 s alone and 107.9 s beside two other ngspice runs, 23 December 21:53 UTC), and the corner benches beside it run several ngspice each while signoff counts one core a bench.
+
+Cut after it, none of which changes a loop figure:
+
+| part | change | measured |
+|---|---|---|
+| every bench but the loop (signoff/taffrail.toml) | runs under `nice -n 10`, so that the loop's simulators keep their cores while the corner, model, settle and cycles benches share the machine | no figure changes with priority |
+| loop and cycles benches' first guess at typical (benches/pll.py LOCK) | 0.5451 V instead of 0.547 V, the preset that held 3.000 GHz within 2 ppm in the loop's tuning of 21:50 UTC | the first round's middle run read -14 ppm, inside the 50 ppm tolerance, so the second round is gone: 250 s for the whole start state beside three model benches (22:19 to 22:23 UTC) against 310 s alone with two rounds (21:49 to 21:54 UTC); pump code 4 from -336.1 MHz/V as before |
+| quadrature samples (benches/quadrature.py) | 3.33 ps step instead of 1.67 ps | 6 to 9 s a sample instead of 13 to 17 s; the phase error moved by 0.002 degrees or less (`doc/notes/output.md`) |
+| logic bench (benches/logic.py) | one simulator a case, four side by side | 191 s instead of 538 s; failures 0, cases 21, three listed misses (`doc/notes/logic.md`) |
+| model bench (benches/model.py) | the tuning staircase as two transients of four codes side by side | 230 to 239 s each with up to 18 threads on the machine, against 301 s for one transient with 10; figures in `doc/notes/model_bench.md` |
+
+The faults check reruns the model bench at every corner under the pump reference's fault, two corners at a time, so the staircase's cut shortens it by about two of the old staircase's minutes where cores are free. The loop bench's 1.8 us run itself is unchanged: at about 1.7 CPU seconds a simulated ns alone (3.49 Newton iterations a step, 152 steps a ns, 90 % of the time in the devices' evaluation, 2954 equations) it takes about 51 minutes, and `.option bypass=1` gave the same iteration count and time (50 ns slices of 21:53 UTC).

@@ -204,7 +204,7 @@ Runs of 22 December 2026, UTC, on this machine with other jobs running: tests/te
 
 ## Logic bench
 
-benches/logic.py builds rtl/*.sv with benches/logic_tb/logic_tb.sv in Icarus and runs the cocotb cases in benches/logic_tb/test_ctrl.py. The reference is a clock of exactly 8 ns. Each reference cycle the testbench reads band, icp, tap, preset and settle, advances the time model (TimeDomain) with the case's fit and drives the fdiv edges that it returns, with p read after each edge. The bench prints failures, cases, listed_misses and unknown_outputs. It exits non-zero when the RTL is missing or does not compile, cocotb writes no results, or a case leaves no record. A case that cannot be met stays in as a listed miss with its reason. Limits are in reference cycles (110 000 for a calibration, 400 000 for a failure). LOGIC_SEED and LOGIC_STOP_RUNS set the seed and the number of spread stops. You run it with `make logic`.
+benches/logic.py builds rtl/*.sv with benches/logic_tb/logic_tb.sv in Icarus once and runs each cocotb case of benches/logic_tb/test_ctrl.py in a simulator of its own, four side by side, so that no case starts from the state that another left (cases/NAME/ in the run folder holds each case's log, record and results). Run in one simulator one after another, railed_0p1pct had printed 0.8005 V and 985.3 ppm and alone 0.8003 V and 989.7 ppm, because its figures depended on the cases that ran before it in the same simulator. The bench run of 23 December 2026 (22:13 to 22:16 UTC, 191 s wall with up to four other ngspice runs on the machine) printed failures 0, cases 21, listed_misses 3 and unknown_outputs 0, and 0.8004 V and 988.6 ppm for railed_0p1pct. The reference is a clock of exactly 8 ns. Each reference cycle the testbench reads band, icp, tap, preset and settle, advances the time model (TimeDomain) with the case's fit and drives the fdiv edges that it returns, with p read after each edge. The bench prints failures, cases, listed_misses and unknown_outputs. It exits non-zero when the RTL is missing or does not compile, cocotb writes no results, or a case leaves no record. A case that cannot be met stays in as a listed miss with its reason. Limits are in reference cycles (110 000 for a calibration, 400 000 for a failure). LOGIC_SEED and LOGIC_STOP_RUNS set the seed and the number of spread stops. You run it with `make logic`.
 
 | case | checks |
 |---|---|

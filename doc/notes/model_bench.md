@@ -86,6 +86,21 @@ With the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA 
 
 The loop figures barely move, because the filter's third pole keeps its capacitance and the oscillator's gain in lock is unchanged. Spread-off jitter at fast falls from 0.786 to 0.660 ps with the short-finger filter cap, and at slow it is still 1.428 ps against 1.5, set by the pump and the filter resistors.
 
+With the staircase cut in two transients of four codes each, run side by side (benches/model.py, STAIRCASES), the bench was run at the three corners on 23 December 2026 from 22:16 to 22:22 UTC, side by side with each other and from 22:19 with a loop tuning run (up to 18 ngspice threads on the 8 cores), and the unchanged bench of commit e23fb7a after them at slow and fast, side by side, from 22:23 to 22:28 UTC (10 threads):
+
+| figure | typical | slow | fast | slow, one staircase | fast, one staircase |
+|---|---|---|---|---|---|
+| band, icp_code | 4, 6 | 4, 3 | 3, 13 | 4, 3 | 3, 13 |
+| kvco_lock_mhz_per_v | -336.4 | -421.3 | -208.5 | -421.8 | -208.5 |
+| bandwidth_mhz | 1.147 | 1.165 | 1.064 | 1.166 | 1.064 |
+| peaking_db | 1.06 | 1.00 | 1.25 | 1.00 | 1.25 |
+| jitter_off_ps | 0.875 | 1.390 | 0.650 | 1.390 | 0.650 |
+| jitter_on_ps | 0.889 | 1.396 | 0.675 | | |
+| triangle_error_ppm | 44.1 | 47.9 | 42.9 | | |
+| staircase wall time | 230 s, two side by side | 231 to 234 s | 236 to 239 s | 301 s | 301 s |
+
+At fast, where the lock band (3) is the last code of the first staircase, every figure is the same. At slow the lock band (4) starts the second staircase from its own start-up, and the gain at lock moves by 0.1 %. The slow and fast figures also differ from the morning's table above (codes 2 and 12 then, 1.428 ps at slow). The unchanged bench of e23fb7a reads the same as the cut one, so the difference does not come from the staircase; its cause was not traced. On an idle machine the cut bench is set by the oscillator's noise bench (172 s in the morning's runs) rather than by the staircase (255 s).
+
 The table below is from the runs of 22 December. Shares of the spread-off jitter variance, in percent:
 
 | source | typical | slow | fast |

@@ -255,13 +255,13 @@ These options were evaluated on the schematic (study decks of 23 December 2026, 
 | fourth bank bit with the search on inner taps | halves the step between bands, which raises the worst-case margin from about 17 to about 30 MHz (a calculation from the band widths and overlaps) | not enough alone for 126 MHz |
 | slow centring loop: an auxiliary varactor whose well an integrator drives so that vctrl sits at the 0.55 V tap, reset to the tap while settle is high | an auxiliary pair of 65u (30 % of the main varactor) on the main gates spans 70 MHz over 0.2 to 0.9 V and lowers every band by 93 MHz at its mid-point; 130u spans 116 MHz and lowers them by 163 MHz | chosen as the next step |
 
-The centring loop is chosen because its range does not depend on the drift's shape, on the band placement or on the process, and because the tail keeps the constant-gm current that holds the swing over temperature and corners. The integrator is reset while settle is high, so the band search, the Kvco count and the transistor loop benches (which hold settle high) see a fixed auxiliary varactor. The loop's crossover must sit at least two decades under the main loop's 0.68 MHz. An integrator of about 2 uS into 100 pF with an auxiliary gain of 0.7 times Kvco puts it near 2 kHz, where its own noise reaches the phase near -143 dBc/Hz at 1 MHz (a calculation). To cover 126 MHz with margin the auxiliary varactor must span about 150 MHz, which needs about 150u a side, and the coil and bank must be rebalanced for the capacitance it adds. It is built on the branch centring-loop and not merged yet (next section).
+The centring loop is chosen because its range does not depend on the drift's shape, on the band placement or on the process, and because the tail keeps the constant-gm current that holds the swing over temperature and corners. The integrator is reset while settle is high, so the band search, the Kvco count and the transistor loop benches (which hold settle high) see a fixed auxiliary varactor. The loop's crossover must sit at least two decades under the main loop's 0.68 MHz. An integrator of about 2 uS into 100 pF with an auxiliary gain of 0.7 times Kvco puts it near 2 kHz, where its own noise reaches the phase near -143 dBc/Hz at 1 MHz (a calculation). To cover 126 MHz with margin the auxiliary varactor must span about 150 MHz, which needs about 150u a side, and the coil and bank must be rebalanced for the capacitance it adds. It was built on a side branch, centring-loop, that this repository no longer holds, and not merged (next section).
 
 The supply holds. A 5 % step of the supply moves the lock point by about 11 mV at typical, and supply_hold_v keeps 0.13 to 0.21 V to the window's edges (row supply_hold).
 
-### Centring loop on the branch centring-loop
+### Centring loop (side branch, not kept)
 
-The centring loop is built on the branch centring-loop: a centring varactor pair (200u/0.3u a side on the main varactors' gates, well on vcen), a Gm-C integrator (cells/centring.sch, with its bench benches/centring.py) that holds vctrl at the 0.55 V tap and is reset to 0.40 V while settle is high, a 2.10 nH coil, the tuning bench's holds with the integrator acting, and the time model and logic bench with a centring record. It is not on main, because each cut so far breaks a row that main meets. All figures below are from the schematic, in runs outside signoff on 23 December 2026.
+The centring loop was built on a side branch, centring-loop, that this repository no longer holds; this section is its record: a centring varactor pair (200u/0.3u a side on the main varactors' gates, well on vcen), a Gm-C integrator (cells/centring.sch, with its bench benches/centring.py) that holds vctrl at the 0.55 V tap and is reset to 0.40 V while settle is high, a 2.10 nH coil, the tuning bench's holds with the integrator acting, and the time model and logic bench with a centring record. It is not on main, because each cut so far breaks a row that main meets. All figures below are from the schematic, in runs outside signoff on 23 December 2026.
 
 | cut | change | hold_margin_v (typical, slow, fast) | what breaks |
 |---|---|---|---|
