@@ -33,11 +33,11 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 8.75 mW | typical | met |
 | lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 24.7 ps, 28.5 ppm | typical | met (1.8 us run) |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.390 ps | slow | met (model estimate; reference and output path at their budget shares, not measured; model bench runs of 23 December 2026, 22:16 to 22:22 UTC) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.396 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.064 to 1.165 MHz | fast, slow | met (model, runs as above) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.25 dB | fast | met (model, runs as above) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.9 ppm | slow | met (model, runs as above) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.428 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.434 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.950 to 1.148 MHz | fast, typical | met (model) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 21.1 % | typical | missed, pending (the gain now comes from the tuning line through runs 20 mV apart; `doc/notes/loop.md`) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.6 ps, 20.8 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 21, 0 | | met (three listed misses in `doc/notes/logic.md`) |
@@ -85,7 +85,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 60 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches, so CI takes about 81 minutes on an idle machine (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 23 December 2026 (commit b8d5ef2) took 79.4 minutes, 70.6 of them in the spec check and 7.3 in the faults check (`doc/notes/ci.md`).
 
 ## Layout of the project
 

@@ -128,3 +128,25 @@ Cut after it, none of which changes a loop figure:
 | model bench (benches/model.py) | the tuning staircase as two transients of four codes side by side | 230 to 239 s each with up to 18 threads on the machine, against 301 s for one transient with 10; figures in `doc/notes/model_bench.md` |
 
 The faults check reruns the model bench at every corner under the pump reference's fault, two corners at a time, so the staircase's cut shortens it by about two of the old staircase's minutes where cores are free. The loop bench's 1.8 us run itself is unchanged: at about 1.7 CPU seconds a simulated ns alone (3.49 Newton iterations a step, 152 steps a ns, 90 % of the time in the devices' evaluation, 2954 equations) it takes about 51 minutes, and `.option bypass=1` gave the same iteration count and time (50 ns slices of 21:53 UTC).
+
+## With the cuts
+
+A clean-clone run of `.ci/run` on 23 December 2026 (commit b8d5ef2, started 22:34:28 UTC, beside a copy of the shared folder, with an empty HOME) took 4767 s (79.4 minutes) of wall time and 312 CPU-minutes (`time`: real 79m27s, user 311m57s, sys 2m15s). It ended SIGNOFF OPEN with exit 0. The lock check passed, the spec check passed 23 of 29 items in 4238 s (70.6 minutes) with every failed item on the pending list, and the faults check caught 3 of 3 in 438 s (7.3 minutes). `make test` passed 580 tests in 87 s.
+
+The machine was not left idle for the whole run: from 22:36 to 22:52 UTC pytest runs of the control logic's tests ran at nice 19 on one core, and from 23:11 to 23:22 UTC single logic cases, a logic bench run and pytest runs ran at nice 19, the longer ones held to cores 2 and 3 with taskset while the loop's ngspice ran on another core.
+
+| part | start | wall time |
+|---|---|---|
+| spec check | 22:35:59 | 4238 s |
+| vco_tuning, three corners (up to four decks each, nice 10) | 22:35:59 | 1168 to 1183 s |
+| vco_noise, three corners | 22:35:59 | 358 to 375 s |
+| spur, three corners | 22:35:59 (fast 22:41:57) | 400 to 440 s |
+| quadrature, 90 samples | 22:42 to 22:46 | 9 to 11 s a sample |
+| model, three corners | 22:46:19 | 465 to 471 s (staircases 380 to 398 s, oscillator noise 461 to 466 s) |
+| cycles | 22:46:24 (typical), 22:55:27 (slow, fast) | 634 to 992 s |
+| loop | 22:49:18 | 3438 s: start state 189 s with one round of tuning runs (-14 ppm at the first guess), 1.8 us run 54.1 minutes at 1.803 CPU seconds a simulated ns and 3.55 iterations a step, then the model comparison |
+| settle, three corners | 22:54:07 | 734 to 747 s |
+| logic | 22:55:42 | 262 s |
+| faults check: the pump fault (model), the pump reference's resistor (model) and the lock window (logic), side by side | after the spec check | 438 s |
+
+The loop bench printed phase_error_ps = 25.00, freq_error_ppm = 28.66 and step_mismatch_pct = 21.38 (against 24.66, 28.51 and 21.07 from the start 3 mV lower in the earlier runs). The loop still starts about 13 minutes into the spec check: its turn came at 22:46:24, when the last quadrature samples had been handed out, but all eight of signoff's workers were busy until spur at fast ended at 22:49:17. Its 1.8 us run ran without losing its core to the corner benches (0.97 CPU seconds a wall second over its first two minutes, 22:52 to 22:55 UTC, with the others at nice 10). The spec check's length is the loop's: 13 minutes of waiting, 3 minutes of start state and 54 minutes of run.

@@ -86,20 +86,21 @@ With the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA 
 
 The loop figures barely move, because the filter's third pole keeps its capacitance and the oscillator's gain in lock is unchanged. Spread-off jitter at fast falls from 0.786 to 0.660 ps with the short-finger filter cap, and at slow it is still 1.428 ps against 1.5, set by the pump and the filter resistors.
 
-With the staircase cut in two transients of four codes each, run side by side (benches/model.py, STAIRCASES), the bench was run at the three corners on 23 December 2026 from 22:16 to 22:22 UTC, side by side with each other and from 22:19 with a loop tuning run (up to 18 ngspice threads on the 8 cores), and the unchanged bench of commit e23fb7a after them at slow and fast, side by side, from 22:23 to 22:28 UTC (10 threads):
+With the staircase cut in two transients of four codes each, run side by side (benches/model.py, STAIRCASES), the clean-clone CI run of commit b8d5ef2 (23 December 2026, model benches from 22:46 to 22:54 UTC, beside the tuning, spur, cycles and loop benches) printed, against the morning's single staircase above:
 
-| figure | typical | slow | fast | slow, one staircase | fast, one staircase |
-|---|---|---|---|---|---|
-| band, icp_code | 4, 6 | 4, 3 | 3, 13 | 4, 3 | 3, 13 |
-| kvco_lock_mhz_per_v | -336.4 | -421.3 | -208.5 | -421.8 | -208.5 |
-| bandwidth_mhz | 1.147 | 1.165 | 1.064 | 1.166 | 1.064 |
-| peaking_db | 1.06 | 1.00 | 1.25 | 1.00 | 1.25 |
-| jitter_off_ps | 0.875 | 1.390 | 0.650 | 1.390 | 0.650 |
-| jitter_on_ps | 0.889 | 1.396 | 0.675 | | |
-| triangle_error_ppm | 44.1 | 47.9 | 42.9 | | |
-| staircase wall time | 230 s, two side by side | 231 to 234 s | 236 to 239 s | 301 s | 301 s |
+| figure | typical | slow | fast |
+|---|---|---|---|
+| band, icp_code | 4, 6 | 4, 2 | 3, 12 |
+| kvco_lock_mhz_per_v | -336.38 (-336.6) | -428.76 (-428.9) | -194.58 (-194.6) |
+| bandwidth_mhz | 1.1475 (1.148) | 1.1373 (1.138) | 0.9505 (0.950) |
+| peaking_db | 1.061 (1.06) | 0.988 (0.99) | 1.331 (1.33) |
+| jitter_off_ps | 0.8748 (0.875) | 1.4277 (1.428) | 0.6596 (0.660) |
+| jitter_on_ps | 0.8891 (0.889) | 1.4335 (1.434) | 0.6799 (0.680) |
+| triangle_error_ppm | 44.09 (44.1) | 49.29 (49.3) | 48.63 (48.6) |
 
-At fast, where the lock band (3) is the last code of the first staircase, every figure is the same. At slow the lock band (4) starts the second staircase from its own start-up, and the gain at lock moves by 0.1 %. The slow and fast figures also differ from the morning's table above (codes 2 and 12 then, 1.428 ps at slow). The unchanged bench of e23fb7a reads the same as the cut one, so the difference does not come from the staircase; its cause was not traced. On an idle machine the cut bench is set by the oscillator's noise bench (172 s in the morning's runs) rather than by the staircase (255 s).
+Every figure is within the rounding of the morning's. Each staircase took 380 to 398 s and the oscillator's noise bench 461 to 466 s there, with some 25 ngspice threads on the 8 cores; on an idle machine the cut bench is set by the noise bench (172 s in the morning's runs) rather than by the staircase (255 s).
+
+Runs of the bench outside signoff at slow and fast on 23 December 2026 from 22:16 UTC are not used: the script that ran them set SIGNOFF_VDD to 1.2 V, which the benches take before the header's supply, so the slow and fast corners ran their sources at 1.2 V instead of 1.14 and 1.26 V and printed other codes (3 and 13).
 
 The table below is from the runs of 22 December. Shares of the spread-off jitter variance, in percent:
 
