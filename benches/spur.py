@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -366,17 +367,17 @@ def main():
         if abs(offset) > 2e-9:
             raise measure.MeasureError(f"zero net charge needs {offset * 1e12:.0f} ps, outside the detector's range")
 
-        # Spread off, constant fdiv period
-        count = SETTLE_CYCLES + OFF_CYCLES
-        off = ripple_run("spread_off", header, netlist, run, lock, offset, np.zeros(count + 1), OFF_CYCLES, areas,
-                         fixtures)
-
-        # Spread on, fdiv periods from a seeded MASH 1-1-1 sequence
-        count = SETTLE_CYCLES + ON_CYCLES
-        phases, ratios = mash_phases(count)
+        # Spread off, with a constant fdiv period, and spread on, with fdiv periods from a seeded MASH 1-1-1
+        # sequence: two independent runs from the same lock point and offset, side by side, one ngspice each
+        phases, ratios = mash_phases(SETTLE_CYCLES + ON_CYCLES)
         print(f"spur: MASH ratios {ratios.min()} to {ratios.max()}, fdiv phase {phases.min() * 1e12:+.0f} to "
               f"{phases.max() * 1e12:+.0f} ps", flush=True)
-        on = ripple_run("spread_on", header, netlist, run, lock, offset, phases, ON_CYCLES, areas, fixtures)
+        with ThreadPoolExecutor(2) as pool:
+            runs = [pool.submit(ripple_run, "spread_off", header, netlist, run, lock, offset,
+                                np.zeros(SETTLE_CYCLES + OFF_CYCLES + 1), OFF_CYCLES, areas, fixtures),
+                    pool.submit(ripple_run, "spread_on", header, netlist, run, lock, offset, phases, ON_CYCLES,
+                                areas, fixtures)]
+        off, on = [future.result() for future in runs]
 
         spur_off = spur.spur_dbc(kvco, off[0], REFERENCE_HZ)
         spur_on = spur.spur_dbc(kvco, on[0], REFERENCE_HZ)
@@ -401,7 +402,7 @@ def main():
     print(f"spur_varactor_off_dbc = {varactor_off:.1f}")
     print(f"spur_varactor_on_dbc = {varactor_on:.1f}")
     print(f"gain_wall_s = {gain_seconds:.0f}")
-    print(f"wall_s = {gain_seconds + probe_seconds + off[3] + on[3]:.0f}")
+    print(f"wall_s = {gain_seconds + probe_seconds + max(off[3], on[3]):.0f}")
 
 
 if __name__ == "__main__":

@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. A second reading of the plan added four cases (R11 to R14), and a review of
 the first transistor landing and of its repairs added R15 to R28. A review of the second landing
-(logic, model and every corner) found R29 to R44. The oscillator's and CI's cases among them are in
-the table, and R33 and R35 to R43 (the loop's spur, quadrature, the cycles' ratios, the lock figures,
-model agreement, jitter, the Kvco count, lock detection, crossing constraints and the logic's cases)
+(logic, model and every corner) found R29 to R44. The oscillator's, CI's, the lock detector's and the
+logic cases' among them are in the table, and R33, R35 to R40 and R42 (the loop's spur, quadrature, the
+cycles' ratios, the lock figures, model agreement, jitter, the Kvco count and the crossing constraints)
 are not addressed yet. Each row gives
 the failing case, its severity, the fix taken into the plan or the reason for none, and the run that
 covers it. A run marked *not built yet* stands in ``signoff/pending`` until it exists.
@@ -254,6 +254,26 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - A 1.0 pF cap_cmim on vctrl inside vco_core returns it locally; the filter's C3 gave up the same
        1.0 pF. The tuning bench reads 6.2 to 8.0 mV at 6 GHz on vctrl, against 8.3 to 10.5 mV without it.
      - ``vco_tuning`` ``vctrl_2f_mv``; the loop run at a 2 ps step is not run yet.
+   * - R41
+     - A loop railed 1.6 counts a window off was declared locked three times before cal_fail, because
+       ACQUIRE judged only each window's count and the slip rule ran only once locked.
+     - serious
+     - The accumulated count of fdiv edges against reference cycles runs through the qualifying
+       windows; lock is declared only after two good windows through which it stays within one, and
+       a slip clears the run and restarts the sum.
+     - ``logic`` case ``railed_1p5_counts`` (a loop 1.5 counts a window off must never show locked).
+   * - R43
+     - cal_impossible_3pct recorded no check, the temperature cases checked only the first lock,
+       OVERRIDE's multiplexers sat after the output flops, and parameters wider than their counters
+       were truncated without a word.
+     - moderate
+     - The 3 % case is now ``cal_bands_high_3pct``, which must lock in a band that holds the spread;
+       a temperature case that loses lock must lose it with vctrl within 10 mV of the window's edge;
+       band, icp and settle leave taffrail_ctrl from flops after the override multiplexers; the
+       sequencer refuses at elaboration a parameter its counters cannot hold.
+     - ``logic`` cases ``cal_bands_high_3pct``, ``cold_to_hot`` and ``hot_to_cold``;
+       ``tests/test_ctrl_smoke.py`` (parameters at and past the counters' ends, the override's
+       one-cycle latency).
    * - R44
      - CI had no room under its 120-minute limit (119.2 minutes loaded, 92.8 idle).
      - serious
@@ -263,5 +283,6 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        every bench but the loop runs its simulators at nice 10 so that the loop keeps its cores, the
        loop's first guess at typical lands its first round of tuning runs inside tolerance, the model
        bench's staircase runs as two transients side by side, the logic bench runs each case in a
-       simulator of its own, four at a time, and the quadrature samples take a 3.33 ps step.
+       simulator of its own, four at a time, the quadrature samples take a 3.33 ps step, and the spur
+       bench runs its spread-off and spread-on decks side by side.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

@@ -41,6 +41,21 @@ module ctrl_sequencer #(
     localparam int LOCK_COUNT     = 4096;
     localparam int LOCK_TOLERANCE = 2;
 
+    // Refuse parameters that the counters can't hold: the 13-bit timer, the 7-bit stall count, the 4-bit window
+    // count, the 5-bit hold count and the 14-bit drain count; lock needs two windows
+    if (BIAS_SETTLE < 1 || BIAS_SETTLE > 8192 || TAP_SETTLE < 1 || TAP_SETTLE > 8192) begin : settle_out_of_range
+        $error("BIAS_SETTLE and TAP_SETTLE must be 1 to 8192 reference cycles");
+    end
+    if (FDIV_TIMEOUT < 1 || FDIV_TIMEOUT > 127) begin : timeout_out_of_range
+        $error("FDIV_TIMEOUT must be 1 to 127 reference cycles");
+    end
+    if (LOCK_WINDOWS < 2 || LOCK_WINDOWS > 16 || HOLD_WINDOWS < 1 || HOLD_WINDOWS > 31) begin : windows_out_of_range
+        $error("LOCK_WINDOWS must be 2 to 16 and HOLD_WINDOWS 1 to 31");
+    end
+    if (DRAIN_EDGES < 0 || DRAIN_EDGES > 16383) begin : drain_out_of_range
+        $error("DRAIN_EDGES must be 0 to 16383 fdiv edges");
+    end
+
     localparam logic [2:0] TAP_030 = 3'd0;
     localparam logic [2:0] TAP_045 = 3'd1;
     localparam logic [2:0] TAP_055 = 3'd2;
@@ -73,6 +88,7 @@ module ctrl_sequencer #(
     logic               clamped;
     logic               calibrated;
     logic [1:0]         good_windows;
+    logic               steady;
     logic [3:0]         windows;
     logic [4:0]         held;
     logic signed [3:0]  slip;
@@ -109,6 +125,10 @@ module ctrl_sequencer #(
     logic               slipped;
     assign slip_sum = 16'(slip) + $signed({2'b00, delta}) - 16'sd1;
     assign slipped = (slip_sum > 16'sd1) || (slip_sum < -16'sd1);
+
+    // A lock window qualifies when its count is good and the accumulated count held within one throughout
+    logic window_qualifies;
+    assign window_qualifies = window_good && steady && !slipped;
 
     // Margin of a code against the spread, in half counts: the worse of the two ends
     logic signed [16:0] top_margin;
@@ -162,6 +182,7 @@ module ctrl_sequencer #(
             clamped <= 1'b0;
             calibrated <= 1'b0;
             good_windows <= '0;
+            steady <= 1'b0;
             windows <= '0;
             held <= '0;
             slip <= '0;
@@ -300,18 +321,22 @@ module ctrl_sequencer #(
                             window_start <= fdiv_count;
                             good_windows <= '0;
                             windows <= '0;
+                            slip <= '0;
+                            steady <= 1'b1;
                         end
                     end
 
-                    // Lock after two good windows in a row
+                    // Lock after two good windows in a row through which the accumulated count of fdiv edges
+                    // against reference cycles stays within one; a slip clears the run and restarts the sum
                     ACQUIRE:
                         if (window_done) begin
                             timer <= 13'(WINDOW - 1);
                             window_start <= fdiv_count;
                             windows <= windows + 4'd1;
-                            if (window_good && good_windows != '0) begin
+                            steady <= 1'b1;
+                            slip <= (window_qualifies && !slipped) ? slip_sum[3:0] : '0;
+                            if (window_qualifies && good_windows != '0) begin
                                 state <= spread_enable ? SPREADING : LOCKED;
-                                slip <= '0;
                                 held <= '0;
                             end else if (windows >= 4'(LOCK_WINDOWS - 1)) begin
                                 failures <= failures_next;
@@ -322,8 +347,13 @@ module ctrl_sequencer #(
                                 calibrated <= 1'b0;
                                 clamped <= 1'b0;
                             end else begin
-                                good_windows <= window_good ? 2'd1 : 2'd0;
+                                good_windows <= window_qualifies ? 2'd1 : 2'd0;
                             end
+                        end else if (slipped) begin
+                            steady <= 1'b0;
+                            slip <= '0;
+                        end else begin
+                            slip <= slip_sum[3:0];
                         end
 
                     // Lose lock on one bad window or a slip of two edges

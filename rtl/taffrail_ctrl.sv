@@ -119,10 +119,18 @@ module taffrail_ctrl #(
         .state_code(state_code)
     );
 
-    // Overrides
-    assign band = force_band ? forced_band : sequencer_band;
-    assign icp = force_icp ? forced_icp : sequencer_icp;
-    assign settle = force_settle ? forced_settle : sequencer_settle;
+    // Overrides, registered after the multiplexer so that the analog inputs see no switching glitch when a
+    // force bit changes; reset to the sequencer's own reset levels
+    always_ff @(posedge ref_clk or negedge ref_reset_n)
+        if (!ref_reset_n) begin
+            band <= 3'd4;
+            icp <= 5'd16;
+            settle <= 1'b1;
+        end else begin
+            band <= force_band ? forced_band : sequencer_band;
+            icp <= force_icp ? forced_icp : sequencer_icp;
+            settle <= force_settle ? forced_settle : sequencer_settle;
+        end
 
     assign status = {16'd0, state_code, icp, band, icp_clamped, cal_fail, cal_done, locked};
 

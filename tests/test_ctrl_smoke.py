@@ -54,10 +54,13 @@ def test_smoke_passes(tmp_path):
 
 
 def test_unreset_band_fails(tmp_path):
+    # The top level's output flops reset on their own, so the sequencer's unreset band shows at the output
+    # from the first clock after reset, not in reset
     rtl = planted(tmp_path, "ctrl_sequencer.sv", "            band <= 3'd4;\n", "")
     passed, failed, figures, log = run(rtl, tmp_path / "out")
     assert failed > 0
-    assert "unknown in reset without a clock" in log
+    assert "an output was unknown after reset" in log
+    assert figures["unknown_output_cycles"] > 0
 
 
 def test_swapped_search_fails(tmp_path):
@@ -77,3 +80,26 @@ def test_broken_source_fails(tmp_path):
     rtl = planted(tmp_path, "ctrl_gain_code.sv", "endmodule", "")
     with pytest.raises(BenchError):
         run(rtl, tmp_path / "out")
+
+
+def elaborate(tmp_path, *parameters):
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    arguments = [f"-Ptaffrail_ctrl.{parameter}" for parameter in parameters]
+    return subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ctrl.vvp"), *arguments, "-s", "taffrail_ctrl",
+                           *rtl], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("parameter, words", [
+    ("BIAS_SETTLE=8193", "BIAS_SETTLE"), ("TAP_SETTLE=0", "TAP_SETTLE"), ("FDIV_TIMEOUT=128", "FDIV_TIMEOUT")])
+def test_parameter_wider_than_its_counter_fails_elaboration(tmp_path, parameter, words):
+    print(f"{parameter} does not fit the sequencer's counter")
+    result = elaborate(tmp_path, parameter)
+    assert result.returncode != 0
+    assert words in result.stdout + result.stderr
+
+
+def test_parameters_at_their_counters_ends_elaborate(tmp_path):
+    print("the largest values the counters hold, and the defaults, elaborate")
+    assert elaborate(tmp_path).returncode == 0
+    result = elaborate(tmp_path, "BIAS_SETTLE=8192", "TAP_SETTLE=1", "FDIV_TIMEOUT=127")
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -153,6 +153,13 @@ async def railed_0p075pct(dut):
     await railed_case(dut, "railed_0p075pct", 0.00075)
 
 
+# One and a half counts a window off passes the window's test of two counts every time, while the accumulated
+# count leaves the one allowed within two windows, so the loop must never show locked
+@cocotb.test()
+async def railed_1p5_counts(dut):
+    await railed_case(dut, "railed_1p5_counts", 1.5 / 4096)
+
+
 async def railed_case(dut, name, offset):
     case = Case(name)
     fit = railed_fit(offset)
@@ -247,22 +254,26 @@ async def impossible_case(dut, name, factor):
     holding = [band for band in range(8) if holds_spread(fit, band)]
     case.figure("bands_holding_spread", len(holding))
     bench = Harness(dut, SEED)
-    await calibrate(bench, fit, cycles=FAIL_CYCLES)
+    taken = await calibrate(bench, fit, cycles=FAIL_CYCLES)
     state = bench.state
     case.figure("band", state["band"])
-    failed = state["cal_fail"] and state["preset"] and not state["locked"]
-    if holding and not failed:
-        case.listed_miss(f"bands {holding} still hold 2.985 to 3.000 GHz inside 0.3 to 0.8 V with every band "
-                         f"{factor - 1:.0%} high, so calibration succeeds (locked {state['locked']} in band "
-                         f"{state['band']})")
+    if holding:
+        # A band still holds the spread inside the window, so calibration must find one of them and lock there
+        case.check(taken is not None and not state["cal_fail"], f"no lock although bands {holding} hold the spread")
+        case.check(state["band"] in holding, f"locked in band {state['band']}, which does not hold the spread")
+        if taken is not None:
+            lock_figures(case, bench, fit)
+            await hold(bench, 2, case, f"with every band {factor - 1:.0%} high")
     else:
-        case.check(failed, "no cal_fail with the loop preset")
+        case.check(state["cal_fail"] and state["preset"] and not state["locked"], "no cal_fail with the loop preset")
     record(case)
 
 
+# Every band 3 % high: bands 5 and 6 still hold 2.985 to 3.000 GHz inside the window (the case was named
+# cal_impossible_3pct, and listed as a miss, while it expected a failure)
 @cocotb.test()
-async def cal_impossible_3pct(dut):
-    await impossible_case(dut, "cal_impossible_3pct", 1.03)
+async def cal_bands_high_3pct(dut):
+    await impossible_case(dut, "cal_bands_high_3pct", 1.03)
 
 
 @cocotb.test()
@@ -474,6 +485,10 @@ class Blend:
 
 RAMP_WINDOWS = 8
 
+# A loss of lock counts as the loop running out of range when vctrl, in the last cycle that showed locked, sat
+# within this of an edge of the pump's window (the time model's rails sit 0.4 mV past them in the railed cases)
+EDGE_TOLERANCE_V = 0.01
+
 
 async def temperature_case(dut, name, first, second):
     case = Case(name)
@@ -493,8 +508,12 @@ async def temperature_case(dut, name, first, second):
     # Move the curves over RAMP_WINDOWS windows, far faster than any temperature change
     ramp = RAMP_WINDOWS * WINDOW
 
+    last_locked = {"vctrl": math.nan}
+
     def step(state):
         blend.weight = min(1.0, blend.weight + 1 / ramp)
+        if state["locked"]:
+            last_locked["vctrl"] = bench.source.control_voltage()
 
     bench.on_cycle = step
     lost = await bench.run(ramp + 2 * WINDOW, until=lambda state: not state["locked"])
@@ -503,7 +522,12 @@ async def temperature_case(dut, name, first, second):
     case.figure("vctrl_v", round(bench.source.control_voltage(), 4))
     case.figure("freq_error_ppm", round((bench.source.frequency() / 3.0e9 - 1) * 1e6, 1))
     if not held:
+        # Lock may be lost only because the loop ran out of control range, with vctrl at an edge of the window
         window = (blend.second.tap_voltage(0), blend.second.tap_voltage(4))
+        edge = min(abs(last_locked["vctrl"] - level) for level in window)
+        case.figure("vctrl_from_edge_v", round(edge, 4))
+        case.check(edge <= EDGE_TOLERANCE_V, f"lock lost with vctrl {last_locked['vctrl']:.4f} V, "
+                                              f"{edge:.3f} V inside the window's edges")
         case.listed_miss(f"lock lost {lost} cycles into the move to the {second} fit; band {band} needs "
                          f"{needed:.3f} V for 3.000 GHz against the pump's window {window[0]:.2f} to {window[1]:.2f} V")
     record(case)

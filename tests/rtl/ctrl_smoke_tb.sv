@@ -172,7 +172,9 @@ module ctrl_smoke_tb;
         check(value == 32'h0000_000B, $sformatf("OVERRIDE reads %h", value));
         check(band == 3'd5, "force_band drives the band");
         write_register(2'd3, 32'h0000_0000);
-        check(band == 3'd4, "the band returns to the sequencer's");
+        // The override's outputs are registered, so they follow one reference cycle after the write
+        @(posedge ref_clk);
+        #1 check(band == 3'd4, "the band returns to the sequencer's");
 
         // A fixed fdiv at 4099 a window holds no spread, so the check must fail
         $display("fixed fdiv: expect a walk to cal_fail");

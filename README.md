@@ -40,7 +40,7 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 21.1 % | typical | missed, pending (the gain now comes from the tuning line through runs 20 mV apart; `doc/notes/loop.md`) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.6 ps, 20.8 ppm | slow, fast | met |
-| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 21, 0 | | met (three listed misses in `doc/notes/logic.md`) |
+| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`; logic bench run of 23 December 2026, 23:13 to 23:18 UTC, outside signoff) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
 
 The project adds three rows of its own on the tuning bench, at every corner:
@@ -61,7 +61,7 @@ The oscillator was repaired after its first cut. The varactors' well now sits on
 
 ## Control logic
 
-taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the 0.45 V and 0.65 V taps, sets the pump code, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096. Lock takes about 565 us from enable. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
+taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the 0.45 V and 0.65 V taps, sets the pump code, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096 through which the accumulated count of fdiv edges against reference cycles stays within one. Lock takes about 565 us from enable. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
 
 The register port is synchronous to the reference (reg_write, reg_addr, reg_wdata, with reg_rdata read combinationally).
 

@@ -29,7 +29,7 @@ taffrail_ctrl brings the loop up and keeps watch over it. It presets the loop fi
 | p[3:0] | out | divider control in the fdiv domain, ratio 16 + p |
 | locked, cal_done, cal_fail, icp_clamped | out | status, also in STATUS |
 
-The status outputs, preset and tap come straight from flip-flops clocked by ref_clk. band, icp and settle come from such flip-flops through the OVERRIDE multiplexers, and p from a flip-flop clocked by fdiv.
+The status outputs, preset and tap come straight from flip-flops clocked by ref_clk. band, icp and settle come from flip-flops in taffrail_ctrl placed after the OVERRIDE multiplexers, so a change of a force bit reaches the oscillator and pump without a decoding glitch, and p from a flip-flop clocked by fdiv.
 
 ## Start-up sequence
 
@@ -93,7 +93,7 @@ In OPEN the tail switch is opened while the tap still holds the filter at 0.55 V
 
 ## Lock
 
-Lock is declared after two consecutive windows whose count is within 2 of 4096 (4094 to 4098). Once locked, lock is lost on one window outside that range, or as soon as the accumulated difference between fdiv edges and reference cycles since lock moves by more than one. The second rule catches a stopped or slipping fdiv within a few cycles, long before the window ends. Both rules hold with spreading on, because fdiv follows the reference in lock whatever the ratio.
+Lock is declared after two consecutive windows whose count is within 2 of 4096 (4094 to 4098) and through which the accumulated difference between fdiv edges and reference cycles stays within one. The sum starts at zero when the loop closes, runs on across a window that qualifies, and starts again at zero after a slip or a window that does not qualify, which also clears the run of good windows. A loop railed 1.5 counts a window off passes the count test every window but never locks, because its sum reaches two within the second window. Before 23 December 2026 only the window count was tested, and such a loop was declared locked for about two windows before the slip rule below dropped it (railed_1p5_counts). Once locked, lock is lost on one window outside that range, or as soon as the accumulated difference between fdiv edges and reference cycles since lock moves by more than one. The second rule catches a stopped or slipping fdiv within a few cycles, long before the window ends. Both rules hold with spreading on, because fdiv follows the reference in lock whatever the ratio.
 
 A lost lock counts as a failed lock and restarts the sequence from BIAS, which drops spreading. So does an ACQUIRE that has not locked after 8 windows. Three failed locks in a row with the same band code stop the sequencer in FAILED. Every good window after the first 16 of a lock (524 us) clears the count, as do a restart and enable going low.
 
@@ -154,7 +154,7 @@ A write to CTRL sets enable and spread_en from the same word, so you restart wit
 
 SPREAD is read-only. Its fields return the values that spread_mod is built with, and every write to it is ignored, so the old value is kept. spread_mod takes its depth and period as parameters, and making them run-time inputs would change its port list, which the co-simulation wrapper (spice/spread_mod_cosim.spice) depends on. No other field can be out of range, because every value of the 3-bit band and the 5-bit pump code is a valid code.
 
-The OVERRIDE values reach the outputs at once. force_band is read as the sequence leaves PRESET and force_icp as it leaves PRESET or CHECK, so you must set them before enabling or restarting. A band forced in the middle of a search still drives the oscillator, and the search then picks from counts that do not depend on the trial code. With force_icp set, icp_clamped stays 0.
+The OVERRIDE values reach the outputs on the reference edge after the write. force_band is read as the sequence leaves PRESET and force_icp as it leaves PRESET or CHECK, so you must set them before enabling or restarting. A band forced in the middle of a search still drives the oscillator, and the search then picks from counts that do not depend on the trial code. With force_icp set, icp_clamped stays 0.
 
 ## Parameters
 
@@ -167,7 +167,7 @@ The OVERRIDE values reach the outputs at once. force_band is read as the sequenc
 | HOLD_WINDOWS | 16 | locked windows that clear the failed-lock count (ctrl_sequencer only) |
 | DRAIN_EDGES | 8192 | fdiv edges allowed for the modulator to stop (ctrl_sequencer only) |
 
-The window length (4096) and the count targets are fixed, since they follow from the frequency plan.
+The window length (4096) and the count targets are fixed, since they follow from the frequency plan. ctrl_sequencer refuses at elaboration a parameter that its counters cannot hold: BIAS_SETTLE and TAP_SETTLE 1 to 8192 (13-bit timer), FDIV_TIMEOUT 1 to 127 (7-bit stall count), LOCK_WINDOWS 2 to 16, HOLD_WINDOWS 1 to 31 and DRAIN_EDGES 0 to 16383. Before 23 December 2026 a larger value was cut to the counter's width without a word. tests/test_ctrl_smoke.py elaborates the counters' end values and one value past three of them.
 
 ## Timing constraints for synthesis
 
@@ -198,37 +198,38 @@ tests/rtl/ctrl_smoke_tb.sv runs the logic in Icarus with BIAS_SETTLE = 64 and TA
 
 The pytest file also plants two faults in a copy of rtl/ (no reset on band, and the search's comparison inverted), which must fail, and checks that a missing or broken source gives no verdict. The full self-checking bench around the phase-domain model is benches/logic.py.
 
-tests/faults/ctrl_lock_window.patch widens the lock window to 3 counts. It applies with `patch -p1` from the repository's root. The smoke bench does not detect it, because its stand-in locks exactly. In a throwaway copy of the smoke bench whose closed loop runs 3 counts a window fast (22 December 2026 19:55 UTC), the patched logic locked and lost lock 2115 cycles later through the slip rule, and the unpatched logic never locked.
+tests/faults/ctrl_lock_slip.patch makes ACQUIRE qualify a window on its count alone, as the detector did before the slip sum ran through ACQUIRE. It applies with `patch -p1` from the repository's root, and the logic bench must fail with it: in a copy with the patch applied, railed_1p5_counts declared lock and failed (23 December 2026, 23:12 UTC), while the unpatched logic passed it (23:12 UTC) and the logic of commit b8d5ef2 failed it in the same way as the patched copy (cycles_to_cal_fail 55367, 358.0 ppm). The fault it replaces, tests/faults/ctrl_lock_window.patch, widened the window's count test to 3 counts. With the slip sum in ACQUIRE that test can no longer decide anything: a window whose count is 3 off has moved the sum by 3, so it has already failed the sum, and no case can tell the widened window from the right one. The smoke bench does not detect either fault, because its stand-in locks exactly.
 
 Runs of 22 December 2026, UTC, on this machine with other jobs running: tests/test_ctrl_synth.py 8 passed in 3.8 s (`make ctrl-synth` on the design alone takes 3.9 s), tests/test_ctrl_smoke.py 5 passed in 26 s (the smoke bench alone takes 8 s).
 
 ## Logic bench
 
-benches/logic.py builds rtl/*.sv with benches/logic_tb/logic_tb.sv in Icarus once and runs each cocotb case of benches/logic_tb/test_ctrl.py in a simulator of its own, four side by side, so that no case starts from the state that another left (cases/NAME/ in the run folder holds each case's log, record and results). Run in one simulator one after another, railed_0p1pct had printed 0.8005 V and 985.3 ppm and alone 0.8003 V and 989.7 ppm, because its figures depended on the cases that ran before it in the same simulator. The bench run of 23 December 2026 (22:13 to 22:16 UTC, 191 s wall with up to four other ngspice runs on the machine) printed failures 0, cases 21, listed_misses 3 and unknown_outputs 0, and 0.8004 V and 988.6 ppm for railed_0p1pct. The reference is a clock of exactly 8 ns. Each reference cycle the testbench reads band, icp, tap, preset and settle, advances the time model (TimeDomain) with the case's fit and drives the fdiv edges that it returns, with p read after each edge. The bench prints failures, cases, listed_misses and unknown_outputs. It exits non-zero when the RTL is missing or does not compile, cocotb writes no results, or a case leaves no record. A case that cannot be met stays in as a listed miss with its reason. Limits are in reference cycles (110 000 for a calibration, 400 000 for a failure). LOGIC_SEED and LOGIC_STOP_RUNS set the seed and the number of spread stops. You run it with `make logic`.
+benches/logic.py builds rtl/*.sv with benches/logic_tb/logic_tb.sv in Icarus once and runs each cocotb case of benches/logic_tb/test_ctrl.py in a simulator of its own, four side by side, so that no case starts from the state that another left (cases/NAME/ in the run folder holds each case's log, record and results). Run in one simulator one after another, railed_0p1pct had printed 0.8005 V and 985.3 ppm and alone 0.8003 V and 989.7 ppm, because its figures depended on the cases that ran before it in the same simulator. The bench run of 23 December 2026 (22:13 to 22:16 UTC, 191 s wall with up to four other ngspice runs on the machine) printed failures 0, cases 21, listed_misses 3 and unknown_outputs 0, and 0.8004 V and 988.6 ppm for railed_0p1pct. With the slip sum through ACQUIRE, the registered overrides, cal_bands_high_3pct, the temperature cases' edge check and railed_1p5_counts (run of 23:13 to 23:18 UTC, 313 s on two cores beside a CI run) it printed failures 0, cases 22, listed_misses 2 and unknown_outputs 0; railed_1p5_counts never locked and ended in cal_fail after 119 810 cycles at 364.3 ppm, and cold_to_hot and hot_to_cold lost lock with vctrl 0.1 mV and 0.0 mV from the window's edge in their last locked cycle. lock_typical_spread_off locked after 70 658 cycles, as in the run of 22:13 UTC. The reference is a clock of exactly 8 ns. Each reference cycle the testbench reads band, icp, tap, preset and settle, advances the time model (TimeDomain) with the case's fit and drives the fdiv edges that it returns, with p read after each edge. The bench prints failures, cases, listed_misses and unknown_outputs. It exits non-zero when the RTL is missing or does not compile, cocotb writes no results, or a case leaves no record. A case that cannot be met stays in as a listed miss with its reason. Limits are in reference cycles (110 000 for a calibration, 400 000 for a failure). LOGIC_SEED and LOGIC_STOP_RUNS set the seed and the number of spread stops. You run it with `make logic`.
 
 | case | checks |
 |---|---|
 | lock_CORNER_spread_off, lock_CORNER_spread_on | locks with the fit of typical, slow and fast; the band holds 2.985 to 3.000 GHz, the code is within 1 of the fit's Kvco count, and lock holds for 3 windows |
 | target_between_codes | the target sits between codes 3 and 4 at the 0.55 V tap, and one of the two neighbours is kept |
-| railed_0p1pct, railed_0p075pct | a loop railed 0.1 % (4 counts) and 0.075 % (3 counts a window) off is never declared locked, and ends in cal_fail with the loop preset |
+| railed_0p1pct, railed_0p075pct, railed_1p5_counts | a loop railed 0.1 % (4 counts), 0.075 % (3 counts) and 0.037 % (1.5 counts a window) off is never declared locked, and ends in cal_fail with the loop preset |
 | steady_300ppm | a steady 300 ppm error after lock drops lock within 3 windows |
 | fdiv_stopped | loss of lock, then cal_fail with the loop preset |
-| cal_impossible_3pct, cal_impossible_8pct | every band shifted high; cal_fail with the loop preset where no code holds the spread |
+| cal_bands_high_3pct | every band 3 % high, where bands 5 and 6 still hold the spread: the calibration locks in one of them at the code the fit's count gives, and lock holds for 2 windows |
+| cal_impossible_8pct | every band 8 % high, where no code holds the spread: cal_fail with the loop preset |
 | icp_clamp_code0, icp_clamp_code31 | the clamped code with icp_clamped set, and the loop still locks |
 | spread_start_stop | 6 random starts and stops of spreading while locked; every stop at a top with the residual under 1/16 cycle, lock held |
 | synchroniser_124mhz, synchroniser_126p08mhz | the sampled Gray value is the old or the new one at random within 50 ps of an fdiv edge; the count stays within 1 of the edges driven, and no lock is declared |
 | unknown_outputs | no X or Z on any output after reset, with fdiv running and with fdiv stopped |
-| cold_to_hot, hot_to_cold | calibrated with the fit of one temperature end at typical process, then run on the other's fit for 8 windows |
+| cold_to_hot, hot_to_cold | calibrated with the fit of one temperature end at typical process, then run on the other's fit for 8 windows; a loss of lock must come with vctrl within 10 mV of the window's edge in the last locked cycle, and is then a listed miss |
 
 The run of 22 December 2026 (20:13 to 20:21 UTC, 472 s on one core with other jobs running, before the 0.075 % case was added) printed failures 0, cases 20, listed_misses 3 and unknown_outputs 0. The three listed misses are these:
 
-- cal_impossible_3pct: with every band 3 % high, bands 5 and 6 still hold 2.985 to 3.000 GHz, so the calibration succeeds in band 6. The 8 % case is the one that cannot calibrate.
+- cal_impossible_3pct: with every band 3 % high, bands 5 and 6 still hold 2.985 to 3.000 GHz, so the calibration succeeds in band 6. The 8 % case is the one that cannot calibrate. Since 23 December 2026 the case is cal_bands_high_3pct, which checks that lock in band 6 (or 5), and is no longer a miss.
 - cold_to_hot: calibrated at -40 C, lock was lost 13 616 cycles into the move to 125 C, where band 5 would need 0.056 V.
 - hot_to_cold: calibrated at 125 C, lock was lost after 29 440 cycles, where band 3 would need 1.085 V.
 
 The oscillator moves about 126 MHz from -40 to 125 C at fixed vctrl, more than one band spans in the 0.3 to 0.8 V window (about 120 MHz), so the loop cannot follow a full temperature sweep on one code. signoff/pending carries it under temperature-recalibration.
 
-The railed_0p075pct case was added with the lock-window fault. The bench without it passed the fault (failures 0 with tests/faults/ctrl_lock_window.patch applied, 20:27 UTC), because a loop 0.1 % off misses the window by 4 counts either way. With both railed cases run alone (20:35 UTC), the clean logic passed both, and the patched logic declared lock on the 0.075 % loop (742.6 ppm) and failed the case.
+The railed_0p075pct case was added with the lock-window fault of 22 December (since replaced, see above). The bench without it passed the fault (failures 0 with tests/faults/ctrl_lock_window.patch applied, 20:27 UTC), because a loop 0.1 % off misses the window by 4 counts either way. With both railed cases run alone (20:35 UTC), the clean logic passed both, and the patched logic declared lock on the 0.075 % loop (742.6 ppm) and failed the case.
 
 ## Design failures
 
@@ -238,3 +239,4 @@ The railed_0p075pct case was added with the lock-window fault. The bench without
 | the smoke bench counted unknown outputs on every cycle with none unknown | Icarus's $isunknown returns 1 for a concatenation wider than 32 bits | XOR-reduce the outputs and compare with x |
 | the reset check saw unknown outputs in reset | rst_n started at 0 by its declaration, which gives no falling edge to the asynchronous resets | the bench drops rst_n 1 ns after the start |
 | the logic bench passed the lock-window fault (window of 3 counts) | no case ran a loop between 2 and 4 counts a window off | the railed_0p075pct case, 3 counts a window off, must not lock |
+| a loop railed 1.5 counts a window off was declared locked for about two windows | lock tested the two windows' counts alone, each within 2 | the accumulated count must stay within one through the qualifying windows; case railed_1p5_counts |
