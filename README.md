@@ -85,7 +85,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 60 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 23 December 2026 (commit b8d5ef2) took 79.4 minutes, 70.6 of them in the spec check and 7.3 in the faults check (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 24 December 2026 (commit f1887be) took 69.6 minutes, 61.5 of them in the spec check and 6.8 in the faults check (`doc/notes/ci.md`).
 
 ## Layout of the project
 

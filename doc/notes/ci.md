@@ -150,3 +150,21 @@ The machine was not left idle for the whole run: from 22:36 to 22:52 UTC pytest 
 | faults check: the pump fault (model), the pump reference's resistor (model) and the lock window (logic), side by side | after the spec check | 438 s |
 
 The loop bench printed phase_error_ps = 25.00, freq_error_ppm = 28.66 and step_mismatch_pct = 21.38 (against 24.66, 28.51 and 21.07 from the start 3 mV lower in the earlier runs). The loop still starts about 13 minutes into the spec check: its turn came at 22:46:24, when the last quadrature samples had been handed out, but all eight of signoff's workers were busy until spur at fast ended at 22:49:17. Its 1.8 us run ran without losing its core to the corner benches (0.97 CPU seconds a wall second over its first two minutes, 22:52 to 22:55 UTC, with the others at nice 10). The spec check's length is the loop's: 13 minutes of waiting, 3 minutes of start state and 54 minutes of run.
+
+## With the lock detector and the spur decks side by side
+
+A clean-clone run of `.ci/run` on 24 December 2026 (commit f1887be, started 00:06:01 UTC, beside a copy of the shared folder, with an empty HOME and nothing else running on the machine) took 4173 s (69.6 minutes) of wall time and 287 CPU-minutes (`time`: real 69m33s, user 287m3s, sys 2m2s). It ended SIGNOFF OPEN with exit 0. The lock check passed, the spec check passed 23 of 29 items in 3688 s (61.5 minutes) with every failed item on the pending list, and the faults check caught 3 of 3 in 406 s (6.8 minutes): the new slip fault (tests/faults/ctrl_lock_slip.patch) failed the logic bench through railed_1p5_counts. `make test` passed 584 tests in 76 s.
+
+| part | start | wall time |
+|---|---|---|
+| spec check | 00:07:21 | 3688 s |
+| vco_tuning | 00:07:21 | 1134 s at typical |
+| vco_noise | 00:07:21 | 352 s at typical |
+| spur | 00:07:21 (fast 00:12:16) | 311 s at typical, 285 s at fast, its spread-off and spread-on runs side by side |
+| quadrature, 90 samples | 00:12:41 to 00:16:51 | |
+| model | 00:16:43 | 448 s at typical (staircases 385 to 397 s, oscillator noise 445 to 456 s at the three corners) |
+| loop | 00:17:02 | 3107 s: start state 175 s, 1.8 us run 48.8 minutes at 1.626 CPU seconds a simulated ns and 3.55 iterations a step, ended 01:08:49 |
+| settle, cycles, logic | 00:16:51 to 00:26:15 | 675 s, 565 to 900 s, 266 s |
+| faults check | after the spec check | 406 s |
+
+Against the run of b8d5ef2 the loop got its worker 3.7 minutes sooner (9.7 minutes into the spec check instead of 13.4), because spur at fast, which held the last busy worker, ended sooner with its two ripple runs side by side. Its run was also faster, 1.626 against 1.803 CPU seconds a simulated ns, on the same deck with the same figures (25.00 ps, 28.66 ppm, 21.38 %); the earlier run shared the machine with the test runs listed above. The spec check's length is still the loop's: 9.7 minutes of waiting, 3 of start state and 49 of run.
