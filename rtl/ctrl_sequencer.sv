@@ -334,7 +334,7 @@ module ctrl_sequencer #(
                             window_start <= fdiv_count;
                             windows <= windows + 4'd1;
                             steady <= 1'b1;
-                            slip <= (window_qualifies && !slipped) ? slip_sum[3:0] : '0;
+                            slip <= window_qualifies ? slip_sum[3:0] : '0;
                             if (window_qualifies && good_windows != '0) begin
                                 state <= spread_enable ? SPREADING : LOCKED;
                                 held <= '0;
