@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -20 -40 0 0 {name=l5 lab=vref}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l7 lab=vref}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l8 lab=vdd}
-T {tail over 2.75; 1/gm of 0.23 kohm settles the 200 pF filter cap in about 50 ns while settle is high} -20 -100 0 0 0.15 0.15 {}
+T {tail over 2.75; 1/gm of 0.23 kohm drives the 200 pF filter cap while settle is high, a time constant of about 70 ns in the lock run} -20 -100 0 0 0.15 0.15 {}
 T {gate filter} 260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF w=0.5e-6 l=288.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l9 lab=vref}
