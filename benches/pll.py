@@ -35,12 +35,13 @@ STAND_IN = {
 }
 
 # Lock state of each corner: bank code, pump code and a first guess of the filter's preset level. At typical
-# it is the preset that held 3.000 GHz within 2 ppm in the loop bench's tuning of 23 December 2026 (0.5451 V,
-# with vctrl's mean 3 mV under it), so that the first round of tuning runs lands inside its tolerance
+# it is the preset that the tuning line of the loop bench's start-state search of 24 December 2026 puts at
+# 3.000 GHz (0.5196 V read -50 ppm, with vctrl's mean 4 mV under it), so that the first round of tuning runs
+# lands inside its tolerance. Slow and fast follow the tuning bench's lock point.
 LOCK = {
-    "typical": {"band": 4, "icp": 16, "vctrl": 0.5451},
-    "slow": {"band": 4, "icp": 16, "vctrl": 0.521},
-    "fast": {"band": 3, "icp": 16, "vctrl": 0.504},
+    "typical": {"band": 4, "icp": 16, "vctrl": 0.5192},
+    "slow": {"band": 4, "icp": 16, "vctrl": 0.4825},
+    "fast": {"band": 3, "icp": 16, "vctrl": 0.4945},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative
