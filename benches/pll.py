@@ -35,9 +35,9 @@ STAND_IN = {
 }
 
 # Lock state of each corner: bank code, pump code and a first guess of the filter's preset level. At typical
-# it is the preset that the tuning line of the loop bench's start-state search of 24 December 2026 puts at
-# 3.000 GHz (0.5196 V read -50 ppm, with vctrl's mean 4 mV under it), so that the first round of tuning runs
-# lands inside its tolerance. Slow and fast follow the tuning bench's lock point.
+# it is the preset whose middle tuning run read -3 ppm in the loop bench's start-state search of 24 December
+# 2026 (with vctrl's mean 4 mV under it), so that the first round of tuning runs lands inside its tolerance.
+# Slow and fast follow the tuning bench's lock point.
 LOCK = {
     "typical": {"band": 4, "icp": 16, "vctrl": 0.5192},
     "slow": {"band": 4, "icp": 16, "vctrl": 0.4825},

@@ -144,7 +144,7 @@ The CI clean-clone run of 22 December (started 20:55 UTC) ran the 1.8 us deck wi
 
 A run of the bench outside signoff on 23 December 2026 (05:30 to 06:24 UTC, typical, with the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA reference and local vctrl cap, the tuning runs side by side) kept band 4 at 0.5451 V after two rounds of three tuning runs (the first round read -229 ppm at the first guess), measured -336.3 MHz/V on the tuning line and set pump code 4 (24.3 uA). The 1.8 us run took 47.0 minutes at 1.568 s a simulated ns with four to eleven other ngspice runs on the machine. It printed start_phase_error_ps = -560.0, phase_error_ps = 24.66 and freq_error_ppm = 28.51. The error crossed zero at 0.34 us and overshot to +92.8 ps at 0.59 us. The bench then stopped in the model comparison, because benches/model.py had been changed after the run started, and the comparison was finished from the same run's waveform with the bench's own functions: step_mismatch_pct = 21.07, over the row's 20 %. doc/img/lock_transient.png is drawn from this run's loop.raw.
 
-With the drawable oscillator core (doc/notes/vco.md, Results), the start-state search alone (`make loop-tune`, outside signoff, 24 December 2026, 06:26 to 06:45 UTC, schematic, sharing three simulators with the tuning bench) kept band 4 from the first round at a preset of 0.5196 V, whose middle run read -50 ppm. Its tuning line put 3.000 GHz 0.4 mV lower at -358.6 MHz/V (pump code 2), so the typical first guess in benches/pll.py is 0.5192 V. The slow and fast guesses moved by the tuning bench's shift of the lock point (-38.5 and -9.5 mV, to 0.4825 and 0.4945 V). Neither the loop run nor the cycles benches were run on this core.
+With the drawable oscillator core (doc/notes/vco.md, Results), the start-state search alone (`make loop-tune`, outside signoff, 24 December 2026, 06:26 to 06:45 UTC, schematic, sharing three simulators with the tuning bench) kept band 4 from the first round at a preset of 0.5196 V, whose middle run read -50 ppm. Its tuning line put 3.000 GHz 0.4 mV lower at -358.6 MHz/V (pump code 2), so the typical first guess in benches/pll.py is 0.5192 V. A second search from that guess (06:45 to 06:56 UTC) read -3 ppm in the first round's middle run and took 599 s. The slow and fast guesses moved by the tuning bench's shift of the lock point (-38.5 and -9.5 mV, to 0.4825 and 0.4945 V). Neither the loop run nor the cycles benches were run on this core.
 
 The loop bench also prints step_mismatch_pct, the largest gap between the transistors' per-cycle detector error and the linear model's phase-step response (taffrail/model/linear.py), as a share of the start error. The model takes the run's own gain and pump code, the pump current at that code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. On the 19:05 UTC run it gave 18.51 %, with the largest gap at cycle 22 (transistors -247 ps, model -351 ps). After the overshoot the two agree within 2.3 % of the step. The likely cause of the early gap is the oscillator's first 40 ns, which run about 2550 ppm slow while the varactors take their start-up charge (estimated 100 ps at fdiv), and which the model, started in frequency lock, does not see. tests/cases/loop_step_errors.txt keeps that run's errors for the comparison's test.
 
