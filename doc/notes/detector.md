@@ -126,6 +126,8 @@ From the schematic with estimated wire loads, benches/spur.py run once at each c
 | spur_varactor_on_dbc | -109.3 | -111.7 | -108.8 |
 | wall_s | 251 | 235 | 263 |
 
+With the drawable oscillator core (doc/notes/vco.md, Results), a run at typical (24 December 2026, 06:11 to 06:19 UTC, schematic, sharing three simulators with the oscillator benches) locked at code 4 and 0.4833 V with -349.1 MHz/V and printed static_offset_ps -6.91, ripple_off_uv 1.351, ripple_on_uv 3.065, spur_off_dbc -114.5 and spur_on_dbc -107.4 (spur_varactor_off_dbc -115.9, spur_varactor_on_dbc -108.8). Slow and fast were not rerun.
+
 The slow corner has the highest Kvco and the worst spread-off spur. The spread-on figure depends on the modulator sequence, and no other seed was run on this core. A run at typical with the header and netlist that signoff wrote for the bench, with bias_cgm, vco_tail and vco_core appended to that netlist, gave the same figures (started at 06:20 UTC).
 
 Earlier runs of the same bench with 10 ps steps, started at 05:39 (typical), 05:45 (slow) and 05:53 UTC (fast), gave the same lock points and Kvco within 0.5 MHz/V. Their other figures show what the 20 ps step costs.

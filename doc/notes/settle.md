@@ -74,6 +74,8 @@ With the oscillator's 150 kOhm and 200 pF tail filter, 800 uA reference and 1.0 
 | slow | 4, 53.6 MHz | 0.4872 V | -428.5 MHz/V | 0 | 2.613 pF, 0.277 kOhm | 41.56 (+41.56) | 6.41 (+6.41) | 525 s |
 | fast | 3, 21.2 MHz | 0.4450 V | -191.6 MHz/V | 17 | 2.542 pF, 0.298 kOhm | 32.37 (+32.37) | 20.81 (+20.81) | 534 s |
 
+With the drawable oscillator core (doc/notes/vco.md, Results), a run at typical (24 December 2026, 06:26 to 06:43 UTC, schematic, sharing three simulators with the oscillator benches) chose band 4 with 54.5 MHz of margin, locked at 0.4844 V with -350.3 MHz/V in the fit (pump code 3, control input 2.602 pF behind 290 Ohm, divider delay 5.1 ps) and printed phase_error_ps 37.77 and freq_error_ppm 19.19 from a -677.0 ps start. Slow and fast were not rerun.
+
 Every corner meets both rows. The calibration's rule keeps the same bands as pll.LOCK: band 4 at typical and slow, and band 3 at fast. An earlier typical run of the same decks (19:41 to 19:51 UTC) printed the same figures. That run differed only in the names of the tap figures. Every run read the cell netlist build/cells.spice as it was built at 14:00 UTC, so it has the div23_cml schematic from before that cell's change at 19:58 UTC. The divider's delay only sets where the start is placed, and the start is measured (start_phase_error_ps), so the lock figures do not depend on that change.
 
 The error settles the same way at every corner. It crosses zero after 0.38 to 0.45 us and overshoots to between 100 and 111 ps at 0.66 to 0.72 us. It then decays through the zero at R1 C1. The slow corner is left with the most error at 2 us, because its pump code is clamped at 0 and its loop gain is about 8 % above nominal. The typical run in detail:

@@ -8,6 +8,8 @@ The oscillator is a complementary cross-coupled LC oscillator at 3.0 GHz. An NMO
 
 The coil is the project's differential pi model in spice/coil.spice, because the kit has no inductor model. It stays outside the drawn core (cells/vco_core.sch). The series resistance sets Q = 10 at 3 GHz and 25 C and follows the top metal's temperature coefficient (tc1 = 0.37 %/K, referred to 25 C). Each port has an oxide capacitance of 40 fF into 400 Ohm and 15 fF of substrate. Those branches are estimates, and they bring the whole model's Q at 3 GHz to 9.4 at 25 C, 7.0 at 125 C and 12.3 at -40 C (2.35 nH, ngspice ac).
 
+The coil model also carries the trunk from the core's tank ports to the coil as a lead resistance on each side (rlead). spice/vco.spice sets it to 0.2 Ohm, the drawing's budget for a TopMetal2 trunk at least 10 um wide and at most 150 um long, so every bench that holds the oscillator through spice/vco.spice has it. Each tank node carries about 16 mA circulating, and extraction is capacitance only, so the drawn trunk's resistance must be counted by hand and must stay under that budget. No kit resistor reaches 0.2 Ohm, so the lead is a plain SPICE resistor with the top metal's temperature coefficient, like the coil's own series resistance. Its default of zero keeps the sizing program's coil data as they were.
+
 ## Ports
 
 | port | direction | meaning |
@@ -19,36 +21,37 @@ The coil is the project's differential pi model in spice/coil.spice, because the
 | band0, band1, band2 | in | CMOS bank code, band0 the LSB |
 | outp, outn | out | tank nodes, about 1.3 V peak-to-peak differential |
 
-A bank bit that is high switches its capacitance in, so frequency falls as the code rises. Code 0 is the highest band and code 7 the lowest. The dividers load each tank node with at most 25 fF each through their own coupling caps, and the core carries 30 fF of estimated wiring on each tank node.
+A bank bit that is high switches its capacitance in, so frequency falls as the code rises. Code 0 is the highest band and code 7 the lowest. The dividers load each tank node with at most 25 fF each through their own coupling caps, and the core carries 50 fF of estimated wiring on each tank node, which is the drawing's budget for added wiring.
 
 ## Design
 
-The varactors are sg13_lv_pmos devices in rfmode=1 whose source, drain and well are tied to vctrl. Each gate is AC-coupled to its tank node through a 4 pF cap_cmim and held at vss through 1.5 kOhm of rppd. As vctrl rises the gate falls further below the channel, the varactor goes deeper into inversion, its capacitance rises and the frequency falls. The loop therefore crosses up and down into the pump at the top level. With the gates on vss there is no bias divider whose noise would reach the varactors at full Kvco, and none that follows the supply. sg13g2_svaricap is not used, because it stops a transient above 50 C.
+The varactors are sg13_lv_pmos devices in rfmode=1 whose source, drain and well are tied to vctrl. Each gate is AC-coupled to its tank node through a 4 pF cap_cmim and held at vss through 1.5 kOhm of rppd, which settles the gate in about 7 ns. A larger resistor raises the gate's noise at 1 MHz offset, because the gate's RC corner then moves toward 1 MHz (Gate resistors, under Phase-noise results). As vctrl rises the gate falls further below the channel, the varactor goes deeper into inversion, its capacitance rises and the frequency falls. The loop therefore crosses up and down into the pump at the top level. With the gates on vss there is no bias divider whose noise would reach the varactors at full Kvco, and none that follows the supply. sg13g2_svaricap is not used, because it stops a transient above 50 C.
 
 The control input carries the varactors' channel and well, about 1.7 pF behind 0.77 kOhm at the typical lock point (ac run at code 4 and 0.544 V, 22 December 05:05 UTC), and the local 1.0 pF described below. The first cut put the gates on vctrl through their coupling caps, and vctrl then carried 9.2 pF behind 0.82 kOhm, which pulled the filter's third pole down to 1.2 MHz. The filter's R3 and C3 are chosen with the lighter load (doc/notes/pump.md).
 
-Each bank bit is a cap_cmim on each side with an sg13_lv_nmos switch between them. A kit inverter drives 10 kOhm of rppd to each side, so an off branch sits at vdd and its junctions stay reverse biased under the swing, and an on branch sits at vss.
+The bank is built from one unit, a 100 fF cap_cmim (8.17 um square) on each side with a 28.6u / 0.13u sg13_lv_nmos switch in 14 fingers between them. Bits 0, 1 and 2 hold 1, 2 and 4 units, so the binary ratio does not depend on how each bit is wired. The units of a bit share their two inner nodes. A kit inverter drives 10 kOhm of rppd to each side of each bit, so an off branch sits at vdd and its junctions stay reverse biased under the swing, and an on branch sits at vss.
 
 vco_tail has a reference of its own. An NMOS mirror copies bias_cgm's unit current 40 times into a PMOS diode (800 uA), and the 440u/1u tail copies the diode 2.75 times (about 2.2 mA). The tail's gate is filtered by 150 kOhm of rppd into a thick-oxide PMOS gate cap of about 200 pF at typical, drawn in 2 um fingers, which puts the corner near 5 kHz. At 1 MHz the reference's and bias_cgm's noise reach the phase 12 to 20 dB under the tail device's own (Phase-noise results).
 
-A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of about 0.23 kOhm) then drives the gate cap with a time constant of about 50 ns, so the oscillator is within 100 ppm of its final frequency inside 200 ns of its start. When settle opens, the gate moves by the tail's gate tunnelling across the filter resistor and by the switch's charge injection, and settles with the filter's 30 us time constant. The filter was 300 kOhm and 100 pF before. Half the resistor halves the tunnelling's offset (3 to 4 nA, which the tail's gate gain in oscillation of 1.2 MHz/mV at typical and 2.8 MHz/mV at fast turned into 1 to 3 MHz), and twice the cap keeps the corner. The reference's current doubled so that the diode settles the larger cap as fast as before. A thick-oxide tail was tried and not taken (see Temperature). A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (no gate current in the model). Its first cut used 20 um fingers, whose channel resistance made half of the oscillator's noise at fast through PSP's induced gate noise. The 2 um fingers take that share to 0.6 to 9 % (Phase-noise results).
+A transmission gate across the filter resistor is closed while settle is high, through start-up and calibration. The diode (1/gm of about 0.23 kOhm) then drives the gate cap with a time constant of about 70 ns (lock run), so the oscillator is within 100 ppm of its final frequency inside 200 ns of its start. When settle opens, the gate moves by the tail's gate tunnelling across the filter resistor and by the switch's charge injection, and settles with the filter's 30 us time constant. The filter was 300 kOhm and 100 pF before. Half the resistor halves the tunnelling's offset (3 to 4 nA, which the tail's gate gain in oscillation of 1.2 MHz/mV at typical and 2.8 MHz/mV at fast turned into 1 to 3 MHz), and twice the cap keeps the corner. The reference's current doubled so that the diode settles the larger cap as fast as before. A thick-oxide tail was tried and not taken (see Temperature). A thin-oxide gate cap was tried first and leaked about 8 pA/um2, which moved the gate 24 mV across the resistor, so the cap is a thick-oxide device (no gate current in the model). Its first cut used 20 um fingers, whose channel resistance made half of the oscillator's noise at fast through PSP's induced gate noise. The 2 um fingers take that share to 0.6 to 9 % (Phase-noise results).
 
 A 1.0 pF cap_cmim from vctrl to vss sits inside vco_core. The varactors draw about 1 mA at twice the oscillation frequency from vctrl, and the local cap returns it before it reaches the control route and the filter. The filter's C3 gave up the same 1.0 pF (it is 0.5 pF now), so the third pole stays where it was.
 
-The sizes start from the linear program's report in doc/notes/vco_sizing.md (run of 22:38 UTC). The pairs, their length, the varactor length and bias, and the switch-to-cap ratio are the program's. The tail, the coil, the varactor and the bank were changed after simulation, and the schematic says so beside each device:
+The sizes start from the linear program's report in doc/notes/vco_sizing.md (run of 22:38 UTC). The pairs' length, the varactor length and bias, and the switch-to-cap ratio are the program's, and the pairs are its widths rounded to an even number of 2 um fingers. The tail, the coil, the varactor and the bank were changed after simulation, and the schematic says so beside each device. Every paired device has an even finger count so that it splits about the core's centre line, and the bank is built from one unit:
 
 | device | size | from the program | reason for the change |
 |---|---|---|---|
-| NMOS pair, each | 146.8u / 0.18u, 73 fingers | same | |
-| PMOS pair, each | 293.7u / 0.18u, 147 fingers | same | |
+| NMOS pair, each | 144u / 0.18u, 72 fingers | 146.8u | even finger count, so each device splits about the centre line |
+| PMOS pair, each | 296u / 0.18u, 148 fingers | 293.7u | even finger count |
 | tail | 440u / 1u, 44 fingers (2.2 mA) | 3.04 mA | at 3.04 mA the swing neared 2 V, and the pairs' capacitance in deep triode put the fast corner lowest, with 16 % overlap |
-| tail reference | 160u / 1u diode, 800 uA | none | 1/gm of about 0.23 kOhm settles the 200 pF gate cap in about 50 ns while settle is high |
+| tail reference | 160u / 1u diode, 800 uA | none | 1/gm of about 0.23 kOhm drives the 200 pF gate cap with a time constant of about 70 ns while settle is high |
 | tail gate filter | 150 kOhm rppd, 32000u / 2u thick-oxide PMOS in 1600 fingers | none | corner near 5 kHz; half the tunnelling offset of the first filter, and short fingers for little induced gate noise |
 | coil | 2.35 nH | 2.8 nH | the pairs' large-signal capacitance is about 20 % above the program's small-signal figure, and 2.8 nH ran at 2.66 to 2.97 GHz |
-| varactor, each | 214.7u / 0.3u, 107 fingers | 92.1u | the program's width gave 70 MHz bands (Kvco near 140 MHz/V) |
+| varactor, each | 216u / 0.3u, 108 fingers | 92.1u | the program's width gave 70 MHz bands (Kvco near 140 MHz/V); even finger count |
 | coupling cap, each | 51.8 um square (4.0 pF) | 1.92 pF | kept near five times the varactor |
-| bank LSB cap, each side | 8.17 um square (100 fF) | 6.67 um | widens coverage for the corner spread |
-| bank switches | 28.6u, 57.1u, 114.2u / 0.13u | 19.0u LSB | same ratio to the cap as the program's |
+| bank unit cap, each side | 8.17 um square (100 fF), 1, 2 and 4 units a bit | 6.67 um | widens coverage for the corner spread |
+| bank unit switch | 28.6u / 0.13u, 14 fingers, 1, 2 and 4 units a bit | 19.0u | same ratio to the cap as the program's |
+| tank wiring, each node | 50 fF | none | the drawing's budget for added wiring |
 
 ## Tuning bench
 
@@ -223,21 +226,39 @@ The previous version's runs shared the machine with four to six other ngspice ru
 
 ## Results
 
-Schematic with estimated wire loads, from benches/vco_tuning.py at each corner (runs of 23 December 2026, 05:17 to 05:29 UTC, side by side with seven to eleven other ngspice runs on the machine, with the 150 kOhm and 200 pF tail filter, the 800 uA reference and the local vctrl cap).
+Schematic with estimated wire loads at the drawing's budgets (50 fF of wiring on each tank node and a 0.2 Ohm lead on each side of the coil), from benches/vco_tuning.py at each corner on 24 December 2026 (typical 05:54 to 06:11 UTC, slow 06:06 to 06:25 UTC, fast 06:25 to 06:43 UTC). The slow run started before the typical run ended, and every run shared three simulators with the noise, spur and settle benches, beside other work on the machine. The core has 72 and 148 pair fingers, 108 varactor fingers and the unit bank.
 
-| corner | f_min_ghz | f_max_ghz | overlap_min_pct | kvco_lock_mhz_per_v | swing_v | power_mw | settle_ns | startup_derated_ns | drift_mhz (cold, hot) | hold_margin_v | supply_hold_v | vctrl_2f_mv |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | 2.7972 | 3.3156 | 47.4 | -334.4 | 1.30 | 3.50 | 126 | 2.3 | +39.8, -86.0 | -0.419 | 0.214 | 7.69 |
-| slow | 2.7708 | 3.3716 | 54.2 | -411.4 | 1.18 | 3.54 | 86 | 7.8 | +38.1, -83.3 | -0.113 | 0.196 | 6.24 |
-| fast | 2.7689 | 3.1939 | 34.3 | -196.9 | 1.41 | 3.76 | 94 | 1.1 | +43.0, -87.0 | -0.500 | 0.133 | 8.02 |
+| corner | f_min_ghz | f_max_ghz | overlap_min_pct | lock_code, lock_vctrl_v | kvco_lock_mhz_per_v | swing_v | power_mw | settle_ns | startup_derated_ns | drift_mhz (cold, hot) | hold_margin_v | supply_hold_v | vctrl_2f_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.7889 | 3.3116 | 51.0 | 4, 0.500 | -334.5 | 1.265 | 3.50 | 122 | 2.3 | +39.9, -88.6 | -0.330 | 0.190 | 8.39 |
+| slow | 2.7539 | 3.3594 | 56.6 | 4, 0.463 | -456.0 | 1.126 | 3.54 | 83 | 13.7 | +39.0, -86.2 | -0.132 | 0.159 | 6.86 |
+| fast | 2.7663 | 3.1937 | 38.8 | 3, 0.456 | -217.7 | 1.374 | 3.76 | 92 | 1.5 | +42.5, -89.6 | -0.500 | 0.128 | 8.63 |
 
-The band figures moved by under 0.5 MHz from the runs of 22 December (06:03 to 06:36 UTC) with the first filter and reference. The oscillator now draws about 0.5 mW more for its reference. The control input reads 2.6 to 2.7 pF behind 0.28 to 0.31 kOhm at the lock point with the local cap.
+Every corner meets the specification's coverage and overlap (2.93 to 3.07 GHz, 30 %), the supply hold and the derated start. The smallest overlap is 38.8 % at fast, under the plan's aim of 50 %, because the tail's reference gives the fast corner more current and swing. The highest band at fast keeps 124 MHz above 3.07 GHz. The oscillator's gain is steepest near 0.5 V and flattens above 0.7 V, so the gain in lock spreads from -218 to -456 MHz/V over the corners. The control input reads 2.58 to 2.63 pF behind 0.27 to 0.30 kOhm at the lock point.
 
-At typical, 3.000 GHz is reached at code 4 with vctrl = 0.525 V. doc/img/vco_tuning.png shows the typical curves (drawn from the run of 22 December 06:03 UTC, whose curves are within 0.5 MHz of these).
+The previous core (73 and 147 pair fingers, 107 varactor fingers, bank bits of three squares, 30 fF of wiring and no lead) gave these figures in the runs of 23 December 2026, 05:17 to 05:29 UTC. Each cell reads before and after.
+
+| figure | typical | slow | fast |
+|---|---|---|---|
+| f_min_ghz | 2.7972, 2.7889 | 2.7708, 2.7539 | 2.7689, 2.7663 |
+| f_max_ghz | 3.3156, 3.3116 | 3.3716, 3.3594 | 3.1939, 3.1937 |
+| overlap_min_pct | 47.4, 51.0 | 54.2, 56.6 | 34.3, 38.8 |
+| lock vctrl for 3.000 GHz in the fit (V) | 0.5250, 0.4995 | 0.5017, 0.4632 | 0.4683, 0.4588 |
+| kvco_lock_mhz_per_v | -334.4, -334.5 | -411.4, -456.0 | -196.9, -217.7 |
+| swing_v | 1.30, 1.265 | 1.18, 1.126 | 1.41, 1.374 |
+| power_mw | 3.50, 3.50 | 3.54, 3.54 | 3.76, 3.76 |
+| settle_ns | 126, 122 | 86, 83 | 94, 92 |
+| startup_derated_ns | 2.3, 2.3 | 7.8, 13.7 | 1.1, 1.5 |
+| drift_mhz (cold, hot) | +39.8 and -86.0, +39.9 and -88.6 | +38.1 and -83.3, +39.0 and -86.2 | +43.0 and -87.0, +42.5 and -89.6 |
+| hold_margin_v | -0.419, -0.330 | -0.113, -0.132 | -0.500, -0.500 |
+| supply_hold_v | 0.214, 0.190 | 0.196, 0.159 | 0.133, 0.128 |
+| vctrl_2f_mv | 7.69, 8.39 | 6.24, 6.86 | 8.02, 8.63 |
+
+The lock vctrl row interpolates each run's curve of the lock code with the model's fit (taffrail/model/fits/), so before and after are read the same way. The oscillator runs lower at a given vctrl, so the lock point moved 9 to 39 mV lower. The 20 fF of added wiring on each tank node alone lowers the frequency by about 12 MHz (a calculation from the tank's 2.4 pF a side). The swing is 3 to 5 % lower, and the derated start at slow takes 13.7 ns against 7.8 ns and ends at 0.36 V, which is still inside the row's 50 ns. The runs do not separate the lead, the wiring and the resizing.
+
+doc/img/vco_tuning.png shows the typical curves of the run of 22 December 06:03 UTC, before this change. The curves of the present core lie about 9 MHz lower at the lock point.
 
 ![tuning curves at typical](../img/vco_tuning.png)
-
-Every corner meets the specification's coverage and overlap (2.93 to 3.07 GHz, 30 %). The smallest overlap is 34.3 % at fast, under the plan's aim of 50 % and 10 points below the first cut, because the tail's new reference gives the fast corner more current and swing. The oscillator's gain is steepest near 0.5 V and flattens above 0.7 V, so the gain in lock spreads from -196 to -412 MHz/V over the corners. The oscillator draws 3.0 to 3.3 mW with its reference.
 
 ## Temperature
 
@@ -272,7 +293,7 @@ In the second cut the settle bench's calibration at slow chooses band 4 with vct
 
 ## Open points
 
-Start-up. The program reports gm/G = 3.99 at slow, but the balanced point that gm/G is read at has the tail in triode, so the bench's 1.68 at slow says little. The start run replaces it: with the tank's conductance derated 1.5 times, the swing reaches 90 % of its final value 2.3, 7.8 and 1.1 ns after a 20 mV kick at typical, slow and fast (runs of 23 December 2026, 05:17 to 05:29 UTC), and the row vco_startup_derated holds it under 50 ns.
+Start-up. The program reports gm/G = 3.99 at slow, but the balanced point that gm/G is read at has the tail in triode, so the bench's 1.59 at slow says little. The start run replaces it: with the tank's conductance derated 1.5 times, the swing reaches 90 % of its final value 2.3, 13.7 and 1.5 ns after a 20 mV kick at typical, slow and fast (runs of 24 December 2026, 05:54 to 06:43 UTC, Results), and the row vco_startup_derated holds it under 50 ns.
 
 Temperature. One calibration does not yet hold lock over -40 to 125 C (see Temperature).
 
@@ -285,7 +306,7 @@ The crossings were run once on this design with the bench's previous version, wh
 
 The high edge at fast and hot has the least margin (62 MHz), which the extracted core's extra capacitance will take from.
 
-Switch opening. At a 2 ps step, with the filter resistor halved and its cap doubled, the frequency drifts -2.0, +0.6 and +9.7 ppm/us after the switch opens at typical, slow and fast, against -16.7, +0.7 and +20.4 ppm/us with the first filter (runs of 23 December 2026, 04:36 to 05:29 UTC). Over the filter's 30 us that is an estimated -60, +18 and +290 ppm, so fast still exceeds the 100 ppm that the opening should cost. The 6 ps lock run reads -48 to -55 ppm/us, most of it the integration's residue. The loop and cycles benches hold the switch closed, so they do not see this.
+Switch opening. At a 2 ps step, with the filter resistor halved and its cap doubled, the frequency drifts -2.0, +0.6 and +9.7 ppm/us after the switch opens at typical, slow and fast, against -16.7, +0.7 and +20.4 ppm/us with the first filter (runs of 23 December 2026, 04:36 to 05:29 UTC). Over the filter's 30 us that is an estimated -60, +18 and +290 ppm, so fast still exceeds the 100 ppm that the opening should cost. The drawable core reads -5.4, +0.7 and +9.9 ppm/us (runs of 24 December 2026, Results), about the same. The 6 ps lock run reads -37 to -55 ppm/us, most of it the integration's residue. The loop and cycles benches hold the switch closed, so they do not see this.
 
 Not run yet: the extracted core, and the crossings on the repaired core.
 
@@ -360,41 +381,57 @@ The bench exits non-zero when ngspice fails or prints an error, a result is miss
 
 ### Phase-noise results
 
-The figures come from benches/vco_noise.py at each corner on 23 December 2026 (slow and fast side by side from 04:24 to 04:27 UTC, typical from 04:28 to 04:32 UTC) with five to seven other ngspice runs on the machine. They are estimates from the impulse sensitivity, the measured pushing and device noise, on the schematic with the 2 um-finger tail filter cap, the 150 kOhm filter resistor and the local vctrl cap.
+The figures come from benches/vco_noise.py at each corner on 24 December 2026 (typical 05:54 to 06:04 UTC, slow 06:06 to 06:11 UTC, fast 06:11 to 06:15 UTC), with at most three ngspice runs of this work at once and other work on the machine. They are estimates from the impulse sensitivity, the measured pushing and device noise, on the schematic of the drawable core (Design): even finger counts, the unit bank, 50 fF of wiring on each tank node and the 0.2 Ohm lead on each side of the coil. The figure in parentheses is the previous core's, from the runs of 23 December 2026 (slow and fast 04:24 to 04:27 UTC, typical 04:28 to 04:32 UTC), which had odd finger counts, a bank of three squares, 30 fF of wiring and no lead.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| pn_1mhz_dbc | -111.95 | -111.83 | -110.09 |
-| freq_ghz | 3.0004 | 3.0005 | 3.0004 |
-| lock_code, lock_vctrl_v | 4, 0.5325 | 4, 0.5069 | 3, 0.4828 |
-| kvco_lock_mhz_per_v | -334.9 | -419.2 | -219.5 |
-| swing_v | 1.386 | 1.267 | 1.528 |
-| tail_pushing_mhz_per_ma | -90.02 | -49.71 | -138.95 |
-| isf_tail_pushing_mhz_per_ma | -87.45 | -48.67 | -142.10 |
-| gate_pushing_mhz_per_v | 171.6 | 212.7 | 109.6 |
-| tail_noise_pa_rthz | 26.00 | 27.18 | 26.40 |
-| pn_tail_path_dbc | -115.62 | -120.40 | -111.72 |
-| pn_gate_path_dbc | -121.65 | -117.94 | -127.03 |
-| drift_share_pct | 1.5 | 4.8 | 0.1 |
-| run_seconds | 183 | 181 | 182 |
+| pn_1mhz_dbc | -112.02 (-111.95) | -111.55 (-111.83) | -110.29 (-110.09) |
+| freq_ghz | 3.0005 (3.0004) | 3.0008 (3.0005) | 3.0004 (3.0004) |
+| lock_code, lock_vctrl_v | 4, 0.5064 (4, 0.5325) | 4, 0.4677 (4, 0.5069) | 3, 0.4725 (3, 0.4828) |
+| kvco_lock_mhz_per_v | -358.6 (-334.9) | -462.5 (-419.2) | -240.0 (-219.5) |
+| swing_v | 1.360 (1.386) | 1.236 (1.267) | 1.497 (1.528) |
+| tail_pushing_mhz_per_ma | -86.50 (-90.02) | -47.60 (-49.71) | -134.56 (-138.95) |
+| isf_tail_pushing_mhz_per_ma | -84.73 (-87.45) | -47.23 (-48.67) | -135.23 (-142.10) |
+| gate_pushing_mhz_per_v | 181.8 (171.6) | 231.9 (212.7) | 117.6 (109.6) |
+| tail_noise_pa_rthz | 26.01 (26.00) | 27.17 (27.18) | 26.41 (26.40) |
+| pn_tail_path_dbc | -115.97 (-115.62) | -120.78 (-120.40) | -112.00 (-111.72) |
+| pn_gate_path_dbc | -121.07 (-121.65) | -117.12 (-117.94) | -126.43 (-127.03) |
+| drift_share_pct | 1.6 (1.5) | 5.3 (4.8) | 0.6 (0.1) |
+| run_seconds | 559 (183) | 275 (181) | 249 (182) |
+
+The run times include waits for a free simulator, because the tuning runs shared the same three.
 
 | share (%) | typical | slow | fast |
 |---|---|---|---|
-| tail (XM1) | 43.63 | 16.26 | 60.03 |
-| gate resistors | 11.64 | 25.55 | 2.64 |
-| NMOS pair | 11.09 | 13.47 | 6.45 |
-| PMOS pair | 11.03 | 19.33 | 6.67 |
-| coil | 8.73 | 13.85 | 4.24 |
-| varactors | 8.48 | 9.61 | 5.58 |
-| XMC (tail filter cap) | 2.88 | 0.57 | 8.62 |
-| bias_cgm | 1.30 | 0.18 | 4.00 |
-| XRF | 0.51 | 0.09 | 1.52 |
-| bank resistors | 0.35 | 0.41 | 0.11 |
-| bank switches | 0.33 | 0.64 | 0.11 |
-| XMR, XMD, settle switch, bank inverters and caps, coupling caps, local vctrl cap | under 0.05 | under 0.05 | under 0.05 |
-| pairs' flicker (within the pairs' shares) | 0.73 | 0.78 | 0.63 |
+| tail (XM1) | 41.32 (43.63) | 14.25 (16.26) | 59.26 (60.03) |
+| gate resistors | 13.37 (11.64) | 28.73 (25.55) | 3.06 (2.64) |
+| NMOS pair | 10.73 (11.09) | 12.37 (13.47) | 6.50 (6.45) |
+| PMOS pair | 11.23 (11.03) | 19.13 (19.33) | 6.64 (6.67) |
+| coil, with the lead | 9.58 (8.73) | 14.44 (13.85) | 4.67 (4.24) |
+| varactors | 8.65 (8.48) | 9.31 (9.61) | 5.72 (5.58) |
+| XMC (tail filter cap) | 2.71 (2.88) | 0.49 (0.57) | 8.47 (8.62) |
+| bias_cgm | 1.22 (1.30) | 0.15 (0.18) | 3.93 (4.00) |
+| XRF | 0.48 (0.51) | 0.08 (0.09) | 1.50 (1.52) |
+| bank resistors | 0.35 (0.35) | 0.38 (0.41) | 0.11 (0.11) |
+| bank switches | 0.33 (0.33) | 0.62 (0.64) | 0.11 (0.11) |
+| XMR, XMD, settle switch, bank inverters and caps, coupling caps, local vctrl cap | 0.05 or less | 0.05 or less | 0.05 or less |
+| pairs' flicker (within the pairs' shares) | 0.81 (0.73) | 0.86 (0.78) | 0.61 (0.63) |
 
-Every corner meets the row with 4.1 dB or more, and the aim of -109 dBc/Hz on the schematic, which leaves room for the drawn core, holds at every corner. The 20 um fingers of the first filter cap made 27.8 % of the noise at typical and 50.6 % at fast (runs of 22 December 06:04 to 06:15 UTC, -110.65, -111.62 and -107.30 dBc/Hz). With 2 um fingers the tail device itself leads at typical and fast, and the varactors' gate resistors at slow, where Kvco is highest.
+Every corner meets the row with 4.2 dB or more, and the aim of -109 dBc/Hz on the schematic holds at every corner. The swing is 2 to 2.5 % lower than the previous core's, and the estimate moved by 0.3 dB or less. The lock point moved 10 to 39 mV lower in vctrl, where the curves are steeper, so the gates' pushing and the gate resistors' share rose. The 20 um fingers of the first filter cap made 27.8 % of the noise at typical and 50.6 % at fast (runs of 22 December 06:04 to 06:15 UTC, -110.65, -111.62 and -107.30 dBc/Hz). With 2 um fingers the tail device itself leads at typical and fast, and the varactors' gate resistors at slow, where Kvco is highest.
+
+#### Gate resistors
+
+The gate path is the thermal noise of RGP and RGN at the varactor gates. At typical the gate noise at 1 MHz is entirely theirs (network deck of the typical run), and their loading of the tank adds under 1 % of the total. Below the gate node's corner (about 4.5 pF against the resistor, near 24 MHz at 1.5 kOhm) the noise voltage at the gate is sqrt(4kTR), so the gate path grows in proportion to R. A larger resistor helps only where the corner falls well below 1 MHz, which needs about 1 MOhm and settles the gates in microseconds.
+
+A copy with 15 kOhm (rppd 1u / 57.5u, test current into the gates cut to 0.33 uA to keep about 5 mV) was run at typical on 24 December 2026, 06:01 to 06:05 UTC. The bench stopped: the gates' time constant of about 70 ns exceeds its 40 ns lock search, which read 3.000 GHz at 0.4217 V against 0.5064 V at 1.5 kOhm, and the kick run then read 3.0073 GHz. Scaled from the runs above, which is a calculation and not a simulation, 15 kOhm would give these figures:
+
+| | typical | slow | fast |
+|---|---|---|---|
+| gate path at 15 kOhm (dBc/Hz) | -111.1 | -107.1 | -116.4 |
+| pn_1mhz_dbc at 15 kOhm (dBc/Hz) | -108.8 to -109.2 | -106.1 to -106.7 | -109.5 to -109.6 |
+| gate resistors' share at 15 kOhm | 55 to 59 % | 77 to 80 % | 18 to 20 % |
+
+The first figure of each range counts the pushing at DC, as the bench does, and the second includes the gate node's roll-off at 1 MHz. The resistors therefore stay at 1.5 kOhm. A value of 15 kOhm would cost about 3 dB at typical and leave the slow corner within 0.7 dB of the row, and every bench that measures within 100 ns of a change (the tuning sweep's 35 ns steps, the noise bench's 40 ns search, the loop benches' 60 ns tuning runs) would read an unsettled gate.
 
 The kicks agree with the pushing. The mean of the tail node's kick sensitivity is within 3 % of the pushing from the test currents at every corner. A check run at typical with 10 fC kicks (22 December, 05:59 to 06:03 UTC, first filter cap) gave -110.61 dBc/Hz against -110.65 dBc/Hz with 20 fC, so the kicks are small enough.
 
@@ -418,12 +455,15 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | the oscillator moved 1 to 3 MHz after the settle switch opened | the thin-oxide tail's gate tunnelling across the 300 kOhm filter resistor, times the tail's gate gain in oscillation | 150 kOhm and twice the cap, with the reference at 800 uA to keep the settling |
 | one calibration could not hold lock from -40 to 125 C | the oscillator moves about 126 MHz at held code and vctrl | not fixed; see Temperature |
 | about 10 mV at 6 GHz on vctrl | the varactors' current at twice the oscillation frequency returned through the control route | 1.0 pF local cap in vco_core, taken from C3 |
+| the core could not be drawn symmetric, and the bank's binary ratio depended on its wiring | the pairs had 73 and 147 fingers and the varactors 107, and the bank bits were three different squares with switches of 14, 29 and 57 fingers of unequal width | 72, 148 and 108 fingers of 2 um, and a bank of one unit cap pair and one unit switch repeated 1, 2 and 4 times |
 | the loop's first tuning run read vctrl 60 mV below its preset | the new local cap's inner node was not preset and took its charge from vctrl | the loop bench presets it with the filter |
 
 ## Run times
 
 | run | wall time |
 |---|---|
+| vco_tuning, one corner, its decks sharing three simulators with the noise, spur and settle benches (24 December) | 16 min 9 s to 18 min 25 s |
+| vco_noise, one corner, sharing the same three simulators (24 December) | 4 min 9 s to 9 min 19 s |
 | vco_tuning with its decks side by side, one corner (three corners at once, 7 to 11 other ngspice runs on the machine, 23 December) | 11 min 41 s to 11 min 53 s |
 | vco_tuning, typical, with its decks side by side (load average 3.3 to 4.2) | 9 min 53 s |
 | vco_tuning, typical (repaired core, decks one after another, 4 to 6 other ngspice runs on the machine) | 11 min 36 s |
