@@ -28,19 +28,19 @@ Run `python3 -m pytest -q tests/test_model_time.py` for the model's tests. They 
 
 Each fit in taffrail/model/fits/ is a generated file. scripts/fit_corner.py writes it from the tuning.json of a benches/vco_tuning.py run, and its first line names the command. Run the tuning bench at the conditions in the table (with SIGNOFF_DIR set), then, for example:
 
-    python3 scripts/fit_corner.py typical RUN/tuning.json --run "typical, 22 December 2026 19:15 to 19:26 UTC"
+    python3 scripts/fit_corner.py typical RUN/tuning.json --run "typical, 24 December 2026 05:54 to 06:11 UTC"
 
 vco_tuning.py takes its temperature from the header's .temp and does not read SIGNOFF_TEMP. The cold and hot runs therefore used copies of build/header-typical.spice with `.temp -40` and `.temp 125`.
 
 | fit | process, supply, temperature | tuning run (schematic) | lock code, vctrl | gain at lock | control input | opening drift, settle_open_ppm |
 |---|---|---|---|---|---|---|
-| typical | tt, 1.2 V, 25 C | 22 December 2026 19:15 to 19:26 UTC | 4, 0.527 V | -333.8 MHz/V | 1.663 pF, 773 Ohm | -106.4 ppm/us, -3406 ppm |
-| slow | ss, 1.14 V, 125 C, passives wcs | 19:15 to 19:26 UTC | 4, 0.503 V | -412.2 MHz/V | 1.535 pF, 831 Ohm | -89.1 ppm/us, -2851 ppm |
-| fast | ff, 1.26 V, -40 C, passives bcs | 19:26 to 19:38 UTC | 3, 0.468 V | -195.5 MHz/V | 1.697 pF, 720 Ohm | -102.4 ppm/us, -3277 ppm |
-| typical_cold | tt, 1.2 V, -40 C | 19:26 to 19:37 UTC | 5, 0.472 V | -301.2 MHz/V | 1.535 pF, 755 Ohm | -36.2 ppm/us, -1160 ppm |
-| typical_hot | tt, 1.2 V, 125 C | 19:38 to 19:49 UTC | 3, 0.417 V | -324.6 MHz/V | 1.503 pF, 786 Ohm | -147.5 ppm/us, -4721 ppm |
+| typical | tt, 1.2 V, 25 C | 24 December 2026 05:54 to 06:11 UTC | 4, 0.500 V | -334.5 MHz/V | 2.632 pF, 295 Ohm | -5.4 ppm/us, -173 ppm |
+| slow | ss, 1.14 V, 125 C, passives wcs | 24 December 2026 06:06 to 06:25 UTC | 4, 0.463 V | -456.0 MHz/V | 2.579 pF, 272 Ohm | 0.7 ppm/us, +23 ppm |
+| fast | ff, 1.26 V, -40 C, passives bcs | 24 December 2026 06:25 to 06:43 UTC | 3, 0.456 V | -217.7 MHz/V | 2.583 pF, 304 Ohm | 9.9 ppm/us, +316 ppm |
+| typical_cold | tt, 1.2 V, -40 C | 24 December 2026 06:43 to 06:57 UTC | 5, 0.448 V | -332.7 MHz/V | 2.447 pF, 263 Ohm | -4.4 ppm/us, -142 ppm |
+| typical_hot | tt, 1.2 V, 125 C | 24 December 2026 06:57 to 07:08 UTC | 2, 0.560 V | -258.6 MHz/V | 2.702 pF, 320 Ohm | 3.5 ppm/us, +110 ppm |
 
-The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
+Every run is of the drawable oscillator core with its 0.2 Ohm coil lead (doc/notes/vco.md, Results), on the schematic. The hot fit's lock code is 2, where the previous core's was 3. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
 
 | key | value | from |
 |---|---|---|
@@ -51,7 +51,7 @@ The tuning curves, the control input's load at the lock point and the switch's o
 | preset_source_ohm | 4 kOhm | doc/notes/pump.md |
 | settle_open_tau_s | 32 us, the tail gate filter's time constant | doc/notes/vco.md |
 
-settle_open_ppm is the measured drift rate times 32 us. The tuning bench reads that drift at a 6 ps step, where most of it is the integration's residue (a 2 ps run at typical read -18.6 ppm/us, doc/notes/vco.md), so the fits carry a pessimistic opening step of -1200 to -4700 ppm. The noise key is left empty, because the model bench writes it.
+settle_open_ppm is the drift rate of the tuning bench's opening deck at a 2 ps step times 32 us, which gives -173 to +316 ppm over the five fits. The noise key is left empty, because the model bench writes it.
 
 ## Design failures
 

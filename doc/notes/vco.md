@@ -256,6 +256,8 @@ The previous core (73 and 147 pair fingers, 107 varactor fingers, bank bits of t
 
 The lock vctrl row interpolates each run's curve of the lock code with the model's fit (taffrail/model/fits/), so before and after are read the same way. The oscillator runs lower at a given vctrl, so the lock point moved 9 to 39 mV lower. The 20 fF of added wiring on each tank node alone lowers the frequency by about 12 MHz (a calculation from the tank's 2.4 pF a side). The swing is 3 to 5 % lower, and the derated start at slow takes 13.7 ns against 7.8 ns and ends at 0.36 V, which is still inside the row's 50 ns. The runs do not separate the lead, the wiring and the resizing.
 
+The model's fits in taffrail/model/fits/ were regenerated with scripts/fit_corner.py from these three runs and from runs at typical with the header at -40 C (06:43 to 06:57 UTC) and at 125 C (06:57 to 07:08 UTC), listed in doc/notes/model.md. Those two print f_min_ghz 2.8132 and 2.7268, f_max_ghz 3.3639 and 3.2108, and overlap_min_pct 53.3 and 51.0.
+
 doc/img/vco_tuning.png shows the typical curves of the run of 22 December 06:03 UTC, before this change. The curves of the present core lie about 9 MHz lower at the lock point.
 
 ![tuning curves at typical](../img/vco_tuning.png)
