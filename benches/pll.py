@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed-loop benches"""
 import argparse
+import json
 import os
 import re
 import subprocess
@@ -81,6 +82,13 @@ PUMP_OUTPUT_NAME = "vcp"
 MMD_LATENCY = 2
 P_SETTLE = 2e-9
 MODULATOR = ROOT / "build" / "rtl" / "spread_mod_cosim.vvp"
+
+# The cycles bench drives a fixed sequence through the co-simulation in place of the modulator, because
+# the modulator's first ten ratios after a start reach only 23 to 26. It sends 20 to 28 from the ninth
+# edge, where the modulator would start, and the ten checked cycles must show each of them.
+RATIO_SEQUENCE = ROOT / "build" / "rtl" / "ratio_sequence_cosim.vvp"
+IMAGES = {False: MODULATOR, True: RATIO_SEQUENCE}
+RATIOS = range(20, 29)
 LPF_ZERO_NODE = "xlpf.nzero"
 VARACTOR_GATES = ["xvco.xcore.gatep", "xvco.xcore.gaten"]
 LPF_CAP_NODES = ["xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xc3.1"]
@@ -103,6 +111,15 @@ WARM_UP_RUN = 40e-9
 
 # Nodes kept in every run
 SAVED = ["ref", "fdiv", "outp", "outn", "vctrl", "vcp", "p0", "p1", "p2", "p3"]
+
+# The model is compared from the same start: the kept tuning state runs on with the pump idle beside the
+# main run, and its drift against the reference grid reaches the model as a disturbance
+DRIFT_RUN = 200e-9
+LEAST_START_ERROR = 500e-12
+PUMP_SCALES = (0.9, 1.1)
+
+# The error's tail is fitted over the second half of the run, after the overshoot
+TAIL_FROM = 0.5
 
 
 class BenchError(RuntimeError):
@@ -134,7 +151,7 @@ def environment(bench):
     return settings
 
 
-def top_level(stand_ins, idle_pump):
+def top_level(stand_ins, idle_pump, image=MODULATOR):
     """The body of the top level, placed in the deck itself, and the files that define its blocks.
 
     The body sits at the deck's top so that .probe can reach the pump's output pin, which it
@@ -163,7 +180,7 @@ def top_level(stand_ins, idle_pump):
         elif level:
             includes.append(ROOT / level)
     if "spread_mod_cosim" not in stand_ins:
-        includes.append(MODULATOR)
+        includes.append(image)
     missing = [str(path) for path in includes if not path.is_file()]
     if missing:
         raise BenchError(f"missing levels: {', '.join(missing)}")
@@ -224,12 +241,13 @@ def write_deck(settings, name, *, stop, start, reference_edges, stand_ins, idle_
     run_dir = settings["dir"]
     lock = dict(LOCK[settings["corner"]], band=start.get("band", LOCK[settings["corner"]]["band"]))
     lock["icp"] = start.get("icp", lock["icp"])
-    top, includes = top_level(stand_ins, idle_pump)
+    image = IMAGES[bool(spread)]
+    top, includes = top_level(stand_ins, idle_pump, image)
     vdd = settings["vdd"]
 
     # Run the modulator's RTL in Icarus
     modulator = [] if "spread_mod_cosim" in stand_ins or operating_point else [
-        f'.model spread_mod_logic d_cosim simulation="ivlng" sim_args=["{MODULATOR}"] delay=100p']
+        f'.model spread_mod_logic d_cosim simulation="ivlng" sim_args=["{image}"] delay=100p']
 
     # Find the operating point of the analog blocks alone, with the tank damped. The resistor carries no
     # current at the balanced point, and without it the fallback runs the oscillator for many minutes.
@@ -254,7 +272,7 @@ def write_deck(settings, name, *, stop, start, reference_edges, stand_ins, idle_
         f"* taffrail-spread closed loop, {name}, corner {settings['corner']}",
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
-        *[f".include {path}" for path in includes if path != MODULATOR],
+        *[f".include {path}" for path in includes if path != image],
         *modulator,
         "",
         "* supply and reference",
@@ -455,8 +473,12 @@ def tune_run(settings, name, start, stand_ins, spread, stop):
 
 
 def side_by_side(function, calls):
-    """function(*call) for every call at once, one thread each; results in order, the first error raised once all end."""
-    with ThreadPoolExecutor(max(1, len(calls))) as pool:
+    """function(*call) for every call, up to PLL_JOBS at once (default all), one thread each; results in order, the
+    first error raised once all end."""
+    jobs = os.environ.get("PLL_JOBS", "")
+    if jobs and not (jobs.isdigit() and int(jobs) > 0):
+        raise BenchError(f"PLL_JOBS={jobs!r} is not a positive whole number")
+    with ThreadPoolExecutor(max(1, min(len(calls), int(jobs) if jobs else len(calls)))) as pool:
         futures = [pool.submit(function, *call) for call in calls]
     return [future.result() for future in futures]
 
@@ -576,21 +598,35 @@ def loop_bench(args, settings):
         return
 
     # Start the reference late against the divider, so that fdiv leads
-    edges, _ = start_edges(divider, START_LAG, delay, args.stop)
+    edges, first_regular = start_edges(divider, START_LAG, delay, args.stop)
+    tuning_s = time.monotonic() - started
+    print(f"start_state_minutes = {tuning_s / 60:.1f}")
+    vctrl = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
+    record = {"band": start["band"], "icp": start["icp"], "vctrl": vctrl, "gain": gain, "first_regular": first_regular}
+    (settings["dir"] / "start.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    # Time a 50 ns slice of the same deck before the whole run
-    if args.slice and args.stop > SLICE:
-        deck = write_deck(settings, "slice", stop=SLICE, start=start, reference_edges=edges,
+    # Run the same start on with the pump idle, one more ngspice beside the main run
+    with ThreadPoolExecutor(1) as pool:
+        drift = None if stand_ins else pool.submit(drift_run, settings, start, edges, stand_ins)
+
+        # Time a 50 ns slice of the same deck before the whole run, and refuse a start that lost its error
+        if args.slice and args.stop > SLICE:
+            deck = write_deck(settings, "slice", stop=SLICE, start=start, reference_edges=edges,
+                              stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED)
+            usage = run_ngspice(settings, deck)
+            log(f"50 ns slice: {usage['cpu_s'] / (SLICE * 1e9):.3f} s a simulated ns, "
+                f"{usage['iterations'] / usage['points']:.2f} iterations a step, "
+                f"{usage['points'] / (SLICE * 1e9):.0f} steps a ns; the whole run will take about "
+                f"{usage['wall_s'] * args.stop / SLICE / 60:.0f} min")
+            slice_edges = edges_of(measure.read_raw(settings["dir"] / "slice.raw"), vdd)
+            slice_errors = measure.phase_errors(*slice_edges[:2])
+            log(f"slice start error {slice_errors[0] * 1e12:+.1f} ps")
+            check_start(slice_errors)
+
+        deck = write_deck(settings, "loop", stop=args.stop, start=start, reference_edges=edges,
                           stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED)
         usage = run_ngspice(settings, deck)
-        log(f"50 ns slice: {usage['cpu_s'] / (SLICE * 1e9):.3f} s a simulated ns, "
-            f"{usage['iterations'] / usage['points']:.2f} iterations a step, "
-            f"{usage['points'] / (SLICE * 1e9):.0f} steps a ns; the whole run will take about "
-            f"{usage['wall_s'] * args.stop / SLICE / 60:.0f} min")
-
-    deck = write_deck(settings, "loop", stop=args.stop, start=start, reference_edges=edges,
-                      stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED)
-    usage = run_ngspice(settings, deck)
+        drift_oscillator = None if drift is None else drift.result()
     log(f"{usage['cpu_s'] / (args.stop * 1e9):.3f} s a simulated ns, "
         f"{usage['iterations'] / usage['points']:.2f} iterations a step, {usage['wall_s'] / 60:.1f} min")
     print_run_time(usage, args.stop)
@@ -602,6 +638,7 @@ def loop_bench(args, settings):
     if np.isnan(errors[0]):
         raise BenchError("the first reference edge has no divider edge beside it")
     print(f"start_phase_error_ps = {errors[0] * 1e12:.1f}")
+    check_start(errors)
     if args.stop < 32 * REFERENCE_PERIOD:
         log("run too short for the lock figures")
         return
@@ -621,7 +658,22 @@ def loop_bench(args, settings):
         return
     params = model_parameters(settings, start, gain)
     np.savetxt(settings["dir"] / "step_errors.txt", errors, header="detector error at each reference edge, s")
-    print(f"step_mismatch_pct = {step_mismatch_pct(errors, params):.2f}")
+    drift = drift_at(drift_oscillator, reference, first_regular)
+    write_step_case(settings["dir"] / "step_case.txt", errors, drift, params, start, gain)
+    log(f"oscillator drift with the pump idle: {drift[min(12, drift.size - 1)] * 1e12:+.1f} ps at edge 12, "
+        f"{drift[min(24, drift.size - 1)] * 1e12:+.1f} ps at edge 24")
+    print(f"step_mismatch_pct = {step_mismatch_pct(errors, params, drift):.2f}")
+    for scale in PUMP_SCALES:
+        scaled = linear.LoopParameters(**{**vars(params), "icp_a": scale * params.icp_a})
+        label = f"{scale:g}".replace(".", "p")
+        print(f"step_mismatch_icp_{label}_pct = {step_mismatch_pct(errors, scaled, drift):.2f}")
+    print(f"step_mismatch_no_drift_pct = {step_mismatch_pct(errors, params):.2f}")
+
+    # Fit the error's tail, so that the mean of the last cycles reads as a point on it
+    tail = np.isfinite(errors) & (reference >= stop * TAIL_FROM)
+    final, tau, _ = measure.decay_fit(reference[tail], errors[tail])
+    print(f"phase_error_final_ps = {final * 1e12:.2f}")
+    print(f"phase_error_tau_us = {tau * 1e6:.3f}")
 
 
 def model_parameters(settings, start, gain):
@@ -648,11 +700,61 @@ def model_parameters(settings, start, gain):
     return params
 
 
-def step_mismatch_pct(errors, params):
+def check_start(errors):
+    """Refuse a run whose first detector error is smaller than the step that the comparison needs."""
+    first = errors[0] if len(errors) else np.nan
+    if not abs(first) >= LEAST_START_ERROR:
+        raise BenchError(f"start error {first * 1e12:.1f} ps, and the step needs {LEAST_START_ERROR * 1e12:.0f} ps or more")
+
+
+def drift_run(settings, start, edges, stand_ins):
+    """Oscillator edges of the kept start run on with the pump idle, under the main run's reference."""
+    deck = write_deck(settings, "drift", stop=DRIFT_RUN, start=start, reference_edges=edges, stand_ins=stand_ins,
+                      idle_pump=True, spread=False, saved=SAVED)
+    usage = run_ngspice(settings, deck)
+    log(f"drift run: {usage['cpu_s'] / (DRIFT_RUN * 1e9):.3f} s a simulated ns, {usage['wall_s'] / 60:.1f} min")
+    _, _, oscillator = edges_of(measure.read_raw(settings["dir"] / "drift.raw"), settings["vdd"])
+    return oscillator
+
+
+def drift_at(oscillator, reference, first_regular):
+    """Open-loop lateness of fdiv at each reference edge from the pump-idle run's oscillator edges.
+
+    While the reference follows the divider's start-up edges it carries their drift itself, so the
+    drift counts from the first edge of the regular grid.
+    """
+    drift = np.zeros(len(reference))
+    if first_regular < len(reference):
+        drift[first_regular:] = measure.oscillator_drift(oscillator, reference[first_regular:])
+    return drift
+
+
+def write_step_case(path, errors, drift, params, start, gain):
+    """The run's errors, drift and model parameters in the form that tests/cases keeps."""
+    vctrl = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
+    header = [
+        f"detector error and pump-idle drift at each reference edge in ps (benches/pll.py loop, start band "
+        f"{start['band']}, code {start['icp']}, vctrl {vctrl:.4f} V, {gain / 1e6:.1f} MHz/V)",
+        "parameters " + json.dumps(vars(params)),
+    ]
+    np.savetxt(path, np.column_stack([np.asarray(errors) * 1e12, np.asarray(drift) * 1e12]), fmt="%.4f",
+               header="\n".join(header))
+
+
+def disturbance_response(response, drift):
+    """Model error at each reference edge from an open-loop drift, given the sampled unit-step response."""
+    steps = np.diff(drift)
+    result = np.zeros(len(response))
+    result[1:] = np.convolve(steps, response)[:len(response) - 1]
+    return result
+
+
+def step_mismatch_pct(errors, params, drift=None):
     """Largest gap between the run's per-cycle detector error and the model's, in % of the start error.
 
-    A reference edge at the end of the run with no divider edge beside it is dropped; one
-    inside the run is refused.
+    drift, the fdiv lateness that the oscillator gathers with the pump idle at each reference edge,
+    reaches the model as a disturbance. A reference edge at the end of the run with no divider edge
+    beside it is dropped; one inside the run is refused.
     """
     errors = np.asarray(errors, dtype=float)
     if errors.ndim != 1 or errors.size < 2:
@@ -668,6 +770,11 @@ def step_mismatch_pct(errors, params):
         response = linear.phase_step_response_sampled(params, errors.size)
     except ValueError as error:
         raise BenchError(f"model step response: {error}") from error
+    if drift is not None:
+        drift = np.asarray(drift, dtype=float)
+        if drift.ndim != 1 or drift.size < errors.size or not np.all(np.isfinite(drift[:errors.size])):
+            raise BenchError("the drift does not cover every reference edge of the run")
+        response = response + disturbance_response(response, drift[:errors.size] - drift[0]) / errors[0]
     return float(100 * np.max(np.abs(errors / errors[0] - response)))
 
 
@@ -708,9 +815,15 @@ def cycles_bench(args, settings):
     log(f"commanded {' '.join(str(c) for c in commanded)}")
     if counts.size < WARM_UP + CYCLES - 2:
         raise BenchError(f"only {counts.size} divider cycles could be checked")
-    if np.all(commanded == 24):
-        log("note: the modulator commanded 24 on every cycle")
+    seen = sorted(set(int(ratio) for ratio in commanded))
+    log(f"ratios seen {' '.join(str(ratio) for ratio in seen)}")
+    print(f"ratio_min = {min(seen)}")
+    print(f"ratio_max = {max(seen)}")
+    print(f"ratios_seen = {len(seen)}")
     print(f"count_errors = {measure.count_errors(counts, commanded)}")
+    missing = [ratio for ratio in RATIOS if ratio not in seen]
+    if missing and "spread_mod_cosim" not in stand_ins:
+        raise BenchError(f"the checked cycles never ran ratio {' '.join(str(ratio) for ratio in missing)}")
 
     # Pump charge into the filter over the run, and supply power over the last ten reference periods
     probe = f"i(xcp:{PUMP_OUTPUT_NAME})"

@@ -3,12 +3,16 @@
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 
-# Compile the image that d_cosim loads through ivlng
-rtl: $(BUILD)/rtl/spread_mod_cosim.vvp
+# Compile the images that d_cosim loads through ivlng: the modulator, and the cycles bench's ratio sequence
+rtl: $(BUILD)/rtl/spread_mod_cosim.vvp $(BUILD)/rtl/ratio_sequence_cosim.vvp
 
 $(BUILD)/rtl/spread_mod_cosim.vvp: $(RTL_SOURCES)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s spread_mod -o $@ $(RTL_SOURCES)
+
+$(BUILD)/rtl/ratio_sequence_cosim.vvp: benches/rtl/ratio_sequence.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s ratio_sequence -o $@ $<
 
 rtl-test:
 	$(PYTHON) tests/rtl/run_bench.py

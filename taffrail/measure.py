@@ -233,3 +233,78 @@ def time_average(time, value, start, stop):
     if not stop > start:
         raise MeasureError(f"window {start:g} to {stop:g} s is empty")
     return net_charge(time, value, start, stop) / (stop - start)
+
+
+def oscillator_drift(oscillator_edges, instants, frequency=RATIO * REFERENCE_HZ):
+    """Lateness of the oscillator's phase against an ideal clock at frequency, at each instant, in seconds.
+
+    The figure is taken relative to the first instant, and it grows when the oscillator runs slow, as
+    a late fdiv edge does. An instant past the last edge follows the frequency of the last reference
+    period before it, since the oscillator keeps its frequency while nothing corrects it.
+    """
+    edges = np.asarray(oscillator_edges, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or instants.ndim != 1 or instants.size == 0:
+        raise MeasureError("the drift needs oscillator edges and instants")
+    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(instants))):
+        raise MeasureError("an edge or instant is not finite")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(instants) < 0):
+        raise MeasureError("edges or instants are not in order")
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency!r} Hz is not positive")
+    if instants[0] < edges[0]:
+        raise MeasureError("an instant lies before the first oscillator edge")
+    tail = edges[edges >= edges[-1] - 1 / REFERENCE_HZ]
+    if tail.size < 2:
+        raise MeasureError("too few oscillator edges in the last reference period")
+    last_hz = (tail.size - 1) / (tail[-1] - tail[0])
+
+    # Phase in cycles, interpolated between edges and carried on past the last
+    phase = np.interp(instants, edges, np.arange(edges.size, dtype=float))
+    beyond = instants > edges[-1]
+    phase[beyond] = edges.size - 1 + last_hz * (instants[beyond] - edges[-1])
+    lateness = instants - phase / frequency
+    return lateness - lateness[0]
+
+
+def decay_fit(times, values, least_tau=None, most_tau=None):
+    """Final value, time constant and amplitude of values = final + amplitude exp(-(t - t0) / tau).
+
+    t0 is the first time. The time constant is searched between a fiftieth of the span and twenty
+    spans. A best fit at either end, or one that leaves half the spread that a constant leaves, means that
+    the values show no decay to fit.
+    """
+    from scipy import optimize
+
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
+        raise MeasureError("a decay fit needs matching time and value arrays of eight points or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("a decay fit got a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("decay fit times are not in order")
+    span = times[-1] - times[0]
+    low = span / 50 if least_tau is None else least_tau
+    high = 20 * span if most_tau is None else most_tau
+    if not 0 < low < high:
+        raise MeasureError(f"time constant range {low!r} to {high!r} s is empty")
+    elapsed = times - times[0]
+
+    # Solve final value and amplitude by least squares at each time constant
+    def solve(log_tau):
+        basis = np.column_stack([np.ones_like(elapsed), np.exp(-elapsed / np.exp(log_tau))])
+        coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        return coefficients, float(np.sum((basis @ coefficients - values) ** 2))
+
+    # Start the bounded search from the best point of a coarse grid, so that it can't stall on a side
+    grid = np.linspace(np.log(low), np.log(high), 61)
+    residues = [solve(point)[1] for point in grid]
+    best = int(np.argmin(residues))
+    flat = float(np.sum((values - values.mean()) ** 2))
+    if best in (0, grid.size - 1) or not residues[best] < flat / 2:
+        raise MeasureError("the values show no decay between the time constant's bounds")
+    found = optimize.minimize_scalar(lambda point: solve(point)[1], bounds=(grid[best - 1], grid[best + 1]),
+                                     method="bounded", options={"xatol": 1e-6})
+    (final, amplitude), _ = solve(found.x)
+    return float(final), float(np.exp(found.x)), float(amplitude)

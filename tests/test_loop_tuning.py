@@ -192,7 +192,8 @@ class Oscillator:
 
 
 @pytest.fixture
-def settings():
+def settings(monkeypatch):
+    monkeypatch.delenv("PLL_JOBS", raising=False)
     return {"corner": "typical", "vdd": 1.2}
 
 
@@ -269,4 +270,22 @@ def test_search_passes_on_a_failed_run(monkeypatch, settings):
 
     monkeypatch.setattr(pll, "tune_run", broken)
     with pytest.raises(pll.BenchError, match="failed: exit 1"):
+        pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=50)
+
+
+def test_search_keeps_to_its_job_limit(monkeypatch, settings):
+    print("PLL_JOBS=2 runs the three tuning runs of a round two at a time")
+    monkeypatch.setenv("PLL_JOBS", "2")
+    oscillator = Oscillator(lock=0.553)
+    monkeypatch.setattr(pll, "tune_run", oscillator)
+    pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=50)
+    assert len(oscillator.calls) == 6 and oscillator.most == 2
+
+
+@pytest.mark.parametrize("jobs", ["0", "two", "-1"])
+def test_search_refuses_a_garbled_job_limit(monkeypatch, settings, jobs):
+    print(f"PLL_JOBS={jobs} stops the bench")
+    monkeypatch.setenv("PLL_JOBS", jobs)
+    monkeypatch.setattr(pll, "tune_run", Oscillator(lock=0.553))
+    with pytest.raises(pll.BenchError, match="PLL_JOBS"):
         pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=50)

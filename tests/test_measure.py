@@ -262,3 +262,90 @@ def test_edges_from_ngspice(tmp_path):
     divider = measure.rising_edges(time, waves["v(div)"], 0.6)
     assert measure.phase_errors(reference, divider) == pytest.approx(np.full(5, 300e-12), abs=0.1e-12)
     assert measure.average_power_mw(time, -waves["i(vsupply)"], 1.2, 5e-9, 35e-9) == pytest.approx(2.4, rel=1e-4)
+
+
+# Oscillator drift
+
+def test_drift_of_a_slow_oscillator_grows():
+    print("an oscillator 1000 ppm slow is late by 1000 ppm of the time")
+    edges = np.arange(1, 601) / (3e9 * (1 - 1e-3))
+    instants = np.arange(1, 20) * PERIOD
+    drift = measure.oscillator_drift(edges, instants)
+    assert drift[0] == 0
+    assert drift == pytest.approx(1e-3 * (instants - instants[0]), abs=1e-15)
+
+
+def test_drift_of_a_fast_oscillator_is_negative():
+    print("an oscillator 500 ppm fast runs early")
+    edges = np.arange(1, 601) / (3e9 * (1 + 5e-4))
+    drift = measure.oscillator_drift(edges, [8e-9, 48e-9])
+    assert drift[1] == pytest.approx(-5e-4 * 40e-9, rel=2e-3)
+
+
+def test_drift_past_the_run_keeps_the_last_frequency():
+    print("past the last edge the drift runs on at the last period's frequency")
+    slow = np.arange(1, 301) / (3e9 * (1 - 1e-3))
+    steady = slow[-1] + np.arange(1, 301) / (3e9 * (1 - 2e-4))
+    edges = np.concatenate([slow, steady])
+    drift = measure.oscillator_drift(edges, [edges[-1] - 1e-9, edges[-1] + 99e-9])
+    assert drift[1] == pytest.approx(2e-4 * 100e-9, rel=0.01)
+
+
+@pytest.mark.parametrize("edges, instants", [
+    ([], [8e-9]),
+    ([1e-9], [8e-9]),
+    ([1e-9, 2e-9, 3e-9], []),
+    ([1e-9, 3e-9, 2e-9], [2.5e-9]),
+    ([1e-9, np.nan, 3e-9], [2e-9]),
+    ([1e-9, 2e-9, 3e-9], [0.5e-9]),
+    ([1e-9, 2e-9, 3e-9], [2.5e-9, 2e-9]),
+])
+def test_drift_refuses_garbled_edges(edges, instants):
+    print(f"no drift from edges {edges} at {instants}")
+    with pytest.raises(measure.MeasureError):
+        measure.oscillator_drift(edges, instants)
+
+
+# Decay fit
+
+def test_decay_fit_finds_final_value_and_time_constant():
+    print("a tail of 20 ps settling from 50 ps with 0.8 us")
+    times = np.arange(0.9e-6, 1.8e-6, PERIOD)
+    values = 20e-12 + 50e-12 * np.exp(-(times - times[0]) / 0.8e-6)
+    final, tau, amplitude = measure.decay_fit(times, values)
+    assert final == pytest.approx(20e-12, rel=1e-3)
+    assert tau == pytest.approx(0.8e-6, rel=1e-3)
+    assert amplitude == pytest.approx(50e-12, rel=1e-3)
+
+
+def test_decay_fit_keeps_sign_and_rides_out_ripple():
+    print("a negative tail rising to -5 ps with 0.3 us, with 1 ps of ripple")
+    times = np.arange(0.9e-6, 1.8e-6, PERIOD)
+    ripple = 1e-12 * np.where(np.arange(times.size) % 2, 1.0, -1.0)
+    values = -5e-12 - 40e-12 * np.exp(-(times - times[0]) / 0.3e-6) + ripple
+    final, tau, amplitude = measure.decay_fit(times, values)
+    assert final == pytest.approx(-5e-12, abs=0.3e-12)
+    assert tau == pytest.approx(0.3e-6, rel=0.05)
+    assert amplitude == pytest.approx(-40e-12, rel=0.05)
+
+
+@pytest.mark.parametrize("values", [
+    np.full(100, 20e-12),
+    20e-12 + 1e-6 * np.arange(100) * PERIOD,
+])
+def test_decay_fit_refuses_a_tail_with_no_decay(values):
+    print("a flat or straight tail has no time constant to give")
+    with pytest.raises(measure.MeasureError):
+        measure.decay_fit(np.arange(100) * PERIOD, values)
+
+
+@pytest.mark.parametrize("times, values", [
+    (np.arange(5) * PERIOD, np.ones(5)),
+    (np.arange(20) * PERIOD, np.ones(19)),
+    (np.arange(20)[::-1] * PERIOD, np.exp(-np.arange(20) / 5.0)),
+    (np.arange(20) * PERIOD, np.append(np.exp(-np.arange(19) / 5.0), np.nan)),
+])
+def test_decay_fit_refuses_garbled_input(times, values):
+    print(f"no fit from {times.size} times and {values.size} values")
+    with pytest.raises(measure.MeasureError):
+        measure.decay_fit(times, values)
