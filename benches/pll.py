@@ -83,9 +83,9 @@ MMD_LATENCY = 2
 P_SETTLE = 2e-9
 MODULATOR = ROOT / "build" / "rtl" / "spread_mod_cosim.vvp"
 
-# The cycles bench drives a fixed sequence through the co-simulation in place of the modulator, because
-# the modulator's first ten ratios after a start reach only 23 to 26. It sends 20 to 28 from the ninth
-# edge, where the modulator would start, and the ten checked cycles must show each of them.
+# The cycles bench drives a fixed sequence through the co-simulation in place of the modulator, which
+# starts at its triangle's top, where the run sees only 23, 24 and 26. The sequence sends 20 to 28 from
+# the ninth edge, where the modulator would start, and the checked cycles must show each of them.
 RATIO_SEQUENCE = ROOT / "build" / "rtl" / "ratio_sequence_cosim.vvp"
 IMAGES = {False: MODULATOR, True: RATIO_SEQUENCE}
 RATIOS = range(20, 29)

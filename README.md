@@ -29,9 +29,9 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.2 dBc | fast | met (estimate) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 6.40 degrees | slow | missed, pending (quad2cmos, 30 samples a corner, runs of 22 December 20:21 to 20:31 UTC; typical 5.76, fast 4.78) |
-| divider count errors, ten cycles spread on (`cycles.count_errors`) | 0 | 0 | every corner | met |
-| pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 8.75 mW | typical | met |
+| divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met (runs of 24 December 2026, 06:02 to 06:44 UTC, outside signoff) |
+| pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met (same runs) |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.89 mW | fast | met (same runs; typical 8.74, slow 8.38) |
 | lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 24.7 ps, 28.5 ppm | typical | met (1.8 us run) |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.428 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.434 ps | slow | met (model estimate, as above) |

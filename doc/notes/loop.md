@@ -4,12 +4,12 @@ The top level, spice/pll.spice, connects the blocks as the block diagram shows a
 
 | bench | command | what it prints |
 |---|---|---|
-| loop | `make loop` (`python3 benches/pll.py loop --plot`) | start_phase_error_ps, phase_error_ps, freq_error_ppm, step_mismatch_pct, run_s_per_ns, and doc/img/lock_transient.png |
-| cycles | `make cycles CORNER=typical` (`python3 benches/pll.py cycles`) | count_errors, correction_sign, power_mw, run_s_per_ns |
+| loop | `make loop` (`python3 benches/pll.py loop --plot`) | start_state_minutes, start_phase_error_ps, phase_error_ps, freq_error_ppm, phase_error_final_ps, phase_error_tau_us, step_mismatch_pct (with step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct and step_mismatch_no_drift_pct), run_s_per_ns, and doc/img/lock_transient.png |
+| cycles | `make cycles CORNER=typical` (`python3 benches/pll.py cycles`) | ratio_min, ratio_max, ratios_seen, count_errors, correction_sign, power_mw, run_s_per_ns |
 
 Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, include coil, vco, mmd, outdiv and spread_mod_cosim from spice/, and work in $SIGNOFF_DIR (else build/run/BENCH-CORNER/). They exit non-zero when ngspice fails, when a measure finds no event, or when the start state can't be found. `make test-measure` runs the tests of taffrail/measure.py, and `python3 -m pytest -q tests/test_loop_tuning.py` those of the tuning search.
 
-Both benches print run_s_per_ns, the CPU seconds of ngspice for each simulated ns of the main run, and run_minutes, its wall time. With `--tune-only` (`make loop-tune` for the loop bench) a bench stops once it has found its start state and prints the band, the preset's vctrl, the gain, the pump code (loop bench) and tuning_s, the wall time of the search.
+Both benches print run_s_per_ns, the CPU seconds of ngspice for each simulated ns of the main run, and run_minutes, its wall time. The tuning runs of a round go side by side, one ngspice each. Set PLL_JOBS to run at most that many at once when the machine is shared. With `--tune-only` (`make loop-tune` for the loop bench) a bench stops once it has found its start state and prints the band, the preset's vctrl, the gain, the pump code (loop bench) and tuning_s, the wall time of the search.
 
 ## Sources and loads
 
@@ -37,6 +37,8 @@ The loop starts at its lock point with a phase error, not from a cold start. The
 6. The gain is taken against the runs' own vctrl and not against the shift. The varactors draw their start-up charge from the filter, so over the last 12 ns vctrl sits 2 to 4 mV below its preset level and moves 1.05 times the shift (typical, schematic, tuning runs of 23 December 05:09 UTC). Against the shift the same runs read -352.1 MHz/V, and against vctrl -335.7 MHz/V, as the tuning and model benches read the curve there. The loop bench sets the pump code from that gain as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
 7. The main run starts from the same node voltages as the kept run. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the kept run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
 
+8. The loop bench runs the kept start once more with the pump idle for 200 ns, under the main run's reference, beside the main run (one more ngspice). The model takes that run's drift as the start of its comparison (see Model comparison).
+
 | bench | preset error at the detector | sign |
 |---|---|---|
 | loop | 560 ps, reference late | negative (fdiv leads) |
@@ -50,16 +52,33 @@ taffrail/measure.py takes edges at mid-supply (ref, fdiv) or at the zero crossin
 
 | figure | definition |
 |---|---|
-| start_phase_error_ps | error at the first reference edge |
+| start_phase_error_ps | error at the first reference edge. The loop bench stops when it is under 500 ps, after the 50 ns slice and again after the main run |
 | phase_error_ps | mean error over the last 32 reference edges that are at least half a period before the end |
 | freq_error_ppm | oscillator edges over the last 32 reference periods, (count - 1) / span, against 24 x 125 MHz |
+| phase_error_final_ps, phase_error_tau_us | final value and time constant of final + A exp(-t/tau), fitted by least squares to the error at every reference edge of the run's second half. The fit fails when its best time constant lies at either end of 1/50 to 20 times the window, or when it leaves more than half the spread about the mean |
+| step_mismatch_pct | largest gap between the error at each reference edge and the model's, in % of the start error (Model comparison) |
+| ratio_min, ratio_max, ratios_seen | lowest and highest ratio among the checked cycles, and how many of 20 to 28 they include. The cycles bench stops when one of 20 to 28 is missing |
 | count_errors | divider cycles whose length in oscillator cycles differs from 16 + P. The length is the oscillator's phase at one fdiv edge minus its phase at the one before, rounded, and a length more than 0.35 cycle from a whole count matches no ratio. P is read 2 ns after an fdiv edge and sets the cycle that starts two edges later, as the divider retimes it. The first two cycles of a run are left out because their P was written before the run |
 | correction_sign | 1 when the integral of the pump's output current over the run, times the sign of the oscillator's gain (negative), has the sign of the preset error, with fdiv late taken as positive |
 | power_mw | mean of vdd x supply current over the last ten reference periods |
 
-The modulator leaves N = 24 only from the ninth fdiv edge after its reset, so the cycles run covers nine cycles of start-up and then ten reference cycles with the modulator running. It counts every divider cycle of the run after the first two.
+The cycles bench drives a fixed ratio sequence through the co-simulation in place of the modulator (benches/rtl/ratio_sequence.sv, built by `make rtl` into build/rtl/ratio_sequence_cosim.vvp). Its ports and reset are the modulator's, and like the modulator it holds N = 24 until the ninth fdiv edge after its reset. It then sends 20, 28, 21, 27, 22, 26, 23, 25, 24, 24 and holds 24 again. Each short cycle comes before its long partner, so fdiv never falls behind where a run of 24 would put it and the pump's charge keeps the sign of the preset error. The run covers the nine cycles of start-up and then the ten cycles of the sequence, with the same stop as before, and it counts every divider cycle of the run after the first two. The modulator itself starts at the triangle's top, where the run reaches only 23, 24 and 26 (24 eight times, then 23, 26, 23, then 24 nine times at typical), so the earlier runs never ran 20, 21, 22, 25, 27 or 28 on transistors. Its co-simulation is checked on kit flip-flops by `make cosim-check` (doc/notes/modulator.md), and the loop bench still runs it, with spreading off.
 
 ## Results on transistors
+
+### Ten cycles over the whole ratio range
+
+The cycles bench with the ratio sequence, every block as schematic transistors with estimated wire loads and today's oscillator core, run outside signoff with `PLL_JOBS=1 make cycles CORNER=...` on 24 December 2026, beside the loop bench's main run, with about twelve ngspice runs on the machine (load average near 10 on 8 cores). Each run counted 24 through the start-up, then 20, 28, 21, 27, 22, 26, 23, 25, 24, 24, then 24, and every count matched its commanded ratio.
+
+| corner | UTC | start state | ratios seen | count_errors | correction_sign | power_mw | preset error, first and last | cycles run | wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 06:02 to 06:20 | band 4, 0.5451 V, -14 ppm, -336.1 MHz/V | 20 to 28 (9) | 0 | 1 (+880 fC) | 8.744 | -1000 ps, -158 ps | 8.4 min, 2.693 s a simulated ns | 18.1 min |
+| slow | 06:11 to 06:26 | band 4, 0.521 V, -165 ppm, -419.6 MHz/V | 20 to 28 (9) | 0 | 1 (+631 fC) | 8.376 | -1000 ps, -312 ps | 5.6 min, 1.828 s a simulated ns | 15.0 min |
+| fast | 06:25 to 06:44 | band 3, 0.504 V, -563 ppm, -221.7 MHz/V | 20 to 28 (9) | 0 | 1 (+1039 fC) | 9.885 | -1000 ps, -199 ps | 8.4 min, 2.730 s a simulated ns | 18.3 min |
+
+The tuning runs went one at a time in these runs (PLL_JOBS=1), which added about 5 minutes to each against three side by side. The run's stop is unchanged, so signoff's cycles bench takes as long as before.
+
+### Earlier runs
 
 Every block as schematic transistors with estimated wire loads and the modulator in d_cosim, with the repaired oscillator (varactors' well on vctrl, the tail's own reference with settle held high) and the dividers started from the warm run's state. Runs of 22 December between 14:26 and 14:41 UTC, each with five to seven other ngspice runs on the machine. The start state gives the filter's preset level, the tuning run's error and the gain measured where the search made two runs.
 
