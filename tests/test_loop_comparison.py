@@ -94,3 +94,23 @@ def test_drift_counts_from_the_regular_grid():
     drift = pll.drift_at(oscillator, reference, 2)
     assert list(drift[:3]) == [0.0, 0.0, 0.0]
     assert drift[3:] == pytest.approx([8e-12, 16e-12], rel=1e-3)
+
+
+# Recorded run from the same start
+
+def test_recorded_run_gives_its_mismatch():
+    errors, drift, params = recorded("loop_step_same_start.txt")
+    value = pll.step_mismatch_pct(errors, params, drift)
+    print(f"{errors.size} cycles from {errors[0] * 1e12:.1f} ps: step_mismatch_pct = {value:.2f}")
+    assert value == pytest.approx(16.17, abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="on the run of 24 December 2026 the figure still falls as the model's pump "
+                   "current rises (20.00, 16.17 and 13.10 % at 0.9, 1.0 and 1.1 times), so the comparison does not "
+                   "yet tell a wrong loop gain; doc/notes/loop.md, Model comparison")
+def test_comparison_discriminates_the_pump_current():
+    errors, drift, params = recorded("loop_step_same_start.txt")
+    values = {scale: pll.step_mismatch_pct(errors, scaled(params, scale), drift) for scale in (0.9, 1.0, 1.1)}
+    print("pump current times " + ", ".join(f"{scale}: {value:.2f} %" for scale, value in values.items()))
+    assert values[0.9] > values[1.0]
+    assert values[1.1] > values[1.0]

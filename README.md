@@ -32,13 +32,13 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met (runs of 24 December 2026, 06:02 to 06:44 UTC, outside signoff) |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met (same runs) |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.89 mW | fast | met (same runs; typical 8.74, slow 8.38) |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 24.7 ps, 28.5 ppm | typical | met (1.8 us run) |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 25.0 ps, 28.7 ppm | typical | met (1.8 us run of 24 December 2026, 05:56 to 07:10 UTC, outside signoff; the tail's fitted final value is 12.1 ps with a time constant of 0.55 us) |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.428 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.434 ps | slow | met (model estimate, as above) |
 | loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.950 to 1.148 MHz | fast, typical | met (model) |
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 21.1 % | typical | missed, pending (the gain now comes from the tuning line through runs 20 mV apart; `doc/notes/loop.md`) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 16.2 % | typical | met on the same run, still pending: the model now starts from the oscillator's measured pump-idle drift, but the comparison does not yet tell a wrong loop gain (20.0 and 13.1 % with the model's pump current at 0.9 and 1.1 times; `doc/notes/loop.md`, Model comparison) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.6 ps, 20.8 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`; logic bench run of 23 December 2026, 23:13 to 23:18 UTC, outside signoff) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
@@ -51,7 +51,7 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.133 V | fast | met |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 7.8 ns | slow | met |
 
-The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.34 us, overshoots to 92.8 ps at 0.59 us and is down to a mean of 24.7 ps and 28.5 ppm over the last 32 reference cycles at 1.8 us (loop bench outside signoff, 23 December 2026, 05:30 to 06:24 UTC, 1.568 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.35 us, overshoots to 93.7 ps at 0.60 us and is down to a mean of 25.0 ps and 28.7 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 12.1 ps with a time constant of 0.55 us (loop bench outside signoff, 24 December 2026, 05:56 to 07:10 UTC, 2.255 s a simulated ns with about twelve ngspice runs on the machine). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 

@@ -76,6 +76,8 @@ The cycles bench with the ratio sequence, every block as schematic transistors w
 | slow | 06:11 to 06:26 | band 4, 0.521 V, -165 ppm, -419.6 MHz/V | 20 to 28 (9) | 0 | 1 (+631 fC) | 8.376 | -1000 ps, -312 ps | 5.6 min, 1.828 s a simulated ns | 15.0 min |
 | fast | 06:25 to 06:44 | band 3, 0.504 V, -563 ppm, -221.7 MHz/V | 20 to 28 (9) | 0 | 1 (+1039 fC) | 9.885 | -1000 ps, -199 ps | 8.4 min, 2.730 s a simulated ns | 18.3 min |
 
+The planted pump swap (tests/faults/cp_up_down_swapped.patch, applied to a copy of the project) still reads correction_sign = 0 with the sequence: -1232 fC, a last error of -1775 ps, and count_errors = 0 over 20 to 28 (typical, 24 December 2026, 06:50 to 07:01 UTC, `PLL_JOBS=2 make cycles`).
+
 The tuning runs went one at a time in these runs (PLL_JOBS=1), which added about 5 minutes to each against three side by side. The run's stop is unchanged, so signoff's cycles bench takes as long as before.
 
 ### Earlier runs
@@ -92,7 +94,7 @@ Before the warm run, the same bench set the start states 30 to 110 mV lower (0.5
 
 The fast corner now runs, since the operating point leaves the clocked blocks out. The modulator commanded 23, 26 and 23 in the cycles it reached at every corner, and every count matched. With the oscillator's gain negative, positive charge slows it, which is what a divider that leads (a negative error) needs. The planted swap pumps the other way and reads 0.
 
-The loop bench locks. From a -560 ps start (fdiv leading) it printed a mean error of +20.66 ps and +27.57 ppm over the last 32 reference cycles, against 50 ps and 100 ppm (`benches/pll.py loop --plot` at typical, 22 December 14:26 to 15:44 UTC, 65.2 min for the 2 us run at 1.955 s a simulated ns, with up to seven other ngspice runs on the machine). It started in band 4 with the filter at 0.547 V, 23 ppm above 3.000 GHz, measured -362 MHz/V there and set the pump to code 2 (about 22 uA). doc/img/lock_transient.png is the plot of this run.
+The loop bench locks. From a -560 ps start (fdiv leading) it printed a mean error of +20.66 ps and +27.57 ppm over the last 32 reference cycles, against 50 ps and 100 ppm (`benches/pll.py loop --plot` at typical, 22 December 14:26 to 15:44 UTC, 65.2 min for the 2 us run at 1.955 s a simulated ns, with up to seven other ngspice runs on the machine). It started in band 4 with the filter at 0.547 V, 23 ppm above 3.000 GHz, measured -362 MHz/V there and set the pump to code 2 (about 22 uA). It was the plot in doc/img/lock_transient.png until the run of 24 December.
 
 | time | phase error at the detector | frequency error, 40 ns windows | vctrl, time average |
 |---|---|---|---|
@@ -159,16 +161,52 @@ The loop bench in signoff runs for 1.8 us (`--stop 1.8e-6`, also used by `make l
 
 At 1.8 us the error is still falling by about 3 ps every 100 ns, and both rows keep more than 20 units of margin. The run length is a choice of CI time, and the lock rows are unchanged.
 
-The CI clean-clone run of 22 December (started 20:55 UTC) ran the 1.8 us deck with the output path's new converter (quad2cmos), whose bias copies load vbn. Its three tuning runs read -317, +58 and -4 ppm and put the start at band 4, 0.5357 V, where it measured -379.4 MHz/V and chose pump code 1 (21.3 uA). The 1.8 us run took 59.8 min at 1.993 s a simulated ns with the machine otherwise idle for most of it. It printed +23.68 ps and +30.08 ppm, and step_mismatch_pct = 18.33. The error crossed zero at 0.39 us and overshot to +73.6 ps at 0.68 us. doc/img/lock_transient.png is drawn from that run's loop.raw with the bench's own plot function.
+The CI clean-clone run of 22 December (started 20:55 UTC) ran the 1.8 us deck with the output path's new converter (quad2cmos), whose bias copies load vbn. Its three tuning runs read -317, +58 and -4 ppm and put the start at band 4, 0.5357 V, where it measured -379.4 MHz/V and chose pump code 1 (21.3 uA). The 1.8 us run took 59.8 min at 1.993 s a simulated ns with the machine otherwise idle for most of it. It printed +23.68 ps and +30.08 ppm, and step_mismatch_pct = 18.33. The error crossed zero at 0.39 us and overshot to +73.6 ps at 0.68 us. Its loop.raw gave doc/img/lock_transient.png until the run of 24 December.
 
-A run of the bench outside signoff on 23 December 2026 (05:30 to 06:24 UTC, typical, with the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA reference and local vctrl cap, the tuning runs side by side) kept band 4 at 0.5451 V after two rounds of three tuning runs (the first round read -229 ppm at the first guess), measured -336.3 MHz/V on the tuning line and set pump code 4 (24.3 uA). The 1.8 us run took 47.0 minutes at 1.568 s a simulated ns with four to eleven other ngspice runs on the machine. It printed start_phase_error_ps = -560.0, phase_error_ps = 24.66 and freq_error_ppm = 28.51. The error crossed zero at 0.34 us and overshot to +92.8 ps at 0.59 us. The bench then stopped in the model comparison, because benches/model.py had been changed after the run started, and the comparison was finished from the same run's waveform with the bench's own functions: step_mismatch_pct = 21.07, over the row's 20 %. doc/img/lock_transient.png is drawn from this run's loop.raw.
+A run of the bench outside signoff on 23 December 2026 (05:30 to 06:24 UTC, typical, with the oscillator's 2 um-finger tail filter, 150 kOhm filter resistor, 800 uA reference and local vctrl cap, the tuning runs side by side) kept band 4 at 0.5451 V after two rounds of three tuning runs (the first round read -229 ppm at the first guess), measured -336.3 MHz/V on the tuning line and set pump code 4 (24.3 uA). The 1.8 us run took 47.0 minutes at 1.568 s a simulated ns with four to eleven other ngspice runs on the machine. It printed start_phase_error_ps = -560.0, phase_error_ps = 24.66 and freq_error_ppm = 28.51. The error crossed zero at 0.34 us and overshot to +92.8 ps at 0.59 us. The bench then stopped in the model comparison, because benches/model.py had been changed after the run started, and the comparison was finished from the same run's waveform with the bench's own functions: step_mismatch_pct = 21.07, over the row's 20 %. doc/img/lock_transient.png was drawn from this run's loop.raw until the run of 24 December, which drew it anew (Model comparison).
 
-The loop bench also prints step_mismatch_pct, the largest gap between the transistors' per-cycle detector error and the linear model's phase-step response (taffrail/model/linear.py), as a share of the start error. The model takes the run's own gain and pump code, the pump current at that code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. On the 19:05 UTC run it gave 18.51 %, with the largest gap at cycle 22 (transistors -247 ps, model -351 ps). After the overshoot the two agree within 2.3 % of the step. The likely cause of the early gap is the oscillator's first 40 ns, which run about 2550 ppm slow while the varactors take their start-up charge (estimated 100 ps at fdiv), and which the model, started in frequency lock, does not see. tests/cases/loop_step_errors.txt keeps that run's errors for the comparison's test.
+Until 24 December the comparison started the model in frequency lock. On the 19:05 UTC run it gave 18.51 %, with the largest gap at cycle 22 (transistors -247 ps, model -351 ps), and after the overshoot the two agreed within 2.3 % of the step. The early gap came from the oscillator's first 40 ns, which ran about 2550 ppm slow while the varactors took their start-up charge, and which the model did not see. On those recorded errors (tests/cases/loop_step_errors.txt) the figure fell as the model's pump current rose (22.47 % at 0.9 times, 15.40 % at 1.1 times, 9.16 % at 1.45 times), so the row could not tell a wrong loop gain. The comparison now starts both from the same state (Model comparison).
+
+## Model comparison
+
+The loop bench compares the transistors' error at each reference edge with the linear model's (taffrail/model/linear.py, `phase_step_response_sampled`) at the run's own loop parameters. These are the gain from the tuning line through runs at least 20 mV apart, the pump current at the run's code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. step_mismatch_pct is the largest gap, in % of the start error.
+
+Both start from the same state. After the preset the oscillator is not yet at its settled frequency, because the varactors draw their start-up charge from vctrl, which then recovers toward the charge held on C1. The bench therefore runs the kept start a second time with the pump idle for 200 ns (the drift run), under the main run's reference, and measures how late the oscillator's phase runs against an ideal 3.000 GHz clock at each reference edge of the main run (`measure.oscillator_drift`). While the reference follows the divider's start-up edges it carries their drift itself, so the drift counts from the first edge of the regular grid. Past 200 ns the drift continues at the frequency of the drift run's last reference period. The model takes that drift unfitted, as an open-loop disturbance of the divider's phase. Its error at edge k is the start error times the step response s(k), plus, for every earlier edge j, the drift's step from edge j - 1 to j times s(k - j).
+
+The main run does not start from the node state at the end of the drift run, as the warm run does for the dividers. Every run holds its start nodes with .ic for its own operating point, where the coil is a short of 3.7 Ohm. A tank taken mid-swing would start with hundreds of mA in the coil (the kick across the tank in the swap record gave 3 kA), and a tank taken at balance restarts the oscillator and with it the varactors' draw on vctrl. A start with uic leaves the devices' internal nodes at zero, which drew 1 pC from the filter (Design failures). So the drift reaches the model instead.
+
+The bench also prints the figure with the model's pump current scaled by 0.9 and 1.1 (step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct), and without the drift (step_mismatch_no_drift_pct). A comparison that can tell a wrong loop gain reads more at 0.9 and 1.1 than at 1.0. `python3 -m pytest -q tests/test_loop_comparison.py` checks the disturbance's sign and size, the start-error refusal and that discrimination on the recorded errors of the run below (tests/cases/loop_step_same_start.txt, written by the bench's write_step_case).
+
+### Run of 24 December 2026
+
+`make loop` at typical, every block as schematic transistors with estimated wire loads and today's oscillator core (cells/vco_core.sch as on this branch, before the core is resized), 05:56 to 07:10 UTC, beside the cycles runs with about twelve ngspice runs on the machine.
+
+| step | UTC | figures |
+|---|---|---|
+| start state | 05:56 to 06:00 (4.3 min) | one round of three tuning runs side by side: band 4, preset 0.5451 V, vctrl 0.5419 V over the kept run's last 12 ns, -14 ppm, -336.1 MHz/V on the line through runs 42 mV apart, pump code 4 (24.34 uA) |
+| 50 ns slice | 06:00 to 06:03 | 2.720 s a simulated ns, start error -560.0 ps |
+| drift run, 200 ns, pump idle | 06:00 to 06:10 (9.2 min) | 2.738 s a simulated ns |
+| main run, 1.8 us | 06:03 to 07:10 (67.7 min) | 2.255 s a simulated ns, 3.55 iterations a step |
+
+| figure | value |
+|---|---|
+| start_phase_error_ps | -560.0 |
+| phase_error_ps (signed) | 25.00 (+25.00) |
+| freq_error_ppm (signed) | 28.66 (+28.66) |
+| phase_error_final_ps, phase_error_tau_us | 12.13, 0.549 |
+| step_mismatch_pct | 16.17, largest gap at edge 22 (transistors -230.7 ps, model -321.2 ps) |
+| step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct | 20.00, 13.10 |
+| step_mismatch_no_drift_pct | 21.38 |
+
+In the drift run vctrl averaged 516.9 mV over the first reference cycle, 0.532 V over the second, 0.5416 V at 40 to 48 ns and 0.5444 V at 190 to 200 ns. The oscillator's phase fell 11.9 ps behind an ideal 3.000 GHz clock in the first cycle and then about 1 ps a cycle, rising to 1.6 ps a cycle (200 ppm slow) by 200 ns, as vctrl recovered toward the level held on C1. The tuning run had read -14 ppm over 48 to 60 ns, before that recovery. The drift reached +19.6 ps at edge 12 and +36.6 ps at edge 24, and the extrapolation at the last period's frequency gives +317 ps at edge 200. Holding the drift at its 200 ns value instead gives 16.70 % (21.63 and 13.10 % at 0.9 and 1.1 times), a calculation on the same waveforms.
+
+The row's 20 % is met at 16.17 %, with 3.8 points of margin. The comparison still does not discriminate, though. The figure falls as the model's pump current rises (29.95, 24.61, 20.00, 16.17, 13.10, 10.66 and 8.73 % at 0.7, 0.8, 0.9, 1.0, 1.1, 1.2 and 1.3 times, up again to 10.59 % at 1.45 times), so the test of discrimination in tests/test_loop_comparison.py stays in as a listed miss (xfail). The transistors close the error faster than the model in the first 30 cycles (about 16 ps a cycle at edges 5 to 10, against 9 ps for the model). The oscillator's gain there is not the cause, because the main run's vctrl and frequency against the drift run's read -317 to -339 MHz/V over edges 1 to 24. The pump is a likely cause, although this has not been checked on the loop run, whose deck saves no pump current. In the cycles run at typical (24 December 06:02 UTC, code 16, about 40 uA) the pump's charge in each cycle divided by that cycle's error was 97, 115 and 88 uA in cycles 1 to 3, 13 and 7 uA in cycles 5 and 6, and 32 to 36 uA from cycle 18 on. So the pump adds a ringing charge of its own after the start, which the pump-idle drift run can't carry and the model does not have. The next step is to probe the pump's output in the loop bench and hand that start-up charge to the model as the drift is, or to start the pump's inner nodes from a run with the detector driving them.
 
 ## Design failures
 
 | failure | cause | fix |
 |---|---|---|
+| the step comparison read less as the model's pump current rose (22.47, 18.51 and 15.40 % at 0.9, 1.0 and 1.1 times on the 22 December run), so it could not tell a wrong loop gain | the oscillator drifted after the preset (vctrl 25 mV under its preset over the first cycle) before the loop acted, which the model, started in frequency lock, did not have | the pump-idle drift from the same start reaches the model as a disturbance (16.17 % on the run of 24 December 05:56 UTC). It still does not discriminate (20.00 and 13.10 % at 0.9 and 1.1 times), probably through the pump's own start-up charge (Model comparison), which is open |
 | behavioural oscillator stuck at its operating point | ngspice's u(0) is 0.5, so the phase integrator's operating point ran to 1e21 V | integrate only for time > 0 |
 | modulator output stayed at P = 8 for 4000 cycles | rst_n held high from t = 0 gave the asynchronous reset no edge, so the registers stayed unknown | rst_n pulsed low at the start |
 | cycles run lost most of its first period to dn | the divider's first edge came at 0.03 ns, before the reference could lead it | preset error taken with the reference late, as in the loop run |
@@ -185,7 +223,7 @@ The loop bench also prints step_mismatch_pct, the largest gap between the transi
 
 ## Open problems
 
-1. The pump code comes from the tuning line through runs 20 mV apart, against the runs' own vctrl (-335.8 MHz/V and code 4 at typical in the run of 23 December 05:09 UTC). The runs recorded above took it from the last two tuning runs, 1.1 mV apart at typical (-362 MHz/V, code 2), so their lock and step_mismatch_pct figures belong to code 2. No whole-loop run has been made at the new gain yet. The 19:05 UTC run's errors (tests/cases/loop_step_errors.txt) read 18.51 % against the model at that run's -362.1 MHz/V, and 21.31 % against the same model at -335.7 MHz/V, over the 20 % row (a calculation on the recorded errors, not a run). A whole-loop run at code 4 has a different transistor response as well, so step_mismatch_pct must be read from the next whole-loop run.
+1. The model comparison meets its row at 16.17 % (run of 24 December 2026, 05:56 to 07:10 UTC, code 4 from the tuning line at -336.1 MHz/V), but it does not yet tell a wrong loop gain: it reads 20.00 and 13.10 % with the model's pump current at 0.9 and 1.1 times. The likely cause is the pump's own charge after the start (Model comparison), which the next loop run should probe. The runs of 22 December took the gain from two tuning runs 1.1 mV apart (-362 MHz/V, code 2), so their figures belong to code 2.
 2. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
 3. The gain in lock spreads from -221 to -436 MHz/V over the corners (cycles start states), so the pump code runs from 14 at fast down to 0 at slow, where the gain asks for about 2 codes less current than code 0 gives, and the filter resistors' jitter must be closed at each corner's gain.
 4. The bench's 6.7 ps step leaves a residue of 25 to 40 nA on vctrl (see Results on transistors).
@@ -216,7 +254,11 @@ Wall times on this machine with one ngspice. The first rows timed the closed tra
 | whole 2 us loop run from the warm run's state, 1 to 7 other runs | all | 1.955 | 3.50 | 152 |
 | 60 ns tuning runs, three side by side, 2 to 5 ngspice runs on the machine (23 December 05:09 UTC) | all | 1.70 to 1.96 (wall) | 3.47 to 3.54 | 151 |
 | 186 ns cycles run at typical, 2 to 5 ngspice runs on the machine (23 December 04:51 UTC) | all | 1.608 | 3.47 | 152 |
+| 50 ns slice of the loop bench, about twelve ngspice runs on the machine (24 December 06:00 UTC) | all | 2.720 | 3.49 | 152 |
+| 200 ns drift run with the pump idle, same load (24 December 06:00 UTC) | all | 2.738 | 3.54 | 152 |
+| whole 1.8 us loop run from the same start, same load (24 December 06:03 to 07:10 UTC, 67.7 min) | all | 2.255 | 3.55 | 152 |
+| cycles runs with the ratio sequence, typical, slow and fast, same load (24 December 06:02 to 06:44 UTC) | all | 2.693, 1.828, 2.730 | 3.49, 3.24, 3.68 | about 150 |
 
-From these, the loop bench at typical needs about 65 minutes: operating point and warm run about 1 minute, two rounds of three tuning runs side by side about 4 (289 s in all in the run of 23 December 05:09 UTC, against 400 s for three runs one after another on the same netlists at 04:33 UTC), and the 1.8 us run about 60 at the 1.993 s a simulated ns of the last CI clean-clone run. Each bench prints run_s_per_ns and run_minutes for its main run. The cycles bench takes about 8 minutes a corner (467 s at typical at 04:47 UTC: warm run 63 s, one round of tuning runs 100 s, the 186 ns run 301 s), or about 2 more minutes when the first round misses and about 5 more when it has to move one bank code.
+From these, the loop bench at typical needs about 65 minutes: operating point and warm run about 1 minute, two rounds of three tuning runs side by side about 4 (289 s in all in the run of 23 December 05:09 UTC, against 400 s for three runs one after another on the same netlists at 04:33 UTC), and the 1.8 us run about 60 at the 1.993 s a simulated ns of the last CI clean-clone run. Each bench prints run_s_per_ns and run_minutes for its main run. The drift run adds 200 ns of CPU time (about 7 minutes at 2 s a simulated ns) but no wall time, since it runs beside the slice and the main run. The cycles bench takes about 8 minutes a corner (467 s at typical at 04:47 UTC: warm run 63 s, one round of tuning runs 100 s, the 186 ns run 301 s), or about 2 more minutes when the first round misses and about 5 more when it has to move one bank code.
 
 The start states of those runs at typical were the same: the old search kept its third run (shift -2.68 mV, -4 ppm) and the new one its round-two centre (shift -2.70 mV, -1 ppm). The old search took its gain from its last two runs, 0.49 mV apart, and read -379.4 MHz/V (pump code 1). The new line through the six runs reads -335.8 MHz/V (code 4).
