@@ -175,7 +175,7 @@ Both start from the same state. After the preset the oscillator is not yet at it
 
 The main run does not start from the node state at the end of the drift run, as the warm run does for the dividers. Every run holds its start nodes with .ic for its own operating point, where the coil is a short of 3.7 Ohm. A tank taken mid-swing would start with hundreds of mA in the coil (the kick across the tank in the swap record gave 3 kA), and a tank taken at balance restarts the oscillator and with it the varactors' draw on vctrl. A start with uic leaves the devices' internal nodes at zero, which drew 1 pC from the filter (Design failures). So the drift reaches the model instead.
 
-The bench also prints the figure with the model's pump current scaled by 0.9 and 1.1 (step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct), and without the drift (step_mismatch_no_drift_pct). A comparison that can tell a wrong loop gain reads more at 0.9 and 1.1 than at 1.0. `python3 -m pytest -q tests/test_loop_comparison.py` checks the disturbance's sign and size, the start-error refusal and that discrimination on the recorded errors of the run below (tests/cases/loop_step_same_start.txt, written by the bench's write_step_case).
+The bench also prints the figure with the model's pump current scaled by 0.9 and 1.1 (step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct), and without the drift (step_mismatch_no_drift_pct). A comparison that can tell a wrong loop gain reads more at 0.9 and 1.1 than at 1.0. `python3 -m pytest -q tests/test_loop_comparison.py` checks the disturbance's sign and size, the start-error refusal and that discrimination on the recorded errors of the run below (tests/cases/loop_step_same_start.txt, written by the bench's write_step_case). Each loop run leaves start.json (band, code, preset, gain and the first regular edge) and step_case.txt (error and drift at each edge, with the model's parameters) in its run folder, so that the comparison can be redone from the run's waveforms.
 
 ### Run of 24 December 2026
 
@@ -200,7 +200,7 @@ The bench also prints the figure with the model's pump current scaled by 0.9 and
 
 In the drift run vctrl averaged 516.9 mV over the first reference cycle, 0.532 V over the second, 0.5416 V at 40 to 48 ns and 0.5444 V at 190 to 200 ns. The oscillator's phase fell 11.9 ps behind an ideal 3.000 GHz clock in the first cycle and then about 1 ps a cycle, rising to 1.6 ps a cycle (200 ppm slow) by 200 ns, as vctrl recovered toward the level held on C1. The tuning run had read -14 ppm over 48 to 60 ns, before that recovery. The drift reached +19.6 ps at edge 12 and +36.6 ps at edge 24, and the extrapolation at the last period's frequency gives +317 ps at edge 200. Holding the drift at its 200 ns value instead gives 16.70 % (21.63 and 13.10 % at 0.9 and 1.1 times), a calculation on the same waveforms.
 
-The row's 20 % is met at 16.17 %, with 3.8 points of margin. The comparison still does not discriminate, though. The figure falls as the model's pump current rises (29.95, 24.61, 20.00, 16.17, 13.10, 10.66 and 8.73 % at 0.7, 0.8, 0.9, 1.0, 1.1, 1.2 and 1.3 times, up again to 10.59 % at 1.45 times), so the test of discrimination in tests/test_loop_comparison.py stays in as a listed miss (xfail). The transistors close the error faster than the model in the first 30 cycles (about 16 ps a cycle at edges 5 to 10, against 9 ps for the model). The oscillator's gain there is not the cause, because the main run's vctrl and frequency against the drift run's read -317 to -339 MHz/V over edges 1 to 24. The pump is a likely cause, although this has not been checked on the loop run, whose deck saves no pump current. In the cycles run at typical (24 December 06:02 UTC, code 16, about 40 uA) the pump's charge in each cycle divided by that cycle's error was 97, 115 and 88 uA in cycles 1 to 3, 13 and 7 uA in cycles 5 and 6, and 32 to 36 uA from cycle 18 on. So the pump adds a ringing charge of its own after the start, which the pump-idle drift run can't carry and the model does not have. The next step is to probe the pump's output in the loop bench and hand that start-up charge to the model as the drift is, or to start the pump's inner nodes from a run with the detector driving them.
+The row's 20 % is met at 16.17 %, with 3.8 points of margin. The comparison still does not discriminate, though. The figure falls as the model's pump current rises (29.95, 24.61, 20.00, 16.17, 13.10, 10.66 and 8.73 % at 0.7, 0.8, 0.9, 1.0, 1.1, 1.2 and 1.3 times, up again to 10.59 % at 1.45 times), so the test of discrimination in tests/test_loop_comparison.py stays in as a listed miss (xfail). The transistors close the error faster than the model in the first 30 cycles (about 16 ps a cycle at edges 5 to 10, against 9 ps for the model). The oscillator's gain there is not the cause, because the main run's vctrl and frequency against the drift run's read -317 to -339 MHz/V over edges 1 to 24. The pump is the likely cause, although this has not been checked on the loop run, whose deck saves no pump current. In the cycles run at typical (24 December 06:02 UTC, code 16, about 40 uA) the charge of each pump pulse rang after the start: 57, 92, 109, 82, 36, 12, 7, 20, 40 and 49 fC over the first ten cycles at errors of -1000 to -757 ps, against about 35 uA times the error from cycle 18 on, with less than 1 uA between pulses. Over those ten cycles the pump gave 504 fC, 1.6 times what its settled 35 uA would give (1.4 times at 40 uA), which is about where the comparison reads least (doc/notes/pump.md). The pump-idle drift run can't carry this. The next step is to probe the pump's output in the loop bench and find the ringing's source in the pump, or, failing that, to hand the measured charge to the model as the drift is.
 
 ## Design failures
 

@@ -167,6 +167,7 @@ One ngspice runs at a time on one core. A corner took 89 to 92 s in the runs abo
 - Long one-sided test pulses (40 ns) let the dump node collapse and showed 5 % mismatch that the pump does not have in lock. Pulse trains at the reference rate also moved the dump node more in the long-pulse phase than in the short one, so the edge charge did not cancel. The bench now measures the net current with UP and DN pulsed together first, and UP and DN alone on the flat top of a pulse.
 - With the dump node moving, the DN drains kicked nc through their gate-drain capacitance and moved the UP current by 1.3 % at the fast corner. C5 (2 pF) on nc brought that to 0.6 %.
 - The code step between 15 and 16 was 8.5 % because the fine and icp3 stages compress at their top codes. The fine base of 18 units and the 16 / 11 icp3 ratio brought every step to 3.2 to 5.1 %.
+- Open: in the whole-loop cycles run at typical (loop bench's cycles, 24 December 2026, 06:02 to 06:20 UTC, schematic, code 16) the charge of each pump pulse rang after the start. Taken from 2 ns before to 2.5 ns after each reference edge, it was 57, 92, 109, 82, 36, 12, 7, 20, 40 and 49 fC over the first ten cycles at errors of -1000 to -757 ps, a period of about seven reference cycles, and about 35 uA times the error from cycle 18 on. Less than 1 uA flowed between pulses. The pump bench's pulse trains did not show this. The cause (replica amplifier, dump buffer, icp_ref, or the start state of their nodes in the loop benches) is not found yet. It is the likely reason why the loop bench's model comparison reads least at 1.3 to 1.45 times the pump current (doc/notes/loop.md, Model comparison).
 - At the slow corner ngspice stopped on a vanishing time step at pulse edges (at default reltol and 20 ps maximum step). reltol=1e-4 cured it. Decks that hold this pump may need the same.
 
 ## Not run
