@@ -12,6 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from taffrail import cores  # noqa: E402
 TESTBENCH = ROOT / "benches" / "logic_tb"
 sys.path.insert(0, str(TESTBENCH))
 from checks import BenchError, read_records, tally  # noqa: E402
@@ -20,7 +22,7 @@ TOP = "logic_tb"
 TEST_MODULE = "test_ctrl"
 
 # Each case runs in a simulator of its own, so that no case inherits another's state and its figures do not
-# depend on the order; four run side by side, one Icarus process each
+# depend on the order; up to four run side by side, one Icarus process each, while cores are free
 WORKERS = 4
 
 
@@ -112,7 +114,7 @@ def run(rtl, folder, tests=None, workers=WORKERS):
 
     # Simulate each case on its own, side by side; the results are gathered in the test module's order
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        futures = [pool.submit(run_case, folder / "sim", folder, name) for name in tests or known]
+        futures = [pool.submit(cores.shared().call, run_case, folder / "sim", folder, name) for name in tests or known]
     records, names, failed = [], [], []
     for future in futures:
         case_records, case_names_run, case_failed = future.result()

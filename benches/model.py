@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pump as pump_bench  # noqa: E402
 import vco_noise  # noqa: E402
 import vco_tuning  # noqa: E402
-from taffrail import measure, spur  # noqa: E402
+from taffrail import cores, measure, spur  # noqa: E402
 from taffrail.model import calibrate, fits, linear  # noqa: E402
 from taffrail.pump import MeasureError  # noqa: E402
 
@@ -68,7 +68,7 @@ SETTLE_OPEN_TAU_S = 32e-6
 PRESET_SOURCE_OHM = 4e3
 
 # Independent runs side by side, one ngspice thread each: the two staircases, the oscillator's noise bench,
-# and the filter and pump beside them
+# and the filter and pump beside them. Each takes a slot, so no more run at once than there are free cores.
 WORKERS = 5
 
 FIGURE = re.compile(r"^([A-Za-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
@@ -508,8 +508,9 @@ def budget_floor(params, sources, name, budget_s, field_name):
 def side_by_side(calls, workers=WORKERS):
     """Each call, a function and its arguments, in a pool of threads; results in order, the first error raised
     once every call has ended."""
+    slots = cores.shared()
     with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(function, *arguments) for function, *arguments in calls]
+        futures = [pool.submit(slots.call, function, *arguments) for function, *arguments in calls]
     return [future.result() for future in futures]
 
 
@@ -566,26 +567,29 @@ def main():
     stamp = now()
     log(f"{corner} corner, {supply:g} V, {temperature:g} C, runs in {folder}")
 
-    # Start the oscillator's sweep and noise bench, and measure the passive and clocked blocks beside them.
-    # A pump that sinks on UP stops every run, because the loop then has no lock to take figures from, so
-    # nothing more is queued until its currents are in.
+    # Measure the filter and the pump first. A pump that sinks on UP stops the bench, because the loop then
+    # has no lock to take figures from, and with few free cores the long runs would hold its slot.
+    slots = cores.shared()
     with ThreadPoolExecutor(WORKERS) as pool:
-        long_runs = [pool.submit(timed_oscillator_noise, folder)]
-        long_runs += [pool.submit(tuning_curves, folder, common, supply, codes, f"sweep{part}")
-                      for part, codes in enumerate(STAIRCASES)]
         try:
-            (filter_values_, _), (up, down) = gather(pool, [pool.submit(measure_filter, header, netlist, folder),
-                                                            pool.submit(pump_currents, header, netlist, folder, supply)])
+            (filter_values_, _), (up, down) = gather(pool, [
+                pool.submit(slots.call, measure_filter, header, netlist, folder),
+                pool.submit(slots.call, pump_currents, header, netlist, folder, supply)])
         except ReversedPump as error:
             log(f"{error}: with the top level's crossing the loop has positive feedback, so it has no lock, "
                 f"bandwidth, peaking or jitter")
             print("pump_polarity = -1")
             return 0
         log("filter " + ", ".join(f"{name} {value:.4g}" for name, value in filter_values_.items()))
+
+        # Start the oscillator's sweep and noise bench, and the detector and modulator beside them
+        long_runs = [pool.submit(slots.call, timed_oscillator_noise, folder)]
+        long_runs += [pool.submit(slots.call, tuning_curves, folder, common, supply, codes, f"sweep{part}")
+                      for part, codes in enumerate(STAIRCASES)]
         icp = [(high + low) / 2 for high, low in zip(up, down)]
         log(f"pump {icp[0] * 1e6:.2f}, {icp[16] * 1e6:.2f} and {icp[31] * 1e6:.2f} uA at codes 0, 16 and 31")
-        reset_s, ratios = gather(pool, [pool.submit(reset_pulse, folder, header, netlist, supply),
-                                        pool.submit(modulator_ratios, folder)])
+        reset_s, ratios = gather(pool, [pool.submit(slots.call, reset_pulse, folder, header, netlist, supply),
+                                        pool.submit(slots.call, modulator_ratios, folder)])
         log(f"detector reset pulse {reset_s * 1e12:.1f} ps")
         oscillator, *parts = gather(pool, long_runs)
     curves = {code: points for part in parts for code, points in part.items()}

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taffrail import measure, spur  # noqa: E402
+from taffrail import cores, measure, spur  # noqa: E402
 
 REFERENCE_HZ = 125e6
 PERIOD = 1 / REFERENCE_HZ
@@ -368,14 +368,16 @@ def main():
             raise measure.MeasureError(f"zero net charge needs {offset * 1e12:.0f} ps, outside the detector's range")
 
         # Spread off, with a constant fdiv period, and spread on, with fdiv periods from a seeded MASH 1-1-1
-        # sequence: two independent runs from the same lock point and offset, side by side, one ngspice each
+        # sequence: two independent runs from the same lock point and offset, side by side where a core is free,
+        # one ngspice each
         phases, ratios = mash_phases(SETTLE_CYCLES + ON_CYCLES)
         print(f"spur: MASH ratios {ratios.min()} to {ratios.max()}, fdiv phase {phases.min() * 1e12:+.0f} to "
               f"{phases.max() * 1e12:+.0f} ps", flush=True)
+        slots = cores.shared()
         with ThreadPoolExecutor(2) as pool:
-            runs = [pool.submit(ripple_run, "spread_off", header, netlist, run, lock, offset,
+            runs = [pool.submit(slots.call, ripple_run, "spread_off", header, netlist, run, lock, offset,
                                 np.zeros(SETTLE_CYCLES + OFF_CYCLES + 1), OFF_CYCLES, areas, fixtures),
-                    pool.submit(ripple_run, "spread_on", header, netlist, run, lock, offset, phases, ON_CYCLES,
+                    pool.submit(slots.call, ripple_run, "spread_on", header, netlist, run, lock, offset, phases, ON_CYCLES,
                                 areas, fixtures)]
         off, on = [future.result() for future in runs]
 

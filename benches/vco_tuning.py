@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from taffrail import tuning  # noqa: E402
+from taffrail import cores, tuning  # noqa: E402
 
 CODES = range(8)
 CONTROLS = [0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.8]
@@ -28,7 +28,7 @@ DRIFT_TEMPS = [25, -40, 125]
 TIMEOUT = 1800
 MIN_SWING = 0.2
 
-# At most this many ngspice runs at once, one thread each
+# At most this many ngspice runs at once, one thread each, and fewer where the machine's cores are taken
 SLOTS = 4
 
 # Control window, spread and supply tolerance for the hold figures
@@ -600,6 +600,13 @@ class Decks:
             (folder / name).unlink(missing_ok=True)
         deck = folder / deck_name
         deck.write_text(text)
+        with cores.shared().slot():
+            return self.run_in_slot(folder, deck, expected)
+
+    def run_in_slot(self, folder, deck, expected):
+        deck_name = deck.name
+        if self.stopped.is_set():
+            raise BenchError(f"{deck_name}: not run, the bench is stopping")
         started = mark = time.monotonic()
         try:
             process = subprocess.Popen([*self.command, deck.name], cwd=folder, stdout=subprocess.PIPE,
@@ -809,7 +816,7 @@ def main():
         if temperature != native:
             sweep_files[temperature] = f"sweep_{temperature_label(temperature)}.txt"
     report(f"{corner} corner, {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient at "
-           f"{len(sweep_files)} temperatures, up to {SLOTS} ngspice runs at once in {folder}")
+           f"{len(sweep_files)} temperatures, up to {min(SLOTS, cores.shared().cores)} ngspice runs at once in {folder}")
 
     decks = Decks(folder)
     try:

@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
+from taffrail import cores  # noqa: E402
 
 UP = [20.3e-6 * 1.044 ** code for code in range(32)]
 DOWN = [20.2e-6 * 1.044 ** code for code in range(32)]
@@ -75,8 +76,13 @@ def test_pump_currents_of_a_reversed_pump(monkeypatch, tmp_path):
 
 # Runs side by side
 
-def test_side_by_side_keeps_the_order_of_its_calls():
+def idle(monkeypatch, count=8):
+    monkeypatch.setattr(cores, "_shared", cores.Slots(cores=count, machine=count, others=lambda: 0, poll_s=0.01))
+
+
+def test_side_by_side_keeps_the_order_of_its_calls(monkeypatch):
     print("results come back in the order asked, whichever ends first")
+    idle(monkeypatch)
     running, most, guard = [0], [0], threading.Lock()
 
     def job(seconds, value):
@@ -93,6 +99,12 @@ def test_side_by_side_keeps_the_order_of_its_calls():
     results = model.side_by_side(calls)
     assert results == ["sweep0", "sweep1", "filter", "pump", "detector", "noise"]
     assert most[0] == model.WORKERS == 5
+
+    print("two cores hold two of them at once")
+    idle(monkeypatch, 2)
+    most[0] = 0
+    assert model.side_by_side(calls) == results
+    assert most[0] == 2
 
 
 def test_side_by_side_raises_once_every_call_has_ended():
@@ -112,8 +124,9 @@ def test_side_by_side_raises_once_every_call_has_ended():
     assert ended == ["sweep"]
 
 
-def test_reversed_pump_stops_the_long_runs(monkeypatch, tmp_path, capsys):
-    print("a reversed pump prints its polarity and no loop figures, and ends both staircases and the noise run")
+def test_reversed_pump_starts_no_long_run(monkeypatch, tmp_path, capsys):
+    print("a reversed pump prints its polarity and no loop figures, and starts neither staircase nor the noise run")
+    idle(monkeypatch)
     header = tmp_path / "header.spice"
     header.write_text(".lib models mos_tt\n.temp 25\n.param vdd=1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
@@ -133,7 +146,7 @@ def test_reversed_pump_stops_the_long_runs(monkeypatch, tmp_path, capsys):
     started = time.monotonic()
     assert model.main() == 0
     assert time.monotonic() - started < 20
-    assert sorted(ended) == [-15, -15, -15]
+    assert ended == []
     assert model.read_figures(capsys.readouterr().out) == {"pump_polarity": -1}
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from taffrail import tuning
+from taffrail import cores, tuning
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -428,19 +428,34 @@ print("done")
 """
 
 
-def test_bench_decks_run_side_by_side_within_their_slots(tmp_path):
+def most_decks_at_once(tmp_path, slots):
+    """Most fake decks running at once when five are queued on a pool of the given slots."""
     bench = bench_module()
+    tmp_path.mkdir(exist_ok=True)
     fake = tmp_path / "fake.py"
     fake.write_text(FAKE)
-    decks = bench.Decks(tmp_path, slots=2, command=(sys.executable, str(fake)))
+    decks = bench.Decks(tmp_path, slots=slots, command=(sys.executable, str(fake)))
     futures = [decks.submit(f"deck{index}.cir", f"result out{index}.txt\n", [f"out{index}.txt"]) for index in range(5)]
     logs = [future.result() for future in futures]
     decks.close()
     assert all("done" in log for log in logs)
     spans = np.loadtxt(tmp_path / "spans.txt")
     instants = np.sort(spans[:, 0])
-    busy = [np.count_nonzero((spans[:, 0] <= instant) & (spans[:, 1] > instant)) for instant in instants]
-    assert max(busy) == 2
+    return max(np.count_nonzero((spans[:, 0] <= instant) & (spans[:, 1] > instant)) for instant in instants)
+
+
+def test_bench_decks_run_side_by_side_within_their_slots(tmp_path, monkeypatch):
+    print("five decks in two slots on an idle machine")
+    monkeypatch.setattr(cores, "_shared", cores.Slots(cores=8, machine=8, others=lambda: 0, poll_s=0.01))
+    assert most_decks_at_once(tmp_path, 2) == 2
+
+
+def test_bench_decks_within_the_cores(tmp_path, monkeypatch):
+    print("five decks in four slots with two cores, then with seven of eight cores busy")
+    monkeypatch.setattr(cores, "_shared", cores.Slots(cores=2, machine=2, others=lambda: 0, poll_s=0.01))
+    assert most_decks_at_once(tmp_path / "two", 4) == 2
+    monkeypatch.setattr(cores, "_shared", cores.Slots(cores=8, machine=8, others=lambda: 7, poll_s=0.01))
+    assert most_decks_at_once(tmp_path / "busy", 4) == 1
 
 
 def test_bench_decks_fail_on_exit_or_missing_result(tmp_path):
