@@ -799,7 +799,10 @@ def temperature_label(temperature):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="write doc/img/vco_tuning.png")
+    parser.add_argument("--no-fine-opening", action="store_true",
+                        help="leave out the switch's opening at the 2 ps step, which no row reads")
     args = parser.parse_args()
+    fine = not args.no_fine_opening
     corner, header, netlist, supply = corner_settings()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"vco_tuning-{corner}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -876,13 +879,15 @@ def main():
         lock = decks.submit("lock.cir", deck, ["lock.txt"])
 
         # Open the switch again at the fine step
-        points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
-        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **open_sources(supply),
-                            **common, **PLAIN)
-        opening = decks.submit("open.cir", deck, ["open.txt"])
+        openings = []
+        if fine:
+            points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
+            deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply),
+                                **open_sources(supply), **common, **PLAIN)
+            openings.append(decks.submit("open.cir", deck, ["open.txt"]))
 
         # Wait for the rest
-        for future in (*sweeps.values(), start, lock, opening):
+        for future in (*sweeps.values(), start, lock, *openings):
             future.result()
         start_log, lock_log = start.result(), lock.result()
     except BaseException:
@@ -902,7 +907,8 @@ def main():
     tail_node_check(lock_log, supply)
     input_load = input_loads(lock_log, ["lock", *LOAD_CONTROLS])
     locked, series, _ = lock_figures(folder / "lock.txt", supply)
-    opened, opened_series = open_figures(folder / "open.txt", supply)
+    if fine:
+        opened, opened_series = open_figures(folder / "open.txt", supply)
     ratio = derated_ratio(start_log, tank)
     start_seconds, start_swing = start_figures(folder / "start.txt")
 
@@ -931,7 +937,8 @@ def main():
                       "seconds": start_seconds, "swing_v": start_swing},
         "input_load": {label: {"farad": farad, "ohm": ohm} for label, (farad, ohm) in input_load.items()},
         "lock_run": {"times_s": times, **locked, **series},
-        "open_2ps": {"closed_s": OPEN_CLOSED, "stop_s": OPEN_CLOSED + OPEN_AFTER, **opened, **opened_series},
+        "open_2ps": {"closed_s": OPEN_CLOSED, "stop_s": OPEN_CLOSED + OPEN_AFTER, **opened, **opened_series}
+        if fine else None,
         "deck_seconds": decks.seconds, "run_seconds": run_seconds,
     }
     (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -996,8 +1003,9 @@ def main():
     print(f"startup_derate_ratio = {ratio:.3f}")
     print(f"startup_derated_ns = {start_seconds * 1e9:.1f}")
     print(f"startup_derated_swing_v = {start_swing:.3f}")
-    print(f"open_step_2ps_ppm = {opened['open_step_ppm']:.1f}")
-    print(f"open_drift_2ps_ppm_per_us = {opened['open_drift_ppm_per_s'] / 1e6:.1f}")
+    if fine:
+        print(f"open_step_2ps_ppm = {opened['open_step_ppm']:.1f}")
+        print(f"open_drift_2ps_ppm_per_us = {opened['open_drift_ppm_per_s'] / 1e6:.1f}")
     print(f"vctrl_2f_mv = {locked['vctrl_harmonic_v'] * 1e3:.2f}")
     print(f"vctrl_ref_mv = {locked['vctrl_reference_v'] * 1e3:.4f}")
     print(f"run_seconds = {run_seconds:.0f}")

@@ -56,7 +56,7 @@ You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to
 
 benches/vco_tuning.py writes its decks into build/run/vco_tuning-CORNER/ (or $SIGNOFF_DIR). The oscillator's vbn comes from bias_cgm, and settle is driven high through 1 kOhm, as the sequencer holds it through calibration. The bank code comes from kit inverters, and vctrl from a source through 59 Ohm of rppd with 2.4 pF, as the loop filter's large capacitors hold it. A 0 V source between that network and the vctrl pin carries the control input's current. Each tank node carries two 25 fF cap_cmim loads into 1 pF inputs held at mid-supply through 10 kOhm, which stand in for the two dividers. The oscillator alone is on vdd, so the power is its own.
 
-The bench runs its decks side by side as ngspice subprocesses, one thread each and never more than four at once, and prints the wall time of each deck and of its parts as they finish. The start-up deck and the three sweeps start together, and the start run follows the start-up deck. The lock run and the fine-step opening need the lock point, so they wait for the sweep at the corner's own temperature. The bench therefore takes about one sweep plus the opening deck. Every transient except the opening deck uses a 6 ps time step, about 50 steps a cycle, with trap integration, and takes frequency from the rising zero crossings of outp - outn.
+The bench runs its decks side by side as ngspice subprocesses, one thread each and never more than four at once, nor more than the machine has cores free (taffrail/cores.py), and prints the wall time of each deck and of its parts as they finish. The start-up deck and the three sweeps start together, and the start run follows the start-up deck. The lock run and the fine-step opening need the lock point, so they wait for the sweep at the corner's own temperature. The bench therefore takes about one sweep plus the opening deck. Every transient except the opening deck uses a 6 ps time step, about 50 steps a cycle, with trap integration, and takes frequency from the rising zero crossings of outp - outn.
 
 | deck | contents | starts after |
 |---|---|---|
@@ -66,6 +66,8 @@ The bench runs its decks side by side as ngspice subprocesses, one thread each a
 | start.cir | start run with the tank derated | startup.cir |
 | lock.cir | control input load, then the lock transient | tuning.cir |
 | open.cir | the settle switch's opening at a 2 ps step | tuning.cir |
+
+CI runs the bench with `--no-fine-opening`, which leaves out open.cir, since no row reads it. The bench then prints no open_step_2ps_ppm or open_drift_2ps_ppm_per_us, and every other deck and figure is as before. `make vco-tuning` still runs the opening at 2 ps. A lock run without its 1 us opening would save another 40 % of that deck, but it moved supply_pushing_mhz_per_v from -59.4 to -59.1 and tail_supply_pct_per_v from 34.40 to 34.61 at typical (supply_hold_v stayed 0.214 V), so the lock run keeps its opening. `doc/notes/ci.md` gives the runs.
 
 ### Sweep
 
