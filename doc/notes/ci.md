@@ -168,3 +168,76 @@ A clean-clone run of `.ci/run` on 24 December 2026 (commit f1887be, started 00:0
 | faults check | after the spec check | 406 s |
 
 Against the run of b8d5ef2 the loop got its worker 3.7 minutes sooner (9.7 minutes into the spec check instead of 13.4), because spur at fast, which held the last busy worker, ended sooner with its two ripple runs side by side. Its run was also faster, 1.626 against 1.803 CPU seconds a simulated ns, on the same deck with the same figures (25.00 ps, 28.66 ppm, 21.38 %); the earlier run shared the machine with the test runs listed above. The spec check's length is still the loop's: 9.7 minutes of waiting, 3 of start state and 49 of run.
+
+## CPU time
+
+CI must stay under 240 CPU-minutes, because a later machine may have only 2 cores, and every row, corner and mismatch sample stays in. The clean-clone run of f1887be used 289.1 CPU-minutes (user 287.1, sys 2.0). This section gives each bench's share of that, what was cut, and what CI is expected to use now.
+
+### Simulators and cores
+
+signoff counts one core for each bench run, whatever the bench starts inside it, and it tells a bench nothing about the cores it may use (a command bench's environment holds the corner's settings alone). Before these changes the corner benches ran up to 19 ngspice runs at once on 8 cores, which costs processor time as well as wall time. taffrail/cores.py now holds every bench that starts runs side by side to the cores that are free: vco_tuning's decks, the model bench's staircases, noise bench and block runs, spur's two ripple runs and the logic bench's Icarus cases. A bench's first run always starts. Each further run waits until the bench holds fewer runs than the cores it may use (its affinity, or TAFFRAIL_CORES where set), and until the ngspice and vvp processes on the machine, the bench's own included, number fewer than the machine's cores. On a 2-core machine a bench therefore never runs 4 decks at once, and on a full machine it runs one at a time. The order in which the decks finish changes, and no figure does. The model bench now reads the pump's polarity before it starts its long runs, so that a reversed pump still stops it within 20 s when it has a single core.
+
+benches/pll.py (the loop and cycles benches) still starts its three tuning runs side by side without this check.
+
+### Each bench's share
+
+Every run below was made on 24 December 2026 at typical on the schematic netlists of commit 3e2f9f9 (nothing is extracted). Each was one bench run outside signoff (`make BENCH CORNER=typical`, or the bench's command for the runs after the cuts) with `/usr/bin/time -v` around it, held to two cores with taskset at nice 5. CPU time is the user and system time of the bench and every simulator it started. Other work shared the machine, with a load average of 3.5 to 10.7. The loop bench's 1.8 us run was not made, and its figure comes from the 1.626 CPU s a simulated ns of the f1887be run. The slip fault's logic run was not made either, and is taken as the logic bench's.
+
+The runs add up to 326.0 CPU-minutes, 13 % more than CI's 289.1, because they shared the machine with other work and because several benches ran more simulators than their two cores (vco_tuning four, the model bench five, the logic bench four, the loop and cycles benches three), while f1887be ran on an idle machine. The shares below are scaled by 289.1 / 326.0, so that they add up to CI's total.
+
+| bench | CPU-min a run | run (UTC) | runs in CI | share of CI | runs after | share after |
+|---|---|---|---|---|---|---|
+| loop, 1.8 us run | 48.78 | CI run of f1887be, 1.626 CPU s a simulated ns | 1 | 43.3 | 1 | 43.3 |
+| loop, start state (`make loop-tune`) | 7.52 | 07:12:39 to 07:17:06 | 1 | 6.7 | 1 | 6.7 |
+| vco_tuning | 26.79 | 05:54:13 to 06:08:58 | 3 | 71.3 | 19.36 x 3 | 51.5 |
+| cycles | 12.53 | 07:02:44 to 07:12:39 | 3 | 33.3 | 3 | 33.3 |
+| settle | 11.06 | 06:40:15 to 06:51:19 | 3 | 29.4 | 3 | 29.4 |
+| model | 10.68 | 06:27:57 to 06:34:24 | 3 | 28.4 | 3 | 28.4 |
+| spur | 3.46 | 06:54:27 to 06:57:06 | 3 | 9.2 | 3 | 9.2 |
+| vco_noise | 3.12 | 06:51:19 to 06:54:27 | 3 | 8.3 | 3 | 8.3 |
+| quadrature, one sample | 0.10 | 06:57:06 to 06:57:12 | 90 | 8.0 | 90 | 8.0 |
+| logic | 10.66 | 06:57:12 to 07:02:44 | 1 | 9.5 | 1 | 9.5 |
+| faults: model under the pump reference's fault | 10.48 | 06:34:29 to 06:40:15 | 3 | 27.9 | 1 | 9.3 |
+| faults: model under the pump fault | 1.23 | 07:17:06 to 07:17:49 | 3 | 3.3 | 0.31 x 1 | 0.3 |
+| faults: logic under the slip fault (as the logic bench) | 10.66 |  | 1 | 9.5 | 1 | 9.5 |
+| `make test` | 1.37 | 07:32:14 to 07:33:40 | 1 | 1.2 | 1 | 1.2 |
+| all, as measured | | | | 326.0 | | 279.4 |
+| all, scaled to CI | | | | 289.1 | | 247.8 |
+
+The largest shares are vco_tuning at three corners, the loop bench, the model bench with its reruns under the faults, and the cycles and settle benches.
+
+### Cuts
+
+| part | change | before | after |
+|---|---|---|---|
+| vco_tuning | CI runs it with `--no-fine-opening`, which leaves out open.cir, the switch's opening at a 2 ps step. No row reads it, and `make vco-tuning` still runs it (`doc/notes/vco.md`) | 26.79 CPU-min (05:54:13 to 06:08:58 UTC) | 19.36 CPU-min (07:17:49 to 07:32:14 UTC) |
+| pump reference's fault | aimed at loop_bandwidth_typical, a row of the project's own with loop_bandwidth's bounds at typical alone. signoff reruns a fault's row at that row's corners only, so the model bench runs once under the fault instead of three times | 3 runs of 10.48 CPU-min | 1 run |
+| pump fault | aimed at the same row, and the model bench reads the pump before it starts its long runs | 3 runs of 1.23 CPU-min (07:17:06 to 07:17:49 UTC) | 1 run of 0.31 CPU-min (07:21:25 to 07:21:43 UTC, one core) |
+
+Both vco_tuning runs printed the same figures, but for the two 2 ps figures that the second leaves out (open_step_2ps_ppm = 12.0 and open_drift_2ps_ppm_per_us = -2.0 in the first) and its run_seconds:
+
+| figure | before | after |
+|---|---|---|
+| f_min_ghz | 2.7972 | 2.7972 |
+| f_max_ghz | 3.3156 | 3.3156 |
+| overlap_min_pct | 47.4 | 47.4 |
+| hold_margin_v | -0.419 | -0.419 |
+| supply_hold_v | 0.214 | 0.214 |
+| startup_derated_ns | 2.3 | 2.3 |
+| the other 73 figures | the same | the same |
+
+The model bench under the pump reference's fault printed bandwidth_mhz = 0.278 at typical (06:34:29 to 06:40:15 UTC), against 1.147 without it (06:27:57 to 06:34:24 UTC), so the typical row catches the fault. The pump fault stops the bench with pump_polarity = -1 as before. How signoff treats a row with fewer corners was tried on a small configuration with a bench that prints its corner's supply (24 December, 06:58 UTC). Its spec check ran the bench once at each corner for both the full row and its typical copy, and the planted fault reran it at typical alone. The faults check of taffrail.toml itself was not run.
+
+One cut was tried and not taken. A lock run without its 1 us opening, with the supply steps 50 ns after the tail steps (1530 ns instead of 2530 ns), took vco_tuning to 19.65 CPU-min (06:09:03 to 06:27:57 UTC). It moved supply_pushing_mhz_per_v from -59.4 to -59.1, supply_shift_high_v from -0.0107 to -0.0106 and tail_supply_pct_per_v from 34.40 to 34.61, although supply_hold_v stayed 0.214 V.
+
+### Expected CI time
+
+| part | before | after |
+|---|---|---|
+| faults check, as measured | 45.8 | 21.5 |
+| whole, as measured | 326.0 | 279.4 |
+| whole, scaled to CI | 289.1 | 248 |
+
+CI is therefore expected to use about 248 CPU-minutes, which is still over the 240 that it must stay under, and well over the 210 to 220 that would leave room for the loop's longer start and the resized oscillator. The runs side by side that filled the machine at the start of the spec check are gone too, which should bring CI's figure below the scaled one, but no clean-clone run of `.ci/run` was made to measure it. Most of what is left is in benches/pll.py (the loop's 50 and the cycles bench's 33 CPU-minutes, scaled), in the three benches at each corner whose every run feeds a row (vco_tuning, settle and model), and in the logic bench, which runs whole in the spec check and again under the slip fault.
+
+The faults check now reruns the model bench once, where it ran two rounds of corners, so it should end with the logic bench under the slip fault (about 5 minutes with its cases side by side). While the machine is full the corner benches may take longer, since they no longer run more decks than there are cores. vco_tuning, the longest, holds about 19 CPU-minutes of decks a corner, so it should still end well before the loop bench, which sets the spec check's length.
