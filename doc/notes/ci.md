@@ -226,7 +226,7 @@ Both vco_tuning runs printed the same figures, but for the two 2 ps figures that
 | startup_derated_ns | 2.3 | 2.3 |
 | the other 73 figures | the same | the same |
 
-The model bench under the pump reference's fault printed bandwidth_mhz = 0.278 at typical (06:34:29 to 06:40:15 UTC), against 1.147 without it (06:27:57 to 06:34:24 UTC), so the typical row catches the fault. The pump fault stops the bench with pump_polarity = -1 as before. How signoff treats a row with fewer corners was tried on a small configuration with a bench that prints its corner's supply (24 December, 06:58 UTC). Its spec check ran the bench once at each corner for both the full row and its typical copy, and the planted fault reran it at typical alone. The faults check of taffrail.toml itself was not run.
+The model bench under the pump reference's fault printed bandwidth_mhz = 0.278 at typical (06:34:29 to 06:40:15 UTC), against 1.147 without it (06:27:57 to 06:34:24 UTC), so the typical row catches the fault. The pump fault stops the bench with pump_polarity = -1 as before. How signoff treats a row with fewer corners was tried on a small configuration with a bench that prints its corner's supply (24 December, 06:58 UTC). Its spec check ran the bench once at each corner for both the full row and its typical copy, and the planted fault reran it at typical alone. In a copy with the pump fault, `signoff sim signoff/taffrail.toml model --corner typical` left loop_bandwidth_typical with no value, which fails it (07:39 UTC). The faults check of taffrail.toml itself was not run. Through signoff the spur bench, whose ripple runs now take slots, printed the same spur_off_dbc = -114.9 and spur_on_dbc = -107.9 at typical as the run outside it (07:36 to 07:39 UTC).
 
 One cut was tried and not taken. A lock run without its 1 us opening, with the supply steps 50 ns after the tail steps (1530 ns instead of 2530 ns), took vco_tuning to 19.65 CPU-min (06:09:03 to 06:27:57 UTC). It moved supply_pushing_mhz_per_v from -59.4 to -59.1, supply_shift_high_v from -0.0107 to -0.0106 and tail_supply_pct_per_v from 34.40 to 34.61, although supply_hold_v stayed 0.214 V.
 
