@@ -15,7 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from taffrail import tuning  # noqa: E402
+from taffrail import cores, tuning  # noqa: E402
 
 CODES = range(8)
 CONTROLS = [0.3, 0.4, 0.5, 0.55, 0.6, 0.7, 0.8]
@@ -28,7 +28,7 @@ DRIFT_TEMPS = [25, -40, 125]
 TIMEOUT = 1800
 MIN_SWING = 0.2
 
-# At most this many ngspice runs at once, one thread each
+# At most this many ngspice runs at once, one thread each, and fewer where the machine's cores are taken
 SLOTS = 4
 
 # Control window, spread and supply tolerance for the hold figures
@@ -600,6 +600,13 @@ class Decks:
             (folder / name).unlink(missing_ok=True)
         deck = folder / deck_name
         deck.write_text(text)
+        with cores.shared().slot():
+            return self.run_in_slot(folder, deck, expected)
+
+    def run_in_slot(self, folder, deck, expected):
+        deck_name = deck.name
+        if self.stopped.is_set():
+            raise BenchError(f"{deck_name}: not run, the bench is stopping")
         started = mark = time.monotonic()
         try:
             process = subprocess.Popen([*self.command, deck.name], cwd=folder, stdout=subprocess.PIPE,
@@ -792,7 +799,10 @@ def temperature_label(temperature):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="write doc/img/vco_tuning.png")
+    parser.add_argument("--no-fine-opening", action="store_true",
+                        help="leave out the switch's opening at the 2 ps step, which no row reads")
     args = parser.parse_args()
+    fine = not args.no_fine_opening
     corner, header, netlist, supply = corner_settings()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"vco_tuning-{corner}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -809,7 +819,7 @@ def main():
         if temperature != native:
             sweep_files[temperature] = f"sweep_{temperature_label(temperature)}.txt"
     report(f"{corner} corner, {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient at "
-           f"{len(sweep_files)} temperatures, up to {SLOTS} ngspice runs at once in {folder}")
+           f"{len(sweep_files)} temperatures, up to {min(SLOTS, cores.shared().cores)} ngspice runs at once in {folder}")
 
     decks = Decks(folder)
     try:
@@ -869,13 +879,15 @@ def main():
         lock = decks.submit("lock.cir", deck, ["lock.txt"])
 
         # Open the switch again at the fine step
-        points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
-        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **open_sources(supply),
-                            **common, **PLAIN)
-        opening = decks.submit("open.cir", deck, ["open.txt"])
+        openings = []
+        if fine:
+            points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
+            deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply),
+                                **open_sources(supply), **common, **PLAIN)
+            openings.append(decks.submit("open.cir", deck, ["open.txt"]))
 
         # Wait for the rest
-        for future in (*sweeps.values(), start, lock, opening):
+        for future in (*sweeps.values(), start, lock, *openings):
             future.result()
         start_log, lock_log = start.result(), lock.result()
     except BaseException:
@@ -895,7 +907,8 @@ def main():
     tail_node_check(lock_log, supply)
     input_load = input_loads(lock_log, ["lock", *LOAD_CONTROLS])
     locked, series, _ = lock_figures(folder / "lock.txt", supply)
-    opened, opened_series = open_figures(folder / "open.txt", supply)
+    if fine:
+        opened, opened_series = open_figures(folder / "open.txt", supply)
     ratio = derated_ratio(start_log, tank)
     start_seconds, start_swing = start_figures(folder / "start.txt")
 
@@ -924,7 +937,8 @@ def main():
                       "seconds": start_seconds, "swing_v": start_swing},
         "input_load": {label: {"farad": farad, "ohm": ohm} for label, (farad, ohm) in input_load.items()},
         "lock_run": {"times_s": times, **locked, **series},
-        "open_2ps": {"closed_s": OPEN_CLOSED, "stop_s": OPEN_CLOSED + OPEN_AFTER, **opened, **opened_series},
+        "open_2ps": {"closed_s": OPEN_CLOSED, "stop_s": OPEN_CLOSED + OPEN_AFTER, **opened, **opened_series}
+        if fine else None,
         "deck_seconds": decks.seconds, "run_seconds": run_seconds,
     }
     (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -989,8 +1003,9 @@ def main():
     print(f"startup_derate_ratio = {ratio:.3f}")
     print(f"startup_derated_ns = {start_seconds * 1e9:.1f}")
     print(f"startup_derated_swing_v = {start_swing:.3f}")
-    print(f"open_step_2ps_ppm = {opened['open_step_ppm']:.1f}")
-    print(f"open_drift_2ps_ppm_per_us = {opened['open_drift_ppm_per_s'] / 1e6:.1f}")
+    if fine:
+        print(f"open_step_2ps_ppm = {opened['open_step_ppm']:.1f}")
+        print(f"open_drift_2ps_ppm_per_us = {opened['open_drift_ppm_per_s'] / 1e6:.1f}")
     print(f"vctrl_2f_mv = {locked['vctrl_harmonic_v'] * 1e3:.2f}")
     print(f"vctrl_ref_mv = {locked['vctrl_reference_v'] * 1e3:.4f}")
     print(f"run_seconds = {run_seconds:.0f}")
