@@ -512,11 +512,15 @@ def tuning_round(runs, tolerance_ppm):
     return None, gain, lock, [target - hedge, target, target + hedge]
 
 
-def tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tolerance_ppm):
+def tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tolerance_ppm, first_alone=False):
     """Rounds of tuning runs in one band: the chosen run and the gain or, where 3.000 GHz lies outside
-    the control window, None and the step of bank code toward it."""
-    runs, shifts = [], [-TUNE_SPREAD, 0.0, TUNE_SPREAD]
-    for round_number in range(1, TUNE_ROUNDS + 1):
+    the control window, None and the step of bank code toward it.
+
+    With first_alone the first guess runs by itself, and a run within tolerance is kept with no gain
+    (None); otherwise its neighbours run next and the rounds go on as usual.
+    """
+    runs, shifts = [], [0.0] if first_alone else [-TUNE_SPREAD, 0.0, TUNE_SPREAD]
+    for round_number in range(1, TUNE_ROUNDS + 1 + first_alone):
         names = [f"tune{band}_{len(runs) + index}" for index in range(len(shifts))]
         starts = [tune_start(preset, first_guess, shift, band) for shift in shifts]
         log(f"tuning round {round_number} in band {band}: {len(shifts)} runs side by side")
@@ -527,6 +531,13 @@ def tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tole
                 f"{frequency / 1e9:.6f} GHz ({(frequency / OSCILLATOR_HZ - 1) * 1e6:+.0f} ppm)")
             runs.append({"name": name, "shift": shift, "frequency": frequency, "vctrl": vctrl, "divider": divider,
                          "delay": delay, "start": start})
+        # Keep a lone first guess within tolerance, else add its neighbours for the tuning line
+        if len(runs) == 1:
+            if abs(runs[0]["frequency"] / OSCILLATOR_HZ - 1) * 1e6 < tolerance_ppm:
+                return runs[0], None
+            shifts = [-TUNE_SPREAD, TUNE_SPREAD]
+            continue
+
         chosen, gain, lock, shifts = tuning_round([(run["shift"], run["vctrl"], run["frequency"]) for run in runs],
                                                   tolerance_ppm)
         log(f"tuning line through {len(runs)} runs: {gain / 1e6:+.1f} MHz/V, 3.000 GHz at {lock:.4f} V")
@@ -539,7 +550,7 @@ def tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tole
     raise BenchError(f"oscillator not within {tolerance_ppm} ppm after {len(runs)} tuning runs in band {band}")
 
 
-def tune(settings, stand_ins, first_guess, spread=False, stop=60e-9, tolerance_ppm=50):
+def tune(settings, stand_ins, first_guess, spread=False, stop=60e-9, tolerance_ppm=50, first_alone=False):
     """Find the start state for 3.000 GHz with the pump idle.
 
     With the oscillator as transistors every run starts from the preset nodes, the filter at the first
@@ -554,7 +565,8 @@ def tune(settings, stand_ins, first_guess, spread=False, stop=60e-9, tolerance_p
         if band_steps:
             log(f"3.000 GHz lies outside the window; trying band {band}")
         preset = None if "vco" in stand_ins else start_nodes(settings, stand_ins, first_guess, spread, band)
-        run, found = tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tolerance_ppm)
+        run, found = tune_band(settings, stand_ins, first_guess, preset, band, spread, stop, tolerance_ppm,
+                               first_alone)
         if run is not None:
             log(f"start from {run['name']}: reference source to detector input {run['delay'] * 1e12:.0f} ps; "
                 f"tuning took {time.monotonic() - started:.0f} s")
@@ -783,8 +795,9 @@ def cycles_bench(args, settings):
     stand_ins = set(args.stand_in)
     vdd = settings["vdd"]
     started = time.monotonic()
+    # Run the first guess alone, since the ten cycles need no gain and their tolerance is wide
     start, divider, delay, gain = tune(settings, stand_ins, LOCK[settings["corner"]]["vctrl"], spread=True,
-                                       tolerance_ppm=CYCLES_TOLERANCE_PPM)
+                                       tolerance_ppm=CYCLES_TOLERANCE_PPM, first_alone=True)
     if args.tune_only:
         print_start(start, gain, time.monotonic() - started)
         return
@@ -845,7 +858,8 @@ def print_start(start, gain, seconds):
     preset = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
     print(f"start_band = {start['band']}")
     print(f"preset_vctrl_v = {preset:.4f}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    if gain is not None:
+        print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"tuning_s = {seconds:.0f}")
 
 

@@ -219,6 +219,37 @@ def test_search_stops_after_one_round_when_the_guess_holds(monkeypatch, settings
     assert gain < 0
 
 
+def test_lone_first_guess_is_kept_within_tolerance(monkeypatch, settings):
+    print("the cycles bench's first guess within 1000 ppm runs alone and gives no gain")
+    oscillator = Oscillator(lock=0.541)
+    monkeypatch.setattr(pll, "tune_run", oscillator)
+    start, _, _, gain = pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=1000, first_alone=True)
+    assert len(oscillator.calls) == 1
+    assert start["vctrl"] == pytest.approx(0.547)
+    assert gain is None
+
+
+def test_lone_first_guess_outside_tolerance_adds_its_neighbours(monkeypatch, settings):
+    print("a lone first guess 6 mV off at 50 ppm: its two neighbours, then three about the point")
+    oscillator = Oscillator(lock=0.553)
+    monkeypatch.setattr(pll, "tune_run", oscillator)
+    start, _, _, gain = pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=50, first_alone=True)
+    assert [round(vctrl, 4) for _, vctrl, _ in oscillator.calls[:3]] == [0.547, 0.527, 0.567]
+    assert len(oscillator.calls) == 6
+    assert abs(triple(start["vctrl"] - 0.547, lock=0.553)[2] / 3e9 - 1) < 50e-6
+    assert gain < 0
+
+
+def test_lone_first_guess_gives_up_after_its_rounds(monkeypatch, settings):
+    print("a lone first guess and rounds that never land fail after the same rounds as before")
+    oscillator = Oscillator(lock=0.553)
+    monkeypatch.setattr(pll, "tune_run", oscillator)
+    monkeypatch.setattr(pll, "tuning_round", lambda runs, tolerance: (None, GAIN, 0.55, [0.0, 0.001, 0.002]))
+    with pytest.raises(pll.BenchError, match="not within 50 ppm after 9 tuning runs"):
+        pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=50, first_alone=True)
+    assert len(oscillator.calls) == 9
+
+
 def test_search_gain_is_never_from_close_runs(monkeypatch, settings):
     print("the gain comes from runs 20 mV apart, so the curve's slope is read and not a near pair's noise")
     oscillator = Oscillator(lock=0.5385)
