@@ -15,11 +15,11 @@ C {devices/opin.sym} -300 -440 0 0 {name=p6 lab=ip}
 C {devices/opin.sym} -300 -410 0 0 {name=p7 lab=in}
 C {devices/opin.sym} -300 -380 0 0 {name=p8 lab=qp}
 C {devices/opin.sym} -300 -350 0 0 {name=p9 lab=qn}
-C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CC1 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -200 0 0 {name=CC1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -230 0 0 {name=l1 lab=clkp}
 C {devices/lab_pin.sym} -400 -170 0 0 {name=l2 lab=gp}
-T {31 fF, near the clock gates, so the tank sees about 21 fF with the wire} -380 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -400 -40 0 0 {name=CC2 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {75 fF, passes 0.74 of the tank swing to the clock gates; the tank sees 23.8 fF with the wire} -380 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -400 -40 0 0 {name=CC2 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -400 -70 0 0 {name=l3 lab=clkn}
 C {devices/lab_pin.sym} -400 -10 0 0 {name=l4 lab=gn}
 T {matches CC1} -380 -50 0 0 0.15 0.15 {}
@@ -92,13 +92,13 @@ C {devices/lab_pin.sym} 770 320 0 1 {name=l40 lab=ip}
 C {devices/lab_pin.sym} 770 380 0 1 {name=l41 lab=holdm}
 C {devices/lab_pin.sym} 770 350 0 1 {name=l42 lab=vss}
 T {matches MLM1} 790 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 550 0 0 {name=MCKM1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 550 0 0 {name=MCKM1 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 550 0 0 {name=l43 lab=gp}
 C {devices/lab_pin.sym} 120 520 0 1 {name=l44 lab=trackm}
 C {devices/lab_pin.sym} 120 580 0 1 {name=l45 lab=tailm}
 C {devices/lab_pin.sym} 120 550 0 1 {name=l46 lab=vss}
-T {clock pair, wide for matching and a low overdrive, 6 fingers of 2u} 140 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MCKM2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, 0.26u against the length spread and small, so the coupling cap passes most of the swing within the tank's 25 fF} 140 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MCKM2 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 550 0 0 {name=l47 lab=gn}
 C {devices/lab_pin.sym} 620 520 0 1 {name=l48 lab=holdm}
 C {devices/lab_pin.sym} 620 580 0 1 {name=l49 lab=tailm}
@@ -151,13 +151,13 @@ C {devices/lab_pin.sym} 770 1120 0 1 {name=l76 lab=qp}
 C {devices/lab_pin.sym} 770 1180 0 1 {name=l77 lab=holds}
 C {devices/lab_pin.sym} 770 1150 0 1 {name=l78 lab=vss}
 T {matches MLM1} 790 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1350 0 0 {name=MCKS1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1350 0 0 {name=MCKS1 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 1350 0 0 {name=l79 lab=gn}
 C {devices/lab_pin.sym} 120 1320 0 1 {name=l80 lab=tracks}
 C {devices/lab_pin.sym} 120 1380 0 1 {name=l81 lab=tails}
 C {devices/lab_pin.sym} 120 1350 0 1 {name=l82 lab=vss}
 T {matches MCKM1} 140 1290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=MCKS2 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=MCKS2 l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 1350 0 0 {name=l83 lab=gp}
 C {devices/lab_pin.sym} 620 1320 0 1 {name=l84 lab=holds}
 C {devices/lab_pin.sym} 620 1380 0 1 {name=l85 lab=tails}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Quadrature CML to CMOS converter} -400 -560 0 0 0.4 0.4 {}
-T {Two resistor-loaded pairs amplify the divider output with little offset. Each side is then AC-coupled into an inverter that is biased at its own threshold through its feedback resistor.} -400 -520 0 0 0.2 0.2 {}
-T {Only the falling edge of ab (MNA) sets the CK and DQS rising edges, so MNA is the widest device after the pairs.} -400 -490 0 0 0.2 0.2 {}
+T {Two resistor-loaded pairs amplify the divider output with little offset. The second pair's yp output is AC-coupled into an inverter that is biased at its own threshold through RA. yn is left unloaded.} -400 -520 0 0 0.2 0.2 {}
+T {The CK and DQS rising edges come from the falling edge of ab (MNA) and the rising edge of out (MPO). Every device on that path is at twice the minimum length or wide, because the kit's 2 nm length spread does not shrink with area.} -400 -490 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -410 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -380 0 0 {name=p3 lab=vbn}
@@ -45,13 +45,13 @@ C {devices/lab_pin.sym} 520 270 0 1 {name=l18 lab=tail2}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l20 lab=vss}
 T {320 uA} 540 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M3 l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 100 0 0 {name=l21 lab=xn}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l22 lab=yp}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l23 lab=tail2}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l24 lab=vss}
-T {second pair, its offset is divided by the first gain} 540 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second pair, 0.26u against the length spread, its offset divided by the first gain} 540 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M4 l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 680 100 0 0 {name=l25 lab=xp}
 C {devices/lab_pin.sym} 720 70 0 1 {name=l26 lab=yn}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l27 lab=tail2}
@@ -65,71 +65,46 @@ C {sg13g2_pr/rppd.sym} 700 -100 0 0 {name=RL4 w=2e-6 l=15.4e-6 model=rppd body=v
 C {devices/lab_pin.sym} 700 -130 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=l32 lab=yn}
 T {matches RL3} 720 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CA model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=CA model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -130 0 0 {name=l33 lab=yp}
 C {devices/lab_pin.sym} 1000 -70 0 0 {name=l34 lab=a}
-T {150 fF, keeps most of the swing across the Miller load of MNA} 1020 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=CB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 70 0 0 {name=l35 lab=yn}
-C {devices/lab_pin.sym} 1000 130 0 0 {name=l36 lab=b}
-T {matches CA} 1020 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1250 -100 0 0 {name=RA w=0.5e-6 l=80e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+T {300 fF, the inverter's Miller load is four times that of a 0.13u pair} 1020 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1250 -100 0 0 {name=RA w=0.5e-6 l=40e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -130 0 0 {name=l37 lab=a}
 C {devices/lab_pin.sym} 1250 -70 0 0 {name=l38 lab=ab}
-T {about 40 kohm, settles in under 2 ns} 1270 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1250 100 0 0 {name=RB w=0.5e-6 l=80e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 70 0 0 {name=l39 lab=b}
-C {devices/lab_pin.sym} 1250 130 0 0 {name=l40 lab=bb}
-T {matches RA} 1270 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MPA l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {about 20 kohm, so a settles before the bench's 8 ns window} 1270 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -100 0 0 {name=MPA l=0.26u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 -100 0 0 {name=l41 lab=a}
 C {devices/lab_pin.sym} 1520 -130 0 1 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 1520 -70 0 1 {name=l43 lab=ab}
 C {devices/lab_pin.sym} 1520 -100 0 1 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MNA l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.26u, its length sets the threshold with MNA} 1540 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MNA l=0.26u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l45 lab=a}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l46 lab=ab}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l48 lab=vss}
-T {wide for its Vt, which sets the ab fall time} 1540 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -100 0 0 {name=MPB l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l49 lab=b}
-C {devices/lab_pin.sym} 1720 -130 0 1 {name=l50 lab=vdd}
-C {devices/lab_pin.sym} 1720 -70 0 1 {name=l51 lab=bb}
-C {devices/lab_pin.sym} 1720 -100 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=MNB l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1680 100 0 0 {name=l53 lab=b}
-C {devices/lab_pin.sym} 1720 70 0 1 {name=l54 lab=bb}
-C {devices/lab_pin.sym} 1720 130 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 1720 100 0 1 {name=l56 lab=vss}
-T {loads yn as MNA loads yp} 1740 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -100 0 0 {name=MPO l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {its Vt sets the ab fall, 20u x 0.26u for 1.7 mV sigma} 1540 40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -100 0 0 {name=MPO l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1930 -100 0 0 {name=l57 lab=ab}
 C {devices/lab_pin.sym} 1970 -130 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1970 -70 0 1 {name=l59 lab=out}
 C {devices/lab_pin.sym} 1970 -100 0 1 {name=l60 lab=vdd}
-T {drives outbuf at a fan-out of about one} 1990 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=MNO l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.26u PMOS, whose length spread is worth 3 mV against 10 mV at 0.13u} 1990 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=MNO l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1930 100 0 0 {name=l61 lab=ab}
 C {devices/lab_pin.sym} 1970 70 0 1 {name=l62 lab=out}
 C {devices/lab_pin.sym} 1970 130 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1970 100 0 1 {name=l64 lab=vss}
+T {wide, so out's threshold sits near the centre of ab and CK keeps its duty} 1990 40 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2200 -100 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -130 0 0 {name=l65 lab=a}
 C {devices/lab_pin.sym} 2200 -70 0 0 {name=l66 lab=vss}
 T {gate wire} 2220 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 100 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2200 70 0 0 {name=l67 lab=b}
-C {devices/lab_pin.sym} 2200 130 0 0 {name=l68 lab=vss}
-T {gate wire} 2220 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2400 -100 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 2400 -130 0 0 {name=l69 lab=ab}
 C {devices/lab_pin.sym} 2400 -70 0 0 {name=l70 lab=vss}
 T {about 15 um} 2420 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 100 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2400 70 0 0 {name=l71 lab=bb}
-C {devices/lab_pin.sym} 2400 130 0 0 {name=l72 lab=vss}
-T {about 15 um} 2420 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 2600 -30 0 0 {name=l73 lab=out}
 C {devices/lab_pin.sym} 2600 30 0 0 {name=l74 lab=vss}
