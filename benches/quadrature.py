@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taffrail.quadrature import QuadratureError, measures, quadrature, read_wrdata, simulation_errors  # noqa: E402
+from taffrail.quadrature import QuadratureError, measures, quadrature, read_wrdata, simulation_errors, tank_load  # noqa: E402
 
 TANK_HZ = 3.0e9
 TANK_COMMON = 0.6
@@ -19,7 +19,7 @@ STOP = 20e-9
 # 100 steps a tank period: against 200, four mismatch samples at typical moved by 0.002 degrees or less and ran
 # in half the time (23 December 2026)
 STEP = 1 / (100 * TANK_HZ)
-WAVES = ("ck", "dqs")
+WAVES = ("ck", "dqs", "clkp", "clkn", "source_p", "source_n")
 
 DECK = """* quadrature bench at {corner}
 .include {header}
@@ -55,7 +55,7 @@ option method=trap
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
 meas tran idd avg i(vdivider) from={settle:.4g} to={stop:.4g}
 meas tran supply avg v(vdd) from={settle:.4g} to={stop:.4g}
-wrdata {waves} v(ck) v(dqs)
+wrdata {waves} v(ck) v(dqs) v(clkp) v(clkn) i(vtankp) i(vtankn)
 .endc
 .end
 """
@@ -102,12 +102,18 @@ def main():
         found = measures(text, ("idd", "supply"))
         wave = read_wrdata(waves, WAVES)
         result = quadrature(wave["time"], wave["ck"], wave["dqs"], found["supply"] / 2, start=SETTLE)
+
+        # Take each tank node's load from the current its source drives into it
+        loads = {side: tank_load(wave["time"], wave[f"clk{side}"], -wave[f"source_{side}"], TANK_HZ, start=SETTLE)
+                 for side in ("p", "n")}
     except QuadratureError as error:
         sys.exit(f"quadrature: {error}")
     print(f"quadrature: {result['cycles']} strobe edges at {1e-9 / result['period_s']:.4f} GHz", flush=True)
     print(f"phase_error_deg = {result['phase_error_deg']:.4f}")
     print(f"duty_ck_pct = {result['duty_pct']:.3f}")
     print(f"power_mw = {-found['idd'] * found['supply'] * 1e3:.4f}")
+    for side, load in loads.items():
+        print(f"tank_load_{side}_ff = {load['capacitance_f'] * 1e15:.3f}")
 
 
 if __name__ == "__main__":

@@ -121,3 +121,38 @@ def quadrature(time, clock, strobe, level, start=0.0, min_cycles=MIN_CYCLES):
         highs.append((falls[0] - rise) / (following - rise))
     return {"period_s": period, "phase_deg": phase, "phase_error_deg": error,
             "duty_pct": 100.0 * float(np.mean(highs)), "cycles": int(inside.size)}
+
+
+def tank_load(time, voltage, current, frequency, start=0.0, min_cycles=MIN_CYCLES):
+    """Load on a driven node at the drive's fundamental, from the node voltage and the current into it.
+
+    Returns a dict: capacitance_f (the imaginary part of I/V over omega), conductance_s, amplitude_v and cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != voltage.shape or time.shape != current.shape or time.size < 2:
+        raise QuadratureError("a load needs time, voltage and current arrays of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage)) and np.all(np.isfinite(current))):
+        raise QuadratureError("the load's waveforms hold a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise QuadratureError("the load's time does not increase")
+    if not frequency > 0:
+        raise QuadratureError("the drive frequency must be positive")
+
+    # Resample whole cycles from start on
+    cycles = int(np.floor((time[-1] - start) * frequency + 1e-9))
+    if start < time[0] or cycles < min_cycles:
+        raise QuadratureError(f"the load needs {min_cycles} whole drive cycles after {start:g} s, and has {max(cycles, 0)}")
+    points = 64 * cycles
+    grid = start + np.arange(points) / (64 * frequency)
+    basis = np.exp(-2j * np.pi * frequency * grid)
+
+    # Take both fundamentals and their ratio
+    volts = 2 * np.mean(np.interp(grid, time, voltage) * basis)
+    amps = 2 * np.mean(np.interp(grid, time, current) * basis)
+    if abs(volts) < 1e-6:
+        raise QuadratureError("the node carries no swing at the drive frequency")
+    admittance = amps / volts
+    return {"capacitance_f": float(admittance.imag / (2 * np.pi * frequency)), "conductance_s": float(admittance.real),
+            "amplitude_v": float(abs(volts)), "cycles": cycles}

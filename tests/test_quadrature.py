@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from taffrail.quadrature import QuadratureError, crossings, measures, quadrature, read_wrdata, simulation_errors  # noqa: E402
+from taffrail.quadrature import QuadratureError, crossings, measures, quadrature, read_wrdata, simulation_errors, tank_load  # noqa: E402
 
 PERIOD = 1 / 1.5e9
 EDGE = 30e-12
@@ -154,3 +154,41 @@ def test_simulation_errors_are_found():
     log = "Circuit: quadrature\nError: unknown subckt: outdiv\ntimeStep too small\nidd = 1\n"
     assert len(simulation_errors(log)) == 2
     assert simulation_errors("Circuit: quadrature\nidd = 1\n") == []
+
+
+def load_waves(capacitance, conductance, cycles=20, frequency=3e9, offset=0.6):
+    """Node voltage and the current into it for a capacitor and a conductor to ground, with a harmonic."""
+    time = np.arange(0, cycles / frequency, 1 / (frequency * 100))
+    omega = 2 * np.pi * frequency
+    voltage = offset + 0.4 * np.sin(omega * time) + 0.05 * np.sin(3 * omega * time)
+    current = (capacitance * (0.4 * omega * np.cos(omega * time) + 0.15 * omega * np.cos(3 * omega * time))
+               + conductance * (voltage - offset))
+    return time, voltage, current
+
+
+@pytest.mark.parametrize("capacitance, conductance", [(21.4e-15, 0.0), (42.8e-15, 10e-6), (10e-15, 50e-6)])
+def test_tank_load_reads_a_known_capacitor(capacitance, conductance):
+    print(f"load of {capacitance * 1e15:.1f} fF and {conductance * 1e6:.0f} uS")
+    result = tank_load(*load_waves(capacitance, conductance), 3e9, start=2 / 3e9)
+    assert result["capacitance_f"] == pytest.approx(capacitance, rel=0.01)
+    assert result["conductance_s"] == pytest.approx(conductance, abs=0.2e-6)
+    assert result["amplitude_v"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_tank_load_current_drawn_out_reads_negative():
+    time, voltage, current = load_waves(20e-15, 0.0)
+    assert tank_load(time, voltage, -current, 3e9)["capacitance_f"] == pytest.approx(-20e-15, rel=0.01)
+
+
+def test_tank_load_fails_without_swing_or_cycles():
+    time, voltage, current = load_waves(20e-15, 0.0)
+    with pytest.raises(QuadratureError, match="no swing"):
+        tank_load(time, np.full_like(time, 0.6), current, 3e9)
+    with pytest.raises(QuadratureError, match="whole drive cycles"):
+        tank_load(time, voltage, current, 3e9, start=15 / 3e9)
+    with pytest.raises(QuadratureError, match="not finite"):
+        broken = current.copy()
+        broken[50] = np.nan
+        tank_load(time, voltage, broken, 3e9)
+    with pytest.raises(QuadratureError, match="equal length"):
+        tank_load(time, voltage, current[:-1], 3e9)
