@@ -14,35 +14,49 @@ The output path divides the 3 GHz tank by two in quadrature and drives CK and DQ
 
 div2_quad is two CML latches in a loop with one inversion. Each latch has a 300 uA tail copied from vbn (15 fingers of the 2u/1u reference, so the mirror matches by construction), a clock pair, a 4u data pair, an 8u cross-coupled pair and 2 kOhm rppd loads, which gives a 0.6 V single-ended swing below vdd. The cross-coupled pair is twice the data pair so that the loop, left to itself, runs near 1.8 GHz at its output. That keeps its best sensitivity close to the 3 GHz input. The master is transparent while clkp is high and the slave while clkn is high.
 
-The tank reaches the clock pairs through 31 fF cap_cmim couplings. Each gate is biased through 20 kOhm of rppd from vclk, a rppd divider at 2/3 of the supply. The coupling cap and the clock gates form a divider, so the gates see about 0.44 of the tank swing. Every tank node sees the series combination plus 3 fF of wire. This load was measured from the fundamental of the source current in the quadrature bench deck:
+The tank reaches the clock pairs through 75 fF cap_cmim couplings (7 um square). Each gate is biased through 20 kOhm of rppd from vclk, a rppd divider at 2/3 of the supply. The coupling cap and the clock gates form a divider, so the gates see about 0.74 of the tank swing. Every tank node sees the series combination plus 3 fF of wire, and the oscillator's band edges hold only while that load stays within 25 fF at every corner. The quadrature bench prints it as tank_load_p_ff and tank_load_n_ff (see Quadrature bench):
 
-| corner | load on each tank node | gate swing / tank swing |
-|---|---|---|
-| typical | 21.4 fF | 0.44 |
-| slow | 22.4 fF | 0.47 |
-| fast | 20.4 fF | 0.41 |
+| corner | load on each tank node, nominal | largest of 30 mismatch samples | gate swing / tank swing |
+|---|---|---|---|
+| typical | 23.76 fF | 24.05 fF | 0.74 |
+| slow | 24.40 fF | 24.64 fF | 0.76 |
+| fast | 22.77 fF | 23.16 fF | 0.72 |
 
-Larger clock pairs would match better but load the tank beyond its 25 fF budget, so the clock pairs (12u, six 2u fingers) and the coupling cap are sized together.
+The nominal loads come from the runs of 24 December 2026 at 07:13 UTC and the sample loads from the mismatch runs of 07:08 to 07:13 UTC (see Mismatch). The gate ratios were read from the same deck with the gate node written out (07:20 UTC, schematic).
+
+The clock pairs are 4u/0.26u (two 2u fingers). Their offset shifts the instants at which the master and slave hand over, so in time it goes as the pair's Vt spread over the share of the tank swing at its gates. With the tank's load held at its budget, a small pair behind a large cap does better than a large pair behind a small cap, because the cap then passes more of the swing for the same series load. The 0.26u length keeps the kit's length spread (see Mismatch) out of the pair's offset. For comparison, 12u/0.13u pairs behind 31 fF saw 0.43 of the swing at 21.8 fF, and 8u/0.26u pairs behind the same cap saw 0.39 at 23.0 fF.
 
 Note that the divider has a balanced DC point. The quadrature bench starts the master from one state with `.ic v(xdut.ip)=1.1 v(xdut.in)=0.7`. A typical run without that line also starts dividing within the settling time. A loop bench that has no such line must allow for the start.
 
 ## Converters and drivers
 
-Each half has its own quad2cmos converter, with inputs ip/in and qp/qn, followed by an outbuf. outbuf is two inverters, 8u/4u and then 20u/10u, sized to drive the next stage at a fan-out of about 2.5. The first stage is wide because its delay adds straight into the CK-to-DQS skew. The converter is described in its own section below. The feedback divider keeps the cml2cmos cell, which is not used on this path any more.
+Each half has its own quad2cmos converter, with inputs ip/in and qp/qn, followed by an outbuf. outbuf is two inverters. The first has a 16u/0.13u PMOS and a 12u/0.13u NMOS, and the second a 40u/0.26u PMOS and a 10u/0.13u NMOS. MN1 sets the falling edge of mid and MP2 the rising edge of CK, so MN1 is wide for its Vt and MP2 is at twice the minimum length against the length spread. MP1 is as wide as it is to keep the first stage's threshold near mid-rail, which holds CK's duty cycle. The converter is described in its own section below. The feedback divider keeps the cml2cmos cell, which is not used on this path any more.
 
 ## Quadrature bench
 
-You run the bench at one corner with `make quadrature CORNER=typical` (or slow, fast), or at all three with `make quadrature-corners`. It writes its deck and log to build/run/quadrature-CORNER/ and prints phase_error_deg, duty_ck_pct and power_mw.
+You run the bench at one corner with `make quadrature CORNER=typical` (or slow, fast), or at all three with `make quadrature-corners`. It writes its deck and log to build/run/quadrature-CORNER/ and prints phase_error_deg, duty_ck_pct, power_mw, tank_load_p_ff and tank_load_n_ff.
 
 The deck drives clkp and clkn as the tank does. Each node carries a 3.0 GHz sinusoid of 0.8 V peak-to-peak around 0.6 V, in antiphase, through a rppd of about 100 Ohm (w = 4u, l = 1.2u). That is the least swing that the oscillator is sized for (a differential amplitude of 0.8 V at the slow corner). vbn comes from bias_cgm on its own supply. Each output drives the DRAM interface's clock distribution input, modelled as a kit sg13g2_inv_4 with 50 fF of cparasitic wiring. The divider has a supply of its own, and power_mw is its mean current times the supply.
 
-The transient uses trap integration with a 3.33 ps step (100 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. The step was 1.67 ps (200 a cycle) before 23 December 2026: on four mismatch samples at typical, run with both steps from the same sample headers of `signoff sim ... quadrature --samples 4`, the phase error moved by +0.0020, +0.0009, -0.0011 and -0.0011 degrees (2.2154, 1.4627, -0.1575 and 3.2102 degrees at 1.67 ps) and each run took 6 to 9 s instead of 13 to 17 s. Ending the window at 16 ns instead moved the same samples by +0.03 to +0.07 degrees, so the window was kept. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
+The transient uses trap integration with a 3.33 ps step (100 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. The step was 1.67 ps (200 a cycle) before 23 December 2026: on four mismatch samples at typical, run with both steps from the same sample headers of `signoff sim ... quadrature --samples 4`, the phase error moved by +0.0020, +0.0009, -0.0011 and -0.0011 degrees (2.2154, 1.4627, -0.1575 and 3.2102 degrees at 1.67 ps) and each run took 6 to 9 s instead of 13 to 17 s. Ending the window at 16 ns instead moved the same samples by +0.03 to +0.07 degrees, so the window was kept. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. tank_load_p_ff and tank_load_n_ff are the capacitive part of each tank node's load at 3 GHz: the fundamental of the current that the source drives into the node, over the fundamental of the node voltage, taken over whole tank cycles from 8 ns on. They include about 0.3 fF of the source resistor's own capacitance. Read this way, the second attempt's divider loaded each node with 21.8 fF at typical, where the hand measurement in the earlier notes gave 21.4 fF. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
 
 The bench takes its models only from $SIGNOFF_HEADER and sets no seed, so the mismatch samples come from the header's _mismatch sections and seed. It instantiates bias_cgm, div2_quad, quad2cmos and outbuf from $SIGNOFF_NETLIST, so its cell list must name all four.
 
 ## Results
 
-Schematic (transistor) figures without mismatch, from benches/quadrature.py with the build headers, run on 2026-12-22 at 20:35 UTC with quad2cmos in place:
+Schematic (transistor) figures without mismatch, from `make quadrature CORNER=...` on 24 December 2026 at 07:13 UTC, with the sizes of the third attempt (see Mismatch):
+
+| corner | phase_error_deg | duty_ck_pct | power_mw | tank_load_p_ff | wall time |
+|---|---|---|---|---|---|
+| typical | -0.089 | 55.7 | 4.41 | 23.76 | 6 s |
+| slow | -0.051 | 55.9 | 3.92 | 24.40 | 7 s |
+| fast | -0.101 | 55.9 | 5.25 | 22.77 | 6 s |
+
+The path now draws 4.41 mW at typical, about 10 % over the 4 mW that the plan allows it, and 5.25 mW at fast. The larger inverters in the converter draw more current while they sit at their threshold. The whole-loop benches (cycles, loop, settle and model) include this path and were not rerun with it, so the power row's 8.75 mW predates it.
+
+With the drive changed in a copy of the deck (07:21 UTC), the divider divides at half the tank swing (0.4 V peak-to-peak a node) at all three corners. At 0.3 V peak-to-peak it divides at typical and fast but not at slow, where the second attempt's divider still divided. At the full swing it divides at 2.7 and 3.3 GHz at slow and fast. The crossings were not rerun with the third attempt.
+
+The second attempt (12u/0.13u clock pairs behind 31 fF, the older quad2cmos and outbuf) gave these figures on 2026-12-22 at 20:35 UTC:
 
 | corner | phase_error_deg | duty_ck_pct | power_mw | wall time |
 |---|---|---|---|---|
@@ -50,7 +64,7 @@ Schematic (transistor) figures without mismatch, from benches/quadrature.py with
 | slow | 0.217 | 51.8 | 3.17 | 12 s |
 | fast | 0.023 | 52.4 | 3.99 | 10 s |
 
-The two converters draw 1.74 mA of the 2.83 mA at typical (2.09 mW of 3.40 mW, measured with the converters on a supply of their own in a copy of the deck). The power is inside the 3 to 4 mW that the plan allows, with the fast corner at its top. The figures below, down to the crossings, are from the cml2cmos version of the path and were not rerun.
+Its two converters drew 1.74 mA of the 2.83 mA at typical (2.09 mW of 3.40 mW, measured with the converters on a supply of their own in a copy of the deck). The figures below, down to the crossings, are from the cml2cmos version of the path and were not rerun.
 
 Earlier figures with cml2cmos, from `make quadrature CORNER=...`:
 
@@ -75,9 +89,65 @@ With the drive changed in the deck, the divider divides at half the tank swing (
 
 ## Mismatch
 
-Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error to 4 degrees at 3 sigma. The figures come from local runs of benches/quadrature.py, with SIGNOFF_HEADER pointed at a copy of the corner's build header that loads the kit's _mismatch sections for MOS, resistors and capacitors and sets `.option seed=N` for seeds 1 to 30. They are schematic figures.
+Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error within 4 degrees at 3 sigma about the mean, so the figure is the mean plus or minus 3 sigma, whichever is further from zero. The row is still missed at slow after three attempts and stays pending.
 
-With quad2cmos, run on 2026-12-22 from 20:21 to 20:31 UTC, two runs at a time (about 10 s each, 3.5 minutes a corner):
+The kit's mismatch model draws, for every MOS instance, a threshold shift of 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over the root of the area, and also a length spread of 2 nm and a width spread of 4 nm that do not shrink with area. The length spread is drawn once for an instance, whatever its number of fingers. At 0.13 um it moves a PMOS's drain current by 2.1 % and an NMOS's by 0.25 % (one sigma, at full gate drive, 24 December 2026 at typical). For a PMOS this acts like 10 mV of threshold at 0.13 um and about 3 mV at 0.26 um, where the current moves by 0.63 %. In the second attempt, the output PMOS of quad2cmos (8u/0.13u) and outbuf's MP2 (20u/0.13u) got most of their share from it. Devices were never split into repeated instances to average this spread, because the fingers of one drawn device need not vary independently.
+
+### Third attempt
+
+Every device that sets the CK and DQS rising edges was moved to twice the minimum length or widened:
+
+| cell | device | second attempt | third attempt |
+|---|---|---|---|
+| div2_quad | clock pairs MCKM1, MCKM2, MCKS1, MCKS2 | 12u/0.13u behind 31 fF | 4u/0.26u behind 75 fF |
+| quad2cmos | second pair M3, M4 | 8u/0.13u | 8u/0.26u |
+| quad2cmos | coupling cap CA | 150 fF | 300 fF |
+| quad2cmos | bias resistor RA | about 40 kOhm | about 20 kOhm |
+| quad2cmos | inverter MPA, MNA | 8u/0.13u, 10u/0.13u | 16u/0.26u, 20u/0.26u |
+| quad2cmos | output inverter MPO, MNO | 8u/0.13u, 4u/0.13u | 20u/0.26u, 20u/0.13u |
+| quad2cmos | inverter on yn (MPB, MNB, CB, RB) | a matching load | removed |
+| outbuf | MP1, MN1 | 8u/0.13u, 4u/0.13u | 16u/0.13u, 12u/0.13u |
+| outbuf | MP2 | 20u/0.13u | 40u/0.26u |
+
+signoff ran the bench with 30 samples at each corner (`signoff sim signoff/taffrail.toml quadrature --corner C --samples 30 -j 2`, commit 83183d6, 24 December 2026, typical 07:08 to 07:10, slow 07:10 to 07:12 and fast 07:12 to 07:13 UTC, schematic):
+
+| corner | mean | sigma | figure (3 sigma about the mean) | status | duty_ck_pct, mean and sigma | power_mw, mean |
+|---|---|---|---|---|---|---|
+| typical | -0.04 | 1.30 | 3.93 | met | 55.6, 0.20 | 4.41 |
+| slow | -0.09 | 1.36 | 4.18 | missed | 55.9, 0.28 | 3.92 |
+| fast | -0.01 | 1.11 | 3.35 | met | 55.9, 0.18 | 5.25 |
+
+The shares at typical come from copies of the deck in which mm_ok=0 holds every device outside one group at nominal, with the same headers and seeds 1 to 30 (07:14 to 07:20 UTC). A run with every group on gives the signoff figures exactly. Each split draws its own values, so the splits are separate estimates, and their root sum of squares (1.10) falls within the scatter of 30 samples of the full run's 1.30:
+
+| mismatch left on | samples | mean | sigma (degrees) |
+|---|---|---|---|
+| both quad2cmos converters | 30 | -0.10 | 0.84 |
+| div2_quad and both outbufs | 30 | -0.21 | 0.70 |
+| bias_cgm | 30 | -0.09 | 0.02 |
+| everything | 30 | -0.04 | 1.30 |
+
+To size the devices, each MOS on the CK side was moved in turn by 5 mV of threshold (a source in series with its gate) and by 4 nm of length, in copies of the deck, and each step was scaled to one sigma of the kit's model. This linear estimate leaves out the mobility term and the passives (a split with only the passives' mismatch on gave 0.10 degrees sigma at typical for the second attempt's path, 24 December 2026 at 06:00 UTC). At typical it gives 0.50 degrees for the divider and 0.65 degrees for each converter and outbuf, 1.04 degrees in all against the 1.30 of the Monte Carlo. At slow it gives 0.47 and 0.74. The largest terms (degrees, one sigma, per device):
+
+| device | typical | slow | what sets it |
+|---|---|---|---|
+| quad2cmos MPO | 0.37 | 0.43 | length spread, against the ab fall of about 4 V/ns |
+| quad2cmos MNA | 0.31 | 0.32 | threshold, which sets how fast a small swing at a pulls ab down |
+| outbuf MP2 | 0.18 | 0.26 | length spread |
+| outbuf MN1 | 0.18 | 0.26 | threshold |
+| div2_quad MCKM2, MCKS2 | 0.24 | 0.18 | threshold, against the clock's slope at the gates |
+| quad2cmos MPA | 0.20 | 0.16 | length spread, through the inverter's threshold |
+| outbuf MP1 | 0.16 | 0.18 | length spread, through the first stage's threshold |
+| quad2cmos MNO | 0.16 | 0.16 | threshold and length |
+| div2_quad MCKM1, MCKS1 | 0.16 | 0.14 | threshold |
+| div2_quad data pairs | 0.10 to 0.15 | 0.04 to 0.25 | threshold |
+
+The yp node limits what the converter can do. It carries 0.35 V peak-to-peak at 1.7 to 2.0 V/ns at typical, because the inverter's Miller load through CA loads it, while the unloaded yn swings 0.64 V at 7 V/ns. a then moves only 0.26 V peak-to-peak at 1.6 V/ns, and ab slews at 3.4 V/ns rising and 4.2 V/ns falling. Every threshold after that turns into time at those slopes, and the self-bias loop cancels only part of the inverter's own offset. A larger CA (17u or 20u square) or a stronger second pair (480 uA into 1.33 kOhm) moved the slopes at a by 20 % or less and did not lower the linear estimate. Making the rest of the path faster at the same length costs power that the path no longer has.
+
+Slow misses by 0.18 degrees. The next steps are a duty-cycle correction on each converter, whose slow integrator can use large devices and which removes the threshold terms (MNA, MPA, MT2, MNO and the first outbuf stage), and a converter input stage that drives a without loading yp. Both must settle within the bench's 8 ns or the bench must start from a warm state.
+
+### Second attempt
+
+With quad2cmos, run on 2026-12-22 from 20:21 to 20:31 UTC, two runs at a time (about 10 s each, 3.5 minutes a corner), from local runs of benches/quadrature.py with SIGNOFF_HEADER pointed at a copy of the corner's build header that loads the kit's _mismatch sections and sets `.option seed=N` for seeds 1 to 30:
 
 | corner | samples | mean | sigma | 3 sigma about the mean | duty_ck_pct, mean and sigma | power_mw |
 |---|---|---|---|---|---|---|
@@ -92,7 +162,7 @@ The row is still not met, although the error is about a third of what it was wit
 | quad2cmos alone | 16 | 1.04 |
 | div2_quad, outbuf and bias_cgm | 16 | 0.93 |
 
-The converter pair and the rest now contribute about equally, so the row needs both halves cut. In quad2cmos the NMOS of the self-biased inverter (MNA) dominates. In the previous version with a 6u MNA, a 5 mV step on its gate moved the phase by 0.63 degrees, against 0.28 degrees for the output PMOS and under 0.06 degrees for any device of the two pairs. Because ab is slewed by MNA alone with a small overdrive, its Vt sets the delay of the edge that becomes the CK and DQS rising edge, and the self-bias loop does not remove that. The next steps are a faster ab edge (a larger swing at a, or a second AC-coupled stage) and, in div2_quad, clock pairs that match better within the tank's 25 fF load budget.
+The converter pair and the rest contributed about equally, so the row needed both halves cut. In quad2cmos the NMOS of the self-biased inverter (MNA) dominates. In the previous version with a 6u MNA, a 5 mV step on its gate moved the phase by 0.63 degrees, against 0.28 degrees for the output PMOS and under 0.06 degrees for any device of the two pairs. Because ab is slewed by MNA alone with a small overdrive, its Vt sets the delay of the edge that becomes the CK and DQS rising edge, and the self-bias loop does not remove that. ### First attempt
 
 The cml2cmos figures that led to the new converter are kept below. They were taken with the same method:
 
@@ -117,7 +187,7 @@ The cml2cmos delay was about 240 ps. Its single-ended mirror node x was slewed b
 
 ## Converter (quad2cmos)
 
-quad2cmos takes the divider's CML outputs (0.51 V single-ended swing around 0.93 V at typical) and gives a CMOS clock in phase with inp. Two resistor-loaded NMOS pairs amplify the differential signal, where the slope is twice that of one side. Each output of the second pair is AC-coupled through 150 fF of cap_cmim into an inverter that is biased at its own threshold by about 40 kOhm of rppd from its output. The inverter on the ip side (a to ab) drives the output inverter, and the one on the other side is a matching load for the second pair. Both tails copy vbn (20 uA into the 2u/1u reference).
+quad2cmos takes the divider's CML outputs (0.50 V single-ended swing around 0.94 V at typical) and gives a CMOS clock in phase with inp. Two resistor-loaded NMOS pairs amplify the differential signal, where the slope is twice that of one side. The second pair's yp output is AC-coupled through 300 fF of cap_cmim into an inverter that is biased at its own threshold by about 20 kOhm of rppd from its output. That inverter (a to ab) drives the output inverter. yn carries only its wire, because the second pair's offset does not depend on how yn is loaded. Both tails copy vbn (20 uA into the 2u/1u reference).
 
 | port | direction | use |
 |---|---|---|
@@ -129,20 +199,20 @@ quad2cmos takes the divider's CML outputs (0.51 V single-ended swing around 0.93
 | device | size | reason |
 |---|---|---|
 | MT1, MT2 | 32u/1u, 16 fingers | 320 uA for each pair, 16 units of the reference |
-| M1, M2 | 10u/0.26u, 4 fingers | about 2.4 mV of Vt sigma, 0.7 of that of a 0.13u pair of the same width |
+| M1, M2 | 10u/0.26u, 4 fingers | about 2.4 mV of Vt sigma, and the length spread kept small |
 | RL1, RL2 | rppd 2u x 11.5u (1.5 kOhm) | fast into the second pair's gates |
-| M3, M4 | 8u/0.13u, 4 fingers | its offset is divided by the first pair's gain |
-| RL3, RL4 | rppd 2u x 15.4u (2 kOhm) | about 0.57 V swing, as far as the pair stays out of triode |
-| CA, CB | cap_cmim 10u x 10u (150 fF) | keeps 0.38 V of swing at a (typical) against the inverter's Miller load |
-| RA, RB | rppd 0.5u x 80u (about 40 kOhm) | little feedback at 1.5 GHz. The bias settles with a time constant of about 3 ns |
-| MPA, MNA (MPB, MNB) | 8u/0.13u and 10u/0.13u | MNA alone makes the falling edge of ab that becomes the rising output edge, so it is widened for its Vt |
-| MPO, MNO | 8u/0.13u and 4u/0.13u | drives outbuf's 8u/4u input at a fan-out of about one |
+| M3, M4 | 8u/0.26u, 4 fingers | twice the minimum length, and the offset is divided by the first pair's gain |
+| RL3, RL4 | rppd 2u x 15.4u (2 kOhm) | about 0.64 V of swing where unloaded, as far as the pair stays out of triode |
+| CA | cap_cmim 14u x 14u (300 fF) | the inverter's gate and Miller load are about four times those of the second attempt |
+| RA | rppd 0.5u x 40u (about 20 kOhm) | a settles before the measured window at every corner, with little feedback at 1.5 GHz |
+| MPA, MNA | 16u/0.26u and 20u/0.26u | MNA's threshold sets the falling edge of ab, 1.7 mV sigma. MPA is long against the PMOS length spread, which moves the inverter's threshold |
+| MPO, MNO | 20u/0.26u and 20u/0.13u | MPO makes the rising edge of out and is long against the length spread. MNO is wide so that out's threshold sits near the centre of ab, which keeps CK's duty cycle near 55 % |
 
-Junction areas are left to the kit, which computes them from w and ng. The schematic carries estimated wire loads of 2 fF on a, b, ab and bb and 5 fF on out. Each first-pair gate adds load to the CML output it senses. That load was not measured.
+Junction areas are left to the kit, which computes them from w and ng. The schematic carries estimated wire loads of 2 fF on a and ab and 5 fF on out. Each first-pair gate adds load to the CML output it senses. That load was not measured.
 
-In the typical nominal run, a slews at 3.1 V/ns rising and 4.2 V/ns falling, and ab at 9.3 V/ns both ways. The self-bias loop holds the average of ab to the average of a, and the CK duty cycle moves to about 52.4 % because the ab edges are not symmetric.
+In the typical nominal run, a swings 0.26 V peak-to-peak at 1.6 V/ns, and ab slews at 3.4 V/ns rising and 4.2 V/ns falling. The self-bias loop holds the average of ab to the average of a (0.48 V), below mid-rail, so CK's duty cycle is 55.7 %, against 52.4 % in the second attempt.
 
-The bench starts the divider from `.ic` on ip and in, so the coupling caps charge to that state in the operating point. The average of a then rises from 0.45 V at 1 ns to 0.555 V at 8 ns and 0.567 V at 18 ns, so about 12 mV of the settling falls inside the measured window from 8 ns. Both converters settle together (the CK and DQS sides differ by under 1 mV from 4 ns on), so the phase error is hardly affected, but the duty figure is taken before the bias has settled. A shorter RA would settle faster at the cost of more feedback at 1.5 GHz. That trade was not run. The loop bench starts the output divider from a warm run's state, so this start does not apply there.
+The bench starts the divider from `.ic` on ip and in, so CA charges to that state in the operating point, and a must settle when the divider starts. With the 20 kOhm RA the CK-to-DQS phase of single edges is within 0.03 degrees of its final value by 6 ns at typical and fast. At slow the first edges come at 4.4 ns, and the phase is 0.16 degrees off its final value at 8.2 ns and within 0.03 degrees from 10.2 ns, which moves the slow figure by about 0.07 degrees. The loop bench starts the output divider from a warm run's state, so this start does not apply there.
 
 ## Design failures
 
@@ -156,4 +226,12 @@ The bench starts the divider from `.ic` on ip and in, so the coupling caps charg
 8. The first quad2cmos was a pair of AC-coupled self-biased inverters on ip and in, with a weak cross-coupled pair between their outputs and no preamplifier. The inverters saw about 0.37 V of swing and switched over about 200 ps, and the converter pair alone gave 3.5 degrees sigma in 16 samples at typical. The inverters' own devices gave 1.9 degrees, and the cross-coupled pair and output inverter the rest, because the pair fought each edge. It was dropped, and an NMOS pair with rppd loads now comes first.
 9. With one pair (160 uA, 3 kOhm loads) ahead of 4u/2u self-biased inverters, the converter pair alone gave 2.3 degrees sigma. The pair itself gave 0.33 degrees. The rest came from the inverters and the output inverter, whose inputs slewed at 4 to 8 V/ns. A self-bias loop with a saturated output holds only the average of the output to that of the input. It therefore shrinks the inverter's offset by an estimated factor of 2.5 instead of cancelling it, and it turns edge asymmetry into a time shift. Larger tails, a second pair and wider inverters raised the slew rate. Widening the output inverter to 16u/8u made the error worse, because it slowed ab.
 10. A longer inverter NMOS (4u/0.26u) gave 1.56 degrees against 0.84 degrees for 6u/0.13u in 10 samples, because the slower edge outweighed the better Vt matching. The final cell uses 10u/0.13u.
-11. With quad2cmos the row is still missed: 5.8, 6.4 and 4.8 degrees at 3 sigma at typical, slow and fast (see Mismatch). This is open. Both the converter and the divider with its drivers must improve.
+11. With quad2cmos the row was still missed: 5.8, 6.4 and 4.8 degrees at 3 sigma at typical, slow and fast. The kit's length spread, which does not shrink with area, made every 0.13u PMOS on the rising-edge path act like 10 mV of threshold. The third attempt moved those devices to 0.26u or widened them (see Mismatch).
+12. The third attempt's first divider had 8u/0.26u clock pairs behind the 31 fF caps. Their gates saw only 0.39 of the tank swing at 23.0 fF, so their terms fell only from 0.37 to 0.30 degrees. Smaller 4u/0.26u pairs behind 75 fF see 0.74 of the swing.
+13. With CA at 300 fF and RA at 40 kOhm, a settled so slowly from the bench's start that the slow window held about 1 degree of drift (nominal 0.98 degrees, settling to -0.07). The drift is common to every sample, so it probably hid part of the mismatch too, and that version's typical figure (3.26 degrees in a local 30-sample run, with a smaller MNO and MP1) read low. RA was halved.
+14. 4u/0.26u data pairs in div2_quad cut the divider's output swing at slow from 0.37 to 0.28 V peak-to-peak, with 0.5 V/ns edges. 6u/0.13u data pairs together with a 24u/0.2u MP1 raised sigma to 1.36 degrees at typical and 1.58 at slow. Both went back to 4u/0.13u.
+15. A 16u/0.26u MP1 in outbuf loaded out four times as much and raised the linear estimate of each converter and outbuf from 0.60 to 0.65 degrees. MP1 stays at 0.13u.
+16. Dropping quad2cmos's output inverter (a taken from yn, ab straight into outbuf) slowed the edge into MN1, whose term rose to 0.50 degrees. Dropping outbuf's first stage instead gave 3.60 degrees at typical and 4.42 at slow, with 52.8 % duty and 4.07 mW. It was not kept, because slow is the corner that misses.
+17. Widening MN1 and lengthening MP2 pushed CK's duty cycle to 64 to 67 %, because ab is centred at 0.48 V, below the later thresholds. A 20u MNO and a 16u MP1 bring it back to 55.7 %, which is still 3 points above the second attempt.
+18. A source follower from the first pair into CA, in place of the second pair, fell at only 1.8 V/ns because its sink limited it, and gave a 1.2-degree systematic error. It was dropped.
+19. After the third attempt the row is met at typical (3.93 degrees) and fast (3.35) and missed at slow (4.18). This is open (see Mismatch).
