@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 1520 70 0 1 {name=l46 lab=ab}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l48 lab=vss}
 T {its Vt sets the ab fall, 20u x 0.26u for 1.7 mV sigma} 1540 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -100 0 0 {name=MPO l=0.26u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1950 -100 0 0 {name=MPO l=0.35u w=26u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1930 -100 0 0 {name=l57 lab=ab}
 C {devices/lab_pin.sym} 1970 -130 0 1 {name=l58 lab=vdd}
 C {devices/lab_pin.sym} 1970 -70 0 1 {name=l59 lab=out}
 C {devices/lab_pin.sym} 1970 -100 0 1 {name=l60 lab=vdd}
-T {0.26u PMOS, whose length spread is worth 3 mV against 10 mV at 0.13u} 1990 -160 0 0 0.15 0.15 {}
+T {0.35u, its length spread sets the out rise against a slow ab fall; 0.5u broke the duty} 1990 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1950 100 0 0 {name=MNO l=0.13u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1930 100 0 0 {name=l61 lab=ab}
 C {devices/lab_pin.sym} 1970 70 0 1 {name=l62 lab=out}
