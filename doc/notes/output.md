@@ -22,9 +22,9 @@ The tank reaches the clock pairs through 75 fF cap_cmim couplings (7 um square).
 | slow | 24.40 fF | 24.64 fF | 0.76 |
 | fast | 22.77 fF | 23.16 fF | 0.72 |
 
-The nominal loads come from the runs of 24 December 2026 at 07:13 UTC and the sample loads from the mismatch runs of 07:08 to 07:13 UTC (see Mismatch). The gate ratios were read from the same deck with the gate node written out (07:20 UTC, schematic).
+The nominal loads come from the runs of 24 December 2026 at 07:35 UTC and the sample loads from the mismatch runs of 07:29 to 07:35 UTC (see Mismatch). The gate ratios were read from the same deck with the gate node written out (07:35 UTC, schematic).
 
-The clock pairs are 4u/0.26u (two 2u fingers). Their offset shifts the instants at which the master and slave hand over, so in time it goes as the pair's Vt spread over the share of the tank swing at its gates. With the tank's load held at its budget, a small pair behind a large cap does better than a large pair behind a small cap, because the cap then passes more of the swing for the same series load. The 0.26u length keeps the kit's length spread (see Mismatch) out of the pair's offset. For comparison, 12u/0.13u pairs behind 31 fF saw 0.43 of the swing at 21.8 fF, and 8u/0.26u pairs behind the same cap saw 0.39 at 23.0 fF.
+The clock pairs are 4u/0.26u (two 2u fingers). Their offset shifts the instants at which the master and slave hand over, so in time it goes as the pair's Vt spread over the share of the tank swing at its gates. With the tank's load held at its budget, a small pair behind a large cap does better than a large pair behind a small cap, because the cap then passes more of the swing for the same series load. The 0.26u length keeps the kit's length spread (see Mismatch) small in the pair's offset. For comparison, 12u/0.13u pairs behind 31 fF saw 0.43 of the swing at 21.8 fF, and 8u/0.26u pairs behind the same cap saw 0.39 at 23.0 fF.
 
 Note that the divider has a balanced DC point. The quadrature bench starts the master from one state with `.ic v(xdut.ip)=1.1 v(xdut.in)=0.7`. A typical run without that line also starts dividing within the settling time. A loop bench that has no such line must allow for the start.
 
@@ -38,23 +38,23 @@ You run the bench at one corner with `make quadrature CORNER=typical` (or slow, 
 
 The deck drives clkp and clkn as the tank does. Each node carries a 3.0 GHz sinusoid of 0.8 V peak-to-peak around 0.6 V, in antiphase, through a rppd of about 100 Ohm (w = 4u, l = 1.2u). That is the least swing that the oscillator is sized for (a differential amplitude of 0.8 V at the slow corner). vbn comes from bias_cgm on its own supply. Each output drives the DRAM interface's clock distribution input, modelled as a kit sg13g2_inv_4 with 50 fF of cparasitic wiring. The divider has a supply of its own, and power_mw is its mean current times the supply.
 
-The transient uses trap integration with a 3.33 ps step (100 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. The step was 1.67 ps (200 a cycle) before 23 December 2026: on four mismatch samples at typical, run with both steps from the same sample headers of `signoff sim ... quadrature --samples 4`, the phase error moved by +0.0020, +0.0009, -0.0011 and -0.0011 degrees (2.2154, 1.4627, -0.1575 and 3.2102 degrees at 1.67 ps) and each run took 6 to 9 s instead of 13 to 17 s. Ending the window at 16 ns instead moved the same samples by +0.03 to +0.07 degrees, so the window was kept. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. tank_load_p_ff and tank_load_n_ff are the capacitive part of each tank node's load at 3 GHz: the fundamental of the current that the source drives into the node, over the fundamental of the node voltage, taken over whole tank cycles from 8 ns on. They include about 0.3 fF of the source resistor's own capacitance. Read this way, the second attempt's divider loaded each node with 21.8 fF at typical, where the hand measurement in the earlier notes gave 21.4 fF. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
+The transient uses trap integration with a 3.33 ps step (100 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. The step was 1.67 ps (200 a cycle) before 23 December 2026: on four mismatch samples at typical, run with both steps from the same sample headers of `signoff sim ... quadrature --samples 4`, the phase error moved by +0.0020, +0.0009, -0.0011 and -0.0011 degrees (2.2154, 1.4627, -0.1575 and 3.2102 degrees at 1.67 ps) and each run took 6 to 9 s instead of 13 to 17 s. Ending the window at 16 ns instead moved the same samples by +0.03 to +0.07 degrees, so the window was kept. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. tank_load_p_ff and tank_load_n_ff are the capacitive part of each tank node's load at 3 GHz: the fundamental of the current that the source drives into the node, over the fundamental of the node voltage, taken over whole tank cycles from 8 ns on. They include an estimated 0.3 fF of the source resistor's own capacitance. Read this way, the second attempt's divider loaded each node with 21.8 fF at typical, where the hand measurement in the earlier notes gave 21.4 fF. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
 
 The bench takes its models only from $SIGNOFF_HEADER and sets no seed, so the mismatch samples come from the header's _mismatch sections and seed. It instantiates bias_cgm, div2_quad, quad2cmos and outbuf from $SIGNOFF_NETLIST, so its cell list must name all four.
 
 ## Results
 
-Schematic (transistor) figures without mismatch, from `make quadrature CORNER=...` on 24 December 2026 at 07:13 UTC, with the sizes of the third attempt (see Mismatch):
+Schematic (transistor) figures without mismatch, from `make quadrature CORNER=...` on 24 December 2026 at 07:35 UTC, with the sizes of the third attempt (see Mismatch):
 
 | corner | phase_error_deg | duty_ck_pct | power_mw | tank_load_p_ff | wall time |
 |---|---|---|---|---|---|
-| typical | -0.089 | 55.7 | 4.41 | 23.76 | 6 s |
-| slow | -0.051 | 55.9 | 3.92 | 24.40 | 7 s |
-| fast | -0.101 | 55.9 | 5.25 | 22.77 | 6 s |
+| typical | -0.088 | 57.4 | 4.49 | 23.76 | 5 s |
+| slow | -0.029 | 58.8 | 3.97 | 24.40 | 5 s |
+| fast | -0.097 | 57.4 | 5.38 | 22.77 | 5 s |
 
-The path now draws 4.41 mW at typical, about 10 % over the 4 mW that the plan allows it, and 5.25 mW at fast. The larger inverters in the converter draw more current while they sit at their threshold. The whole-loop benches (cycles, loop, settle and model) include this path and were not rerun with it, so the power row's 8.75 mW predates it.
+The path now draws 4.49 mW at typical, about 12 % over the 4 mW that the plan allows it, and 5.38 mW at fast. The larger inverters in the converter draw more current while they sit at their threshold. The whole-loop benches (cycles, loop, settle and model) include this path and were not rerun with it, so the power row's 8.75 mW predates it.
 
-With the drive changed in a copy of the deck (07:21 UTC), the divider divides at half the tank swing (0.4 V peak-to-peak a node) at all three corners. At 0.3 V peak-to-peak it divides at typical and fast but not at slow, where the second attempt's divider still divided. At the full swing it divides at 2.7 and 3.3 GHz at slow and fast. The crossings were not rerun with the third attempt.
+With the drive changed in a copy of the deck (07:35 UTC), the divider divides at half the tank swing (0.4 V peak-to-peak a node) at all three corners. At 0.3 V peak-to-peak it divides at typical and fast but not at slow, where the second attempt's divider still divided. At the full swing it divides at 2.7 and 3.3 GHz at slow and fast. The crossings were not rerun with the third attempt.
 
 The second attempt (12u/0.13u clock pairs behind 31 fF, the older quad2cmos and outbuf) gave these figures on 2026-12-22 at 20:35 UTC:
 
@@ -89,7 +89,7 @@ With the drive changed in the deck, the divider divides at half the tank swing (
 
 ## Mismatch
 
-Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error within 4 degrees at 3 sigma about the mean, so the figure is the mean plus or minus 3 sigma, whichever is further from zero. The row is still missed at slow after three attempts and stays pending.
+Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error within 4 degrees at 3 sigma about the mean, so the figure is the mean plus or minus 3 sigma, whichever is further from zero. After the third attempt the row is met at every corner, with 0.26 degrees to spare at slow.
 
 The kit's mismatch model draws, for every MOS instance, a threshold shift of 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over the root of the area, and also a length spread of 2 nm and a width spread of 4 nm that do not shrink with area. The length spread is drawn once for an instance, whatever its number of fingers. At 0.13 um it moves a PMOS's drain current by 2.1 % and an NMOS's by 0.25 % (one sigma, at full gate drive, 24 December 2026 at typical). For a PMOS this acts like 10 mV of threshold at 0.13 um and about 3 mV at 0.26 um, where the current moves by 0.63 %. In the second attempt, the output PMOS of quad2cmos (8u/0.13u) and outbuf's MP2 (20u/0.13u) got most of their share from it. Devices were never split into repeated instances to average this spread, because the fingers of one drawn device need not vary independently.
 
@@ -104,46 +104,48 @@ Every device that sets the CK and DQS rising edges was moved to twice the minimu
 | quad2cmos | coupling cap CA | 150 fF | 300 fF |
 | quad2cmos | bias resistor RA | about 40 kOhm | about 20 kOhm |
 | quad2cmos | inverter MPA, MNA | 8u/0.13u, 10u/0.13u | 16u/0.26u, 20u/0.26u |
-| quad2cmos | output inverter MPO, MNO | 8u/0.13u, 4u/0.13u | 20u/0.26u, 20u/0.13u |
+| quad2cmos | output inverter MPO, MNO | 8u/0.13u, 4u/0.13u | 26u/0.35u, 20u/0.13u |
 | quad2cmos | inverter on yn (MPB, MNB, CB, RB) | a matching load | removed |
 | outbuf | MP1, MN1 | 8u/0.13u, 4u/0.13u | 16u/0.13u, 12u/0.13u |
 | outbuf | MP2 | 20u/0.13u | 40u/0.26u |
 
-signoff ran the bench with 30 samples at each corner (`signoff sim signoff/taffrail.toml quadrature --corner C --samples 30 -j 2`, commit 83183d6, 24 December 2026, typical 07:08 to 07:10, slow 07:10 to 07:12 and fast 07:12 to 07:13 UTC, schematic):
+signoff ran the bench with 30 samples at each corner (`signoff sim signoff/taffrail.toml quadrature --corner C --samples 30 -j 2`, commit 8b0e0ea, 24 December 2026, typical 07:30 to 07:31, slow 07:31 to 07:33 and fast 07:33 to 07:35 UTC, schematic):
 
 | corner | mean | sigma | figure (3 sigma about the mean) | status | duty_ck_pct, mean and sigma | power_mw, mean |
 |---|---|---|---|---|---|---|
-| typical | -0.04 | 1.30 | 3.93 | met | 55.6, 0.20 | 4.41 |
-| slow | -0.09 | 1.36 | 4.18 | missed | 55.9, 0.28 | 3.92 |
-| fast | -0.01 | 1.11 | 3.35 | met | 55.9, 0.18 | 5.25 |
+| typical | -0.23 | 1.02 | 3.29 | met | 57.4, 0.28 | 4.50 |
+| slow | -0.28 | 1.15 | 3.74 | met | 58.8, 0.55 | 3.97 |
+| fast | -0.16 | 0.93 | 2.95 | met | 57.4, 0.23 | 5.38 |
 
-The shares at typical come from copies of the deck in which mm_ok=0 holds every device outside one group at nominal, with the same headers and seeds 1 to 30 (07:14 to 07:20 UTC). A run with every group on gives the signoff figures exactly. Each split draws its own values, so the splits are separate estimates, and their root sum of squares (1.10) falls within the scatter of 30 samples of the full run's 1.30:
+With MPO at 20u/0.26u (commit 83183d6, 07:08 to 07:13 UTC) the same runs gave 3.93, 4.18 and 3.35 degrees, so slow missed. MPO then had the largest share at slow (see the table below), and at 0.35u its length spread moves its current by 0.48 % instead of 0.63 %.
+
+The shares at typical come from copies of the deck in which mm_ok=0 holds every device outside one group at nominal, with the same headers and seeds 1 to 30 (07:36 to 07:40 UTC, commit 8b0e0ea). The same scripts with every group on gave the signoff figures exactly at the earlier commit. Each split draws its own values, so the splits are separate estimates, and their root sum of squares (1.09) falls within the scatter of 30 samples of the full run's 1.02:
 
 | mismatch left on | samples | mean | sigma (degrees) |
 |---|---|---|---|
-| both quad2cmos converters | 30 | -0.10 | 0.84 |
-| div2_quad and both outbufs | 30 | -0.21 | 0.70 |
+| both quad2cmos converters | 30 | -0.02 | 0.83 |
+| div2_quad and both outbufs | 30 | -0.20 | 0.70 |
 | bias_cgm | 30 | -0.09 | 0.02 |
-| everything | 30 | -0.04 | 1.30 |
+| everything (signoff run) | 30 | -0.23 | 1.02 |
 
-To size the devices, each MOS on the CK side was moved in turn by 5 mV of threshold (a source in series with its gate) and by 4 nm of length, in copies of the deck, and each step was scaled to one sigma of the kit's model. This linear estimate leaves out the mobility term and the passives (a split with only the passives' mismatch on gave 0.10 degrees sigma at typical for the second attempt's path, 24 December 2026 at 06:00 UTC). At typical it gives 0.50 degrees for the divider and 0.65 degrees for each converter and outbuf, 1.04 degrees in all against the 1.30 of the Monte Carlo. At slow it gives 0.47 and 0.74. The largest terms (degrees, one sigma, per device):
+To size the devices, each MOS on the CK side was moved in turn by 5 mV of threshold (a source in series with its gate) and by 4 nm of length, in copies of the deck, and each step was scaled to one sigma of the kit's model. This linear estimate leaves out the mobility term and the passives (a split with only the passives' mismatch on gave 0.10 degrees sigma at typical for the second attempt's path, 24 December 2026 at 06:00 UTC). Run on the final sizes (07:40 to 07:46 UTC), it gives 0.49 degrees for the divider and 0.59 degrees for each converter and outbuf at typical, 0.97 degrees in all against the 1.02 of the Monte Carlo. At slow it gives 0.46 and 0.72, 1.11 degrees in all against 1.15. With MPO at 20u/0.26u the same estimate gave 1.04 at typical and 1.15 at slow, so it moved less than the Monte Carlo did (1.30 and 1.36 then). Part of that improvement is probably the scatter of 30 samples. The largest terms (degrees, one sigma, per device):
 
 | device | typical | slow | what sets it |
 |---|---|---|---|
-| quad2cmos MPO | 0.37 | 0.43 | length spread, against the ab fall of about 4 V/ns |
-| quad2cmos MNA | 0.31 | 0.32 | threshold, which sets how fast a small swing at a pulls ab down |
-| outbuf MP2 | 0.18 | 0.26 | length spread |
-| outbuf MN1 | 0.18 | 0.26 | threshold |
-| div2_quad MCKM2, MCKS2 | 0.24 | 0.18 | threshold, against the clock's slope at the gates |
-| quad2cmos MPA | 0.20 | 0.16 | length spread, through the inverter's threshold |
-| outbuf MP1 | 0.16 | 0.18 | length spread, through the first stage's threshold |
-| quad2cmos MNO | 0.16 | 0.16 | threshold and length |
-| div2_quad MCKM1, MCKS1 | 0.16 | 0.14 | threshold |
-| div2_quad data pairs | 0.10 to 0.15 | 0.04 to 0.25 | threshold |
+| quad2cmos MPO | 0.31 | 0.38 | length spread, against the ab fall of 3.4 V/ns (0.37 and 0.43 at 20u/0.26u) |
+| quad2cmos MNA | 0.29 | 0.33 | threshold, which sets how fast a small swing at a pulls ab down |
+| outbuf MN1 | 0.20 | 0.28 | threshold |
+| outbuf MP2 | 0.19 | 0.25 | length spread |
+| div2_quad MCKM2, MCKS2 | 0.24 | 0.19 | threshold, against the clock's slope at the gates |
+| outbuf MP1 | 0.17 | 0.17 | length spread, through the first stage's threshold |
+| quad2cmos MNO | 0.15 | 0.22 | threshold and length |
+| quad2cmos MPA | 0.16 | 0.09 | length spread, through the inverter's threshold |
+| div2_quad MCKM1, MCKS1 | 0.16 | 0.13 | threshold |
+| div2_quad data pairs | 0.09 to 0.16 | 0.04 to 0.24 | threshold |
 
-The yp node limits what the converter can do. It carries 0.35 V peak-to-peak at 1.7 to 2.0 V/ns at typical, because the inverter's Miller load through CA loads it, while the unloaded yn swings 0.64 V at 7 V/ns. a then moves only 0.26 V peak-to-peak at 1.6 V/ns, and ab slews at 3.4 V/ns rising and 4.2 V/ns falling. Every threshold after that turns into time at those slopes, and the self-bias loop cancels only part of the inverter's own offset. A larger CA (17u or 20u square) or a stronger second pair (480 uA into 1.33 kOhm) moved the slopes at a by 20 % or less and did not lower the linear estimate. Making the rest of the path faster at the same length costs power that the path no longer has.
+The yp node limits what the converter can do. It carries 0.38 V peak-to-peak at 1.9 to 2.2 V/ns at typical, because the inverter's Miller load through CA loads it, while the unloaded yn swings 0.64 V at 7 V/ns. a then moves only 0.28 V peak-to-peak at 1.7 to 1.8 V/ns, and ab swings from 0.14 to 0.83 V at 2.8 V/ns rising and 3.4 V/ns falling (nominal run of 07:50 UTC). Every threshold after that turns into time at those slopes, and the self-bias loop cancels only part of the inverter's own offset. A larger CA (17u or 20u square) or a stronger second pair (480 uA into 1.33 kOhm) moved the slopes at a by 20 % or less and did not lower the linear estimate. Making the rest of the path faster at the same length costs power that the path no longer has.
 
-Slow misses by 0.18 degrees. The next steps are a duty-cycle correction on each converter, whose slow integrator can use large devices and which removes the threshold terms (MNA, MPA, MT2, MNO and the first outbuf stage), and a converter input stage that drives a without loading yp. Both must settle within the bench's 8 ns or the bench must start from a warm state.
+Slow keeps the least margin, and 30 samples estimate sigma only to about 13 %. If more margin is needed, the next steps are a duty-cycle correction on each converter, whose slow integrator can use large devices and which removes the threshold terms (MNA, MPA, MT2, MNO and the first outbuf stage), and a converter input stage that drives a without loading yp. Both must settle within the bench's 8 ns or the bench must start from a warm state.
 
 ### Second attempt
 
@@ -206,13 +208,13 @@ quad2cmos takes the divider's CML outputs (0.50 V single-ended swing around 0.94
 | CA | cap_cmim 14u x 14u (300 fF) | the inverter's gate and Miller load are about four times those of the second attempt |
 | RA | rppd 0.5u x 40u (about 20 kOhm) | a settles before the measured window at every corner, with little feedback at 1.5 GHz |
 | MPA, MNA | 16u/0.26u and 20u/0.26u | MNA's threshold sets the falling edge of ab, 1.7 mV sigma. MPA is long against the PMOS length spread, which moves the inverter's threshold |
-| MPO, MNO | 20u/0.26u and 20u/0.13u | MPO makes the rising edge of out and is long against the length spread. MNO is wide so that out's threshold sits near the centre of ab, which keeps CK's duty cycle near 55 % |
+| MPO, MNO | 26u/0.35u and 20u/0.13u | MPO makes the rising edge of out against a slow ab fall, and at 0.35u its length spread moves its current by 0.48 % instead of 2.1 % at 0.13u. MNO is wide so that out's threshold sits near the centre of ab, which holds CK's duty cycle |
 
 Junction areas are left to the kit, which computes them from w and ng. The schematic carries estimated wire loads of 2 fF on a and ab and 5 fF on out. Each first-pair gate adds load to the CML output it senses. That load was not measured.
 
-In the typical nominal run, a swings 0.26 V peak-to-peak at 1.6 V/ns, and ab slews at 3.4 V/ns rising and 4.2 V/ns falling. The self-bias loop holds the average of ab to the average of a (0.48 V), below mid-rail, so CK's duty cycle is 55.7 %, against 52.4 % in the second attempt.
+In the typical nominal run, a swings 0.28 V peak-to-peak at about 1.7 V/ns, and ab swings from 0.14 to 0.83 V at 2.8 V/ns rising and 3.4 V/ns falling, so ab no longer reaches the rails and out squares it. The self-bias loop holds the average of ab to the average of a (0.48 V), below mid-rail, so CK's duty cycle is 57.4 %, against 52.4 % in the second attempt. No row limits it, but a DRAM clock's duty cycle matters, so this is noted as a regression.
 
-The bench starts the divider from `.ic` on ip and in, so CA charges to that state in the operating point, and a must settle when the divider starts. With the 20 kOhm RA the CK-to-DQS phase of single edges is within 0.03 degrees of its final value by 6 ns at typical and fast. At slow the first edges come at 4.4 ns, and the phase is 0.16 degrees off its final value at 8.2 ns and within 0.03 degrees from 10.2 ns, which moves the slow figure by about 0.07 degrees. The loop bench starts the output divider from a warm run's state, so this start does not apply there.
+The bench starts the divider from `.ic` on ip and in, so CA charges to that state in the operating point, and a must settle when the divider starts. With the 20 kOhm RA the CK-to-DQS phase of single edges is within 0.03 degrees of its final value by 6.2 ns at typical and 7.4 ns at fast. At slow the first edges come at 5.0 ns, and the phase is 0.21 degrees off its final value at 8.3 ns and within 0.03 degrees from 10.3 ns, which moves the slow figure by about 0.08 degrees (runs of 07:35 UTC). The loop bench starts the output divider from a warm run's state, so this start does not apply there.
 
 ## Design failures
 
@@ -232,6 +234,7 @@ The bench starts the divider from `.ic` on ip and in, so CA charges to that stat
 14. 4u/0.26u data pairs in div2_quad cut the divider's output swing at slow from 0.37 to 0.28 V peak-to-peak, with 0.5 V/ns edges. 6u/0.13u data pairs together with a 24u/0.2u MP1 raised sigma to 1.36 degrees at typical and 1.58 at slow. Both went back to 4u/0.13u.
 15. A 16u/0.26u MP1 in outbuf loaded out four times as much and raised the linear estimate of each converter and outbuf from 0.60 to 0.65 degrees. MP1 stays at 0.13u.
 16. Dropping quad2cmos's output inverter (a taken from yn, ab straight into outbuf) slowed the edge into MN1, whose term rose to 0.50 degrees. Dropping outbuf's first stage instead gave 3.60 degrees at typical and 4.42 at slow, with 52.8 % duty and 4.07 mW. It was not kept, because slow is the corner that misses.
-17. Widening MN1 and lengthening MP2 pushed CK's duty cycle to 64 to 67 %, because ab is centred at 0.48 V, below the later thresholds. A 20u MNO and a 16u MP1 bring it back to 55.7 %, which is still 3 points above the second attempt.
+17. Widening MN1 and lengthening MP2 pushed CK's duty cycle to 64 to 67 %, because ab is centred at 0.48 V, below the later thresholds. A 20u MNO and a 16u MP1 brought it back to 55.7 %, and the longer MPO of item 19 moved it to 57.4 %.
 18. A source follower from the first pair into CA, in place of the second pair, fell at only 1.8 V/ns because its sink limited it, and gave a 1.2-degree systematic error. It was dropped.
-19. After the third attempt the row is met at typical (3.93 degrees) and fast (3.35) and missed at slow (4.18). This is open (see Mismatch).
+19. With MPO at 20u/0.26u the third attempt still missed at slow (3.93, 4.18 and 3.35 degrees at typical, slow and fast), because MPO's length spread, against ab's slow fall, was the largest term there. MPO went to 26u/0.35u, which gives 3.29, 3.74 and 2.95 degrees. At 34u/0.5u ab and out lost their balance at slow, CK's duty cycle rose to 81 % and the clock period varied by more than 10 %.
+20. CK's duty cycle is 57.4 % at typical and 58.8 % at slow, against 52.4 and 51.8 % in the second attempt (see Converter). This is open.
