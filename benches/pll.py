@@ -40,7 +40,7 @@ STAND_IN = {
 # 2026 (with vctrl's mean 4 mV under it), so that the first round of tuning runs lands inside its tolerance.
 # Slow and fast follow the tuning bench's lock point.
 LOCK = {
-    "typical": {"band": 4, "icp": 16, "vctrl": 0.5192},
+    "typical": {"band": 5, "icp": 16, "vctrl": 0.4386},
     "slow": {"band": 4, "icp": 16, "vctrl": 0.4825},
     "fast": {"band": 3, "icp": 16, "vctrl": 0.4945},
 }
