@@ -35,14 +35,14 @@ STAND_IN = {
     "outdiv": "outdiv_behav", "spread_mod_cosim": "spread_mod_behav",
 }
 
-# Lock state of each corner: bank code, pump code and a first guess of the filter's preset level. At typical
-# it is the preset whose middle tuning run read -3 ppm in the loop bench's start-state search of 24 December
-# 2026 (with vctrl's mean 4 mV under it), so that the first round of tuning runs lands inside its tolerance.
-# Slow and fast follow the tuning bench's lock point.
+# Lock state of each corner: the model's bank code, a pump code and a first guess of the filter's preset
+# level. At typical it is the preset whose tuning run read -11 ppm in the loop bench's start-state search of
+# 24 December 2026 (vctrl's mean 8 mV under it), so that the first round lands inside its tolerance. Slow
+# and fast sit the same distance above their fits' lock points as before the coil change.
 LOCK = {
     "typical": {"band": 5, "icp": 16, "vctrl": 0.4386},
-    "slow": {"band": 4, "icp": 16, "vctrl": 0.4825},
-    "fast": {"band": 3, "icp": 16, "vctrl": 0.4945},
+    "slow": {"band": 4, "icp": 16, "vctrl": 0.5419},
+    "fast": {"band": 3, "icp": 16, "vctrl": 0.6108},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative

@@ -170,8 +170,8 @@ def test_round_refuses_runs_too_close_for_a_gain():
 # Search with a simulated oscillator
 
 class Oscillator:
-    """Stands in for tune_run: the curve's frequency at each start (band 5 with its own lock point), with the
-    runs counted and their overlap seen."""
+    """Stands in for tune_run: the curve's frequency at each start (the band above the typical lock band
+    with its own lock point), with the runs counted and their overlap seen."""
 
     def __init__(self, lock, gain=GAIN, next_band_lock=None):
         self.lock, self.gain, self.next_band_lock = lock, gain, next_band_lock
@@ -186,7 +186,8 @@ class Oscillator:
         time.sleep(0.05)
         with self.guard:
             self.running -= 1
-        lock = self.next_band_lock if start["band"] == 5 and self.next_band_lock is not None else self.lock
+        next_band = pll.LOCK["typical"]["band"] + 1
+        lock = self.next_band_lock if start["band"] == next_band and self.next_band_lock is not None else self.lock
         _, vctrl, frequency = triple(start["vctrl"] - 0.547, lock=lock)
         return frequency, vctrl, np.array([8e-9, 16e-9]), 81e-12
 
@@ -264,7 +265,7 @@ def test_search_fails_when_the_curve_does_not_reach(monkeypatch, settings):
     print("3.000 GHz outside the window with the stand-in oscillator stops the bench")
     oscillator = Oscillator(lock=1.2)
     monkeypatch.setattr(pll, "tune_run", oscillator)
-    with pytest.raises(pll.BenchError, match="outside the control window in band 4"):
+    with pytest.raises(pll.BenchError, match=f"outside the control window in band {pll.LOCK['typical']['band']}"):
         pll.tune(settings, {"vco"}, 0.547, tolerance_ppm=50)
     assert len(oscillator.calls) == 3
 
@@ -277,8 +278,9 @@ def test_search_moves_the_bank_code(monkeypatch, settings):
     monkeypatch.setattr(pll, "start_nodes", lambda settings, stand_ins, vctrl, spread, band: presets.append(band) or {})
     monkeypatch.setattr(pll, "tune_start", lambda preset, first, shift, band: {"vctrl": first + shift, "band": band})
     start, _, _, _ = pll.tune(settings, set(), 0.547, tolerance_ppm=1000)
-    assert presets == [4, 5]
-    assert start["band"] == 5
+    band = pll.LOCK["typical"]["band"]
+    assert presets == [band, band + 1]
+    assert start["band"] == band + 1
 
 
 def test_search_gives_up_after_its_rounds(monkeypatch, settings):
