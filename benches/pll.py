@@ -37,12 +37,12 @@ STAND_IN = {
 
 # Lock state of each corner: the model's bank code, a pump code and a first guess of the filter's preset
 # level. At typical it is the preset whose tuning run read -11 ppm in the loop bench's start-state search of
-# 24 December 2026 (vctrl's mean 8 mV under it), so that the first round lands inside its tolerance. Slow
-# and fast sit the same distance above their fits' lock points as before the coil change.
+# 24 December 2026 (vctrl's mean 8 mV under it), so that the first round lands inside its tolerance. At slow
+# and fast it is the preset of the cycles bench's run within its tolerance (-772 and -475 ppm).
 LOCK = {
     "typical": {"band": 5, "icp": 16, "vctrl": 0.4386},
     "slow": {"band": 4, "icp": 16, "vctrl": 0.5419},
-    "fast": {"band": 3, "icp": 16, "vctrl": 0.6108},
+    "fast": {"band": 3, "icp": 16, "vctrl": 0.5908},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative

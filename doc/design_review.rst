@@ -4,12 +4,11 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. A second reading of the plan added four cases (R11 to R14), and a review of
 the first transistor landing and of its repairs added R15 to R28. A review of the second landing
-(logic, model and every corner) found R29 to R44. The oscillator's, CI's, the lock detector's and the
-logic cases' among them are in the table, and R33, R35 to R40 and R42 (the loop's spur, quadrature, the
-cycles' ratios, the lock figures, model agreement, jitter, the Kvco count and the crossing constraints)
-are not addressed yet. Each row gives
-the failing case, its severity, the fix taken into the plan or the reason for none, and the run that
-covers it. A run marked *not built yet* stands in ``signoff/pending`` until it exists.
+(logic, model and every corner) found R29 to R44, and a review of the third landing (the oscillator's
+repairs, CI's cuts and the slip-checked lock rule) found R45 to R57. Each row gives the failing case,
+its severity, the fix taken into the plan or the reason for none, and the run that covers it. A row
+that waits names its entry in ``signoff/pending``, and a run marked *not built yet* stands there until
+it exists.
 
 .. list-table::
    :header-rows: 1
@@ -248,12 +247,77 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
      - A start run from a 20 mV kick with the tank's conductance derated 1.5 times replaces it: the
        swing reaches 90 % of its final value in 2.3, 7.8 and 1.1 ns (typical, slow, fast).
      - ``vco_tuning`` ``startup_derated_ns`` (row ``vco_startup_derated``).
+   * - R33
+     - The spur bench holds the oscillator still, feeds ideal separate supplies and replaces the
+       divider by sources, so its figure is the pump's ripple alone; 24 mV of 125 MHz supply ripple at
+       fast would reach -40 dBc through the oscillator's pushing.
+     - serious
+     - Waits until the specification stands: the loop bench prints the spur from the oscillator's
+       phase folded at 8 ns with a supply of stated impedance, and the datasheet states the ripple
+       allowed.
+     - ``loop-spur`` in ``signoff/pending``.
    * - R34
      - About 1 mA of varactor current at 6 GHz flows along the control route.
      - moderate
      - A 1.0 pF cap_cmim on vctrl inside vco_core returns it locally; the filter's C3 gave up the same
        1.0 pF. The tuning bench reads 6.2 to 8.0 mV at 6 GHz on vctrl, against 8.3 to 10.5 mV without it.
      - ``vco_tuning`` ``vctrl_2f_mv``; the loop run at a 2 ps step is not run yet.
+   * - R35
+     - The kit's length and width spreads (2 nm and 4 nm a device, not scaled by area) set the CK-to-DQS
+       match at 0.13 um, so the second attempt gave 6.40 degrees at 3 sigma at slow against 4.
+     - serious (row missed)
+     - Third attempt: div2_quad's clock pairs at 4u/0.26u behind 75 fF couplings (0.74 of the tank's
+       swing at their gates, the tank load kept at 22.8 to 24.4 fF against its 25 fF), quad2cmos's
+       pair and inverter at 0.26 um and its output PMOS at 26u/0.35u, and outbuf's second stage at
+       0.26 um. 3.29, 3.74 and 2.95 degrees at typical, slow and fast (30 samples each, quadrature
+       runs of 24 December 2026 07:29 to 07:35 UTC). CK's duty cycle rose to 57.4 % at typical and
+       58.8 % at slow, which no row holds (``output-duty`` in ``signoff/pending``).
+     - ``quadrature`` with 30 samples at every corner (row ``quadrature_error``).
+   * - R36
+     - The ten transistor cycles at typical counted only 23 to 26, so ratios 20, 21, 22, 25, 27 and 28
+       ran on transistors only in the open-loop divider bench.
+     - moderate
+     - The cycles bench drives a fixed ratio sequence (20 28 21 27 22 26 23 25 24 24, each short ratio
+       ahead of its long partner) through the co-simulation in place of the modulator, prints the
+       ratios seen and stops when one of 20 to 28 is missing. Every corner saw all nine with no count
+       error and the right correction sign (cycles runs of 24 December 2026, 06:02 to 06:44 UTC).
+     - ``cycles`` ``count_errors``, ``ratio_min``, ``ratio_max`` and ``ratios_seen`` at every corner;
+       ``tests/test_ratio_sequence.py``.
+   * - R37
+     - The lock figure was a mean over the last 32 cycles of a tail still decaying with about
+       0.8 us, and the 560 ps start was stated, not checked.
+     - moderate
+     - The loop bench prints its start error and refuses one under 500 ps, and fits the error's
+       tail over the run's second half (12.13 ps final value, 0.549 us, loop run of 24 December 2026
+       05:56 to 07:10 UTC).
+     - ``loop`` ``start_phase_error_ps``, ``phase_error_final_ps``, ``phase_error_tau_us``;
+       ``tests/test_loop_comparison.py``, ``tests/test_measure.py``.
+   * - R38
+     - The step comparison was dominated by the oscillator's own settling after the preset, which
+       the model did not have, and it passed only with a gain read from two runs 1.1 mV apart.
+     - serious
+     - Both start from the same state: the kept start runs again for 200 ns with the pump idle, and
+       its drift against an ideal 3.000 GHz clock reaches the model unfitted as a disturbance. The gain
+       comes from the tuning line through runs at least 20 mV apart. The main run does not start from
+       the drift run's node state, because each run holds its start nodes for its own operating point
+       and a tank taken mid-swing would start with hundreds of mA in the coil. See R51.
+     - ``loop`` ``step_mismatch_pct`` (row ``model_agreement``).
+   * - R39
+     - Spread-off jitter at slow keeps 4 % margin (1.436 ps against 1.5), and the detector, divider,
+       retiming flop and reference buffer are not sources at all. The pump's share comes from its
+       on-time, and the detector's reset pulse is 653 ps at slow.
+     - serious
+     - Waits until the specification stands: a reset pulse near 200 ps at every corner and the
+       detector, divider, retiming flop, reference buffer and output path measured as named sources.
+       Until then the reference and output floors stand at their budget shares.
+     - ``model`` jitter rows; ``model-floors`` in ``signoff/pending``.
+   * - R40
+     - The Kvco count's chord between the 0.45 V and 0.65 V taps is 14.5 % steeper than the slope at
+       the lock point at fast, so the code comes out about three steps low and peaking reaches 1.33 dB.
+     - moderate
+     - Waits until the specification stands: count on taps around the lock point, or correct the
+       chord for the curve's bend.
+     - ``model`` peaking at every corner; ``kvco-count-taps`` in ``signoff/pending``.
    * - R41
      - A loop railed 1.6 counts a window off was declared locked three times before cal_fail, because
        ACQUIRE judged only each window's count and the slip rule ran only once locked.
@@ -262,6 +326,15 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        windows; lock is declared only after two good windows through which it stays within one, and
        a slip clears the run and restarts the sum.
      - ``logic`` case ``railed_1p5_counts`` (a loop 1.5 counts a window off must never show locked).
+   * - R42
+     - Cutting the Gray bus, the resets and spread_en removes every timing bound across the clock
+       crossing, the merged fdiv reset fails recovery unbuffered, and the library's corners are 1.08 V
+       and 1.32 V.
+     - moderate
+     - Waits for the flow script: every crossing keeps ``set_max_delay -ignore_clock_latency`` with
+       ``set_false_path -hold``, the Gray bus is constrained to its first sampling flops, the
+       reference's duty is given and the reset is buffered.
+     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack`` (pending, not built).
    * - R43
      - cal_impossible_3pct recorded no check, the temperature cases checked only the first lock,
        OVERRIDE's multiplexers sat after the output flops, and parameters wider than their counters
@@ -285,4 +358,120 @@ covers it. A run marked *not built yet* stands in ``signoff/pending`` until it e
        bench's staircase runs as two transients side by side, the logic bench runs each case in a
        simulator of its own, four at a time, the quadrature samples take a 3.33 ps step, and the spur
        bench runs its spread-off and spread-on decks side by side.
+     - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.
+   * - R45
+     - The temperature-hold figure covers a calibration at -40 C or 125 C run at the other end or at
+       25 C, never a calibration at 25 C run at either end. A 25 C calibration picks another code,
+       and the drift is not monotonic in every case, so the row could pass while a real case fails.
+     - moderate
+     - Waits for the fourth temperature attempt: ``hold_margin_v`` takes all six cases.
+     - ``vco_tuning`` ``hold_margin_v`` (row ``temperature_hold``, pending).
+   * - R46
+     - A tail made flat in temperature falls to 0.81 times typical current at slow, where the derated
+       start fails, and the centring pair of attempts 2 and 3 lowered every band 93 to 163 MHz, so no
+       code reached 3.000 GHz at fast and 125 C and the settle run at slow missed (59.97 ps).
+     - serious (row missed)
+     - Waits until the specification stands. The fourth attempt is the centring loop with a fourth
+       bank bit (a 26 MHz band step), a pair of about 130u, the coil near 2.0 nH and a calibration
+       that counts each band's margin around the preset.
+     - ``temperature_hold`` at every corner, ``settle`` at slow, ``startup_derated_ns``.
+   * - R47
+     - The pairs had 73 and 147 fingers and the varactors 107, and the bank's switches and
+       capacitors were three different devices, so the core could not be drawn symmetric and its
+       binary ratio depended on wiring.
+     - serious
+     - Pairs of 72 and 148 fingers, varactors of 108, and a bank of one 8.17 um cap_cmim pair and one
+       14-finger switch repeated 1, 2 and 4 times. Band, phase-noise, supply-hold and derated-start
+       rows stay met at every corner (``doc/notes/vco.md``, Results).
+     - ``vco_tuning`` and ``vco_noise`` at every corner; LVS of the drawn core (not built yet).
+   * - R48
+     - 0.5 Ohm of tank trunk a side takes the tank's Q from 9.4 to about 7.8, which a
+       capacitance-only extraction cannot see, and the drawing adds more than the schematic's 30 fF.
+     - serious
+     - The schematic carries the drawing budget: 50 fF of wiring on each tank node and a 0.2 Ohm lead
+       a side between the core's tank ports and the coil model, in spice/vco.spice for every bench.
+       The extra capacitance moved the slow corner's lock point onto the varactors' steepest slope
+       (-471 MHz/V) and spread-off jitter to 1.52 ps, so the coil went from 2.35 to 2.31 nH.
+     - ``vco_noise`` and ``vco_tuning`` at every corner; the drawn core's counted trunk resistance
+       (not built yet).
+   * - R49
+     - The varactors' gate resistors (1.5 kOhm) make 11.6 % of the phase noise at typical and 25.6 %
+       at slow.
+     - moderate
+     - Not taken. Below the gate node's corner (about 4.5 pF, 24 MHz at 1.5 kOhm) the gate sees the
+       resistor's whole noise voltage, so the share grows with R. Scaled from the noise runs (a
+       calculation), 15 kOhm gives -108.8 to -109.2 dBc/Hz at typical and -106.1 to -106.7 at slow,
+       and a trial at 15 kOhm stopped the noise bench, whose 40 ns search cannot wait for the
+       gates' 70 ns settling. Only a resistor near 1 MOhm would put the corner well below 1 MHz.
+     - ``vco_noise`` shares at every corner.
+   * - R50
+     - The tail keeps only 0.41 to 0.44 V across it at 1.2 V and moves 37 %/V with the supply, and no
+       bench counts supply noise (34 nV/rtHz at 1 MHz would cost about 2 dB at fast).
+     - moderate
+     - Waits until the specification stands: a supply-noise line at a stated density on the noise
+       bench, and the supply noise and ripple the IP tolerates in the datasheet.
+     - ``vco_noise`` supply share; ``supply-noise`` in ``signoff/pending``.
+   * - R51
+     - On the recorded errors the step mismatch fell as the model's pump current rose (22.5 % at 0.9
+       times, 18.5 % at 1.0, 15.4 % at 1.1), because the oscillator ran about 2800 ppm off 3.000 GHz
+       over the first cycle after the preset, which the model did not have.
+     - serious (row missed)
+     - The same start as R38 gives 16.17 % (loop run of 24 December 2026 05:56 to 07:10 UTC, before
+       the core's resizing), inside the row. The comparison still does not tell a wrong gain: the
+       same errors read 20.00 % at 0.9 times and 13.10 % at 1.1 times. The transistors close the
+       error faster than the model in the first 30 cycles, and the pump's charge rang after the start
+       in the cycles run (1.6 times its settled charge over ten cycles), which the pump-idle drift
+       cannot carry. The pump's output is to be probed in the loop bench next.
+     - ``tests/test_loop_comparison.py`` (discrimination, a listed miss); ``model-discrimination`` in
+       ``signoff/pending``.
+   * - R52
+     - The logic bench's fits hold a pump table, reset pulses and the filter's C3 typed into
+       ``scripts/fit_corner.py`` from notes, and the model notes describe an older C3.
+     - moderate
+     - Waits for the datasheet's landing: the generator takes every value from block simulations at
+       the corner through the model bench's own functions.
+     - The fits regenerated by the committed script; ``fits-from-simulation`` in ``signoff/pending``.
+   * - R53
+     - Loops railed 0.82 counts a window high or low are declared locked, because ACQUIRE allows one
+       count of accumulated error over two windows. In LOCKED the sum never resets, so one slip of a
+       reference period is tolerated and never reported.
+     - serious
+     - Waits for the logic's flow landing: lock qualified and watched on phase (the detector's UP and
+       DN sampled by a delayed reference, an error above about 1 ns flagged), with the count kept as
+       the frequency check, and every slip counted while locked.
+     - ``logic`` cases at 0.02 % high and low and a slow slip while locked (not built yet;
+       ``logic-phase-lock`` in ``signoff/pending``).
+   * - R54
+     - From LOCKED a loss of lock returns to BIAS and reruns the band search with the loop open, so the
+       clock leaves its frequency for about 565 us with nothing but a falling level to show it.
+     - serious
+     - Waits for the logic's flow landing: a sticky lock_lost bit, a slip count in STATUS and an
+       automatic-restart bit that resets to 0, so the loop stays closed until the controller restarts.
+     - ``logic`` cases for a loss with automatic restart off and on (not built yet;
+       ``logic-lock-lost`` in ``signoff/pending``).
+   * - R55
+     - With a lock detector that never drops, ``cold_to_hot`` printed no failure with vctrl at 0.2999 V
+       and the loop 23,555 ppm off, because the cases check only where lock is lost.
+     - moderate
+     - Waits for the logic's flow landing: while lock holds the frequency error and vctrl must be in
+       range, and the cycles from the rail to the loss are bounded.
+     - A never-drop patch must fail the temperature cases (not built yet;
+       ``logic-temperature-checks`` in ``signoff/pending``).
+   * - R56
+     - 28 flops run on the reference's falling edge, which the stock library does not have, and the
+       notes still plan cut paths on the Gray bus and the resets.
+     - moderate
+     - Waits for the flow script, as R42, with the inverted clock's insertion delay inside the
+       half-cycle paths' budget.
+     - Flow rows (pending, not built).
+   * - R57
+     - A clean-clone run took 83.1 minutes and 327 CPU-minutes loaded (69.6 minutes and 287 idle), and
+       a machine of two cores would not finish within CI's limit. The corner benches ran up to 19
+       simulators at once on 8 cores.
+     - moderate
+     - A bench starts a further simulator only while the machine has a core free for it
+       (taffrail/cores.py). CI runs the tuning bench without the switch's opening at a 2 ps step, which
+       no row reads. The pump faults aim at a copy of loop_bandwidth at typical and the slip fault at
+       the logic bench's railed_1p5_counts case alone, so each reruns one short run. The cycles bench
+       runs its first guess alone. Each bench's CPU time is recorded in ``doc/notes/ci.md``.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

@@ -18,44 +18,44 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 23 December 2026 between 04:24 and 06:24 UTC (run outside signoff with the same headers and netlists, one ngspice thread a run), with the 2 um-finger tail filter, the 150 kOhm filter resistor, the 800 uA tail reference and the oscillator's local vctrl cap. The spur figures at slow and fast come from the CI clean-clone run of 23 December 2026 (commit 753092f, started 06:32 UTC), which printed the same figures as the runs outside signoff for every other row. The quadrature figures come from 30 mismatch samples a corner in the runs of 22 December 20:21 to 20:31 UTC, whose output path has not changed, and the crossings were not rerun with the new oscillator. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, and the spurs are estimates from the detector and pump bench with the oscillator's own gain.
+Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 24 December 2026 outside signoff (same headers and netlists, one ngspice thread a run), with the drawable oscillator core (even finger counts, a bank of units, 50 fF of wiring on each tank node and a 0.2 Ohm lead a side), the 2.31 nH coil and the third output path. The tuning and noise runs took place from 07:52 to 08:20 UTC, the settle, cycles and logic runs from 08:02 to 08:30 UTC, the model runs from 08:30 to 08:36 UTC and the quadrature runs (30 mismatch samples a corner) from 07:29 to 07:35 UTC. The spur figures and the lock at typical come from earlier runs, as the table says. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.797 GHz | typical | met |
-| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.194 GHz | fast | met |
-| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 34.3 % | fast | met |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -110.1 dBc/Hz | fast | met (estimate) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.0 dBc | slow | met (estimate) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.2 dBc | fast | met (estimate) |
-| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 6.40 degrees | slow | missed, pending (quad2cmos, 30 samples a corner, runs of 22 December 20:21 to 20:31 UTC; typical 5.76, fast 4.78) |
-| divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met (runs of 24 December 2026, 06:02 to 06:44 UTC, outside signoff) |
-| pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met (same runs) |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.89 mW | fast | met (same runs; typical 8.74, slow 8.38) |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 25.0 ps, 28.7 ppm | typical | met (1.8 us run of 24 December 2026, 05:56 to 07:10 UTC, outside signoff; the tail's fitted final value is 12.1 ps with a time constant of 0.55 us) |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.428 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.434 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.950 to 1.148 MHz | fast, typical | met (model) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.33 dB | fast | met (model) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 49.3 ppm | slow | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 16.2 % | typical | met on the same run, still pending: the model now starts from the oscillator's measured pump-idle drift, but the comparison does not yet tell a wrong loop gain (20.0 and 13.1 % with the model's pump current at 0.9 and 1.1 times; `doc/notes/loop.md`, Model comparison) |
-| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 41.6 ps, 20.8 ppm | slow, fast | met |
-| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`; logic bench run of 23 December 2026, 23:13 to 23:18 UTC, outside signoff) |
+| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.814 GHz | typical | met |
+| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.225 GHz | fast | met |
+| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 38.3 % | fast | met |
+| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -111.2 dBc/Hz | fast | met (estimate) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -114.5 dBc | typical | met (estimate; typical only, run of 06:11 to 06:19 UTC with the 2.35 nH coil) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.4 dBc | typical | met (estimate, same run) |
+| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
+| divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
+| pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW at typical | typical | met (slow 9.16, fast 11.26) |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 25.0 ps, 28.7 ppm | typical | met (1.8 us run of 05:56 to 07:10 UTC with the previous core and coil; the tail's fitted final value is 12.1 ps with a time constant of 0.55 us) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.453 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.458 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.978 to 1.226 MHz | typical, fast | met (model) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.18 dB | fast | met (model) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 51.9 ppm | slow | met (model) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 16.2 % | typical | met on the run of 05:56 to 07:10 UTC, from the same start for both; the comparison does not yet tell a wrong loop gain (20.0 and 13.1 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 45.2 ps, 30.3 ppm | typical | met |
+| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
 
 The project adds three rows of its own on the tuning bench, at every corner:
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (typical -0.419, slow -0.113; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
-| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.133 V | fast | met |
-| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 7.8 ns | slow | met |
+| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | typical, fast | missed, pending after three attempts (slow -0.162; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
+| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.208 V | fast | met |
+| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 14.7 ns | slow | met |
 
-The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) the error crosses zero after 0.35 us, overshoots to 93.7 ps at 0.60 us and is down to a mean of 25.0 ps and 28.7 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 12.1 ps with a time constant of 0.55 us (loop bench outside signoff, 24 December 2026, 05:56 to 07:10 UTC, 2.255 s a simulated ns with about twelve ngspice runs on the machine). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop locks at typical. With the previous core and the 2.35 nH coil, from a -560 ps start (fdiv leading) the error crosses zero after 0.35 us, overshoots to 93.7 ps at 0.60 us and is down to a mean of 25.0 ps and 28.7 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 12.1 ps with a time constant of 0.55 us (loop bench outside signoff, 24 December 2026, 05:56 to 07:10 UTC, 2.255 s a simulated ns with about twelve ngspice runs on the machine). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
-The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R34) give the details.
+The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). The core was then made drawable: even finger counts split each pair and varactor about the centre line, the bank is one unit switch and one unit capacitor repeated 1, 2 and 4 times, and the schematic carries the drawing's budget of 50 fF a tank node and 0.2 Ohm of trunk a side. The extra wiring moved the slow corner's lock point onto the varactors' steepest slope, so the coil went from 2.35 to 2.31 nH. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R57) give the details.
 
 ![tuning curves at typical](doc/img/vco_tuning.png)
 

@@ -80,6 +80,16 @@ The planted pump swap (tests/faults/cp_up_down_swapped.patch, applied to a copy 
 
 The tuning runs went one at a time in these runs (PLL_JOBS=1), which added about 5 minutes to each against three side by side. The run's stop is unchanged, so signoff's cycles bench takes as long as before.
 
+With the drawable core, the 2.31 nH coil and the third output path, the same bench (`make cycles CORNER=...`, 24 December 2026, the three corners side by side from 08:16 to about 08:28 UTC, beside two settle runs, three noise runs and the logic bench) starts from the first guess alone and gave:
+
+| corner | start state | ratios seen | count_errors | correction_sign | power_mw | cycles run |
+|---|---|---|---|---|---|---|
+| typical | band 5, 0.4386 V, +28 ppm, one tuning run | 20 to 28 (9) | 0 | 1 | 9.825 | 5.1 min |
+| slow | band 4, 0.5419 V, -772 ppm, one tuning run | 20 to 28 (9) | 0 | 1 | 9.159 | 4.5 min |
+| fast | band 3, 0.5908 V, -475 ppm, three tuning runs (the first guess of 0.6108 V read -2306 ppm) | 20 to 28 (9) | 0 | 1 | 11.263 | 5.1 min |
+
+Power rose by about 1.1 to 1.4 mW with the output path's third attempt (doc/notes/output.md). The fast first guess is now the preset of the run that was kept.
+
 ### Earlier runs
 
 Every block as schematic transistors with estimated wire loads and the modulator in d_cosim, with the repaired oscillator (varactors' well on vctrl, the tail's own reference with settle held high) and the dividers started from the warm run's state. Runs of 22 December between 14:26 and 14:41 UTC, each with five to seven other ngspice runs on the machine. The start state gives the filter's preset level, the tuning run's error and the gain measured where the search made two runs.

@@ -34,13 +34,13 @@ vco_tuning.py takes its temperature from the header's .temp and does not read SI
 
 | fit | process, supply, temperature | tuning run (schematic) | lock code, vctrl | gain at lock | control input | opening drift, settle_open_ppm |
 |---|---|---|---|---|---|---|
-| typical | tt, 1.2 V, 25 C | 24 December 2026 05:54 to 06:11 UTC | 4, 0.500 V | -334.5 MHz/V | 2.632 pF, 295 Ohm | -5.4 ppm/us, -173 ppm |
-| slow | ss, 1.14 V, 125 C, passives wcs | 24 December 2026 06:06 to 06:25 UTC | 4, 0.463 V | -456.0 MHz/V | 2.579 pF, 272 Ohm | 0.7 ppm/us, +23 ppm |
-| fast | ff, 1.26 V, -40 C, passives bcs | 24 December 2026 06:25 to 06:43 UTC | 3, 0.456 V | -217.7 MHz/V | 2.583 pF, 304 Ohm | 9.9 ppm/us, +316 ppm |
-| typical_cold | tt, 1.2 V, -40 C | 24 December 2026 06:43 to 06:57 UTC | 5, 0.448 V | -332.7 MHz/V | 2.447 pF, 263 Ohm | -4.4 ppm/us, -142 ppm |
-| typical_hot | tt, 1.2 V, 125 C | 24 December 2026 06:57 to 07:08 UTC | 2, 0.560 V | -258.6 MHz/V | 2.702 pF, 320 Ohm | 3.5 ppm/us, +110 ppm |
+| typical | tt, 1.2 V, 25 C | 24 December 2026 07:52 to 08:13 UTC | 5, 0.418 V | -316.4 MHz/V | 2.734 pF, 313 Ohm | 2.0 ppm/us, +63 ppm |
+| slow | ss, 1.14 V, 125 C, passives wcs | 24 December 2026 07:52 to 08:04 UTC | 4, 0.522 V | -449.7 MHz/V | 2.676 pF, 288 Ohm | 0.6 ppm/us, +18 ppm |
+| fast | ff, 1.26 V, -40 C, passives bcs | 24 December 2026 07:52 to 08:09 UTC | 3, 0.572 V | -281.0 MHz/V | 2.748 pF, 335 Ohm | -44.1 ppm/us, -1410 ppm |
+| typical_cold | tt, 1.2 V, -40 C | 24 December 2026 07:52 to 08:13 UTC | 5, 0.527 V | -387.7 MHz/V | 2.688 pF, 298 Ohm | 3.0 ppm/us, +97 ppm |
+| typical_hot | tt, 1.2 V, 125 C | 24 December 2026 07:52 to 08:10 UTC | 3, 0.472 V | -348.7 MHz/V | 2.612 pF, 301 Ohm | 3.5 ppm/us, +111 ppm |
 
-Every run is of the drawable oscillator core with its 0.2 Ohm coil lead (doc/notes/vco.md, Results), on the schematic. The hot fit's lock code is 2, where the previous core's was 3. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
+Every run is of the drawable oscillator core with its 0.2 Ohm coil lead and the 2.31 nH coil (doc/notes/vco.md, Coil at 2.31 nH), on the schematic, and each ran beside the other four. The lock code and vctrl are the calibration's choice on the fit, so at typical the fit locks in band 5 where the tuning bench's own lock run reads band 4. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
 
 | key | value | from |
 |---|---|---|

@@ -94,6 +94,16 @@ The whole transistor loop at typical (doc/notes/loop.md) printed 20.66 ps and 27
 
 The fit puts 3.000 GHz at 0.511 V at typical, but the transistor loop locked at 0.544 V. The fit's oscillator carries the tuning bench's divider loads (two 25 fF caps into 1 pF a side) instead of the real dividers' inputs. Its tail also runs from its own bias_cgm. Together these move the lock point by about 10 MHz of tuning. The loop's figures depend on the gain and the filter, not on where the lock point sits.
 
+With the drawable core and the 2.31 nH coil (`make settle CORNER=...`, 24 December 2026, slow 08:02 to about 08:15 UTC, typical and fast side by side from 08:15 to about 08:28 UTC, schematic) the bench fitted band 5 at typical, 4 at slow and 3 at fast, and printed:
+
+| corner | phase_error_ps | freq_error_ppm |
+|---|---|---|
+| typical | 45.23 | 30.28 |
+| slow | 40.57 | 11.35 |
+| fast | 28.69 | 23.00 |
+
+Every corner meets lock_corner_phase and lock_corner_frequency, with typical closest at 4.8 ps under the 50 ps.
+
 ## Run times
 
 Wall times were taken on this machine with one ngspice per bench and four to six other ngspice runs beside it.

@@ -260,6 +260,33 @@ The lock vctrl row interpolates each run's curve of the lock code with the model
 
 The model's fits in taffrail/model/fits/ were regenerated with scripts/fit_corner.py from these three runs and from runs at typical with the header at -40 C (06:43 to 06:57 UTC) and at 125 C (06:57 to 07:08 UTC), listed in doc/notes/model.md. Those two print f_min_ghz 2.8132 and 2.7268, f_max_ghz 3.3639 and 3.2108, and overlap_min_pct 53.3 and 51.0.
 
+### Coil at 2.31 nH
+
+With the drawable core and the 2.35 nH coil the slow corner locked at 0.48 V, where the varactors' slope is steepest. The model bench then read -471 MHz/V at lock and 1.516 ps of spread-off jitter at slow, over the specification's 1.5 ps, where the previous core had -429 MHz/V at 0.52 V and 1.428 ps (model bench runs at slow, 24 December 2026 07:13 to 07:42 UTC, schematic). The pump and the filter resistors make nine tenths of that jitter, and after calibration both grow with the gain at lock. Fewer varactor fingers moved it too little (1.491 ps with 106 fingers, 1.477 ps with 104). The coil sets where in the curve the lock falls, and the model bench at slow read:
+
+| lcoil | band, lock vctrl | gain at lock (MHz/V) | jitter_off_ps |
+|---|---|---|---|
+| 2.35 nH | 4, 0.482 V | -471.4 | 1.516 |
+| 2.33 nH | 4, 0.492 V | -465.5 | 1.508 |
+| 2.32 nH | 4, 0.507 V | -454.9 | 1.492 |
+| 2.31 nH | 4, 0.522 V | -428.0 | 1.453 |
+| 2.30 nH | 5, 0.400 V | -414.8 | 1.421 |
+| 2.26 nH | 5, 0.462 V | -469.3 | 1.504 |
+
+The coil is 2.31 nH. 2.30 nH reads less jitter, but it locks at 0.40 V, far from the loop's preset, where a settle run of an earlier attempt at 0.379 V missed lock_corner_phase. At typical the model now calibrates into band 5 at 0.416 V (-298 MHz/V), so the loop and cycles benches start there.
+
+The tuning bench with the 2.31 nH coil (benches/vco_tuning.py as `make vco-tuning`, the switch's opening included, 24 December 2026, every run started at 07:52 UTC and ended at 08:13, 08:04 and 08:09 UTC for typical, slow and fast, with five tuning benches and the loop's start-state search on the machine) gave:
+
+| corner | f_min_ghz | f_max_ghz | overlap_min_pct | lock_code, lock_vctrl_v | kvco_lock_mhz_per_v | swing_v | power_mw | settle_ns | startup_derated_ns | drift_mhz (cold, hot) | hold_margin_v | supply_hold_v | vctrl_2f_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.8144 | 3.3428 | 50.9 | 4, 0.577 | -338.9 | 1.259 | 3.50 | 100 | 2.3 | +36.9, -83.4 | -0.500 | 0.216 | 6.36 |
+| slow | 2.7785 | 3.3905 | 56.5 | 4, 0.523 | -436.1 | 1.119 | 3.54 | 68 | 14.7 | +35.9, -82.4 | -0.162 | 0.223 | 5.42 |
+| fast | 2.7925 | 3.2245 | 38.3 | 3, 0.573 | -266.5 | 1.368 | 3.76 | 80 | 1.5 | +44.6, -89.0 | -0.500 | 0.208 | 5.55 |
+
+Every corner still meets the coverage, overlap, supply-hold and derated-start rows. The highest band at fast keeps 155 MHz above 3.07 GHz and the lowest band at typical 116 MHz below 2.93 GHz. The bench's lock run picks its own code, so at typical it reads band 4 at 0.577 V where the calibration picks band 5. The temperature hold is still missed (row temperature_hold, pending), now at -0.500 V at typical, because a 25 C calibration into band 5 leaves 125 C with no code in reach. The runs at typical with the header at -40 C and 125 C (same times, ending 08:13 and 08:10 UTC) gave f_min_ghz 2.8387 and 2.7521, f_max_ghz 3.3957 and 3.2411 and overlap_min_pct 53.4 and 50.7, and the five runs regenerated the model's fits.
+
+The noise bench with the 2.31 nH coil (`make vco-noise`, 24 December 2026, 08:15 to 08:20 UTC, the three corners side by side beside two settle runs, an estimate from the impulse sensitivity function and .noise device noise) gave -112.82, -111.91 and -111.22 dBc/Hz at 1 MHz at typical, slow and fast, with the gate resistors at 13.45, 26.63 and 4.67 % of the noise.
+
 doc/img/vco_tuning.png shows the typical curves of the run of 22 December 06:03 UTC, before this change. The curves of the present core lie about 9 MHz lower at the lock point.
 
 ![tuning curves at typical](../img/vco_tuning.png)
