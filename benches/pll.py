@@ -35,12 +35,13 @@ STAND_IN = {
     "outdiv": "outdiv_behav", "spread_mod_cosim": "spread_mod_behav",
 }
 
-# Lock state of each corner: the model's bank code, a pump code and a first guess of the filter's preset
-# level. At typical it is the preset whose tuning run read -11 ppm in the loop bench's start-state search of
-# 24 December 2026 (vctrl's mean 8 mV under it), so that the first round lands inside its tolerance. At slow
-# and fast it is the preset of the cycles bench's run within its tolerance (-772 and -475 ppm).
+# Lock state of each corner: a bank code, a pump code and a first guess of the filter's preset level. At
+# typical the loop starts in band 4, at the fit's lock point plus the 21 mV that the preset sat above it in
+# band 5. Started in band 5 at 0.4386 V, where the calibration puts it, the whole loop settled with a 0.78 us
+# tail and read 68 ps over its last 32 cycles at 1.8 us. At slow and fast it is the preset of the cycles
+# bench's run within its tolerance (-772 and -475 ppm).
 LOCK = {
-    "typical": {"band": 5, "icp": 16, "vctrl": 0.4386},
+    "typical": {"band": 4, "icp": 16, "vctrl": 0.5966},
     "slow": {"band": 4, "icp": 16, "vctrl": 0.5419},
     "fast": {"band": 3, "icp": 16, "vctrl": 0.5908},
 }

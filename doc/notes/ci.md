@@ -241,3 +241,11 @@ One cut was tried and not taken. A lock run without its 1 us opening, with the s
 CI is therefore expected to use about 248 CPU-minutes, which is still over the 240 that it must stay under, and well over the 210 to 220 that would leave room for the loop's longer start and the resized oscillator. The runs side by side that filled the machine at the start of the spec check are gone too, which should bring CI's figure below the scaled one, but no clean-clone run of `.ci/run` was made to measure it. Most of what is left is in benches/pll.py (the loop's 50 and the cycles bench's 33 CPU-minutes, scaled), in the three benches at each corner whose every run feeds a row (vco_tuning, settle and model), and in the logic bench, which runs whole in the spec check and again under the slip fault.
 
 The faults check now reruns the model bench once, where it ran two rounds of corners, so it should end with the logic bench under the slip fault (about 5 minutes with its cases side by side). While the machine is full the corner benches may take longer, since they no longer run more decks than there are cores. vco_tuning, the longest, holds about 19 CPU-minutes of decks a corner, so it should still end well before the loop bench, which sets the spec check's length.
+
+## With the drawable core and the 2.31 nH coil
+
+A clean-clone run of `.ci/run` on 24 December 2026 (commit ce84c78, started 08:46 UTC, beside a copy of the shared folder, with an empty HOME and nothing else running on the machine) took 5238 s (87.3 minutes) of wall time and 288 CPU-minutes (`time`: real 87m18s, user 288m1s, sys 2m13s). It ended SIGNOFF FAIL with exit 1. `make test` passed 642 tests with one listed miss, the lock check passed, and the faults check caught 3 of 3 in 268 s, with the pump faults on loop_bandwidth_typical and the slip fault on its one logic case.
+
+The spec check failed on lock_typical_phase alone. The loop bench started in band 5 at 0.4386 V (+28 ppm in its first tuning round, -319.1 MHz/V, pump code 5, start state 3.7 minutes, 200 ns drift run 7.3 minutes beside the main run), and its 1.8 us run took 66.7 minutes at 2.222 s a simulated ns. It printed phase_error_ps = 68.18 against 50 and freq_error_ppm = 58.81, on a tail whose fitted final value is 22.38 ps with a time constant of 0.784 us, against 12.13 ps and 0.549 us in band 4 with the previous core. step_mismatch_pct read 11.91, and 16.29 and 8.66 with the model's pump current at 0.9 and 1.1 times. Every other row printed the figures of the runs outside signoff in README.md.
+
+After this run the loop's typical start moved back to band 4 at 0.5966 V (benches/pll.py LOCK). That start has not been run through the loop bench or CI. The run's 87.3 minutes and 288 CPU-minutes are over the 85 minutes and 240 CPU-minutes that CI must keep to. The loop's main run took 66.7 minutes against 48.8 in the run of f1887be, at 2.222 against 1.626 CPU seconds a simulated ns, with the corner benches held to free cores and nothing else on the machine for most of it. The cause of the slower run was not found.

@@ -216,6 +216,8 @@ The row's 20 % is met at 16.17 %, with 3.8 points of margin. The comparison stil
 
 ## Design failures
 
+The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, at 0.5966 V from the fit's lock point, which had locked at 25.0 ps with the previous core. That start has not been run yet.
+
 | failure | cause | fix |
 |---|---|---|
 | the step comparison read less as the model's pump current rose (22.47, 18.51 and 15.40 % at 0.9, 1.0 and 1.1 times on the 22 December run), so it could not tell a wrong loop gain | the oscillator drifted after the preset (vctrl 25 mV under its preset over the first cycle) before the loop acted, which the model, started in frequency lock, did not have | the pump-idle drift from the same start reaches the model as a disturbance (16.17 % on the run of 24 December 05:56 UTC). It still does not discriminate (20.00 and 13.10 % at 0.9 and 1.1 times), probably through the pump's own start-up charge (Model comparison), which is open |
