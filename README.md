@@ -32,7 +32,7 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW at typical | typical | met (slow 9.16, fast 11.26) |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 68.2 ps, 58.8 ppm | typical | missed in the CI run of ce84c78, started in band 5 (tail's final value 22.4 ps, time constant 0.78 us); the start is now in band 4, not yet run; 25.0 ps and 28.7 ppm in band 4 with the previous core and coil (run of 05:56 to 07:10 UTC) |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 68.2 ps, 58.8 ppm | typical | missed in the CI run of ce84c78, started in band 5 (tail's final value 22.4 ps, time constant 0.78 us); the start is now in band 4 at 0.5895 V, whose 1.8 us run has not been made; 25.0 ps and 28.7 ppm in band 4 with the previous core and coil (run of 05:56 to 07:10 UTC) |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.453 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.458 ps | slow | met (model estimate, as above) |
 | loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.978 to 1.226 MHz | typical, fast | met (model) |

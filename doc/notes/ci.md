@@ -248,4 +248,4 @@ A clean-clone run of `.ci/run` on 24 December 2026 (commit ce84c78, started 08:4
 
 The spec check failed on lock_typical_phase alone. The loop bench started in band 5 at 0.4386 V (+28 ppm in its first tuning round, -319.1 MHz/V, pump code 5, start state 3.7 minutes, 200 ns drift run 7.3 minutes beside the main run), and its 1.8 us run took 66.7 minutes at 2.222 s a simulated ns. It printed phase_error_ps = 68.18 against 50 and freq_error_ppm = 58.81, on a tail whose fitted final value is 22.38 ps with a time constant of 0.784 us, against 12.13 ps and 0.549 us in band 4 with the previous core. step_mismatch_pct read 11.91, and 16.29 and 8.66 with the model's pump current at 0.9 and 1.1 times. Every other row printed the figures of the runs outside signoff in README.md.
 
-After this run the loop's typical start moved back to band 4 at 0.5966 V (benches/pll.py LOCK). That start has not been run through the loop bench or CI. The run's 87.3 minutes and 288 CPU-minutes are over the 85 minutes and 240 CPU-minutes that CI must keep to. The loop's main run took 66.7 minutes against 48.8 in the run of f1887be, at 2.222 against 1.626 CPU seconds a simulated ns, with the corner benches held to free cores and nothing else on the machine for most of it. The cause of the slower run was not found.
+After this run the loop's typical start moved back to band 4 at a 0.5895 V preset (benches/pll.py LOCK), from a start-state search of 10:20 to 10:27 UTC. The 1.8 us run from that start has not been made, in the loop bench or in CI. The run's 87.3 minutes and 288 CPU-minutes are over the 85 minutes and 240 CPU-minutes that CI must keep to. The loop's main run took 66.7 minutes against 48.8 in the run of f1887be, at 2.222 against 1.626 CPU seconds a simulated ns, with the corner benches held to free cores and nothing else on the machine for most of it. The cause of the slower run was not found.

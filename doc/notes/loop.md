@@ -216,7 +216,7 @@ The row's 20 % is met at 16.17 %, with 3.8 points of margin. The comparison stil
 
 ## Design failures
 
-The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, at 0.5966 V from the fit's lock point, which had locked at 25.0 ps with the previous core. That start has not been run yet.
+The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The 1.8 us run from it has not been made yet.
 
 | failure | cause | fix |
 |---|---|---|
