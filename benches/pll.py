@@ -37,9 +37,9 @@ STAND_IN = {
 
 # Lock state of each corner: a bank code, a pump code and a first guess of the filter's preset level. At
 # typical the loop starts in band 4 at the preset whose tuning run read +21 ppm in the start-state search of
-# 24 December 2026 (-314.8 MHz/V). Started in band 5 at 0.4386 V, where the calibration puts it, the whole loop settled with a 0.78 us
-# tail and read 68 ps over its last 32 cycles at 1.8 us. At slow and fast it is the preset of the cycles
-# bench's run within its tolerance (-772 and -475 ppm).
+# 24 December 2026 (-314.8 MHz/V). Started in band 5 at 0.4386 V, where the calibration puts it, the
+# whole loop settled with a 0.78 us tail and read 68 ps over its last 32 cycles at 1.8 us. At slow and
+# fast it is the preset of the cycles bench's run within its tolerance (-772 and -475 ppm).
 LOCK = {
     "typical": {"band": 4, "icp": 16, "vctrl": 0.5895},
     "slow": {"band": 4, "icp": 16, "vctrl": 0.5419},
