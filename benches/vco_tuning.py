@@ -426,13 +426,17 @@ def start_figures(path):
         raise BenchError(f"{path}: {error}") from error
 
 
-def lock_times():
-    """Event times of the lock run: tail steps, opening, reclosing with supply steps, stop."""
+def lock_times(opening=True):
+    """Event times of the lock run: tail steps, opening, reclosing with supply steps, stop.
+
+    Without the opening the supply steps start OPEN_WAIT after the tail steps, and opened is the
+    end of the steady window that the supply steps are read against.
+    """
     tail_high = SETTLE_STOP
     tail_low = tail_high + TAIL_HOLD
     tail_zero = tail_low + TAIL_HOLD
     opened = tail_zero + OPEN_WAIT
-    closed = opened + OPEN_SPAN
+    closed = opened + OPEN_SPAN if opening else opened
     supply_low = closed + SUPPLY_HOLD
     return {"tail_high": tail_high, "tail_low": tail_low, "tail_zero": tail_zero, "opened": opened,
             "closed": closed, "supply_high": closed, "supply_low": supply_low, "stop": supply_low + SUPPLY_HOLD}
@@ -442,16 +446,16 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {level:.6g}" for time, level in points) + ")"
 
 
-def lock_sources(supply):
+def lock_sources(supply, opening=True):
     """Tail test current, supply and settle drive of the lock run, each steady until SETTLE_STOP."""
-    times = lock_times()
+    times = lock_times(opening)
     tail = pwl([(0.0, 0.0), (times["tail_high"], 0.0), (times["tail_high"] + RAMP, TAIL_TEST),
                 (times["tail_low"], TAIL_TEST), (times["tail_low"] + RAMP, -TAIL_TEST),
                 (times["tail_zero"], -TAIL_TEST), (times["tail_zero"] + RAMP, 0.0)])
 
     # Open the switch with a logic edge, then close it again for the supply steps
     settle = pwl([(0.0, supply), (times["opened"], supply), (times["opened"] + EDGE, 0.0),
-                  (times["closed"], 0.0), (times["closed"] + EDGE, supply)])
+                  (times["closed"], 0.0), (times["closed"] + EDGE, supply)]) if opening else f"{supply:g}"
     vdd = pwl([(0.0, supply), (times["supply_high"], supply), (times["supply_high"] + RAMP, supply + SUPPLY_TEST),
                (times["supply_low"], supply + SUPPLY_TEST), (times["supply_low"] + RAMP, supply - SUPPLY_TEST)])
     return {"tail_source": tail, "settle_source": settle, "supply_source": vdd}
@@ -512,9 +516,9 @@ def pairs(times, values):
     return [[float(time), float(value) if np.isfinite(value) else None] for time, value in zip(times, values)]
 
 
-def lock_figures(path, supply):
+def lock_figures(path, supply, opening=True):
     """Settling, pushing, the switch's opening step and the control pin's tones from the lock run."""
-    times = lock_times()
+    times = lock_times(opening)
     table = read_table(path, times["stop"], columns=4)
     seconds, diff, _, control = table
     ends = [times["tail_low"], times["tail_zero"], times["opened"], times["supply_low"], times["stop"]]
@@ -534,10 +538,12 @@ def lock_figures(path, supply):
             raise tuning.TuningError(f"no frequency in the window around {SETTLE_CHECK:g} s")
 
         # Opening, against the frequency just before it
-        opened = np.arange(times["opened"] + SETTLE_WIDTH / 2, times["closed"] - SETTLE_WIDTH / 2 + OPEN_GRID / 2,
-                           OPEN_GRID)
-        opened_hz = tuning.window_frequencies(seconds, diff, opened, SETTLE_WIDTH, MIN_SWING)
-        step, slope = tuning.opening_step(opened, opened_hz, before, times["opened"], OPEN_SKIP)
+        opened, opened_hz, step, slope = np.array([]), np.array([]), None, None
+        if opening:
+            opened = np.arange(times["opened"] + SETTLE_WIDTH / 2,
+                               times["closed"] - SETTLE_WIDTH / 2 + OPEN_GRID / 2, OPEN_GRID)
+            opened_hz = tuning.window_frequencies(seconds, diff, opened, SETTLE_WIDTH, MIN_SWING)
+            step, slope = tuning.opening_step(opened, opened_hz, before, times["opened"], OPEN_SKIP)
 
         # Take the control pin's tones over whole cycles of the settled part
         first, last, cycles = tuning.whole_cycles(seconds, diff, SETTLE_STOP - SETTLE_FINAL, SETTLE_STOP)
@@ -558,7 +564,7 @@ def lock_figures(path, supply):
         raise BenchError(f"{path}: {error}") from error
     series = {
         "settle_ppm": pairs(centres[::5], tuning.error_ppm(settle_hz[::5], final)),
-        "open_ppm": pairs(opened, tuning.error_ppm(opened_hz, before)),
+        "open_ppm": pairs(opened, tuning.error_ppm(opened_hz, before)) if opening else [],
     }
     return figures, series, table
 
@@ -799,10 +805,10 @@ def temperature_label(temperature):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="write doc/img/vco_tuning.png")
-    parser.add_argument("--no-fine-opening", action="store_true",
-                        help="leave out the switch's opening at the 2 ps step, which no row reads")
+    parser.add_argument("--no-openings", action="store_true",
+                        help="leave out both openings of the settle switch, which no row reads")
     args = parser.parse_args()
-    fine = not args.no_fine_opening
+    openings = not args.no_openings
     corner, header, netlist, supply = corner_settings()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"vco_tuning-{corner}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -871,16 +877,16 @@ def main():
         control = f"{lock_control:.4f}"
         loads = "".join(LOAD.format(control=value, hertz=LOAD_HERTZ, label=label)
                         for label, value in {"lock": control, **LOAD_CONTROLS}.items())
-        times = lock_times()
+        times = lock_times(openings)
         points = LOCK.format(loads=loads, control=control, step=STEP, stop=f"{times['stop']:.6g}", name="lock.txt")
-        report(f"lock run and opening at code {lock_code}, vctrl {lock_control:.3f} V")
-        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **lock_sources(supply),
+        report(f"lock run{' and opening' if openings else ''} at code {lock_code}, vctrl {lock_control:.3f} V")
+        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **lock_sources(supply, openings),
                             **common, **PLAIN)
         lock = decks.submit("lock.cir", deck, ["lock.txt"])
 
         # Open the switch again at the fine step
         openings = []
-        if fine:
+        if openings:
             points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
             deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply),
                                 **open_sources(supply), **common, **PLAIN)
@@ -906,8 +912,8 @@ def main():
     # Lock run, opening and start run
     tail_node_check(lock_log, supply)
     input_load = input_loads(lock_log, ["lock", *LOAD_CONTROLS])
-    locked, series, _ = lock_figures(folder / "lock.txt", supply)
-    if fine:
+    locked, series, _ = lock_figures(folder / "lock.txt", supply, openings)
+    if openings:
         opened, opened_series = open_figures(folder / "open.txt", supply)
     ratio = derated_ratio(start_log, tank)
     start_seconds, start_swing = start_figures(folder / "start.txt")
@@ -938,7 +944,7 @@ def main():
         "input_load": {label: {"farad": farad, "ohm": ohm} for label, (farad, ohm) in input_load.items()},
         "lock_run": {"times_s": times, **locked, **series},
         "open_2ps": {"closed_s": OPEN_CLOSED, "stop_s": OPEN_CLOSED + OPEN_AFTER, **opened, **opened_series}
-        if fine else None,
+        if openings else None,
         "deck_seconds": decks.seconds, "run_seconds": run_seconds,
     }
     (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
@@ -979,8 +985,9 @@ def main():
     print(f"settle_200ns_ppm = {locked['settle_check_ppm']:.1f}")
     print(f"tail_pushing_mhz_per_ma = {locked['tail_pushing_hz_per_a'] / 1e9:.1f}")
     print(f"supply_pushing_mhz_per_v = {locked['supply_pushing_hz_per_v'] / 1e6:.1f}")
-    print(f"open_step_ppm = {locked['open_step_ppm']:.1f}")
-    print(f"open_drift_ppm_per_us = {locked['open_drift_ppm_per_s'] / 1e6:.1f}")
+    if openings:
+        print(f"open_step_ppm = {locked['open_step_ppm']:.1f}")
+        print(f"open_drift_ppm_per_us = {locked['open_drift_ppm_per_s'] / 1e6:.1f}")
 
     # Temperature split and holds
     for key in DRIFT_TEMPS:
@@ -1003,7 +1010,7 @@ def main():
     print(f"startup_derate_ratio = {ratio:.3f}")
     print(f"startup_derated_ns = {start_seconds * 1e9:.1f}")
     print(f"startup_derated_swing_v = {start_swing:.3f}")
-    if fine:
+    if openings:
         print(f"open_step_2ps_ppm = {opened['open_step_ppm']:.1f}")
         print(f"open_drift_2ps_ppm_per_us = {opened['open_drift_ppm_per_s'] / 1e6:.1f}")
     print(f"vctrl_2f_mv = {locked['vctrl_harmonic_v'] * 1e3:.2f}")

@@ -203,7 +203,8 @@ it exists.
      - serious
      - The loop and cycles benches hold settle high (switch closed); the opening step is shown on
        the tuning bench.
-     - ``loop`` bench lock rows; ``vco_tuning`` opening step.
+     - ``loop`` bench lock rows; ``vco_tuning`` opening step (``make vco-tuning``; CI leaves both
+       openings out, since no row reads them).
    * - R28
      - With the well on vctrl the tuning sense reverses, so an unchanged loop has positive feedback.
      - moderate
@@ -470,8 +471,8 @@ it exists.
        simulators at once on 8 cores.
      - moderate
      - A bench starts a further simulator only while the machine has a core free for it
-       (taffrail/cores.py). CI runs the tuning bench without the switch's opening at a 2 ps step, which
-       no row reads. The pump faults aim at a copy of loop_bandwidth at typical and the slip fault at
+       (taffrail/cores.py). CI runs the tuning bench without the switch's openings (the 2 ps deck and
+       the lock run's 1 us), which no row reads. The pump faults aim at a copy of loop_bandwidth at typical and the slip fault at
        the logic bench's railed_1p5_counts case alone, so each reruns one short run. The cycles bench
        runs its first guess alone. Each bench's CPU time is recorded in ``doc/notes/ci.md``.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

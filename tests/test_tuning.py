@@ -365,6 +365,21 @@ def test_bench_lock_sources_step_in_order():
     assert pwl_level(supply, times["stop"]) == pytest.approx(1.2 - bench.SUPPLY_TEST)
 
 
+
+def test_bench_lock_sources_without_opening():
+    bench = bench_module()
+    times = bench.lock_times(opening=False)
+    sources = bench.lock_sources(1.2, opening=False)
+    assert times["closed"] == times["opened"] == times["tail_zero"] + bench.OPEN_WAIT
+    assert times["stop"] == pytest.approx(bench.lock_times()["stop"] - bench.OPEN_SPAN)
+
+    # Settle stays high, and the supply steps follow the tail steps
+    assert sources["settle_source"] == "1.2"
+    supply = sources["supply_source"]
+    assert pwl_level(supply, times["closed"] - 1e-9) == 1.2
+    assert pwl_level(supply, times["supply_low"] - 1e-9) == pytest.approx(1.2 + bench.SUPPLY_TEST)
+    assert pwl_level(supply, times["stop"]) == pytest.approx(1.2 - bench.SUPPLY_TEST)
+
 def test_bench_reads_input_loads_from_log():
     bench = bench_module()
     current = 1 / series_rc(1.7e-12, 770.0)
@@ -440,6 +455,31 @@ def test_bench_lock_figures_known_answers(tmp_path):
     assert figures["open_drift_ppm_per_s"] == pytest.approx(-10e6, rel=0.03)
     assert series["settle_ppm"][0][1] is None or abs(series["settle_ppm"][0][1]) > 100
 
+
+
+def test_bench_lock_figures_without_opening(tmp_path):
+    bench = bench_module()
+    times = bench.lock_times(opening=False)
+    time, value = chirp(lock_profile(times), times["stop"] + 1e-10)
+    current, control = lock_columns(times, time, value)
+    path = tmp_path / "lock.txt"
+    np.savetxt(path, np.column_stack([time, value, current, control]), header="time diff supply control",
+               comments="")
+    figures, series, _ = bench.lock_figures(path, 1.2, opening=False)
+    assert figures["tail_pushing_hz_per_a"] == pytest.approx(-80e9, rel=1e-2)
+    assert figures["supply_pushing_hz_per_v"] == pytest.approx(-60e6, rel=1e-2)
+    assert figures["tail_supply_pct_per_v"] == pytest.approx(100 * 0.04 / 0.06 / 2.0, rel=1e-6)
+    assert figures["open_step_ppm"] is None and figures["open_drift_ppm_per_s"] is None
+    assert series["open_ppm"] == []
+
+    # A run with the opening read as one without it puts the supply steps in the wrong place
+    times = bench.lock_times()
+    time, value = chirp(lock_profile(times), times["stop"] + 1e-10)
+    current, control = lock_columns(times, time, value)
+    np.savetxt(path, np.column_stack([time, value, current, control]), header="time diff supply control",
+               comments="")
+    figures, _, _ = bench.lock_figures(path, 1.2, opening=False)
+    assert figures["supply_pushing_hz_per_v"] != pytest.approx(-60e6, rel=0.1)
 
 def test_bench_lock_figures_reject_short_or_garbled_run(tmp_path):
     bench = bench_module()

@@ -249,3 +249,27 @@ A clean-clone run of `.ci/run` on 24 December 2026 (commit ce84c78, started 08:4
 The spec check failed on lock_typical_phase alone. The loop bench started in band 5 at 0.4386 V (+28 ppm in its first tuning round, -319.1 MHz/V, pump code 5, start state 3.7 minutes, 200 ns drift run 7.3 minutes beside the main run), and its 1.8 us run took 66.7 minutes at 2.222 s a simulated ns. It printed phase_error_ps = 68.18 against 50 and freq_error_ppm = 58.81, on a tail whose fitted final value is 22.38 ps with a time constant of 0.784 us, against 12.13 ps and 0.549 us in band 4 with the previous core. step_mismatch_pct read 11.91, and 16.29 and 8.66 with the model's pump current at 0.9 and 1.1 times. Every other row printed the figures of the runs outside signoff in README.md.
 
 After this run the loop's typical start moved back to band 4 at a 0.5895 V preset (benches/pll.py LOCK), from a start-state search of 10:20 to 10:27 UTC. The 1.8 us run from that start has not been made, in the loop bench or in CI. The run's 87.3 minutes and 288 CPU-minutes are over the 85 minutes and 240 CPU-minutes that CI must keep to. The loop's main run took 66.7 minutes against 48.8 in the run of f1887be, at 2.222 against 1.626 CPU seconds a simulated ns, with the corner benches held to free cores and nothing else on the machine for most of it. The cause of the slower run was not found.
+
+## Openings left out of CI
+
+CI now runs the tuning bench with `--no-openings`, which replaces `--no-fine-opening`. Besides open.cir it leaves out the lock run's 1 us opening of the settle switch, which feeds open_step_ppm and open_drift_ppm_per_us and no row. Without it the lock run holds settle high, its supply steps start 50 ns after the tail steps, and the deck is 1530 ns long instead of 2530 ns. `make vco-tuning` runs both openings as before.
+
+Two runs of the bench at typical on the schematic netlists of 4e56e4a were compared, both with the 2 ps deck left out and with other work on the machine (24 December 2026):
+
+| figure | lock run with its opening (15:10:10 to 15:21:14 UTC) | without it (15:27:39 to 15:38:12 UTC) |
+|---|---|---|
+| f_min_ghz | 2.8144 | 2.8144 |
+| f_max_ghz | 3.3428 | 3.3428 |
+| overlap_min_pct | 50.9 | 50.9 |
+| hold_margin_v | -0.500 | -0.500 |
+| supply_hold_v | 0.216 | 0.216 |
+| startup_derated_ns | 2.3 | 2.3 |
+| supply_pushing_mhz_per_v | -38.6 | -38.4 |
+| tail_supply_pct_per_v | 34.40 | 34.36 |
+| lock.cir wall time | 347 s | 269 s |
+
+Every other figure but run_seconds and the two opening figures was the same. The supply steps now start from a switch that has stayed closed, where before they started 1 us after it reopened, which explains the small move of the pushing. No row reads either figure, and supply_hold_v, which is computed from the pushing, did not move.
+
+### A shorter sweep step, tried and not taken
+
+The sweep's 35 ns steps, with the frequency read over their last 15 ns, were also tried at 20 ns with a 10 ns window (the run of 15:10:10 to 15:19:29 UTC beside the first run above). Each sweep took 210 to 215 s against 316 to 330 s, but figures moved: code4_f_high_ghz from 3.0903 to 3.0945, overlap_min_pct from 50.9 to 50.6 and hold_hot_to_mid_v from -0.330 to -0.347 V. The step from code 3 to code 4 changes all three bank bits, and in the 35 ns sweep the frequency after it still moves 0.6, -0.1 and -0.5 MHz in the 5 ns windows from 20 to 35 ns, so a shorter step reads that point before it has settled. The step stays 35 ns.

@@ -70,7 +70,7 @@ The bench runs its decks side by side as ngspice subprocesses, one thread each a
 | lock.cir | control input load, then the lock transient | tuning.cir |
 | open.cir | the settle switch's opening at a 2 ps step | tuning.cir |
 
-CI runs the bench with `--no-fine-opening`, which leaves out open.cir, since no row reads it. The bench then prints no open_step_2ps_ppm or open_drift_2ps_ppm_per_us, and every other deck and figure is as before. `make vco-tuning` still runs the opening at 2 ps. A lock run without its 1 us opening would save another 40 % of that deck, but it moved supply_pushing_mhz_per_v from -59.4 to -59.1 and tail_supply_pct_per_v from 34.40 to 34.61 at typical (supply_hold_v stayed 0.214 V), so the lock run keeps its opening. `doc/notes/ci.md` gives the runs.
+CI runs the bench with `--no-openings`, which leaves out open.cir and the lock run's 1 us opening, since no row reads either. The lock run then holds settle high throughout, and its supply steps start 50 ns after the tail steps, so the deck is 1530 ns long instead of 2530 ns. The bench then prints no open_step_ppm, open_drift_ppm_per_us, open_step_2ps_ppm or open_drift_2ps_ppm_per_us, and every row's figure is as before (`doc/notes/ci.md`, Openings left out of CI). `make vco-tuning` still runs both openings.
 
 ### Sweep
 
