@@ -422,7 +422,8 @@ it exists.
        same errors read 20.00 % at 0.9 times and 13.10 % at 1.1 times. The transistors close the
        error faster than the model in the first 30 cycles, and the pump's charge rang after the start
        in the cycles run (1.6 times its settled charge over ten cycles), which the pump-idle drift
-       cannot carry. The pump's output is to be probed in the loop bench next.
+       cannot carry. The pump's output is to be probed in the loop bench next. The CI run of
+       2ffa127 (band 4) read 14.07 %, and 17.64 and 11.29 % at 0.9 and 1.1 times.
      - ``tests/test_loop_comparison.py`` (discrimination, a listed miss); ``model-discrimination`` in
        ``signoff/pending``.
    * - R52
@@ -471,8 +472,10 @@ it exists.
        simulators at once on 8 cores.
      - moderate
      - A bench starts a further simulator only while the machine has a core free for it
-       (taffrail/cores.py). CI runs the tuning bench without the switch's openings (the 2 ps deck and
-       the lock run's 1 us), which no row reads. The pump faults aim at a copy of loop_bandwidth at typical and the slip fault at
-       the logic bench's railed_1p5_counts case alone, so each reruns one short run. The cycles bench
-       runs its first guess alone. Each bench's CPU time is recorded in ``doc/notes/ci.md``.
+       (taffrail/cores.py). CI runs the tuning bench without the switch's openings (the 2 ps deck
+       and the lock run's 1 us), which no row reads. The pump faults aim at a copy of loop_bandwidth
+       at typical and the slip fault at the logic bench's railed_1p5_counts case alone, so each
+       reruns one short run. The cycles bench runs its first guess alone. Each bench's CPU time is
+       recorded in ``doc/notes/ci.md``. Not met: the clean-clone run of 2ffa127 took 90.7 minutes
+       and 311.5 CPU-minutes, and ``ci-cpu-time`` stays in ``signoff/pending``.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

@@ -26,19 +26,19 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.225 GHz | fast | met |
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 38.3 % | fast | met |
 | phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -111.2 dBc/Hz | fast | met (estimate) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -114.5 dBc | typical | met (estimate; typical only, run of 06:11 to 06:19 UTC with the 2.35 nH coil) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -107.4 dBc | typical | met (estimate, same run) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -111.6 dBc | slow | met (estimate; CI run of 2ffa127) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -105.3 dBc | fast | met (estimate, same run) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW at typical | typical | met (slow 9.16, fast 11.26) |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 68.2 ps, 58.8 ppm | typical | missed in the CI run of ce84c78, started in band 5 (tail's final value 22.4 ps, time constant 0.78 us); the start is now in band 4 at 0.5895 V, whose 1.8 us run has not been made; 25.0 ps and 28.7 ppm in band 4 with the previous core and coil (run of 05:56 to 07:10 UTC) |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 7.9 ps, 9.5 ppm | typical | met in the CI run of 2ffa127, started in band 4 at 0.5895 V (tail's final value -10.0 ps, time constant 0.34 us); 68.2 ps from band 5 in the run of ce84c78 |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.453 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.458 ps | slow | met (model estimate, as above) |
 | loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.978 to 1.226 MHz | typical, fast | met (model) |
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.18 dB | fast | met (model) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 51.9 ppm | slow | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 16.2 % | typical | met on the run of 05:56 to 07:10 UTC, from the same start for both; the comparison does not yet tell a wrong loop gain (20.0 and 13.1 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 14.1 % | typical | met in the CI run of 2ffa127, from the same start for both; the comparison does not yet tell a wrong loop gain (17.6 and 11.3 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 45.2 ps, 30.3 ppm | typical | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
@@ -51,7 +51,7 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.208 V | fast | met |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 14.7 ns | slow | met |
 
-The whole transistor loop locks at typical. With the previous core and the 2.35 nH coil, from a -560 ps start (fdiv leading) the error crosses zero after 0.35 us, overshoots to 93.7 ps at 0.60 us and is down to a mean of 25.0 ps and 28.7 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 12.1 ps with a time constant of 0.55 us (loop bench outside signoff, 24 December 2026, 05:56 to 07:10 UTC, 2.255 s a simulated ns with about twelve ngspice runs on the machine). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) in band 4 the error crosses zero after 0.44 us, overshoots to 30.9 ps at 0.62 us and is down to a mean of 7.9 ps and 9.5 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is -10.0 ps with a time constant of 0.34 us (loop bench in the CI run of 2ffa127, 24 December 2026, 15:57 to 17:09 UTC, schematic, 2.266 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
@@ -85,7 +85,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 60 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 24 December 2026 (commit ce84c78) took 87.3 minutes and 288 CPU-minutes and ended SIGNOFF FAIL on the lock at typical (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` whole, and prints `signoff/pending`. The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 24 December 2026 (commit 2ffa127) took 90.7 minutes and 311.5 CPU-minutes and ended SIGNOFF OPEN. Both are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 

@@ -273,3 +273,31 @@ Every other figure but run_seconds and the two opening figures was the same. The
 ### A shorter sweep step, tried and not taken
 
 The sweep's 35 ns steps, with the frequency read over their last 15 ns, were also tried at 20 ns with a 10 ns window (the run of 15:10:10 to 15:19:29 UTC beside the first run above). Each sweep took 210 to 215 s against 316 to 330 s, but figures moved: code4_f_high_ghz from 3.0903 to 3.0945, overlap_min_pct from 50.9 to 50.6 and hold_hot_to_mid_v from -0.330 to -0.347 V. The step from code 3 to code 4 changes all three bank bits, and in the 35 ns sweep the frequency after it still moves 0.6, -0.1 and -0.5 MHz in the 5 ns windows from 20 to 35 ns, so a shorter step reads that point before it has settled. The step stays 35 ns.
+
+## With the loop started in band 4
+
+A clean-clone run of `.ci/run` on 24 December 2026 (commit 2ffa127, started 15:43:27 UTC, beside a copy of the shared folder, with an empty HOME and nothing else running on the machine) took 5440 s (90.7 minutes) of wall time and 311.5 CPU-minutes (`time`: real 90m40s, user 309m1s, sys 2m29s). It ended SIGNOFF OPEN with exit 0. `make test` passed 644 tests with one listed miss in 98 s, the lock check passed, the spec check passed 27 of 31 items in 5062 s with every failed item on the pending list, and the faults check caught 3 of 3 in 275 s.
+
+| part | start (UTC) | end (UTC) | simulator time |
+|---|---|---|---|
+| `make test` | 15:43:27 | 15:45:10 | |
+| vco_tuning, three corners | 15:45:10 | 15:58:20 (slow), 16:01:03 (typical), 16:05:14 (fast) | 1607 to 1672 s a corner (sweeps 397 to 464 s each, lock run 268 to 277 s) |
+| vco_noise, three corners | 15:45:10 | 15:50:17 to 15:50:44 | 307 to 334 s a corner |
+| spur | 15:45:10 (fast 15:50:17) | 15:51:30 to 15:57:30 | |
+| quadrature, 90 samples | 15:50:43 | 15:54:29 | about 10 s a sample |
+| model, three corners | 15:54:21 | 16:07:20 to 16:08:05 | 430 to 447 s a corner in the staircases and noise runs |
+| cycles | 15:54:29 (typical), 16:07:20 (slow, fast) | 16:07:58 to 16:19:24 | 638 to 802 s a corner |
+| settle | 15:58:20 to 16:05:15 | 16:11:26 to 16:17:44 | 325 to 353 s a corner in the settling run |
+| logic, logic_slip | 16:07:58, 16:08:05 | 16:13:43, 16:09:00 | |
+| loop | 15:57:30 | 17:09:31 | 5082 s: start state 4.0 minutes, 200 ns drift run 8.3 minutes at 2.480 s a simulated ns, 1.8 us run 68.0 minutes at 2.266 s a simulated ns and 3.41 iterations a step |
+| faults check | 17:09:32 | 17:14:07 | |
+
+Simulator time is the sum of each bench's ngspice wall times as the bench printed them. Every simulator runs one thread, so it bounds the CPU time of those runs from above.
+
+The loop bench printed phase_error_ps = 7.94 and freq_error_ppm = 9.46 from a -560.0 ps start in band 4 (preset 0.5895 V, +14 ppm in its middle tuning run, -327.7 MHz/V, pump code 5), with a tail whose fitted final value is -10.03 ps and whose time constant is 0.335 us, and step_mismatch_pct = 14.07 (17.64 and 11.29 with the model's pump current at 0.9 and 1.1 times, 15.92 without the drift). The loop got its worker 12.3 minutes into the spec check, when spur at fast ended, as in the earlier runs.
+
+### Against the limits
+
+The run is over both of CI's limits: 90.7 minutes against 85 and 311.5 CPU-minutes against 240. The same benches ran slower than in the run of ce84c78 (87.3 minutes, 288 CPU-minutes): the tuning bench's sweeps took 397 to 464 s against 364 to 419 s, and the loop's 1.8 us run 2.266 against 2.222 s a simulated ns. A 15 ns slice of the loop's deck took 29.0 s of CPU alone on the machine (15:06 UTC) and 31.6 to 38.5 s, 19 % more on average, as one of eight copies side by side (15:25 UTC), so the corner benches beside the loop raise its CPU time by about a fifth while they run. Why the same decks ran slower than on the morning of the same day was not found. The lock run without its opening saved about 150 s of simulator time at each corner (268 to 277 s against 420 to 440 s in the run of ce84c78).
+
+What is left is set by the rows themselves. The loop bench's runs hold about 85 of the 311 minutes, almost all in the 1.8 us run at 50 steps a cycle, which the lock rows and the model comparison need. The tuning bench holds about 82, in three full sweeps at each corner for the band, overlap and temperature-hold rows and the lock run for the supply hold. The model, settle and cycles benches hold about 22, 17 and 36 in simulators at three corners, and the quadrature bench's 90 samples, the noise and spur benches, the logic bench and the faults check the rest. No row, corner or sample was dropped, and benches share no results, so CI's CPU time stays on the pending list as `ci-cpu-time`.

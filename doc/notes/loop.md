@@ -214,9 +214,27 @@ In the drift run vctrl averaged 516.9 mV over the first reference cycle, 0.532 V
 
 The row's 20 % is met at 16.17 %, with 3.8 points of margin. The comparison still does not discriminate, though. The figure falls as the model's pump current rises (29.95, 24.61, 20.00, 16.17, 13.10, 10.66 and 8.73 % at 0.7, 0.8, 0.9, 1.0, 1.1, 1.2 and 1.3 times, up again to 10.59 % at 1.45 times), so the test of discrimination in tests/test_loop_comparison.py stays in as a listed miss (xfail). The transistors close the error faster than the model in the first 30 cycles (about 16 ps a cycle at edges 5 to 10, against 9 ps for the model). The oscillator's gain there is not the cause, because the main run's vctrl and frequency against the drift run's read -317 to -339 MHz/V over edges 1 to 24. The pump is the likely cause, although this has not been checked on the loop run, whose deck saves no pump current. In the cycles run at typical (24 December 06:02 UTC, code 16, about 40 uA) the charge of each pump pulse rang after the start: 57, 92, 109, 82, 36, 12, 7, 20, 40 and 49 fC over the first ten cycles at errors of -1000 to -757 ps, against about 35 uA times the error from cycle 18 on, with less than 1 uA between pulses. Over those ten cycles the pump gave 504 fC, 1.6 times what its settled 35 uA would give (1.4 times at 40 uA), which is about where the comparison reads least (doc/notes/pump.md). The pump-idle drift run can't carry this. The next step is to probe the pump's output in the loop bench and find the ringing's source in the pump, or, failing that, to hand the measured charge to the model as the drift is.
 
+### CI run of 2ffa127
+
+The clean-clone CI run of 2ffa127 (24 December 2026, loop bench 15:57:30 to 17:09:31 UTC, schematic, with the drawable core and the 2.31 nH coil) started from the band 4 preset of 0.5895 V. Its middle tuning run read +14 ppm, the tuning line gave -327.7 MHz/V and pump code 5 (25.56 uA in the model).
+
+| figure | value |
+|---|---|
+| start_phase_error_ps | -560.0 |
+| phase_error_ps (signed) | 7.94 (-7.94) |
+| freq_error_ppm (signed) | 9.46 (+9.46) |
+| phase_error_final_ps, phase_error_tau_us | -10.03, 0.335 |
+| step_mismatch_pct | 14.07 |
+| step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct | 17.64, 11.29 |
+| step_mismatch_no_drift_pct | 15.92 |
+| drift with the pump idle | +16.8 ps at edge 12, +14.0 ps at edge 24 |
+| run time | 68.0 min for the 1.8 us run at 2.266 s a simulated ns, 8.3 min for the drift run |
+
+The error crossed zero at 0.44 us and overshot to +30.9 ps at 0.62 us. Both lock rows are met, with 42 ps and 91 ppm of margin, and the model comparison with 5.9 points. The figure again falls as the model's pump current rises, so the comparison still does not discriminate. doc/img/lock_transient.png is drawn from this run's loop.raw by the bench's plot function.
+
 ## Design failures
 
-The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The 1.8 us run from it has not been made yet.
+The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The CI run of 2ffa127 locked from it at 7.94 ps (CI run of 2ffa127 above).
 
 | failure | cause | fix |
 |---|---|---|
@@ -237,7 +255,7 @@ The first CI run with the drawable core and the 2.31 nH coil started the loop in
 
 ## Open problems
 
-1. The model comparison meets its row at 16.17 % (run of 24 December 2026, 05:56 to 07:10 UTC, code 4 from the tuning line at -336.1 MHz/V), but it does not yet tell a wrong loop gain: it reads 20.00 and 13.10 % with the model's pump current at 0.9 and 1.1 times. The likely cause is the pump's own charge after the start (Model comparison), which the next loop run should probe. The runs of 22 December took the gain from two tuning runs 1.1 mV apart (-362 MHz/V, code 2), so their figures belong to code 2.
+1. The model comparison meets its row at 14.07 % (CI run of 2ffa127, code 5 from the tuning line at -327.7 MHz/V; 16.17 % on the run of 24 December 05:56 UTC with the previous core), but it does not yet tell a wrong loop gain: it reads 17.64 and 11.29 % with the model's pump current at 0.9 and 1.1 times. The likely cause is the pump's own charge after the start (Model comparison), which the next loop run should probe. The runs of 22 December took the gain from two tuning runs 1.1 mV apart (-362 MHz/V, code 2), so their figures belong to code 2.
 2. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
 3. The gain in lock spreads from -221 to -436 MHz/V over the corners (cycles start states), so the pump code runs from 14 at fast down to 0 at slow, where the gain asks for about 2 codes less current than code 0 gives, and the filter resistors' jitter must be closed at each corner's gain.
 4. The bench's 6.7 ps step leaves a residue of 25 to 40 nA on vctrl (see Results on transistors).
