@@ -880,20 +880,20 @@ def main():
         times = lock_times(openings)
         points = LOCK.format(loads=loads, control=control, step=STEP, stop=f"{times['stop']:.6g}", name="lock.txt")
         report(f"lock run{' and opening' if openings else ''} at code {lock_code}, vctrl {lock_control:.3f} V")
-        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply), **lock_sources(supply, openings),
-                            **common, **PLAIN)
+        deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply),
+                            **lock_sources(supply, openings), **common, **PLAIN)
         lock = decks.submit("lock.cir", deck, ["lock.txt"])
 
         # Open the switch again at the fine step
-        openings = []
+        opening_runs = []
         if openings:
             points = OPENING.format(step=OPEN_STEP, stop=f"{OPEN_CLOSED + OPEN_AFTER:.4g}", name="open.txt")
             deck = BENCH.format(points=points, tune=control, **code_voltages(lock_code, supply),
                                 **open_sources(supply), **common, **PLAIN)
-            openings.append(decks.submit("open.cir", deck, ["open.txt"]))
+            opening_runs.append(decks.submit("open.cir", deck, ["open.txt"]))
 
         # Wait for the rest
-        for future in (*sweeps.values(), start, lock, *openings):
+        for future in (*sweeps.values(), start, lock, *opening_runs):
             future.result()
         start_log, lock_log = start.result(), lock.result()
     except BaseException:

@@ -365,7 +365,6 @@ def test_bench_lock_sources_step_in_order():
     assert pwl_level(supply, times["stop"]) == pytest.approx(1.2 - bench.SUPPLY_TEST)
 
 
-
 def test_bench_lock_sources_without_opening():
     bench = bench_module()
     times = bench.lock_times(opening=False)
@@ -379,6 +378,7 @@ def test_bench_lock_sources_without_opening():
     assert pwl_level(supply, times["closed"] - 1e-9) == 1.2
     assert pwl_level(supply, times["supply_low"] - 1e-9) == pytest.approx(1.2 + bench.SUPPLY_TEST)
     assert pwl_level(supply, times["stop"]) == pytest.approx(1.2 - bench.SUPPLY_TEST)
+
 
 def test_bench_reads_input_loads_from_log():
     bench = bench_module()
@@ -456,7 +456,6 @@ def test_bench_lock_figures_known_answers(tmp_path):
     assert series["settle_ppm"][0][1] is None or abs(series["settle_ppm"][0][1]) > 100
 
 
-
 def test_bench_lock_figures_without_opening(tmp_path):
     bench = bench_module()
     times = bench.lock_times(opening=False)
@@ -480,6 +479,7 @@ def test_bench_lock_figures_without_opening(tmp_path):
                comments="")
     figures, _, _ = bench.lock_figures(path, 1.2, opening=False)
     assert figures["supply_pushing_hz_per_v"] != pytest.approx(-60e6, rel=0.1)
+
 
 def test_bench_lock_figures_reject_short_or_garbled_run(tmp_path):
     bench = bench_module()
