@@ -36,13 +36,13 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l14 lab=outn}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
 T {NMOS pair near the vco_lp width, 72 fingers of 2u so each device splits about the centre line; l=0.18u for lower gds; start-up is checked by the derated start run} 0 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CCP model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CCP model=cap_cmim w=25.9e-6 l=25.9e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l17 lab=outp}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l18 lab=gatep}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CCN model=cap_cmim w=51.8e-6 l=51.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CCN model=cap_cmim w=25.9e-6 l=25.9e-6 m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l19 lab=outn}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l20 lab=gaten}
-T {4 pF, the vco_lp coupling scaled with the varactor, about five times its capacitance to keep its span} 400 -290 0 0 0.15 0.15 {}
+T {4 pF, the vco_lp coupling scaled with the varactor, about five times its capacitance to keep its span; four 25.9u squares, the largest the drawing's MIM generator takes} 400 -290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RGP w=1e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l22 lab=gatep}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 900 -370 0 0 {name=l101 lab=bankp0}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=CB0N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -430 0 0 {name=l102 lab=outn}
 C {devices/lab_pin.sym} 1000 -370 0 0 {name=l103 lab=bankn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MS0 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -400 0 0 {name=MS0 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -400 0 0 {name=l104 lab=band0}
 C {devices/lab_pin.sym} 1120 -430 0 1 {name=l105 lab=bankp0}
 C {devices/lab_pin.sym} 1120 -370 0 1 {name=l106 lab=bankn0}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1200 -370 0 0 {name=l109 lab=bankp1}
 C {sg13g2_pr/cap_cmim.sym} 1300 -400 0 0 {name=CB1N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -430 0 0 {name=l110 lab=outn}
 C {devices/lab_pin.sym} 1300 -370 0 0 {name=l111 lab=bankn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MS1 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=MS1 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l112 lab=band1}
 C {devices/lab_pin.sym} 1420 -430 0 1 {name=l113 lab=bankp1}
 C {devices/lab_pin.sym} 1420 -370 0 1 {name=l114 lab=bankn1}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1500 -370 0 0 {name=l117 lab=bankp1}
 C {sg13g2_pr/cap_cmim.sym} 1600 -400 0 0 {name=CB2N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l118 lab=outn}
 C {devices/lab_pin.sym} 1600 -370 0 0 {name=l119 lab=bankn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=MS2 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=MS2 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l120 lab=band1}
 C {devices/lab_pin.sym} 1720 -430 0 1 {name=l121 lab=bankp1}
 C {devices/lab_pin.sym} 1720 -370 0 1 {name=l122 lab=bankn1}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 1800 -370 0 0 {name=l125 lab=bankp2}
 C {sg13g2_pr/cap_cmim.sym} 1900 -400 0 0 {name=CB3N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1900 -430 0 0 {name=l126 lab=outn}
 C {devices/lab_pin.sym} 1900 -370 0 0 {name=l127 lab=bankn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MS3 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=MS3 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 -400 0 0 {name=l128 lab=band2}
 C {devices/lab_pin.sym} 2020 -430 0 1 {name=l129 lab=bankp2}
 C {devices/lab_pin.sym} 2020 -370 0 1 {name=l130 lab=bankn2}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 2100 -370 0 0 {name=l133 lab=bankp2}
 C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=CB4N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -430 0 0 {name=l134 lab=outn}
 C {devices/lab_pin.sym} 2200 -370 0 0 {name=l135 lab=bankn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MS4 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MS4 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -400 0 0 {name=l136 lab=band2}
 C {devices/lab_pin.sym} 2320 -430 0 1 {name=l137 lab=bankp2}
 C {devices/lab_pin.sym} 2320 -370 0 1 {name=l138 lab=bankn2}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 2400 -370 0 0 {name=l141 lab=bankp2}
 C {sg13g2_pr/cap_cmim.sym} 2500 -400 0 0 {name=CB5N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2500 -430 0 0 {name=l142 lab=outn}
 C {devices/lab_pin.sym} 2500 -370 0 0 {name=l143 lab=bankn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -400 0 0 {name=MS5 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -400 0 0 {name=MS5 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l144 lab=band2}
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l145 lab=bankp2}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l146 lab=bankn2}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 2700 -370 0 0 {name=l149 lab=bankp2}
 C {sg13g2_pr/cap_cmim.sym} 2800 -400 0 0 {name=CB6N model=cap_cmim w=8.17e-6 l=8.17e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -430 0 0 {name=l150 lab=outn}
 C {devices/lab_pin.sym} 2800 -370 0 0 {name=l151 lab=bankn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MS6 l=0.13u w=28.6u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -400 0 0 {name=MS6 l=0.13u w=28.56u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2880 -400 0 0 {name=l152 lab=band2}
 C {devices/lab_pin.sym} 2920 -430 0 1 {name=l153 lab=bankp2}
 C {devices/lab_pin.sym} 2920 -370 0 1 {name=l154 lab=bankn2}
@@ -169,17 +169,7 @@ T {one bank unit, 1.5 times the vco_lp LSB (100 fF a side) to hold coverage over
 T {unit switch keeps the vco_lp ratio to its caps (Q 30 at slow); units of a bit share their bias nodes} 900 -470 0 0 0.15 0.15 {}
 T {10 kohm bias holds an off branch at vdd so its junctions stay reverse biased under the swing} 900 60 0 0 0.15 0.15 {}
 T {minimum inverters, the bias nodes only follow the code} 900 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CWP model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l81 lab=outp}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CWN model=cparasitic C=50f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l83 lab=outn}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWV model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l85 lab=vctrl}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CV model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=CV model=cap_cmim w=18.24e-6 l=18.24e-6 m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 2200 -30 0 0 {name=l87 lab=vctrl}
 C {devices/lab_pin.sym} 2200 30 0 0 {name=l88 lab=vss}
-T {1.0 pF returns the varactors' 6 GHz current inside the core; taken from the filter's C3} 2180 60 0 0 0.15 0.15 {}
-T {tank wiring to the coil, bank and both divider taps, at the drawing's budget of 50 fF a node} 1900 60 0 0 0.15 0.15 {}
+T {1.0 pF returns the varactors' 6 GHz current inside the core; taken from the filter's C3; two squares, one each side} 2180 60 0 0 0.15 0.15 {}
