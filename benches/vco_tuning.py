@@ -28,6 +28,10 @@ DRIFT_TEMPS = [25, -40, 125]
 TIMEOUT = 1800
 MIN_SWING = 0.2
 
+# Blocks that the decks instantiate, and where make netlist puts those that $SIGNOFF_NETLIST lacks
+BLOCKS = ("vco_core", "vco_tail", "bias_cgm")
+CELLS = ROOT / "build" / "cells"
+
 # At most this many ngspice runs at once, one thread each, and fewer where the machine's cores are taken
 SLOTS = 4
 
@@ -299,6 +303,31 @@ def corner_temperature(header):
     """The header's .temp, or None where it sets none."""
     match = re.search(r"^\.temp\s+([-+0-9.eE]+)\s*$", Path(header).read_text(), re.MULTILINE)
     return float(match.group(1)) if match else None
+
+
+def missing_blocks(text, blocks=BLOCKS):
+    """Blocks that the netlist text defines no .subckt for."""
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    return [block for block in blocks if block.lower() not in defined]
+
+
+def block_netlists(netlist, blocks=BLOCKS, cells=CELLS):
+    """Schematic netlists of the blocks missing from the corner's netlist, each of which must exist."""
+    paths = [Path(cells) / f"{block}.spice" for block in missing_blocks(Path(netlist).read_text(), blocks)]
+    absent = [str(path) for path in paths if not path.is_file()]
+    if absent:
+        raise BenchError(f"{', '.join(absent)}: no such file (make netlist builds it)")
+    return paths
+
+
+def netlist_with_blocks(folder, netlist, paths):
+    # Point the decks at one file that includes the corner's netlist and the missing blocks
+    if not paths:
+        return netlist
+    combined = Path(folder) / "netlist.spice"
+    combined.write_text("* corner netlist and schematic blocks it lacks\n"
+                        + "".join(f".include {path}\n" for path in [Path(netlist).resolve(), *paths]))
+    return str(combined)
 
 
 def segment_ends(count):
@@ -802,18 +831,89 @@ def temperature_label(temperature):
     return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
 
 
-def main():
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--plot", action="store_true", help="write doc/img/vco_tuning.png")
     parser.add_argument("--no-openings", action="store_true",
                         help="leave out both openings of the settle switch, which no row reads")
-    args = parser.parse_args()
+    parser.add_argument("--bands-only", action="store_true",
+                        help="run only the corner's own tuning sweep and print the band figures")
+    return parser.parse_args(argv)
+
+
+def sweep_deck(name, ends, sources, common, temperature=None):
+    """Tuning sweep over every code and control step, at the header's temperature or the one given."""
+    option = "" if temperature is None else f"option temp={temperature}\n"
+    points = SWEEP.format(temperature=option, step=STEP, stop=f"{ends[-1]:.5g}",
+                          start=f"{FIRST - WINDOW - 1e-9:.5g}", name=name)
+    return BENCH.format(points=points, **sources, **STEADY, **common, **PLAIN)
+
+
+def band_lines(curves):
+    """Printed band figures: each code's edges, each adjacent overlap, coverage and the worst overlap."""
+    try:
+        low, high = tuning.coverage(curves)
+        overlap, worst_pair = tuning.overlap_min_pct(curves)
+        shares = tuning.overlaps(curves)
+        lines = []
+        for code in sorted(curves):
+            code_low, code_high = tuning.band(curves, code)
+            lines += [f"code{code}_f_low_ghz = {code_low / 1e9:.4f}", f"code{code}_f_high_ghz = {code_high / 1e9:.4f}"]
+    except tuning.TuningError as error:
+        raise BenchError(str(error)) from error
+    lines += [f"overlap_code{code}_{code + 1}_pct = {share:.1f}" for code, share in sorted(shares.items())]
+    return lines + [f"f_min_ghz = {low / 1e9:.4f}", f"f_max_ghz = {high / 1e9:.4f}",
+                    f"overlap_min_pct = {overlap:.1f}", f"overlap_min_code = {worst_pair}"]
+
+
+def bands_only(folder, common, supply, plotted):
+    """The corner's own sweep alone, for the drawn core's configuration."""
+    started = time.monotonic()
+    steps, sources = sweep_sources(supply)
+    ends = segment_ends(len(steps))
+    report(f"{common['corner']} corner, bands only, {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient in {folder}")
+
+    decks = Decks(folder, slots=1)
+    try:
+        decks.submit("tuning.cir", sweep_deck("sweep.txt", ends, sources, common), ["sweep.txt"]).result()
+    except BaseException:
+        decks.stop()
+        raise
+    decks.close()
+
+    # Keep the curves
+    curves, _, swings, powers = sweep_tables(folder / "sweep.txt", supply, steps, ends)
+    lines = band_lines(curves)
+    run_seconds = time.monotonic() - started
+    record = {
+        "corner": common["corner"], "supply_v": supply, "step_ends_s": ends, "window_s": WINDOW,
+        "curves_hz": {str(code): curves[code] for code in sorted(curves)},
+        "swing_v": {f"{code}_{control:.2f}": value for (code, control), value in swings.items()},
+        "power_w": {f"{code}_{control:.2f}": value for (code, control), value in powers.items()},
+        "deck_seconds": decks.seconds, "run_seconds": run_seconds,
+    }
+    (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
+    if plotted:
+        plot(curves, common["corner"], ROOT / "doc" / "img" / "vco_tuning.png")
+
+    # Report
+    for line in lines:
+        print(line)
+    print(f"run_seconds = {run_seconds:.0f}")
+    return 0
+
+
+def main():
+    args = parse_arguments()
     openings = not args.no_openings
     corner, header, netlist, supply = corner_settings()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"vco_tuning-{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tuning.json").unlink(missing_ok=True)
+    netlist = netlist_with_blocks(folder, netlist, block_netlists(netlist))
     common = {"corner": corner, "header": header, "netlist": netlist, "root": ROOT}
+    if args.bands_only:
+        return bands_only(folder, common, supply, args.plot)
     started = time.monotonic()
 
     # One sweep at the corner's own temperature, and one at each other drift temperature
@@ -839,12 +939,9 @@ def main():
         # Queue every sweep
         sweeps = {}
         for key, name in sweep_files.items():
-            option = "" if key == "corner" else f"option temp={key}\n"
-            points = SWEEP.format(temperature=option, step=STEP, stop=f"{ends[-1]:.5g}",
-                                  start=f"{FIRST - WINDOW - 1e-9:.5g}", name=name)
             deck_name = "tuning.cir" if key == "corner" else name.replace(".txt", ".cir")
-            sweeps[key] = decks.submit(deck_name, BENCH.format(points=points, **sources, **STEADY, **common, **PLAIN),
-                                       [name])
+            deck = sweep_deck(name, ends, sources, common, None if key == "corner" else key)
+            sweeps[key] = decks.submit(deck_name, deck, [name])
 
         # Start the worst code from a small kick with the tank derated
         startup_log = startup.result()
@@ -864,10 +961,8 @@ def main():
         # Find coverage, overlap and the lock point on the corner's own sweep
         sweeps["corner"].result()
         curves, currents, swings, powers = sweep_tables(folder / "sweep.txt", supply, steps, ends)
+        bands = band_lines(curves)
         try:
-            low, high = tuning.coverage(curves)
-            overlap, worst_pair = tuning.overlap_min_pct(curves)
-            shares = tuning.overlaps(curves)
             lock_code, lock_control, lock_gain = tuning.lock_point(curves, TARGET_HZ)
             mean_gain = tuning.kvco(curves, lock_code)
         except tuning.TuningError as error:
@@ -952,18 +1047,10 @@ def main():
         plot(curves, corner, ROOT / "doc" / "img" / "vco_tuning.png")
 
     # Report
-    for code in sorted(curves):
-        code_low, code_high = tuning.band(curves, code)
-        print(f"code{code}_f_low_ghz = {code_low / 1e9:.4f}")
-        print(f"code{code}_f_high_ghz = {code_high / 1e9:.4f}")
-    for code, share in sorted(shares.items()):
-        print(f"overlap_code{code}_{code + 1}_pct = {share:.1f}")
     lock_swings = [swings[(lock_code, control)] for control in CONTROLS]
     lock_powers = [powers[(lock_code, control)] for control in CONTROLS]
-    print(f"f_min_ghz = {low / 1e9:.4f}")
-    print(f"f_max_ghz = {high / 1e9:.4f}")
-    print(f"overlap_min_pct = {overlap:.1f}")
-    print(f"overlap_min_code = {worst_pair}")
+    for line in bands:
+        print(line)
     print(f"lock_code = {lock_code}")
     print(f"lock_vctrl_v = {lock_control:.3f}")
     print(f"kvco_mhz_per_v = {mean_gain / 1e6:.1f}")

@@ -502,3 +502,85 @@ def test_bench_lock_figures_reject_short_or_garbled_run(tmp_path):
         bench.lock_figures(CASES / "vco_point_garbled.txt", 1.2)
     with pytest.raises(bench.BenchError):
         bench.lock_figures(CASES / "vco_point_missing.txt", 1.2)
+
+
+# Bands-only mode and the blocks the corner's netlist lacks
+
+def test_bench_bands_only_flag():
+    bench = bench_module()
+    assert not bench.parse_arguments([]).bands_only
+    assert bench.parse_arguments(["--bands-only"]).bands_only
+    assert bench.parse_arguments(["--bands-only", "--no-openings"]).no_openings
+    with pytest.raises(SystemExit):
+        bench.parse_arguments(["--band-only"])
+
+
+def test_bench_band_lines_known_answers():
+    bench = bench_module()
+    # Codes 0 and 1 share 20 MHz of a 100 MHz band, codes 1 and 2 share 50 MHz of a 100 MHz band
+    lines = bench.band_lines(table((3.10e9, 3.20e9), (3.02e9, 3.12e9), (2.90e9, 3.07e9)))
+    figures = dict(line.split(" = ") for line in lines)
+    assert figures["f_min_ghz"] == "2.9000"
+    assert figures["f_max_ghz"] == "3.2000"
+    assert figures["overlap_code0_1_pct"] == "20.0"
+    assert figures["overlap_code1_2_pct"] == "50.0"
+    assert figures["overlap_min_pct"] == "20.0"
+    assert figures["overlap_min_code"] == "0"
+    assert figures["code2_f_low_ghz"] == "2.9000"
+    assert lines[-4:] == ["f_min_ghz = 2.9000", "f_max_ghz = 3.2000", "overlap_min_pct = 20.0", "overlap_min_code = 0"]
+
+
+def test_bench_band_lines_worst_pair_in_other_order():
+    bench = bench_module()
+    lines = bench.band_lines(table((3.10e9, 3.20e9), (3.02e9, 3.15e9), (3.05e9, 3.15e9)))
+    assert lines[-2:] == ["overlap_min_pct = 50.0", "overlap_min_code = 0"]
+    lines = bench.band_lines(table((3.10e9, 3.20e9), (3.05e9, 3.15e9), (3.13e9, 3.25e9)))
+    assert lines[-2:] == ["overlap_min_pct = 20.0", "overlap_min_code = 1"]
+
+
+def test_bench_band_lines_garbled_fails():
+    bench = bench_module()
+    with pytest.raises(bench.BenchError):
+        bench.band_lines({0: [(0.3, 3.0e9), (0.8, float("nan"))]})
+    with pytest.raises(bench.BenchError):
+        bench.band_lines({})
+
+
+def test_bench_missing_blocks():
+    bench = bench_module()
+    text = (CASES / "core_only_netlist.spice").read_text()
+    assert bench.missing_blocks(text) == ["vco_tail", "bias_cgm"]
+    assert bench.missing_blocks(text, ["bias_cgm", "vco_core"]) == ["bias_cgm"]
+    assert bench.missing_blocks(".subckt bias_cgm a b\n.ends\n  .subckt vco_tail a\n.ends\n.subckt vco_core a\n") == []
+    assert bench.missing_blocks("") == list(bench.BLOCKS)
+
+
+def test_bench_takes_missing_blocks_from_cells(tmp_path):
+    bench = bench_module()
+    for block in ("vco_tail", "bias_cgm"):
+        (tmp_path / f"{block}.spice").write_text(f".subckt {block} a\n.ends\n")
+    paths = bench.block_netlists(CASES / "core_only_netlist.spice", cells=tmp_path)
+    assert paths == [tmp_path / "vco_tail.spice", tmp_path / "bias_cgm.spice"]
+
+    # A netlist that holds every block needs no cells at all
+    whole = tmp_path / "whole.spice"
+    whole.write_text("".join(f".subckt {block} a\n.ends\n" for block in bench.BLOCKS))
+    assert bench.block_netlists(whole, cells=tmp_path / "absent") == []
+
+
+def test_bench_missing_block_file_fails(tmp_path):
+    bench = bench_module()
+    (tmp_path / "vco_tail.spice").write_text(".subckt vco_tail a\n.ends\n")
+    with pytest.raises(bench.BenchError, match="bias_cgm.spice"):
+        bench.block_netlists(CASES / "core_only_netlist.spice", cells=tmp_path)
+    with pytest.raises(OSError):
+        bench.block_netlists(tmp_path / "no_netlist.spice", cells=tmp_path)
+
+
+def test_bench_includes_netlist_then_blocks(tmp_path):
+    bench = bench_module()
+    netlist = CASES / "core_only_netlist.spice"
+    assert bench.netlist_with_blocks(tmp_path, str(netlist), []) == str(netlist)
+    combined = bench.netlist_with_blocks(tmp_path, str(netlist), [tmp_path / "vco_tail.spice"])
+    includes = [line for line in Path(combined).read_text().splitlines() if line.startswith(".include")]
+    assert includes == [f".include {netlist.resolve()}", f".include {tmp_path / 'vco_tail.spice'}"]
