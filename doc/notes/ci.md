@@ -301,3 +301,7 @@ The loop bench printed phase_error_ps = 7.94 and freq_error_ppm = 9.46 from a -5
 The run is over both of CI's limits: 90.7 minutes against 85 and 311.5 CPU-minutes against 240. The same benches ran slower than in the run of ce84c78 (87.3 minutes, 288 CPU-minutes): the tuning bench's sweeps took 397 to 464 s against 364 to 419 s, and the loop's 1.8 us run 2.266 against 2.222 s a simulated ns. A 15 ns slice of the loop's deck took 29.0 s of CPU alone on the machine (15:06 UTC) and 31.6 to 38.5 s, 19 % more on average, as one of eight copies side by side (15:25 UTC), so the corner benches beside the loop raise its CPU time by about a fifth while they run. Why the same decks ran slower than on the morning of the same day was not found. The lock run without its opening saved about 150 s of simulator time at each corner (268 to 277 s against 420 to 440 s in the run of ce84c78).
 
 What is left is set by the rows themselves. The loop bench's runs hold about 85 of the 311 minutes, almost all in the 1.8 us run at 50 steps a cycle, which the lock rows and the model comparison need. The tuning bench holds about 82, in three full sweeps at each corner for the band, overlap and temperature-hold rows and the lock run for the supply hold. The model, settle and cycles benches hold about 22, 17 and 36 in simulators at three corners, and the quadrature bench's 90 samples, the noise and spur benches, the logic bench and the faults check the rest. No row, corner or sample was dropped, and benches share no results, so CI's CPU time stays on the pending list as `ci-cpu-time`.
+
+## With the drawn core's configuration
+
+`.ci/run` now starts `signoff run signoff/vco_core.toml` in the background at the same moment as the whole design's run. Each writes its own folder (build/signoff/taffrail and build/signoff/vco_core) and its own log under build/ci/, and CI prints both logs and both verdicts once both have ended, then fails if either run failed. The core's run adds the drawn checks and one bands-only sweep at each of three corners. At about 6 minutes a sweep (the typical run on the schematic, 24 December 2026, 20:57 to 21:03 UTC), that is an estimated 20 CPU-minutes more, which puts `ci-cpu-time` further over its limit. The wall time should not grow, because the loop bench sets it. This has not been run in CI. Until `layout/vco_core.tcl` draws the core, the core's drawn checks and its row fail, so the core's run is expected to end SIGNOFF FAIL and CI to fail with it. `signoff run signoff/vco_core.toml --only drawn` (24 December 2026, 21:12 UTC) failed drc, pex and lvs on the missing build/layout/vco_core.gds.

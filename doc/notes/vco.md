@@ -72,6 +72,12 @@ The bench runs its decks side by side as ngspice subprocesses, one thread each a
 
 CI runs the bench with `--no-openings`, which leaves out open.cir and the lock run's 1 us opening, since no row reads either. The lock run then holds settle high throughout, and its supply steps start 50 ns after the tail steps, so the deck is 1530 ns long instead of 2530 ns. The bench then prints no open_step_ppm, open_drift_ppm_per_us, open_step_2ps_ppm or open_drift_2ps_ppm_per_us, and every row's figure is as before (`doc/notes/ci.md`, Openings left out of CI). `make vco-tuning` still runs both openings.
 
+### Bands only
+
+The drawn core's configuration (`signoff/vco_core.toml`) runs the bench as core_tuning with `--bands-only`. That mode runs tuning.cir alone and prints the band figures from it (each code's edges, each adjacent overlap, f_min_ghz, f_max_ghz, overlap_min_pct and overlap_min_code), so it gives no lock, start-up, temperature or supply figure. Its $SIGNOFF_NETLIST holds vco_core alone. For each of vco_core, vco_tail and bias_cgm that the netlist defines no `.subckt` for, the bench includes the schematic netlist from build/cells/ (built by `make netlist`) through a netlist.spice in the run folder, and it stops with an error if such a file is missing. Under the whole design's configuration and `make vco-tuning` the netlist holds every block, so nothing is added.
+
+On the schematic, `signoff sim signoff/vco_core.toml core_tuning --corner typical --schematic` (24 December 2026, 20:57:28 to 21:03:29 UTC, beside two decks of the full bench) printed f_min_ghz 2.8144, f_max_ghz 3.3428 and overlap_min_pct 50.9 at code 0, the same as the full bench at typical in the runs with the 2.31 nH coil (Results). No figure comes from an extracted layout yet, since the core is not drawn.
+
 ### Sweep
 
 One transient visits every code at every control level. vctrl steps up through 0.3, 0.4, 0.5, 0.55, 0.6, 0.7 and 0.8 V on even codes and back down on odd ones, so no step is larger than 0.1 V. Each change has a 1 ns ramp on vctrl or on the inverters' inputs. The first step lasts 300 ns, because the oscillator starts in it, and the others 35 ns. The frequency and the oscillator's supply current are taken over the last 15 ns of each step. With the tail's own reference the start is within 100 ppm after about 150 ns (settle_ns below), so 300 ns leaves a few tens of ppm on the first point. The step was 600 ns while the tail's bias took microseconds to recover, and the shorter step moved f_max_ghz at typical by 0.1 MHz. Within the one transient, a change of code or control level only needs the varactor gates to settle (about 7 ns). A first version that dropped vctrl from 0.8 to 0.3 V at each change of code read the 0.3 V points high.
@@ -504,4 +510,5 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | vco_tuning, fast, first cut | 5 min 17 s |
 | vco_tuning, slow and cold (previous bench version) | 4 min 10 s |
 | vco_tuning, fast and hot at 1.14 V (previous bench version) | 4 min 35 s |
-| tests/test_tuning.py | under 1 s |
+| core_tuning (bands only), typical, beside two other ngspice runs (24 December) | 6 min 1 s |
+| tests/test_tuning.py (24 December) | about 5 s |
