@@ -76,7 +76,7 @@ CI runs the bench with `--no-openings`, which leaves out open.cir and the lock r
 
 The drawn core's configuration (`signoff/vco_core.toml`) runs the bench as core_tuning with `--bands-only`. That mode runs tuning.cir alone and prints the band figures from it (each code's edges, each adjacent overlap, f_min_ghz, f_max_ghz, overlap_min_pct and overlap_min_code), so it gives no lock, start-up, temperature or supply figure. Its $SIGNOFF_NETLIST holds vco_core alone. For each of vco_core, vco_tail and bias_cgm that the netlist defines no `.subckt` for, the bench includes the schematic netlist from build/cells/ (built by `make netlist`) through a netlist.spice in the run folder, and it stops with an error if such a file is missing. Under the whole design's configuration and `make vco-tuning` the netlist holds every block, so nothing is added.
 
-On the schematic, `signoff sim signoff/vco_core.toml core_tuning --corner typical --schematic` (24 December 2026, 20:57:28 to 21:03:29 UTC, beside two decks of the full bench) printed f_min_ghz 2.8144, f_max_ghz 3.3428 and overlap_min_pct 50.9 at code 0, the same as the full bench at typical in the runs with the 2.31 nH coil (Results). No figure comes from an extracted layout yet, since the core is not drawn.
+On the schematic, `signoff sim signoff/vco_core.toml core_tuning --corner typical --schematic` (24 December 2026, 20:57:28 to 21:03:29 UTC, beside two decks of the full bench) printed f_min_ghz 2.8144, f_max_ghz 3.3428 and overlap_min_pct 50.9 at code 0. The full bench at typical on the same schematic (`make vco-tuning CORNER=typical` with TAFFRAIL_CORES=2, 21:00:49 to 21:18:33 UTC) printed the same 25 band lines, and its other figures equal the typical row of the runs with the 2.31 nH coil (Results). No figure comes from an extracted layout yet, since the core is not drawn.
 
 ### Sweep
 
