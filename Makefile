@@ -36,7 +36,9 @@ CORNER ?= typical
 $(BUILD)/header-%.spice: signoff/taffrail.limits.toml scripts/corner_setup.py
 	$(PYTHON) scripts/corner_setup.py $* --out $(BUILD)
 
-$(BUILD)/cells.spice: $(NETLISTS)
+# The drawn core enters as its extracted netlist, as in sign-off
+CORE_NETLIST := $(if $(wildcard layout/vco_core.tcl),$(BUILD)/extracted/vco_core_merged.spice,$(BUILD)/cells/vco_core.spice)
+$(BUILD)/cells.spice: $(filter-out $(BUILD)/cells/vco_core.spice,$(NETLISTS)) $(CORE_NETLIST)
 	@mkdir -p $(BUILD)
 	cat $^ > $@
 

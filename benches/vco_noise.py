@@ -57,8 +57,8 @@ FAILURE = re.compile(r"^(error|.*timestep too small|.*simulation\(s\) aborted|.*
 # Share names of the devices that .noise reports, by cell and instance
 TAIL_GROUPS = {"xm1": "tail", "xmr": "xmr", "xmd": "xmd", "xrf": "xrf", "xmc": "xmc",
                "xmsn": "settle_switch", "xmsp": "settle_switch", "xi": "settle_switch"}
-CORE_GROUPS = [(r"xrg[pn]", "gate_resistors"), (r"xmv\d+", "varactors"), (r"xcc[pn]", "coupling_caps"),
-               (r"xrb\d+[pn]", "bank_resistors"), (r"xms\d+", "bank_switches"), (r"xi\d+", "bank_inverters"),
+CORE_GROUPS = [(r"xrg[pn]", "gate_resistors"), (r"xmv\d+", "varactors"), (r"xcc[pn]\d*", "coupling_caps"),
+               (r"xrb\d+[pn]", "bank_resistors"), (r"xms\d+", "bank_switches"), (r"xi\d+[np]?", "bank_inverters"),
                (r"xcb\d+[pn]", "bank_caps"), (r"xcw\w+", "wire_loads")]
 
 

@@ -386,9 +386,9 @@ foreach side {-1 1} {
 }
 
 # Varactor gates to the coupling caps' bottom plates
-foreach side {-1 1} {
-    set x1 [expr {$side < 0 ? -36.0 : 34.0}]
-    set x2 [expr {$x1 + 2.0}]
+# Two wide straps a side keep the varactor branch's series wiring short
+foreach x1 {-36.0 -26.0 22.0 32.0} {
+    set x2 [expr {$x1 + 4.0}]
     set bus0 [lindex [lindex $varactor_rows 0] 0]
     set bus1 [lindex [lindex $varactor_rows 1] 0]
     rect m4 $x1 [lindex $bus0 0] $x2 68.0
@@ -466,3 +466,7 @@ foreach bit {0 1 2} {
     lassign [lindex $band_x $bit] band_left band_right
     pin band$bit m4 $band_left [expr {$inverter_y + 1.35}] $band_right [expr {$inverter_y + 1.95}]
 }
+
+# Write the layout
+gds write vco_core.gds
+quit -noprompt

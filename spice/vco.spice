@@ -9,5 +9,5 @@
 .subckt vco vdd vss vbn settle vctrl band0 band1 band2 outp outn
 xtail vdd vss vbn settle vtail vco_tail
 xcore vdd vss vtail vctrl band0 band1 band2 outp outn vco_core
-xcoil outp outn vss coil lcoil=2.31n rlead=0.2
+xcoil outp outn vss coil lcoil=2.0n rlead=0.13
 .ends vco
