@@ -41,9 +41,9 @@ STAND_IN = {
 # whole loop settled with a 0.78 us tail and read 68 ps over its last 32 cycles at 1.8 us. At slow and
 # fast it is the preset of the cycles bench's run within its tolerance (-772 and -475 ppm).
 LOCK = {
-    "typical": {"band": 4, "icp": 16, "vctrl": 0.5895},
-    "slow": {"band": 4, "icp": 16, "vctrl": 0.5419},
-    "fast": {"band": 3, "icp": 16, "vctrl": 0.5908},
+    "typical": {"band": 5, "icp": 16, "vctrl": 0.523},
+    "slow": {"band": 5, "icp": 16, "vctrl": 0.457},
+    "fast": {"band": 4, "icp": 16, "vctrl": 0.534},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative

@@ -30,3 +30,8 @@ $(BUILD)/extracted/vco_core_merged.spice: $(BUILD)/layout/vco_core.gds $(BUILD)/
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/vco_core.spice $@ --schematic $(BUILD)/cells/vco_core.spice
 
 setup: $(if $(LAYOUT_SCRIPT),extracted)
+
+# Picture of the drawn core for the notes
+.PHONY: layout-plot
+layout-plot: $(BUILD)/layout/vco_core.gds
+	$(PYTHON) layout/plot.py $< doc/img/vco_core_layout.png

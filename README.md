@@ -85,7 +85,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 60 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). Its drawn checks fail until `layout/vco_core.tcl` draws the core. The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 24 December 2026 (commit 2ffa127) took 90.7 minutes and 311.5 CPU-minutes and ended SIGNOFF OPEN. Both are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 24 December 2026 (commit 2ffa127) took 90.7 minutes and 311.5 CPU-minutes and ended SIGNOFF OPEN. Both are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 
@@ -108,6 +108,8 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make test` | the pytest suite, including the modulator's Icarus bench and its planted faults |
 | `make signoff` | `signoff run signoff/taffrail.toml`, whole |
 | `make layout` | the oscillator core from `layout/vco_core.tcl` in Magic, into `build/layout/vco_core.gds` (`make setup` runs it once the script exists) |
+| `make extracted` | Magic's capacitance-only netlist of the drawn core (`signoff extract`) with its fingers merged and its devices named as in the schematic (`scripts/merge_fingers.py`), into `build/extracted/vco_core_merged.spice`, which both configurations and every bench simulate (`make setup` runs it) |
+| `make layout-plot` | `doc/img/vco_core_layout.png` from the drawn core |
 | `make loop` | the whole transistor loop at typical and `doc/img/lock_transient.png` |
 | `make loop-tune CORNER=...` | the loop bench's start-state search alone (three tuning runs side by side) |
 | `make cycles CORNER=...` | ten reference cycles on transistors, spread on |

@@ -8,7 +8,7 @@ The oscillator is a complementary cross-coupled LC oscillator at 3.0 GHz. An NMO
 
 The coil is the project's differential pi model in spice/coil.spice, because the kit has no inductor model. It stays outside the drawn core (cells/vco_core.sch). The series resistance sets Q = 10 at 3 GHz and 25 C and follows the top metal's temperature coefficient (tc1 = 0.37 %/K, referred to 25 C). Each port has an oxide capacitance of 40 fF into 400 Ohm and 15 fF of substrate. Those branches are estimates, and they bring the whole model's Q at 3 GHz to 9.4 at 25 C, 7.0 at 125 C and 12.3 at -40 C (2.35 nH, ngspice ac).
 
-The coil model also carries the trunk from the core's tank ports to the coil as a lead resistance on each side (rlead). spice/vco.spice sets it to 0.2 Ohm, the drawing's budget for a TopMetal2 trunk at least 10 um wide and at most 150 um long, so every bench that holds the oscillator through spice/vco.spice has it. Each tank node carries about 16 mA circulating, and extraction is capacitance only, so the drawn trunk's resistance must be counted by hand and must stay under that budget. No kit resistor reaches 0.2 Ohm, so the lead is a plain SPICE resistor with the top metal's temperature coefficient, like the coil's own series resistance. Its default of zero keeps the sizing program's coil data as they were.
+The coil model also carries the trunk from the core's tank ports to the coil as a lead resistance on each side (rlead). spice/vco.spice sets it to 0.13 Ohm, the drawn TopMetal2 trunk counted by hand (Layout), under the budget of 0.2 Ohm, so every bench that holds the oscillator through spice/vco.spice has it. Each tank node carries about 16 mA circulating, and extraction is capacitance only, so the drawn trunk's resistance must be counted by hand. No kit resistor reaches 0.2 Ohm, so the lead is a plain SPICE resistor with the top metal's temperature coefficient, like the coil's own series resistance. Its default of zero keeps the sizing program's coil data as they were.
 
 ## Ports
 
@@ -46,12 +46,12 @@ The sizes start from the linear program's report in doc/notes/vco_sizing.md (run
 | tail | 440u / 1u, 44 fingers (2.2 mA) | 3.04 mA | at 3.04 mA the swing neared 2 V, and the pairs' capacitance in deep triode put the fast corner lowest, with 16 % overlap |
 | tail reference | 160u / 1u diode, 800 uA | none | 1/gm of about 0.23 kOhm drives the 200 pF gate cap with a time constant of about 70 ns while settle is high |
 | tail gate filter | 150 kOhm rppd, 32000u / 2u thick-oxide PMOS in 1600 fingers | none | corner near 5 kHz; half the tunnelling offset of the first filter, and short fingers for little induced gate noise |
-| coil | 2.35 nH | 2.8 nH | the pairs' large-signal capacitance is about 20 % above the program's small-signal figure, and 2.8 nH ran at 2.66 to 2.97 GHz |
 | varactor, each | 216u / 0.3u, 108 fingers | 92.1u | the program's width gave 70 MHz bands (Kvco near 140 MHz/V); even finger count |
-| coupling cap, each | 51.8 um square (4.0 pF) | 1.92 pF | kept near five times the varactor |
+| coupling cap, each | four 25.9 um squares (4.0 pF) | 1.92 pF | kept near five times the varactor; 30 um is the largest square that Magic's generator draws |
 | bank unit cap, each side | 8.17 um square (100 fF), 1, 2 and 4 units a bit | 6.67 um | widens coverage for the corner spread |
-| bank unit switch | 28.6u / 0.13u, 14 fingers, 1, 2 and 4 units a bit | 19.0u | same ratio to the cap as the program's |
-| tank wiring, each node | 50 fF | none | the drawing's budget for added wiring |
+| bank unit switch | 28.56u / 0.13u, 14 fingers of 2.04u, 1, 2 and 4 units a bit | 19.0u | same ratio to the cap as the program's |
+| vctrl cap | two 18.24 um squares (1.0 pF), one a side | none | returns the varactors' 6 GHz current inside the core |
+| coil | 2.0 nH | 2.8 nH | the pairs' large-signal capacitance is about 20 % above the program's small-signal figure (2.8 nH ran at 2.66 to 2.97 GHz), and the drawn core's wiring lowered every band 5 to 9 % at 2.31 nH (Layout) |
 
 ## Tuning bench
 
