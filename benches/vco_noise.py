@@ -107,7 +107,8 @@ def instances(lines, cell_name):
     found = []
     for line in lines:
         words = line.split()
-        if not words[0].lower().startswith("x"):
+        # Extracted cores add plain capacitors and the floating nets' resistors
+        if words[0][0].lower() not in "xcr":
             raise BenchError(f"{cell_name} holds an element this bench does not flatten: {line}")
         plain = [index for index, word in enumerate(words) if "=" not in word]
         found.append((words[0].lower(), [node.lower() for node in words[1:plain[-1]]], words[plain[-1]],

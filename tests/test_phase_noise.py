@@ -418,3 +418,13 @@ def test_garbled_waves_fail(tmp_path):
     path.write_text("time diff_ref\n0 garbled\n")
     with pytest.raises(bench.BenchError):
         bench.read_waves(path, 1, 0.0)
+
+
+def test_extracted_core_keeps_its_capacitors_and_refuses_other_elements():
+    bench = noise_bench()
+    lines = ["XMN1 outp outn 0 0 sg13_lv_nmos w=144u ng=72", "Cm3 outp outn 2.1e-13", "Rfloat0 net_1 0 1e15"]
+    found = bench.instances(lines, "vco_core")
+    assert found[1] == ("cm3", ["outp", "outn"], "2.1e-13", [])
+    assert found[2][1] == ["net_1", "0"]
+    with pytest.raises(bench.BenchError):
+        bench.instances(["Lstray outp outn 1n"], "vco_core")

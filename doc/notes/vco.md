@@ -53,6 +53,42 @@ The sizes start from the linear program's report in doc/notes/vco_sizing.md (run
 | vctrl cap | two 18.24 um squares (1.0 pF), one a side | none | returns the varactors' 6 GHz current inside the core |
 | coil | 2.0 nH | 2.8 nH | the pairs' large-signal capacitance is about 20 % above the program's small-signal figure (2.8 nH ran at 2.66 to 2.97 GHz), and the drawn core's wiring lowered every band 5 to 9 % at 2.31 nH (Layout) |
 
+## Layout
+
+layout/vco_core.tcl draws the core in Magic from the kit's device generators and places every wire by coordinates (`make layout`, then `make extracted`). The cell is 152.8 um by 172.0 um (26274 um2 in signoff's figure) and is mirrored about its vertical centre line, outp on the left and outn on the right.
+
+![drawn core](../img/vco_core_layout.png)
+
+From the bottom up:
+
+| rows | contents |
+|---|---|
+| NMOS pair | one row of four 36-finger units in the order MN1, MN2, MN2, MN1, so each device's centroid is on the centre line; a substrate tap strip under the row |
+| PMOS pair | two rows of four 37-finger units in the same order, in one n-well on vtail with a well tap strip under each row |
+| varactors | two rows of 54-finger halves, MV1 on the left and MV2 on the right, in one n-well on vctrl |
+| caps | the coupling caps as 2 by 2 squares of 25.9 um on each side, the bank in the middle column, the vctrl caps and gate resistors beside the varactors |
+| bank bias | six 10 kOhm rppd resistors above the bank and the three code inverters, drawn from kit devices |
+
+Each pair unit has its sources on one Metal3 rail over the lower half of its fingers and its drains on a Metal3 rail over the upper half, with the gates joined below the device. The drains rise on Metal4 to two Metal5 buses above the row, one a tank node, and the gates drop to two Metal3 buses below it. Every bus meets its tank trunk through a stack of vias at the trunk. The trunks are TopMetal2, 11.5 um wide and 140.6 um long from the coil's ports at the top to the lowest bus, and the coupling caps' top plates join them through TopMetal2 strips, each under 30 um wide so that no slits are needed. The bank caps lie under the trunks and reach them through TopVia2. A bank unit's switch sits on the centre line between its two caps, and each bit's two inner nodes run on their own Metal4 line, so the 1, 2 and 4 units of a bit share them as in the schematic.
+
+Extraction is capacitance only, so the trunk's resistance is counted by hand. The farthest tap, the NMOS row's lower gate bus, is 139 um of 11.5 um TopMetal2 from the port, 12.1 squares at 11 mOhm/sq, or 0.13 Ohm a side, which spice/vco.spice carries as rlead (the budget was 0.2 Ohm). Most of the circulating current flows to the caps, which sit within 74 um of the ports. The Metal3 and Metal5 buses between a trunk and the far end of a row are not in any bench (signoff/pending, core-branch-resistance).
+
+Magic writes one instance a finger, 760 in all. `scripts/merge_fingers.py` merges the fingers of each device into one instance with ng fingers and the summed junction areas, sums the parasitic capacitors between each pair of nets, and names each device after its schematic device (the benches probe XMN1 and XMP1 and group the noise by name). signoff checks the merged netlist against the schematic and against Magic's capacitance. With the fingers apart the bands-only sweep ran more than 2.5 times as long (stopped after 20 CPU minutes, against 321 s merged, typical, 24 December 2026 21:33 to 21:54 UTC).
+
+### Extracted capacitance
+
+The extracted netlist (`make extracted`, 24 December 2026) carries 1235 fF of wiring capacitance in all. Each tank node carries about 500 fF, against the 50 fF a node that the schematic estimated:
+
+| between | fF |
+|---|---|
+| outp and outn | 217.6 |
+| outp and vtail | 146.6 (outn 149.2) |
+| outp and vss | 111.6 (outn 109.5) |
+| gatep and vctrl, gatep and vss | 56.9, 44.6 (gaten the same) |
+| vctrl and vss | 7.4 |
+
+Most of it is the finger wiring of the pairs, whose gates carry one tank node and drains the other, 440 fingers in all. The kit's MOS models add their own estimate of that fringe capacitance while pre_layout is 1, as in the schematic, and drop it in the extracted netlist, where pre_layout is 0, so the net change is smaller than the table.
+
 ## Tuning bench
 
 You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to redraw doc/img/vco_tuning.png), or all three corners in turn with `make vco-tuning-corners`. `make test-tuning` runs the tests of taffrail/tuning.py and of the bench's own timing and parsing (tests/test_tuning.py and tests/test_tuning_hold.py).
@@ -494,6 +530,11 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | about 10 mV at 6 GHz on vctrl | the varactors' current at twice the oscillation frequency returned through the control route | 1.0 pF local cap in vco_core, taken from C3 |
 | the core could not be drawn symmetric, and the bank's binary ratio depended on its wiring | the pairs had 73 and 147 fingers and the varactors 107, and the bank bits were three different squares with switches of 14, 29 and 57 fingers of unequal width | 72, 148 and 108 fingers of 2 um, and a bank of one unit cap pair and one unit switch repeated 1, 2 and 4 times |
 | the loop's first tuning run read vctrl 60 mV below its preset | the new local cap's inner node was not preset and took its charge from vctrl | the loop bench presets it with the filter |
+| first drawing: 656 Metal2 area and 428 Metal1 spacing errors | the generator's default contacts on both ends of each gate put small pads 0.13 um apart at the devices' tops | gate contacts at the bottom only (topc 0), joined by a Metal1 bar and a Metal2 plate |
+| TopVia1 enclosure, TopMetal2 width and TopMetal1 spacing errors | a via box gives TopMetal1 only 0.1 um around a TopVia1; one TopMetal2 plate over the 54 um coupling caps; the caps' top plates 1.6 um apart | TopMetal1 grown by 0.35 um at each stack; TopMetal2 strips of 25 um; caps 0.2 um further apart, with their Metal5 bottom plates joined |
+| LVS saw no rppd and one vctrl cap on its own | Magic writes rppd without its EXTBlock layer, and the right vctrl cap's Metal3 stub stopped 0.36 um short of the varactor rail | layout/extblock.py adds EXTBlock over each rppd body; the stub reaches the rail |
+| the tuning bench failed at start-up on the extracted core, and the sweep ran more than 2.5 times as long | Magic names and writes every finger as its own device, and the bench probes XMN1 and XMP1 | scripts/merge_fingers.py merges the fingers and takes the schematic's names |
+| every band fell 5 to 9 % after extraction (typical 2.674 to 3.048 GHz against 2.814 to 3.343 GHz on the schematic, 2.31 nH) | about 500 fF of wiring on each tank node, 218 fF of it between them in the pairs' fingers, against the 50 fF that the schematic estimated | coil 2.0 nH, bands 2.881 to 3.284 GHz at typical |
 
 ## Run times
 
