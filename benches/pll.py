@@ -36,14 +36,13 @@ STAND_IN = {
 }
 
 # Lock state of each corner: a bank code, a pump code and a first guess of the filter's preset level. At
-# typical the loop starts in band 4 at the preset whose tuning run read +21 ppm in the start-state search of
-# 24 December 2026 (-314.8 MHz/V). Started in band 5 at 0.4386 V, where the calibration puts it, the
-# whole loop settled with a 0.78 us tail and read 68 ps over its last 32 cycles at 1.8 us. At slow and
-# fast it is the preset of the cycles bench's run within its tolerance (-772 and -475 ppm).
+# typical it is the start-state search's preset on the extracted core with the 2.0 nH coil (band 5,
+# 0.5515 V, -294.9 MHz/V, 24 December 2026). At slow and fast it is the tuning bench's lock point on
+# the same core plus the 41.5 mV by which the typical preset sits above its own lock point.
 LOCK = {
-    "typical": {"band": 5, "icp": 16, "vctrl": 0.523},
-    "slow": {"band": 5, "icp": 16, "vctrl": 0.457},
-    "fast": {"band": 4, "icp": 16, "vctrl": 0.534},
+    "typical": {"band": 5, "icp": 16, "vctrl": 0.5515},
+    "slow": {"band": 5, "icp": 16, "vctrl": 0.4795},
+    "fast": {"band": 4, "icp": 16, "vctrl": 0.5575},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative
