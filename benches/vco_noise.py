@@ -18,7 +18,7 @@ from taffrail import phase_noise, tuning  # noqa: E402
 
 TARGET_HZ = 3.0e9
 NOMINAL_PERIOD = 1 / TARGET_HZ
-GUESSES = {"typical": (4, 0.53), "slow": (4, 0.51), "fast": (3, 0.49)}
+GUESSES = {"typical": (5, 0.51), "slow": (5, 0.44), "fast": (4, 0.52)}
 CODES = range(8)
 CONTROL_RANGE = (0.3, 0.8)
 SEARCH_SPREAD = 0.03

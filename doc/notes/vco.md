@@ -89,6 +89,23 @@ The extracted netlist (`make extracted`, 24 December 2026) carries 1235 fF of wi
 
 Most of it is the finger wiring of the pairs, whose gates carry one tank node and drains the other, 440 fingers in all. The kit's MOS models add their own estimate of that fringe capacitance while pre_layout is 1, as in the schematic, and drop it in the extracted netlist, where pre_layout is 0, so the net change is smaller than the table.
 
+### Frequency shift
+
+Each band's edges (GHz at vctrl 0.8 and 0.3 V) with the 2.0 nH coil, on the schematic without its old wiring estimates (`signoff sim signoff/vco_core.toml core_tuning --schematic`, 24 December 2026, 22:14 to 22:21 UTC) and on the extracted core (tuning bench under `signoff sim signoff/taffrail.toml vco_tuning`, 21:58 to 22:11 UTC). The shift is that of the lower and upper edge. The fixed capacitance weighs most in the top bands, so they move most.
+
+| code | typical, schematic | typical, extracted | shift | slow, schematic | slow, extracted | shift | fast, schematic | fast, extracted | shift |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 3.506 to 3.660 | 3.164 to 3.284 | -9.8, -10.3 % | 3.518 to 3.715 | 3.171 to 3.312 | -9.9, -10.8 % | 3.429 to 3.529 | 3.107 to 3.197 | -9.4, -9.4 % |
+| 1 | 3.430 to 3.578 | 3.115 to 3.232 | -9.2, -9.7 % | 3.433 to 3.622 | 3.114 to 3.251 | -9.3, -10.2 % | 3.363 to 3.461 | 3.065 to 3.153 | -8.9, -8.9 % |
+| 2 | 3.360 to 3.505 | 3.069 to 3.184 | -8.6, -9.1 % | 3.354 to 3.537 | 3.062 to 3.195 | -8.7, -9.7 % | 3.303 to 3.400 | 3.026 to 3.113 | -8.4, -8.4 % |
+| 3 | 3.293 to 3.433 | 3.030 to 3.142 | -8.0, -8.5 % | 3.280 to 3.456 | 3.017 to 3.147 | -8.0, -8.9 % | 3.245 to 3.339 | 2.992 to 3.078 | -7.8, -7.8 % |
+| 4 | 3.232 to 3.371 | 2.989 to 3.101 | -7.5, -8.0 % | 3.211 to 3.383 | 2.970 to 3.098 | -7.5, -8.4 % | 3.193 to 3.288 | 2.959 to 3.044 | -7.3, -7.4 % |
+| 5 | 3.173 to 3.307 | 2.950 to 3.058 | -7.0, -7.5 % | 3.146 to 3.310 | 2.925 to 3.049 | -7.0, -7.9 % | 3.140 to 3.233 | 2.924 to 3.008 | -6.9, -7.0 % |
+| 6 | 3.118 to 3.249 | 2.913 to 3.020 | -6.5, -7.0 % | 3.084 to 3.244 | 2.884 to 3.004 | -6.5, -7.4 % | 3.092 to 3.184 | 2.893 to 2.976 | -6.4, -6.5 % |
+| 7 | 3.065 to 3.192 | 2.881 to 2.986 | -6.0, -6.5 % | 3.027 to 3.181 | 2.848 to 2.965 | -5.9, -6.8 % | 3.045 to 3.134 | 2.865 to 2.946 | -5.9, -6.0 % |
+
+At 2.31 nH the same extraction took typical from 2.814 to 3.343 GHz on the schematic with its estimates to 2.674 to 3.048 GHz (bands only, 21:48 to 21:54 UTC), and the highest band missed 3.07 GHz, so the coil went to 2.0 nH. Its series resistance follows the inductance at Q = 10.
+
 ## Tuning bench
 
 You run the bench with `make vco-tuning CORNER=typical|slow|fast` (add PLOT=1 to redraw doc/img/vco_tuning.png), or all three corners in turn with `make vco-tuning-corners`. `make test-tuning` runs the tests of taffrail/tuning.py and of the bench's own timing and parsing (tests/test_tuning.py and tests/test_tuning_hold.py).
