@@ -31,9 +31,9 @@ MASH_SEED = 11
 STEP = 20e-12
 TIMEOUT = 1200
 
-# Lock code and first guess at its vctrl, as this bench found them with the top level's tank wires.
+# Lock code and first guess at its vctrl, from the tuning bench on the extracted core.
 # A wrong guess costs one more pair of transients.
-LOCK_GUESS = {"typical": (4, 0.51), "slow": (4, 0.49), "fast": (3, 0.445)}
+LOCK_GUESS = {"typical": (5, 0.51), "slow": (5, 0.44), "fast": (4, 0.52)}
 GAIN_SPAN = 0.02
 GAIN_STEP = 6e-12
 GAIN_STOP = 120e-9
