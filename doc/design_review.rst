@@ -384,7 +384,8 @@ it exists.
      - Pairs of 72 and 148 fingers, varactors of 108, and a bank of one 8.17 um cap_cmim pair and one
        14-finger switch repeated 1, 2 and 4 times. Band, phase-noise, supply-hold and derated-start
        rows stay met at every corner (``doc/notes/vco.md``, Results).
-     - ``vco_tuning`` and ``vco_noise`` at every corner; LVS of the drawn core (not built yet).
+     - ``vco_tuning`` and ``vco_noise`` at every corner; LVS of the drawn core (``signoff/vco_core.toml``,
+       clean, with the layout fault ``tests/faults/layout_bank_cap_open.patch`` caught).
    * - R48
      - 0.5 Ohm of tank trunk a side takes the tank's Q from 9.4 to about 7.8, which a
        capacitance-only extraction cannot see, and the drawing adds more than the schematic's 30 fF.
@@ -393,8 +394,13 @@ it exists.
        a side between the core's tank ports and the coil model, in spice/vco.spice for every bench.
        The extra capacitance moved the slow corner's lock point onto the varactors' steepest slope
        (-471 MHz/V) and spread-off jitter to 1.52 ps, so the coil went from 2.35 to 2.31 nH.
-     - ``vco_noise`` and ``vco_tuning`` at every corner; the drawn core's counted trunk resistance
-       (not built yet).
+       The drawn core (``layout/vco_core.tcl``) has TopMetal2 trunks 11.5 um wide and 140.6 um long,
+       0.13 Ohm a side counted by hand and carried as rlead, but about 500 fF of extracted wiring on
+       each tank node, most of it in the pairs' fingers. Every band fell 6 to 10 %, so the coil went
+       to 2.0 nH. The Metal3 and Metal5 buses between the trunks and the rows' ends are not simulated
+       (``signoff/pending``, core-branch-resistance).
+     - ``vco_noise`` and ``vco_tuning`` at every corner on the extracted core; the counted trunk
+       resistance (``doc/notes/vco.md``, Layout).
    * - R49
      - The varactors' gate resistors (1.5 kOhm) make 11.6 % of the phase noise at typical and 25.6 %
        at slow.
