@@ -287,6 +287,20 @@ The previous version's runs shared the machine with four to six other ngspice ru
 
 ## Results
 
+### Drawn core
+
+The extracted core (layout/vco_core.tcl, `make extracted`) with the 2.0 nH coil and its 0.13 Ohm leads, from benches/vco_tuning.py with `--no-openings` under `signoff sim signoff/taffrail.toml vco_tuning --corner typical,slow,fast` on 24 December 2026, 21:58 to 22:11 UTC, the three corners side by side. The tail and bias are schematics.
+
+| corner | f_min_ghz | f_max_ghz | overlap_min_pct | lock_code, lock_vctrl_v | kvco_lock_mhz_per_v | swing_v | power_mw | settle_ns | startup_derated_ns | drift_mhz (cold, hot) | hold_margin_v | supply_hold_v | vctrl_2f_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 2.8813 | 3.2844 | 57.7 | 5, 0.510 | -292.2 | 1.323 | 3.50 | 82 | 2.6 | +26.6, -64.4 | -0.271 | 0.202 | 7.73 |
+| slow | 2.8476 | 3.3123 | 58.9 | 5, 0.438 | -366.5 | 1.144 | 3.54 | 63 | 12.8 | +27.1, -64.3 | +0.013 | 0.136 | 6.92 |
+| fast | 2.8653 | 3.1970 | 51.7 | 4, 0.516 | -223.7 | 1.447 | 3.76 | 60 | 1.8 | +29.3, -66.4 | -0.500 | 0.196 | 6.74 |
+
+Every band row holds at every corner after extraction: the lowest band at typical keeps 49 MHz below 2.93 GHz and the highest band at fast 127 MHz above 3.07 GHz, against 116 and 155 MHz on the schematic with the 2.31 nH coil. The smaller coil gives the same relative range from more fixed capacitance, so the gain at lock fell by a sixth to a third. The temperature hold stays missed at typical and fast and meets at slow. The drawn core's own configuration prints overlap_min_pct on the bands-only sweep at each corner (core_band_overlap, at least 30 %).
+
+### Schematic
+
 Schematic with estimated wire loads at the drawing's budgets (50 fF of wiring on each tank node and a 0.2 Ohm lead on each side of the coil), from benches/vco_tuning.py at each corner on 24 December 2026 (typical 05:54 to 06:11 UTC, slow 06:06 to 06:25 UTC, fast 06:25 to 06:43 UTC). The slow run started before the typical run ended, and every run shared three simulators with the noise, spur and settle benches, beside other work on the machine. The core has 72 and 148 pair fingers, 108 varactor fingers and the unit bank.
 
 | corner | f_min_ghz | f_max_ghz | overlap_min_pct | lock_code, lock_vctrl_v | kvco_lock_mhz_per_v | swing_v | power_mw | settle_ns | startup_derated_ns | drift_mhz (cold, hot) | hold_margin_v | supply_hold_v | vctrl_2f_mv |
