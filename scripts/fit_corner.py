@@ -98,7 +98,7 @@ def build(name, record, run, command):
         f"Tuning curves, control input ({load['farad'] * 1e12:.3f} pF behind {load['ohm']:.0f} Ohm at the lock point) "
         f"and the settle switch's opening at a 2 ps step ({step_ppm:+.1f} ppm after 100 ns, {drift_ppm_per_s / 1e6:+.1f} ppm/us, "
         f"extrapolated over {SETTLE_OPEN_TAU_S * 1e6:.0f} us to {open_ppm:+.0f} ppm) from benches/vco_tuning.py, "
-        f"{run}, on the schematic. Pump table geometric through codes 0, 16 and 31 and its mismatch from "
+        f"{run}. Pump table geometric through codes 0, 16 and 31 and its mismatch from "
         f"doc/notes/pump.md ({figures} corner"
         + (f", code 16 at {conditions['temp']} C" if figures == "typical" and conditions["temp"] != 25 else "")
         + f"); detector reset pulse from doc/notes/detector.md ({figures}); filter from doc/notes/pump.md at typical, "

@@ -22,9 +22,9 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.814 GHz | typical | met |
-| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.225 GHz | fast | met |
-| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 38.3 % | fast | met |
+| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (extracted core) |
+| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (extracted core) |
+| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (extracted core) |
 | phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -111.2 dBc/Hz | fast | met (estimate) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -111.6 dBc | slow | met (estimate; CI run of 2ffa127) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -105.3 dBc | fast | met (estimate, same run) |
@@ -47,9 +47,9 @@ The project adds three rows of its own on the tuning bench, at every corner:
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | typical, fast | missed, pending after three attempts (slow -0.162; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
-| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.208 V | fast | met |
-| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 14.7 ns | slow | met |
+| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (extracted core: typical -0.271, slow +0.013; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
+| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
+| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
 
 The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) in band 4 the error crosses zero after 0.44 us, overshoots to 30.9 ps at 0.62 us and is down to a mean of 7.9 ps and 9.5 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is -10.0 ps with a time constant of 0.34 us (loop bench in the CI run of 2ffa127, 24 December 2026, 15:57 to 17:09 UTC, schematic, 2.266 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
