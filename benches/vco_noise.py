@@ -143,7 +143,9 @@ class Oscillator:
         self.gates = [nodes[1] for _, nodes, _, params in self.core if "rfmode=1" in params]
         self.banks = {}
         for _, nodes, cell, _ in self.core:
-            bit = re.fullmatch(r"band(\d)", nodes[1]) if "mos" in cell and len(nodes) == 4 else None
+            # Bank switches only; an extracted core's code inverters share the band gates
+            switch = "mos" in cell and len(nodes) == 4 and not {nodes[0], nodes[2]} & {"vdd", "vss"}
+            bit = re.fullmatch(r"band(\d)", nodes[1]) if switch else None
             if bit:
                 self.banks[int(bit.group(1))] = [nodes[0], nodes[2]]
         if len(self.pairs) != 4 or len(self.gates) != 2 or sorted(self.banks) != [0, 1, 2]:

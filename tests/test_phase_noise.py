@@ -428,3 +428,21 @@ def test_extracted_core_keeps_its_capacitors_and_refuses_other_elements():
     assert found[2][1] == ["net_1", "0"]
     with pytest.raises(bench.BenchError):
         bench.instances(["Lstray outp outn 1n"], "vco_core")
+
+
+def test_extracted_code_inverters_are_not_bank_switches(tmp_path):
+    bench = noise_bench()
+    core = [".subckt vco_core vdd vss vtail vctrl band0 band1 band2 outp outn"]
+    core += ["XMN1 outp outn vss vss sg13_lv_nmos w=1u", "XMN2 outn outp vss vss sg13_lv_nmos w=1u",
+             "XMP1 outp outn vtail vtail sg13_lv_pmos w=1u", "XMP2 outn outp vtail vtail sg13_lv_pmos w=1u",
+             "XMV1 vctrl gatep vctrl vctrl sg13_lv_pmos w=1u rfmode=1",
+             "XMV2 vctrl gaten vctrl vctrl sg13_lv_pmos w=1u rfmode=1"]
+    for bit in range(3):
+        core += [f"XMS{bit} bankn{bit} band{bit} bankp{bit} vss sg13_lv_nmos w=1u",
+                 f"XI{bit}N bandb{bit} band{bit} vss vss sg13_lv_nmos w=1u",
+                 f"XI{bit}P bandb{bit} band{bit} vdd vdd sg13_lv_pmos w=1u"]
+    core += [".ends", ".subckt vco_tail vdd vss vbn settle vtail", "XM1 vtail vbn vdd vdd sg13_lv_pmos w=1u", ".ends"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join(core) + "\n")
+    oscillator = bench.Oscillator(netlist)
+    assert oscillator.banks == {0: ["bankn0", "bankp0"], 1: ["bankn1", "bankp1"], 2: ["bankn2", "bankp2"]}
