@@ -32,15 +32,15 @@ Each fit in taffrail/model/fits/ is a generated file. scripts/fit_corner.py writ
 
 vco_tuning.py takes its temperature from the header's .temp and does not read SIGNOFF_TEMP. The cold and hot runs therefore used copies of build/header-typical.spice with `.temp -40` and `.temp 125`.
 
-| fit | process, supply, temperature | tuning run (schematic) | lock code, vctrl | gain at lock | control input | opening drift, settle_open_ppm |
+| fit | process, supply, temperature | tuning run (extracted core) | tuning bench's lock code, vctrl | its gain at lock | control input | opening drift, settle_open_ppm |
 |---|---|---|---|---|---|---|
-| typical | tt, 1.2 V, 25 C | 24 December 2026 07:52 to 08:13 UTC | 5, 0.418 V | -316.4 MHz/V | 2.734 pF, 313 Ohm | 2.0 ppm/us, +63 ppm |
-| slow | ss, 1.14 V, 125 C, passives wcs | 24 December 2026 07:52 to 08:04 UTC | 4, 0.522 V | -449.7 MHz/V | 2.676 pF, 288 Ohm | 0.6 ppm/us, +18 ppm |
-| fast | ff, 1.26 V, -40 C, passives bcs | 24 December 2026 07:52 to 08:09 UTC | 3, 0.572 V | -281.0 MHz/V | 2.748 pF, 335 Ohm | -44.1 ppm/us, -1410 ppm |
-| typical_cold | tt, 1.2 V, -40 C | 24 December 2026 07:52 to 08:13 UTC | 5, 0.527 V | -387.7 MHz/V | 2.688 pF, 298 Ohm | 3.0 ppm/us, +97 ppm |
-| typical_hot | tt, 1.2 V, 125 C | 24 December 2026 07:52 to 08:10 UTC | 3, 0.472 V | -348.7 MHz/V | 2.612 pF, 301 Ohm | 3.5 ppm/us, +111 ppm |
+| typical | tt, 1.2 V, 25 C | 24 December 2026 22:23 to 22:56 UTC | 5, 0.510 V | -292.2 MHz/V | 2.439 pF, 270 Ohm | 1.0 ppm/us, +32 ppm |
+| slow | ss, 1.14 V, 125 C, passives wcs | 24 December 2026 22:23 to 22:51 UTC | 5, 0.438 V | -366.5 MHz/V | 2.346 pF, 235 Ohm | 0.9 ppm/us, +28 ppm |
+| fast | ff, 1.26 V, -40 C, passives bcs | 24 December 2026 22:23 to 22:55 UTC | 4, 0.516 V | -223.7 MHz/V | 2.457 pF, 297 Ohm | 7.3 ppm/us, +232 ppm |
+| typical_cold | tt, 1.2 V, -40 C | 24 December 2026 22:23 to 22:56 UTC | 6, 0.470 V | -287.8 MHz/V | 2.340 pF, 249 Ohm | 0.2 ppm/us, +6 ppm |
+| typical_hot | tt, 1.2 V, 125 C | 24 December 2026 22:23 to 22:51 UTC | 4, 0.423 V | -290.4 MHz/V | 2.338 pF, 259 Ohm | 3.4 ppm/us, +108 ppm |
 
-Every run is of the drawable oscillator core with its 0.2 Ohm coil lead and the 2.31 nH coil (doc/notes/vco.md, Coil at 2.31 nH), on the schematic, and each ran beside the other four. The lock code and vctrl are the calibration's choice on the fit, so at typical the fit locks in band 5 where the tuning bench's own lock run reads band 4. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
+Every run is of the drawn oscillator core as extracted (`make extracted`) with the 2.0 nH coil and its 0.13 Ohm leads, the tail and bias as schematics (doc/notes/vco.md, Layout), and the five ran side by side with the full tuning bench (`benches/vco_tuning.py` with both openings, three ngspice each at most) beside other simulations on the machine. The lock code and vctrl in the table are the tuning bench's own lock run; the calibration chooses on the fit itself. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
 
 | key | value | from |
 |---|---|---|
