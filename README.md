@@ -18,14 +18,14 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as the benches printed them at each corner in runs of 24 December 2026 outside signoff (same headers and netlists, one ngspice thread a run), with the drawable oscillator core (even finger counts, a bank of units, 50 fF of wiring on each tank node and a 0.2 Ohm lead a side), the 2.31 nH coil and the third output path. The tuning and noise runs took place from 07:52 to 08:20 UTC, the settle, cycles and logic runs from 08:02 to 08:30 UTC, the model runs from 08:30 to 08:36 UTC and the quadrature runs (30 mismatch samples a corner) from 07:29 to 07:35 UTC. The spur figures and the lock at typical come from earlier runs, as the table says. Nothing is drawn yet, so no figure comes from an extracted layout. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
+The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil. The band, hold, phase-noise and model rows below come from runs on that extracted core on 24 December 2026: the tuning bench under `signoff sim` at the three corners from 21:58 to 22:11 UTC, the noise and model benches from 22:59 to 23:05 UTC, and the logic bench on the fits regenerated from the extracted tuning runs (22:57 to 23:04 UTC). The other figures come from the schematic with estimated wire loads and the 2.31 nH coil, as the benches printed them at each corner in runs of 24 December 2026 outside signoff: the settle, cycles and logic runs from 08:02 to 08:30 UTC and the quadrature runs (30 mismatch samples a corner) from 07:29 to 07:35 UTC, with the spur figures and the lock at typical from the CI run that the table names. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
 | lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (extracted core) |
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (extracted core) |
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (extracted core) |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -111.2 dBc/Hz | fast | met (estimate) |
+| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate, extracted core; typical -114.3, slow -113.4) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -111.6 dBc | slow | met (estimate; CI run of 2ffa127) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -105.3 dBc | fast | met (estimate, same run) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
@@ -33,11 +33,11 @@ Figures from the schematic with estimated wire loads, as the benches printed the
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW at typical | typical | met (slow 9.16, fast 11.26) |
 | lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 7.9 ps, 9.5 ppm | typical | met in the CI run of 2ffa127, started in band 4 at 0.5895 V (tail's final value -10.0 ps, time constant 0.34 us); 68.2 ps from band 5 in the run of ce84c78 |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.453 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.458 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 0.978 to 1.226 MHz | typical, fast | met (model) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.18 dB | fast | met (model) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 51.9 ppm | slow | met (model) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.218 ps | slow | met (model estimate on the extracted core; reference and output path at their budget shares, not measured) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.227 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.154 to 1.204 MHz | typical, slow | met (model, extracted core) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model, extracted core) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model, extracted core) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 14.1 % | typical | met in the CI run of 2ffa127, from the same start for both; the comparison does not yet tell a wrong loop gain (17.6 and 11.3 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 45.2 ps, 30.3 ppm | typical | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
