@@ -485,6 +485,18 @@ The bench exits non-zero when ngspice fails or prints an error, a result is miss
 
 ### Phase-noise results
 
+On the extracted core with the 2.0 nH coil and its 0.13 Ohm leads (`signoff sim signoff/taffrail.toml vco_noise model --corner typical,slow,fast`, 24 December 2026, 22:59 to 23:05 UTC, the six benches side by side; estimates from the impulse sensitivity, the measured pushing and .noise device noise):
+
+| corner | pn_1mhz_dbc | swing_v | gain at lock | tail | gate resistors | PMOS pair | NMOS pair | coil | varactors |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | -114.33 | 1.397 | -294.4 MHz/V | 34.9 % | 15.2 % | 14.1 % | 13.2 % | 11.8 % | 6.7 % |
+| slow | -113.42 | 1.242 | -371.1 MHz/V | 10.4 % | 28.4 % | 20.9 % | 14.2 % | 17.6 % | 7.1 % |
+| fast | -112.94 | 1.522 | -224.0 MHz/V | 55.0 % | 5.0 % | 8.8 % | 8.0 % | 6.0 % | 4.5 % |
+
+Every corner meets the row with 6.9 dB or more, 1.5 to 1.7 dB better than the schematic with the 2.31 nH coil below, because the gain at lock fell and the swing rose with the smaller coil. The same runs' model bench reads 0.773, 1.218 and 0.574 ps of spread-off jitter at typical, slow and fast. The resistance of the Metal3 and Metal5 buses inside the core is not in these runs (Layout).
+
+### Phase-noise results on the schematic
+
 The figures come from benches/vco_noise.py at each corner on 24 December 2026 (typical 05:54 to 06:04 UTC, slow 06:06 to 06:11 UTC, fast 06:11 to 06:15 UTC), with at most three ngspice runs of this work at once and other work on the machine. They are estimates from the impulse sensitivity, the measured pushing and device noise, on the schematic of the drawable core (Design): even finger counts, the unit bank, 50 fF of wiring on each tank node and the 0.2 Ohm lead on each side of the coil. The figure in parentheses is the previous core's, from the runs of 23 December 2026 (slow and fast 04:24 to 04:27 UTC, typical 04:28 to 04:32 UTC), which had odd finger counts, a bank of three squares, 30 fF of wiring and no lead.
 
 | figure | typical | slow | fast |
