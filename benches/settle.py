@@ -27,6 +27,8 @@ CONTROL_FRACTIONS = np.array([6, 8, 9, 10, 11, 12, 13, 14, 16]) / 24
 TAP_LOW = 6 / 24
 TAP_HIGH = 16 / 24
 GRID = np.round(0.25 + 0.02 * np.arange(31), 2)
+# The logic counts Kvco between the preset's 0.45 V and 0.65 V taps
+COUNT_TAPS = (0.45, 0.65)
 
 # Divider fit: a sine tank into the transistor divider, its first periods skipped
 MMD_SETTLE = 25e-9
@@ -171,6 +173,12 @@ def lock_point(grid, table, target=TARGET_HZ):
     index = int(np.nonzero(table < target)[0][0]) - 1
     slope = (table[index + 1] - table[index]) / (grid[index + 1] - grid[index])
     return float(grid[index] + (target - table[index]) / slope), float(slope)
+
+
+def count_chord(grid, table, taps=COUNT_TAPS):
+    """Gain between the logic's Kvco count taps (Hz/V), from which its calibration sets the pump code."""
+    low, high = (float(np.interp(tap, grid, table)) for tap in taps)
+    return (high - low) / (taps[1] - taps[0])
 
 
 # Control input
@@ -453,8 +461,10 @@ def main():
             log(f"the calibration's rule keeps band {band}, not {lock_band}")
         table = tuning_table(curves[band])
         vctrl, gain = lock_point(GRID, table)
-        code = pll.pump_code(gain)
-        log(f"band {band}: 3.000 GHz at {vctrl:.4f} V, {gain / 1e6:+.1f} MHz/V, pump code {code}")
+        chord = count_chord(GRID, table)
+        code = pll.pump_code(chord)
+        log(f"band {band}: 3.000 GHz at {vctrl:.4f} V, {gain / 1e6:+.1f} MHz/V; chord {chord / 1e6:+.1f} MHz/V "
+            f"between the count taps, pump code {code}")
 
         # Fit the control input and the divider's delay at the lock point
         farad, ohm = fit_input(settings, band, vctrl)

@@ -280,3 +280,12 @@ def test_stand_ins_divide_the_fitted_frequency(tmp_path):
     assert np.diff(edges) == pytest.approx(24 / frequency, abs=1e-12)
     cycles = settle.oscillator_edges(waves["time"], waves["v(phase)"])
     assert 1 / np.mean(np.diff(cycles)) == pytest.approx(frequency, rel=1e-6)
+
+
+def test_count_chord_reads_the_taps_not_the_lock_slope():
+    grid = settle.GRID
+    table = 3.2e9 - 400e6 * grid + 200e6 * grid ** 2
+    chord = settle.count_chord(grid, table)
+    expected = ((3.2e9 - 400e6 * 0.65 + 200e6 * 0.65 ** 2) - (3.2e9 - 400e6 * 0.45 + 200e6 * 0.45 ** 2)) / 0.2
+    assert chord == pytest.approx(expected, rel=1e-3)
+    assert chord == pytest.approx(-180e6, rel=1e-3)
