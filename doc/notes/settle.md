@@ -30,7 +30,7 @@ Each fit runs at the corner's own models, supply and temperature.
 |---|---|---|
 | tuning curve | the tuning bench's deck (vco_tuning.BENCH: oscillator with bias_cgm, code inverters, vctrl from 59 Ohm and 2.4 pF, two 25 fF divider loads a side) with the top level's 8 fF of wire on each tank node. One staircase visits 6, 8, 9, 10, 11, 12, 13, 14 and 16 twenty-fourths of vdd on the lock band of pll.LOCK and both neighbours (300 ns first step, then 35 ns steps, frequency over the last 15 ns of each) | the band kept by the calibration's rule, and a monotone cubic (PCHIP) through that band's nine points, sampled onto the table |
 | band | the calibration's final rule on those points | the band whose range between the outer taps (6/24 and 16/24 of vdd) holds 2.985 to 3.000 GHz with the larger margin |
-| lock point and gain | the table | vctrl at 3.000 GHz and the table's slope there; the pump code follows from the slope as pll.pump_code does (Icp times the gain held at 40 uA times 200 MHz/V) |
+| lock point and gain | the table | vctrl at 3.000 GHz and the table's slope there; the pump code follows, as the logic's calibration sets it, from the chord between the 0.45 V and 0.65 V count taps, through pll.pump_code (Icp times the gain held at 40 uA times 200 MHz/V) |
 | control input | ac run at 1 MHz of the same deck at the lock point, as the tuning bench takes it | series capacitance and resistance |
 | divider delay | bias_cgm settled for 1 us, then spice/mmd.spice at ratio 24 from two 3 GHz sines behind 200 Ohm at the fitted swing (a quarter of the differential peak-to-peak on each side), fdiv loaded with the pfd cell and 25 fF of wire, 89 ns at 50 steps a cycle with a 2 ns supply ramp | the lag of each fdiv rising edge behind the last rising zero crossing of clkp - clkn, averaged after 25 ns |
 
@@ -118,8 +118,9 @@ Wall times were taken on this machine with one ngspice per bench and four to six
 
 ## Design failures
 
-No design failure was found by this bench. Two faults of the bench itself were fixed on the way:
+No design failure was found by this bench. These faults of the bench itself were fixed:
 
 | failure | cause | fix |
 |---|---|---|
+| the slow corner read 55.50 ps against 50 ps after the oscillator core was drawn (CI run of 5c651eb, 24 December 2026) | the bench set the pump code from the table's slope at the lock point (-368.4 MHz/V at 0.425 V, code 2), where the logic's calibration counts the chord between its 0.45 V and 0.65 V taps, which is shallower on the extracted core's curves and gives a higher code (the model bench's calibration chose code 7 at slow) | the pump code comes from the chord between the count taps |
 | the first settling deck stopped on "Warning: singular matrix" | the operating point passes through dynamic gmin stepping, which warns about an internal node of the preset's rppd, and the tuning bench's runner counts every singular-matrix line as a failure | the settling run uses the loop bench's runner, which fails on errors, aborts and time steps too small; the operating point then completes |
