@@ -58,6 +58,16 @@ The bench exits non-zero when ngspice fails, a result file or figure is missing,
 
 ## Results
 
+On the extracted oscillator core with the 2.0 nH coil, with the pump code from the count chord (`signoff sim signoff/taffrail.toml settle --corner typical,slow,fast`, 25 December 2026, 00:02 to 00:15 UTC, beside a CI run):
+
+| corner | band, margin | lock vctrl | gain, chord | pump code | phase_error_ps | freq_error_ppm |
+|---|---|---|---|---|---|---|
+| typical | 5, 39.5 MHz | 0.4954 V | -293.0, -267.2 MHz/V | 9 | 36.29 | 10.48 |
+| slow | 5, 48.3 MHz | 0.4248 V | -368.4, -284.0 MHz/V | 8 | 43.13 | 8.14 |
+| fast | 4, 31.2 MHz | 0.4985 V | -220.4, -213.5 MHz/V | 14 | 30.34 | 21.69 |
+
+With the code from the slope at the lock point (codes 7, 2 and 14), the CI run of 5c651eb read 38.88, 55.50 and 30.34 ps, and slow missed lock_corner_phase (Design failures).
+
 These are schematic figures with estimated wire loads for the transistor blocks and stand-ins fitted from schematic runs. The runs were made on 22 December 2026, one bench per corner on one core each, with four to six other ngspice runs on the machine. Typical ran from 19:59 to 20:09 UTC, slow from 19:48 to 19:58 UTC and fast from 19:54 to 20:04 UTC.
 
 | corner | band, margin | lock vctrl | gain | pump code | control input | divider delay | start | phase_error_ps (signed) | freq_error_ppm (signed) |
