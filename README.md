@@ -39,7 +39,7 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model, extracted core) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model, extracted core) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 14.1 % | typical | met in the CI run of 2ffa127, from the same start for both; the comparison does not yet tell a wrong loop gain (17.6 and 11.3 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
-| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 45.2 ps, 30.3 ppm | typical | met |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met (extracted core; settle runs of 25 December 2026, 00:02 to 00:15 UTC) |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
 
