@@ -304,4 +304,4 @@ What is left is set by the rows themselves. The loop bench's runs hold about 85 
 
 ## With the drawn core's configuration
 
-`.ci/run` now starts `signoff run signoff/vco_core.toml` in the background at the same moment as the whole design's run. Each writes its own folder (build/signoff/taffrail and build/signoff/vco_core) and its own log under build/ci/, and CI prints both logs and both verdicts once both have ended, then fails if either run failed. The core's run adds the drawn checks and one bands-only sweep at each of three corners. At about 6 minutes a sweep (the typical run on the schematic, 24 December 2026, 20:57 to 21:03 UTC), that is an estimated 20 CPU-minutes more, which puts `ci-cpu-time` further over its limit. The wall time should not grow, because the loop bench sets it. This has not been run in CI. Until `layout/vco_core.tcl` draws the core, the core's drawn checks and its row fail, so the core's run is expected to end SIGNOFF FAIL and CI to fail with it. `signoff run signoff/vco_core.toml --only drawn` (24 December 2026, 21:12 UTC) failed drc, pex and lvs on the missing build/layout/vco_core.gds.
+`.ci/run` now starts `signoff run signoff/vco_core.toml` in the background at the same moment as the whole design's run. Each writes its own folder (build/signoff/taffrail and build/signoff/vco_core) and its own log under build/ci/, and CI prints both logs and both verdicts once both have ended, then fails if either run failed. The core's run adds the drawn checks and one bands-only sweep at each of three corners. At about 6 minutes a sweep (the typical run on the schematic, 24 December 2026, 20:57 to 21:03 UTC), that is an estimated 20 CPU-minutes more, which puts `ci-cpu-time` further over its limit. The wall time should not grow, because the loop bench sets it.

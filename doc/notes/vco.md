@@ -595,4 +595,6 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | vco_tuning, slow and cold (previous bench version) | 4 min 10 s |
 | vco_tuning, fast and hot at 1.14 V (previous bench version) | 4 min 35 s |
 | core_tuning (bands only), typical, beside two other ngspice runs (24 December) | 6 min 1 s |
+| core_tuning on the extracted core, one corner, in the clean-clone CI run of 5c651eb beside the whole design's sign-off (24 December) | 541 to 591 s |
+| core_tuning on the extracted core with its fingers apart (Magic's netlist as written), typical | stopped after 20 CPU minutes |
 | tests/test_tuning.py (24 December) | about 5 s |
