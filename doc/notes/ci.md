@@ -305,3 +305,16 @@ What is left is set by the rows themselves. The loop bench's runs hold about 85 
 ## With the drawn core's configuration
 
 `.ci/run` now starts `signoff run signoff/vco_core.toml` in the background at the same moment as the whole design's run. Each writes its own folder (build/signoff/taffrail and build/signoff/vco_core) and its own log under build/ci/, and CI prints both logs and both verdicts once both have ended, then fails if either run failed. The core's run adds the drawn checks and one bands-only sweep at each of three corners. At about 6 minutes a sweep (the typical run on the schematic, 24 December 2026, 20:57 to 21:03 UTC), that is an estimated 20 CPU-minutes more, which puts `ci-cpu-time` further over its limit. The wall time should not grow, because the loop bench sets it.
+
+## With the drawn core in every bench (not on main)
+
+The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 December, empty HOME, the shared folder beside the clone) ran both configurations side by side on the extracted core with the 2.0 nH coil.
+
+- signoff/vco_core.toml ended **SIGNOFF PASS**: drc, lvs and pex clean, core_band_overlap 57.7, 58.9 and 51.7 % at typical, slow and fast (core_tuning 569, 541 and 591 s), and the layout fault caught by LVS.
+- The whole design's run met the band, hold, noise, model, spur, quadrature and cycles rows. Two rows met before were missed:
+  - lock_corner_phase at slow, 55.50 ps against 50 ps (settle bench, pump code 2 from the slope at the lock point). Commit ced3438's settle bench takes the code from the chord between the count taps, as the calibration does, and read 36.29, 43.13 and 30.34 ps at typical, slow and fast (runs of 25 December 00:02 to 00:15 UTC). This was not run in CI.
+  - lock_typical_phase and lock_typical_frequency: the whole transistor loop read 300.86 ps and 234.50 ppm at 1.8 us (band 5, preset 0.5219 V at -28 ppm, pump code 7 for -294.0 MHz/V). Its tail's fitted final value was 29.01 ps with a time constant of 1.163 us, against 0.335 us on the schematic. The drift run read 2.747 s a simulated ns and the main run 2.484 s (74.5 minutes).
+  - The comparison against the model read 10.81 % at the model's pump current, 15.32 % at 0.9 times and 19.93 % at 1.1 times, so on this run it tells a wrong gain. Without the drift it read 100.36 %, so the pump-idle drift of the oscillator dominates the start.
+  - A probable cause, not checked: the vctrl cap is now two squares (XCV and XCV1 in the merged netlist), and the loop bench presets only xvco.xcore.xcv.1, so the second cap's inner node takes its charge from vctrl at the start. That is the same fault that the first local cap had (doc/notes/vco.md, Design failures).
+- main stays at the last landing, and this work stays on the branch layout-core until the loop locks on the extracted core.
+
