@@ -308,7 +308,7 @@ What is left is set by the rows themselves. The loop bench's runs hold about 85 
 
 ## With the drawn core in every bench (not on main)
 
-The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 December, empty HOME, the shared folder beside the clone) ran both configurations side by side on the extracted core with the 2.0 nH coil.
+The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 December, empty HOME, the shared folder beside the clone) ran both configurations side by side on the extracted core with the 2.0 nH coil. It took 99.8 minutes of wall time and 359.3 CPU-minutes (356.4 user, 2.9 system) and exited 1. The whole design's spec check passed 24 of 31 items in 5551 s, and the faults check caught 3 of 3 in 326 s.
 
 - signoff/vco_core.toml ended **SIGNOFF PASS**: drc, lvs and pex clean, core_band_overlap 57.7, 58.9 and 51.7 % at typical, slow and fast (core_tuning 569, 541 and 591 s), and the layout fault caught by LVS.
 - The whole design's run met the band, hold, noise, model, spur, quadrature and cycles rows. Two rows met before were missed:
