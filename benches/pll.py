@@ -96,8 +96,9 @@ LPF_ZERO_NODE = "xlpf.nzero"
 VARACTOR_GATES = ["xvco.xcore.gatep", "xvco.xcore.gaten"]
 LPF_CAP_NODES = ["xlpf.xc1.1", "xlpf.xc2.1", "xlpf.xc3.1"]
 
-# The oscillator core's local cap on vctrl starts with the filter, or it takes its charge from vctrl
-VCTRL_CAP_NODES = ["xvco.xcore.xcv.1"]
+# The oscillator core's local caps on vctrl start with the filter, or they take their charge from vctrl.
+# The drawn core has two, one a side.
+VCTRL_CAP_NODES = ["xvco.xcore.xcv.1", "xvco.xcore.xcv1.1"]
 
 # Clocked blocks, left out of the operating point: their latches defeat every method of finding it, so
 # the dividers start from a warm run's state and the others from zero
