@@ -315,6 +315,7 @@ The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 Dec
   - lock_corner_phase at slow, 55.50 ps against 50 ps (settle bench, pump code 2 from the slope at the lock point). Commit ced3438's settle bench takes the code from the chord between the count taps, as the calibration does, and read 36.29, 43.13 and 30.34 ps at typical, slow and fast (runs of 25 December 00:02 to 00:15 UTC). This was not run in CI.
   - lock_typical_phase and lock_typical_frequency: the whole transistor loop read 300.86 ps and 234.50 ppm at 1.8 us (band 5, preset 0.5219 V at -28 ppm, pump code 7 for -294.0 MHz/V). Its tail's fitted final value was 29.01 ps with a time constant of 1.163 us, against 0.335 us on the schematic. The drift run read 2.747 s a simulated ns and the main run 2.484 s (74.5 minutes).
   - The comparison against the model read 10.81 % at the model's pump current, 15.32 % at 0.9 times and 19.93 % at 1.1 times, so on this run it tells a wrong gain. Without the drift it read 100.36 %, so the pump-idle drift of the oscillator dominates the start.
-  - The likely cause: the vctrl cap is now two squares (XCV and XCV1 in the merged netlist), and the loop bench preset only xvco.xcore.xcv.1. The run's start state (loop.spice) holds xvco.xcore.xcv.1 at 0.5515 V but xvco.xcore.xcv1.1 at 0.110 V, so the second 0.5 pF took about 0.22 pC from vctrl after the start. The first local cap had the same fault (doc/notes/vco.md, Design failures). The loop bench now presets both; the loop has not been run with that change.
+  - The pump-idle drift run shows the cause's size but not the cause. Its oscillator ran about 2200 ppm slow after 200 ns (2.2 ps a ns in step_case.txt), where the tuning run read -28 ppm at 40 ns. That is what a 22 mV rise of vctrl would do at -294 MHz/V.
+  - One candidate: the vctrl cap is now two squares (XCV and XCV1), and the loop bench preset only xvco.xcore.xcv.1. The run's start state holds xvco.xcore.xcv.1 at 0.5515 V but xvco.xcore.xcv1.1 at 0.110 V. Charging that 0.5 pF should pull vctrl down by a few mV, though, which is the wrong sign and too small. The loop bench now presets both nodes. The short loop run below tests the change.
 - main stays at the last landing, and this work stays on the branch layout-core until the loop locks on the extracted core.
 
