@@ -316,6 +316,9 @@ The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 Dec
   - lock_typical_phase and lock_typical_frequency: the whole transistor loop read 300.86 ps and 234.50 ppm at 1.8 us (band 5, preset 0.5219 V at -28 ppm, pump code 7 for -294.0 MHz/V). Its tail's fitted final value was 29.01 ps with a time constant of 1.163 us, against 0.335 us on the schematic. The drift run read 2.747 s a simulated ns and the main run 2.484 s (74.5 minutes).
   - The comparison against the model read 10.81 % at the model's pump current, 15.32 % at 0.9 times and 19.93 % at 1.1 times, so on this run it tells a wrong gain. Without the drift it read 100.36 %, so the pump-idle drift of the oscillator dominates the start.
   - The pump-idle drift run shows the cause's size but not the cause. Its oscillator ran about 2200 ppm slow after 200 ns (2.2 ps a ns in step_case.txt), where the tuning run read -28 ppm at 40 ns. That is what a 22 mV rise of vctrl would do at -294 MHz/V.
-  - One candidate: the vctrl cap is now two squares (XCV and XCV1), and the loop bench preset only xvco.xcore.xcv.1. The run's start state holds xvco.xcore.xcv.1 at 0.5515 V but xvco.xcore.xcv1.1 at 0.110 V. Charging that 0.5 pF should pull vctrl down by a few mV, though, which is the wrong sign and too small. The loop bench now presets both nodes. The short loop run below tests the change.
+  - One candidate: the vctrl cap is now two squares (XCV and XCV1), and the loop bench preset only xvco.xcore.xcv.1. The run's start state holds xvco.xcore.xcv.1 at 0.5515 V but xvco.xcore.xcv1.1 at 0.110 V. The loop bench now presets both nodes.
+  - A short loop run with that change (`benches/pll.py loop --stop 3e-7`, typical, 25 December 2026, from 01:01 UTC, extracted core) supports the candidate. Its first tuning round, from the same 0.5515 V preset, read 3.000 GHz only 26.5 mV lower, at a 0.525 V preset (+17 ppm, -290.0 MHz/V, 344 s).
+  - So in the CI run the unpreset cap drew its charge from the filter's small caps within the first nanoseconds, and vctrl sat about 26 mV low while the tuning run measured. It then recovered toward C1's level through R1 over the following hundreds of ns, which is the 22 mV rise seen in the drift.
+  - The first guess at typical must move to about 0.525 V. The loop has not yet been run to 1.8 us with both caps preset.
 - main stays at the last landing, and this work stays on the branch layout-core until the loop locks on the extracted core.
 
