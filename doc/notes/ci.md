@@ -319,6 +319,6 @@ The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 Dec
   - One candidate: the vctrl cap is now two squares (XCV and XCV1), and the loop bench preset only xvco.xcore.xcv.1. The run's start state holds xvco.xcore.xcv.1 at 0.5515 V but xvco.xcore.xcv1.1 at 0.110 V. The loop bench now presets both nodes.
   - A short loop run with that change (`benches/pll.py loop --stop 3e-7`, typical, 25 December 2026, from 01:01 UTC, extracted core) supports the candidate. Its first tuning round, from the same 0.5515 V preset, read 3.000 GHz only 26.5 mV lower, at a 0.525 V preset (+17 ppm, -290.0 MHz/V, 344 s).
   - So in the CI run the unpreset cap drew its charge from the filter's small caps within the first nanoseconds, and vctrl sat about 26 mV low while the tuning run measured. It then recovered toward C1's level through R1 over the following hundreds of ns, which is the 22 mV rise seen in the drift.
-  - The first guess at typical must move to about 0.525 V. The loop has not yet been run to 1.8 us with both caps preset.
+  - Over its 300 ns (ended 01:22 UTC) the pump-idle drift reached +50 ps at the 36th reference edge, against +460 ps in the CI run, and the error rose from -560 ps to -82 ps, where the CI run had already passed +320 ps. The first guess at typical is now 0.525 V. The loop has not yet been run to 1.8 us with both caps preset.
 - main stays at the last landing, and this work stays on the branch layout-core until the loop locks on the extracted core.
 
