@@ -122,6 +122,18 @@ proc trunk_tap {net level y1 y2} {
     stack $level 7 $x1 $y1 $x2 $y2
 }
 
+# Metal3 rail across a row from y + 0.505 to top, joined at both ends
+# by 1.2 um Metal1 straps down to the row's tap
+proc row_rail {edge y top} {
+    rect m3 [expr {-$edge}] [expr {$y + 0.505}] $edge $top
+    foreach side {-1 1} {
+        set x1 [expr {$side < 0 ? -$edge : $edge - 1.2}]
+        set x2 [expr {$x1 + 1.2}]
+        rect m1 $x1 [expr {$y - 0.85}] $x2 $top
+        stack 1 3 $x1 [expr {$y + 0.505}] $x2 $top
+    }
+}
+
 # Cross-coupled pair row, units A B B A
 # A's drain is the first drain net and its gate the first gate net
 proc pair_row {kind generator prefix y fingers length tapnet} {
@@ -164,13 +176,7 @@ proc pair_row {kind generator prefix y fingers length tapnet} {
     rect m5 [expr {-$total / 2.0}] [lindex $bus_d2 0] [expr {$total / 2.0}] [lindex $bus_d2 1]
 
     # Source rail across the row, joined to the tap at both ends
-    rect m3 [expr {-$edge}] [expr {$y + 0.505}] $edge $split
-    foreach side {-1 1} {
-        set x1 [expr {$side < 0 ? -$edge : $edge - 1.2}]
-        set x2 [expr {$x1 + 1.2}]
-        rect m1 $x1 [expr {$y - 0.85}] $x2 $split
-        stack 1 3 $x1 [expr {$y + 0.505}] $x2 $split
-    }
+    row_rail $edge $y $split
     return [list $bus_a $bus_b $bus_d1 $bus_d2 $edge [list [expr {$y + 0.505}] $split]]
 }
 
@@ -190,13 +196,7 @@ proc varactor_row {prefix y fingers} {
         rect via2 $first [expr {[lindex $bus 0] + 0.1}] $last [expr {[lindex $bus 1] - 0.1}]
     }
     set top [expr {$y + 2.235}]
-    rect m3 [expr {-$edge}] [expr {$y + 0.505}] $edge $top
-    foreach side {-1 1} {
-        set x1 [expr {$side < 0 ? -$edge : $edge - 1.2}]
-        set x2 [expr {$x1 + 1.2}]
-        rect m1 $x1 [expr {$y - 0.85}] $x2 $top
-        stack 1 3 $x1 [expr {$y + 0.505}] $x2 $top
-    }
+    row_rail $edge $y $top
     return [list $bus $edge [list [expr {$y + 0.505}] $top] $total]
 }
 
