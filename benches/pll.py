@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
-from taffrail import measure  # noqa: E402
+from taffrail import measure, tuning  # noqa: E402
 from taffrail.model import linear  # noqa: E402
 
 REFERENCE_PERIOD = 8e-9
@@ -887,6 +887,8 @@ def plot(waves, reference, errors, path, settings, stand_ins):
         kind = "every block a behavioural stand-in"
     elif stand_ins:
         kind = f"stand-ins for {len(stand_ins)} blocks ({', '.join(sorted(stand_ins))})"
+    elif tuning.core_view(settings["SIGNOFF_NETLIST"].read_text()) == "extracted":
+        kind = "every block on transistors, the oscillator core extracted from its layout"
     else:
         kind = "every block as schematic transistors"
     top.set_title(f"benches/pll.py loop at {settings['corner']}, spread off\n{kind}", fontsize=9)

@@ -320,6 +320,12 @@ def block_netlists(netlist, blocks=BLOCKS, cells=CELLS):
     return paths
 
 
+def core_view(netlist):
+    """'extracted' or 'schematic': the oscillator core of the corner's netlist, whose schematic stands in where it has none."""
+    text = Path(netlist).read_text()
+    return "schematic" if "vco_core" in missing_blocks(text) else tuning.core_view(text)
+
+
 def netlist_with_blocks(folder, netlist, paths):
     # Point the decks at one file that includes the corner's netlist and the missing blocks
     if not paths:
@@ -806,7 +812,7 @@ def supply_figures(curves, code, control, supply, pushing):
     return shifts
 
 
-def plot(curves, corner, path):
+def plot(curves, corner, view, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -819,7 +825,7 @@ def plot(curves, corner, path):
     axes.axhspan(2.93, 3.07, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"vco_tuning, schematic, {corner} corner")
+    axes.set_title(f"vco_tuning, {view} oscillator core, {corner} corner")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -894,7 +900,7 @@ def bands_only(folder, common, supply, plotted):
     }
     (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
     if plotted:
-        plot(curves, common["corner"], ROOT / "doc" / "img" / "vco_tuning.png")
+        plot(curves, common["corner"], common["view"], ROOT / "doc" / "img" / "vco_tuning.png")
 
     # Report
     for line in lines:
@@ -910,8 +916,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"vco_tuning-{corner}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tuning.json").unlink(missing_ok=True)
+    view = core_view(netlist)
     netlist = netlist_with_blocks(folder, netlist, block_netlists(netlist))
-    common = {"corner": corner, "header": header, "netlist": netlist, "root": ROOT}
+    common = {"corner": corner, "header": header, "netlist": netlist, "root": ROOT, "view": view}
     if args.bands_only:
         return bands_only(folder, common, supply, args.plot)
     started = time.monotonic()
@@ -1044,7 +1051,7 @@ def main():
     }
     (folder / "tuning.json").write_text(json.dumps(record, indent=1) + "\n")
     if args.plot:
-        plot(curves, corner, ROOT / "doc" / "img" / "vco_tuning.png")
+        plot(curves, corner, common["view"], ROOT / "doc" / "img" / "vco_tuning.png")
 
     # Report
     lock_swings = [swings[(lock_code, control)] for control in CONTROLS]

@@ -1,4 +1,6 @@
 """Oscillator tuning measurements"""
+import re
+
 import numpy as np
 
 MIN_CYCLES = 10
@@ -496,3 +498,14 @@ def tone_amplitude(time, value, hertz, start, stop, samples_per_period=10):
     product = samples * np.exp(-2j * np.pi * hertz * seconds)
     integral = np.sum((product[1:] + product[:-1]) / 2 * np.diff(seconds))
     return float(2 * abs(integral) / (stop - start))
+
+
+def core_view(netlist):
+    """Whether a netlist's text holds the oscillator core extracted from its layout or as its schematic.
+
+    make extracted heads the core with '* vco_core, extracted by Magic', and signoff with
+    '* vco_core, extracted by the project'; a netlist without the core is refused.
+    """
+    if not re.search(r"^\.subckt\s+vco_core\b", netlist, re.MULTILINE | re.IGNORECASE):
+        raise TuningError("the netlist has no vco_core subcircuit")
+    return "extracted" if re.search(r"^\*\s*vco_core, extracted", netlist, re.MULTILINE) else "schematic"

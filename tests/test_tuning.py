@@ -584,3 +584,32 @@ def test_bench_includes_netlist_then_blocks(tmp_path):
     combined = bench.netlist_with_blocks(tmp_path, str(netlist), [tmp_path / "vco_tail.spice"])
     includes = [line for line in Path(combined).read_text().splitlines() if line.startswith(".include")]
     assert includes == [f".include {netlist.resolve()}", f".include {tmp_path / 'vco_tail.spice'}"]
+
+
+# Which oscillator core a netlist holds, for the plots' titles
+
+CORE = ".subckt vco_core vdd vss vtail vctrl band0 band1 band2 outp outn\nXMN1 outp outn vss vss sg13_lv_nmos\n.ends\n"
+
+
+def test_core_view_tells_extracted_from_schematic():
+    print("the extraction's header marks the core extracted, a schematic netlist's does not")
+    assert tuning.core_view("* vco_core, extracted by Magic\n" + CORE) == "extracted"
+    assert tuning.core_view("* vco_core, extracted by the project\n" + CORE) == "extracted"
+    assert tuning.core_view("** sch_path: cells/vco_core.sch\n" + CORE) == "schematic"
+
+
+def test_core_view_refuses_a_netlist_without_the_core():
+    print("a netlist with no vco_core subcircuit is refused")
+    with pytest.raises(tuning.TuningError):
+        tuning.core_view("* vco_core, extracted by Magic\n.subckt vco_tail vdd vtail\n.ends\n")
+
+
+def test_bench_core_view_falls_back_to_the_schematic(tmp_path):
+    print("a corner netlist without the core takes its schematic, one with the extracted core says so")
+    bench = bench_module()
+    without = tmp_path / "without.spice"
+    without.write_text(".subckt vco_tail vdd vtail\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text("* vco_core, extracted by the project\n" + CORE)
+    assert bench.core_view(without) == "schematic"
+    assert bench.core_view(extracted) == "extracted"
