@@ -429,7 +429,8 @@ it exists.
        error faster than the model in the first 30 cycles, and the pump's charge rang after the start
        in the cycles run (1.6 times its settled charge over ten cycles), which the pump-idle drift
        cannot carry. The pump's output is to be probed in the loop bench next. The CI run of
-       2ffa127 (band 4) read 14.07 %, and 17.64 and 11.29 % at 0.9 and 1.1 times.
+       2ffa127 (band 4) read 14.07 %, and 17.64 and 11.29 % at 0.9 and 1.1 times; the CI run of
+       d573356 on the extracted core (band 5) 11.33 %, and 15.07 and 8.60 %.
      - ``tests/test_loop_comparison.py`` (discrimination, a listed miss); ``model-discrimination`` in
        ``signoff/pending``.
    * - R52
@@ -482,6 +483,7 @@ it exists.
        and the lock run's 1 us), which no row reads. The pump faults aim at a copy of loop_bandwidth
        at typical and the slip fault at the logic bench's railed_1p5_counts case alone, so each
        reruns one short run. The cycles bench runs its first guess alone. Each bench's CPU time is
-       recorded in ``doc/notes/ci.md``. Not met: the clean-clone run of 2ffa127 took 90.7 minutes
-       and 311.5 CPU-minutes, and ``ci-cpu-time`` stays in ``signoff/pending``.
+       recorded in ``doc/notes/ci.md``. Not met: the clean-clone run of d573356, with the drawn
+       core's configuration beside the whole design's, took 87.8 minutes and 344.8 CPU-minutes
+       (2ffa127: 90.7 and 311.5), and ``ci-cpu-time`` stays in ``signoff/pending``.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.

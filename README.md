@@ -18,28 +18,28 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil. The band, hold, phase-noise and model rows below come from runs on that extracted core on 24 December 2026: the tuning bench under `signoff sim` at the three corners from 21:58 to 22:11 UTC, the noise and model benches from 22:59 to 23:05 UTC, and the logic bench on the fits regenerated from the extracted tuning runs (22:57 to 23:04 UTC). The other figures come from the schematic with estimated wire loads and the 2.31 nH coil, as the benches printed them at each corner in runs of 24 December 2026 outside signoff: the settle, cycles and logic runs from 08:02 to 08:30 UTC and the quadrature runs (30 mismatch samples a corner) from 07:29 to 07:35 UTC, with the spur figures and the lock at typical from the CI run that the table names. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
+The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of d573356 (25 December 2026, 01:24 to 02:52 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (extracted core) |
-| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (extracted core) |
-| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (extracted core) |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate, extracted core; typical -114.3, slow -113.4) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -111.6 dBc | slow | met (estimate; CI run of 2ffa127) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -105.3 dBc | fast | met (estimate, same run) |
-| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
+| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (slow 2.848, fast 2.865) |
+| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (typical 3.284, slow 3.312) |
+| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on its bands-only sweep (`core_band_overlap`) |
+| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
+| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95, 30 mismatch samples a corner; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW at typical | typical | met (slow 9.16, fast 11.26) |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 7.9 ps, 9.5 ppm | typical | met in the CI run of 2ffa127, started in band 4 at 0.5895 V (tail's final value -10.0 ps, time constant 0.34 us); 68.2 ps from band 5 in the run of ce84c78 |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.218 ps | slow | met (model estimate on the extracted core; reference and output path at their budget shares, not measured) |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 30.3 ps, 29.4 ppm | typical | met, from band 5 at 0.525 V (tail's final value 16.7 ps, time constant 0.55 us) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.218 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.227 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.154 to 1.204 MHz | typical, slow | met (model, extracted core) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model, extracted core) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model, extracted core) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 14.1 % | typical | met in the CI run of 2ffa127, from the same start for both; the comparison does not yet tell a wrong loop gain (17.6 and 11.3 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
-| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met (extracted core; settle runs of 25 December 2026, 00:02 to 00:15 UTC) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.154 to 1.204 MHz | typical, slow | met (model) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 11.3 % | typical | met, from the same start for both; the comparison does not yet tell a wrong loop gain (15.1 and 8.6 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow | | | | not built yet, pending |
 
@@ -51,13 +51,17 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
 
-The whole transistor loop locks at typical. From a -560 ps start (fdiv leading) in band 4 the error crosses zero after 0.44 us, overshoots to 30.9 ps at 0.62 us and is down to a mean of 7.9 ps and 9.5 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is -10.0 ps with a time constant of 0.34 us (loop bench in the CI run of 2ffa127, 24 December 2026, 15:57 to 17:09 UTC, schematic, 2.266 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop locks at typical on the extracted core. From a -560 ps start (fdiv leading) in band 5 the error crosses zero after 0.37 us, overshoots to 92.1 ps at 0.63 us and is down to a mean of 30.3 ps and 29.4 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 16.7 ps with a time constant of 0.55 us (loop bench in the CI run of d573356, 25 December 2026, 01:41 to 02:47 UTC, 2.058 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
-The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). The core was then made drawable: even finger counts split each pair and varactor about the centre line, the bank is one unit switch and one unit capacitor repeated 1, 2 and 4 times, and the schematic carries the drawing's budget of 50 fF a tank node and 0.2 Ohm of trunk a side. The extra wiring moved the slow corner's lock point onto the varactors' steepest slope, so the coil went from 2.35 to 2.31 nH. `doc/notes/vco.md` and `doc/design_review.rst` (R15 to R57) give the details.
+The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carries about 1.7 pF instead of 9.2 pF and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). The core was then made drawable and drawn: even finger counts split each pair and varactor about the centre line, and the bank is one unit switch and one unit capacitor repeated 1, 2 and 4 times. Magic's extraction put about 500 fF on each tank node, against the 50 fF that the schematic had estimated, so the coil went from 2.31 to 2.0 nH, and the TopMetal2 trunks' 0.13 Ohm a side, counted by hand, is in the coil's model. `doc/notes/vco.md` (Layout) and `doc/design_review.rst` (R15 to R57) give the details.
+
+`doc/img/vco_tuning.png` shows the extracted core's eight bands at typical and 25 C, drawn by the tuning bench's plot function from the sweep that the same CI run kept (its tuning.json), and `doc/img/vco_core_layout.png` the drawn core (`make layout-plot`).
 
 ![tuning curves at typical](doc/img/vco_tuning.png)
+
+![drawn oscillator core](doc/img/vco_core_layout.png)
 
 ## Control logic
 
@@ -82,10 +86,10 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 60 minutes) |
+| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 70 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 24 December 2026 (commit 2ffa127) took 90.7 minutes and 311.5 CPU-minutes and ended SIGNOFF OPEN. Both are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit d573356) took 87.8 minutes and 344.8 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. Both figures are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 

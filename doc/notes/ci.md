@@ -306,19 +306,48 @@ What is left is set by the rows themselves. The loop bench's runs hold about 85 
 
 `.ci/run` now starts `signoff run signoff/vco_core.toml` in the background at the same moment as the whole design's run. Each writes its own folder (build/signoff/taffrail and build/signoff/vco_core) and its own log under build/ci/, and CI prints both logs and both verdicts once both have ended, then fails if either run failed. The core's run adds the drawn checks and one bands-only sweep at each of three corners. At about 6 minutes a sweep (the typical run on the schematic, 24 December 2026, 20:57 to 21:03 UTC), that is an estimated 20 CPU-minutes more, which puts `ci-cpu-time` further over its limit. The wall time should not grow, because the loop bench sets it.
 
-## With the drawn core in every bench (not on main)
+## With the drawn core in every bench
+
+### The run of 5c651eb, which missed the lock rows
 
 The clean-clone `.ci/run` of 5c651eb (25 December 2026, from 23:15 UTC on 24 December, empty HOME, the shared folder beside the clone) ran both configurations side by side on the extracted core with the 2.0 nH coil. It took 99.8 minutes of wall time and 359.3 CPU-minutes (356.4 user, 2.9 system) and exited 1. The whole design's spec check passed 24 of 31 items in 5551 s, and the faults check caught 3 of 3 in 326 s.
 
 - signoff/vco_core.toml ended **SIGNOFF PASS**: drc, lvs and pex clean, core_band_overlap 57.7, 58.9 and 51.7 % at typical, slow and fast (core_tuning 569, 541 and 591 s), and the layout fault caught by LVS.
 - The whole design's run met the band, hold, noise, model, spur, quadrature and cycles rows. Two rows met before were missed:
-  - lock_corner_phase at slow, 55.50 ps against 50 ps (settle bench, pump code 2 from the slope at the lock point). Commit ced3438's settle bench takes the code from the chord between the count taps, as the calibration does, and read 36.29, 43.13 and 30.34 ps at typical, slow and fast (runs of 25 December 00:02 to 00:15 UTC). This was not run in CI.
+  - lock_corner_phase at slow, 55.50 ps against 50 ps (settle bench, pump code 2 from the slope at the lock point). Commit ced3438's settle bench takes the code from the chord between the count taps, as the calibration does, and read 36.29, 43.13 and 30.34 ps at typical, slow and fast (runs of 25 December 00:02 to 00:15 UTC). This was not run in CI then; the CI run of d573356 below read the same figures.
   - lock_typical_phase and lock_typical_frequency: the whole transistor loop read 300.86 ps and 234.50 ppm at 1.8 us (band 5, preset 0.5219 V at -28 ppm, pump code 7 for -294.0 MHz/V). Its tail's fitted final value was 29.01 ps with a time constant of 1.163 us, against 0.335 us on the schematic. The drift run read 2.747 s a simulated ns and the main run 2.484 s (74.5 minutes).
   - The comparison against the model read 10.81 % at the model's pump current, 15.32 % at 0.9 times and 19.93 % at 1.1 times, so on this run it tells a wrong gain. Without the drift it read 100.36 %, so the pump-idle drift of the oscillator dominates the start.
   - The pump-idle drift run shows the cause's size but not the cause. Its oscillator ran about 2200 ppm slow after 200 ns (2.2 ps a ns in step_case.txt), where the tuning run read -28 ppm at 40 ns. That is what a 22 mV rise of vctrl would do at -294 MHz/V.
   - One candidate: the vctrl cap is now two squares (XCV and XCV1), and the loop bench preset only xvco.xcore.xcv.1. The run's start state holds xvco.xcore.xcv.1 at 0.5515 V but xvco.xcore.xcv1.1 at 0.110 V. The loop bench now presets both nodes.
   - A short loop run with that change (`benches/pll.py loop --stop 3e-7`, typical, 25 December 2026, from 01:01 UTC, extracted core) supports the candidate. Its first tuning round, from the same 0.5515 V preset, read 3.000 GHz only 26.5 mV lower, at a 0.525 V preset (+17 ppm, -290.0 MHz/V, 344 s).
   - So in the CI run the unpreset cap drew its charge from the filter's small caps within the first nanoseconds, and vctrl sat about 26 mV low while the tuning run measured. It then recovered toward C1's level through R1 over the following hundreds of ns, which is the 22 mV rise seen in the drift.
-  - Over its 300 ns (ended 01:22 UTC) the pump-idle drift reached +50 ps at the 36th reference edge, against +460 ps in the CI run, and the error rose from -560 ps to -82 ps, where the CI run had already passed +320 ps. The first guess at typical is now 0.525 V. The loop has not yet been run to 1.8 us with both caps preset.
-- main stays at the last landing, and this work stays on the branch layout-core until the loop locks on the extracted core.
+  - Over its 300 ns (ended 01:22 UTC) the pump-idle drift reached +50 ps at the 36th reference edge, against +460 ps in the CI run, and the error rose from -560 ps to -82 ps, where the CI run had already passed +320 ps. The first guess at typical is now 0.525 V. The loop had not yet been run to 1.8 us with both caps preset; the run of d573356 below did so.
+- Commit d573356 differs from 5c651eb in the loop bench's presets and first guess, the settle bench's pump code with its test, the notes, and layout/vco_core.tcl, where one procedure now draws the rail that two did; the GDS before and after that change holds the same shapes on every layer (an XOR of each layer in KLayout, 25 December 01:23 UTC).
+
+### The run of d573356
+
+A clean-clone run of `.ci/run` on 25 December 2026 (commit d573356, started 01:24:15 UTC, beside a copy of the shared folder, with an empty HOME and nothing else running on the machine) took 87.8 minutes of wall time and 344.8 CPU-minutes (`time`: real 87m49s, user 342m2s, sys 2m48s). It exited 0. `make test` passed 663 tests with one listed miss in 99 s. signoff/taffrail.toml ended SIGNOFF OPEN: the spec check passed 27 of 31 items in 4893 s, with the three flow rows and temperature_hold failing and on the pending list, and the faults check caught 3 of 3 in 265 s. signoff/vco_core.toml ended SIGNOFF PASS: drc, lvs and pex clean, core_band_overlap 57.7, 58.9 and 51.7 % at typical, slow and fast (spec check 576 s), and the layout fault caught by LVS.
+
+| part | start (UTC) | end (UTC) | notes |
+|---|---|---|---|
+| `make test` | 01:24:15 | 01:26:03 | |
+| vco_core.toml | 01:26:03 | about 01:36 | drc, lvs, pex, core_tuning at three corners, the layout fault |
+| vco_tuning, three corners | 01:26:03 | 01:41:55 (slow), 01:44:55 (typical), 01:50:23 (fast) | |
+| vco_noise, three corners | 01:26:03 | 01:33:26 to 01:33:55 | |
+| spur | 01:26:03 (fast 01:33:26) | 01:34:47 to 01:41:33 | |
+| quadrature, 90 samples | 01:33:47 | 01:38:21 | |
+| model, three corners | 01:38:11 | 01:52:59 to 01:53:10 | |
+| cycles | 01:38:21 (typical), 01:53:00 (slow, fast) | 01:53:28 to 02:05:50 | |
+| settle | 01:41:55 to 01:50:23 | 01:55:53 to 02:02:01 | |
+| logic, logic_slip | 01:53:10, 01:53:29 | 02:00:04, 01:54:18 | |
+| loop | 01:41:33 | 02:47:36 | start state 4.2 minutes (one round of three tuning runs, 157 s), 200 ns drift run 8.4 minutes at 2.494 s a simulated ns, 1.8 us run 61.8 minutes at 2.058 s a simulated ns and 3.47 iterations a step |
+| faults check | 02:47:37 | 02:52:02 | |
+
+Start and end times are those of each run folder's first and last files. The loop got its worker 15.5 minutes into the spec check, when spur at fast ended; signoff hands out its workers in the order of the rows, and the locked file lists the loop's rows after the tuning, noise, spur, quadrature, model and power rows. The 1.8 us run ran faster than in the run of 5c651eb (2.058 against 2.484 s a simulated ns), since from 02:06, when the last corner bench ended, it had the machine to itself.
+
+The loop locked on the extracted core: phase_error_ps = 30.26 and freq_error_ppm = 29.41 from a -560.0 ps start in band 5 (preset 0.525 V, -14 ppm in the middle tuning run, -294.1 MHz/V, pump code 7), with a tail whose fitted final value is 16.70 ps and whose time constant is 0.553 us. step_mismatch_pct read 11.33 (15.07 and 8.60 with the model's pump current at 0.9 and 1.1 times, 16.53 without the drift). The pump-idle drift reached +16.6 ps at edge 12 and +35.4 ps at edge 24, against +460 ps at edge 36 in the run of 5c651eb. doc/notes/loop.md has the run.
+
+signoff's tables label the whole design's rows "on the schematic", since only vco_core has a layout; the netlist that it hands every bench (build/signoff/taffrail/netlists/vco_core.spice) is the merged extracted core, headed "vco_core, extracted by the project". The core's own configuration labels its row "layout".
+
+Against the limits, the run is under the 100 minutes that the drawn core's work allows itself and under the 120 after which nothing lands, but over CI's 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time`. Against the run of 2ffa127 (311.5 CPU-minutes) it adds the core's own configuration (its three bands-only sweeps, about 20 CPU-minutes) and the extracted core's 165 capacitors in every bench.
 

@@ -232,6 +232,24 @@ The clean-clone CI run of 2ffa127 (24 December 2026, loop bench 15:57:30 to 17:0
 
 The error crossed zero at 0.44 us and overshot to +30.9 ps at 0.62 us. Both lock rows are met, with 42 ps and 91 ppm of margin, and the model comparison with 5.9 points. The figure again falls as the model's pump current rises, so the comparison still does not discriminate. doc/img/lock_transient.png is drawn from this run's loop.raw by the bench's plot function.
 
+### CI run of d573356, on the extracted core
+
+The clean-clone CI run of d573356 (25 December 2026, loop bench 01:41:33 to 02:47:36 UTC) simulated the drawn core's extracted netlist with the 2.0 nH coil. It started from the band 5 preset of 0.525 V, with both of the core's vctrl cap squares preset. Its middle tuning run read -14 ppm, the tuning line gave -294.1 MHz/V and pump code 7 (27.26 uA in the model).
+
+| figure | value |
+|---|---|
+| start_phase_error_ps | -560.0 |
+| phase_error_ps (signed) | 30.26 (+30.26) |
+| freq_error_ppm (signed) | 29.41 (+29.41) |
+| phase_error_final_ps, phase_error_tau_us | 16.70, 0.553 |
+| step_mismatch_pct | 11.33 |
+| step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct | 15.07, 8.60 |
+| step_mismatch_no_drift_pct | 16.53 |
+| drift with the pump idle | +16.6 ps at edge 12, +35.4 ps at edge 24 |
+| run time | 61.8 min for the 1.8 us run at 2.058 s a simulated ns, 8.4 min for the drift run |
+
+The error crossed zero at 0.37 us and overshot to +92.1 ps at 0.63 us, three times the overshoot of the run of 2ffa127, and then fell on a 0.553 us tail. Both lock rows are met, with 19.7 ps and 70.6 ppm of margin, and the model comparison with 8.7 points. The figure again falls as the model's pump current rises, so the comparison still does not discriminate. doc/img/lock_transient.png is drawn from this run's loop.raw by the bench's plot function, whose title now says whether the netlist holds the extracted core.
+
 ## Design failures
 
 The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The CI run of 2ffa127 locked from it at 7.94 ps (CI run of 2ffa127 above).
@@ -239,6 +257,7 @@ The first CI run with the drawable core and the 2.31 nH coil started the loop in
 | failure | cause | fix |
 |---|---|---|
 | the step comparison read less as the model's pump current rose (22.47, 18.51 and 15.40 % at 0.9, 1.0 and 1.1 times on the 22 December run), so it could not tell a wrong loop gain | the oscillator drifted after the preset (vctrl 25 mV under its preset over the first cycle) before the loop acted, which the model, started in frequency lock, did not have | the pump-idle drift from the same start reaches the model as a disturbance (16.17 % on the run of 24 December 05:56 UTC). It still does not discriminate (20.00 and 13.10 % at 0.9 and 1.1 times), probably through the pump's own start-up charge (Model comparison), which is open |
+| on the extracted core the loop read 300.86 ps and 234.50 ppm at 1.8 us, with the pump-idle oscillator 2200 ppm slow after 200 ns (CI run of 5c651eb, 24 December 2026) | the drawn core's vctrl cap is two squares, and the bench preset the inner node of one; the other's took 0.110 V from the operating point and drew its charge from vctrl, which sat about 26 mV low while the tuning runs measured and then recovered through R1 | both squares' inner nodes are preset, and the first guess at typical moved to 0.525 V; the CI run of d573356 locked at 30.26 ps and 29.41 ppm (doc/notes/ci.md) |
 | behavioural oscillator stuck at its operating point | ngspice's u(0) is 0.5, so the phase integrator's operating point ran to 1e21 V | integrate only for time > 0 |
 | modulator output stayed at P = 8 for 4000 cycles | rst_n held high from t = 0 gave the asynchronous reset no edge, so the registers stayed unknown | rst_n pulsed low at the start |
 | cycles run lost most of its first period to dn | the divider's first edge came at 0.03 ns, before the reference could lead it | preset error taken with the reference late, as in the loop run |
@@ -255,7 +274,7 @@ The first CI run with the drawable core and the 2.31 nH coil started the loop in
 
 ## Open problems
 
-1. The model comparison meets its row at 14.07 % (CI run of 2ffa127, code 5 from the tuning line at -327.7 MHz/V; 16.17 % on the run of 24 December 05:56 UTC with the previous core), but it does not yet tell a wrong loop gain: it reads 17.64 and 11.29 % with the model's pump current at 0.9 and 1.1 times. The likely cause is the pump's own charge after the start (Model comparison), which the next loop run should probe. The runs of 22 December took the gain from two tuning runs 1.1 mV apart (-362 MHz/V, code 2), so their figures belong to code 2.
+1. The model comparison meets its row at 11.33 % on the extracted core (CI run of d573356, code 7 from the tuning line at -294.1 MHz/V; 14.07 % in the CI run of 2ffa127 and 16.17 % on the run of 24 December 05:56 UTC, both on the schematic), but it does not yet tell a wrong loop gain: it reads 15.07 and 8.60 % with the model's pump current at 0.9 and 1.1 times. The likely cause is the pump's own charge after the start (Model comparison), which the next loop run should probe. The runs of 22 December took the gain from two tuning runs 1.1 mV apart (-362 MHz/V, code 2), so their figures belong to code 2.
 2. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
 3. The gain in lock spreads from -221 to -436 MHz/V over the corners (cycles start states), so the pump code runs from 14 at fast down to 0 at slow, where the gain asks for about 2 codes less current than code 0 gives, and the filter resistors' jitter must be closed at each corner's gain.
 4. The bench's 6.7 ps step leaves a residue of 25 to 40 nA on vctrl (see Results on transistors).
@@ -290,6 +309,8 @@ Wall times on this machine with one ngspice. The first rows timed the closed tra
 | 200 ns drift run with the pump idle, same load (24 December 06:00 UTC) | all | 2.738 | 3.54 | 152 |
 | whole 1.8 us loop run from the same start, same load (24 December 06:03 to 07:10 UTC, 67.7 min) | all | 2.255 | 3.55 | 152 |
 | cycles runs with the ratio sequence, typical, slow and fast, same load (24 December 06:02 to 06:44 UTC) | all | 2.693, 1.828, 2.730 | 3.49, 3.24, 3.68 | about 150 |
+| whole 1.8 us loop run on the extracted core in the CI run of d573356, corner benches beside it for its first 20 minutes (25 December 01:46 to 02:47 UTC, 61.8 min) | all, the core extracted | 2.058 | 3.47 | 152 |
+| 200 ns drift run beside it (same run, 8.4 min) | all, the core extracted | 2.494 | 3.48 | 152 |
 
 From these, the loop bench at typical needs about 65 minutes: operating point and warm run about 1 minute, two rounds of three tuning runs side by side about 4 (289 s in all in the run of 23 December 05:09 UTC, against 400 s for three runs one after another on the same netlists at 04:33 UTC), and the 1.8 us run about 60 at the 1.993 s a simulated ns of the last CI clean-clone run. Each bench prints run_s_per_ns and run_minutes for its main run. The drift run adds 200 ns of CPU time (about 7 minutes at 2 s a simulated ns) but no wall time, since it runs beside the slice and the main run. The cycles bench takes about 8 minutes a corner (467 s at typical at 04:47 UTC: warm run 63 s, one round of tuning runs 100 s, the 186 ns run 301 s), or about 2 more minutes when the first round misses and about 5 more when it has to move one bank code.
 

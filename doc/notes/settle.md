@@ -68,6 +68,8 @@ On the extracted oscillator core with the 2.0 nH coil, with the pump code from t
 
 With the code from the slope at the lock point (codes 7, 2 and 14), the CI run of 5c651eb read 38.88, 55.50 and 30.34 ps, and slow missed lock_corner_phase (Design failures).
 
+The clean-clone CI run of d573356 (25 December 2026, settle 01:41 to 02:02 UTC) printed the same phase and frequency errors at every corner.
+
 These are schematic figures with estimated wire loads for the transistor blocks and stand-ins fitted from schematic runs. The runs were made on 22 December 2026, one bench per corner on one core each, with four to six other ngspice runs on the machine. Typical ran from 19:59 to 20:09 UTC, slow from 19:48 to 19:58 UTC and fast from 19:54 to 20:04 UTC.
 
 | corner | band, margin | lock vctrl | gain | pump code | control input | divider delay | start | phase_error_ps (signed) | freq_error_ppm (signed) |

@@ -299,6 +299,10 @@ The extracted core (layout/vco_core.tcl, `make extracted`) with the 2.0 nH coil 
 
 Every band row holds at every corner after extraction: the lowest band at typical keeps 49 MHz below 2.93 GHz and the highest band at fast 127 MHz above 3.07 GHz, against 116 and 155 MHz on the schematic with the 2.31 nH coil. The smaller coil gives the same relative range from more fixed capacitance, so the gain at lock fell by a sixth to a third. The temperature hold stays missed at typical and fast and meets at slow. The drawn core's own configuration prints overlap_min_pct on the bands-only sweep at each corner (core_band_overlap, at least 30 %).
 
+doc/img/vco_tuning.png shows the extracted core's typical curves at 25 C from the sweep of the clean-clone CI run of d573356 (25 December 2026, vco_tuning at typical 01:26 to 01:45 UTC), drawn by the bench's plot function from that run's tuning.json.
+
+![tuning curves at typical, extracted core](../img/vco_tuning.png)
+
 ### Schematic
 
 Schematic with estimated wire loads at the drawing's budgets (50 fF of wiring on each tank node and a 0.2 Ohm lead on each side of the coil), from benches/vco_tuning.py at each corner on 24 December 2026 (typical 05:54 to 06:11 UTC, slow 06:06 to 06:25 UTC, fast 06:25 to 06:43 UTC). The slow run started before the typical run ended, and every run shared three simulators with the noise, spur and settle benches, beside other work on the machine. The core has 72 and 148 pair fingers, 108 varactor fingers and the unit bank.
@@ -360,9 +364,6 @@ Every corner still meets the coverage, overlap, supply-hold and derated-start ro
 
 The noise bench with the 2.31 nH coil (`make vco-noise`, 24 December 2026, 08:15 to 08:20 UTC, the three corners side by side beside two settle runs, an estimate from the impulse sensitivity function and .noise device noise) gave -112.82, -111.91 and -111.22 dBc/Hz at 1 MHz at typical, slow and fast, with the gate resistors at 13.45, 26.63 and 4.67 % of the noise.
 
-doc/img/vco_tuning.png shows the typical curves of the run of 22 December 06:03 UTC, before this change. The curves of the present core lie about 9 MHz lower at the lock point.
-
-![tuning curves at typical](../img/vco_tuning.png)
 
 ## Temperature
 
