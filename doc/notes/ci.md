@@ -349,5 +349,7 @@ The loop locked on the extracted core: phase_error_ps = 30.26 and freq_error_ppm
 
 signoff's tables label the whole design's rows "on the schematic", since only vco_core has a layout; the netlist that it hands every bench (build/signoff/taffrail/netlists/vco_core.spice) is the merged extracted core, headed "vco_core, extracted by the project". The core's own configuration labels its row "layout".
 
+A second clean-clone run, of 9d6fa47 (25 December 2026, started 03:16 UTC, same conditions), which adds the plots' core label and the notes to d573356, took 86.5 minutes of wall time and 333.2 CPU-minutes (`time`: real 86m28s, user 330m29s, sys 2m41s) and exited 0, with 666 tests passed and one listed miss. Both configurations printed the same figures as the run of d573356 at every corner, the loop's included; the loop's 1.8 us run took 62.1 minutes at 2.067 s a simulated ns, its drift run 7.5 minutes, and the faults check 240 s.
+
 Against the limits, the run is under the 100 minutes that the drawn core's work allows itself and under the 120 after which nothing lands, but over CI's 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time`. Against the run of 2ffa127 (311.5 CPU-minutes) it adds the core's own configuration (its three bands-only sweeps, about 20 CPU-minutes) and the extracted core's 165 capacitors in every bench.
 
