@@ -37,10 +37,11 @@ STAND_IN = {
 
 # Lock state of each corner: a bank code, a pump code and a first guess of the filter's preset level. At
 # typical it is the start-state search's preset on the extracted core with the 2.0 nH coil and both
-# vctrl caps preset (band 5, 0.525 V, +17 ppm, -290.0 MHz/V, 25 December 2026). At fast it is the tuning bench's lock point on the same
-# core plus the 41.5 mV by which the typical preset sits above its own lock point, which the cycles
-# bench kept from its first run. At slow that guess read -4287 ppm, and the cycles bench's tuning line
-# (-364.9 MHz/V) puts the preset 35 mV lower.
+# vctrl caps preset (band 5, 0.525 V, +17 ppm, -290.0 MHz/V, 25 December 2026). At fast it is the
+# tuning bench's lock point on the same core plus 41.5 mV, by which the typical preset sat above its
+# own lock point while only one vctrl cap was preset, which the cycles bench kept from its first run.
+# At slow that guess read -4287 ppm, and the cycles bench's tuning line (-364.9 MHz/V) puts the preset
+# 35 mV lower.
 LOCK = {
     "typical": {"band": 5, "icp": 16, "vctrl": 0.525},
     "slow": {"band": 5, "icp": 16, "vctrl": 0.4445},

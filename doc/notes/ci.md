@@ -343,7 +343,7 @@ A clean-clone run of `.ci/run` on 25 December 2026 (commit d573356, started 01:2
 | loop | 01:41:33 | 02:47:36 | start state 4.2 minutes (one round of three tuning runs, 157 s), 200 ns drift run 8.4 minutes at 2.494 s a simulated ns, 1.8 us run 61.8 minutes at 2.058 s a simulated ns and 3.47 iterations a step |
 | faults check | 02:47:37 | 02:52:02 | |
 
-Start and end times are those of each run folder's first and last files. The loop got its worker 15.5 minutes into the spec check, when spur at fast ended; signoff hands out its workers in the order of the rows, and the locked file lists the loop's rows after the tuning, noise, spur, quadrature, model and power rows. The 1.8 us run ran faster than in the run of 5c651eb (2.058 against 2.484 s a simulated ns), since from 02:06, when the last corner bench ended, it had the machine to itself.
+Start and end times are those of each run folder's first and last files. The loop got its worker 15.5 minutes into the spec check, when spur at fast ended; signoff hands out its workers in the order of the rows (seen in this run's folders, and on a small configuration of four sleeping benches, where the included file's rows ran before the configuration's own), and the locked file lists the loop's rows after the tuning, noise, spur, quadrature, model and power rows. The 1.8 us run ran faster than in the run of 5c651eb (2.058 against 2.484 s a simulated ns), since from 02:06, when the last corner bench ended, it had the machine to itself.
 
 The loop locked on the extracted core: phase_error_ps = 30.26 and freq_error_ppm = 29.41 from a -560.0 ps start in band 5 (preset 0.525 V, -14 ppm in the middle tuning run, -294.1 MHz/V, pump code 7), with a tail whose fitted final value is 16.70 ps and whose time constant is 0.553 us. step_mismatch_pct read 11.33 (15.07 and 8.60 with the model's pump current at 0.9 and 1.1 times, 16.53 without the drift). The pump-idle drift reached +16.6 ps at edge 12 and +35.4 ps at edge 24, against +460 ps at edge 36 in the run of 5c651eb. doc/notes/loop.md has the run.
 
@@ -351,5 +351,5 @@ signoff's tables label the whole design's rows "on the schematic", since only vc
 
 A second clean-clone run, of 9d6fa47 (25 December 2026, started 03:16 UTC, same conditions), which adds the plots' core label and the notes to d573356, took 86.5 minutes of wall time and 333.2 CPU-minutes (`time`: real 86m28s, user 330m29s, sys 2m41s) and exited 0, with 666 tests passed and one listed miss. Both configurations printed the same figures as the run of d573356 at every corner, the loop's included; the loop's 1.8 us run took 62.1 minutes at 2.067 s a simulated ns, its drift run 7.5 minutes, and the faults check 240 s.
 
-Against the limits, the run is under the 100 minutes that the drawn core's work allows itself and under the 120 after which nothing lands, but over CI's 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time`. Against the run of 2ffa127 (311.5 CPU-minutes) it adds the core's own configuration (its three bands-only sweeps, about 20 CPU-minutes) and the extracted core's 165 capacitors in every bench.
+Against the limits, both runs are under 100 minutes and under the 120 after which nothing lands, but over CI's 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time`. Against the run of 2ffa127 (311.5 CPU-minutes) they add the core's own configuration (its three bands-only sweeps, about 20 CPU-minutes) and simulate the extracted core, with its 165 capacitors, in every bench; how much of the difference each accounts for was not measured.
 
