@@ -445,27 +445,37 @@ it exists.
        count of accumulated error over two windows. In LOCKED the sum never resets, so one slip of a
        reference period is tolerated and never reported.
      - serious
-     - Waits for the logic's flow landing: lock qualified and watched on phase (the detector's UP and
-       DN sampled by a delayed reference, an error above about 1 ns flagged), with the count kept as
-       the frequency check, and every slip counted while locked.
-     - ``logic`` cases at 0.02 % high and low and a slow slip while locked (not built yet;
-       ``logic-phase-lock`` in ``signoff/pending``).
+     - Lock is judged on phase. The fdiv count, sampled on the reference's falling edge, must advance
+       by exactly one every reference cycle, so a phase error past half a period is a slip. Lock needs
+       two windows within 2 counts of 4096 with no slip, one slip loses it, and every slip while the
+       clock is in service is counted in STATUS. Sampling the detector's UP and DN with a delayed
+       reference was weighed and not taken (``doc/notes/logic.md``, Choice of phase detector).
+     - ``logic`` cases railed_0p02pct_high, railed_0p02pct_low, railed_0p03pct_high,
+       railed_0p03pct_low and slow_slip_0p05_counts; the slip fault
+       (``tests/faults/ctrl_lock_slip.patch``) against railed_1p5_counts.
    * - R54
      - From LOCKED a loss of lock returns to BIAS and reruns the band search with the loop open, so the
        clock leaves its frequency for about 565 us with nothing but a falling level to show it.
      - serious
-     - Waits for the logic's flow landing: a sticky lock_lost bit, a slip count in STATUS and an
-       automatic-restart bit that resets to 0, so the loop stays closed until the controller restarts.
-     - ``logic`` cases for a loss with automatic restart off and on (not built yet;
-       ``logic-lock-lost`` in ``signoff/pending``).
+     - STATUS holds a sticky lock_lost (write 1 to clear) and a saturating 8-bit slip count, and
+       CTRL.auto_restart resets to 0. At 0 a loss goes to RELOCK, where the loop stays closed on its
+       band and code and lock is judged again in place until the controller writes restart. At 1 the
+       sequence restarts as a failed lock. A stopped fdiv and a band search that finds no code still
+       end in FAILED with the loop preset in both settings.
+     - ``logic`` cases lock_lost_hold and lock_lost_restart; the smoke bench
+       (``tests/test_ctrl_smoke.py``).
    * - R55
      - With a lock detector that never drops, ``cold_to_hot`` printed no failure with vctrl at 0.2999 V
        and the loop 23,555 ppm off, because the cases check only where lock is lost.
      - moderate
-     - Waits for the logic's flow landing: while lock holds the frequency error and vctrl must be in
-       range, and the cycles from the rail to the loss are bounded.
-     - A never-drop patch must fail the temperature cases (not built yet;
-       ``logic-temperature-checks`` in ``signoff/pending``).
+     - In every locked cycle cold_to_hot and hot_to_cold require vctrl inside 0.3 to 0.8 V (past an
+       edge by no more than one detector pulse of half a period) and the frequency error over the
+       last window within 2 counts, and once vctrl reaches an edge of the window lock must drop
+       before the open-loop phase, from the fits, has moved one whole reference period. Both stay
+       listed misses, because the loop cannot hold lock over temperature (``temperature_hold`` in
+       ``signoff/pending``).
+     - ``tests/test_logic_bench.py`` applies ``tests/faults/ctrl_lock_never_drops.patch`` to a copy
+       of the logic, under which both cases fail, while the design fails neither.
    * - R56
      - 28 flops run on the reference's falling edge, which the stock library does not have, and the
        notes still plan cut paths on the Gray bus and the resets.

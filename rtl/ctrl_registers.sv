@@ -16,6 +16,8 @@ module ctrl_registers #(
     output logic        enable,
     output logic        spread_enable,
     output logic        restart,
+    output logic        auto_restart,
+    output logic        clear_lock_lost,
     output logic        force_band,
     output logic [2:0]  forced_band,
     output logic        force_icp,
@@ -39,13 +41,19 @@ module ctrl_registers #(
             enable <= 1'b0;
             spread_enable <= 1'b0;
             restart <= 1'b0;
+            auto_restart <= 1'b0;
+            clear_lock_lost <= 1'b0;
             override <= '0;
         end else begin
             restart <= reg_write && reg_addr == CTRL && reg_wdata[2];
             if (reg_write && reg_addr == CTRL) begin
                 enable <= reg_wdata[0];
                 spread_enable <= reg_wdata[1];
+                auto_restart <= reg_wdata[3];
             end
+
+            // STATUS is read-only apart from lock_lost, which a 1 clears together with the slip count
+            clear_lock_lost <= reg_write && reg_addr == STATUS && reg_wdata[16];
             if (reg_write && reg_addr == OVERRIDE)
                 override <= reg_wdata[11:0];
         end
@@ -60,7 +68,7 @@ module ctrl_registers #(
     // Read back; unused bits read 0
     always_comb
         case (reg_addr)
-            CTRL:     reg_rdata = {30'd0, spread_enable, enable};
+            CTRL:     reg_rdata = {28'd0, auto_restart, 1'b0, spread_enable, enable};
             STATUS:   reg_rdata = status;
             SPREAD:   reg_rdata = SPREAD_VALUE;
             default:  reg_rdata = {20'd0, override};

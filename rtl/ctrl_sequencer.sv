@@ -6,7 +6,7 @@ module ctrl_sequencer #(
     parameter int BIAS_SETTLE  = 1024,   // reference cycles with the tail switch closed before the first preset
     parameter int TAP_SETTLE   = 2048,   // reference cycles after a change of tap or code before a count
     parameter int FDIV_TIMEOUT = 64,     // reference cycles without an fdiv edge that mean fdiv has stopped
-    parameter int LOCK_WINDOWS = 8,      // windows allowed to reach lock after the loop closes
+    parameter int LOCK_WINDOWS = 8,      // windows allowed to reach lock after the loop closes in the sequence
     parameter int HOLD_WINDOWS = 16,     // locked windows that clear the failed-lock count
     parameter int DRAIN_EDGES  = 8192    // fdiv edges given to the modulator to stop before the next count
 ) (
@@ -15,6 +15,8 @@ module ctrl_sequencer #(
     input  logic        enable,
     input  logic        spread_enable,
     input  logic        restart,
+    input  logic        auto_restart,
+    input  logic        clear_lock_lost,
     input  logic        force_band,
     input  logic [2:0]  forced_band,
     input  logic        force_icp,
@@ -29,6 +31,8 @@ module ctrl_sequencer #(
     output logic        cal_done,
     output logic        cal_fail,
     output logic        icp_clamped,
+    output logic        lock_lost,
+    output logic [7:0]  slip_count,
     output logic [3:0]  state_code
 );
 
@@ -73,6 +77,7 @@ module ctrl_sequencer #(
     localparam logic [3:0] LOCKED    = 4'd8;
     localparam logic [3:0] SPREADING = 4'd9;
     localparam logic [3:0] FAILED    = 4'd10;
+    localparam logic [3:0] RELOCK    = 4'd11;
 
     logic [3:0]         state;
     logic [12:0]        timer;
@@ -87,11 +92,10 @@ module ctrl_sequencer #(
     logic [4:0]         icp_code;
     logic               clamped;
     logic               calibrated;
-    logic [1:0]         good_windows;
-    logic               steady;
+    logic               previous_good;
+    logic               clean;
     logic [3:0]         windows;
     logic [4:0]         held;
-    logic signed [3:0]  slip;
     logic [1:0]         failures;
     logic [2:0]         failed_band;
     logic [6:0]         stall;
@@ -112,7 +116,7 @@ module ctrl_sequencer #(
     // Watch for a stopped fdiv once the oscillator should be running
     logic watching;
     logic fdiv_stopped;
-    assign watching = (state >= PRESET) && (state <= SPREADING);
+    assign watching = ((state >= PRESET) && (state <= SPREADING)) || (state == RELOCK);
     assign fdiv_stopped = (stall >= 7'(FDIV_TIMEOUT));
 
     // Judge a lock window
@@ -120,15 +124,20 @@ module ctrl_sequencer #(
     assign window_good = (window_count >= 14'(LOCK_COUNT - LOCK_TOLERANCE))
                          && (window_count <= 14'(LOCK_COUNT + LOCK_TOLERANCE));
 
-    // Track fdiv against the reference in lock, one count each way allowed
-    logic signed [15:0] slip_sum;
-    logic               slipped;
-    assign slip_sum = 16'(slip) + $signed({2'b00, delta}) - 16'sd1;
-    assign slipped = (slip_sum > 16'sd1) || (slip_sum < -16'sd1);
+    // Flag a slip when the count sampled half a period from the locked edges does not advance by exactly one,
+    // which means the phase between fdiv and the reference has passed half a reference period
+    logic slip;
+    assign slip = (delta != 14'd1);
 
-    // A lock window qualifies when its count is good and the accumulated count held within one throughout
+    // A lock window qualifies when its count is good and no cycle of it slipped
     logic window_qualifies;
-    assign window_qualifies = window_good && steady && !slipped;
+    assign window_qualifies = window_good && clean && !slip;
+
+    // Slips while the clock is in service, saturating; a clear and a slip on the same edge leave one
+    logic [7:0] slips_kept;
+    logic [7:0] slips_next;
+    assign slips_kept = clear_lock_lost ? 8'd0 : slip_count;
+    assign slips_next = (slips_kept == 8'hFF) ? slips_kept : slips_kept + 8'd1;
 
     // Margin of a code against the spread, in half counts: the worse of the two ends
     logic signed [16:0] top_margin;
@@ -181,11 +190,12 @@ module ctrl_sequencer #(
             icp_code <= 5'd16;
             clamped <= 1'b0;
             calibrated <= 1'b0;
-            good_windows <= '0;
-            steady <= 1'b0;
+            previous_good <= 1'b0;
+            clean <= 1'b0;
             windows <= '0;
             held <= '0;
-            slip <= '0;
+            lock_lost <= 1'b0;
+            slip_count <= '0;
             failures <= '0;
             failed_band <= '0;
             stall <= '0;
@@ -210,6 +220,11 @@ module ctrl_sequencer #(
             if (!timer_done)
                 timer <= timer - 13'd1;
 
+            if (clear_lock_lost) begin
+                lock_lost <= 1'b0;
+                slip_count <= '0;
+            end
+
             if (!enable) begin
                 state <= IDLE;
                 counting <= 1'b0;
@@ -228,6 +243,8 @@ module ctrl_sequencer #(
                 state <= FAILED;
                 counting <= 1'b0;
                 calibrated <= 1'b0;
+                if (state == LOCKED || state == SPREADING)
+                    lock_lost <= 1'b1;
             end else begin
                 case (state)
                     BIAS:
@@ -319,26 +336,30 @@ module ctrl_sequencer #(
                             counting <= 1'b1;
                             timer <= 13'(WINDOW - 1);
                             window_start <= fdiv_count;
-                            good_windows <= '0;
+                            previous_good <= 1'b0;
                             windows <= '0;
-                            slip <= '0;
-                            steady <= 1'b1;
+                            clean <= 1'b1;
                         end
                     end
 
-                    // Lock after two good windows in a row through which the accumulated count of fdiv edges
-                    // against reference cycles stays within one; a slip clears the run and restarts the sum
-                    ACQUIRE:
+                    // Lock after two windows in a row with a good count and no slip; after a loss the loop stays
+                    // closed and lock is judged again in place, with no limit on the windows
+                    ACQUIRE, RELOCK: begin
+                        if (slip) begin
+                            clean <= 1'b0;
+                            if (state == RELOCK)
+                                slip_count <= slips_next;
+                        end
                         if (window_done) begin
                             timer <= 13'(WINDOW - 1);
                             window_start <= fdiv_count;
-                            windows <= windows + 4'd1;
-                            steady <= 1'b1;
-                            slip <= window_qualifies ? slip_sum[3:0] : '0;
-                            if (window_qualifies && good_windows != '0) begin
+                            clean <= 1'b1;
+                            if (state == ACQUIRE)
+                                windows <= windows + 4'd1;
+                            if (window_qualifies && previous_good) begin
                                 state <= spread_enable ? SPREADING : LOCKED;
                                 held <= '0;
-                            end else if (windows >= 4'(LOCK_WINDOWS - 1)) begin
+                            end else if (state == ACQUIRE && windows >= 4'(LOCK_WINDOWS - 1)) begin
                                 failures <= failures_next;
                                 failed_band <= chosen;
                                 state <= (failures_next == 2'd3) ? FAILED : BIAS;
@@ -347,27 +368,34 @@ module ctrl_sequencer #(
                                 calibrated <= 1'b0;
                                 clamped <= 1'b0;
                             end else begin
-                                good_windows <= window_qualifies ? 2'd1 : 2'd0;
+                                previous_good <= window_qualifies;
                             end
-                        end else if (slipped) begin
-                            steady <= 1'b0;
-                            slip <= '0;
-                        end else begin
-                            slip <= slip_sum[3:0];
                         end
+                    end
 
-                    // Lose lock on one bad window or a slip of two edges
+                    // Lose lock on a slip or a window outside the count range. The loop stays closed on its band
+                    // and code unless auto_restart is set, which restarts the sequence as a failed lock.
                     LOCKED, SPREADING:
-                        if (slipped || (window_done && !window_good)) begin
-                            failures <= failures_next;
-                            failed_band <= chosen;
-                            state <= (failures_next == 2'd3) ? FAILED : BIAS;
-                            timer <= 13'(BIAS_SETTLE - 1);
-                            counting <= 1'b0;
-                            calibrated <= 1'b0;
-                            clamped <= 1'b0;
+                        if (slip || (window_done && !window_good)) begin
+                            lock_lost <= 1'b1;
+                            if (slip)
+                                slip_count <= slips_next;
+                            if (auto_restart) begin
+                                failures <= failures_next;
+                                failed_band <= chosen;
+                                state <= (failures_next == 2'd3) ? FAILED : BIAS;
+                                timer <= 13'(BIAS_SETTLE - 1);
+                                counting <= 1'b0;
+                                calibrated <= 1'b0;
+                                clamped <= 1'b0;
+                            end else begin
+                                state <= RELOCK;
+                                timer <= 13'(WINDOW - 1);
+                                window_start <= fdiv_count;
+                                previous_good <= 1'b0;
+                                clean <= 1'b1;
+                            end
                         end else begin
-                            slip <= slip_sum[3:0];
                             state <= spread_enable ? SPREADING : LOCKED;
                             if (window_done) begin
                                 timer <= 13'(WINDOW - 1);
@@ -415,7 +443,7 @@ module ctrl_sequencer #(
         end else begin
             band <= band_next;
             icp <= icp_code;
-            preset <= !(state == ACQUIRE || state == LOCKED || state == SPREADING);
+            preset <= !(state == ACQUIRE || state == LOCKED || state == SPREADING || state == RELOCK);
             tap <= tap_next;
             settle <= (state <= KVCO) || (state == FAILED);
             spread_request <= (state == SPREADING);

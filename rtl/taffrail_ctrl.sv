@@ -58,7 +58,7 @@ module taffrail_ctrl #(
 
     // Registers
     logic [31:0] status;
-    logic        enable, spread_enable, restart;
+    logic        enable, spread_enable, restart, auto_restart, clear_lock_lost;
     logic        force_band, force_icp, force_settle, forced_settle;
     logic [2:0]  forced_band;
     logic [4:0]  forced_icp;
@@ -77,6 +77,8 @@ module taffrail_ctrl #(
         .enable(enable),
         .spread_enable(spread_enable),
         .restart(restart),
+        .auto_restart(auto_restart),
+        .clear_lock_lost(clear_lock_lost),
         .force_band(force_band),
         .forced_band(forced_band),
         .force_icp(force_icp),
@@ -91,6 +93,8 @@ module taffrail_ctrl #(
     logic       sequencer_settle;
     logic       spread_request;
     logic [3:0] state_code;
+    logic       lock_lost;
+    logic [7:0] slip_count;
 
     ctrl_sequencer #(
         .BIAS_SETTLE(BIAS_SETTLE),
@@ -102,6 +106,8 @@ module taffrail_ctrl #(
         .enable(enable),
         .spread_enable(spread_enable),
         .restart(restart),
+        .auto_restart(auto_restart),
+        .clear_lock_lost(clear_lock_lost),
         .force_band(force_band),
         .forced_band(forced_band),
         .force_icp(force_icp),
@@ -116,6 +122,8 @@ module taffrail_ctrl #(
         .cal_done(cal_done),
         .cal_fail(cal_fail),
         .icp_clamped(icp_clamped),
+        .lock_lost(lock_lost),
+        .slip_count(slip_count),
         .state_code(state_code)
     );
 
@@ -132,7 +140,7 @@ module taffrail_ctrl #(
             settle <= force_settle ? forced_settle : sequencer_settle;
         end
 
-    assign status = {16'd0, state_code, icp, band, icp_clamped, cal_fail, cal_done, locked};
+    assign status = {7'd0, slip_count, lock_lost, state_code, icp, band, icp_clamped, cal_fail, cal_done, locked};
 
     // Modulator on fdiv, with its own reset release and request synchroniser
     spread_mod #(

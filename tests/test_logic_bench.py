@@ -1,6 +1,8 @@
 """Logic bench measurement code"""
 import json
+import math
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,11 +11,12 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "logic_tb"))
-from checks import (BenchError, Case, FixedSource, control_for, gain_code, gray, holds_spread,  # noqa: E402
-                    read_records, tally, unknown_names)
+from checks import (BenchError, Case, FixedSource, LockWatch, PhaseTracker, control_for, decode_status,  # noqa: E402
+                    gain_code, gray, holds_spread, pulse_step_v, read_records, slip_bound, tally, unknown_names)
 from taffrail.model.fits import Fit  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+PERIOD = 8e-9
 
 
 def test_unknown_scan_reports_x_and_z():
@@ -137,3 +140,153 @@ def test_unknown_case_fails(tmp_path):
     assert result.returncode != 0
     assert "no_such_case" in result.stderr
     assert "failures =" not in result.stdout
+
+
+def test_status_fields():
+    print("locked in LOCKED on band 5, code 9, with lock_lost and three slips")
+    word = 1 | 1 << 1 | 5 << 4 | 9 << 7 | 8 << 12 | 1 << 16 | 3 << 17
+    status = decode_status(word)
+    assert (status["locked"], status["cal_done"], status["cal_fail"], status["icp_clamped"]) == (1, 1, 0, 0)
+    assert (status["band"], status["icp"], status["state_name"]) == (5, 9, "LOCKED")
+    assert (status["lock_lost"], status["slips"], status["unused"]) == (1, 3, 0)
+    status = decode_status(11 << 12 | 255 << 17)
+    assert (status["state_name"], status["slips"], status["lock_lost"]) == ("RELOCK", 255, 0)
+    assert decode_status(0xFFFF_FFFF)["unused"] == 127
+    for word in (None, -1, 1 << 32):
+        with pytest.raises(BenchError):
+            decode_status(word)
+
+
+def test_phase_tracker_pairs_edges_without_wrapping():
+    print("edges 1 ns late, an edge just before a reference edge, and a drift past half a period")
+    tracker = PhaseTracker(PERIOD)
+    assert tracker.add([k * PERIOD + 1e-9 for k in range(3, 13)]) == pytest.approx(1e-9)
+    tracker = PhaseTracker(PERIOD)
+    assert tracker.add([7.9e-9, 15.9e-9]) == pytest.approx(-0.1e-9)
+    tracker = PhaseTracker(PERIOD)
+    times = [k * PERIOD * 1.001 for k in range(601)]
+    assert tracker.add(times[:101]) == pytest.approx(0.8e-9)
+    assert tracker.add(times[101:]) == pytest.approx(4.8e-9)
+    tracker = PhaseTracker(PERIOD)
+    assert tracker.add([k * PERIOD * 0.999 for k in range(601)]) == pytest.approx(-4.8e-9)
+    assert math.isnan(PhaseTracker(PERIOD).phase)
+
+
+def test_slip_bound_counts_cycles_to_a_whole_period():
+    print("1e-3 held: 1000 cycles; a ramp of 1e-6 a cycle: 1415; the ramp held after 1000 cycles: 1501")
+    assert slip_bound(lambda cycle: 1e-3) == 1000
+    assert slip_bound(lambda cycle: -1e-3) == 1000
+    assert slip_bound(lambda cycle: 2e-3) == 500
+    assert slip_bound(lambda cycle: 1e-6 * cycle) == 1415
+    assert slip_bound(lambda cycle: -1e-6 * min(cycle, 1000)) == 1501
+    assert slip_bound(lambda cycle: 1e-3, periods=0.5) == 500
+    print("a first stretch the other way delays it")
+    assert slip_bound(lambda cycle: 1e-3 if cycle < 100 else -1e-3) == 1200
+    assert slip_bound(lambda cycle: 0.0, limit=1000) == math.inf
+
+
+def test_pulse_step_from_the_filter():
+    print("40 uA for 4 ns into 2.7 + 1.5 + 1.7 pF is 27.1 mV")
+    assert pulse_step_v(straight(), 16) == pytest.approx(40e-6 * 4e-9 / 5.9e-12)
+    assert pulse_step_v(straight(), 16) == pytest.approx(0.02712, abs=1e-5)
+
+
+def run_watch(steps, bound=50, window=100, tolerance=0.01):
+    """A LockWatch fed (locked, vctrl, error) steps over the window 0.3 to 0.8 V; its case."""
+    watch = LockWatch(0.3, 0.8, lambda level, cycle: bound, tolerance, window=window)
+    for locked, vctrl, error in steps:
+        watch.step(locked, vctrl, error)
+    case = Case("watch")
+    watch.check(case)
+    return watch, case
+
+
+def test_lock_watch_passes_a_loop_in_range():
+    print("200 locked cycles at 0.55 V and 100 ppm")
+    watch, case = run_watch([(1, 0.55, 1e-4)] * 200)
+    assert case.checks == 4 and case.failed == []
+    assert watch.losses == [] and watch.locked_cycles == 200
+    print("a loss short of the edges fails")
+    watch, case = run_watch([(1, 0.55, 1e-4)] * 200 + [(0, 0.55, 1e-4)] * 10)
+    assert watch.losses == [200] and watch.early == [(200, 0.55)]
+    assert any("short of the window's edges" in text for text in case.failed)
+
+
+def test_lock_watch_vctrl_range_both_edges():
+    for vctrl, fails in ((0.289, True), (0.291, False), (0.809, False), (0.811, True)):
+        print(f"locked at {vctrl} V with 10 mV allowed past the window")
+        watch, case = run_watch([(1, 0.55, 0.0)] * 10 + [(1, vctrl, 0.0)] + [(1, 0.55, 0.0)] * 10)
+        assert bool(watch.outside_v) == fails
+        assert any("vctrl" in text for text in case.failed) == fails
+    print("unlocked far outside is not judged")
+    watch, case = run_watch([(0, 0.1, 0.0)] * 10)
+    assert case.failed == []
+
+
+def test_lock_watch_frequency_over_the_trailing_window():
+    print("2 counts in a window of 100 is 2 %: 1.5 % passes, 2.5 % fails either way")
+    for error, fails in ((0.015, False), (0.025, True), (-0.015, False), (-0.025, True)):
+        watch, case = run_watch([(1, 0.55, error)] * 150)
+        assert bool(watch.outside_frequency) == fails
+        assert any("frequency error" in text for text in case.failed) == fails
+    print("a one-cycle spike of 50 % averages to 0.5 % over the window")
+    watch, case = run_watch([(1, 0.55, 0.0)] * 100 + [(1, 0.55, 0.5)] + [(1, 0.55, 0.0)] * 100)
+    assert not watch.outside_frequency and watch.worst_mean == pytest.approx(0.005)
+    print("an error that built up while unlocked still counts once locked")
+    watch, case = run_watch([(0, 0.55, 0.03)] * 100 + [(1, 0.55, 0.0)] * 5)
+    assert watch.outside_frequency
+
+
+def test_lock_watch_bound_from_the_edge():
+    for edge in (0.8, 0.3):
+        print(f"vctrl at {edge} V from cycle 10, bound 50: a loss at 40 passes, lock held to 70 fails")
+        reached = [(1, 0.55, 0.0)] * 10 + [(1, edge + 0.0005 * (1 if edge < 0.5 else -1), 0.0)] * 30
+        watch, case = run_watch(reached + [(0, edge, 0.0)] * 5)
+        assert watch.rail_to_loss == [30] and watch.bounds == [50] and case.failed == []
+        watch, case = run_watch(reached + [(1, edge, 0.0)] * 30)
+        assert watch.late == [(10, 50)]
+        assert any("lock held more than 50 cycles" in text for text in case.failed)
+    print("1.5 mV short of the edge does not start the clock; moving back from the edge does not stop it")
+    watch, case = run_watch([(1, 0.7985, 0.0)] * 100)
+    assert watch.bounds == [] and case.failed == []
+    watch, case = run_watch([(1, 0.8, 0.0)] * 20 + [(1, 0.78, 0.0)] * 40)
+    assert watch.late == [(0, 50)]
+    print("a relock restarts the clock")
+    watch, case = run_watch([(1, 0.8, 0.0)] * 40 + [(0, 0.8, 0.0)] + [(1, 0.8, 0.0)] * 40)
+    assert watch.rail_to_loss == [40] and watch.bounds == [50, 50] and case.failed == []
+    assert watch.early == []
+
+
+NEVER_DROPS = ROOT / "tests" / "faults" / "ctrl_lock_never_drops.patch"
+TEMPERATURE_CASES = ("cold_to_hot", "hot_to_cold")
+
+
+def test_never_dropping_lock_fails_the_temperature_cases(tmp_path):
+    print("cold_to_hot and hot_to_cold on rtl/ and on a copy whose lock never drops, four simulators side by side")
+    patched = tmp_path / "patched"
+    shutil.copytree(ROOT / "rtl", patched / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-i", str(NEVER_DROPS)], cwd=patched, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    command = [sys.executable, str(ROOT / "benches" / "logic.py")]
+    for name in TEMPERATURE_CASES:
+        command += ["--test", name]
+    runs = {}
+    for label, rtl in (("clean", ROOT / "rtl"), ("patched", patched / "rtl")):
+        runs[label] = subprocess.Popen(command + ["--rtl", str(rtl)], stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                       text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / label)})
+    outputs = {}
+    for label, process in runs.items():
+        stdout, stderr = process.communicate(timeout=900)
+        print(f"{label}:\n{stdout}{stderr}", flush=True)
+        assert process.returncode == 0, stderr
+        outputs[label] = stdout
+
+    def failed(text, name):
+        return [line for line in text.splitlines() if line.startswith(f"logic: {name}: FAILED")]
+
+    assert "failures = 0" in outputs["clean"].splitlines()
+    for name in TEMPERATURE_CASES:
+        assert failed(outputs["clean"], name) == []
+        lines = failed(outputs["patched"], name)
+        assert any("frequency error over the last window" in line for line in lines), lines
+        assert any("after vctrl reached the window's edge" in line for line in lines), lines

@@ -52,6 +52,9 @@ class Harness:
         self.spread_watch = None
         self.count_watch = None
         self.on_cycle = None
+        self.edges = []
+        self.withhold = 0
+        self.withheld = 0
 
     async def start(self):
         """Start the reference at the next whole period and hold the logic in reset."""
@@ -99,6 +102,8 @@ class Harness:
                 self.source.push_p(p)
                 if self.spread_watch:
                     self.spread_watch(p)
+            elif kind == "missing":
+                self.source.push_p(int(dut.p.value))
             elif kind == "gray":
                 await self._aperture(value, time_fs)
             elif kind == "port":
@@ -142,8 +147,16 @@ class Harness:
             source.set_controls(band=state["band"], icp=state["icp"], tap=state["tap"], preset=state["preset"],
                                 settle=state["settle"])
             edges = source.reference_edge(time) + source.advance(time + PERIOD_FS * FS)
+            self.edges = edges
             for edge in edges:
                 edge_fs = max(int(round(edge / FS)), start + 1)
+
+                # Keep a withheld pulse from the logic; the model still gets the ratio, which has not changed
+                if self.withhold:
+                    self.withhold -= 1
+                    self.withheld += 1
+                    self.schedule(edge_fs + FDIV_HIGH_FS, "missing")
+                    continue
                 self.schedule(edge_fs, "rise")
                 self.schedule(edge_fs + FDIV_HIGH_FS, "fall")
                 if self.aperture:
@@ -168,8 +181,9 @@ class Harness:
         await self.run(2)
 
     async def read(self, address):
+        """Register read: the address is set 1 ns after the coming edge and read at the edge after it."""
         self.port(0, reg_addr=address)
-        await self.run(1)
+        await self.run(2)
         value = self.dut.reg_rdata.value
         return int(value) if value.is_resolvable else None
 

@@ -1,17 +1,20 @@
 """Logic cases around the loop model"""
 import math
 import os
+from collections import deque
 
 import cocotb
 
-from checks import (WINDOW, Case, between_codes, control_for, gain_code, holds_spread, load_fit_dict, scaled_bands,
-                    scaled_gain, unknown_names)
-from harness import Fit, Harness, record
+from checks import (STATES, WINDOW, Case, LockWatch, PhaseTracker, between_codes, control_for,
+                    decode_status, gain_code, holds_spread, load_fit_dict, pulse_step_v, scaled_bands, scaled_gain,
+                    slip_bound, unknown_names)
+from harness import PERIOD_FS, Fit, Harness, record
 
 CTRL, STATUS, SPREAD, OVERRIDE = range(4)
-ENABLE, SPREAD_ON = 1, 2
+ENABLE, SPREAD_ON, RESTART, AUTO_RESTART = 1, 2, 4, 8
+CLEAR_LOCK_LOST = 1 << 16
 
-# Limits by count: the longest calibration is about 71,000 reference cycles
+# Limits by count: the longest calibration is about 75,000 reference cycles
 CALIBRATION_CYCLES = 110_000
 FAIL_CYCLES = 400_000
 HOLD_WINDOWS = 3
@@ -33,6 +36,23 @@ async def calibrate(bench, fit, spread=False, cycles=CALIBRATION_CYCLES):
     return taken if bench.state["locked"] else None
 
 
+async def calibrate_forced(bench, fit, band, icp, control=ENABLE, cycles=CALIBRATION_CYCLES):
+    """As calibrate, with band and pump code forced, which skips the search and the Kvco count."""
+    await bench.start()
+    bench.use_model(fit)
+    await bench.reset()
+    await bench.write(OVERRIDE, override_word(band, icp))
+    await bench.write(CTRL, control)
+    taken = await bench.run(cycles, until=lambda state: state["locked"] or state["cal_fail"])
+    return taken if bench.state["locked"] else None
+
+
+def fit_code(fit, band):
+    """Pump code and clamp that the Kvco count of the fit's band gives."""
+    low, high = fit.tap_voltage(1), fit.tap_voltage(3)
+    return gain_code((fit.frequency(band, low) - fit.frequency(band, high)) / 24 / 125e6 * WINDOW)
+
+
 def lock_figures(case, bench, fit):
     """Band, code and the control voltage at lock against the fit."""
     state = bench.state
@@ -40,11 +60,13 @@ def lock_figures(case, bench, fit):
     case.figure("band", state["band"])
     case.figure("icp_code", state["icp"])
     case.figure("vctrl_v", round(model.control_voltage(), 4))
-    low, high = fit.tap_voltage(1), fit.tap_voltage(3)
-    difference = (fit.frequency(state["band"], low) - fit.frequency(state["band"], high)) / 24 / 125e6 * WINDOW
-    expected, clamped = gain_code(difference)
+    expected, clamped = fit_code(fit, state["band"])
     case.figure("icp_code_expected", expected)
     return expected, clamped
+
+
+async def read_status(bench):
+    return decode_status(await bench.read(STATUS))
 
 
 async def hold(bench, windows, case, what):
@@ -128,12 +150,21 @@ async def target_between_codes(dut):
     record(case)
 
 
-def railed_fit(offset):
-    """Typical fit whose band 4 reaches only offset above 3.000 GHz at the top of the window, no opening drift."""
+def typical_without_drift():
+    """Typical fit with no drift after the tail's switch opens."""
+    data = load_fit_dict("typical")
+    data["settle_open_ppm"] = 0.0
+    return Fit.from_dict(data)
+
+
+def railed_fit(offset, band=4):
+    """Typical fit whose band reaches 3.000 GHz only to within offset at an edge of the window, no opening drift:
+    above it at 0.8 V for a positive offset, below it at 0.3 V for a negative one."""
     data = load_fit_dict("typical")
     fit = Fit.from_dict(data)
-    factor = 3.0e9 * (1 + offset) / fit.frequency(4, fit.tap_voltage(4))
-    data = scaled_bands(data, factor, f"railed {offset * 100:g} % high")
+    edge = fit.tap_voltage(4 if offset > 0 else 0)
+    factor = 3.0e9 * (1 + offset) / fit.frequency(band, edge)
+    data = scaled_bands(data, factor, f"railed {abs(offset) * 100:g} % {'high' if offset > 0 else 'low'}")
     data["settle_open_ppm"] = 0.0
     return Fit.from_dict(data)
 
@@ -153,14 +184,41 @@ async def railed_0p075pct(dut):
     await railed_case(dut, "railed_0p075pct", 0.00075)
 
 
-# One and a half counts a window off passes the window's test of two counts every time, while the accumulated
-# count leaves the one allowed within two windows, so the loop must never show locked
+# One and a half counts a window off passes the window's test of two counts every time, while its phase passes
+# half a period, a slip, every 2730 cycles, so the loop must never show locked
 @cocotb.test()
 async def railed_1p5_counts(dut):
     await railed_case(dut, "railed_1p5_counts", 1.5 / 4096)
 
 
-async def railed_case(dut, name, offset):
+# At 0.02 % (0.82 counts a window) and 0.03 % (1.23 counts) a slip comes more often than every two windows, so two
+# windows in a row never pass without one
+@cocotb.test()
+async def railed_0p02pct_high(dut):
+    await railed_case(dut, "railed_0p02pct_high", 0.0002, attempts=1)
+
+
+@cocotb.test()
+async def railed_0p02pct_low(dut):
+    await railed_case(dut, "railed_0p02pct_low", -0.0002, attempts=1)
+
+
+@cocotb.test()
+async def railed_0p03pct_high(dut):
+    await railed_case(dut, "railed_0p03pct_high", 0.0003, attempts=1)
+
+
+@cocotb.test()
+async def railed_0p03pct_low(dut):
+    await railed_case(dut, "railed_0p03pct_low", -0.0003, attempts=1)
+
+
+# One attempt is the bias wait, the tap's settle, the open window and LOCK_WINDOWS windows closed
+ATTEMPT_CYCLES = 1024 + 2048 + 4096 + 8 * WINDOW
+
+
+async def railed_case(dut, name, offset, attempts=3):
+    """A railed loop must never show locked: through every attempt to cal_fail, or through the first ACQUIRE."""
     case = Case(name)
     fit = railed_fit(offset)
     bench = Harness(dut, SEED)
@@ -169,22 +227,39 @@ async def railed_case(dut, name, offset):
     await bench.reset()
     await bench.write(OVERRIDE, override_word(4, 16))
     await bench.write(CTRL, ENABLE)
-    seen = {"locked": 0, "released": 0, "vctrl": math.nan, "hertz": math.nan}
+    seen = {"locked": 0, "released": 0, "closings": 0}
+    closed = deque(maxlen=WINDOW)
 
+    # Average vctrl and the error over the last closed window, since the detector's pulses move both each cycle
     def watch(state):
         seen["locked"] |= state["locked"]
         if not state["preset"]:
+            seen["closings"] += not seen["released"]
             seen["released"] = 1
-            seen["vctrl"], seen["hertz"] = bench.source.control_voltage(), bench.source.frequency()
+            closed.append((bench.source.control_voltage(), bench.source.frequency() / 3.0e9 - 1))
+        else:
+            seen["released"] = 0
 
+    def given_up(state):
+        return state["cal_fail"] or (attempts < 3 and seen["closings"] == attempts and state["preset"])
+
+    # Stop at a lock, which has already failed the case
     bench.on_cycle = watch
-    taken = await bench.run(FAIL_CYCLES, until=lambda state: state["cal_fail"])
-    case.figure("cycles_to_cal_fail", taken)
-    case.figure("closed_vctrl_v", round(seen["vctrl"], 4))
-    case.figure("closed_freq_error_ppm", round((seen["hertz"] / 3.0e9 - 1) * 1e6, 1))
-    case.check(seen["released"], "the loop was never closed")
+    limit = FAIL_CYCLES if attempts == 3 else attempts * ATTEMPT_CYCLES + 1000
+    taken = await bench.run(limit, until=lambda state: state["locked"] or given_up(state))
+    if bench.state["locked"]:
+        case.figure("cycles_to_lock", taken)
+    else:
+        case.figure("cycles_to_cal_fail" if attempts == 3 else "cycles_to_restart", taken)
+    vctrl, error = (sum(values) / len(closed) for values in zip(*closed)) if closed else (math.nan, math.nan)
+    case.figure("closed_vctrl_v", round(vctrl, 4))
+    case.figure("closed_freq_error_ppm", round(error * 1e6, 1))
+    case.check(seen["closings"] > 0, "the loop was never closed")
     case.check(not seen["locked"], f"lock declared on a loop railed {offset * 100:g} % off")
-    case.check(bench.state["cal_fail"] and bench.state["preset"], "no cal_fail with the loop preset")
+    if attempts == 3:
+        case.check(bench.state["cal_fail"] and bench.state["preset"], "no cal_fail with the loop preset")
+    else:
+        case.check(given_up(bench.state), f"the sequence did not give up after {attempts} closing")
     record(case)
 
 
@@ -244,6 +319,170 @@ async def fdiv_stopped(dut):
         names = unknown_names(await bench.scan_outputs())
         case.figure("unknown_outputs", len(names))
         case.check(not names, f"unknown with fdiv stopped: {', '.join(names)}")
+    record(case)
+
+
+# Loss of lock while the clock is in service
+async def lock_on_typical(dut, case, control):
+    """Lock on the typical fit with band 5 and its pump code forced, and hold a window."""
+    fit = fit_named("typical")
+    band, code = 5, fit_code(fit, 5)[0]
+    bench = Harness(dut, SEED)
+    taken = await calibrate_forced(bench, fit, band, code, control)
+    case.check(taken is not None, "no lock on the typical fit")
+    if taken is None:
+        return None, band, code
+    held = await hold(bench, 1, case, "before the missing pulse")
+    return (bench if held else None), band, code
+
+
+# A slip reaches locked through the two sampling flops, the count register, the state and the output flop
+LOSS_CYCLES = 6
+
+
+async def drop_pulse(bench, case):
+    """Withhold one fdiv pulse from the logic while the loop model runs on; lock must drop within LOSS_CYCLES."""
+    bench.withhold = 1
+    lost = await bench.run(8, until=lambda state: not state["locked"])
+    case.figure("cycles_to_loss", lost)
+    return case.check(not bench.state["locked"] and lost <= LOSS_CYCLES, f"lock held {lost} cycles past a missing pulse")
+
+
+@cocotb.test()
+async def lock_lost_hold(dut):
+    case = Case("lock_lost_hold")
+    bench, band, code = await lock_on_typical(dut, case, ENABLE)
+    if bench is not None and await drop_pulse(bench, case):
+        status = await read_status(bench)
+        case.check(status["lock_lost"] and status["slips"] == 1 and status["state_name"] == "RELOCK",
+                   f"STATUS after the slip: lock_lost {status['lock_lost']}, slips {status['slips']}, "
+                   f"state {status['state_name']}")
+
+        # The loop stays closed on its band and code while lock is judged again
+        moved = []
+
+        def watch(state):
+            if state["preset"] or state["settle"] or state["band"] != band or state["icp"] != code:
+                moved.append(state)
+
+        bench.on_cycle = watch
+        taken = await bench.run(2 * WINDOW + 8, until=lambda state: state["locked"])
+        bench.on_cycle = None
+        case.figure("cycles_to_relock", taken)
+        case.check(bench.state["locked"], "lock not declared again within two windows of the slip")
+        case.check(not moved, f"the loop was preset or moved off band {band} and code {code} while relocking")
+        status = await read_status(bench)
+        case.check(status["lock_lost"] and status["slips"] == 1, "lock_lost or the slip count cleared by the relock")
+
+        # Only a 1 in bit 16 clears lock_lost, together with the slip count
+        await bench.write(STATUS, 0xFFFF_FFFF ^ CLEAR_LOCK_LOST)
+        status = await read_status(bench)
+        case.check(status["lock_lost"] and status["slips"] == 1, "a STATUS write without bit 16 cleared lock_lost")
+        await bench.write(STATUS, CLEAR_LOCK_LOST)
+        status = await read_status(bench)
+        case.check(not status["lock_lost"] and status["slips"] == 0 and status["locked"],
+                   f"writing 1 to lock_lost left lock_lost {status['lock_lost']} and slips {status['slips']}")
+
+        # A second loss, and the controller restarts the sequence itself
+        if await drop_pulse(bench, case):
+            await bench.write(CTRL, ENABLE | RESTART)
+            status = await read_status(bench)
+            case.check(status["state_name"] == "BIAS" and bench.state["preset"] and status["lock_lost"],
+                       f"state {status['state_name']} after a restart from RELOCK")
+    record(case)
+
+
+@cocotb.test()
+async def lock_lost_restart(dut):
+    case = Case("lock_lost_restart")
+    bench, band, code = await lock_on_typical(dut, case, ENABLE | AUTO_RESTART)
+    if bench is not None and await drop_pulse(bench, case):
+        status = await read_status(bench)
+        case.check(status["lock_lost"] and status["slips"] == 1 and status["state_name"] == "BIAS",
+                   f"STATUS after the slip: lock_lost {status['lock_lost']}, slips {status['slips']}, "
+                   f"state {status['state_name']}")
+        case.check(bench.state["preset"] and bench.state["settle"], "the loop is not preset after the restart")
+
+        # The sequence runs again from BIAS and locks on the forced band and code
+        states = []
+
+        def watch(state):
+            name = STATES[int(bench.dut.dut.state_code.value)]
+            if not states or states[-1] != name:
+                states.append(name)
+
+        bench.on_cycle = watch
+        taken = await bench.run(ATTEMPT_CYCLES, until=lambda state: state["locked"])
+        bench.on_cycle = None
+        case.figure("cycles_to_relock", taken)
+        case.check(states == ["BIAS", "PRESET", "OPEN", "ACQUIRE", "LOCKED"], f"states after the slip: {states}")
+        status = await read_status(bench)
+        case.check(status["locked"] and status["lock_lost"] and status["slips"] == 1 and status["band"] == band,
+                   "lock_lost or the slip count cleared by the restart, or no lock after it")
+    record(case)
+
+
+# A loop that slips about 0.05 counts a window once locked; the window count cannot see it, the phase can. The
+# fits carry no opening drift, so that the rail sits exactly that far off.
+SLOW_SLIP_COUNTS = 0.05
+SLOW_SLIP_RAMP = 2 * WINDOW
+
+
+@cocotb.test()
+async def slow_slip_0p05_counts(dut):
+    case = Case("slow_slip_0p05_counts")
+    typical = typical_without_drift()
+    band, code = 5, fit_code(typical, 5)[0]
+    blend = Blend(typical, railed_fit(SLOW_SLIP_COUNTS / WINDOW, band))
+    bench = Harness(dut, SEED)
+    taken = await calibrate_forced(bench, blend, band, code)
+    case.check(taken is not None, "no lock before the curves move")
+    if taken is None:
+        record(case)
+        return
+
+    # Move the band up over two windows until it rails at 0.8 V with fdiv 0.05 counts a window fast
+    def weight(cycle):
+        return min(1.0, (cycle + 1) / SLOW_SLIP_RAMP)
+
+    def bound(level, cycle):
+        first, second = typical.frequency(band, level), blend.second.frequency(band, level)
+        return slip_bound(lambda k: ((1 - weight(cycle + k)) * first + weight(cycle + k) * second) / 3.0e9 - 1)
+
+    watch = LockWatch(typical.tap_voltage(0), typical.tap_voltage(4), bound, pulse_step_v(typical, code))
+    tracker = PhaseTracker(PERIOD_FS * 1e-15)
+    seen = {}
+
+    def step(state):
+        blend.weight = weight(watch.cycle)
+        tracker.add(bench.edges)
+        watch.step(state["locked"], bench.source.control_voltage(), bench.source.frequency() / 3.0e9 - 1)
+        if not state["locked"] and "phase" not in seen:
+            seen["phase"] = tracker.phase
+
+    bench.on_cycle = step
+    limit = SLOW_SLIP_RAMP + math.ceil(WINDOW / SLOW_SLIP_COUNTS) + WINDOW
+    lost = await bench.run(limit, until=lambda state: not state["locked"])
+    bench.on_cycle = None
+    watch.check(case)
+    case.figure("cycles_to_loss", lost)
+    case.figure("rail_to_loss_cycles", watch.rail_to_loss[0] if watch.rail_to_loss else "none")
+    case.figure("rail_bound_cycles", watch.bounds[0] if watch.bounds else "none")
+    case.figure("window_error_max_counts", round(watch.worst_mean * WINDOW, 3))
+    case.check(not bench.state["locked"], f"lock held for {lost} cycles of a slow slip")
+    case.check(watch.rail_to_loss, "vctrl never reached the window's edge before the loss")
+    if not bench.state["locked"]:
+        phase = seen.get("phase", math.nan)
+        case.figure("phase_at_loss_ns", round(phase * 1e9, 4))
+        case.check(abs(abs(phase) - 4e-9) <= 0.1e-9, f"lock dropped with the phase {phase * 1e9:.3f} ns from the "
+                                                      f"reference, not half a period")
+        status = await read_status(bench)
+        case.figure("slips", status["slips"])
+        case.check(status["lock_lost"] and status["slips"] == 1 and status["state_name"] == "RELOCK",
+                   f"STATUS after the slip: lock_lost {status['lock_lost']}, slips {status['slips']}, "
+                   f"state {status['state_name']}")
+        case.check(not bench.state["preset"] and bench.state["band"] == band and bench.state["icp"] == code,
+                   "the loop did not stay closed on its band and code")
     record(case)
 
 
@@ -485,12 +724,11 @@ class Blend:
 
 RAMP_WINDOWS = 8
 
-# A loss of lock counts as the loop running out of range when vctrl, in the last cycle that showed locked, sat
-# within this of an edge of the pump's window (the time model's rails sit 0.4 mV past them in the railed cases)
-EDGE_TOLERANCE_V = 0.01
-
 
 async def temperature_case(dut, name, first, second):
+    """Calibrate on one fit and move to the other. Each locked cycle must hold vctrl inside the window and the
+    frequency error over the trailing window inside the lock count's range, and once vctrl has reached an edge of
+    the window lock must drop before the open-loop phase has moved a whole reference period."""
     case = Case(name)
     blend = Blend(fit_named(first), fit_named(second))
     bench = Harness(dut, SEED)
@@ -508,27 +746,38 @@ async def temperature_case(dut, name, first, second):
     # Move the curves over RAMP_WINDOWS windows, far faster than any temperature change
     ramp = RAMP_WINDOWS * WINDOW
 
-    last_locked = {"vctrl": math.nan}
+    def weight(cycle):
+        return min(1.0, (cycle + 1) / ramp)
+
+    # The model's opening drift has settled long before, and it moves every band by the same fraction
+    def bound(level, cycle):
+        start, end = blend.first.frequency(band, level), blend.second.frequency(band, level)
+        drift = 1 + 1e-6 * bench.source.offset_ppm
+        return slip_bound(lambda k: ((1 - weight(cycle + k)) * start + weight(cycle + k) * end) * drift / 3.0e9 - 1)
+
+    window = (blend.second.tap_voltage(0), blend.second.tap_voltage(4))
+    watch = LockWatch(*window, bound, pulse_step_v(blend.first, bench.state["icp"]))
+    case.figure("vctrl_tolerance_v", round(watch.tolerance_v, 4))
 
     def step(state):
-        blend.weight = min(1.0, blend.weight + 1 / ramp)
-        if state["locked"]:
-            last_locked["vctrl"] = bench.source.control_voltage()
+        blend.weight = weight(watch.cycle)
+        watch.step(state["locked"], bench.source.control_voltage(), bench.source.frequency() / 3.0e9 - 1)
 
     bench.on_cycle = step
-    lost = await bench.run(ramp + 2 * WINDOW, until=lambda state: not state["locked"])
+    await bench.run(ramp + 2 * WINDOW)
+    bench.on_cycle = None
+    watch.check(case)
     held = bench.state["locked"] == 1
     case.figure("lock_held", int(held))
+    case.figure("cycles_to_loss", watch.losses[0] if watch.losses else "none")
+    case.figure("relocks", max(len(watch.losses) - 1, 0))
+    case.figure("rail_to_loss_cycles", watch.rail_to_loss[0] if watch.rail_to_loss else "none")
+    case.figure("rail_bound_cycles", watch.bounds[0] if watch.bounds else "none")
+    case.figure("window_error_max_ppm", round(watch.worst_mean * 1e6, 1))
     case.figure("vctrl_v", round(bench.source.control_voltage(), 4))
     case.figure("freq_error_ppm", round((bench.source.frequency() / 3.0e9 - 1) * 1e6, 1))
-    if not held:
-        # Lock may be lost only because the loop ran out of control range, with vctrl at an edge of the window
-        window = (blend.second.tap_voltage(0), blend.second.tap_voltage(4))
-        edge = min(abs(last_locked["vctrl"] - level) for level in window)
-        case.figure("vctrl_from_edge_v", round(edge, 4))
-        case.check(edge <= EDGE_TOLERANCE_V, f"lock lost with vctrl {last_locked['vctrl']:.4f} V, "
-                                              f"{edge:.3f} V inside the window's edges")
-        case.listed_miss(f"lock lost {lost} cycles into the move to the {second} fit; band {band} needs "
+    if watch.losses:
+        case.listed_miss(f"lock lost {watch.losses[0]} cycles into the move to the {second} fit; band {band} needs "
                          f"{needed:.3f} V for 3.000 GHz against the pump's window {window[0]:.2f} to {window[1]:.2f} V")
     record(case)
 

@@ -9,7 +9,8 @@ module ctrl_smoke_tb;
     localparam int  TAP_SETTLE = 256;
 
     localparam logic [3:0] IDLE = 4'd0, BIAS = 4'd1, PRESET = 4'd2, SEARCH = 4'd3, CHECK = 4'd4, KVCO = 4'd5,
-                           OPEN = 4'd6, ACQUIRE = 4'd7, LOCKED = 4'd8, SPREADING = 4'd9, FAILED = 4'd10;
+                           OPEN = 4'd6, ACQUIRE = 4'd7, LOCKED = 4'd8, SPREADING = 4'd9, FAILED = 4'd10,
+                           RELOCK = 4'd11;
 
     // fdiv sources
     localparam int FIXED = 0, TUNED = 1, STOPPED = 2;
@@ -30,6 +31,7 @@ module ctrl_smoke_tb;
     logic        locked, cal_done, cal_fail, icp_clamped;
 
     int  source = STOPPED;
+    int  skip_pulses = 0;
     bit  clocks_on = 1'b0;
     bit  watching = 1'b0;
     int  passed = 0;
@@ -71,7 +73,8 @@ module ctrl_smoke_tb;
         oscillator_hz = 2.970e9 + (4.0 - code) * 100.0e6 - 250.0e6 * (volts - 0.55);
     endfunction
 
-    // fdiv: a fixed 125.1 MHz, the stand-in divided by 24 while preset, the reference 1 ns late while closed
+    // fdiv: a fixed 125.1 MHz, the stand-in divided by 24 while preset, the reference 1 ns late while closed,
+    // with skip_pulses pulses left out there
     always begin
         if (!clocks_on || source == STOPPED) begin
             #(REF_NS);
@@ -79,6 +82,9 @@ module ctrl_smoke_tb;
             #(REF_NS / 2 / 1.0008) fdiv = !fdiv;
         end else if (preset) begin
             #(12.0e9 / oscillator_hz(band, tap_volts(tap))) fdiv = !fdiv;
+        end else if (skip_pulses > 0) begin
+            @(posedge ref_clk);
+            skip_pulses--;
         end else begin
             @(posedge ref_clk);
             #1.0 fdiv = 1'b1;
@@ -182,6 +188,10 @@ module ctrl_smoke_tb;
         write_register(2'd0, 32'h0000_0001);
         read_register(2'd0, value);
         check(value == 32'h0000_0001, $sformatf("CTRL reads %h", value));
+        write_register(2'd0, 32'hFFFF_FFF9);
+        read_register(2'd0, value);
+        check(value == 32'h0000_0009, $sformatf("CTRL with auto_restart reads %h", value));
+        write_register(2'd0, 32'h0000_0001);
         wait_state(FAILED, 40000, reached);
         check(reached, "the fixed-rate walk did not reach FAILED");
         $display("states = %s", walk());
@@ -210,7 +220,30 @@ module ctrl_smoke_tb;
         check(icp == 5'd11 && !icp_clamped, "pump code");
         check(locked && cal_done && !cal_fail && !preset && !settle, "locked outputs");
         read_register(2'd1, value);
-        check(value[15:0] == {LOCKED, 5'd11, 3'd4, 4'b0011}, $sformatf("STATUS reads %h", value));
+        check(value == {15'd0, 1'b0, LOCKED, 5'd11, 3'd4, 4'b0011}, $sformatf("STATUS reads %h", value));
+
+        // One missing pulse is a slip: lock drops, the loop stays closed and lock is judged again in place
+        $display("one pulse missing: expect RELOCK, then lock again with lock_lost held");
+        skip_pulses = 1;
+        wait_state(RELOCK, 8, reached);
+        check(reached, "a missing pulse did not drop lock within 8 cycles");
+        repeat (2) @(posedge ref_clk);
+        check(!locked && !preset && !settle && band == 3'd4 && icp == 5'd11 && cal_done,
+              "the loop stays closed on its band and code after a slip");
+        read_register(2'd1, value);
+        check(value[16] && value[24:17] == 8'd1 && value[15:12] == RELOCK,
+              $sformatf("STATUS after a slip reads %h", value));
+        wait_state(LOCKED, 3 * 4096 + 8, reached);
+        check(reached, "lock was not declared again within three windows of the slip");
+        read_register(2'd1, value);
+        check(value[16] && value[24:17] == 8'd1, $sformatf("lock_lost and the slip count stay set: %h", value));
+        write_register(2'd1, 32'hFFFE_FFFF);
+        read_register(2'd1, value);
+        check(value[16] && value[24:17] == 8'd1, "a write without bit 16 leaves lock_lost");
+        write_register(2'd1, 32'h0001_0000);
+        read_register(2'd1, value);
+        check(!value[16] && value[24:17] == 8'd0 && value[15:12] == LOCKED,
+              $sformatf("writing 1 to lock_lost clears it and the slip count: %h", value));
 
         // Spreading moves p away from 8
         $display("spreading");
@@ -224,15 +257,34 @@ module ctrl_smoke_tb;
         check(state == SPREADING && locked, "spreading keeps lock");
         check(first_code == 4'd8 && codes_seen > 100, "p moves while spreading");
 
-        // A stopped fdiv slips at once, then fails when the restart reaches PRESET
+        // A stopped fdiv slips at once, then fails once the stall is seen
         $display("fdiv stopped");
         source = STOPPED;
-        wait_state(BIAS, 8, reached);
+        wait_state(RELOCK, 8, reached);
         check(reached, "a stopped fdiv did not drop lock within 8 cycles");
+        wait_state(FAILED, 64 + 8, reached);
+        check(reached, "a stopped fdiv did not reach FAILED after the stall limit");
+        repeat (4) @(posedge ref_clk);
+        check(cal_fail && !locked && preset, "cal_fail after fdiv stops");
+        read_register(2'd1, value);
+        check(value[16], "a stopped fdiv sets lock_lost");
+
+        // With auto_restart set a slip restarts the sequence, and a stopped fdiv fails at PRESET; band and code are
+        // forced to skip the search
+        $display("auto_restart: expect lock, then BIAS when fdiv stops");
+        source = TUNED;
+        write_register(2'd3, {22'd0, 5'd11, 1'b1, 3'd4, 1'b1});
+        write_register(2'd0, 32'h0000_000D);
+        wait_state(LOCKED, 70000, reached);
+        check(reached, "no lock with auto_restart set");
+        source = STOPPED;
+        wait_state(BIAS, 8, reached);
+        check(reached, "a stopped fdiv with auto_restart did not restart within 8 cycles");
         wait_state(FAILED, BIAS_SETTLE + 8, reached);
         check(reached, "a stopped fdiv did not reach FAILED after the bias settle");
         repeat (4) @(posedge ref_clk);
-        check(cal_fail && !locked && preset, "cal_fail after fdiv stops");
+        check(cal_fail && !locked && preset, "cal_fail after fdiv stops with auto_restart");
+        write_register(2'd3, 32'h0000_0000);
 
         // Disabling returns to IDLE
         write_register(2'd0, 32'h0000_0000);

@@ -65,14 +65,14 @@ The oscillator was repaired after its first cut. The varactors' well now sits on
 
 ## Control logic
 
-taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the 0.45 V and 0.65 V taps, sets the pump code, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096 through which the accumulated count of fdiv edges against reference cycles stays within one. Lock takes about 565 us from enable. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
+taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the 0.45 V and 0.65 V taps, sets the pump code, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096 in which the fdiv count, sampled half a reference period from the locked edges, advances by exactly one every cycle. Lock takes about 565 to 600 us from enable. A loss of lock sets a sticky flag and counts the slip, and the loop stays closed on its band and code until you restart it, unless automatic restart is set. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
 
 The register port is synchronous to the reference (reg_write, reg_addr, reg_wdata, with reg_rdata read combinationally).
 
 | register | address | fields |
 |---|---|---|
-| CTRL | 0 | bit 0 enable, bit 1 spread_en, bit 2 restart (write 1, reads 0) |
-| STATUS | 1 | read-only: bit 0 locked, 1 cal_done, 2 cal_fail, 3 icp_clamped, 6:4 band, 11:7 pump code (both as driven, after OVERRIDE), 15:12 sequencer state |
+| CTRL | 0 | bit 0 enable, bit 1 spread_en, bit 2 restart (write 1, reads 0), bit 3 auto_restart (reset 0: a loss of lock keeps the loop closed and waits for restart) |
+| STATUS | 1 | bit 0 locked, 1 cal_done, 2 cal_fail, 3 icp_clamped, 6:4 band, 11:7 pump code (both as driven, after OVERRIDE), 15:12 sequencer state, 16 lock_lost (sticky, write 1 to clear it and the slip count), 24:17 slips while in service (saturating at 255); every other bit is read-only |
 | SPREAD | 2 | read-only: bits 17:0 depth in 2^-20 of the ratio (125829 is 0.12), bits 29:18 period in reference cycles (4000); writes are ignored and the built-in values kept |
 | OVERRIDE | 3 | bit 0 force_band, 3:1 band, 4 force_icp, 9:5 icp, 10 force_settle, 11 settle; every field value is valid, and unlisted bits read 0 |
 

@@ -5,7 +5,7 @@ taffrail_ctrl brings the loop up and keeps watch over it. It presets the loop fi
 | file | module | contents |
 |---|---|---|
 | rtl/taffrail_ctrl.sv | taffrail_ctrl | top: resets, counter, registers, sequencer, overrides, spread_mod |
-| rtl/ctrl_sequencer.sv | ctrl_sequencer | start-up sequence, count windows, lock detector |
+| rtl/ctrl_sequencer.sv | ctrl_sequencer | start-up sequence, count windows, lock detector, loss of lock |
 | rtl/ctrl_fdiv_counter.sv | ctrl_fdiv_counter | Gray counter on fdiv and its synchroniser into the reference domain |
 | rtl/ctrl_gain_code.sv | ctrl_gain_code | pump code from the Kvco count difference |
 | rtl/ctrl_registers.sv | ctrl_registers | CTRL, STATUS, SPREAD and OVERRIDE |
@@ -29,7 +29,7 @@ taffrail_ctrl brings the loop up and keeps watch over it. It presets the loop fi
 | p[3:0] | out | divider control in the fdiv domain, ratio 16 + p |
 | locked, cal_done, cal_fail, icp_clamped | out | status, also in STATUS |
 
-The status outputs, preset and tap come straight from flip-flops clocked by ref_clk. band, icp and settle come from flip-flops in taffrail_ctrl placed after the OVERRIDE multiplexers, so a change of a force bit reaches the oscillator and pump without a decoding glitch, and p from a flip-flop clocked by fdiv.
+lock_lost and the slip count have no pin and are read in STATUS. The status outputs, preset and tap come straight from flip-flops clocked by ref_clk. band, icp and settle come from flip-flops in taffrail_ctrl placed after the OVERRIDE multiplexers, so a change of a force bit reaches the oscillator and pump without a decoding glitch, and p from a flip-flop clocked by fdiv.
 
 ## Start-up sequence
 
@@ -48,8 +48,9 @@ After reset the sequencer waits in IDLE with the loop preset to the 0.55 V tap a
 | LOCKED | 8 | 0 | 0 | chosen | while lock holds, spread_en low | |
 | SPREADING | 9 | 0 | 0 | chosen | while lock holds, spread_en high | |
 | FAILED | 10 | 1, 0.55 V | 1 | chosen | until restart or enable low | |
+| RELOCK | 11 | 0 | 0 | chosen | after a loss of lock with auto_restart at 0, until lock holds again (2 windows at least), restart or enable low | |
 
-From enable to locked takes 70656 reference cycles (565 us) when the first two windows after closing are good. This was read from the Icarus run of the smoke bench with the default parameters (a throwaway copy of tests/rtl/ctrl_smoke_tb.sv, 22 December 2026 19:44 UTC).
+From enable to locked takes 70 658 reference cycles (565 us) when the first two windows after closing hold no slip, and one window more (74 754 cycles, 598 us) when the pull-in after closing crosses the sampling edge once. The logic bench's lock cases show both: slow locks after two windows, typical and fast after three (run of 25 December 2026, see Logic bench).
 
 The waits come from measured figures. The preset reached 5 mV of its tap in 7.1, 9.3 and 5.0 us at typical, slow and fast (pump.md, schematic), a time constant of about 2 us at slow, because the tap's 4 kOhm and R1 charge C1 in series. TAP_SETTLE = 2048 cycles (16.4 us) adds 3.5 time constants to that, which leaves about 0.15 mV, or 0.1 count at 440 MHz/V. BIAS = 1024 cycles (8.2 us) covers the tail's fast-settle path (0.5 kOhm or less into at most 250 pF) many times over and the oscillator's 200 ns start.
 
@@ -93,17 +94,44 @@ In OPEN the tail switch is opened while the tap still holds the filter at 0.55 V
 
 ## Lock
 
-Lock is declared after two consecutive windows whose count is within 2 of 4096 (4094 to 4098) and through which the accumulated difference between fdiv edges and reference cycles stays within one. The sum starts at zero when the loop closes, runs on across a window that qualifies, and starts again at zero after a slip or a window that does not qualify, which also clears the run of good windows. A loop railed 1.5 counts a window off passes the count test every window but never locks, because its sum reaches two within the second window. Before 23 December 2026 only the window count was tested, and such a loop was declared locked for about two windows before the slip rule below dropped it (railed_1p5_counts). Once locked, lock is lost on one window outside that range, or as soon as the accumulated difference between fdiv edges and reference cycles since lock moves by more than one. The second rule catches a stopped or slipping fdiv within a few cycles, long before the window ends. Both rules hold with spreading on, because fdiv follows the reference in lock whatever the ratio.
+Lock is judged on the phase between fdiv and the reference, with the window count as the frequency check. The Gray count of fdiv edges is sampled on the reference's falling edge, half a period away from the rising edge that the loop aligns fdiv to. While the phase error stays inside that half period, the sampled count advances by exactly one every reference cycle, whatever the divider ratio. An advance of 0 or 2 means that an fdiv edge has crossed the sampling edge, so the phase error has passed half a reference period. It is flagged as a slip. An edge that lands in the sampling flip-flop's aperture reads as the old or the new count, which gives 0 then 2 or 2 then 0, and is flagged as well. The count reaches the sequencer through the two sampling flip-flops and the count register, so locked falls 5 reference cycles after the fdiv edge that slipped.
 
-A lost lock counts as a failed lock and restarts the sequence from BIAS, which drops spreading. So does an ACQUIRE that has not locked after 8 windows. Three failed locks in a row with the same band code stop the sequencer in FAILED. Every good window after the first 16 of a lock (524 us) clears the count, as do a restart and enable going low.
+Lock is declared after two consecutive windows, each with a count within 2 of 4096 (4094 to 4098) and no slip in any of its cycles. A slip or a bad count ends the run of good windows, and the next window starts it again. In LOCKED and SPREADING one slip, or one window outside 4094 to 4098, loses lock. Note that a window without a slip counts exactly 4096, so the count test cannot fail on its own. It is kept as an independent frequency check.
 
-cal_fail is set, with the loop preset and the tail switch closed, when:
+A loop whose fdiv is e counts a window off frequency slips every 4096/e cycles. Two clean windows take 8192 cycles, so a loop more than half a count a window off (122 ppm) is never declared locked. A loop closer than that can pass two windows between slips and show locked until its next slip, which is then flagged and counted (see Loss of lock). The pull-in after the loop closes can cross the sampling edge once. The first window after closing then holds a slip, and lock comes one window later.
+
+In lock the fdiv edge sits near the reference's rising edge. With spreading on, the MASH 1-1-1 residual moves it by at most two oscillator periods either way (0.67 ns, 1.3 ns from one extreme to the other), and the triangle's tracking error adds about 130 ps (design review, R7). The aperture is set by the reference's duty. At 50 % it is 4 ns each way, and at the 45 % that the detector bench drives, 3.6 ns one way and 4.4 ns the other, which still leaves more than 2.8 ns of margin with spreading on.
+
+### Choice of phase detector
+
+Two ways of judging phase were weighed: the count advance above, and a small cell of kit flip-flops that samples the detector's UP and DN with a delayed reference.
+
+| | count advance | UP and DN sampled by a delayed reference |
+|---|---|---|
+| flags | a phase error past half a reference period (3.6 to 4.4 ns), so every slip | a phase error past the delay, about 1 ns |
+| aperture set by | the reference's own edges | a delay cell, which moves with process, supply and temperature |
+| spreading on | 0.8 ns of residual and ramp error against at least 3.6 ns | the same 0.8 ns, and the detector's reset pulse on both outputs every cycle (396 ps at typical with no delay cell, detector.md), against about 1 ns |
+| hardware | no new cell; the sequencer compares the advance with one | a cell beside the detector, two more inputs to the logic, and timing constraints of its own |
+| what the logic bench can exercise | the real detector in every case, since the testbench drives fdiv from the time model's edges | only UP and DN driven by the testbench; the cell's aperture is analog and needs a transistor bench |
+
+The count advance was chosen. It sees every slip, which is what a memory controller that counts clock cycles needs, its aperture cannot drift, and the logic bench exercises it as built. It does not see a phase error that stays under half a period. The UP and DN cell would flag a drifting loop earlier, by the time the phase takes to move from 1 ns to 4 ns (about 30 000 cycles at 12 ppm, 1 250 at 300 ppm), but with spreading on the residual and the reset pulse together already reach about 1 ns.
+
+## Loss of lock
+
+A loss of lock sets STATUS.lock_lost. Every slip while the clock is in service (in LOCKED, SPREADING and RELOCK) adds one to STATUS.slips, which saturates at 255. Slips while the start-up's ACQUIRE pulls in are not counted. Both fields hold until you write 1 to STATUS bit 16, which clears them together on the edge after the write. A slip on that same edge leaves lock_lost set and the count at one. An fdiv edge that dithers across the sampling edge is counted at each crossing. What follows a loss depends on CTRL.auto_restart:
+
+- With auto_restart at 0, its reset value, the sequencer goes to RELOCK. The loop stays closed on its band and pump code, with no preset and no search, and lock is judged again in place by the same rule, with no limit on the number of windows. locked rises again after two good windows. Spreading stops at its next triangle top in RELOCK and starts again once lock holds. You decide when the sequence restarts and write restart, for example with the DRAM in self-refresh.
+- With auto_restart at 1 the loss counts as a failed lock and the sequence restarts from BIAS, which drops spreading and searches the band again.
+
+An ACQUIRE in the sequence that has not locked after 8 windows also counts as a failed lock and restarts from BIAS, whatever auto_restart is. Three failed locks in a row with the same band code stop the sequencer in FAILED. Every good window after the first 16 of a lock (524 us) clears the count, as do a restart and enable going low. A loop that slips less often than every 16 windows therefore restarts at each slip with auto_restart at 1 but never reaches FAILED. lock_lost and the slip count show it.
+
+cal_fail is set, with the loop preset and the tail switch closed, with either setting of auto_restart, when:
 
 - neither candidate code holds the spread,
-- fdiv makes no edge for 64 reference cycles (512 ns) in any state from PRESET to SPREADING, which means fdiv is below about 2 MHz,
+- fdiv makes no edge for 64 reference cycles (512 ns) in any state from PRESET to SPREADING or in RELOCK, which means fdiv is below about 2 MHz,
 - three locks in a row fail on one code.
 
-With fdiv stopped in lock, the slip rule drops lock within two cycles, the restart holds BIAS for 1024 cycles, and PRESET then stops in FAILED at once.
+With fdiv stopped in lock, the first missing edge is a slip and drops lock 5 cycles later. With auto_restart at 0 the stall is seen in RELOCK and the sequencer stops in FAILED 69 cycles after the last edge. With auto_restart at 1 the restart holds BIAS for 1024 cycles, and PRESET then stops in FAILED at once.
 
 ## Modulator drain
 
@@ -123,17 +151,18 @@ rst_n clears every flip-flop at once, in both domains, so every output is define
 | preset, tap, settle | 1, 2 (0.55 V), 1 |
 | p | 8 (N = 24) |
 | locked, cal_done, cal_fail, icp_clamped | 0 |
-| registers | CTRL 0, OVERRIDE 0 |
+| registers | CTRL 0, OVERRIDE 0, STATUS's lock_lost and slips 0 |
 
 ## Registers
 
-Bits not listed read 0 and ignore writes. STATUS ignores writes.
+Bits not listed read 0 and ignore writes. STATUS ignores writes except a 1 in bit 16.
 
 | address | register | bits | field | access | reset | meaning |
 |---|---|---|---|---|---|---|
 | 0 | CTRL | 0 | enable | rw | 0 | 1 runs the sequence; 0 returns to IDLE at once, preset, and clears the failed-lock count |
 | 0 | CTRL | 1 | spread_en | rw | 0 | spread while locked |
-| 0 | CTRL | 2 | restart | w, reads 0 | 0 | writing 1 restarts from BIAS and clears the failed-lock count; ignored while enable is 0 |
+| 0 | CTRL | 2 | restart | w, reads 0 | 0 | writing 1 restarts from BIAS from any state and clears the failed-lock count; ignored while enable is 0 |
+| 0 | CTRL | 3 | auto_restart | rw | 0 | on a loss of lock, 1 restarts the sequence and 0 keeps the loop closed and judges lock again in RELOCK |
 | 1 | STATUS | 0 | locked | r | 0 | |
 | 1 | STATUS | 1 | cal_done | r | 0 | band and pump code chosen, cleared on a restart or a failure |
 | 1 | STATUS | 2 | cal_fail | r | 0 | sequencer stopped in FAILED |
@@ -141,6 +170,8 @@ Bits not listed read 0 and ignore writes. STATUS ignores writes.
 | 1 | STATUS | 6:4 | band | r | 4 | band code on the output (after OVERRIDE) |
 | 1 | STATUS | 11:7 | icp | r | 16 | pump code on the output (after OVERRIDE) |
 | 1 | STATUS | 15:12 | state | r | 0 | sequencer state, codes as in the table above |
+| 1 | STATUS | 16 | lock_lost | r, write 1 to clear | 0 | lock was lost since the bit was last cleared; writing 1 also clears slips |
+| 1 | STATUS | 24:17 | slips | r | 0 | slips in LOCKED, SPREADING and RELOCK since lock_lost was last cleared, saturating at 255 |
 | 2 | SPREAD | 17:0 | depth | r | 125829 | triangle depth in units of 2^-20 of the ratio (0.12) |
 | 2 | SPREAD | 29:18 | period | r | 4000 | triangle period in reference cycles |
 | 3 | OVERRIDE | 0 | force_band | rw | 0 | drive band from bits 3:1 and skip the band search |
@@ -150,7 +181,7 @@ Bits not listed read 0 and ignore writes. STATUS ignores writes.
 | 3 | OVERRIDE | 10 | force_settle | rw | 0 | drive settle from bit 11 |
 | 3 | OVERRIDE | 11 | settle | rw | 0 | |
 
-A write to CTRL sets enable and spread_en from the same word, so you restart with 5 (or 7 to spread once locked).
+A write to CTRL sets enable, spread_en and auto_restart from the same word, so you restart with 5 (or 7 to spread once locked, and 8 more for automatic restarts). A write of 1 to lock_lost takes effect on the edge after the write, as restart does.
 
 SPREAD is read-only. Its fields return the values that spread_mod is built with, and every write to it is ignored, so the old value is kept. spread_mod takes its depth and period as parameters, and making them run-time inputs would change its port list, which the co-simulation wrapper (spice/spread_mod_cosim.spice) depends on. No other field can be out of range, because every value of the 3-bit band and the 5-bit pump code is a valid code.
 
@@ -163,7 +194,7 @@ The OVERRIDE values reach the outputs on the reference edge after the write. for
 | BIAS_SETTLE | 1024 | reference cycles in BIAS |
 | TAP_SETTLE | 2048 | reference cycles after a change of tap or code before a count |
 | FDIV_TIMEOUT | 64 | reference cycles without an fdiv edge that set cal_fail |
-| LOCK_WINDOWS | 8 | windows allowed in ACQUIRE (ctrl_sequencer only) |
+| LOCK_WINDOWS | 8 | windows allowed in ACQUIRE; RELOCK has no limit (ctrl_sequencer only) |
 | HOLD_WINDOWS | 16 | locked windows that clear the failed-lock count (ctrl_sequencer only) |
 | DRAIN_EDGES | 8192 | fdiv edges allowed for the modulator to stop (ctrl_sequencer only) |
 
@@ -189,47 +220,83 @@ Synthesis (Yosys 0.69 with its generic cells, not mapped to the kit's library, n
 tests/rtl/ctrl_smoke_tb.sv runs the logic in Icarus with BIAS_SETTLE = 64 and TAP_SETTLE = 256 to keep it short. tests/test_ctrl_smoke.py (or `make ctrl-smoke`) compiles and runs it, and expects `N passed, 0 failed`. The bench:
 
 1. checks every output in reset before any clock, and on every reference edge after it,
-2. reads and writes each register, including an ignored SPREAD write and a forced band,
+2. reads and writes each register, including an ignored SPREAD write, auto_restart and a forced band,
 3. runs fdiv at a fixed 125.1 MHz, which must walk IDLE, BIAS, PRESET, SEARCH, CHECK and end in FAILED, since no code then holds the spread,
-4. restarts with a stand-in oscillator (100 MHz a code, -250 MHz/V, band 4 at 0.55 V is 2.970 GHz) whose fdiv follows the reference once the loop closes; it must lock on band 4 with pump code 11 and no clamp,
-5. sets spread_en and expects p to move while lock holds,
-6. stops fdiv and expects loss of lock within 8 cycles and FAILED after BIAS,
-7. clears enable and expects IDLE.
+4. restarts with a stand-in oscillator (100 MHz a code, -250 MHz/V, band 4 at 0.55 V is 2.970 GHz) whose fdiv follows the reference once the loop closes; it must lock on band 4 with pump code 11 and no clamp, and STATUS must read exactly that,
+5. leaves out one fdiv pulse, which must drop lock within 8 cycles into RELOCK with the loop closed on band 4 and code 11 and STATUS showing lock_lost and one slip; lock must return within three windows with both still set, a STATUS write without bit 16 must leave them and a 1 in bit 16 must clear them,
+6. sets spread_en and expects p to move while lock holds,
+7. stops fdiv and expects loss of lock within 8 cycles, FAILED within 72 and lock_lost set,
+8. with band 4 and code 11 forced and auto_restart set, locks again, stops fdiv and expects BIAS within 8 cycles and FAILED after BIAS,
+9. clears enable and expects IDLE.
 
 The pytest file also plants two faults in a copy of rtl/ (no reset on band, and the search's comparison inverted), which must fail, and checks that a missing or broken source gives no verdict. The full self-checking bench around the phase-domain model is benches/logic.py.
 
-tests/faults/ctrl_lock_slip.patch makes ACQUIRE qualify a window on its count alone, as the detector did before the slip sum ran through ACQUIRE. It applies with `patch -p1` from the repository's root, and the logic bench must fail with it: in a copy with the patch applied, railed_1p5_counts declared lock and failed (23 December 2026, 23:12 UTC), while the unpatched logic passed it (23:12 UTC) and the logic of commit b8d5ef2 failed it in the same way as the patched copy (cycles_to_cal_fail 55367, 358.0 ppm). The fault it replaces, tests/faults/ctrl_lock_window.patch, widened the window's count test to 3 counts. With the slip sum in ACQUIRE that test can no longer decide anything: a window whose count is 3 off has moved the sum by 3, so it has already failed the sum, and no case can tell the widened window from the right one. The smoke bench does not detect either fault, because its stand-in locks exactly.
+tests/faults/ctrl_lock_slip.patch makes the slip test take an advance of two edges in a cycle as good, as if it were a sampling artefact, so a loop whose fdiv runs fast gains edges without a flag. It applies with `patch -p1` from the repository's root, and the logic bench's railed_1p5_counts case (a loop railed 1.5 counts a window high) must fail with it. In a copy with the patch applied, railed_1p5_counts declared lock after 15 362 cycles and failed, while rtl/, run beside it, passed the case and ended in cal_fail after 119 810 cycles at 371.6 ppm (25 December 2026, 09:16 to 09:18 UTC, `benches/logic.py --test railed_1p5_counts` with and without `--rtl` on the copy). Before the advance test, the patch made ACQUIRE qualify a window on its count alone, against the accumulated count that the detector then kept. The smoke bench does not detect the fault, because its stand-in locks exactly.
 
-Runs of 22 December 2026, UTC, on this machine with other jobs running: tests/test_ctrl_synth.py 8 passed in 3.8 s (`make ctrl-synth` on the design alone takes 3.9 s), tests/test_ctrl_smoke.py 5 passed in 26 s (the smoke bench alone takes 8 s).
+tests/faults/ctrl_lock_never_drops.patch keeps lock once it is declared, whatever the count does. tests/test_logic_bench.py applies it to a copy of rtl/ and runs cold_to_hot and hot_to_cold on the copy and on rtl/ side by side, four simulators in all. With the patch both cases must fail the frequency check and the bound from the window's edge, and on rtl/ neither may fail a check. In the run of 25 December 2026 (09:18 to 09:19 UTC, 64 s) the patched copy failed 5 checks: both cases held lock with the frequency error over the last window beyond 488 ppm (up to 14 186 ppm in cold_to_hot) and past their bounds from the window's edge (1 594 and 1 695 cycles), and cold_to_hot also held lock with vctrl at 0.2776 V. rtl/ failed none and lost lock in both.
+
+Runs of 25 December 2026, UTC, on this machine beside the flow's jobs: `python3 -m pytest -q tests/test_logic_bench.py tests/test_ctrl_smoke.py tests/test_ctrl_synth.py tests/test_rtl.py` gave 49 passed in 135 s (09:12 to 09:15). Of that, the never-drop test took 56 s, each run of the smoke bench 14 to 16 s and `make ctrl-synth` on the design 3.9 s.
 
 ## Logic bench
 
-benches/logic.py builds rtl/*.sv with benches/logic_tb/logic_tb.sv in Icarus once and runs each cocotb case of benches/logic_tb/test_ctrl.py in a simulator of its own, four side by side, so that no case starts from the state that another left (cases/NAME/ in the run folder holds each case's log, record and results). Run in one simulator one after another, railed_0p1pct had printed 0.8005 V and 985.3 ppm and alone 0.8003 V and 989.7 ppm, because its figures depended on the cases that ran before it in the same simulator. The bench run of 23 December 2026 (22:13 to 22:16 UTC, 191 s wall with up to four other ngspice runs on the machine) printed failures 0, cases 21, listed_misses 3 and unknown_outputs 0, and 0.8004 V and 988.6 ppm for railed_0p1pct. With the slip sum through ACQUIRE, the registered overrides, cal_bands_high_3pct, the temperature cases' edge check and railed_1p5_counts (run of 23:13 to 23:18 UTC, 313 s on two cores beside a CI run) it printed failures 0, cases 22, listed_misses 2 and unknown_outputs 0; railed_1p5_counts never locked and ended in cal_fail after 119 810 cycles at 364.3 ppm, and cold_to_hot and hot_to_cold lost lock with vctrl 0.1 mV and 0.0 mV from the window's edge in their last locked cycle. lock_typical_spread_off locked after 70 658 cycles, as in the run of 22:13 UTC. The reference is a clock of exactly 8 ns. Each reference cycle the testbench reads band, icp, tap, preset and settle, advances the time model (TimeDomain) with the case's fit and drives the fdiv edges that it returns, with p read after each edge. The bench prints failures, cases, listed_misses and unknown_outputs. It exits non-zero when the RTL is missing or does not compile, cocotb writes no results, or a case leaves no record. A case that cannot be met stays in as a listed miss with its reason. Limits are in reference cycles (110 000 for a calibration, 400 000 for a failure). LOGIC_SEED and LOGIC_STOP_RUNS set the seed and the number of spread stops. You run it with `make logic`.
+benches/logic.py builds rtl/*.sv with benches/logic_tb/logic_tb.sv in Icarus once and runs each cocotb case of benches/logic_tb/test_ctrl.py in a simulator of its own, four side by side, so that no case starts from the state that another left (cases/NAME/ in the run folder holds each case's log, record and results). The reference is a clock of exactly 8 ns. Each reference cycle the testbench reads band, icp, tap, preset and settle, advances the time model (TimeDomain) with the case's fit and drives the fdiv edges that it returns, with p read after each edge. Registers are read through the register port. The bench prints failures, cases, listed_misses and unknown_outputs. It exits non-zero when the RTL is missing or does not compile, cocotb writes no results, or a case leaves no record. A case that cannot be met stays in as a listed miss with its reason, and its checks still count. Limits are in reference cycles (110 000 for a calibration, 400 000 for a failure, 39 936 for one attempt of the sequence with band and code forced). LOGIC_SEED and LOGIC_STOP_RUNS set the seed and the number of spread stops. You run it with `make logic`.
 
 | case | checks |
 |---|---|
 | lock_CORNER_spread_off, lock_CORNER_spread_on | locks with the fit of typical, slow and fast; the band holds 2.985 to 3.000 GHz, the code is within 1 of the fit's Kvco count, and lock holds for 3 windows |
 | target_between_codes | the target sits between codes 3 and 4 at the 0.55 V tap, and one of the two neighbours is kept |
-| railed_0p1pct, railed_0p075pct, railed_1p5_counts | a loop railed 0.1 % (4 counts), 0.075 % (3 counts) and 0.037 % (1.5 counts a window) off is never declared locked, and ends in cal_fail with the loop preset |
+| railed_0p1pct, railed_0p075pct, railed_1p5_counts | a loop railed 0.1 % (4 counts), 0.075 % (3 counts) and 0.037 % (1.5 counts a window) high is never declared locked, and ends in cal_fail with the loop preset |
+| railed_0p02pct_high, railed_0p02pct_low, railed_0p03pct_high, railed_0p03pct_low | a loop railed 0.02 % (0.82 counts a window) or 0.03 % (1.23 counts) high or low is never declared locked through its first 8 windows, after which the sequence gives up and presets the loop |
 | steady_300ppm | a steady 300 ppm error after lock drops lock within 3 windows |
 | fdiv_stopped | loss of lock, then cal_fail with the loop preset |
+| lock_lost_hold | with auto_restart at 0, one fdiv pulse withheld from the logic while the model runs on: lock drops within 6 cycles, STATUS shows lock_lost, one slip and RELOCK, the loop stays closed on its band and code, lock returns within two windows with lock_lost and the count held, only a 1 in bit 16 clears them, and a restart written after a second loss goes to BIAS with the loop preset |
+| lock_lost_restart | the same pulse with auto_restart at 1: lock drops within 6 cycles into BIAS with the loop preset, lock_lost and one slip, and the sequence runs BIAS, PRESET, OPEN, ACQUIRE and LOCKED again with both still set |
+| slow_slip_0p05_counts | locked on band 5 at typical with no opening drift, the band moves up over two windows until it rails at 0.8 V with fdiv 12.2 ppm fast (0.05 counts a window): the window count never leaves 2 counts, lock drops with the phase within 0.1 ns of half a period, STATUS shows lock_lost, one slip and RELOCK with the loop closed, and the loss comes within the bound from the window's edge (below) |
 | cal_bands_high_3pct | every band 3 % high, where bands 5 and 6 still hold the spread: the calibration locks in one of them at the code the fit's count gives, and lock holds for 2 windows |
 | cal_impossible_8pct | every band 8 % high, where no code holds the spread: cal_fail with the loop preset |
 | icp_clamp_code0, icp_clamp_code31 | the clamped code with icp_clamped set, and the loop still locks |
 | spread_start_stop | 6 random starts and stops of spreading while locked; every stop at a top with the residual under 1/16 cycle, lock held |
 | synchroniser_124mhz, synchroniser_126p08mhz | the sampled Gray value is the old or the new one at random within 50 ps of an fdiv edge; the count stays within 1 of the edges driven, and no lock is declared |
 | unknown_outputs | no X or Z on any output after reset, with fdiv running and with fdiv stopped |
-| cold_to_hot, hot_to_cold | calibrated with the fit of one temperature end at typical process, then run on the other's fit for 8 windows; a loss of lock must come with vctrl within 10 mV of the window's edge in the last locked cycle, and is then a listed miss |
+| cold_to_hot, hot_to_cold | calibrated with the fit of one temperature end at typical process, then run on the other's fit, moved over 8 windows and held for 2; the checks below hold in every locked cycle, and a loss of lock is a listed miss |
 
-The run of 22 December 2026 (20:13 to 20:21 UTC, 472 s on one core with other jobs running, before the 0.075 % case was added) printed failures 0, cases 20, listed_misses 3 and unknown_outputs 0. The three listed misses are these:
+The lock_lost cases withhold the pulse from the logic alone, so the loop model stays locked and any effect on the logic is the detector's own.
 
-- cal_impossible_3pct: with every band 3 % high, bands 5 and 6 still hold 2.985 to 3.000 GHz, so the calibration succeeds in band 6. The 8 % case is the one that cannot calibrate. Since 23 December 2026 the case is cal_bands_high_3pct, which checks that lock in band 6 (or 5), and is no longer a miss.
-- cold_to_hot: calibrated at -40 C, lock was lost 13 616 cycles into the move to 125 C, where band 5 would need 0.056 V.
-- hot_to_cold: calibrated at 125 C, lock was lost after 29 440 cycles, where band 3 would need 1.085 V.
+In every locked cycle of cold_to_hot, hot_to_cold and slow_slip_0p05_counts:
 
-The oscillator moves about 126 MHz from -40 to 125 C at fixed vctrl, more than one band spans in the 0.3 to 0.8 V window (about 120 MHz), so the loop cannot follow a full temperature sweep on one code. signoff/pending carries it under temperature-recalibration.
+- vctrl must lie within 0.3 to 0.8 V, or past an edge by no more than one detector pulse of half a reference period, the longest that lock allows, with its charge shared by C2, C3 and the control input (20.5 and 26.6 mV at the codes of cold_to_hot and hot_to_cold). The time model stops the pump only at the start of a detector pulse that finds vcp at or past the tap, so such a pulse carries vctrl past it while the loop pushes into the rail.
+- The frequency error averaged over the last 4096 cycles, as the window count averages it, must lie within 2 counts (488 ppm).
+- Once vctrl is within 1 mV of an edge of the window, or past it, lock must drop within a bound. From that cycle on the frequency at the edge is known from the fits and the case's schedule (the curves move linearly with the weight, and the opening drift has settled), so the open-loop phase is their sum. The bound is the number of cycles until that phase has moved one whole reference period, twice what the detector needs. The clock is not restarted when vctrl moves back from the edge, because a loop that has run out of range and slips pulls vctrl to and fro.
+- Lock must not be lost before vctrl has reached an edge.
 
-The railed_0p075pct case was added with the lock-window fault of 22 December (since replaced, see above). The bench without it passed the fault (failures 0 with tests/faults/ctrl_lock_window.patch applied, 20:27 UTC), because a loop 0.1 % off misses the window by 4 counts either way. With both railed cases run alone (20:35 UTC), the clean logic passed both, and the patched logic declared lock on the 0.075 % loop (742.6 ppm) and failed the case.
+The bench run of 25 December 2026 (`python3 benches/logic.py`, 09:08:42 to 09:12:45 UTC, 243 s wall on four cores beside the flow's jobs) printed failures 0, cases 29, listed_misses 2 and unknown_outputs 0. Its figures for the lock and loss cases:
+
+| case | figures |
+|---|---|
+| lock_typical_spread_off, lock_slow_spread_off, lock_fast_spread_off | locked after 74 754, 70 658 and 74 754 cycles |
+| railed_0p1pct, railed_0p075pct, railed_1p5_counts | never locked, cal_fail after 119 810 cycles, 1005.6, 749.7 and 371.6 ppm over the last closed window |
+| railed_0p02pct_high, railed_0p02pct_low | never locked, preset again after 39 938 cycles, 207.1 and -128.0 ppm |
+| railed_0p03pct_high, railed_0p03pct_low | never locked, preset again after 39 938 cycles, 302.6 and -264.2 ppm |
+| steady_300ppm | lock lost 1 672 cycles after the error began |
+| fdiv_stopped | cal_fail 69 cycles after fdiv stopped |
+| lock_lost_hold | lock lost 5 cycles after the withheld pulse, locked again 8 190 cycles later |
+| lock_lost_restart | lock lost after 5 cycles, locked again through the sequence 19 454 cycles later |
+| slow_slip_0p05_counts | lock lost 42 200 cycles after vctrl reached 0.8 V (bound 81 967), at -4.0004 ns of phase, with one slip counted; the window count was at most 0.186 counts off |
+| cold_to_hot | lock lost 17 988 cycles into the move, 1 173 cycles after vctrl reached 0.3 V (bound 1 594); the error over the last window was at most -122.3 ppm while locked |
+| hot_to_cold | lock lost 29 579 cycles into the move, 1 211 cycles after vctrl reached 0.8 V (bound 1 695); at most 121.7 ppm while locked |
+
+The two listed misses are these:
+
+- cold_to_hot: calibrated at -40 C in band 6, lock was lost 17 988 cycles into the move to 125 C, where band 6 would need 0.144 V.
+- hot_to_cold: calibrated at 125 C in band 4, lock was lost after 29 579 cycles, where band 4 would need 0.903 V.
+
+Neither case relocked in RELOCK, and the checks above held in every locked cycle of both.
+
+The oscillator moves about 126 MHz from -40 to 125 C at fixed vctrl, more than one band spans in the 0.3 to 0.8 V window (about 120 MHz), so the loop cannot follow a full temperature sweep on one code. signoff/pending carries it under taffrail:spec:temperature_hold.
+
+The railed figures are means over the last closed window, because the detector's pulses move vctrl and the frequency every cycle. The model's rail is soft: at the 0.3 V edge the pulses hold vctrl a little below the tap on average, so railed_0p02pct_low ran 128 ppm low rather than 200 ppm, a slip about every 7 800 cycles, still under the 8 192 cycles of two windows.
+
+Run in one simulator one after another, railed_0p1pct had printed 0.8005 V and 985.3 ppm and alone 0.8003 V and 989.7 ppm (22 December 2026), because its figures depended on the cases that ran before it in the same simulator, which is why each case has a simulator of its own.
 
 ## Design failures
 
@@ -240,3 +307,11 @@ The railed_0p075pct case was added with the lock-window fault of 22 December (si
 | the reset check saw unknown outputs in reset | rst_n started at 0 by its declaration, which gives no falling edge to the asynchronous resets | the bench drops rst_n 1 ns after the start |
 | the logic bench passed the lock-window fault (window of 3 counts) | no case ran a loop between 2 and 4 counts a window off | the railed_0p075pct case, 3 counts a window off, must not lock |
 | a loop railed 1.5 counts a window off was declared locked for about two windows | lock tested the two windows' counts alone, each within 2 | the accumulated count must stay within one through the qualifying windows; case railed_1p5_counts |
+| loops railed 0.02 % off high and low were declared locked, and a slip in lock was tolerated and never reported | the accumulated count allowed one count either way over the qualifying windows and never reset in LOCKED | lock judged on the sampled count's advance of exactly one every cycle; cases railed_0p02pct_high and _low, railed_0p03pct_high and _low, slow_slip_0p05_counts |
+| a loss of lock restarted the search with the loop open, with nothing but locked falling to show it | the sequencer treated every loss as a failed lock | lock_lost, the slip count, auto_restart and RELOCK; cases lock_lost_hold and lock_lost_restart |
+| a lock detector that never drops passed the temperature cases | they checked only the cycle in which lock was lost | checks in every locked cycle and the bound from the window's edge; tests/faults/ctrl_lock_never_drops.patch |
+| the new lock_lost cases read CTRL where they asked for STATUS | the testbench's read set the address 1 ns after an edge and sampled at that same edge's read-only phase, one cycle early; no case had read a register before | read samples at the edge after the one that sets the address |
+| the loss of lock after a withheld pulse came 5 cycles later where the case allowed 4 | the case left out the count register and the output flop: the sampling flip-flops take two falling edges, then the count register, the state and locked one rising edge each | the cases allow 6 cycles |
+| slow_slip_0p05_counts slipped after 9 100 cycles at the rail instead of about 41 000 | the blend kept the typical fit's opening drift (32 ppm) on top of the railed fit, which had none, so fdiv ran 43 ppm fast | both fits of the case carry no opening drift, and the bound includes the drift that the model holds |
+| the vctrl check failed on the clean logic: slow_slip_0p05_counts with 1 mV allowed past the window (0.8012 V), then cold_to_hot with 10 mV (0.2880 V in its last two locked cycles) | the model stops the pump only at the start of a pulse, so a pulse carries vctrl past the tap, and further the longer the pulse | the allowance is one detector pulse of half a period, the longest that lock allows, into C2, C3 and the control input |
+| with the never-drop fault, hot_to_cold passed the bound from the window's edge | the clock restarted whenever vctrl moved more than 2 mV back from the edge, which the slipping loop's pulses did | the clock runs from the first time the locked stretch reaches the edge |
