@@ -115,8 +115,8 @@ it exists.
    * - R14
      - A loop stuck 300 ppm slow counts 4094 or 4095 a window and stays locked while it slips cycles.
      - moderate
-     - After lock, the accumulated difference between fdiv and reference counts drops lock when it
-       moves by more than one.
+     - After lock, a slip drops it. Since R53 a slip is a reference cycle in which the sampled fdiv
+       count does not advance by exactly one (the accumulated-count rule it replaced is gone).
      - ``logic`` bench case ``steady_300ppm``.
    * - R15
      - The oscillator's control input read 9.2 pF behind 0.82 kOhm (the gates' 4 pF coupling caps),
@@ -323,9 +323,8 @@ it exists.
      - A loop railed 1.6 counts a window off was declared locked three times before cal_fail, because
        ACQUIRE judged only each window's count and the slip rule ran only once locked.
      - serious
-     - The accumulated count of fdiv edges against reference cycles runs through the qualifying
-       windows; lock is declared only after two good windows through which it stays within one, and
-       a slip clears the run and restarts the sum.
+     - Lock is declared only after two good windows with no slip through them. The accumulated
+       count that first did this was replaced by the per-cycle phase rule of R53.
      - ``logic`` case ``railed_1p5_counts`` (a loop 1.5 counts a window off must never show locked).
    * - R42
      - Cutting the Gray bus, the resets and spread_en removes every timing bound across the clock
