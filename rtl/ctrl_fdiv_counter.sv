@@ -41,12 +41,26 @@ module ctrl_fdiv_counter #(
             gray_sampled <= gray_meta;
         end
 
-    // Convert to binary and register on the rising edge
+    // Convert to binary in a prefix tree, four XOR levels for 14 bits, because the conversion has only the
+    // reference's low phase. keep stops synthesis from folding the levels back into a chain of 13 gates.
+    localparam int LEVELS = $clog2(WIDTH);
+
+    (* keep *) logic [LEVELS:0][WIDTH-1:0] suffix;
     logic [WIDTH-1:0] sampled_binary;
 
-    for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : gray_to_binary
-        assign sampled_binary[bit_index] = ^gray_sampled[WIDTH-1:bit_index];
+    assign suffix[0] = gray_sampled;
+
+    for (genvar level = 0; level < LEVELS; level++) begin : gray_to_binary
+        for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : suffix_bit
+            if (bit_index + (1 << level) < WIDTH) begin : pair
+                assign suffix[level+1][bit_index] = suffix[level][bit_index] ^ suffix[level][bit_index + (1 << level)];
+            end else begin : pass
+                assign suffix[level+1][bit_index] = suffix[level][bit_index];
+            end
+        end
     end
+
+    assign sampled_binary = suffix[LEVELS];
 
     always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) count <= '0;
