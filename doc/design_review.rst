@@ -110,8 +110,8 @@ it exists.
    * - R13
      - The modulator's fdiv domain is timed at 8 ns, yet ratio 20 at 2.985 GHz gives a 6.70 ns cycle.
      - moderate
-     - The flow constrains fdiv to at most 6.5 ns less clock uncertainty.
-     - Flow slack rows (not built yet).
+     - The flow constrains fdiv to 6.5 ns with 0.25 ns of setup uncertainty.
+     - Row ``flow_setup_slack`` (bench ``flow``).
    * - R14
      - A loop stuck 300 ppm slow counts 4094 or 4095 a window and stays locked while it slips cycles.
      - moderate
@@ -332,10 +332,13 @@ it exists.
        crossing, the merged fdiv reset fails recovery unbuffered, and the library's corners are 1.08 V
        and 1.32 V.
      - moderate
-     - Waits for the flow script: every crossing keeps ``set_max_delay -ignore_clock_latency`` with
-       ``set_false_path -hold``, the Gray bus is constrained to its first sampling flops, the
-       reference's duty is given and the reset is buffered.
-     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack`` (pending, not built).
+     - flow/taffrail_ctrl.sdc bounds every crossing and rst_n with ``set_max_delay
+       -ignore_clock_latency`` and ``set_false_path -hold``, bounds the Gray bus to the D pins of its
+       first sampling flops (3 ns, from fdiv), gives the reference 55 % high with 0.8 ns more
+       uncertainty on its rise-to-fall paths, times the released resets for recovery and removal,
+       which the flow buffers, and derates every cell and net by 5 %. The notes name the slow library
+       (1.08 V, 125 C) and the fast one (1.32 V, -40 C) as the specification's ends.
+     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack`` (bench ``flow``).
    * - R43
      - cal_impossible_3pct recorded no check, the temperature cases checked only the first lock,
        OVERRIDE's multiplexers sat after the output flops, and parameters wider than their counters
@@ -470,9 +473,11 @@ it exists.
      - 28 flops run on the reference's falling edge, which the stock library does not have, and the
        notes still plan cut paths on the Gray bus and the resets.
      - moderate
-     - Waits for the flow script, as R42, with the inverted clock's insertion delay inside the
-       half-cycle paths' budget.
-     - Flow rows (pending, not built).
+     - As R42. The falling-edge flops take ref_clk through an inverter cloned beside each, and the
+       flow times their half-cycle paths with that insertion delay. The Gray-to-binary conversion
+       is a four-level prefix tree, since a chain of 13 XORs missed the 3.6 ns low phase. The notes'
+       cut paths are gone.
+     - Rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack`` (bench ``flow``).
    * - R57
      - A clean-clone run took 83.1 minutes and 327 CPU-minutes loaded (69.6 minutes and 287 idle), and
        a machine of two cores would not finish within CI's limit. The corner benches ran up to 19

@@ -20,7 +20,7 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
 # Floorplan
-export CORE_UTILIZATION = 35
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
@@ -39,3 +39,6 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export NUM_CORES ?= 2
+
+# ABC aims at the fdiv cycle less its uncertainty, the shortest full-cycle budget
+export ABC_CLOCK_PERIOD_IN_PS = 6250

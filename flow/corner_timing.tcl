@@ -29,9 +29,12 @@ set power [sta::design_power [sta::cmd_scene]]
 puts $out "power_w [format %.6e [lindex $power 3]]"
 close $out
 
-# Append the worst paths of each kind
+# Write the worst paths of each kind, then the half-cycle paths and the Gray bus
 set paths [file rootname $report].paths
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout} -digits 3 > $paths
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout} -digits 3 >> $paths
+report_checks -from [get_pins {*gray_sampled*/CLK}] -path_delay max -format full_clock_expanded -digits 3 >> $paths
+report_checks -to [get_pins {*gray_meta*/RESET_B}] -path_delay max -format full_clock_expanded -digits 3 >> $paths
+report_checks -to [get_pins {*gray_meta*/D}] -path_delay max -format full_clock_expanded -digits 3 >> $paths
 report_check_types -max_slew -max_capacitance -max_fanout -violators >> $paths
 check_setup -verbose >> $paths

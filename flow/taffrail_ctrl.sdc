@@ -1,14 +1,14 @@
 # taffrail_ctrl constraints
 
 # Reference at 8 ns. Its duty is 50 +- 5 %, and 55 % high leaves the least low phase (3.6 ns) for the
-# fall-to-rise paths: the second Gray sample through 13 XORs into the binary register.
+# fall-to-rise paths: the second Gray sample through the conversion tree into the binary register.
 create_clock -name ref_clk -period 8.0 -waveform {0 4.4} [get_ports ref_clk]
 
-# Divider output. Its shortest cycle is ratio 20 (23 less the modulator's 3) at 2.985 GHz, 6.70 ns, and
-# 6.5 ns keeps 0.2 ns beside that for the oscillator's excursions in acquisition.
+# Divider output. Its shortest cycle is ratio 20 (23 less the modulator's 3), 6.67 to 6.70 ns between 3.000
+# and 2.985 GHz, and 6.5 ns stays below that.
 create_clock -name fdiv -period 6.5 [get_ports fdiv]
 
-# Jitter and tree noise; the setup figure comes off each period
+# Jitter and supply noise on the trees, taken off each period at setup
 set_clock_uncertainty -setup 0.15 [get_clocks ref_clk]
 set_clock_uncertainty -hold 0.05 [get_clocks ref_clk]
 set_clock_uncertainty -setup 0.25 [get_clocks fdiv]
@@ -18,7 +18,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks fdiv]
 # worst at 45 % high, so they get the 0.8 ns that the waveform above gives them over 3.6 ns.
 set_clock_uncertainty -setup 0.95 -rise_from [get_clocks ref_clk] -fall_to [get_clocks ref_clk]
 
-# Library corners are 1.08 and 1.32 V; 5 % on every cell and net, early and late
+# 5 % on every cell and net, early and late
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
@@ -31,8 +31,8 @@ source /opt/signoff/sdc.tcl
 set ref_outside [at_mean_arrival ref_clk]
 set fdiv_outside [at_mean_arrival fdiv]
 
-# Register port, synchronous to ref_clk: 40 % of the cycle outside each way, so the combinational read of
-# reg_addr into reg_rdata keeps 1.6 ns
+# Register port, synchronous to ref_clk. 40 % of the cycle is left outside each way, so the combinational
+# read of reg_addr into reg_rdata keeps 1.6 ns.
 set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
 set_input_delay {*}$ref_outside -max 3.2 $register_inputs
 set_input_delay {*}$ref_outside -min 0.4 $register_inputs
@@ -52,7 +52,7 @@ set_output_delay {*}$fdiv_outside -min 0.0 [get_ports {p[*]}]
 set_max_delay -ignore_clock_latency -from [get_ports rst_n] 3.0
 set_false_path -hold -from [get_ports rst_n]
 
-# Crossings in both directions (spread request, Gray count): bounded below one fdiv cycle, no hold check
+# Bound the crossings both ways (spread request, Gray count) below one fdiv cycle, with no hold check
 set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks fdiv] 6.0
 set_max_delay -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref_clk] 6.0
 set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fdiv]

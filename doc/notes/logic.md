@@ -111,11 +111,13 @@ spread_mod stops only at a triangle top with no phase residual, which can take o
 
 ## Counting fdiv across the clock boundary
 
-A 14-bit binary counter on fdiv feeds a registered Gray code, so exactly one bit of the bus changes per fdiv edge. Two flip-flops clocked on the falling edge of ref_clk sample it. In lock the fdiv edges sit near the rising edges of the reference, so the sample is taken half a period away from them. A sample caught during a change reads the old or the new value, never anything else. The second flip-flop's output is converted to binary and registered on the rising edge of ref_clk. Counts are differences of that register modulo 2^14, so the counter never needs clearing and a window can hold up to 16383 edges.
+A 14-bit binary counter on fdiv feeds a registered Gray code, so exactly one bit of the bus changes per fdiv edge. Two flip-flops clocked on the falling edge of ref_clk sample it. In lock the fdiv edges sit near the rising edges of the reference, so the sample is taken half a period away from them. A sample caught during a change reads the old or the new value, never anything else. The second flip-flop's output is converted to binary and registered on the rising edge of ref_clk. The conversion has only the reference's low phase, so it is a prefix tree of XORs, four levels for 14 bits, whose levels carry a keep attribute. Without it synthesis folds the tree into a chain of 13 gates, which missed the low phase at the slow corner (Design failures). The full cycle between the two falling-edge flip-flops is the metastability settling time, and the flow times it as an ordinary path. Counts are differences of that register modulo 2^14, so the counter never needs clearing and a window can hold up to 16383 edges.
 
 ## Reset
 
 rst_n clears every flip-flop at once, in both domains, so every output is defined while either clock is stopped. Release is synchronous, through two flip-flops in each domain (ctrl_reset_sync on ref_clk and on fdiv, and spread_mod's own on fdiv). After rst_n rises, the reference domain runs from its third rising edge. A register write in the first two cycles is lost.
+
+The released resets are ordinary synchronous nets in their own domains, timed for recovery and removal. Synthesis merges the fdiv synchroniser with spread_mod's, so one flip-flop releases 449 registers, and the reference's releases 219, 28 of them on the falling edge. Unbuffered, the fdiv release failed recovery by 6.1 ns before placement. The flow buffers both nets under the library's fanout limit of 8.
 
 | output | value in reset |
 |---|---|
@@ -169,22 +171,90 @@ The OVERRIDE values reach the outputs on the reference edge after the write. for
 
 The window length (4096) and the count targets are fixed, since they follow from the frequency plan. ctrl_sequencer refuses at elaboration a parameter that its counters cannot hold: BIAS_SETTLE and TAP_SETTLE 1 to 8192 (13-bit timer), FDIV_TIMEOUT 1 to 127 (7-bit stall count), LOCK_WINDOWS 2 to 16, HOLD_WINDOWS 1 to 31 and DRAIN_EDGES 0 to 16383. Before 23 December 2026 a larger value was cut to the counter's width without a word. tests/test_ctrl_smoke.py elaborates the counters' end values and one value past three of them.
 
-## Timing constraints for synthesis
+## Layout flow
 
-Constrain ref_clk to 8 ns and fdiv as for spread_mod (6.5 ns less the clock uncertainty). The Gray bus from the fdiv domain into the first falling-edge flip-flops is asynchronous and must be cut, as must rst_n and the synchronisers' first stages. The path from the second falling-edge flip-flop through the Gray-to-binary conversion into the rising-edge register is a half-cycle path (4 ns), which is intended. Keep the two falling-edge flip-flops next to each other, because the full 8 ns between them is the metastability settling time.
+`make flow` takes taffrail_ctrl through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) and prints the flow bench's figures. flow/run.sh empties build/flow/, runs ORFS from synthesis to the final layout with flow/config.mk and flow/taffrail_ctrl.sdc, and then times the routed block at each library corner in an OpenROAD session of its own (flow/corner_timing.tcl). Each session loads that corner's Liberty alone, the final database, the SDC as after the clock tree and the flow's extracted parasitics (6_final.spef, from the platform's RCX rules), and writes build/flow/timing/CORNER.rpt with its slacks, the SDC as read (CORNER.sdc) and its worst paths (CORNER.paths). benches/flow.py runs the script, reads those reports and the flow's own route and antenna reports, and prints the figures. signoff runs it as the bench `flow` for the rows flow_violations, flow_setup_slack and flow_hold_slack. A missing, empty or unreadable report, or a figure that does not parse, fails the bench with no figure printed. `make flow-reports` reads the last run again.
+
+Synthesis reads rtl/*.sv with read_slang, as the logic checks do. The flow's settings that differ from the platform's are these:
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow fast | repair at both library corners, not at one |
+| SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN | 0.05 ns | repair a little past zero |
+| ABC_CLOCK_PERIOD_IN_PS | 6250 | the fdiv cycle less its uncertainty, the shortest full-cycle budget |
+| CORE_UTILIZATION, PLACE_DENSITY | 45 %, 0.60 | routes with no violation left |
+| CTS_CLUSTER_SIZE, CTS_CLUSTER_DIAMETER, CTS_BUF_DISTANCE | 8, 60 um, 100 um | the library's fanout limit of 8 binds clock nets too |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC is read again once the tree is built, so that port budgets count from it, and timing is repaired after that |
+| MAKE_TRACKS | flow/make_tracks.tcl | Metal1 to Metal5 tracks at 0.48 um across and 0.42 um along, on the cells' grid |
+| FASTROUTE_TCL | flow/fastroute.tcl | layer adjustment 0.3 on Metal2 to Metal5 |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| NUM_CORES | 2 | CI runs the flow beside the simulations |
+
+tests/test_flow.py runs the report reader on small reports in tests/cases/flow/. It checks a clean run with a known answer, the slow and fast figures swapped, a negative slack that stays negative, and two shorts and an antenna net that add up to 3. Missing, empty, garbled and truncated reports, an SDC without the derate, and DRC or antenna reports that disagree with the router's count must all fail. It also runs `benches/flow.py --reports-only` on a good and on a garbled folder, and the latter must exit non-zero with no figure printed.
+
+### Constraints
+
+flow/taffrail_ctrl.sdc names ports, clocks and leaf pins by patterns (gray_meta, gray_sampled) that survive added registers. Its constraints are these:
+
+| constraint | value | reason |
+|---|---|---|
+| ref_clk | 8 ns, high from 0 to 4.4 ns | the reference's duty is 50 +- 5 %, and 55 % high leaves the least low phase (3.6 ns) for the fall-to-rise paths, the second Gray sample through the conversion into the binary register |
+| ref_clk rise to fall | 0.95 ns setup uncertainty | the only rise-to-fall paths are the released reset's recovery into the 28 falling-edge flip-flops, which are worst at 45 % high; 0.8 ns more than the plain uncertainty gives them the same 3.6 ns |
+| fdiv | 6.5 ns | the shortest fdiv cycle is ratio 20 (23 less the modulator's 3), 6.67 to 6.70 ns between 3.000 and 2.985 GHz, and 6.5 ns stays below it |
+| clock uncertainty | setup 0.15 ns (ref_clk), 0.25 ns (fdiv); hold 0.05 ns | comes off each period, so fdiv's setup budget is 6.25 ns |
+| derate | early 0.95, late 1.05, every cell and net | the library corners are at 1.08 and 1.32 V |
+| ports | driven by sg13g2_buf_4, 10 fF on outputs | |
+| reg_write, reg_addr, reg_wdata | input delay 3.2 ns max, 0.4 ns min, to ref_clk | the register port is synchronous to ref_clk, and 40 % of the cycle is left outside |
+| reg_rdata | output delay 3.2 ns max, 0 min, to ref_clk | the combinational read of reg_addr keeps 1.6 ns |
+| band, icp, preset, tap, settle, locked, cal_done, cal_fail, icp_clamped | output delay 4.0 ns max, 0 min, to ref_clk | they leave from reference flip-flops, and half a cycle is left to the analog blocks |
+| p | output delay 3.25 ns max, 0 min, to fdiv | it leaves from an fdiv flip-flop, and half an fdiv cycle is left to the divider |
+| rst_n | set_max_delay -ignore_clock_latency 3 ns, set_false_path -hold | asynchronous, and it reaches only the synchronisers' reset pins |
+| ref_clk to fdiv, fdiv to ref_clk | set_max_delay -ignore_clock_latency 6 ns, set_false_path -hold | every crossing stays bounded below one fdiv cycle |
+| Gray bus | set_max_delay -ignore_clock_latency 3 ns from fdiv to the gray_meta D pins | its skew stays well under one fdiv cycle; the bound ends at the first sampling flip-flops, because synthesis merges the top Gray bit into the binary counter |
+
+Port delays count from the mean clock arrival at the registers once the tree is built (at_mean_arrival from /opt/signoff/sdc.tcl), and from the ideal clock before it. No crossing or reset has a plain false path or a clock group. The released resets are timed for recovery and removal in their own domains, and the flow buffers them.
+
+The 28 falling-edge flip-flops are sg13g2_dfrbpq cells behind inverters of ref_clk, because the library has no falling-edge flip-flop. The clock-tree step clones the inverter beside each of them, which adds about 0.05 ns of insertion delay at the slow corner, and that delay is inside every half-cycle path's slack below.
+
+### Library corners
+
+| library | supply | temperature | stands for |
+|---|---|---|---|
+| sg13g2_stdcell_slow_1p08V_125C | 1.08 V | 125 C | the specification's low supply (1.14 V) and hot end, for setup |
+| sg13g2_stdcell_fast_1p32V_m40C | 1.32 V | -40 C | the specification's high supply (1.26 V) and cold end, for hold |
+
+The specification's supply is 1.2 V +-5 % over -40 to 125 C. The kit has no library at 1.14 or 1.26 V, and each library lies a further 0.06 V (5 % of 1.2 V) beyond the specification's end at the same temperature, so the slow library is slower and the fast library faster than the specification's ends. The 5 % derate is added on top. The flow's parasitics are the platform's nominal extraction at both corners.
+
+### Results
+
+The figures below come from `signoff sim signoff/taffrail.toml flow --corner typical`, started on 25 December 2026 at 09:11:45 UTC on this 8-core machine with no simulation beside it. The flow took 607 s of wall time and 1104 s of CPU time (NUM_CORES = 2, at nice 10), of which detailed routing took 442 s. It routed clean after four iterations (2117, 654, 539 and 0 violations).
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack (reg_addr to reg_rdata) | 0.2977 ns | 0.9691 ns |
+| worst hold slack | 0.2165 ns | 0.0609 ns (sequencer's icp_code into icp) |
+| worst fdiv setup slack (modulator, e1 into correction) | 0.441 ns | |
+| Gray conversion, fall to rise, in the 3.6 ns low phase | 1.737 ns | 2.748 ns |
+| released reset into the falling-edge flip-flops, rise to fall | 2.009 ns | 2.841 ns |
+| Gray bus against its 3 ns bound | 2.441 ns | 2.773 ns |
+
+| figure | value |
+|---|---|
+| routing violations after detailed routing | 0 |
+| antenna violations | 0 |
+| standard-cell area | 101055 um^2 (fill cells aside) |
+| core and die area | 211200 um^2, 247143 um^2 (45 % utilisation) |
+| cells | 7167 (fill cells aside), 164 of them clock buffers and 65 clock inverters |
+| flip-flops | 674 |
+| power at the typical library (1.2 V, 25 C) | 10.48 mW, OpenSTA's default activity with no workload |
+
+The rows flow_violations, flow_setup_slack and flow_hold_slack read the worst of the two corners (0, 0.2977 and 0.0609 ns) and were met in that run. The slack figures of single paths are from build/flow/timing/CORNER.paths of the same run.
 
 ## Verification
 
 `make ctrl-synth` runs `read_slang --top taffrail_ctrl rtl/*.sv; synth -top taffrail_ctrl; check -assert`, fails if any latch cell is left, writes a JSON netlist into build/rtl/ and checks that every output bit is driven and none is x or z. tests/test_ctrl_synth.py runs it on the design and on small latch, undriven, unknown, broken and missing sources, which must all fail.
 
-Synthesis (Yosys 0.69 with its generic cells, not mapped to the kit's library, no timing run), 22 December 2026 19:57 UTC:
-
-| figure | taffrail_ctrl | of which spread_mod |
-|---|---|---|
-| cells | 5475 | 3609 |
-| flip-flops | 664 (28 on the falling edge of ref_clk) | 426 |
-| latches | 0 | 0 |
-| check problems | 0 | 0 |
+`make ctrl-synth` on 25 December 2026 at 09:03 UTC (Yosys 0.69, generic cells, not mapped to the kit's library, no timing) gave 5567 cells and 674 flip-flops, 28 of them on the falling edge of ref_clk, with no latch and no check problem. spread_mod alone (09:20 UTC, `synth -top spread_mod`) is 3609 cells and 426 flip-flops. The figures of the mapped, placed and routed block are in Layout flow above.
 
 tests/rtl/ctrl_smoke_tb.sv runs the logic in Icarus with BIAS_SETTLE = 64 and TAP_SETTLE = 256 to keep it short. tests/test_ctrl_smoke.py (or `make ctrl-smoke`) compiles and runs it, and expects `N passed, 0 failed`. The bench:
 
@@ -240,3 +310,5 @@ The railed_0p075pct case was added with the lock-window fault of 22 December (si
 | the reset check saw unknown outputs in reset | rst_n started at 0 by its declaration, which gives no falling edge to the asynchronous resets | the bench drops rst_n 1 ns after the start |
 | the logic bench passed the lock-window fault (window of 3 counts) | no case ran a loop between 2 and 4 counts a window off | the railed_0p075pct case, 3 counts a window off, must not lock |
 | a loop railed 1.5 counts a window off was declared locked for about two windows | lock tested the two windows' counts alone, each within 2 | the accumulated count must stay within one through the qualifying windows; case railed_1p5_counts |
+| in the flow's first run the Gray-to-binary conversion missed setup by 0.44 ns at the slow corner | synthesis built it as a chain of 13 XORs (3.3 ns) inside the 3.6 ns low phase | a prefix tree of four XOR levels whose levels are kept through synthesis (rtl/ctrl_fdiv_counter.sv) |
+| the released fdiv reset failed recovery by 6.1 ns at the floorplan | one flip-flop releases 449 registers over one unbuffered net | the flow's placement step buffers it under the fanout limit of 8, and recovery then holds |

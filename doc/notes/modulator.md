@@ -48,9 +48,9 @@ Every top therefore has a residual that is exactly a whole number of cycles, whi
 
 When spreading stops, the slope changes from rising to flat, which is half a turn-around. No pre-emphasis is applied there because N must be exactly 24 in integer-N mode, so the loop overshoots by about half the turn-around figure (about 70 ppm) and settles.
 
-## Timing constraint for synthesis
+## Timing constraint
 
-fdiv is as short as 20 / 2.985 GHz = 6.70 ns. Constrain the fdiv clock to a period of 6.5 ns less the flow's clock uncertainty, with every register-to-register path single-cycle and no multicycle exceptions. spread_en and rst_n are asynchronous to fdiv (both are synchronised inside), so cut their input paths.
+fdiv is as short as 20 / 2.985 GHz = 6.70 ns. The flow constrains the fdiv clock to 6.5 ns with 0.25 ns of setup uncertainty, with every register-to-register path single-cycle and no multicycle exceptions. spread_en and rst_n are asynchronous to fdiv and synchronised inside, so their paths are bounded with set_max_delay -ignore_clock_latency and have no hold check. They are not cut. The constraints and the flow's slacks are in logic.md (Layout flow).
 
 A pre-layout estimate (yosys and abc mapping to the kit's sg13g2_stdcell_slow_1p08V_125C library, OpenSTA with ideal clock and no wire load, run by hand outside the flow) gives +0.33 ns of setup slack at 6.5 ns. The longest path is the constant multiply of the pre-emphasis decay. The released reset (reset_sync[1]) drives about 370 flip-flops and fails its recovery check until the flow buffers it. This is not the flow's result.
 
