@@ -111,7 +111,7 @@ spread_mod stops only at a triangle top with no phase residual, which can take o
 
 ## Counting fdiv across the clock boundary
 
-A 14-bit binary counter on fdiv feeds a registered Gray code, so exactly one bit of the bus changes per fdiv edge. Two flip-flops clocked on the falling edge of ref_clk sample it. In lock the fdiv edges sit near the rising edges of the reference, so the sample is taken half a period away from them. A sample caught during a change reads the old or the new value, never anything else. The second flip-flop's output is converted to binary and registered on the rising edge of ref_clk. The conversion has only the reference's low phase, so it is a prefix tree of XORs, four levels for 14 bits, whose levels carry a keep attribute. Without it synthesis folds the tree into a chain of 13 gates, which missed the low phase at the slow corner (Design failures). The full cycle between the two falling-edge flip-flops is the metastability settling time, and the flow times it as an ordinary path. Counts are differences of that register modulo 2^14, so the counter never needs clearing and a window can hold up to 16383 edges.
+A 14-bit binary counter on fdiv feeds a registered Gray code, so exactly one bit of the bus changes per fdiv edge. Two flip-flops clocked on the falling edge of ref_clk sample it. In lock the fdiv edges sit near the rising edges of the reference, so the sample is taken half a period away from them. A sample caught during a change reads the old or the new value, never anything else. The second flip-flop's output is converted to binary and registered on the rising edge of ref_clk. The conversion has only the reference's low phase, so it is a prefix tree of XORs, four levels for 14 bits, whose levels carry a keep attribute. Without it synthesis folds the tree into a chain of 13 gates, which missed the low phase at the slow corner (Design failures). The logic bench passed with the tree (22 cases, failures 0, run of 25 December 2026, 09:24 to 09:31 UTC, three cases side by side). The full cycle between the two falling-edge flip-flops is the metastability settling time, and the flow times it as an ordinary path. Counts are differences of that register modulo 2^14, so the counter never needs clearing and a window can hold up to 16383 edges.
 
 ## Reset
 
@@ -173,7 +173,7 @@ The window length (4096) and the count targets are fixed, since they follow from
 
 ## Layout flow
 
-`make flow` takes taffrail_ctrl through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) and prints the flow bench's figures. flow/run.sh empties build/flow/, runs ORFS from synthesis to the final layout with flow/config.mk and flow/taffrail_ctrl.sdc, and then times the routed block at each library corner in an OpenROAD session of its own (flow/corner_timing.tcl). Each session loads that corner's Liberty alone, the final database, the SDC as after the clock tree and the flow's extracted parasitics (6_final.spef, from the platform's RCX rules), and writes build/flow/timing/CORNER.rpt with its slacks, the SDC as read (CORNER.sdc) and its worst paths (CORNER.paths). benches/flow.py runs the script, reads those reports and the flow's own route and antenna reports, and prints the figures. signoff runs it as the bench `flow` for the rows flow_violations, flow_setup_slack and flow_hold_slack. A missing, empty or unreadable report, or a figure that does not parse, fails the bench with no figure printed. `make flow-reports` reads the last run again.
+`make flow` takes taffrail_ctrl through the kit's stock OpenROAD flow (ORFS at $FLOW_HOME, platform ihp-sg13g2) and prints the flow bench's figures. flow/run.sh empties build/flow/, runs ORFS from synthesis to the final layout with flow/config.mk and flow/taffrail_ctrl.sdc, and then times the routed block at each library corner in an OpenROAD session of its own (flow/corner_timing.tcl). Each session loads that corner's Liberty alone, the final database, the SDC with the tree built and the flow's extracted parasitics (6_final.spef, from the platform's RCX rules), and writes build/flow/timing/CORNER.rpt with its slacks, the SDC as read (CORNER.sdc) and its worst paths (CORNER.paths). benches/flow.py runs the script, reads those reports and the flow's own route and antenna reports, and prints the figures. signoff runs it as the bench `flow` for the rows flow_violations, flow_setup_slack and flow_hold_slack. A missing, empty or unreadable report, or a figure that does not parse, fails the bench with no figure printed. `make flow-reports` reads the last run again.
 
 Synthesis reads rtl/*.sv with read_slang, as the logic checks do. The flow's settings that differ from the platform's are these:
 
@@ -212,7 +212,7 @@ flow/taffrail_ctrl.sdc names ports, clocks and leaf pins by patterns (gray_meta,
 | ref_clk to fdiv, fdiv to ref_clk | set_max_delay -ignore_clock_latency 6 ns, set_false_path -hold | every crossing stays bounded below one fdiv cycle |
 | Gray bus | set_max_delay -ignore_clock_latency 3 ns from fdiv to the gray_meta D pins | its skew stays well under one fdiv cycle; the bound ends at the first sampling flip-flops, because synthesis merges the top Gray bit into the binary counter |
 
-Port delays count from the mean clock arrival at the registers once the tree is built (at_mean_arrival from /opt/signoff/sdc.tcl), and from the ideal clock before it. No crossing or reset has a plain false path or a clock group. The released resets are timed for recovery and removal in their own domains, and the flow buffers them.
+Port delays count from the mean clock arrival at the registers once the tree is built (at_mean_arrival from /opt/signoff/sdc.tcl), and from the ideal clock before it. No crossing or reset has a plain false path or a clock group. check_setup lists rst_n as the one input without an input delay, since it belongs to no clock and only its set_max_delay bounds it. The derate is set in the SDC, so every repair step of the flow applies it, as does each corner's timing session, whose CORNER.sdc must show it or the bench fails. The released resets are timed for recovery and removal in their own domains, and the flow buffers them.
 
 The 28 falling-edge flip-flops are sg13g2_dfrbpq cells behind inverters of ref_clk, because the library has no falling-edge flip-flop. The clock-tree step clones the inverter beside each of them, which adds about 0.05 ns of insertion delay at the slow corner, and that delay is inside every half-cycle path's slack below.
 
@@ -227,7 +227,7 @@ The specification's supply is 1.2 V +-5 % over -40 to 125 C. The kit has no libr
 
 ### Results
 
-The figures below come from `signoff sim signoff/taffrail.toml flow --corner typical`, started on 25 December 2026 at 09:11:45 UTC on this 8-core machine with no simulation beside it. The flow took 607 s of wall time and 1104 s of CPU time (NUM_CORES = 2, at nice 10), of which detailed routing took 442 s. It routed clean after four iterations (2117, 654, 539 and 0 violations).
+The figures below come from `signoff sim signoff/taffrail.toml flow --corner typical`, started on 25 December 2026 at 09:11:45 UTC on this 8-core machine with no other simulation beside it. The flow took 607 s of wall time and 1104 s of CPU time (NUM_CORES = 2, at nice 10), of which detailed routing took 442 s. It routed clean after four iterations (2117, 654, 539 and 0 violations).
 
 | figure | slow | fast |
 |---|---|---|
