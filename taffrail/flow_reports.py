@@ -21,6 +21,9 @@ CORNER_FIGURES = (
 )
 COUNT_FIGURES = {"registers"}
 DERATES = {"early": 0.95, "late": 1.05}
+
+# OpenSTA gives a slack of about 1e30 when nothing is timed, so a slack beyond this reads as no path at all
+SLACK_LIMIT_NS = 100.0
 DESIGN = Path("ihp-sg13g2") / "taffrail_ctrl" / "base"
 
 
@@ -65,6 +68,8 @@ def read_corner(path):
                 if value != int(value) or value < 0:
                     raise FlowReportError(f"{path}: {key} reads {word!r}, not a count")
                 value = int(value)
+            if key.endswith("slack_ns") and abs(value) > SLACK_LIMIT_NS:
+                raise FlowReportError(f"{path}: {key} reads {word}, so no path was timed")
             figures[key] = value
         else:
             raise FlowReportError(f"{path}:{number}: unknown key {key!r}")

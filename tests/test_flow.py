@@ -85,6 +85,7 @@ def test_violations_add_route_and_antenna(tmp_path):
     {"slow": None},
     {"slow": "slow_garbled.rpt"},
     {"slow": "slow_truncated.rpt"},
+    {"slow": "slow_untimed.rpt"},
     {"sdc": "early_only.sdc"},
     {"drc": "two_shorts_drc.rpt"},
     {"antennas": "one_net_antennas.log"},

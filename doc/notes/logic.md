@@ -190,7 +190,7 @@ Synthesis reads rtl/*.sv with read_slang, as the logic checks do. The flow's set
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 | NUM_CORES | 2 | CI runs the flow beside the simulations |
 
-tests/test_flow.py runs the report reader on small reports in tests/cases/flow/. It checks a clean run with a known answer, the slow and fast figures swapped, a negative slack that stays negative, and two shorts and an antenna net that add up to 3. Missing, empty, garbled and truncated reports, an SDC without the derate, and DRC or antenna reports that disagree with the router's count must all fail. It also runs `benches/flow.py --reports-only` on a good and on a garbled folder, and the latter must exit non-zero with no figure printed.
+tests/test_flow.py runs the report reader on small reports in tests/cases/flow/. It checks a clean run with a known answer, the slow and fast figures swapped, a negative slack that stays negative, and two shorts and an antenna net that add up to 3. Missing, empty, garbled and truncated reports, a slack of 1e30 ns (OpenSTA's figure when nothing is timed), an SDC without the derate, and DRC or antenna reports that disagree with the router's count must all fail. It also runs `benches/flow.py --reports-only` on a good and on a garbled folder, and the latter must exit non-zero with no figure printed.
 
 ### Constraints
 
