@@ -33,16 +33,23 @@ set fdiv_outside [at_mean_arrival fdiv]
 
 # Register port, synchronous to ref_clk. 40 % of the cycle is left outside each way, so the combinational
 # read of reg_addr into reg_rdata keeps 1.6 ns.
-set register_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
+set register_inputs {}
+foreach port [all_inputs -no_clocks] {
+    if {[get_full_name $port] ne "rst_n"} { lappend register_inputs $port }
+}
 set_input_delay {*}$ref_outside -max 3.2 $register_inputs
 set_input_delay {*}$ref_outside -min 0.4 $register_inputs
 set_output_delay {*}$ref_outside -max 3.2 [get_ports {reg_rdata[*]}]
 set_output_delay {*}$ref_outside -min 0.0 [get_ports {reg_rdata[*]}]
 
-# Analog controls and status leave from reference flops; half a cycle is left outside
-set analog_outputs [get_ports {band[*] icp[*] preset tap[*] settle locked cal_done cal_fail icp_clamped}]
-set_output_delay {*}$ref_outside -max 4.0 $analog_outputs
-set_output_delay {*}$ref_outside -min 0.0 $analog_outputs
+# Every other output but the divider's ratio leaves from a reference flip-flop (analog controls and status).
+# Half a cycle is left outside.
+set reference_outputs {}
+foreach port [all_outputs] {
+    if {![regexp {^(reg_rdata|p)\[} [get_full_name $port]]} { lappend reference_outputs $port }
+}
+set_output_delay {*}$ref_outside -max 4.0 $reference_outputs
+set_output_delay {*}$ref_outside -min 0.0 $reference_outputs
 
 # The divider's ratio leaves from an fdiv flop; half an fdiv cycle is left to the divider
 set_output_delay {*}$fdiv_outside -max 3.25 [get_ports {p[*]}]

@@ -194,7 +194,7 @@ tests/test_flow.py runs the report reader on small reports in tests/cases/flow/.
 
 ### Constraints
 
-flow/taffrail_ctrl.sdc names ports, clocks and leaf pins by patterns (gray_meta, gray_sampled) that survive added registers. Its constraints are these:
+flow/taffrail_ctrl.sdc names only the ports ref_clk, fdiv, rst_n, reg_rdata and p, and leaf pins by patterns (gray_meta, gray_sampled) that survive added registers. Every other input is taken as part of the register port and every other output as a reference output, so new register bits or status ports are constrained without a change. Its constraints are these:
 
 | constraint | value | reason |
 |---|---|---|
@@ -204,9 +204,9 @@ flow/taffrail_ctrl.sdc names ports, clocks and leaf pins by patterns (gray_meta,
 | clock uncertainty | setup 0.15 ns (ref_clk), 0.25 ns (fdiv); hold 0.05 ns | comes off each period, so fdiv's setup budget is 6.25 ns |
 | derate | early 0.95, late 1.05, every cell and net | the library corners are at 1.08 and 1.32 V |
 | ports | driven by sg13g2_buf_4, 10 fF on outputs | |
-| reg_write, reg_addr, reg_wdata | input delay 3.2 ns max, 0.4 ns min, to ref_clk | the register port is synchronous to ref_clk, and 40 % of the cycle is left outside |
+| every input but the clocks and rst_n (reg_write, reg_addr, reg_wdata) | input delay 3.2 ns max, 0.4 ns min, to ref_clk | the register port is synchronous to ref_clk, and 40 % of the cycle is left outside |
 | reg_rdata | output delay 3.2 ns max, 0 min, to ref_clk | the combinational read of reg_addr keeps 1.6 ns |
-| band, icp, preset, tap, settle, locked, cal_done, cal_fail, icp_clamped | output delay 4.0 ns max, 0 min, to ref_clk | they leave from reference flip-flops, and half a cycle is left to the analog blocks |
+| every other output (band, icp, preset, tap, settle, locked, cal_done, cal_fail, icp_clamped) | output delay 4.0 ns max, 0 min, to ref_clk | they leave from reference flip-flops, and half a cycle is left to the analog blocks |
 | p | output delay 3.25 ns max, 0 min, to fdiv | it leaves from an fdiv flip-flop, and half an fdiv cycle is left to the divider |
 | rst_n | set_max_delay -ignore_clock_latency 3 ns, set_false_path -hold | asynchronous, and it reaches only the synchronisers' reset pins |
 | ref_clk to fdiv, fdiv to ref_clk | set_max_delay -ignore_clock_latency 6 ns, set_false_path -hold | every crossing stays bounded below one fdiv cycle |
