@@ -41,7 +41,7 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 11.3 % | typical | met, from the same start for both; the comparison does not yet tell a wrong loop gain (15.1 and 8.6 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
-| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.298 ns, 0.061 ns | slow (setup), fast (hold) | met in `signoff sim signoff/taffrail.toml flow` of 25 December 2026, 09:11 UTC, not yet in a CI run (`doc/notes/logic.md`, Layout flow) |
+| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.298 ns, 0.061 ns | slow (setup), fast (hold) | met in `signoff sim signoff/taffrail.toml flow` of 25 December 2026, 09:47 UTC, not yet in a CI run (`doc/notes/logic.md`, Layout flow) |
 
 The project adds three rows of its own on the tuning bench, at every corner:
 
@@ -130,7 +130,7 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make settle CORNER=...` | lock with the oscillator and divider fitted at the corner and every other block on transistors |
 | `make logic` | the control logic in Icarus with cocotb, closed around the time model |
 | `make ctrl-synth`, `make ctrl-smoke` | the control logic through Yosys (no latch) and its short Icarus smoke bench |
-| `make flow` | the control logic through the kit's stock OpenROAD flow into `build/flow/`, timed at the slow and fast library corners (about 10 minutes on 2 threads) |
+| `make flow` | the control logic through the kit's stock OpenROAD flow into `build/flow/`, timed at the slow and fast library corners (10 to 13 minutes on 2 threads) |
 | `make flow-reports` | the flow bench's figures read again from the last run |
 
 Targets that take a corner default to `CORNER=typical`. Each writes its decks and logs under `build/run/`. The design notes for each block are in `doc/notes/`, and the design review is `doc/design_review.rst`.

@@ -227,7 +227,7 @@ The specification's supply is 1.2 V +-5 % over -40 to 125 C. The kit has no libr
 
 ### Results
 
-The figures below come from `signoff sim signoff/taffrail.toml flow --corner typical`, started on 25 December 2026 at 09:11:45 UTC on this 8-core machine with no other simulation beside it. The flow took 607 s of wall time and 1104 s of CPU time (NUM_CORES = 2, at nice 10), of which detailed routing took 442 s. It routed clean after four iterations (2117, 654, 539 and 0 violations).
+The figures below come from `signoff sim signoff/taffrail.toml flow --corner typical`, started on 25 December 2026 at 09:47:49 UTC on this 8-core machine with no other simulation beside it. The flow took 789 s of wall time and 1427 s of CPU time (NUM_CORES = 2, at nice 10), of which detailed routing took 564 s. It routed clean after four iterations (2117, 654, 539 and 0 violations). Two earlier runs of the same design and constraints (before the SDC's port lists were written as patterns, which select the same ports) printed the same figures: the same command at 09:11:45 UTC in 607 s of wall time and 1104 s of CPU time, and `make flow` at 09:35 UTC in 733 s and 1315 s, beside a pytest run for its first minute. The time varies by a third from run to run on this machine, and detailed routing takes three quarters of it.
 
 | figure | slow | fast |
 |---|---|---|
