@@ -18,14 +18,14 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of d573356 (25 December 2026, 01:24 to 02:52 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
+The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of ea0cfa7 (25 December 2026, 11:57 to 12:59 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. Every figure of the oscillator, model, spur, settle, cycles, quadrature and loop rows equals that of the run of d573356 (01:24 to 02:52 UTC). Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
 | lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (slow 2.848, fast 2.865) |
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (typical 3.284, slow 3.312) |
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on its bands-only sweep (`core_band_overlap`) |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
+| phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95, 30 mismatch samples a corner; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
@@ -40,8 +40,8 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 11.3 % | typical | met, from the same start for both; the comparison does not yet tell a wrong loop gain (15.1 and 8.6 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met |
-| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
-| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.298 ns, 0.061 ns | slow (setup), fast (hold) | met in `signoff sim signoff/taffrail.toml flow` of 25 December 2026, 09:47 UTC, not yet in a CI run (`doc/notes/logic.md`, Layout flow) |
+| logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 29, 0 | | met (two listed misses, cold_to_hot and hot_to_cold, in `doc/notes/logic.md`) |
+| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.227 ns, 0.057 ns | slow (setup), fast (hold) | met (hold at slow 0.203 ns, setup at fast 0.942 ns; 7144 cells, 681 flops, 100763 um2 of cells; `doc/notes/logic.md`, Layout flow) |
 
 The project adds three rows of its own on the tuning bench, at every corner:
 
@@ -89,7 +89,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 70 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit d573356) took 87.8 minutes and 344.8 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. Both figures are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit ea0cfa7) took 62.1 minutes and 282.9 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes, which stays on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 

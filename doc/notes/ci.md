@@ -353,3 +353,26 @@ A second clean-clone run, of 9d6fa47 (25 December 2026, started 03:16 UTC, same 
 
 Against the limits, both runs are under 100 minutes and under the 120 after which nothing lands, but over CI's 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time`. Against the run of 2ffa127 (311.5 CPU-minutes) they add the core's own configuration (its three bands-only sweeps, about 20 CPU-minutes) and simulate the extracted core, with its 165 capacitors, in every bench; how much of the difference each accounts for was not measured.
 
+
+## The run of ea0cfa7
+
+A clean-clone run of `.ci/run` on 25 December 2026 (commit ea0cfa7, the logic through the OpenROAD flow with the phase-judged lock detector, started 11:57:20 UTC, empty HOME, nothing beside the clone) took 62.1 minutes of wall time and 282.9 CPU-minutes (`/usr/bin/time -v`: elapsed 1:02:04, user 16800.9 s, system 171.6 s) and exited 0. CI's own line read 3724 s of wall time and 280.0 and 2.9 CPU-minutes for its finished children. `make test` passed 690 tests with one listed miss in 139 s. signoff/taffrail.toml ended SIGNOFF OPEN: the spec check passed 30 of 31 items in 3363 s, with temperature_hold failing and on the pending list, and the faults check caught 3 of 3 in 204 s. signoff/vco_core.toml ended SIGNOFF PASS (spec check 734 s).
+
+The machine was not idle. From about 12:02 UTC a loop bench of a later change ran beside CI in its own worktree, with one to three ngspice at a time (its tuning runs, then its main runs), and two other worktrees were edited and ran single test files. The load average stayed between 6 and 16 on the 8 cores.
+
+| part | start (UTC) | end (UTC) | notes |
+|---|---|---|---|
+| `make test` | 11:57:20 | about 11:59:50 | |
+| vco_core.toml | 11:59:58 | 12:12:09 | core_tuning 11.9 to 12.2 minutes a corner |
+| vco_tuning, three corners | 11:59:57 | 12:16:46 (typical), 12:22:26 (slow), 12:28:50 (fast) | |
+| model, three corners | 11:59:58 | 12:18:29 to 12:18:42 | each runs the oscillator's noise bench, which the phase-noise row reads |
+| spur | 11:59:58 (typical), 12:12:26 (slow), 12:16:46 (fast) | 12:12:26 to 12:22:42 | |
+| quadrature, 90 samples | 12:17:27 | 12:21:24 | |
+| settle | 12:21:21 | 12:36:19 to 12:36:51 | |
+| cycles | 12:21:19 to 12:22:42 | 12:36:53 to 12:41:57 | |
+| logic, logic_slip | 12:28:50, 12:36:25 | 12:42:28, 12:37:24 | 29 cases, two listed misses |
+| flow | 12:36:19 | 12:49:06 | 766 s wall, 1077 s CPU |
+| loop | 11:59:58 | 12:55:58 | start state 3.0 minutes, 200 ns drift run 6.1 minutes at 1.816 s a simulated ns, 1.8 us run 53.0 minutes at 1.765 s a simulated ns |
+| faults check | about 12:56 | 12:59:20 | |
+
+Unlike the runs of d573356 and 9d6fa47, the loop got its worker when the spec check started, so it ran beside the corner benches from the first minute and ended 4 minutes after the flow. Every figure of the oscillator, model, spur, settle, cycles, quadrature and loop rows equals that of the run of d573356. The wall time is under CI's 85 minutes; the CPU time is over its 240 CPU-minutes, and `ci-cpu-time` stays on the pending list.

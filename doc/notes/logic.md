@@ -281,6 +281,16 @@ The figures below come from `signoff sim signoff/taffrail.toml flow --corner typ
 
 The rows flow_violations, flow_setup_slack and flow_hold_slack read the worst of the two corners (0, 0.2977 and 0.0609 ns) and were met in that run. The slack figures of single paths are from build/flow/timing/CORNER.paths of the same run.
 
+That run was of the flow's branch before it was merged with the phase-judged lock detector. The merged design (commit ea0cfa7) ran through the flow in the clean-clone CI run of 25 December 2026 (flow bench 12:36 to 12:49 UTC, 766 s of wall time and 1077 s of CPU time, beside the settle, cycles and logic benches and the loop):
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.2269 ns | 0.9421 ns |
+| worst hold slack | 0.2025 ns | 0.0572 ns |
+| flip-flops | 681 | 681 |
+
+Routing and antenna violations were 0, the standard-cell area 100763 um^2 (core 210322 um^2), the cells 7144, and the power at the typical library 11.69 mW with OpenSTA's default activity. The rows read 0, 0.2269 and 0.0572 ns and were met. The fast corner's hold slack is only 0.0072 ns above the flow's 0.05 ns repair margin.
+
 ## Verification
 
 `make ctrl-synth` runs `read_slang --top taffrail_ctrl rtl/*.sv; synth -top taffrail_ctrl; check -assert`, fails if any latch cell is left, writes a JSON netlist into build/rtl/ and checks that every output bit is driven and none is x or z. tests/test_ctrl_synth.py runs it on the design and on small latch, undriven, unknown, broken and missing sources, which must all fail.
