@@ -46,17 +46,19 @@ pd high grounds iref and nc and pulls nb and vpu to vdd. The pump draws 262 uW a
 
 ## Loop filter
 
-The filter follows the loop plan. The crossover near 0.68 MHz comes from Icp times R1 times Kvco (40 uA, 13 kOhm, 200 MHz/V, N = 24). The zero sits 7 times below it, C2's pole 7 times above and the third pole, R3 with C3 and the oscillator's control input, 8 to 11 times above. The control input is about 1.7 pF behind 0.77 kOhm (ac run of vco_core at the typical lock point, doc/notes/vco.md), and the calculation takes 1.2 to 2.4 pF to cover its range. A linear calculation of the loop with these values and that load (not a simulation) gives a closed-loop bandwidth of 1.04 MHz, 57 to 62 degrees of phase margin and 1.04 to 1.18 dB of peaking.
+The filter follows the loop plan. The crossover near 0.68 MHz comes from Icp times R1 times Kvco (40 uA, 13 kOhm, 200 MHz/V, N = 24). The zero sits 7 times below it, C2's pole 7 times above and the third pole, R3 with C3 and the oscillator's control input, 8 to 11 times above. The filter was sized against a control input of about 1.7 pF behind 0.77 kOhm (ac run of the schematic vco_core at the typical lock point), and the calculation took 1.2 to 2.4 pF to cover its range. A linear calculation of the loop with these values and that load (not a simulation) gives a closed-loop bandwidth of 1.04 MHz, 57 to 62 degrees of phase margin and 1.04 to 1.18 dB of peaking. The drawn and extracted core's control input is larger, 2.44 pF behind 270 Ohm at the typical lock point (2.35 and 2.46 pF at slow and fast, tuning runs of 24 December 2026 22:23 to 22:56 UTC, doc/notes/model.md), at the top of that range. The model with a 2.4 pF input gives 1.03 MHz, 1.19 dB and 57.6 degrees (doc/notes/model.md, Linear model, Results).
 
 | part | device | value | reason |
 |---|---|---|---|
 | R1 | rppd w=1u l=50.5u | 13.0 kOhm | sets the crossover with Icp and Kvco |
 | C1 | cap_cmim 30u x 30u, m=96 | 130 pF | zero at 94 kHz, 7 times below the crossover |
 | C2 | cap_cmim 42.4u x 42.4u | 2.7 pF | pole at 4.5 MHz, 7 times above the crossover |
+| C4 | cparasitic | 50 fF | estimated wire load from the pump to the filter, on vcp |
 | R3 | rppd w=1u l=31u | 8.0 kOhm | with C3 and the control input, a pole at 5 to 7 MHz |
-| C3 | cap_cmim 31.6u x 31.6u | 1.5 pF | beside the control input's 1.2 to 2.4 pF |
+| C3 | cap_cmim 18.3u x 18.3u | 0.505 pF | with the core's local cap on vctrl and its control input, the third pole stays near 6 MHz |
+| C5 | cparasitic | 0.1 pF | estimated wire load from the filter to the oscillator, on vctrl beside C3 |
 
-The first cut had R3 = 11.7 kOhm and C3 = 2.0 pF against an input of 9.2 pF, which left 37 degrees of margin and 4 dB of peaking in the same calculation. Any capacitance of the oscillator's vctrl input adds to C3 and moves the third pole down, so a change of the varactors must be checked against this table.
+The first cut had R3 = 11.7 kOhm and C3 = 2.0 pF against an input of 9.2 pF, which left 37 degrees of margin and 4 dB of peaking in the same calculation. C3 was later cut from 1.5 pF to 0.505 pF (the kit's typical model, ac run at 1 MHz), when the oscillator gained about 1 pF of local cap on vctrl. vctrl therefore carries 0.605 pF of C3 and wire load, which the model bench's filter measurement reads, while scripts/fit_corner.py types C3 as 0.5 pF (`fits-from-simulation` in signoff/pending). Any capacitance of the oscillator's vctrl input adds to C3 and moves the third pole down, so a change of the varactors must be checked against this table.
 
 ## Preset
 
