@@ -110,7 +110,10 @@ def main():
         sys.exit(f"quadrature: {error}")
     print(f"quadrature: {result['cycles']} strobe edges at {1e-9 / result['period_s']:.4f} GHz", flush=True)
     print(f"phase_error_deg = {result['phase_error_deg']:.4f}")
-    print(f"duty_ck_pct = {result['duty_pct']:.3f}")
+    print(f"phase_error_rise_deg = {result['phase_error_rise_deg']:.4f}")
+    print(f"phase_error_fall_deg = {result['phase_error_fall_deg']:.4f}")
+    print(f"duty_ck_pct = {result['duty_clock_pct']:.3f}")
+    print(f"duty_dqs_pct = {result['duty_strobe_pct']:.3f}")
     print(f"power_mw = {-found['idd'] * found['supply'] * 1e3:.4f}")
     for side, load in loads.items():
         print(f"tank_load_{side}_ff = {load['capacitance_f'] * 1e15:.3f}")

@@ -1,6 +1,6 @@
 # Multi-modulus divider: bench and counting tests
 
-.PHONY: mmd mmd-corners test-counting
+.PHONY: mmd mmd-corners mmd-crossings test-counting
 
 # Ratio counts, speed and power at CORNER
 mmd: netlist
@@ -12,6 +12,12 @@ mmd-corners: netlist
 	$(MAKE) mmd CORNER=typical
 	$(MAKE) mmd CORNER=slow
 	$(MAKE) mmd CORNER=fast
+
+# Both crossings, with the headers of mk/pump.mk; each runs even when the other fails
+MMD_CROSSINGS := slow_cold fast_hot_low
+mmd-crossings: netlist
+	status=0; for crossing in $(MMD_CROSSINGS); do \
+		$(MAKE) --no-print-directory mmd CORNER=$$crossing || status=1; done; exit $$status
 
 test-counting:
 	$(PYTHON) -m pytest -q tests/test_counting.py

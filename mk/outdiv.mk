@@ -1,6 +1,6 @@
 # Output divider: quadrature bench and its tests
 
-.PHONY: quadrature quadrature-corners test-quadrature
+.PHONY: quadrature quadrature-corners quadrature-crossings quadrature-seeds test-quadrature
 
 # Phase, duty and power at CORNER
 quadrature: netlist
@@ -12,6 +12,26 @@ quadrature-corners: netlist
 	$(MAKE) quadrature CORNER=typical
 	$(MAKE) quadrature CORNER=slow
 	$(MAKE) quadrature CORNER=fast
+
+# Both crossings, nominal, with the headers of mk/pump.mk
+# Every crossing runs even when one fails, and the target then fails.
+QUADRATURE_CROSSINGS := slow_cold fast_hot_low
+quadrature-crossings: netlist
+	status=0; for crossing in $(QUADRATURE_CROSSINGS); do \
+		$(MAKE) --no-print-directory quadrature CORNER=$$crossing || status=1; done; exit $$status
+
+# Mismatch at slow outside CI: a second set of 30 seeds and a set of 100, three runs at once.
+# Neither set overlaps the seeds that signoff draws for the row.
+QUADRATURE_SEEDS_SECOND := 20001-20030
+QUADRATURE_SEEDS_HUNDRED := 30001-30100
+QUADRATURE_JOBS := 3
+quadrature-seeds: CORNER = slow
+quadrature-seeds: netlist
+	$(MAKE) bench-setup CORNER=slow
+	$(BENCH_ENV) $(PYTHON) scripts/quadrature_seeds.py --seeds $(QUADRATURE_SEEDS_SECOND) \
+		--jobs $(QUADRATURE_JOBS) --out $(BUILD)/run/quadrature-seeds-second
+	$(BENCH_ENV) $(PYTHON) scripts/quadrature_seeds.py --seeds $(QUADRATURE_SEEDS_HUNDRED) \
+		--jobs $(QUADRATURE_JOBS) --out $(BUILD)/run/quadrature-seeds-hundred
 
 test-quadrature:
 	$(PYTHON) -m pytest -q tests/test_quadrature.py

@@ -80,47 +80,67 @@ def crossings(time, value, level, rising=True):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def quadrature(time, clock, strobe, level, start=0.0, min_cycles=MIN_CYCLES):
-    """Phase of the strobe's rising edges after the clock's, and the clock's duty, from start on.
-
-    Returns a dict: period_s, phase_deg (0 to 360), phase_error_deg (phase minus 90, -180 to 180),
-    duty_pct and cycles.
-    """
-    clock_rise = crossings(time, clock, level, True)
-    clock_fall = crossings(time, clock, level, False)
-    strobe_rise = crossings(time, strobe, level, True)
-    clock_rise = clock_rise[clock_rise >= start]
-    clock_fall = clock_fall[clock_fall >= start]
-    strobe_rise = strobe_rise[strobe_rise >= start]
-    if clock_rise.size < min_cycles + 1:
-        raise QuadratureError(f"the clock has {clock_rise.size} rising edges after {start:g} s, "
-                              f"and {min_cycles + 1} are needed")
-    period = (clock_rise[-1] - clock_rise[0]) / (clock_rise.size - 1)
-    if np.any(np.abs(np.diff(clock_rise) / period - 1) > 0.1):
-        raise QuadratureError("the clock period varies by more than 10 %")
+def edge_phase_error(clock_edges, strobe_edges, period, min_cycles, edge):
+    """Mean delay from each clock edge to the next strobe edge of the same sense, less 90 degrees."""
+    first, last = clock_edges[0], clock_edges[-1]
+    inside = strobe_edges[(strobe_edges > first) & (strobe_edges <= last)]
+    if inside.size < min_cycles:
+        raise QuadratureError(f"the strobe has {inside.size} {edge} edges between the clock's, "
+                              f"and {min_cycles} are needed")
+    if abs(inside.size - (clock_edges.size - 1)) > 1:
+        raise QuadratureError(f"the strobe has {inside.size} {edge} edges in {clock_edges.size - 1} clock cycles")
 
     # Pair each strobe edge with the last clock edge before it
-    first, last = clock_rise[0], clock_rise[-1]
-    inside = strobe_rise[(strobe_rise > first) & (strobe_rise <= last)]
-    if inside.size < min_cycles:
-        raise QuadratureError(f"the strobe has {inside.size} rising edges between the clock's, "
-                              f"and {min_cycles} are needed")
-    if abs(inside.size - (clock_rise.size - 1)) > 1:
-        raise QuadratureError(f"the strobe has {inside.size} rising edges in {clock_rise.size - 1} clock cycles")
-    leading = clock_rise[np.searchsorted(clock_rise, inside) - 1]
-    delays = inside - leading
-    phase = float(np.mean(delays)) / period * 360.0
-    error = (phase - STROBE_DEG + 180.0) % 360.0 - 180.0
+    leading = clock_edges[np.searchsorted(clock_edges, inside) - 1]
+    phase = float(np.mean(inside - leading)) / period * 360.0
+    return (phase - STROBE_DEG + 180.0) % 360.0 - 180.0, int(inside.size)
 
-    # Take the duty from each clock high time and its own period
+
+def duty(rise, fall, name):
+    """Mean high time over each cycle's own period, in percent."""
     highs = []
-    for rise, following in zip(clock_rise[:-1], clock_rise[1:]):
-        falls = clock_fall[(clock_fall > rise) & (clock_fall < following)]
+    for start, following in zip(rise[:-1], rise[1:]):
+        falls = fall[(fall > start) & (fall < following)]
         if falls.size != 1:
-            raise QuadratureError("the clock has no single falling edge in a cycle")
-        highs.append((falls[0] - rise) / (following - rise))
-    return {"period_s": period, "phase_deg": phase, "phase_error_deg": error,
-            "duty_pct": 100.0 * float(np.mean(highs)), "cycles": int(inside.size)}
+            raise QuadratureError(f"the {name} has no single falling edge in a cycle")
+        highs.append((falls[0] - start) / (following - start))
+    return 100.0 * float(np.mean(highs))
+
+
+def edges(time, wave, level, start, min_cycles, name):
+    """Rising and falling edges from start on, with a steady period."""
+    rise = crossings(time, wave, level, True)
+    fall = crossings(time, wave, level, False)
+    rise, fall = rise[rise >= start], fall[fall >= start]
+    for sense, found in (("rising", rise), ("falling", fall)):
+        if found.size < min_cycles + 1:
+            raise QuadratureError(f"the {name} has {found.size} {sense} edges after {start:g} s, "
+                                  f"and {min_cycles + 1} are needed")
+    period = (rise[-1] - rise[0]) / (rise.size - 1)
+    for found in (rise, fall):
+        if np.any(np.abs(np.diff(found) / period - 1) > 0.1):
+            raise QuadratureError(f"the {name} period varies by more than 10 %")
+    return rise, fall, period
+
+
+def quadrature(time, clock, strobe, level, start=0.0, min_cycles=MIN_CYCLES):
+    """Phase of the strobe after the clock on both edges, and both duties, from start on.
+
+    Returns a dict: period_s, phase_error_rise_deg and phase_error_fall_deg (each edge's phase minus 90,
+    -180 to 180), phase_error_deg (the one further from zero, sign kept), duty_clock_pct, duty_strobe_pct
+    and cycles.
+    """
+    clock_rise, clock_fall, period = edges(time, clock, level, start, min_cycles, "clock")
+    strobe_rise, strobe_fall, _ = edges(time, strobe, level, start, min_cycles, "strobe")
+
+    # Each edge on its own
+    rise_error, rise_count = edge_phase_error(clock_rise, strobe_rise, period, min_cycles, "rising")
+    fall_error, fall_count = edge_phase_error(clock_fall, strobe_fall, period, min_cycles, "falling")
+    worst = fall_error if abs(fall_error) > abs(rise_error) else rise_error
+
+    return {"period_s": period, "phase_error_rise_deg": rise_error, "phase_error_fall_deg": fall_error,
+            "phase_error_deg": worst, "duty_clock_pct": duty(clock_rise, clock_fall, "clock"),
+            "duty_strobe_pct": duty(strobe_rise, strobe_fall, "strobe"), "cycles": min(rise_count, fall_count)}
 
 
 def tank_load(time, voltage, current, frequency, start=0.0, min_cycles=MIN_CYCLES):
@@ -156,3 +176,23 @@ def tank_load(time, voltage, current, frequency, start=0.0, min_cycles=MIN_CYCLE
     admittance = amps / volts
     return {"capacitance_f": float(admittance.imag / (2 * np.pi * frequency)), "conductance_s": float(admittance.real),
             "amplitude_v": float(abs(volts)), "cycles": cycles}
+
+
+def spread(values, low, high):
+    """Mean, sample sigma and the 3-sigma extent of a set of samples, and how many fall outside low to high.
+
+    figure is mean + 3 sigma or mean - 3 sigma, whichever is further from zero, sign kept.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise QuadratureError(f"a spread needs two samples or more, and has {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise QuadratureError("a sample is not finite")
+    if not low < high:
+        raise QuadratureError(f"the window {low:g} to {high:g} is empty")
+    mean = float(np.mean(values))
+    sigma = float(np.std(values, ddof=1))
+    lowest, highest = mean - 3 * sigma, mean + 3 * sigma
+    return {"samples": int(values.size), "mean": mean, "sigma": sigma, "low_3sigma": lowest, "high_3sigma": highest,
+            "figure": highest if abs(highest) >= abs(lowest) else lowest,
+            "outside": int(np.count_nonzero((values < low) | (values > high)))}

@@ -7,7 +7,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from taffrail.quadrature import QuadratureError, crossings, measures, quadrature, read_wrdata, simulation_errors, tank_load  # noqa: E402
+from taffrail.quadrature import (QuadratureError, crossings, measures, quadrature, read_wrdata, simulation_errors,  # noqa: E402
+                                 spread, tank_load)
 
 PERIOD = 1 / 1.5e9
 EDGE = 30e-12
@@ -24,10 +25,10 @@ def square(time, delay, duty=0.5):
     return VDD * (rise - fall)
 
 
-def waves(strobe_deg, duty=0.5, cycles=30):
+def waves(strobe_deg, duty=0.5, cycles=30, strobe_duty=0.5):
     time = np.arange(0, cycles * PERIOD, STEP)
     clock = square(time, 0.1 * PERIOD, duty)
-    strobe = square(time, 0.1 * PERIOD + strobe_deg / 360 * PERIOD)
+    strobe = square(time, 0.1 * PERIOD + strobe_deg / 360 * PERIOD, strobe_duty)
     return time, clock, strobe
 
 
@@ -35,8 +36,45 @@ def waves(strobe_deg, duty=0.5, cycles=30):
 def test_phase_error_has_its_sign(strobe_deg, error_deg):
     print(f"strobe at {strobe_deg} degrees")
     result = quadrature(*waves(strobe_deg), VDD / 2)
+    assert result["phase_error_rise_deg"] == pytest.approx(error_deg, abs=0.02)
+    assert result["phase_error_fall_deg"] == pytest.approx(error_deg, abs=0.02)
     assert result["phase_error_deg"] == pytest.approx(error_deg, abs=0.02)
     assert 1 / result["period_s"] == pytest.approx(1.5e9, rel=1e-6)
+
+
+# Clock duty, strobe duty, then the known error on each edge. A longer clock high time moves the clock's
+# falling edge later, so the strobe's falling edge comes early against it, and the reverse.
+@pytest.mark.parametrize("duty, strobe_duty, rise_deg, fall_deg", [
+    (0.55, 0.50, 0.0, -18.0),
+    (0.50, 0.55, 0.0, 18.0),
+    (0.50, 0.60, 0.0, 36.0),
+    (0.45, 0.50, 0.0, 18.0),
+])
+def test_each_edge_has_its_own_error(duty, strobe_duty, rise_deg, fall_deg):
+    print(f"clock at {100 * duty:.0f} %, strobe at {100 * strobe_duty:.0f} %")
+    result = quadrature(*waves(90, duty, strobe_duty=strobe_duty), VDD / 2)
+    assert result["phase_error_rise_deg"] == pytest.approx(rise_deg, abs=0.02)
+    assert result["phase_error_fall_deg"] == pytest.approx(fall_deg, abs=0.02)
+    assert result["duty_clock_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert result["duty_strobe_pct"] == pytest.approx(100 * strobe_duty, abs=0.05)
+
+
+@pytest.mark.parametrize("duty, strobe_duty, worst_deg", [(0.55, 0.50, -18.0), (0.50, 0.55, 18.0)])
+def test_worse_edge_is_taken_either_way(duty, strobe_duty, worst_deg):
+    print(f"clock at {100 * duty:.0f} %, strobe at {100 * strobe_duty:.0f} %, strobe 2 degrees late")
+    result = quadrature(*waves(92, duty, strobe_duty=strobe_duty), VDD / 2)
+    assert result["phase_error_rise_deg"] == pytest.approx(2.0, abs=0.02)
+    assert result["phase_error_deg"] == pytest.approx(worst_deg + 2.0, abs=0.02)
+
+
+@pytest.mark.parametrize("strobe_deg, strobe_duty", [(96, 0.49), (84, 0.51)])
+def test_rising_edge_is_taken_when_worse(strobe_deg, strobe_duty):
+    print(f"strobe at {strobe_deg} degrees and {100 * strobe_duty:.0f} %")
+    result = quadrature(*waves(strobe_deg, strobe_duty=strobe_duty), VDD / 2)
+    rise_deg = strobe_deg - 90.0
+    fall_deg = rise_deg + 360 * (strobe_duty - 0.5)
+    assert result["phase_error_fall_deg"] == pytest.approx(fall_deg, abs=0.02)
+    assert result["phase_error_deg"] == pytest.approx(rise_deg, abs=0.02)
 
 
 def test_swapped_clock_and_strobe_is_far_off():
@@ -47,9 +85,12 @@ def test_swapped_clock_and_strobe_is_far_off():
 
 @pytest.mark.parametrize("duty", [0.4, 0.5, 0.55])
 def test_duty(duty):
-    result = quadrature(*waves(90, duty), VDD / 2)
-    assert result["duty_pct"] == pytest.approx(100 * duty, abs=0.05)
+    print(f"clock and strobe at {100 * duty:.0f} %")
+    result = quadrature(*waves(90, duty, strobe_duty=duty), VDD / 2)
+    assert result["duty_clock_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert result["duty_strobe_pct"] == pytest.approx(100 * duty, abs=0.05)
     assert result["phase_error_deg"] == pytest.approx(0, abs=0.02)
+    assert result["phase_error_fall_deg"] == pytest.approx(0, abs=0.02)
 
 
 def test_start_drops_early_edges():
@@ -58,7 +99,10 @@ def test_start_drops_early_edges():
     strobe = strobe.copy()
     strobe[early] = square(time[early], 0.1 * PERIOD + 0.5 * PERIOD)
     assert quadrature(time, clock, strobe, VDD / 2, start=11 * PERIOD)["phase_error_deg"] == pytest.approx(0, abs=0.02)
-    assert abs(quadrature(time, clock, strobe, VDD / 2)["phase_error_deg"]) > 10
+
+    # Without the start the strobe's phase step shows as an unsteady period
+    with pytest.raises(QuadratureError, match="strobe period varies"):
+        quadrature(time, clock, strobe, VDD / 2)
 
 
 def test_crossings_interpolate_both_ways():
@@ -111,6 +155,26 @@ def test_garbled_waveforms_fail():
         quadrature(time[::-1], clock, strobe, VDD / 2)
     with pytest.raises(QuadratureError):
         quadrature(time[:-1], clock, strobe, VDD / 2)
+
+
+def test_garbled_or_stuck_strobe_fails():
+    time, clock, strobe = waves(90)
+    broken = strobe.copy()
+    broken[200] = np.inf
+    with pytest.raises(QuadratureError, match="not finite"):
+        quadrature(time, clock, broken, VDD / 2)
+    with pytest.raises(QuadratureError, match="strobe has 0 "):
+        quadrature(time, clock, np.where(time > 5 * PERIOD, VDD, strobe), VDD / 2, start=6 * PERIOD)
+
+
+def test_strobe_with_a_runt_pulse_fails():
+    time, clock, strobe = waves(90)
+    runt = strobe.copy()
+    dip = (time > 12.5 * PERIOD) & (time < 12.52 * PERIOD)
+    runt[dip] = 0
+    print(f"runt of {np.count_nonzero(dip)} samples")
+    with pytest.raises(QuadratureError, match="strobe"):
+        quadrature(time, clock, runt, VDD / 2)
 
 
 def test_wrdata_round_trip(tmp_path):
@@ -192,3 +256,32 @@ def test_tank_load_fails_without_swing_or_cycles():
         tank_load(time, voltage, broken, 3e9)
     with pytest.raises(QuadratureError, match="equal length"):
         tank_load(time, voltage, current[:-1], 3e9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_spread_known_answer_both_ways(sign):
+    print(f"samples of sign {sign:+d}")
+    values = sign * np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    result = spread(values, -4, 4)
+    assert result["mean"] == pytest.approx(3 * sign)
+    assert result["sigma"] == pytest.approx(np.sqrt(2.5))
+    assert result["figure"] == pytest.approx(sign * (3 + 3 * np.sqrt(2.5)))
+    assert result["outside"] == 1
+    assert result["samples"] == 5
+
+
+def test_spread_counts_both_sides_of_the_window():
+    result = spread([-5.0, -3.0, 0.0, 4.5, 49.0], -4, 4)
+    assert result["outside"] == 3
+    duty = spread([47.5, 50.0, 51.0, 52.5], 48, 52)
+    assert duty["outside"] == 2
+    assert duty["low_3sigma"] < 47.5 and duty["high_3sigma"] > 52.5
+
+
+def test_spread_fails_on_too_few_or_garbled_samples():
+    with pytest.raises(QuadratureError, match="two samples"):
+        spread([1.0], -4, 4)
+    with pytest.raises(QuadratureError, match="not finite"):
+        spread([1.0, np.nan, 2.0], -4, 4)
+    with pytest.raises(QuadratureError, match="empty"):
+        spread([1.0, 2.0], 4, -4)
