@@ -1,6 +1,7 @@
 # Output divider: quadrature bench and its tests
 
-.PHONY: quadrature quadrature-corners quadrature-crossings quadrature-seeds test-quadrature
+.PHONY: quadrature quadrature-corners quadrature-crossings quadrature-seeds quadrature-seeds-second \
+	quadrature-seeds-hundred test-quadrature
 
 # Phase, duty and power at CORNER
 quadrature: netlist
@@ -21,17 +22,22 @@ quadrature-crossings: netlist
 		$(MAKE) --no-print-directory quadrature CORNER=$$crossing || status=1; done; exit $$status
 
 # Mismatch at slow outside CI: a second set of 30 seeds and a set of 100, three runs at once.
-# Neither set overlaps the seeds that signoff draws for the row.
+# Neither set overlaps the seeds that signoff draws for the row (1 to 30).
 QUADRATURE_SEEDS_SECOND := 20001-20030
 QUADRATURE_SEEDS_HUNDRED := 30001-30100
 QUADRATURE_JOBS := 3
-quadrature-seeds: CORNER = slow
-quadrature-seeds: netlist
+quadrature-seeds: quadrature-seeds-second quadrature-seeds-hundred
+
+quadrature-seeds-second quadrature-seeds-hundred: CORNER = slow
+quadrature-seeds-second: netlist
 	$(MAKE) bench-setup CORNER=slow
 	$(BENCH_ENV) $(PYTHON) scripts/quadrature_seeds.py --seeds $(QUADRATURE_SEEDS_SECOND) \
 		--jobs $(QUADRATURE_JOBS) --out $(BUILD)/run/quadrature-seeds-second
+
+quadrature-seeds-hundred: netlist
+	$(MAKE) bench-setup CORNER=slow
 	$(BENCH_ENV) $(PYTHON) scripts/quadrature_seeds.py --seeds $(QUADRATURE_SEEDS_HUNDRED) \
 		--jobs $(QUADRATURE_JOBS) --out $(BUILD)/run/quadrature-seeds-hundred
 
 test-quadrature:
-	$(PYTHON) -m pytest -q tests/test_quadrature.py
+	$(PYTHON) -m pytest -q tests/test_quadrature.py tests/test_quadrature_seeds.py

@@ -19,6 +19,7 @@ PHASES = ("phase_error_rise_deg", "phase_error_fall_deg", "phase_error_deg")
 DUTIES = ("duty_ck_pct", "duty_dqs_pct")
 PHASE_WINDOW = (-4.0, 4.0)
 DUTY_WINDOW = (48.0, 52.0)
+DEVICE_KINDS = ("mos", "res", "cap", "hbt")
 
 # A sample takes about 10 s alone; a loaded machine runs it up to twice as slowly
 SAMPLE_TIMEOUT = 600
@@ -44,17 +45,30 @@ def seed_list(text):
 def mismatch_header(text, seed):
     """The corner header with each device section swapped for its mismatch section, and the seed set."""
     lines = []
-    swapped = 0
+    swapped = set()
     for line in text.splitlines():
-        match = re.fullmatch(r"(\.lib\s+\S+\s+)(mos_\w+|res_\w+|cap_\w+|hbt_\w+)", line.strip(), re.I)
+        if re.match(r"\s*\.option\b.*\bseed\s*=", line, re.I):
+            raise QuadratureError("the corner header already sets a seed")
+        match = re.fullmatch(r"(\.lib\s+\S+\s+)((mos|res|cap|hbt)_\w+)", line.strip(), re.I)
         if match and not match.group(2).lower().endswith("_mismatch"):
             line = f"{match.group(1)}{match.group(2)}_mismatch"
-            swapped += 1
+            swapped.add(match.group(3).lower())
         lines.append(line)
-    if swapped == 0:
-        raise QuadratureError("the corner header loads no device section to swap for its mismatch section")
+
+    # Every device kind must carry its mismatch, or the spread reads low
+    missing = [kind for kind in DEVICE_KINDS if kind not in swapped]
+    if missing:
+        raise QuadratureError(f"the corner header loads no {', '.join(missing)} section to swap for its mismatch section")
     lines.append(f".option seed={seed}")
     return "\n".join(lines) + "\n"
+
+
+def worst(samples, centre, count=3):
+    """The count samples furthest from centre, furthest first, as (seed, value) pairs."""
+    if not samples:
+        raise QuadratureError("no samples to rank")
+    ranked = sorted(samples.items(), key=lambda item: (-abs(item[1] - centre), item[0]))
+    return ranked[:count]
 
 
 def run_sample(seed, header, folder, corner):
@@ -138,6 +152,8 @@ def main():
                   if not low <= results[seed][name] <= high]
         if beyond:
             print(f"  outside {low:g} to {high:g}: {', '.join(beyond)}")
+        furthest = worst({seed: results[seed][name] for seed in results}, (low + high) / 2)
+        print(f"  furthest from {(low + high) / 2:g}: {', '.join(f'{seed} ({value:+.3f})' for seed, value in furthest)}")
     if failures:
         sys.exit(f"quadrature_seeds: {len(failures)} samples failed (seeds {', '.join(map(str, failures))})")
 
