@@ -28,7 +28,7 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
-| CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95, 30 mismatch samples a corner; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
+| CK-to-strobe error on both edges (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 7.85 degrees | slow | missed (typical 5.61, fast 4.89, 30 mismatch samples a corner, falling edges worse; rising edges alone 3.29, 3.74 and 2.95, but 4.43 at slow on a second seed set; `signoff sim` of 25 December 2026, 13:04 to 13:07 UTC, not yet in a CI run, `doc/notes/output.md`, Mismatch; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW | typical | met |

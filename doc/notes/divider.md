@@ -74,7 +74,27 @@ Each run is one `make mmd CORNER=...` on one core, and its wall time includes th
 
 ## Crossings
 
-The crossings were run outside CI with the same bench and headers made from the slow and fast ones (slow and cold: ss, wcs, 1.14 V, -40 C; fast and hot: ff, bcs, 1.14 V, 125 C). Both fail.
+The crossings are run outside CI with the same bench and with headers made from the slow and fast ones by mk/pump.mk (slow and cold: ss, wcs, 1.14 V, -40 C; fast and hot: ff, bcs, 1.14 V, 125 C). You run both with `make mmd-crossings`, which runs the second even when the first fails and then fails itself. The divider fails at both.
+
+`make mmd-crossings` on 25 December 2026 from 13:11:13 to 13:17:22 UTC, schematic:
+
+| crossing | count_errors | periods_checked | fmax_ok | fmax_ghz | power_mw | fdiv_shift_ps | result |
+|---|---|---|---|---|---|---|---|
+| slow and cold | not printed | 0 | not printed | not printed | not printed | not printed | fdiv rose once at 3.0 GHz (run of 99 s), so the bench stopped with "the divider does not divide at 3.0 GHz" |
+| fast and hot | 16 | 16 | 0 | 0.00 | 1.640 | 61.9 | wrong in every period at 3.0 GHz (110 s), 4 of 6 wrong at 3.7 GHz (78 s), 5 wrong at 3.35 GHz (81 s) |
+
+The figures equal those of the runs of 22 December 2026 below. At typical, `make mmd CORNER=typical` on the same netlists (13:15:13 to 13:20:01 UTC) gave the figures of the Results table again (0 errors in 14 periods, fmax 4.20 GHz, 1.351 mW, 12.8 ps). To see where the chain stops, a copy of each case's 3.0 GHz deck was run to 40 ns with cell 1's outputs (c1p, c1n), the converter's output (clk2), cell 2's output (clk3) and fdiv written out (13:12 to 13:20 UTC, schematic, typical from the deck of `make mmd CORNER=typical` at 13:15 UTC). Over 25 to 40 ns:
+
+| node | typical | slow and cold | fast and hot |
+|---|---|---|---|
+| c1p, single-ended | 0.874 to 1.141 V | 0.949 to 1.100 V | 0.812 to 0.964 V |
+| c1p - c1n | 1.5 GHz (23 rising crossings) | 1.5 GHz (22 rising crossings) | 42 rising crossings at a mean period of 0.357 ns, close to the tank's, so cell 1 does not divide |
+| clk2 | rail to rail, 23 rising edges | 1.129 to 1.149 V, no edge | rail to rail, 4 rising edges |
+| fdiv | 2 rising edges | no edge | 1 rising edge |
+
+At slow and cold cell 1 still divides, but with 0.15 V of swing on each side against 0.27 V at typical, and cml2cmos does not follow it, so cells 2 to 4 never see a clock. At fast and hot neither output of cell 1 reaches vdd, and its output follows the tank instead of dividing, which fits the race on the sine edges of failure 8. bias_cgm's unit current (`make pump CORNER=...`, ibias_ua, 13:11 to 13:18 UTC) is 13.04 uA at slow and cold and 32.29 uA at fast and hot, against 20.29, 22.99 and 19.97 uA at typical, slow and fast. The constant-gm current goes as 1/(mu R^2), so a CML swing, that current times an rppd load, goes as 1/(mu R). The sign-off corners pair wcs resistors with 125 C and the two terms cancel there, while at the crossings they add. The repair is a tail bias referenced to the swing (a supply tap forced across an rppd of the loads' type), which is not in this design.
+
+The runs of 22 December 2026 (19:14 and 19:17 UTC) gave:
 
 | crossing | count_errors | periods_checked | fmax_ok | fmax_ghz | power_mw | bench wall time | result |
 |---|---|---|---|---|---|---|---|

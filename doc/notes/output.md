@@ -34,19 +34,38 @@ Each half has its own quad2cmos converter, with inputs ip/in and qp/qn, followed
 
 ## Quadrature bench
 
-You run the bench at one corner with `make quadrature CORNER=typical` (or slow, fast), or at all three with `make quadrature-corners`. It writes its deck and log to build/run/quadrature-CORNER/ and prints phase_error_deg, duty_ck_pct, power_mw, tank_load_p_ff and tank_load_n_ff.
+You run the bench at one corner with `make quadrature CORNER=typical` (or slow, fast), or at all three with `make quadrature-corners`. It writes its deck and log to build/run/quadrature-CORNER/ and prints these figures:
+
+| figure | meaning |
+|---|---|
+| phase_error_rise_deg | mean delay from each CK rising edge to the next DQS rising edge, as a share of the mean CK period, less 90 degrees |
+| phase_error_fall_deg | the same from CK's falling edges to DQS's falling edges |
+| phase_error_deg | whichever of the two lies further from zero, with its sign (the quadrature row's figure) |
+| duty_ck_pct, duty_dqs_pct | mean high time of CK and of DQS over each cycle's own period |
+| power_mw | the divider supply's mean current times its voltage |
+| tank_load_p_ff, tank_load_n_ff | capacitive part of each tank node's load at 3 GHz |
+
+Every edge is taken at vdd/2. A positive error means that DQS is late. Data moves on both edges at 3000 MT/s, so the row reads the worse edge. The falling-edge error equals the rising-edge error plus 360 degrees times the difference of the two duty cycles (DQS's less CK's), so a duty mismatch of 1.1 % between the paths costs 4 degrees on the falling edge.
 
 The deck drives clkp and clkn as the tank does. Each node carries a 3.0 GHz sinusoid of 0.8 V peak-to-peak around 0.6 V, in antiphase, through a rppd of about 100 Ohm (w = 4u, l = 1.2u). That is the least swing that the oscillator is sized for (a differential amplitude of 0.8 V at the slow corner). vbn comes from bias_cgm on its own supply. Each output drives the DRAM interface's clock distribution input, modelled as a kit sg13g2_inv_4 with 50 fF of cparasitic wiring. The divider has a supply of its own, and power_mw is its mean current times the supply.
 
-The transient uses trap integration with a 3.33 ps step (100 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. The step was 1.67 ps (200 a cycle) before 23 December 2026: on four mismatch samples at typical, run with both steps from the same sample headers of `signoff sim ... quadrature --samples 4`, the phase error moved by +0.0020, +0.0009, -0.0011 and -0.0011 degrees (2.2154, 1.4627, -0.1575 and 3.2102 degrees at 1.67 ps) and each run took 6 to 9 s instead of 13 to 17 s. Ending the window at 16 ns instead moved the same samples by +0.03 to +0.07 degrees, so the window was kept. phase_error_deg is the mean delay from each CK rising edge to the next DQS rising edge at vdd/2, as a share of the mean CK period, less 90 degrees. A positive value means that DQS is late. duty_ck_pct is the mean CK high time at vdd/2. tank_load_p_ff and tank_load_n_ff are the capacitive part of each tank node's load at 3 GHz: the fundamental of the current that the source drives into the node, over the fundamental of the node voltage, taken over whole tank cycles from 8 ns on. They include an estimated 0.3 fF of the source resistor's own capacitance. Read this way, the second attempt's divider loaded each node with 21.8 fF at typical, where the hand measurement in the earlier notes gave 21.4 fF. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`).
+The transient uses trap integration with a 3.33 ps step (100 steps a tank cycle) for 20 ns. The figures are taken from 8 ns on, over 17 strobe edges. With cml2cmos, running on to 26 ns moved the phase by under 0.01 degrees. The step was 1.67 ps (200 a cycle) before 23 December 2026: on four mismatch samples at typical, run with both steps from the same sample headers of `signoff sim ... quadrature --samples 4`, the phase error moved by +0.0020, +0.0009, -0.0011 and -0.0011 degrees (2.2154, 1.4627, -0.1575 and 3.2102 degrees at 1.67 ps) and each run took 6 to 9 s instead of 13 to 17 s. Ending the window at 16 ns instead moved the same samples by +0.03 to +0.07 degrees, so the window was kept. tank_load_p_ff and tank_load_n_ff come from the fundamental of the current that the source drives into the node, over the fundamental of the node voltage, taken over whole tank cycles from 8 ns on. They include an estimated 0.3 fF of the source resistor's own capacitance. Read this way, the second attempt's divider loaded each node with 21.8 fF at typical, where the hand measurement in the earlier notes gave 21.4 fF. The measurement is taffrail/quadrature.py, whose tests are tests/test_quadrature.py (`make test-quadrature`). Before 25 December 2026 the bench paired rising edges only, and every figure below from an earlier run is a rising-edge figure.
 
 The bench takes its models only from $SIGNOFF_HEADER and sets no seed, so the mismatch samples come from the header's _mismatch sections and seed. It instantiates bias_cgm, div2_quad, quad2cmos and outbuf from $SIGNOFF_NETLIST, so its cell list must name all four.
 
 ## Results
 
-Schematic (transistor) figures without mismatch, from `make quadrature CORNER=...` on 24 December 2026 at 07:35 UTC, with the sizes of the third attempt (see Mismatch):
+Schematic (transistor) figures without mismatch on both edges, from `make quadrature CORNER=...` at commit c8901e2 on 25 December 2026 from 13:04:26 to 13:04:50 UTC, with the sizes of the third attempt (see Mismatch):
 
-| corner | phase_error_deg | duty_ck_pct | power_mw | tank_load_p_ff | wall time |
+| corner | phase_error_rise_deg | phase_error_fall_deg | phase_error_deg | duty_ck_pct | duty_dqs_pct | power_mw | tank_load_p_ff | wall time |
+|---|---|---|---|---|---|---|---|---|
+| typical | -0.088 | -0.148 | -0.148 | 57.41 | 57.39 | 4.49 | 23.76 | 5 s |
+| slow | -0.029 | -0.233 | -0.233 | 58.82 | 58.76 | 3.97 | 24.40 | 4 s |
+| fast | -0.097 | -0.164 | -0.164 | 57.40 | 57.38 | 5.38 | 22.77 | 4 s |
+
+Without mismatch the falling edges sit within a quarter of a degree, and both paths run at the same duty cycle. The rising-edge figures, the duty cycle, the power and the load equal those of the rising-edge run of 24 December 2026 at 07:35 UTC below, which was made with the same sizes:
+
+| corner | phase_error_deg (rising edges) | duty_ck_pct | power_mw | tank_load_p_ff | wall time |
 |---|---|---|---|---|---|
 | typical | -0.088 | 57.4 | 4.49 | 23.76 | 5 s |
 | slow | -0.029 | 58.8 | 3.97 | 24.40 | 5 s |
@@ -54,7 +73,7 @@ Schematic (transistor) figures without mismatch, from `make quadrature CORNER=..
 
 The path now draws 4.49 mW at typical, about 12 % over the 4 mW that the plan allows it, and 5.38 mW at fast. The larger inverters in the converter draw more current while they sit at their threshold. The whole-loop benches (cycles, loop, settle and model) include this path and were not rerun with it, so the power row's 8.75 mW predates it.
 
-With the drive changed in a copy of the deck (07:35 UTC), the divider divides at half the tank swing (0.4 V peak-to-peak a node) at all three corners. At 0.3 V peak-to-peak it divides at typical and fast but not at slow, where the second attempt's divider still divided. At the full swing it divides at 2.7 and 3.3 GHz at slow and fast. The crossings were not rerun with the third attempt.
+With the drive changed in a copy of the deck (07:35 UTC), the divider divides at half the tank swing (0.4 V peak-to-peak a node) at all three corners. At 0.3 V peak-to-peak it divides at typical and fast but not at slow, where the second attempt's divider still divided. At the full swing it divides at 2.7 and 3.3 GHz at slow and fast. The third attempt at the crossings is under Crossings below.
 
 The second attempt (12u/0.13u clock pairs behind 31 fF, the older quad2cmos and outbuf) gave these figures on 2026-12-22 at 20:35 UTC:
 
@@ -76,7 +95,7 @@ Earlier figures with cml2cmos, from `make quadrature CORNER=...`:
 
 The wall times were taken on a shared machine, one ngspice at a time. A mismatch sample takes about as long, so 30 samples at each of three corners take about 18 minutes of one core. The power is under the 3 to 4 mW that the plan allows.
 
-The same bench was run once at the crossings that the specification's ranges allow, by pointing SIGNOFF_HEADER at a header of that process, supply, temperature and passive corner:
+The same bench was run once with cml2cmos at the crossings that the specification's ranges allow, by pointing SIGNOFF_HEADER at a header of that process, supply, temperature and passive corner:
 
 | crossing | phase_error_deg | duty_ck_pct | power_mw |
 |---|---|---|---|
@@ -87,9 +106,90 @@ The same bench was run once at the crossings that the specification's ranges all
 
 With the drive changed in the deck, the divider divides at half the tank swing (0.4 V peak-to-peak a node) at all three corners and all four crossings, and at 0.3 V peak-to-peak at slow, fast and the fast, hot, 1.14 V crossing. At 0.2 V peak-to-peak it still divides at slow and fails at the fast, hot crossing. At the full swing it divides from 2.7 to 3.3 GHz at slow, fast, slow and cold (2.7 GHz) and fast and hot (3.3 GHz).
 
+## Crossings
+
+The crossings pair the slow process with cold and the fast process with heat, at the low supply. You run the bench nominal at both with `make quadrature-crossings`, which takes its headers from mk/pump.mk (slow and cold: ss, wcs, 1.14 V, -40 C; fast and hot: ff, bcs, 1.14 V, 125 C), runs the second even when the first fails, and then fails. Runs of 25 December 2026 at 13:04:41 and 13:04:45 UTC at commit c8901e2 (`make quadrature CORNER=slow_cold`, `fast_hot_low`), schematic:
+
+| crossing | phase_error_rise_deg | phase_error_fall_deg | duty_ck_pct | duty_dqs_pct | power_mw | result |
+|---|---|---|---|---|---|---|
+| slow and cold | none | none | none | none | not printed | no CK or DQS edge after 8 ns, so the bench stops with "the clock has 0 rising edges after 8e-09 s, and 9 are needed" |
+| fast and hot | -0.138 | -0.321 | 55.79 | 55.75 | 5.40 | works, tank load 23.76 fF |
+
+At slow and cold the divider still divides at 1.5 GHz, but the converters no longer drive their outputs across outbuf's threshold. CK and DQS make three rising edges before 6 ns and then stay between 1.12 and 1.15 V. A copy of the bench's deck that also writes the inner nodes of the CK half was run at each case (13:11 UTC, schematic). From 8 ns on, these are the ranges of each node:
+
+| node | typical | slow and cold | fast and hot |
+|---|---|---|---|
+| ip, divider output | 0.681 to 1.176 V | 0.795 to 1.132 V | 0.594 to 1.047 V |
+| yp, second pair's output | 0.692 to 1.068 V | 0.793 to 1.052 V | 0.462 to 0.929 V |
+| a | 0.331 to 0.611 V | 0.383 to 0.589 V | 0.262 to 0.596 V |
+| ab | 0.142 to 0.836 V | 0.315 to 0.666 V | 0.090 to 0.859 V |
+| ck_cmos, converter output | -0.006 to 1.246 V | 0.427 to 1.176 V | -0.006 to 1.179 V |
+| CK | -0.084 to 1.349 V | 1.116 to 1.154 V | -0.063 to 1.270 V |
+
+ip - in crosses zero 18 times in the 12 ns from 8 ns on in all three, so the divider runs at 1.5 GHz. At slow and cold each stage's swing shrinks (ip 0.34 V against 0.50 V at typical, ab 0.35 V against 0.69 V), and ck_cmos falls only to 0.43 V.
+
+Every tail in div2_quad and quad2cmos copies vbn from bias_cgm. The pump bench prints bias_cgm's unit current as ibias_ua (the 2u/1u NMOS load with its drain at 0.6 V, `make pump CORNER=...`, 25 December 2026 from 13:11 to 13:18 UTC, schematic):
+
+| case | ibias_ua | ibias_p_ua |
+|---|---|---|
+| typical | 20.29 | 19.61 |
+| slow | 22.99 | 22.78 |
+| fast | 19.97 | 18.90 |
+| slow and cold | 13.04 | 12.52 |
+| fast and hot | 32.29 | 31.64 |
+
+A constant-gm current goes as 1/(mu R^2) and a CML swing as 1/(mu R). The sign-off corners pair wcs resistors with 125 C, so the two terms cancel there, and at the crossings they add. The same bias stops the feedback divider at both crossings (doc/notes/divider.md, Crossings). The repair is a tail bias referenced to the swing (a supply tap forced across an rppd of the loads' type) for div2_quad and quad2cmos as for div23_cml and cml2cmos. It is not in this design.
+
 ## Mismatch
 
-Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error within 4 degrees at 3 sigma about the mean, so the figure is the mean plus or minus 3 sigma, whichever is further from zero. After the third attempt the row is met at every corner, with 0.26 degrees to spare at slow.
+Under signoff the bench runs 30 mismatch samples at each corner, and the specification holds the CK-to-DQS error within 4 degrees at 3 sigma about the mean, so the figure is the mean plus or minus 3 sigma, whichever is further from zero. Read on both edges, the row is missed at every corner after the third attempt (5.61, 7.85 and 4.89 degrees at typical, slow and fast). The third attempt had met it on rising edges alone, with 0.26 degrees to spare at slow, but only on the seeds that CI draws.
+
+### Both edges
+
+signoff ran the bench on both edges with CI's seeds (1 to 30 at each corner) on 25 December 2026 from 13:04:50 to 13:07:16 UTC, with `signoff sim signoff/taffrail.toml quadrature --corner typical,slow,fast --samples 30 -j 3 --out build/run/signoff-quadrature` at commit c8901e2, on the schematic of bias_cgm, div2_quad, cml2cmos, outbuf and quad2cmos. It reported the row missed at slow with -7.85 degrees. The statistics of each edge below were taken from each sample's printed figures with the bench's own spread function (taffrail/quadrature.py):
+
+| corner | edge | mean | sigma | figure (3 sigma about the mean) | samples outside 4 degrees | furthest samples (seed, degrees) |
+|---|---|---|---|---|---|---|
+| typical | rising | -0.23 | 1.02 | -3.29 | 0 | 23 (-2.32), 1 (-2.29), 4 (+1.77) |
+| typical | falling | -0.11 | 1.65 | -5.06 | 0 | 19 (-3.64), 21 (-2.92), 17 (+2.84) |
+| typical | worse edge (the row) | -0.22 | 1.79 | -5.61 | 0 | as falling |
+| slow | rising | -0.28 | 1.15 | -3.74 | 0 | 1 (-2.73), 23 (-2.30), 20 (-1.93) |
+| slow | falling | -0.19 | 2.40 | -7.40 | 3 | 19 (-5.99), 21 (-4.32), 17 (+4.31) |
+| slow | worse edge (the row) | -0.39 | 2.49 | -7.85 | 3 | as falling |
+| fast | rising | -0.16 | 0.93 | -2.95 | 0 | 23 (-2.04), 1 (-1.98), 4 (+1.86) |
+| fast | falling | -0.13 | 1.42 | -4.38 | 0 | 19 (-3.02), 17 (+2.58), 21 (-2.50) |
+| fast | worse edge (the row) | -0.20 | 1.56 | -4.89 | 0 | as falling |
+
+| corner | duty_ck_pct, mean and sigma | duty_dqs_pct, mean and sigma | power_mw, mean |
+|---|---|---|---|
+| typical | 57.38, 0.28 | 57.42, 0.33 | 4.50 |
+| slow | 58.76, 0.55 | 58.79, 0.59 | 3.97 |
+| fast | 57.38, 0.23 | 57.39, 0.29 | 5.38 |
+
+The rising-edge figures equal the third attempt's signoff run below. Each path's duty cycle scatters on its own, and the falling-edge error carries the difference. The falling edges are also set by devices at the minimum length (outbuf MN2 10u/0.13u and MP1 16u/0.13u, quad2cmos MNO 20u/0.13u), which the third attempt left alone.
+
+### Second seed set and 100 samples
+
+You run these at slow with `make quadrature-seeds-second` (seeds 20001 to 20030) and `make quadrature-seeds-hundred` (seeds 30001 to 30100), or both with `make quadrature-seeds`. scripts/quadrature_seeds.py runs the bench once for each seed, three at a time, with the corner's header turned into a mismatch header (every MOS, resistor, capacitor and HBT section swapped for its _mismatch section, and `.option seed=N`). It writes build/run/quadrature-seeds-*/samples.csv and prints each figure's spread and furthest samples, and it fails when any sample fails. On seeds 1 to 3 at slow it gave the same figures as signoff's samples 1 to 3, to the fourth decimal (13:11 UTC).
+
+Runs of 25 December 2026 at commit c8901e2, schematic, every sample ran: seeds 20001 to 20030 from 13:07:16 to 13:08:02 UTC and seeds 30001 to 30100 from 13:08:20 to 13:11:01 UTC, about 5 s a sample:
+
+| seeds | edge | samples | mean | sigma | figure (3 sigma about the mean) | samples outside 4 degrees | furthest samples (seed, degrees) |
+|---|---|---|---|---|---|---|---|
+| 20001 to 20030 | rising | 30 | -0.07 | 1.45 | -4.43 | 1 | 20027 (+4.53), 20015 (+2.70), 20019 (-2.32) |
+| 20001 to 20030 | falling | 30 | -0.50 | 2.88 | -9.14 | 4 | 20027 (+6.67), 20030 (-5.68), 20019 (-5.39) |
+| 20001 to 20030 | worse edge | 30 | -0.46 | 2.98 | -9.39 | 4 | as falling |
+| 30001 to 30100 | rising | 100 | -0.10 | 1.11 | -3.43 | 0 | 30027 (+3.57), 30061 (-2.52), 30064 (-2.22) |
+| 30001 to 30100 | falling | 100 | -0.35 | 2.20 | -6.95 | 9 | 30038 (-6.24), 30036 (-6.14), 30023 (-4.93) |
+| 30001 to 30100 | worse edge | 100 | -0.44 | 2.30 | -7.34 | 9 | as falling |
+
+| seeds | duty_ck_pct, mean and sigma | duty_dqs_pct, mean and sigma | highest duty_ck_pct and duty_dqs_pct |
+|---|---|---|---|
+| 20001 to 20030 | 58.91, 0.57 | 58.79, 0.59 | 59.96 (20022), 60.35 (20006) |
+| 30001 to 30100 | 58.95, 0.69 | 58.88, 0.68 | 61.62 (30036), 61.25 (30096) |
+
+The rising edge alone meets the row on CI's seeds (3.74) and on the 100 samples (3.43) but not on the second set (4.43, seed 20027 outside). From 100 samples the 95 % interval on sigma runs from about 0.88 to 1.16 times the estimate, so the rising edge's upper end at slow is about 1.29 degrees, or 3.97 degrees at 3 sigma with the mean. The rising edge is therefore not called met. The falling edge misses on every set (7.40, 9.14 and 6.95 degrees). Over the 130 samples outside CI the difference between the two paths' duty cycles has a sigma of 0.64 %, which is 2.29 degrees on the falling edge by itself.
+
 
 The kit's mismatch model draws, for every MOS instance, a threshold shift of 3.9 mV um (NMOS) or 2.2 mV um (PMOS) over the root of the area, and also a length spread of 2 nm and a width spread of 4 nm that do not shrink with area. The length spread is drawn once for an instance, whatever its number of fingers. At 0.13 um it moves a PMOS's drain current by 2.1 % and an NMOS's by 0.25 % (one sigma, at full gate drive, 24 December 2026 at typical). For a PMOS this acts like 10 mV of threshold at 0.13 um and about 3 mV at 0.26 um, where the current moves by 0.63 %. In the second attempt, the output PMOS of quad2cmos (8u/0.13u) and outbuf's MP2 (20u/0.13u) got most of their share from it. Devices were never split into repeated instances to average this spread, because the fingers of one drawn device need not vary independently.
 
@@ -109,7 +209,7 @@ Every device that sets the CK and DQS rising edges was moved to twice the minimu
 | outbuf | MP1, MN1 | 8u/0.13u, 4u/0.13u | 16u/0.13u, 12u/0.13u |
 | outbuf | MP2 | 20u/0.13u | 40u/0.26u |
 
-signoff ran the bench with 30 samples at each corner (`signoff sim signoff/taffrail.toml quadrature --corner C --samples 30 -j 2`, commit 8b0e0ea, 24 December 2026, typical 07:30 to 07:31, slow 07:31 to 07:33 and fast 07:33 to 07:35 UTC, schematic):
+signoff ran the bench with 30 samples at each corner (`signoff sim signoff/taffrail.toml quadrature --corner C --samples 30 -j 2`, commit 8b0e0ea, 24 December 2026, typical 07:30 to 07:31, slow 07:31 to 07:33 and fast 07:33 to 07:35 UTC, schematic). The bench then read rising edges only, so "met" below is a rising-edge status:
 
 | corner | mean | sigma | figure (3 sigma about the mean) | status | duty_ck_pct, mean and sigma | power_mw, mean |
 |---|---|---|---|---|---|---|
@@ -238,3 +338,6 @@ The bench starts the divider from `.ic` on ip and in, so CA charges to that stat
 18. A source follower from the first pair into CA, in place of the second pair, fell at only 1.8 V/ns because its sink limited it, and gave a 1.2-degree systematic error. It was dropped.
 19. With MPO at 20u/0.26u the third attempt still missed at slow (3.93, 4.18 and 3.35 degrees at typical, slow and fast), because MPO's length spread, against ab's slow fall, was the largest term there. MPO went to 26u/0.35u, which gives 3.29, 3.74 and 2.95 degrees. At 34u/0.5u ab and out lost their balance at slow, CK's duty cycle rose to 81 % and the clock period varied by more than 10 %.
 20. CK's duty cycle is 57.4 % at typical and 58.8 % at slow, against 52.4 and 51.8 % in the second attempt (see Converter). This is open.
+21. The third attempt met the row on rising edges only, because the bench paired rising edges alone. On both edges the row misses at every corner (5.61, 7.85 and 4.89 degrees at typical, slow and fast, see Both edges). Each path's duty cycle scatters on its own, and the falling edges come from minimum-length devices (outbuf MN2 and MP1, quad2cmos MNO). The bench now reads both edges. The repair, twice the minimum length on the falling-edge devices and a duty correction in each path, is not in this design, so the row stays missed.
+22. The third attempt's last change (MPO to 26u/0.35u) was chosen against the seeds that CI draws. On seeds 20001 to 20030 the rising edge gives 4.43 degrees at slow (see Second seed set and 100 samples). A size is now judged on a second seed set and on 100 samples before the row is called met.
+23. At the slow and cold crossing CK and DQS stop after three edges, because bias_cgm's unit current falls to 13 uA there and every swing in the path shrinks with it (see Crossings). The repair, a swing-referenced tail bias, is not in this design.
