@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Pump, bias, filter and preset bench."""
+import argparse
 import os
 import subprocess
 import sys
@@ -9,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from taffrail.pump import (MeasureError, check_log, first_rise, mismatch_pct, parse_results,  # noqa: E402
-                           read_columns, settle_time, worst_magnitude)
+from taffrail.pump import (MeasureError, check_log, farthest_from, first_rise, mismatch_pct,  # noqa: E402
+                           parse_results, read_columns, settle_time, worst_magnitude)
 
 WINDOW = (0.3, 0.55, 0.8)
 PERIOD = 8.0
@@ -21,6 +22,11 @@ ALONE = 4.0
 TOP = 1.5
 MAX_STEP = "20p"
 CODES = {0: "00000", 16: "10000", 31: "11111"}
+
+# Nominal code and the loop plan's current there
+NOMINAL_CODE = 16
+NOMINAL_VCP = 0.55
+NOMINAL_UA = 40.0
 
 EDGE_DRIVER = """
 .subckt edge in out vdd vss
@@ -142,7 +148,7 @@ def run_deck(folder, name, text, names, stop=None):
     return values
 
 
-def pump_transient(header, netlist, folder, vcp, code):
+def pump_transient(header, netlist, folder, vcp, code, require_positive=True):
     """Pulse trains at the reference rate into vcp held at a fixed voltage.
 
     UP and DN pulsed together, as in lock, give the net current from the charge difference of
@@ -185,7 +191,7 @@ tran 10p {stop:.3f}n 0 {MAX_STEP}
     currents = {"up": values["iu"] * 1e6, "dn": -values["id"] * 1e6,
                 "net": (values["qb2"] - values["qb1"]) * 1e6 / (CYCLES * (LONG - SHORT) * 1e-9),
                 "supply": -values["ipump"] * 1e6}
-    if currents["up"] < 1 or currents["dn"] < 1:
+    if require_positive and (currents["up"] < 1 or currents["dn"] < 1):
         raise MeasureError(f"{name}: pump current missing (up {currents['up']:.3g} uA, dn {currents['dn']:.3g} uA)")
     return currents
 
@@ -366,56 +372,84 @@ echo "RESULT ipd $&ipd"
             "bias_supply_pd_na": -values["isupply_pd"] * 1e9}
 
 
+def nominal_currents(header, netlist, folder):
+    """UP and DN at the nominal code, and whichever is farther from the loop plan's current."""
+    # A pump that sinks on UP reads as a negative current here rather than stopping the run, so that
+    # the row judges it
+    currents = pump_transient(header, netlist, folder, NOMINAL_VCP, NOMINAL_CODE, require_positive=False)
+    return {"icp_up_ua": currents["up"], "icp_dn_ua": currents["dn"],
+            "icp_nominal_ua": farthest_from([currents["up"], currents["dn"]], NOMINAL_UA)}
+
+
+def parse_arguments(argv=None):
+    parser = argparse.ArgumentParser(allow_abbrev=False)
+    parser.add_argument("--nominal-only", action="store_true",
+                        help=f"run only UP and DN at code {NOMINAL_CODE} and vcp {NOMINAL_VCP} V")
+    return parser.parse_args(argv)
+
+
+def full_figures(header, netlist, folder, vdd):
+    """Every figure of the bench at the corner."""
+    figures = {}
+
+    # Start the bias
+    figures.update(bias(header, netlist, folder, vdd))
+
+    # Sweep the window at code 16
+    mismatches, nets = [], []
+    for vcp in WINDOW:
+        currents = pump_transient(header, netlist, folder, vcp, 16)
+        mismatches.append(mismatch_pct(currents["up"], currents["dn"]))
+        nets.append(100 * currents["net"] / ((currents["up"] + currents["dn"]) / 2))
+        suffix = "" if vcp == 0.55 else f"_{int(round(vcp * 100)):03d}"
+        figures[f"icp_up_ua{suffix}"] = currents["up"]
+        figures[f"icp_dn_ua{suffix}"] = currents["dn"]
+        figures[f"icp_net_ua{suffix}"] = currents["net"]
+        if vcp == 0.55:
+            figures["pump_power_uw"] = currents["supply"] * vdd
+    figures["mismatch_pct"] = worst_magnitude(mismatches)
+    figures["net_pct"] = worst_magnitude(nets)
+
+    # Measure both code ends
+    for code in (0, 31):
+        currents = pump_transient(header, netlist, folder, 0.55, code)
+        figures[f"icp_code{code}_ua"] = (currents["up"] + currents["dn"]) / 2
+
+    # Step through every code
+    steps = code_sweep(header, netlist, folder, vdd)
+    figures["icp_step_min_pct"] = min(steps)
+    figures["icp_step_max_pct"] = max(steps)
+
+    # Measure leakage and both temperature ends
+    figures["leakage_na"], figures["preset_leak_na"] = leakage(header, netlist, folder)
+    figures["pump_pd_na"] = power_down(header, netlist, folder)
+    cold, hot, ratio = temperature_ends(header, netlist, folder)
+    figures.update(icp_cold_ua=cold, icp_hot_ua=hot, icp_r1_hot_over_cold=ratio)
+
+    # Preset from both ends of the window
+    errors, settles = [], []
+    for select, start_voltage in ((0, 0.8), (4, 0.3)):
+        error, settle, supply = preset_step(header, netlist, folder, select, start_voltage)
+        errors.append(error)
+        settles.append(settle)
+    figures["preset_error_mv"] = worst_magnitude(errors)
+    figures["preset_settle_us"] = max(settles)
+    figures["preset_power_uw"] = supply * vdd
+    return figures
+
+
 def main():
+    args = parse_arguments()
     header, netlist, corner, folder = environment()
     vdd = supply_voltage(header)
     started = time.monotonic()
     print(f"pump: corner {corner}, runs in {folder}", flush=True)
-    figures = {}
     try:
-        # Start the bias
-        figures.update(bias(header, netlist, folder, vdd))
-
-        # Sweep the window at code 16
-        mismatches, nets = [], []
-        for vcp in WINDOW:
-            currents = pump_transient(header, netlist, folder, vcp, 16)
-            mismatches.append(mismatch_pct(currents["up"], currents["dn"]))
-            nets.append(100 * currents["net"] / ((currents["up"] + currents["dn"]) / 2))
-            suffix = "" if vcp == 0.55 else f"_{int(round(vcp * 100)):03d}"
-            figures[f"icp_up_ua{suffix}"] = currents["up"]
-            figures[f"icp_dn_ua{suffix}"] = currents["dn"]
-            figures[f"icp_net_ua{suffix}"] = currents["net"]
-            if vcp == 0.55:
-                figures["pump_power_uw"] = currents["supply"] * vdd
-        figures["mismatch_pct"] = worst_magnitude(mismatches)
-        figures["net_pct"] = worst_magnitude(nets)
-
-        # Measure both code ends
-        for code in (0, 31):
-            currents = pump_transient(header, netlist, folder, 0.55, code)
-            figures[f"icp_code{code}_ua"] = (currents["up"] + currents["dn"]) / 2
-
-        # Step through every code
-        steps = code_sweep(header, netlist, folder, vdd)
-        figures["icp_step_min_pct"] = min(steps)
-        figures["icp_step_max_pct"] = max(steps)
-
-        # Measure leakage and both temperature ends
-        figures["leakage_na"], figures["preset_leak_na"] = leakage(header, netlist, folder)
-        figures["pump_pd_na"] = power_down(header, netlist, folder)
-        cold, hot, ratio = temperature_ends(header, netlist, folder)
-        figures.update(icp_cold_ua=cold, icp_hot_ua=hot, icp_r1_hot_over_cold=ratio)
-
-        # Preset from both ends of the window
-        errors, settles = [], []
-        for select, start_voltage in ((0, 0.8), (4, 0.3)):
-            error, settle, supply = preset_step(header, netlist, folder, select, start_voltage)
-            errors.append(error)
-            settles.append(settle)
-        figures["preset_error_mv"] = worst_magnitude(errors)
-        figures["preset_settle_us"] = max(settles)
-        figures["preset_power_uw"] = supply * vdd
+        if args.nominal_only:
+            print(f"pump: nominal code {NOMINAL_CODE} at vcp {NOMINAL_VCP} V only", flush=True)
+            figures = nominal_currents(header, netlist, folder)
+        else:
+            figures = full_figures(header, netlist, folder, vdd)
     except (MeasureError, OSError) as error:
         print(f"pump: FAILED: {error}", flush=True)
         return 1

@@ -350,10 +350,11 @@ def staircase(levels):
     return "pwl(" + " ".join(f"{time:.5g} {level:g}" for time, level in points) + ")"
 
 
-def sweep_sources(supply):
-    """Code and control staircases that visit every code at every control step in one transient."""
-    # Run up the control levels on even codes and down on odd ones, so each step is small
-    steps = [(code, control) for code in CODES for control in (CONTROLS if code % 2 == 0 else CONTROLS[::-1])]
+def sweep_sources(supply, controls=CONTROLS):
+    """Code and control staircases that visit every code at every control level in one transient."""
+    # Run up the control levels on even codes and down on odd ones, so a change of code keeps the level
+    controls = list(controls)
+    steps = [(code, control) for code in CODES for control in (controls if code % 2 == 0 else controls[::-1])]
     sources = {"tune": staircase([control for _, control in steps])}
     for bit in range(3):
         sources[f"codeb{bit}"] = staircase([supply * (1 - ((code >> bit) & 1)) for code, _ in steps])
@@ -794,6 +795,17 @@ def temperature_figures(curves, currents, code, control, tail_pushing):
     return figures
 
 
+def temperature_edges(sweeps):
+    """Lowest f_min and highest f_max over the sweeps at every drift temperature, each with its
+    temperature, and the codes whose curve turns back at each temperature."""
+    try:
+        lowest, highest = tuning.edges_over_temperature(sweeps, DRIFT_TEMPS)
+        turning = {temperature: tuning.nonmonotonic_codes(sweeps[temperature]) for temperature in DRIFT_TEMPS}
+    except tuning.TuningError as error:
+        raise BenchError(f"temperature sweeps: {error}") from error
+    return lowest, highest, turning
+
+
 def supply_figures(curves, code, control, supply, pushing):
     """Control shift that holds the lock frequency at +5 % and -5 % of supply, and what is left of the window."""
     shifts = {}
@@ -842,8 +854,12 @@ def parse_arguments(argv=None):
     parser.add_argument("--plot", action="store_true", help="write doc/img/vco_tuning.png")
     parser.add_argument("--no-openings", action="store_true",
                         help="leave out both openings of the settle switch, which no row reads")
-    parser.add_argument("--bands-only", action="store_true",
-                        help="run only the corner's own tuning sweep and print the band figures")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--bands-only", action="store_true",
+                       help="run only the corner's own tuning sweep and print the band figures")
+    modes.add_argument("--window-ends", action="store_true",
+                       help="run every code at the control window's two ends alone, at the corner's own "
+                            "temperature, and print the band figures")
     return parser.parse_args(argv)
 
 
@@ -872,12 +888,14 @@ def band_lines(curves):
                     f"overlap_min_pct = {overlap:.1f}", f"overlap_min_code = {worst_pair}"]
 
 
-def bands_only(folder, common, supply, plotted):
-    """The corner's own sweep alone, for the drawn core's configuration."""
+def bands_only(folder, common, supply, plotted, controls=CONTROLS):
+    """The corner's own sweep alone over the given control levels, for the drawn core's configuration."""
     started = time.monotonic()
-    steps, sources = sweep_sources(supply)
+    steps, sources = sweep_sources(supply, controls)
     ends = segment_ends(len(steps))
-    report(f"{common['corner']} corner, bands only, {len(steps)} steps in one {ends[-1] * 1e9:.0f} ns transient in {folder}")
+    levels = ", ".join(f"{control:g}" for control in controls)
+    report(f"{common['corner']} corner, bands only at {levels} V, {len(steps)} steps in one "
+           f"{ends[-1] * 1e9:.0f} ns transient in {folder}")
 
     decks = Decks(folder, slots=1)
     try:
@@ -892,8 +910,8 @@ def bands_only(folder, common, supply, plotted):
     lines = band_lines(curves)
     run_seconds = time.monotonic() - started
     record = {
-        "corner": common["corner"], "supply_v": supply, "step_ends_s": ends, "window_s": WINDOW,
-        "curves_hz": {str(code): curves[code] for code in sorted(curves)},
+        "corner": common["corner"], "supply_v": supply, "controls_v": list(controls), "step_ends_s": ends,
+        "window_s": WINDOW, "curves_hz": {str(code): curves[code] for code in sorted(curves)},
         "swing_v": {f"{code}_{control:.2f}": value for (code, control), value in swings.items()},
         "power_w": {f"{code}_{control:.2f}": value for (code, control), value in powers.items()},
         "deck_seconds": decks.seconds, "run_seconds": run_seconds,
@@ -921,6 +939,8 @@ def main():
     common = {"corner": corner, "header": header, "netlist": netlist, "root": ROOT, "view": view}
     if args.bands_only:
         return bands_only(folder, common, supply, args.plot)
+    if args.window_ends:
+        return bands_only(folder, common, supply, args.plot, CONTROL_WINDOW)
     started = time.monotonic()
 
     # One sweep at the corner's own temperature, and one at each other drift temperature
@@ -1025,6 +1045,14 @@ def main():
                                       {key: value[1] for key, value in tables.items()},
                                       lock_code, lock_control, locked["tail_pushing_hz_per_a"])
     supply_hold = supply_figures(curves, lock_code, lock_control, supply, locked["supply_pushing_hz_per_v"])
+
+    # Band edges over temperature
+    (lowest, lowest_at), (highest, highest_at), turning = temperature_edges(
+        {key: value[0] for key, value in tables.items()})
+    report(f"lowest f_min {lowest / 1e9:.4f} GHz at {lowest_at:g} C, highest f_max {highest / 1e9:.4f} GHz "
+           f"at {highest_at:g} C")
+    for key in DRIFT_TEMPS:
+        report(f"codes whose curve turns back at {key:g} C: {', '.join(map(str, turning[key])) or 'none'}")
     run_seconds = time.monotonic() - started
 
     # Keep the curves
@@ -1040,6 +1068,8 @@ def main():
         "drift_hz": {str(key): value for key, value in temperature["held_hz"].items()},
         "temperature": {key: value for key, value in temperature.items() if key != "held_hz"},
         "supply_hold": supply_hold,
+        "over_temperature": {"f_min_hz": lowest, "f_min_c": lowest_at, "f_max_hz": highest, "f_max_c": highest_at,
+                             "nonmonotonic_codes": {str(key): value for key, value in turning.items()}},
         "startup_gain": {str(code): value for code, value in gains.items()},
         "start_run": {"code": worst_code, "tank_s": tank, "tank_f": capacitance, "length_m": length, "ratio": ratio,
                       "seconds": start_seconds, "swing_v": start_swing},
@@ -1058,6 +1088,9 @@ def main():
     lock_powers = [powers[(lock_code, control)] for control in CONTROLS]
     for line in bands:
         print(line)
+    print(f"f_min_over_temperature_ghz = {lowest / 1e9:.4f}")
+    print(f"f_max_over_temperature_ghz = {highest / 1e9:.4f}")
+    print(f"nonmonotonic_codes = {sum(len(codes) for codes in turning.values())}")
     print(f"lock_code = {lock_code}")
     print(f"lock_vctrl_v = {lock_control:.3f}")
     print(f"kvco_mhz_per_v = {mean_gain / 1e6:.1f}")

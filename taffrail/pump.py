@@ -78,6 +78,16 @@ def worst_magnitude(values):
     return max(abs(value) for value in values)
 
 
+def farthest_from(values, centre):
+    """The value farthest from centre; a tie keeps the first."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the farthest from")
+    if not all(math.isfinite(value) for value in [*values, centre]):
+        raise MeasureError(f"values {values} or centre {centre} are not finite")
+    return max(values, key=lambda value: abs(value - centre))
+
+
 def settle_time(times, values, target, tolerance):
     """Time after which the waveform stays within tolerance of target."""
     if len(times) != len(values) or not times:

@@ -91,6 +91,36 @@ def coverage(curves):
     return min(float(h.min()) for _, h in table.values()), max(float(h.max()) for _, h in table.values())
 
 
+def edges_over_temperature(sweeps, temperatures):
+    """Lowest and highest frequency of any code over the sweeps at several temperatures.
+
+    sweeps maps each temperature to its tuning table, and every temperature given must have one.
+    Returns ((lowest, its temperature), (highest, its temperature)); a tie keeps the temperature
+    given first.
+    """
+    temperatures = list(temperatures)
+    if not temperatures:
+        raise TuningError("no temperature to take band edges over")
+    missing = [temperature for temperature in temperatures if temperature not in sweeps]
+    if missing:
+        raise TuningError(f"no sweep at {', '.join(f'{temperature:g} C' for temperature in missing)}")
+    edges = {temperature: coverage(sweeps[temperature]) for temperature in temperatures}
+    lowest_at = min(temperatures, key=lambda temperature: edges[temperature][0])
+    highest_at = max(temperatures, key=lambda temperature: edges[temperature][1])
+    return (edges[lowest_at][0], lowest_at), (edges[highest_at][1], highest_at)
+
+
+def nonmonotonic_codes(curves):
+    """Codes whose frequency does not move one way only as the control rises."""
+    table = _check_table(curves)
+    turning = []
+    for code, (_, hertz) in sorted(table.items()):
+        slopes = np.diff(hertz)
+        if not (np.all(slopes > 0) or np.all(slopes < 0)):
+            turning.append(code)
+    return turning
+
+
 def overlap_pct(first, second):
     """Overlap of two bands (low, high) as a share of the narrower one; a gap is negative."""
     (low_a, high_a), (low_b, high_b) = first, second

@@ -8,8 +8,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from taffrail.pump import (MeasureError, check_log, first_rise, mismatch_pct, parse_results,  # noqa: E402
-                           read_columns, settle_time, worst_magnitude)
+from taffrail.pump import (MeasureError, check_log, farthest_from, first_rise, mismatch_pct,  # noqa: E402
+                           parse_results, read_columns, settle_time, worst_magnitude)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -87,6 +87,66 @@ def test_worst_magnitude_in_both_orders():
 def test_worst_magnitude_of_nothing_fails():
     with pytest.raises(MeasureError):
         worst_magnitude([])
+
+
+# Pick the current farthest from nominal
+def test_farthest_from_in_both_orders():
+    assert farthest_from([39.8, 44.1], 40.0) == pytest.approx(44.1)
+    assert farthest_from([44.1, 39.8], 40.0) == pytest.approx(44.1)
+    assert farthest_from([35.0, 41.0], 40.0) == pytest.approx(35.0)
+    assert farthest_from([41.0, 35.0], 40.0) == pytest.approx(35.0)
+
+
+def test_farthest_from_keeps_the_sign():
+    # A pump that sinks on UP reads below zero, far outside any band about 40 uA
+    assert farthest_from([-39.8, 39.7], 40.0) == pytest.approx(-39.8)
+    assert farthest_from([39.7, -39.8], 40.0) == pytest.approx(-39.8)
+
+
+def test_farthest_from_catches_a_factor_of_two():
+    assert farthest_from([20.0, 39.9], 40.0) == pytest.approx(20.0)
+    assert farthest_from([39.9, 80.0], 40.0) == pytest.approx(80.0)
+
+
+def test_farthest_from_nothing_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        farthest_from([], 40.0)
+    with pytest.raises(MeasureError):
+        farthest_from([39.8, float("nan")], 40.0)
+    with pytest.raises(MeasureError):
+        farthest_from([39.8, 40.1], float("inf"))
+
+
+def test_nominal_mode_flag():
+    import pump
+
+    assert not pump.parse_arguments([]).nominal_only
+    assert pump.parse_arguments(["--nominal-only"]).nominal_only
+    with pytest.raises(SystemExit):
+        pump.parse_arguments(["--nominal"])
+
+
+def test_nominal_currents_read_the_nominal_deck(monkeypatch, tmp_path):
+    import pump
+
+    calls = []
+
+    def transient(header, netlist, folder, vcp, code, require_positive=True):
+        calls.append((vcp, code, require_positive))
+        return {"up": 39.8, "dn": 36.1, "net": 0.1, "supply": 200.0}
+
+    monkeypatch.setattr(pump, "pump_transient", transient)
+    figures = pump.nominal_currents("header", "netlist", tmp_path)
+    assert calls == [(0.55, 16, False)]
+    assert figures == {"icp_up_ua": 39.8, "icp_dn_ua": 36.1, "icp_nominal_ua": 36.1}
+
+
+def test_nominal_currents_of_a_reversed_pump(monkeypatch, tmp_path):
+    import pump
+
+    monkeypatch.setattr(pump, "pump_transient",
+                        lambda *arguments, **options: {"up": -39.7, "dn": -39.9, "net": 0.0, "supply": 200.0})
+    assert pump.nominal_currents("header", "netlist", tmp_path)["icp_nominal_ua"] == pytest.approx(-39.9)
 
 
 # Time waveforms

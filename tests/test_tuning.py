@@ -101,6 +101,60 @@ def test_coverage_and_bands():
     assert tuning.band(curves, 2) == (2.9e9, 3.05e9)
 
 
+# Band edges over temperature
+
+def test_edges_over_temperature_known_answer():
+    sweeps = {25: table((3.10e9, 3.20e9), (3.00e9, 3.12e9)),
+              -40: table((3.14e9, 3.24e9), (3.04e9, 3.16e9)),
+              125: table((3.05e9, 3.15e9), (2.95e9, 3.07e9))}
+    assert tuning.edges_over_temperature(sweeps, [25, -40, 125]) == ((2.95e9, 125), (3.24e9, -40))
+
+
+def test_edges_over_temperature_in_both_orders():
+    hot_low = {-40: table((3.0e9, 3.3e9)), 125: table((2.9e9, 3.2e9))}
+    cold_low = {-40: table((2.9e9, 3.2e9)), 125: table((3.0e9, 3.3e9))}
+    assert tuning.edges_over_temperature(hot_low, [-40, 125]) == ((2.9e9, 125), (3.3e9, -40))
+    assert tuning.edges_over_temperature(hot_low, [125, -40]) == ((2.9e9, 125), (3.3e9, -40))
+    assert tuning.edges_over_temperature(cold_low, [-40, 125]) == ((2.9e9, -40), (3.3e9, 125))
+    assert tuning.edges_over_temperature(cold_low, [125, -40]) == ((2.9e9, -40), (3.3e9, 125))
+
+
+def test_edges_over_temperature_tie_keeps_first():
+    same = {-40: table((3.0e9, 3.3e9)), 125: table((3.0e9, 3.3e9))}
+    assert tuning.edges_over_temperature(same, [125, -40]) == ((3.0e9, 125), (3.3e9, 125))
+
+
+def test_edges_over_temperature_missing_sweep_fails():
+    sweeps = {25: table((3.0e9, 3.3e9)), -40: table((3.0e9, 3.3e9))}
+    with pytest.raises(tuning.TuningError, match="125 C"):
+        tuning.edges_over_temperature(sweeps, [25, -40, 125])
+    with pytest.raises(tuning.TuningError):
+        tuning.edges_over_temperature(sweeps, [])
+    with pytest.raises(tuning.TuningError):
+        tuning.edges_over_temperature({25: {0: [(0.3, 3.0e9), (0.8, float("nan"))]}}, [25])
+
+
+def test_nonmonotonic_codes():
+    curves = {0: [(0.3, 3.20e9), (0.55, 3.15e9), (0.8, 3.10e9)],
+              1: [(0.3, 3.10e9), (0.55, 3.12e9), (0.8, 3.00e9)],
+              2: [(0.8, 2.90e9), (0.3, 3.05e9), (0.55, 3.05e9)]}
+    assert tuning.nonmonotonic_codes(curves) == [1, 2]
+    assert tuning.nonmonotonic_codes(table((3.0e9, 3.1e9), (2.9e9, 3.0e9))) == []
+
+
+def test_bench_temperature_edges():
+    bench = bench_module()
+    sweeps = {25: table((3.00e9, 3.10e9)), -40: table((3.02e9, 3.13e9)), 125: table((2.97e9, 3.08e9))}
+    sweeps[125][0][1] = (0.55, 3.09e9)
+    lowest, highest, turning = bench.temperature_edges(sweeps)
+    assert lowest == (2.97e9, 125)
+    assert highest == (3.13e9, -40)
+    assert turning == {25: [], -40: [], 125: [0]}
+    del sweeps[-40]
+    with pytest.raises(bench.BenchError, match="-40 C"):
+        bench.temperature_edges(sweeps)
+
+
 def test_kvco_sign_and_size():
     curves = {0: [(0.3, 3.00e9), (0.8, 3.10e9)]}
     assert tuning.kvco(curves, 0) == pytest.approx(200e6)
@@ -513,6 +567,30 @@ def test_bench_bands_only_flag():
     assert bench.parse_arguments(["--bands-only", "--no-openings"]).no_openings
     with pytest.raises(SystemExit):
         bench.parse_arguments(["--band-only"])
+
+
+def test_bench_window_ends_flag():
+    bench = bench_module()
+    assert not bench.parse_arguments([]).window_ends
+    assert bench.parse_arguments(["--window-ends"]).window_ends
+    with pytest.raises(SystemExit):
+        bench.parse_arguments(["--window-ends", "--bands-only"])
+
+
+def test_bench_window_ends_sweep():
+    bench = bench_module()
+    steps, sources = bench.sweep_sources(1.2, bench.CONTROL_WINDOW)
+    assert len(steps) == 16
+    assert steps[:4] == [(0, 0.3), (0, 0.8), (1, 0.8), (1, 0.3)]
+    assert sorted(steps) == [(code, control) for code in range(8) for control in (0.3, 0.8)]
+
+    # Every change of code keeps the control level
+    for (code, control), (following, level) in zip(steps, steps[1:]):
+        assert following == code or level == control
+    ends = bench.segment_ends(len(steps))
+    pairs = [float(value) for value in sources["tune"][len("pwl("):-1].split()]
+    for end, (_, control) in zip(ends, steps):
+        assert np.interp(end - bench.WINDOW, pairs[0::2], pairs[1::2]) == pytest.approx(control)
 
 
 def test_bench_band_lines_known_answers():
