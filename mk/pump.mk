@@ -1,7 +1,11 @@
 # Pump, bias, filter and preset bench
-.PHONY: pump pump-corners pump-crossings
+.PHONY: pump pump-nominal pump-corners pump-crossings
 pump: bench-setup
 	$(BENCH_ENV) $(PYTHON) benches/pump.py
+
+# The nominal code alone, as the whole design's configuration runs it
+pump-nominal: bench-setup
+	$(BENCH_ENV) SIGNOFF_DIR=$(abspath $(BUILD)/run/pump_nominal-$(CORNER)) $(PYTHON) benches/pump.py --nominal-only
 
 pump-corners:
 	for corner in typical slow fast; do $(MAKE) --no-print-directory pump CORNER=$$corner || exit 1; done

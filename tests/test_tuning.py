@@ -134,6 +134,17 @@ def test_edges_over_temperature_missing_sweep_fails():
         tuning.edges_over_temperature({25: {0: [(0.3, 3.0e9), (0.8, float("nan"))]}}, [25])
 
 
+def test_edges_over_temperature_garbled_sweep_fails():
+    good = table((3.0e9, 3.3e9), (2.9e9, 3.1e9))
+    garbled = [{}, {0: [(0.3, 3.0e9)]}, {0: [(0.3, 3.0e9), (0.8, 0.0)]}, {0: [(0.3, 3.0e9), (0.8, -3.1e9)]},
+               {0: [(0.3, 3.0e9), (0.8, 3.1e9)], 2: [(0.3, 2.9e9), (0.8, 3.0e9)]}]
+    for sweep in garbled:
+        with pytest.raises(tuning.TuningError):
+            tuning.edges_over_temperature({25: good, -40: sweep}, [25, -40])
+        with pytest.raises(tuning.TuningError):
+            tuning.edges_over_temperature({25: good, -40: sweep}, [-40, 25])
+
+
 def test_nonmonotonic_codes():
     curves = {0: [(0.3, 3.20e9), (0.55, 3.15e9), (0.8, 3.10e9)],
               1: [(0.3, 3.10e9), (0.55, 3.12e9), (0.8, 3.00e9)],
@@ -150,6 +161,9 @@ def test_bench_temperature_edges():
     assert lowest == (2.97e9, 125)
     assert highest == (3.13e9, -40)
     assert turning == {25: [], -40: [], 125: [0]}
+    sweeps[-40][0][2] = (0.8, float("nan"))
+    with pytest.raises(bench.BenchError):
+        bench.temperature_edges(sweeps)
     del sweeps[-40]
     with pytest.raises(bench.BenchError, match="-40 C"):
         bench.temperature_edges(sweeps)
