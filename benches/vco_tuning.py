@@ -796,14 +796,19 @@ def temperature_figures(curves, currents, code, control, tail_pushing):
 
 
 def temperature_edges(sweeps):
-    """Lowest f_min and highest f_max over the sweeps at every drift temperature, each with its
-    temperature, and the codes whose curve turns back at each temperature."""
+    """Band edges over the sweeps at every drift temperature, each with its temperature, and the codes
+    whose curve turns back at each temperature.
+
+    Returns the lowest f_min and highest f_max, the highest f_min and lowest f_max (the span that
+    every temperature covers), and the turning codes.
+    """
     try:
         lowest, highest = tuning.edges_over_temperature(sweeps, DRIFT_TEMPS)
+        worst_low, worst_high = tuning.span_over_temperature(sweeps, DRIFT_TEMPS)
         turning = {temperature: tuning.nonmonotonic_codes(sweeps[temperature]) for temperature in DRIFT_TEMPS}
     except tuning.TuningError as error:
         raise BenchError(f"temperature sweeps: {error}") from error
-    return lowest, highest, turning
+    return lowest, highest, worst_low, worst_high, turning
 
 
 def supply_figures(curves, code, control, supply, pushing):
@@ -1047,10 +1052,12 @@ def main():
     supply_hold = supply_figures(curves, lock_code, lock_control, supply, locked["supply_pushing_hz_per_v"])
 
     # Band edges over temperature
-    (lowest, lowest_at), (highest, highest_at), turning = temperature_edges(
-        {key: value[0] for key, value in tables.items()})
+    (lowest, lowest_at), (highest, highest_at), (worst_low, worst_low_at), (worst_high, worst_high_at), turning = \
+        temperature_edges({key: value[0] for key, value in tables.items()})
     report(f"lowest f_min {lowest / 1e9:.4f} GHz at {lowest_at:g} C, highest f_max {highest / 1e9:.4f} GHz "
            f"at {highest_at:g} C")
+    report(f"every temperature covers {worst_low / 1e9:.4f} GHz (f_min at {worst_low_at:g} C) to "
+           f"{worst_high / 1e9:.4f} GHz (f_max at {worst_high_at:g} C)")
     for key in DRIFT_TEMPS:
         report(f"codes whose curve turns back at {key:g} C: {', '.join(map(str, turning[key])) or 'none'}")
     run_seconds = time.monotonic() - started
@@ -1069,6 +1076,8 @@ def main():
         "temperature": {key: value for key, value in temperature.items() if key != "held_hz"},
         "supply_hold": supply_hold,
         "over_temperature": {"f_min_hz": lowest, "f_min_c": lowest_at, "f_max_hz": highest, "f_max_c": highest_at,
+                             "f_min_worst_hz": worst_low, "f_min_worst_c": worst_low_at,
+                             "f_max_worst_hz": worst_high, "f_max_worst_c": worst_high_at,
                              "nonmonotonic_codes": {str(key): value for key, value in turning.items()}},
         "startup_gain": {str(code): value for code, value in gains.items()},
         "start_run": {"code": worst_code, "tank_s": tank, "tank_f": capacitance, "length_m": length, "ratio": ratio,
@@ -1090,6 +1099,8 @@ def main():
         print(line)
     print(f"f_min_over_temperature_ghz = {lowest / 1e9:.4f}")
     print(f"f_max_over_temperature_ghz = {highest / 1e9:.4f}")
+    print(f"f_min_worst_temperature_ghz = {worst_low / 1e9:.4f}")
+    print(f"f_max_worst_temperature_ghz = {worst_high / 1e9:.4f}")
     print(f"nonmonotonic_codes = {sum(len(codes) for codes in turning.values())}")
     print(f"lock_code = {lock_code}")
     print(f"lock_vctrl_v = {lock_control:.3f}")

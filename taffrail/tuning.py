@@ -91,6 +91,16 @@ def coverage(curves):
     return min(float(h.min()) for _, h in table.values()), max(float(h.max()) for _, h in table.values())
 
 
+def _coverage_by_temperature(sweeps, temperatures):
+    temperatures = list(temperatures)
+    if not temperatures:
+        raise TuningError("no temperature to take band edges over")
+    missing = [temperature for temperature in temperatures if temperature not in sweeps]
+    if missing:
+        raise TuningError(f"no sweep at {', '.join(f'{temperature:g} C' for temperature in missing)}")
+    return temperatures, {temperature: coverage(sweeps[temperature]) for temperature in temperatures}
+
+
 def edges_over_temperature(sweeps, temperatures):
     """Lowest and highest frequency of any code over the sweeps at several temperatures.
 
@@ -98,16 +108,22 @@ def edges_over_temperature(sweeps, temperatures):
     Returns ((lowest, its temperature), (highest, its temperature)); a tie keeps the temperature
     given first.
     """
-    temperatures = list(temperatures)
-    if not temperatures:
-        raise TuningError("no temperature to take band edges over")
-    missing = [temperature for temperature in temperatures if temperature not in sweeps]
-    if missing:
-        raise TuningError(f"no sweep at {', '.join(f'{temperature:g} C' for temperature in missing)}")
-    edges = {temperature: coverage(sweeps[temperature]) for temperature in temperatures}
+    temperatures, edges = _coverage_by_temperature(sweeps, temperatures)
     lowest_at = min(temperatures, key=lambda temperature: edges[temperature][0])
     highest_at = max(temperatures, key=lambda temperature: edges[temperature][1])
     return (edges[lowest_at][0], lowest_at), (edges[highest_at][1], highest_at)
+
+
+def span_over_temperature(sweeps, temperatures):
+    """The span that the bands cover at every one of several temperatures.
+
+    Returns ((highest f_min, its temperature), (lowest f_max, its temperature)), the edges that set
+    the margin to a required span over the temperature range; a tie keeps the temperature given first.
+    """
+    temperatures, edges = _coverage_by_temperature(sweeps, temperatures)
+    low_at = max(temperatures, key=lambda temperature: edges[temperature][0])
+    high_at = min(temperatures, key=lambda temperature: edges[temperature][1])
+    return (edges[low_at][0], low_at), (edges[high_at][1], high_at)
 
 
 def nonmonotonic_codes(curves):

@@ -134,6 +134,47 @@ def test_edges_over_temperature_missing_sweep_fails():
         tuning.edges_over_temperature({25: {0: [(0.3, 3.0e9), (0.8, float("nan"))]}}, [25])
 
 
+def test_span_over_temperature_known_answer():
+    sweeps = {25: table((3.10e9, 3.20e9), (3.00e9, 3.12e9)),
+              -40: table((3.14e9, 3.24e9), (3.04e9, 3.16e9)),
+              125: table((3.05e9, 3.15e9), (2.95e9, 3.07e9))}
+    # Cold sets the low edge that every temperature reaches, hot the high one
+    assert tuning.span_over_temperature(sweeps, [25, -40, 125]) == ((3.04e9, -40), (3.15e9, 125))
+
+
+def test_span_over_temperature_in_both_orders():
+    hot_low = {-40: table((3.0e9, 3.3e9)), 125: table((2.9e9, 3.2e9))}
+    cold_low = {-40: table((2.9e9, 3.2e9)), 125: table((3.0e9, 3.3e9))}
+    assert tuning.span_over_temperature(hot_low, [-40, 125]) == ((3.0e9, -40), (3.2e9, 125))
+    assert tuning.span_over_temperature(hot_low, [125, -40]) == ((3.0e9, -40), (3.2e9, 125))
+    assert tuning.span_over_temperature(cold_low, [-40, 125]) == ((3.0e9, 125), (3.2e9, -40))
+    assert tuning.span_over_temperature(cold_low, [125, -40]) == ((3.0e9, 125), (3.2e9, -40))
+
+
+def test_span_over_temperature_one_temperature_sets_both_edges():
+    narrow = {25: table((3.00e9, 3.30e9)), 125: table((3.05e9, 3.10e9))}
+    assert tuning.span_over_temperature(narrow, [25, 125]) == ((3.05e9, 125), (3.10e9, 125))
+    assert tuning.edges_over_temperature(narrow, [25, 125]) == ((3.00e9, 25), (3.30e9, 25))
+
+
+def test_span_over_temperature_tie_keeps_first():
+    same = {-40: table((3.0e9, 3.3e9)), 125: table((3.0e9, 3.3e9))}
+    assert tuning.span_over_temperature(same, [125, -40]) == ((3.0e9, 125), (3.3e9, 125))
+
+
+def test_span_over_temperature_missing_or_garbled_fails():
+    good = table((3.0e9, 3.3e9))
+    with pytest.raises(tuning.TuningError, match="125 C"):
+        tuning.span_over_temperature({25: good, -40: good}, [25, -40, 125])
+    with pytest.raises(tuning.TuningError):
+        tuning.span_over_temperature({25: good}, [])
+    for sweep in ({}, {0: [(0.3, 3.0e9)]}, {0: [(0.3, 3.0e9), (0.8, float("nan"))]}, {0: [(0.3, 3.0e9), (0.8, 0.0)]}):
+        with pytest.raises(tuning.TuningError):
+            tuning.span_over_temperature({25: good, -40: sweep}, [25, -40])
+        with pytest.raises(tuning.TuningError):
+            tuning.span_over_temperature({25: good, -40: sweep}, [-40, 25])
+
+
 def test_edges_over_temperature_garbled_sweep_fails():
     good = table((3.0e9, 3.3e9), (2.9e9, 3.1e9))
     garbled = [{}, {0: [(0.3, 3.0e9)]}, {0: [(0.3, 3.0e9), (0.8, 0.0)]}, {0: [(0.3, 3.0e9), (0.8, -3.1e9)]},
@@ -157,9 +198,11 @@ def test_bench_temperature_edges():
     bench = bench_module()
     sweeps = {25: table((3.00e9, 3.10e9)), -40: table((3.02e9, 3.13e9)), 125: table((2.97e9, 3.08e9))}
     sweeps[125][0][1] = (0.55, 3.09e9)
-    lowest, highest, turning = bench.temperature_edges(sweeps)
+    lowest, highest, worst_low, worst_high, turning = bench.temperature_edges(sweeps)
     assert lowest == (2.97e9, 125)
     assert highest == (3.13e9, -40)
+    assert worst_low == (3.02e9, -40)
+    assert worst_high == (3.09e9, 125)
     assert turning == {25: [], -40: [], 125: [0]}
     sweeps[-40][0][2] = (0.8, float("nan"))
     with pytest.raises(bench.BenchError):
