@@ -24,8 +24,8 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 |---|---|---|---|---|
 | lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (slow 2.848, fast 2.865) |
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (typical 3.284, slow 3.312) |
-| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on its bands-only sweep (`core_band_overlap`) |
-| phase noise at 1 MHz (`vco_noise.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
+| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on each code at the control window's two ends (`core_band_overlap`) |
+| phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4; in that run the row read the noise bench's own run, `vco_noise.pn_1mhz_dbc`, and the model bench runs the same bench whole) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95, 30 mismatch samples a corner; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
@@ -50,6 +50,10 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (extracted core: typical -0.271, slow +0.013; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
+
+A fourth row of the project's own, pump_current_typical (`pump_nominal.icp_nominal_ua`), holds the pump's UP and DN currents at code 16 and vcp 0.55 V within 35.2 to 44.8 uA at typical, because the calibration never sees that current. It reads 39.79 uA on the schematic (`make pump-nominal`, 25 December 2026, 13:08 UTC) and has not yet run in CI. It is the short target of the pump faults (`doc/notes/pump.md`, Nominal current).
+
+The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.8986 and 2.8967 GHz) and the hot sweep's high edge at fast (3.0998 GHz), on the extracted core (full tuning bench, 25 December 2026, 13:04 to 13:33 UTC; `doc/notes/vco.md`, Band edges over temperature).
 
 The whole transistor loop locks at typical on the extracted core. From a -560 ps start (fdiv leading) in band 5 the error crosses zero after 0.37 us, overshoots to 92.1 ps at 0.63 us and is down to a mean of 30.3 ps and 29.4 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 16.7 ps with a time constant of 0.55 us (loop bench in the CI run of d573356, 25 December 2026, 01:41 to 02:47 UTC, 2.058 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
@@ -89,7 +93,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 70 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit d573356) took 87.8 minutes and 344.8 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. Both figures are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit d573356) took 87.8 minutes and 344.8 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. Both figures are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 
@@ -118,10 +122,12 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make loop` | the whole transistor loop at typical and `doc/img/lock_transient.png` |
 | `make loop-tune CORNER=...` | the loop bench's start-state search alone (three tuning runs side by side) |
 | `make cycles CORNER=...` | ten reference cycles on transistors, spread on |
-| `make vco-tuning CORNER=...` | every bank code over the control window at -40, 25 and 125 C, the temperature and supply holds, the derated start run and the switch opening at a 2 ps step (`PLOT=1` redraws `doc/img/vco_tuning.png`) |
+| `make vco-tuning CORNER=...` | every bank code over the control window at -40, 25 and 125 C with the band edges over temperature, the temperature and supply holds, the derated start run and the switch opening at a 2 ps step (`PLOT=1` redraws `doc/img/vco_tuning.png`) |
+| `make vco-window-ends CORNER=...` | every bank code at 0.3 and 0.8 V alone, the band figures that the core's configuration reads |
 | `make vco-noise CORNER=...` | the oscillator's phase-noise estimate |
 | `make vco-lp` | the oscillator's linear program, which rewrites the results part of `doc/notes/vco_sizing.md` |
 | `make pump CORNER=...` | pump currents, mismatch, code range, leakage and bias |
+| `make pump-nominal CORNER=...` | the pump's UP and DN currents at code 16 and vcp 0.55 V alone |
 | `make pfd CORNER=...`, `make spur CORNER=...` | the detector's reset pulse, gain and dead zone, and the reference spur |
 | `make mmd CORNER=...` | divider counts over changing ratios, its speed and power |
 | `make quadrature CORNER=...` | CK-to-strobe phase error, duty cycle and power |

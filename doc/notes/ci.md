@@ -353,3 +353,30 @@ A second clean-clone run, of 9d6fa47 (25 December 2026, started 03:16 UTC, same 
 
 Against the limits, both runs are under 100 minutes and under the 120 after which nothing lands, but over CI's 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time`. Against the run of 2ffa127 (311.5 CPU-minutes) they add the core's own configuration (its three bands-only sweeps, about 20 CPU-minutes) and simulate the extracted core, with its 165 capacitors, in every bench; how much of the difference each accounts for was not measured.
 
+
+## Repeats removed
+
+Three runs that the clean-clone run of d573356 made twice, or made where a row could learn nothing from them, are gone. Design review finding 67 read their cost from that run, and those figures stand in the second column. No clean-clone `.ci/run` has been made since, so CI's new totals are not measured, and `ci-cpu-time` stays on the pending list.
+
+| repeat | its cost in the run of d573356 | what replaced it |
+|---|---|---|
+| core_tuning ran the tuning bench's corner sweep (`--bands-only`), the same deck as vco_tuning's tuning.cir, at each corner | about 25 CPU-minutes (494 to 500 s a corner) | core_tuning runs `--window-ends`: each bank code at 0.3 and 0.8 V alone, 16 steps in one 825 ns transient against 56 steps in 2225 ns (`doc/notes/vco.md`, Window ends and bands only) |
+| the oscillator's noise bench ran as a bench of its own and again, on the same decks, inside the model bench at each corner | about 19 CPU-minutes | the phase-noise row reads model.pn_1mhz_dbc, and the noise bench left the configuration with commit 4d6eae3; `make vco-noise` still runs it |
+| the pump reference's fault reran the model bench at typical, whose oscillator runs the fault cannot change | about 10 CPU-minutes | the fault aims at the project's row pump_current_typical, so it reruns the pump bench's nominal mode (bench pump_nominal), one pump transient (`doc/notes/pump.md`, Nominal current) |
+
+The pump's polarity fault still reruns the model bench, which stops after its pump run (0.31 CPU-minutes at typical, CPU time above), and now also reruns pump_nominal, whose currents it turns negative.
+
+The replacements were timed on this machine on 25 December 2026 at commit e53df9b, outside signoff and CI, on the extracted core, one ngspice thread a run, two benches at a time and beside up to two simulator runs of other work. Each ran with its make target's command and environment, except the full tuning bench, which ran with `--no-openings` as CI runs it and with TAFFRAIL_CORES=1. CPU time is the user and system time of the bench and its simulators (`/usr/bin/time`).
+
+| run (UTC) | wall time | CPU time |
+|---|---|---|
+| core_tuning's mode (`make vco-window-ends`), typical, slow and fast (13:04:16 to 13:08:29) | 84.6, 82.9 and 84.9 s | 84.6, 83.0 and 85.0 s |
+| the corner sweep that core_tuning ran before, timed as tuning.cir inside the full bench below | 226, 219 and 232 s | one thread, so about the same |
+| the full tuning bench with `--no-openings`, decks one after another, typical, slow and fast (13:04:16 to 13:32:48) | 867, 847 and 845 s | 866, 846 and 844 s |
+| pump_nominal (`make pump-nominal`), typical (13:08:29 to 13:08:40) | 11.5 s | 11.4 s |
+| pump_nominal in a copy with tests/faults/icp_ref_wrong_resistor.patch (13:08:40 to 13:08:52) | 11.3 s | 11.2 s |
+| pump_nominal in a copy with tests/faults/cp_up_down_swapped.patch (13:08:52 to 13:09:02) | 10.6 s | 10.5 s |
+| `signoff sim signoff/vco_core.toml core_tuning --corner typical` at d81d785 (13:52:19 to 13:53:46) | 87.0 s | 87.3 s |
+| `signoff sim signoff/taffrail.toml pump_nominal --corner typical` at d81d785 (13:52:07 to 13:52:17) | 9.6 s | 10.1 s |
+
+At three corners the core's row therefore takes about 4.2 CPU-minutes on a quiet machine where the sweep it replaced took about 11.3, and the pump reference's fault about 0.2 CPU-minutes where the model bench took 10.48 (CPU time above). Under CI's load both take longer, as the 494 to 500 s of the old sweep show.

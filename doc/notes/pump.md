@@ -77,6 +77,8 @@ The three low taps pass through NMOS switches and the two high taps through PMOS
 
 Run `make pump CORNER=typical` (or `slow`, `fast`), or `make pump-corners` for all three. The bench, benches/pump.py, reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes its decks and logs into $SIGNOFF_DIR or build/run/pump-CORNER/, and prints its figures as `name = number`. It exits non-zero when ngspice fails, when a transient stops early or when a measure finds no value. The tests of taffrail/pump.py run with `python3 -m pytest -q tests/test_pump.py`.
 
+With `--nominal-only` (`make pump-nominal CORNER=...`) the bench runs the code-16 pump transient at vcp 0.55 V alone and prints icp_up_ua, icp_dn_ua and icp_nominal_ua, the one of the two that lies farther from the loop plan's 40 uA. The deck is the full bench's own, so both currents equal the full bench's figures at 0.55 V. A pump that sinks on UP reads as a negative current in this mode and does not stop the run, so that the row judges it. The whole design's configuration runs it at typical as bench pump_nominal, which the project's row pump_current_typical reads (Nominal current below).
+
 The pump is driven by PWL sources behind 200 Ohm into a kit inv_1 and inv_2 for each of up, upb, dn and dnb, and drives the filter. vcp is held at each voltage of the window by a source behind 10 Ohm. The pump decks run with reltol=1e-4, because at the default the hot corner stopped on a vanishing time step at some pulse edges.
 
 | figure | definition |
@@ -86,6 +88,7 @@ The pump is driven by PWL sources behind 200 Ohm into a kit inv_1 and inv_2 for 
 | mismatch_pct | largest magnitude of UP minus DN over their mean, over the three voltages |
 | net_pct | largest magnitude of icp_net_ua over the mean current |
 | icp_code0_ua, icp_code31_ua | mean of UP and DN at vcp 0.55 V |
+| icp_nominal_ua | with `--nominal-only`: icp_up_ua or icp_dn_ua, whichever is farther from 40 uA |
 | icp_step_min_pct, icp_step_max_pct | smallest and largest step between neighbouring codes, UP held on, operating points |
 | leakage_na | largest current into vcp from the pump with UP and DN low, 0.3 to 0.8 V, operating points |
 | preset_leak_na | the same for the preset with en low |
@@ -130,6 +133,18 @@ All figures come from the schematics, from `make pump CORNER=typical`, `slow` an
 | preset_power_uw | 80 | 65 | 99 |
 
 Icp moves with R1 over the corners (33 to 49 uA at code 16), as intended, because the calibration holds Icp times R1 times Kvco. ibias_pd_na at the slow corner is the off current of the 2 um load device itself at 125 C.
+
+### Nominal current
+
+The project's row pump_current_typical holds icp_nominal_ua between 35.2 and 44.8 uA at typical, which is the loop plan's 40 uA within the 12 % calibration residual of the architecture's bandwidth budget. The calibration chooses the pump code from the counted Kvco alone and never sees the pump's current, so an error of that current at typical goes straight into the loop gain. At slow and fast the current follows R1 by design (about 33 and 49 uA, above), so the row stands at typical alone, and loop_bandwidth holds the loop at every corner. The row is the target of the pump reference's fault and, beside loop_bandwidth_typical, of the pump's polarity fault, so each of them reruns one pump transient at typical.
+
+| netlist | icp_up_ua | icp_dn_ua | icp_nominal_ua | wall time |
+|---|---|---|---|---|
+| the design | 39.80 | 39.79 | 39.79 | 11.5 s |
+| tests/faults/icp_ref_wrong_resistor.patch applied | 9.20 | 9.23 | 9.20 | 11.3 s |
+| tests/faults/cp_up_down_swapped.patch applied | -39.82 | -39.72 | -39.82 | 10.6 s |
+
+Each row is one run of `python3 benches/pump.py --nominal-only` at typical with the environment that `make pump-nominal` sets, on 25 December 2026 between 13:08:29 and 13:09:02 UTC, on the schematics of commit e53df9b, one ngspice thread. The two faults ran in copies of the tree with the patch applied and `make netlist` run again, outside signoff, so signoff's own faults check of the new target has not been run. Both fall outside the row's band, and the design's figures equal the full bench's code-16 figures at 0.55 V (Results) within 0.02 uA. Through signoff, `signoff sim signoff/taffrail.toml pump_nominal --corner typical` (13:52:07 to 13:52:17 UTC) printed the same three currents and judged pump_current_typical met at 39.7902 uA.
 
 ### Code held from -40 C to 125 C
 

@@ -125,11 +125,29 @@ The bench runs its decks side by side as ngspice subprocesses, one thread each a
 
 CI runs the bench with `--no-openings`, which leaves out open.cir and the lock run's 1 us opening, since no row reads either. The lock run then holds settle high throughout, and its supply steps start 50 ns after the tail steps, so the deck is 1530 ns long instead of 2530 ns. The bench then prints no open_step_ppm, open_drift_ppm_per_us, open_step_2ps_ppm or open_drift_2ps_ppm_per_us, and every row's figure is as before (`doc/notes/ci.md`, Openings left out of CI). `make vco-tuning` still runs both openings.
 
-### Bands only
+### Window ends and bands only
 
-The drawn core's configuration (`signoff/vco_core.toml`) runs the bench as core_tuning with `--bands-only`. That mode runs tuning.cir alone and prints the band figures from it (each code's edges, each adjacent overlap, f_min_ghz, f_max_ghz, overlap_min_pct and overlap_min_code), so it gives no lock, start-up, temperature or supply figure. Its $SIGNOFF_NETLIST holds vco_core alone. For each of vco_core, vco_tail and bias_cgm that the netlist defines no `.subckt` for, the bench includes the schematic netlist from build/cells/ (built by `make netlist`) through a netlist.spice in the run folder, and it stops with an error if such a file is missing. Under the whole design's configuration and `make vco-tuning` the netlist holds every block, so nothing is added.
+The drawn core's configuration (`signoff/vco_core.toml`) runs the bench as core_tuning with `--window-ends`. That mode visits each code at the control window's two ends alone (0.3 and 0.8 V) in one transient at the corner's own temperature, and prints the band figures from it (each code's edges, each adjacent overlap, f_min_ghz, f_max_ghz, overlap_min_pct and overlap_min_code). Its timing is the sweep's, a 300 ns first step and then 35 ns steps read over their last 15 ns, and vctrl rises on even codes and falls on odd ones, so that a change of code keeps the control level. Its 16 steps make an 825 ns transient, against 2225 ns for the 56 steps of the full sweep. `--bands-only` runs the full sweep (tuning.cir) alone in the same way. Neither mode gives a lock, start-up, temperature or supply figure.
 
-On the schematic, `signoff sim signoff/vco_core.toml core_tuning --corner typical --schematic` (24 December 2026, 20:57:28 to 21:03:29 UTC, beside two decks of the full bench) printed f_min_ghz 2.8144, f_max_ghz 3.3428 and overlap_min_pct 50.9 at code 0. The full bench at typical on the same schematic (`make vco-tuning CORNER=typical` with TAFFRAIL_CORES=2, 21:00:49 to 21:18:33 UTC) printed the same 25 band lines, and its other figures equal the typical row of the runs with the 2.31 nH coil (Results). No figure comes from an extracted layout yet, since the core is not drawn.
+The two ends give a code's band only while its curve is monotonic in vctrl. The full bench therefore prints nonmonotonic_codes, the number of codes in its three temperature sweeps whose frequency does not move the same way at every step from 0.3 to 0.8 V, and its log names them for each temperature. It also prints f_min_over_temperature_ghz and f_max_over_temperature_ghz, the lowest and highest frequency that any code reaches in any of its three sweeps, and its log gives the temperature of each. These are figures for the band plan and no row reads them.
+
+Under the drawn core's configuration the $SIGNOFF_NETLIST holds vco_core alone. For each of vco_core, vco_tail and bias_cgm that the netlist defines no `.subckt` for, the bench includes the schematic netlist from build/cells/ (built by `make netlist`) through a netlist.spice in the run folder, and it stops with an error if such a file is missing. Under the whole design's configuration and `make vco-tuning` the netlist holds every block, so nothing is added.
+
+On the extracted core the window ends give the full sweep's f_min_ghz and f_max_ghz at every corner, and an overlap_min_pct 0.2 to 0.4 points lower, always at codes 0 and 1:
+
+| corner | overlap_min_pct, window ends | overlap_min_pct, full sweep | difference | f_min_ghz, f_max_ghz (both) |
+|---|---|---|---|---|
+| typical | 57.4 | 57.7 | -0.3 | 2.8813, 3.2844 |
+| slow | 58.5 | 58.9 | -0.4 | 2.8476, 3.3123 |
+| fast | 51.5 | 51.7 | -0.2 | 2.8653, 3.1970 |
+
+The window ends ran as `make vco-window-ends CORNER=...` runs them, and the full sweep is the corner's own sweep (tuning.cir) inside the full bench with `--no-openings`, as CI runs it, with the environment of `make vco-tuning` and TAFFRAIL_CORES=1, two benches at a time and beside up to two simulator runs of other work. All six runs were made on 25 December 2026 at commit e53df9b, on the extracted core that `make extracted` builds (the same merged netlist as CI's) with the 2.0 nH coil and the schematic tail and bias: window ends 13:04:16 to 13:05:41 UTC (typical), 13:05:41 to 13:07:04 (slow) and 13:07:04 to 13:08:29 (fast), full bench 13:04:16 to 13:18:44 (typical), 13:09:02 to 13:23:09 (slow) and 13:18:44 to 13:32:48 UTC (fast).
+
+The difference follows the order of the steps. In the window-ends run each odd code's upper edge is read at 0.3 V 20 to 35 ns after vctrl has fallen 0.5 V, and it reads 0.2 to 0.4 MHz low at typical and fast and 0.9 to 1.0 MHz low at slow, where the full sweep comes from 0.4 V. Each even code's lower edge reads up to 0.2 MHz high for the same reason after the 0.5 V rise. Both errors narrow the overlap, so the short bench errs toward a lower figure, and every adjacent overlap agrees within 0.4 points.
+
+Through signoff, `signoff sim signoff/vco_core.toml core_tuning --corner typical` (25 December 2026, 13:52:19 to 13:53:46 UTC, extracted core) printed the same 25 band lines as the run above and judged core_band_overlap met at 57.4 %. Slow and fast were not run through signoff.
+
+core_tuning ran `--bands-only` before the window-ends mode existed. On the schematic, `signoff sim signoff/vco_core.toml core_tuning --corner typical --schematic` (24 December 2026, 20:57:28 to 21:03:29 UTC, beside two decks of the full bench) printed f_min_ghz 2.8144, f_max_ghz 3.3428 and overlap_min_pct 50.9 at code 0. The full bench at typical on the same schematic (`make vco-tuning CORNER=typical` with TAFFRAIL_CORES=2, 21:00:49 to 21:18:33 UTC) printed the same 25 band lines, and its other figures equal the typical row of the runs with the 2.31 nH coil (Results).
 
 ### Sweep
 
@@ -199,6 +217,9 @@ For the supply hold, supply_pushing_mhz_per_v times 5 % of the corner's supply m
 | startup_gain, startup_gain_code | smallest start-up loop gain gm/G at the balanced point and its code, for information |
 | drift_mhz | the larger change from 25 C to -40 C or 125 C at lock_code and lock_vctrl_v, from the sweeps (drift_cold_mhz and drift_hot_mhz each end) |
 | codeN_f_low_ghz, codeN_f_high_ghz, overlap_codeN_M_pct | each band and each overlap |
+| f_min_over_temperature_ghz, f_max_over_temperature_ghz | lowest f_min and highest f_max of the three temperature sweeps; the log gives the temperature of each |
+| f_min_worst_temperature_ghz, f_max_worst_temperature_ghz | highest f_min and lowest f_max of the three temperature sweeps, the span that every temperature covers; the log gives the temperature of each |
+| nonmonotonic_codes | codes whose curve does not move the same way at every step, counted over the three temperature sweeps |
 | input_load_pf, input_load_kohm | control input's load at lock_vctrl_v and 1 MHz, as a capacitance behind a series resistance |
 | input_load_030_pf, input_load_030_kohm, input_load_080_pf, input_load_080_kohm | the same at 0.3 and 0.8 V |
 | settle_ns | time from the start after which every 10 ns window up to 800 ns is within 100 ppm of the final frequency; a window that the oscillation does not yet fill counts as outside |
@@ -297,7 +318,27 @@ The extracted core (layout/vco_core.tcl, `make extracted`) with the 2.0 nH coil 
 | slow | 2.8476 | 3.3123 | 58.9 | 5, 0.438 | -366.5 | 1.144 | 3.54 | 63 | 12.8 | +27.1, -64.3 | +0.013 | 0.136 | 6.92 |
 | fast | 2.8653 | 3.1970 | 51.7 | 4, 0.516 | -223.7 | 1.447 | 3.76 | 60 | 1.8 | +29.3, -66.4 | -0.500 | 0.196 | 6.74 |
 
-Every band row holds at every corner after extraction: the lowest band at typical keeps 49 MHz below 2.93 GHz and the highest band at fast 127 MHz above 3.07 GHz, against 116 and 155 MHz on the schematic with the 2.31 nH coil. The smaller coil gives the same relative range from more fixed capacitance, so the gain at lock fell by a sixth to a third. The temperature hold stays missed at typical and fast and meets at slow. The drawn core's own configuration prints overlap_min_pct on the bands-only sweep at each corner (core_band_overlap, at least 30 %).
+Every band row holds at every corner after extraction: the lowest band at typical keeps 49 MHz below 2.93 GHz and the highest band at fast 127 MHz above 3.07 GHz, against 116 and 155 MHz on the schematic with the 2.31 nH coil. The smaller coil gives the same relative range from more fixed capacitance, so the gain at lock fell by a sixth to a third. The temperature hold stays missed at typical and fast and meets at slow. The drawn core's own configuration prints overlap_min_pct from each code at the control window's two ends at each corner (core_band_overlap, at least 30 %).
+
+### Band edges over temperature
+
+The full bench sweeps every code at -40, 25 and 125 C with each corner's process and supply. Each sweep's f_min and f_max on the extracted core with the 2.0 nH coil, in GHz (the full bench runs named under Window ends and bands only):
+
+| corner | 25 C | -40 C | 125 C |
+|---|---|---|---|
+| typical | 2.8813 to 3.2844 | 2.8986 to 3.3175 | 2.8337 to 3.2125 |
+| slow | 2.8852 to 3.3862 | 2.8967 to 3.4206 | 2.8476 to 3.3123 |
+| fast | 2.8431 to 3.1665 | 2.8653 to 3.1970 | 2.7911 to 3.0998 |
+
+| corner | lowest f_min | highest f_max | span that every temperature covers | margin below 2.93 GHz | margin above 3.07 GHz |
+|---|---|---|---|---|---|
+| typical | 2.8337 GHz at 125 C | 3.3175 GHz at -40 C | 2.8986 to 3.2125 GHz | 31.4 MHz (1.07 %) | 142.5 MHz (4.64 %) |
+| slow | 2.8476 GHz at 125 C | 3.4206 GHz at -40 C | 2.8967 to 3.3123 GHz | 33.3 MHz (1.14 %) | 242.3 MHz (7.89 %) |
+| fast | 2.7911 GHz at 125 C | 3.1970 GHz at -40 C | 2.8653 to 3.0998 GHz | 64.7 MHz (2.21 %) | 29.8 MHz (0.97 %) |
+
+The bench prints the lowest f_min and the highest f_max as f_min_over_temperature_ghz and f_max_over_temperature_ghz. They say how far the bands reach, but the margin to the specification's span over the junction range is set by the other two edges, the highest f_min (the cold sweep at every corner) and the lowest f_max (the hot sweep), which the bench prints as f_min_worst_temperature_ghz and f_max_worst_temperature_ghz. The runs of e53df9b printed the first pair. The bench of commit d81d785 prints both, and its runs at typical, slow and fast (13:23:13 to 13:37:04, 13:32:53 to 13:46:37 and 13:37:04 to 13:51:28 UTC, the same command and conditions) printed the span in the table and every other figure exactly as the runs of e53df9b. No code's curve turned back at any temperature (nonmonotonic_codes = 0 at each corner), so each code's band is its value at the window's two ends.
+
+The low end keeps about 1 % at typical and slow, both at -40 C, and the high end about 1 % at fast at 125 C, so the bands hold the specification's 2.93 to 3.07 GHz at each process corner over -40 to 125 C, but with both ends tight across the corners. A 2 % error in the coil's inductance moves every band by about 1 %, which takes all of either margin, and no single coil value gives 3 % at both ends. The plan mends it with a fourth bank bit and the coil re-centred, aiming at 3 % or more at each end, which is not built.
 
 doc/img/vco_tuning.png shows the extracted core's typical curves at 25 C from the sweep of the clean-clone CI run of d573356 (25 December 2026, vco_tuning at typical 01:26 to 01:45 UTC), drawn by the bench's plot function from that run's tuning.json.
 
@@ -578,6 +619,7 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | TopVia1 enclosure, TopMetal2 width and TopMetal1 spacing errors | a via box gives TopMetal1 only 0.1 um around a TopVia1; one TopMetal2 plate over the 54 um coupling caps; the caps' top plates 1.6 um apart | TopMetal1 grown by 0.35 um at each stack; TopMetal2 strips of 25 um; caps 0.2 um further apart, with their Metal5 bottom plates joined |
 | LVS saw no rppd and one vctrl cap on its own | Magic writes rppd without its EXTBlock layer, and the right vctrl cap's Metal3 stub stopped 0.36 um short of the varactor rail | layout/extblock.py adds EXTBlock over each rppd body; the stub reaches the rail |
 | the tuning bench failed at start-up on the extracted core, and the sweep ran more than 2.5 times as long | Magic names and writes every finger as its own device, and the bench probes XMN1 and XMP1 | scripts/merge_fingers.py merges the fingers and takes the schematic's names |
+| the bands keep only about 1 % over -40 to 125 C at one end at each corner (31.4 and 33.3 MHz below 2.93 GHz cold at typical and slow, 29.8 MHz above 3.07 GHz hot at fast) | each band edge moves 49 to 108 MHz from -40 to 125 C, and the span of the eight bands at one temperature leaves little more than that at both ends across the corners | not fixed; a fourth bank bit with the coil re-centred is planned (Band edges over temperature) |
 | every band fell 5 to 9 % after extraction (typical 2.674 to 3.048 GHz against 2.814 to 3.343 GHz on the schematic, 2.31 nH) | about 500 fF of wiring on each tank node, 218 fF of it between them in the pairs' fingers, against the 50 fF that the schematic estimated | coil 2.0 nH, bands 2.881 to 3.284 GHz at typical |
 
 ## Run times
@@ -598,4 +640,6 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | core_tuning (bands only), typical, beside two other ngspice runs (24 December) | 6 min 1 s |
 | core_tuning on the extracted core, one corner, in the clean-clone CI run of 5c651eb beside the whole design's sign-off (24 December) | 541 to 591 s |
 | core_tuning on the extracted core with its fingers apart (Magic's netlist as written), typical | stopped after 20 CPU minutes |
+| core_tuning with `--window-ends` on the extracted core, one corner, one thread, beside one other bench and up to two other simulator runs (25 December) | 83 to 85 s (83 to 85 s of CPU) |
+| vco_tuning with `--no-openings` on the extracted core, one corner, its decks one after another (TAFFRAIL_CORES=1), on the same machine (25 December) | 845 to 867 s (844 to 866 s of CPU); each sweep 208 to 234 s, start run 28 to 29 s, lock run 146 to 157 s |
 | tests/test_tuning.py (24 December) | about 5 s |
