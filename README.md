@@ -25,7 +25,7 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (slow 2.848, fast 2.865) |
 | highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (typical 3.284, slow 3.312) |
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on each code at the control window's two ends (`core_band_overlap`) |
-| phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4; in that run the row read the noise bench's own run, `vco_noise.pn_1mhz_dbc`, and the model bench runs the same bench whole) |
+| phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate, typical -114.3, slow -113.4). In that run the row read the noise bench's own run (`vco_noise.pn_1mhz_dbc`), and the model bench runs the same bench whole |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
 | CK-to-strobe error (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 3.74 degrees | slow | met (typical 3.29, fast 2.95, 30 mismatch samples a corner; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |

@@ -361,7 +361,7 @@ Three runs that the clean-clone run of d573356 made twice, or made where a row c
 | repeat | its cost in the run of d573356 | what replaced it |
 |---|---|---|
 | core_tuning ran the tuning bench's corner sweep (`--bands-only`), the same deck as vco_tuning's tuning.cir, at each corner | about 25 CPU-minutes (494 to 500 s a corner) | core_tuning runs `--window-ends`: each bank code at 0.3 and 0.8 V alone, 16 steps in one 825 ns transient against 56 steps in 2225 ns (`doc/notes/vco.md`, Window ends and bands only) |
-| the oscillator's noise bench ran as a bench of its own and again, on the same decks, inside the model bench at each corner | about 19 CPU-minutes | the phase-noise row reads model.pn_1mhz_dbc, and the noise bench left the configuration with commit 4d6eae3; `make vco-noise` still runs it |
+| the oscillator's noise bench ran as a bench of its own and again, on the same decks, inside the model bench at each corner | about 19 CPU-minutes | the phase-noise row reads model.pn_1mhz_dbc, and the noise bench left the configuration with commit 4d6eae3. `make vco-noise` still runs it |
 | the pump reference's fault reran the model bench at typical, whose oscillator runs the fault cannot change | about 10 CPU-minutes | the fault aims at the project's row pump_current_typical, so it reruns the pump bench's nominal mode (bench pump_nominal), one pump transient (`doc/notes/pump.md`, Nominal current) |
 
 The pump's polarity fault still reruns the model bench, which stops after its pump run (0.31 CPU-minutes at typical, CPU time above), and now also reruns pump_nominal, whose currents it turns negative.

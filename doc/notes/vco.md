@@ -217,8 +217,8 @@ For the supply hold, supply_pushing_mhz_per_v times 5 % of the corner's supply m
 | startup_gain, startup_gain_code | smallest start-up loop gain gm/G at the balanced point and its code, for information |
 | drift_mhz | the larger change from 25 C to -40 C or 125 C at lock_code and lock_vctrl_v, from the sweeps (drift_cold_mhz and drift_hot_mhz each end) |
 | codeN_f_low_ghz, codeN_f_high_ghz, overlap_codeN_M_pct | each band and each overlap |
-| f_min_over_temperature_ghz, f_max_over_temperature_ghz | lowest f_min and highest f_max of the three temperature sweeps; the log gives the temperature of each |
-| f_min_worst_temperature_ghz, f_max_worst_temperature_ghz | highest f_min and lowest f_max of the three temperature sweeps, the span that every temperature covers; the log gives the temperature of each |
+| f_min_over_temperature_ghz, f_max_over_temperature_ghz | lowest f_min and highest f_max of the three temperature sweeps, whose temperatures the log gives |
+| f_min_worst_temperature_ghz, f_max_worst_temperature_ghz | highest f_min and lowest f_max of the three temperature sweeps (the span that every temperature covers), whose temperatures the log gives |
 | nonmonotonic_codes | codes whose curve does not move the same way at every step, counted over the three temperature sweeps |
 | input_load_pf, input_load_kohm | control input's load at lock_vctrl_v and 1 MHz, as a capacitance behind a series resistance |
 | input_load_030_pf, input_load_030_kohm, input_load_080_pf, input_load_080_kohm | the same at 0.3 and 0.8 V |
@@ -641,5 +641,5 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | core_tuning on the extracted core, one corner, in the clean-clone CI run of 5c651eb beside the whole design's sign-off (24 December) | 541 to 591 s |
 | core_tuning on the extracted core with its fingers apart (Magic's netlist as written), typical | stopped after 20 CPU minutes |
 | core_tuning with `--window-ends` on the extracted core, one corner, one thread, beside one other bench and up to two other simulator runs (25 December) | 83 to 85 s (83 to 85 s of CPU) |
-| vco_tuning with `--no-openings` on the extracted core, one corner, its decks one after another (TAFFRAIL_CORES=1), on the same machine (25 December) | 845 to 867 s (844 to 866 s of CPU); each sweep 208 to 234 s, start run 28 to 29 s, lock run 146 to 157 s |
+| vco_tuning with `--no-openings` on the extracted core, one corner, its decks one after another (TAFFRAIL_CORES=1), on the same machine (25 December) | 845 to 867 s (844 to 866 s of CPU), with each sweep 208 to 234 s, start run 28 to 29 s, lock run 146 to 157 s |
 | tests/test_tuning.py (24 December) | about 5 s |
