@@ -42,10 +42,14 @@ STAND_IN = {
 # own lock point while only one vctrl cap was preset, which the cycles bench kept from its first run.
 # At slow that guess read -4287 ppm, and the cycles bench's tuning line (-364.9 MHz/V) puts the preset
 # 35 mV lower.
+# The loop bench starts each corner with the reference at the detector error that its loop holds in lock
+# (lock_error, fdiv late positive), since the loop would otherwise take several hundred ns to build it. At
+# typical it is the fitted final value of the extracted core's loop run in the CI run of d573356. The loop
+# bench does not run at slow and fast.
 LOCK = {
-    "typical": {"band": 5, "icp": 16, "vctrl": 0.525},
-    "slow": {"band": 5, "icp": 16, "vctrl": 0.4445},
-    "fast": {"band": 4, "icp": 16, "vctrl": 0.5575},
+    "typical": {"band": 5, "icp": 16, "vctrl": 0.525, "lock_error": 16.7e-12},
+    "slow": {"band": 5, "icp": 16, "vctrl": 0.4445, "lock_error": 0.0},
+    "fast": {"band": 4, "icp": 16, "vctrl": 0.5575, "lock_error": 0.0},
 }
 
 # The varactors' well is on vctrl, so the oscillator's gain is negative
@@ -78,7 +82,6 @@ CYCLES_TOLERANCE_PPM = 1000
 # The modulator registers its first modulated ratio on the ninth fdiv edge after its reset
 WARM_UP = 9
 PRESET_LAG = 1e-9
-START_LAG = 560e-12
 
 # Pump output pin (its place among the cp ports and its name), and the divider's P timing
 PUMP_OUTPUT_PIN = 14
@@ -117,11 +120,19 @@ WARM_UP_RUN = 40e-9
 # Nodes kept in every run
 SAVED = ["ref", "fdiv", "outp", "outn", "vctrl", "vcp", "p0", "p1", "p2", "p3"]
 
-# The model is compared from the same start: the kept tuning state runs on with the pump idle beside the
-# main run, and its drift against the reference grid reaches the model as a disturbance
-DRIFT_RUN = 200e-9
+# The loop bench runs in lock from its presets for a fixed count of reference cycles, and the reference's
+# edges then move 560 ps earlier, so that fdiv lags by 560 ps more. The step needs a pump that delivers its
+# settled charge and an oscillator at 3.000 GHz over the cycles before it.
+STEP_CYCLE = 25
+REFERENCE_STEP = -560e-12
+SETTLED_CYCLES = 4
+SETTLED_CHARGE_PCT = 10
+SETTLED_PPM = 20
+CHARGE_CYCLES = 10
+EARLIEST_EDGE = 0.1e-9
 LEAST_START_ERROR = 500e-12
 PUMP_SCALES = (0.9, 1.1)
+C1_NODES = [LPF_ZERO_NODE, LPF_CAP_NODES[0]]
 
 # The error's tail is fitted over the second half of the run, after the overshoot
 TAIL_FROM = 0.5
@@ -263,6 +274,10 @@ def write_deck(settings, name, *, stop, start, reference_edges, stand_ins, idle_
                                               and line.split()[-1] in clocked)]
         analysis = ["op", "print all"]
         damping = ["xdamp outp outn 0 rppd w=10e-6 l=4e-6 m=1 b=0"]
+
+        # Hold vcp at the preset level. An operating point ignores .ic, and with vcp floating the pump's
+        # dump buffer and replica amplifier settled for another voltage.
+        damping.append(f"vhold vcp 0 {start['vctrl']:.6f}")
     elif node_list:
         analysis = [f"tran {STEP / 100:.4e} {STEP / 50:.4e} 0 {STEP / 100:.4e} uic", f"write {run_dir / (name + '.raw')}"]
     else:
@@ -353,9 +368,10 @@ def edges_of(waves, vdd):
     return reference, divider, oscillator
 
 
-def operating_point(settings, stand_ins, vctrl, spread, band):
-    """Every node voltage at the operating point, with the pump idle."""
-    deck = write_deck(settings, "op", stop=0, start={"vctrl": vctrl, "band": band}, reference_edges=[TUNE_REFERENCE],
+def operating_point(settings, stand_ins, vctrl, spread, band, code=None):
+    """Every node voltage at the operating point, with the pump idle (at its code when one is given)."""
+    start = {"vctrl": vctrl, "band": band} if code is None else {"vctrl": vctrl, "band": band, "icp": code}
+    deck = write_deck(settings, "op", stop=0, start=start, reference_edges=[TUNE_REFERENCE],
                       stand_ins=stand_ins, idle_pump=True, spread=spread, saved=[], operating_point=True)
     output = run_ngspice(settings, deck)["output"]
     nodes = {}
@@ -466,7 +482,7 @@ def tune_run(settings, name, start, stand_ins, spread, stop):
     # the reference's breakpoints alone moved it by more than a nanosecond.
     tune_edges = [stop - 2 * REFERENCE_PERIOD + 4e-9, stop - REFERENCE_PERIOD + 4e-9]
     deck = write_deck(settings, name, stop=stop, start=start, reference_edges=tune_edges,
-                      stand_ins=stand_ins, idle_pump=True, spread=spread, saved=SAVED)
+                      stand_ins=stand_ins, idle_pump=True, spread=spread, saved=SAVED + [LPF_ZERO_NODE])
     run_ngspice(settings, deck)
     waves = measure.read_raw(settings["dir"] / f"{name}.raw")
     reference, divider, _ = edges_of(waves, settings["vdd"])
@@ -574,7 +590,8 @@ def tune(settings, stand_ins, first_guess, spread=False, stop=60e-9, tolerance_p
         if run is not None:
             log(f"start from {run['name']}: reference source to detector input {run['delay'] * 1e12:.0f} ps; "
                 f"tuning took {time.monotonic() - started:.0f} s")
-            return run["start"], run["divider"], run["delay"], found
+            kept = {"run": run["name"], "frequency": run["frequency"], "vctrl": run["vctrl"]}
+            return dict(run["start"], kept=kept), run["divider"], run["delay"], found
         if preset is None or band_steps == 2:
             raise BenchError(f"3.000 GHz needs vctrl outside the control window in band {band}")
         band += found
@@ -600,6 +617,51 @@ def start_edges(divider, lag, delay, stop):
     return edges, first_regular
 
 
+def settled_edges(divider, delay, stop, lock_error=0.0):
+    """Reference edges that meet fdiv at the detector with the loop's own error in lock, with the step from
+    edge STEP_CYCLE on.
+
+    The first edges follow every divider edge of the kept tuning run, so that the reference carries the
+    divider's start-up cycles and the phase that the oscillator gathers while the varactors draw their
+    start-up charge. From the last of them the reference runs at its own period.
+    """
+    divider = np.asarray(divider, dtype=float)
+    if divider.size < 2 or abs(divider[-1] - divider[-2] - REFERENCE_PERIOD) > 0.02 * REFERENCE_PERIOD:
+        raise BenchError("the divider did not settle to its period while tuning")
+    edges = divider - delay - lock_error
+
+    # The source can't make an edge at the very start, so a divider edge there is met a little late
+    if edges[0] < EARLIEST_EDGE:
+        log(f"first divider edge at {divider[0] * 1e9:.3f} ns; the reference meets it at {EARLIEST_EDGE * 1e9:.1f} ns")
+        edges[0] = EARLIEST_EDGE
+    edges = list(edges) + regular_edges(edges[-1] + REFERENCE_PERIOD, stop)
+    if len(edges) <= STEP_CYCLE:
+        raise BenchError(f"the run ends before reference edge {STEP_CYCLE}, where the step is placed")
+    edges[STEP_CYCLE:] = [edge + REFERENCE_STEP for edge in edges[STEP_CYCLE:]]
+    return edges
+
+
+def recentre(start, params, kept_waves, kept, gain):
+    """Move C1's nodes so that the filter, once the varactors have drawn their start-up charge, settles where
+    the tuning line puts 3.000 GHz.
+
+    The kept run reads 3.000 GHz while vctrl still sits a few mV under C1 after that draw, and the level
+    that the filter then shared out lay about 200 ppm away in the pump-idle runs of 24 and 25 December. C1 alone moves, so that the tank and the
+    dividers start exactly as in the kept run.
+    """
+    lock = kept["vctrl"] + (OSCILLATOR_HZ - kept["frequency"]) / gain
+    ends = {node: float(kept_waves[f"v({node})"][-1]) for node in (LPF_ZERO_NODE, "vcp", "vctrl")}
+    total = params.c1 + params.c2 + params.c3 + params.input_c
+    shared = (params.c1 * ends[LPF_ZERO_NODE] + params.c2 * ends["vcp"]
+              + (params.c3 + params.input_c) * ends["vctrl"]) / total
+    shift = (lock - shared) * total / params.c1
+    nodes = dict(start["nodes"])
+    for node in C1_NODES:
+        nodes[node] += shift
+    log(f"kept run shares out to {shared:.5f} V and 3.000 GHz needs {lock:.5f} V; C1 moves {shift * 1e3:+.3f} mV")
+    return dict(start, nodes=nodes)
+
+
 def loop_bench(args, settings):
     stand_ins = set(args.stand_in)
     vdd = settings["vdd"]
@@ -613,37 +675,40 @@ def loop_bench(args, settings):
         print(f"pump_code = {start['icp']}")
         print_start(start, gain, time.monotonic() - started)
         return
+    edges = settled_edges(divider, delay, args.stop, LOCK[settings["corner"]]["lock_error"])
+    params = model_parameters(settings, start, gain)
 
-    # Start the reference late against the divider, so that fdiv leads
-    edges, first_regular = start_edges(divider, START_LAG, delay, args.stop)
+    # Take the pump's nodes from an operating point at the kept preset and the run's own code, which the
+    # first round's point was not, and let C1 hold the charge of the locked state
+    if "nodes" in start:
+        vctrl = start["nodes"]["vctrl"]
+        pump = operating_point(settings, stand_ins, vctrl, False, start["band"], start["icp"])
+        start["nodes"].update({node: value for node, value in pump.items() if node.startswith("xcp.")})
+        kept_waves = measure.read_raw(settings["dir"] / f"{start['kept']['run']}.raw")
+        start = recentre(start, params, kept_waves, start["kept"], gain)
     tuning_s = time.monotonic() - started
     print(f"start_state_minutes = {tuning_s / 60:.1f}")
     vctrl = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
-    record = {"band": start["band"], "icp": start["icp"], "vctrl": vctrl, "gain": gain, "first_regular": first_regular}
+    record = {"band": start["band"], "icp": start["icp"], "vctrl": vctrl, "gain": gain, "step_cycle": STEP_CYCLE,
+              "reference_step": REFERENCE_STEP}
     (settings["dir"] / "start.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    # Run the same start on with the pump idle, one more ngspice beside the main run
+    # Time a 50 ns slice of the same deck beside the whole run
     with ThreadPoolExecutor(1) as pool:
-        drift = None if stand_ins else pool.submit(drift_run, settings, start, edges, stand_ins)
-
-        # Time a 50 ns slice of the same deck before the whole run, and refuse a start that lost its error
+        timing = None
         if args.slice and args.stop > SLICE:
             deck = write_deck(settings, "slice", stop=SLICE, start=start, reference_edges=edges,
                               stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED)
-            usage = run_ngspice(settings, deck)
-            log(f"50 ns slice: {usage['cpu_s'] / (SLICE * 1e9):.3f} s a simulated ns, "
-                f"{usage['iterations'] / usage['points']:.2f} iterations a step, "
-                f"{usage['points'] / (SLICE * 1e9):.0f} steps a ns; the whole run will take about "
-                f"{usage['wall_s'] * args.stop / SLICE / 60:.0f} min")
-            slice_edges = edges_of(measure.read_raw(settings["dir"] / "slice.raw"), vdd)
-            slice_errors = measure.phase_errors(*slice_edges[:2])
-            log(f"slice start error {slice_errors[0] * 1e12:+.1f} ps")
-            check_start(slice_errors)
-
+            timing = pool.submit(run_ngspice, settings, deck)
         deck = write_deck(settings, "loop", stop=args.stop, start=start, reference_edges=edges,
-                          stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED)
+                          stand_ins=stand_ins, idle_pump=False, spread=False, saved=SAVED,
+                          probes=[] if "cp" in stand_ins else [f"i(xcp,{PUMP_OUTPUT_PIN})"])
         usage = run_ngspice(settings, deck)
-        drift_oscillator = None if drift is None else drift.result()
+        if timing is not None:
+            sliced = timing.result()
+            log(f"50 ns slice: {sliced['cpu_s'] / (SLICE * 1e9):.3f} s a simulated ns, "
+                f"{sliced['iterations'] / sliced['points']:.2f} iterations a step, "
+                f"{sliced['points'] / (SLICE * 1e9):.0f} steps a ns")
     log(f"{usage['cpu_s'] / (args.stop * 1e9):.3f} s a simulated ns, "
         f"{usage['iterations'] / usage['points']:.2f} iterations a step, {usage['wall_s'] / 60:.1f} min")
     print_run_time(usage, args.stop)
@@ -652,14 +717,63 @@ def loop_bench(args, settings):
     reference, divider, oscillator = edges_of(waves, vdd)
     stop = waves["time"][-1]
     errors = measure.phase_errors(reference, divider)
-    if np.isnan(errors[0]):
-        raise BenchError("the first reference edge has no divider edge beside it")
-    print(f"start_phase_error_ps = {errors[0] * 1e12:.1f}")
-    check_start(errors)
-    if args.stop < 32 * REFERENCE_PERIOD:
-        log("run too short for the lock figures")
-        return
+    if reference.size < STEP_CYCLE + CHARGE_CYCLES + 2:
+        raise BenchError(f"{reference.size} reference edges at the detector, and the step's figures need "
+                         f"{STEP_CYCLE + CHARGE_CYCLES + 2}")
+    if abs(reference[STEP_CYCLE] - edges[STEP_CYCLE] - delay) > REFERENCE_PERIOD / 4:
+        raise BenchError("the detector's reference edges do not follow the source's, so the step can't be found")
+
+    # The settled state over the cycles before the step, and the error from there on
+    before = slice(STEP_CYCLE - SETTLED_CYCLES, STEP_CYCLE)
+    after = slice(STEP_CYCLE, STEP_CYCLE + CHARGE_CYCLES)
+    settled = float(np.mean(errors[before]))
+    response = errors[STEP_CYCLE:] - settled
+    print(f"settled_phase_error_ps = {settled * 1e12:.2f}")
+    print(f"start_phase_error_ps = {response[0] * 1e12:.1f}")
+    settle_ppm = measure.frequency_error_ppm(oscillator, reference[STEP_CYCLE], cycles=SETTLED_CYCLES)
+    print(f"settled_freq_ppm = {settle_ppm:.2f}")
+
+    # Pump charge in each cycle, from the midpoint before its reference edge to the one after
+    if "cp" in stand_ins:
+        log("the pump is a stand-in, so its charge is not read and the step is taken on frequency alone")
+        settle_charge = 0.0
+    else:
+        probe = f"i(xcp:{PUMP_OUTPUT_NAME})"
+        if probe not in waves:
+            raise BenchError(f"the run saved no {probe}")
+        charges = np.full(reference.size, np.nan)
+        charges[1:-1] = measure.cycle_charges(waves["time"], -waves[probe], reference)
+        shown = slice(1, STEP_CYCLE + CHARGE_CYCLES)
+        log("pump charge per cycle, fC: " + " ".join(f"{charge * 1e15:.1f}" for charge in charges[shown]))
+        log("detector error per cycle, ps: " + " ".join(f"{error * 1e12:.1f}" for error in errors[shown]))
+        settle_charge = measure.excess_charge_pct(charges[before], errors[before] - settled, params.icp_a, gain,
+                                                  response[0])
+        ratio = measure.charge_ratio(charges[after], response[:CHARGE_CYCLES], params.icp_a, gain)
+        print(f"settled_charge_pct = {settle_charge:.2f}")
+        print(f"start_charge_ratio = {ratio:.3f}")
+
+    # Print every figure before refusing an unsettled step, so that a refused run still shows them
+    refusals = []
+    for check, arguments in ((check_settled, (settle_charge, settle_ppm)), (check_start, (response,))):
+        try:
+            check(*arguments)
+        except BenchError as error:
+            log(f"refused: {error}")
+            refusals.append(str(error))
+    step_figures(args, settings, waves, errors, response, settled, params, start, gain, stand_ins)
+    if refusals:
+        raise BenchError("; ".join(refusals))
+
+
+def step_figures(args, settings, waves, errors, response, settled, params, start, gain, stand_ins):
+    """Lock figures at the end of the run, and the step response against the model's."""
+    reference, divider, oscillator = edges_of(waves, settings["vdd"])
+    stop = waves["time"][-1]
+
     # The rows bound the size of each error, so the figures are magnitudes beside their signed values
+    if stop - reference[STEP_CYCLE] < 32 * REFERENCE_PERIOD:
+        log("run too short after the step for the lock figures")
+        return
     phase_error = measure.mean_phase_error_ps(reference, divider, stop)
     frequency_error = measure.frequency_error_ppm(oscillator, stop)
     print(f"phase_error_signed_ps = {phase_error:.2f}")
@@ -667,24 +781,23 @@ def loop_bench(args, settings):
     print(f"phase_error_ps = {abs(phase_error):.2f}")
     print(f"freq_error_ppm = {abs(frequency_error):.2f}")
     if args.plot:
-        plot(waves, reference, errors, ROOT / "doc" / "img" / "lock_transient.png", settings, stand_ins)
+        plot(waves, reference, errors, ROOT / "doc" / "img" / "lock_transient.png", settings, stand_ins,
+             reference[STEP_CYCLE])
 
-    # Compare the phase-error response with the model's, at this run's own loop parameters
+    # Compare the step response with the model's, at this run's own loop parameters
     if stand_ins:
         log("stand-ins in the loop, so the model comparison is not made")
         return
-    params = model_parameters(settings, start, gain)
     np.savetxt(settings["dir"] / "step_errors.txt", errors, header="detector error at each reference edge, s")
-    drift = drift_at(drift_oscillator, reference, first_regular)
-    write_step_case(settings["dir"] / "step_case.txt", errors, drift, params, start, gain)
-    log(f"oscillator drift with the pump idle: {drift[min(12, drift.size - 1)] * 1e12:+.1f} ps at edge 12, "
-        f"{drift[min(24, drift.size - 1)] * 1e12:+.1f} ps at edge 24")
-    print(f"step_mismatch_pct = {step_mismatch_pct(errors, params, drift):.2f}")
+    write_step_case(settings["dir"] / "step_case.txt", response, params, start, gain, settled)
+    print(f"step_mismatch_pct = {step_mismatch_pct(response, params):.2f}")
     for scale in PUMP_SCALES:
         scaled = linear.LoopParameters(**{**vars(params), "icp_a": scale * params.icp_a})
         label = f"{scale:g}".replace(".", "p")
-        print(f"step_mismatch_icp_{label}_pct = {step_mismatch_pct(errors, scaled, drift):.2f}")
-    print(f"step_mismatch_no_drift_pct = {step_mismatch_pct(errors, params):.2f}")
+        print(f"step_mismatch_icp_{label}_pct = {step_mismatch_pct(response, scaled):.2f}")
+    transistors, model_value = overshoots(response, params)
+    print(f"overshoot_ps = {transistors * 1e12:.2f}")
+    print(f"model_overshoot_ps = {model_value * 1e12:.2f}")
 
     # Fit the error's tail, so that the mean of the last cycles reads as a point on it
     tail = np.isfinite(errors) & (reference >= stop * TAIL_FROM)
@@ -724,38 +837,37 @@ def check_start(errors):
         raise BenchError(f"start error {first * 1e12:.1f} ps, and the step needs {LEAST_START_ERROR * 1e12:.0f} ps or more")
 
 
-def drift_run(settings, start, edges, stand_ins):
-    """Oscillator edges of the kept start run on with the pump idle, under the main run's reference."""
-    deck = write_deck(settings, "drift", stop=DRIFT_RUN, start=start, reference_edges=edges, stand_ins=stand_ins,
-                      idle_pump=True, spread=False, saved=SAVED)
-    usage = run_ngspice(settings, deck)
-    log(f"drift run: {usage['cpu_s'] / (DRIFT_RUN * 1e9):.3f} s a simulated ns, {usage['wall_s'] / 60:.1f} min")
-    _, _, oscillator = edges_of(measure.read_raw(settings["dir"] / "drift.raw"), settings["vdd"])
-    return oscillator
+def check_settled(charge_pct, frequency_ppm):
+    """Refuse a step taken before the pump and the oscillator have settled."""
+    if not abs(charge_pct) <= SETTLED_CHARGE_PCT:
+        raise BenchError(f"the pump's charge per cycle before the step is {charge_pct:.1f} % of Icp times the step "
+                         f"away from Icp times the error, and the step needs {SETTLED_CHARGE_PCT} % or less")
+    if not abs(frequency_ppm) <= SETTLED_PPM:
+        raise BenchError(f"the oscillator is {frequency_ppm:+.1f} ppm from 3.000 GHz before the step, and the step "
+                         f"needs {SETTLED_PPM} ppm or less")
 
 
-def drift_at(oscillator, reference, first_regular):
-    """Open-loop lateness of fdiv at each reference edge from the pump-idle run's oscillator edges.
+def overshoots(response, params):
+    """Overshoot of the run's step response and of the model's from the same step, in seconds."""
+    response = np.asarray(response, dtype=float)
+    response = response[:int(np.nonzero(np.isfinite(response))[0][-1]) + 1]
+    try:
+        model_response = response[0] * linear.phase_step_response_sampled(params, response.size)
+    except ValueError as error:
+        raise BenchError(f"model step response: {error}") from error
+    return measure.overshoot(response), measure.overshoot(model_response)
 
-    While the reference follows the divider's start-up edges it carries their drift itself, so the
-    drift counts from the first edge of the regular grid.
-    """
-    drift = np.zeros(len(reference))
-    if first_regular < len(reference):
-        drift[first_regular:] = measure.oscillator_drift(oscillator, reference[first_regular:])
-    return drift
 
-
-def write_step_case(path, errors, drift, params, start, gain):
-    """The run's errors, drift and model parameters in the form that tests/cases keeps."""
+def write_step_case(path, response, params, start, gain, settled):
+    """The run's step response and model parameters in the form that tests/cases keeps."""
     vctrl = start["nodes"]["vctrl"] if "nodes" in start else start["vctrl"]
     header = [
-        f"detector error and pump-idle drift at each reference edge in ps (benches/pll.py loop, start band "
-        f"{start['band']}, code {start['icp']}, vctrl {vctrl:.4f} V, {gain / 1e6:.1f} MHz/V)",
+        f"detector error at each reference edge from the step on, less the settled error of "
+        f"{settled * 1e12:.2f} ps, in ps (benches/pll.py loop, start band {start['band']}, code {start['icp']}, "
+        f"vctrl {vctrl:.4f} V, {gain / 1e6:.1f} MHz/V, step at reference edge {STEP_CYCLE})",
         "parameters " + json.dumps(vars(params)),
     ]
-    np.savetxt(path, np.column_stack([np.asarray(errors) * 1e12, np.asarray(drift) * 1e12]), fmt="%.4f",
-               header="\n".join(header))
+    np.savetxt(path, np.asarray(response) * 1e12, fmt="%.4f", header="\n".join(header))
 
 
 def disturbance_response(response, drift):
@@ -873,7 +985,7 @@ def print_run_time(usage, stop):
     print(f"run_minutes = {usage['wall_s'] / 60:.1f}")
 
 
-def plot(waves, reference, errors, path, settings, stand_ins):
+def plot(waves, reference, errors, path, settings, stand_ins, step):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -882,6 +994,8 @@ def plot(waves, reference, errors, path, settings, stand_ins):
     top.set_ylabel("vctrl (mV)")
     bottom.plot(reference * 1e6, errors * 1e12, ".", markersize=2)
     bottom.axhline(0, color="grey", linewidth=0.5)
+    for axis in (top, bottom):
+        axis.axvline(step * 1e6, color="grey", linewidth=0.5, linestyle="--")
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (us)")
     if stand_ins == set(STAND_IN):
@@ -892,7 +1006,8 @@ def plot(waves, reference, errors, path, settings, stand_ins):
         kind = "every block on transistors, the oscillator core extracted from its layout"
     else:
         kind = "every block as schematic transistors"
-    top.set_title(f"benches/pll.py loop at {settings['corner']}, spread off\n{kind}", fontsize=9)
+    top.set_title(f"benches/pll.py loop at {settings['corner']}, spread off, step at the dashed line\n{kind}",
+                  fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=100)

@@ -6,7 +6,7 @@
 loop: CORNER = typical
 loop: setup
 	$(MAKE) bench-setup CORNER=typical
-	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --stop 1.8e-6 --slice --plot
+	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --stop 2.0e-6 --slice --plot
 
 # The loop bench's start-state search alone, with its wall time
 loop-tune: setup

@@ -235,36 +235,69 @@ def time_average(time, value, start, stop):
     return net_charge(time, value, start, stop) / (stop - start)
 
 
-def oscillator_drift(oscillator_edges, instants, frequency=RATIO * REFERENCE_HZ):
-    """Lateness of the oscillator's phase against an ideal clock at frequency, at each instant, in seconds.
+def cycle_charges(time, current, edges):
+    """Charge of current in each reference cycle, for every edge but the first and last, in coulombs.
 
-    The figure is taken relative to the first instant, and it grows when the oscillator runs slow, as
-    a late fdiv edge does. An instant past the last edge follows the frequency of the last reference
-    period before it, since the oscillator keeps its frequency while nothing corrects it.
+    A cycle runs from the midpoint before its edge to the midpoint after it, so that each pump pulse
+    falls in the cycle of its own edge whichever input leads.
     """
-    edges = np.asarray(oscillator_edges, dtype=float)
-    instants = np.asarray(instants, dtype=float)
-    if edges.ndim != 1 or edges.size < 2 or instants.ndim != 1 or instants.size == 0:
-        raise MeasureError("the drift needs oscillator edges and instants")
-    if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(instants))):
-        raise MeasureError("an edge or instant is not finite")
-    if np.any(np.diff(edges) <= 0) or np.any(np.diff(instants) < 0):
-        raise MeasureError("edges or instants are not in order")
-    if not frequency > 0:
-        raise MeasureError(f"frequency {frequency!r} Hz is not positive")
-    if instants[0] < edges[0]:
-        raise MeasureError("an instant lies before the first oscillator edge")
-    tail = edges[edges >= edges[-1] - 1 / REFERENCE_HZ]
-    if tail.size < 2:
-        raise MeasureError("too few oscillator edges in the last reference period")
-    last_hz = (tail.size - 1) / (tail[-1] - tail[0])
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3:
+        raise MeasureError("cycle charges need three reference edges or more")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("reference edges are not finite and in order")
+    bounds = (edges[:-1] + edges[1:]) / 2
+    return np.array([net_charge(time, current, low, high) for low, high in zip(bounds[:-1], bounds[1:])])
 
-    # Phase in cycles, interpolated between edges and carried on past the last
-    phase = np.interp(instants, edges, np.arange(edges.size, dtype=float))
-    beyond = instants > edges[-1]
-    phase[beyond] = edges.size - 1 + last_hz * (instants[beyond] - edges[-1])
-    lateness = instants - phase / frequency
-    return lateness - lateness[0]
+
+def _charges_and_errors(charges, errors):
+    charges = np.asarray(charges, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if charges.ndim != 1 or charges.shape != errors.shape or charges.size == 0:
+        raise MeasureError("charges and errors must be matching lists of one cycle or more")
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(errors))):
+        raise MeasureError("a charge or an error is not finite")
+    return charges, errors
+
+
+def _correcting_sign(icp, gain):
+    if not (np.isfinite(icp) and icp > 0):
+        raise MeasureError(f"pump current {icp!r} A is not positive")
+    if not (np.isfinite(gain) and gain != 0):
+        raise MeasureError(f"oscillator gain {gain!r} Hz/V has no sign")
+    return float(np.sign(gain))
+
+
+def charge_ratio(charges, errors, icp, gain):
+    """Pump charge into the filter over the cycles, against icp times each cycle's error, summed.
+
+    The charge that corrects an error e is sign(gain) icp e: fdiv late (e > 0) must speed the
+    oscillator up. A pump that delivers its current in the right sense reads 1.
+    """
+    charges, errors = _charges_and_errors(charges, errors)
+    expected = _correcting_sign(icp, gain) * icp * np.sum(errors)
+    if expected == 0:
+        raise MeasureError("the cycles hold no error to compare the charge with")
+    return float(np.sum(charges) / expected)
+
+
+def excess_charge_pct(charges, errors, icp, gain, step):
+    """Largest gap between a cycle's pump charge and sign(gain) icp e, in % of icp times the step."""
+    charges, errors = _charges_and_errors(charges, errors)
+    sign = _correcting_sign(icp, gain)
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError(f"step {step!r} s is no error to compare with")
+    return float(100 * np.max(np.abs(charges - sign * icp * errors)) / (icp * abs(step)))
+
+
+def overshoot(errors):
+    """Largest excursion of a step response past zero, on the side away from its first error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise MeasureError("an overshoot needs a finite response of two cycles or more")
+    if errors[0] == 0:
+        raise MeasureError("the response starts with no error")
+    return float(max(0.0, np.max(-np.sign(errors[0]) * errors)))
 
 
 def decay_fit(times, values, least_tau=None, most_tau=None):

@@ -87,13 +87,128 @@ def test_drift_must_cover_the_run():
         pll.step_mismatch_pct(errors, params, gap)
 
 
-def test_drift_counts_from_the_regular_grid():
-    print("no drift while the reference follows the divider's start-up edges")
-    oscillator = np.arange(1, 3001) / (3e9 * (1 - 1e-3))
-    reference = np.array([2e-9, 5e-9, 13e-9, 21e-9, 29e-9])
-    drift = pll.drift_at(oscillator, reference, 2)
-    assert list(drift[:3]) == [0.0, 0.0, 0.0]
-    assert drift[3:] == pytest.approx([8e-12, 16e-12], rel=1e-3)
+# Settled start and step
+
+def start_up_divider():
+    """Divider edges of a kept tuning run: one short start-up cycle, then 8 ns periods to 60 ns."""
+    return np.concatenate(([0.5e-9], 3.2e-9 + 8e-9 * np.arange(8)))
+
+
+def test_reference_follows_the_divider_then_steps_early():
+    print("in phase with every kept divider edge, then a 560 ps step at edge 25 that makes fdiv late")
+    divider = start_up_divider()
+    edges = np.array(pll.settled_edges(divider, 81e-12, 400e-9))
+    assert edges[:divider.size] == pytest.approx(divider - 81e-12, abs=1e-15)
+    periods = np.diff(edges[divider.size - 1:])
+    step = pll.STEP_CYCLE - divider.size
+    assert periods[step] == pytest.approx(8e-9 - 560e-12, abs=1e-15)
+    assert np.delete(periods, step) == pytest.approx(np.full(periods.size - 1, 8e-9), abs=1e-15)
+
+    # fdiv running on at its period lags the moved reference
+    fdiv = np.concatenate((divider, divider[-1] + 8e-9 * np.arange(1, 60)))
+    errors = pll.measure.phase_errors(edges + 81e-12, fdiv)
+    assert errors[pll.STEP_CYCLE - 1] == pytest.approx(0, abs=1e-15)
+    assert errors[pll.STEP_CYCLE] == pytest.approx(560e-12, abs=1e-15)
+
+
+def test_reference_starts_at_the_error_held_in_lock():
+    print("a lock error of +16.7 ps puts the reference that much ahead of fdiv, before and after the step")
+    divider = start_up_divider()
+    edges = np.array(pll.settled_edges(divider, 81e-12, 400e-9, 16.7e-12))
+    fdiv = np.concatenate((divider, divider[-1] + 8e-9 * np.arange(1, 60)))
+    errors = pll.measure.phase_errors(edges + 81e-12, fdiv)
+    assert errors[:pll.STEP_CYCLE] == pytest.approx(np.full(pll.STEP_CYCLE, 16.7e-12), abs=1e-15)
+    assert errors[pll.STEP_CYCLE] == pytest.approx(576.7e-12, abs=1e-15)
+
+
+def test_reference_meets_an_early_divider_edge_at_its_earliest():
+    print("a divider edge at 0.05 ns gets a reference edge at 0.1 ns")
+    divider = start_up_divider()
+    divider[0] = 0.05e-9
+    edges = pll.settled_edges(divider, 81e-12, 400e-9)
+    assert edges[0] == pytest.approx(pll.EARLIEST_EDGE)
+    assert edges[1] == pytest.approx(divider[1] - 81e-12)
+
+
+def test_settled_edges_refuse_a_short_run_or_an_unsettled_divider():
+    print("no step past the run's end, and no grid from a divider still off its period")
+    with pytest.raises(pll.BenchError, match="before reference edge"):
+        pll.settled_edges(start_up_divider(), 81e-12, 150e-9)
+    with pytest.raises(pll.BenchError, match="did not settle"):
+        pll.settled_edges(np.array([0.5e-9, 3.2e-9, 8.5e-9]), 81e-12, 400e-9)
+
+
+@pytest.mark.parametrize("charge_pct, ppm", [(0.0, 0.0), (9.9, 19.9), (-9.9, -19.9)])
+def test_settled_state_is_taken(charge_pct, ppm):
+    print(f"{charge_pct} % of excess charge and {ppm} ppm are settled")
+    pll.check_settled(charge_pct, ppm)
+
+
+@pytest.mark.parametrize("charge_pct, ppm, reason", [
+    (10.1, 0.0, "charge"), (0.0, 20.5, "ppm"), (0.0, -20.5, "ppm"), (np.nan, 0.0, "charge"), (0.0, np.nan, "ppm"),
+])
+def test_unsettled_state_is_refused(charge_pct, ppm, reason):
+    print(f"{charge_pct} % and {ppm} ppm are refused on {reason}")
+    with pytest.raises(pll.BenchError, match=reason):
+        pll.check_settled(charge_pct, ppm)
+
+
+def test_overshoots_of_the_model_against_itself_and_twice_itself():
+    print("the model's own response overshoots as the model does; twice the step twice as much")
+    _, _, params = recorded("loop_step_errors.txt")
+    response = 560e-12 * linear.phase_step_response_sampled(params, 230)
+    transistors, model_value = pll.overshoots(response, params)
+    assert transistors == pytest.approx(model_value, rel=1e-9) and model_value > 20e-12
+    doubled = response.copy()
+    doubled[1:] *= 2
+    transistors, _ = pll.overshoots(np.append(doubled, np.nan), params)
+    assert transistors == pytest.approx(2 * model_value, rel=1e-9)
+
+
+def test_operating_point_holds_vcp_at_the_run_code(tmp_path, monkeypatch):
+    print("the pump's operating point holds vcp at the preset and sets the run's code, 7, not the table's 16")
+    settings = {"corner": "typical", "dir": tmp_path, "SIGNOFF_HEADER": tmp_path / "header.spice",
+                "SIGNOFF_NETLIST": tmp_path / "cells.spice", "vdd": 1.2}
+    monkeypatch.setattr(pll, "run_ngspice", lambda settings, deck: {"output": "outp = 0.46\noutn = 0.46\n"})
+    pll.operating_point(settings, set(), 0.5214, False, 5, 7)
+    lines = (tmp_path / "op.spice").read_text().splitlines()
+    assert "vhold vcp 0 0.521400" in lines
+    levels = {line.split()[0]: float(line.split()[-1]) for line in lines if line.startswith("vicp")}
+    assert levels == {"vicp0": 1.2, "vicp1": 1.2, "vicp2": 1.2, "vicp3": 0.0, "vicp4": 0.0}
+
+
+def kept_state(nzero, vcp, vctrl):
+    return {f"v({pll.LPF_ZERO_NODE})": np.array([0.5, nzero]), "v(vcp)": np.array([0.5, vcp]),
+            "v(vctrl)": np.array([0.5, vctrl])}
+
+
+def test_recentre_puts_the_shared_level_at_lock():
+    print("C1 moves so that the charge the filter shares out sits where the line puts 3.000 GHz")
+    _, _, params = recorded("loop_step_same_start.txt")
+    nodes = {node: 0.525 for node in ("vcp", "vctrl", *pll.C1_NODES, "xlpf.xc2.1")}
+    kept = {"run": "tune5_1", "frequency": 3e9 * (1 - 200e-6), "vctrl": 0.5221}
+    waves = kept_state(0.5248, 0.5223, 0.5221)
+    start = pll.recentre({"nodes": nodes, "band": 5}, params, waves, kept, -300e6)
+    lock = 0.5221 - 600e3 / 300e6
+    shift = start["nodes"][pll.C1_NODES[0]] - 0.525
+    total = params.c1 + params.c2 + params.c3 + params.input_c
+    shared = (params.c1 * (0.5248 + shift) + params.c2 * 0.5223 + (params.c3 + params.input_c) * 0.5221) / total
+    assert shared == pytest.approx(lock, abs=1e-9)
+    assert shift < 0
+    assert start["nodes"][pll.C1_NODES[1]] == start["nodes"][pll.C1_NODES[0]]
+    assert [start["nodes"][node] for node in ("vcp", "vctrl", "xlpf.xc2.1")] == [0.525] * 3
+    assert nodes[pll.C1_NODES[0]] == 0.525
+
+
+def test_recentre_raises_c1_for_a_fast_kept_run():
+    print("a kept run 100 ppm fast with a negative gain needs C1 higher")
+    _, _, params = recorded("loop_step_same_start.txt")
+    nodes = {node: 0.525 for node in ("vcp", "vctrl", *pll.C1_NODES)}
+    kept = {"run": "tune5_1", "frequency": 3e9 * (1 + 100e-6), "vctrl": 0.5221}
+    start = pll.recentre({"nodes": nodes}, params, kept_state(0.5221, 0.5221, 0.5221), kept, -300e6)
+    total = params.c1 + params.c2 + params.c3 + params.input_c
+    expected = 300e3 / 300e6 * total / params.c1
+    assert start["nodes"][pll.C1_NODES[0]] - 0.525 == pytest.approx(expected, rel=1e-6)
 
 
 # Recorded run from the same start

@@ -264,46 +264,156 @@ def test_edges_from_ngspice(tmp_path):
     assert measure.average_power_mw(time, -waves["i(vsupply)"], 1.2, 5e-9, 35e-9) == pytest.approx(2.4, rel=1e-4)
 
 
-# Oscillator drift
+# Pump charge per cycle
 
-def test_drift_of_a_slow_oscillator_grows():
-    print("an oscillator 1000 ppm slow is late by 1000 ppm of the time")
-    edges = np.arange(1, 601) / (3e9 * (1 - 1e-3))
-    instants = np.arange(1, 20) * PERIOD
-    drift = measure.oscillator_drift(edges, instants)
-    assert drift[0] == 0
-    assert drift == pytest.approx(1e-3 * (instants - instants[0]), abs=1e-15)
-
-
-def test_drift_of_a_fast_oscillator_is_negative():
-    print("an oscillator 500 ppm fast runs early")
-    edges = np.arange(1, 601) / (3e9 * (1 + 5e-4))
-    drift = measure.oscillator_drift(edges, [8e-9, 48e-9])
-    assert drift[1] == pytest.approx(-5e-4 * 40e-9, rel=2e-3)
+def pump_pulses(edges, widths, current=27e-6, step=1e-12):
+    """A pump output of one pulse at each reference edge: a positive width starts at the edge (reference
+    first), a negative one ends there (fdiv first)."""
+    time = np.arange(0, edges[-1] + PERIOD, step)
+    value = np.zeros_like(time)
+    for edge, width in zip(edges, widths):
+        low, high = sorted((edge, edge + width))
+        value[(time >= low) & (time < high)] = current
+    return time, value
 
 
-def test_drift_past_the_run_keeps_the_last_frequency():
-    print("past the last edge the drift runs on at the last period's frequency")
-    slow = np.arange(1, 301) / (3e9 * (1 - 1e-3))
-    steady = slow[-1] + np.arange(1, 301) / (3e9 * (1 - 2e-4))
-    edges = np.concatenate([slow, steady])
-    drift = measure.oscillator_drift(edges, [edges[-1] - 1e-9, edges[-1] + 99e-9])
-    assert drift[1] == pytest.approx(2e-4 * 100e-9, rel=0.01)
+def test_cycle_charges_of_known_pulses():
+    print("pulses of 560, 280 and -560 ps at 27 uA give 15.1, 7.6 and 15.1 fC")
+    edges = PERIOD * np.arange(1, 6)
+    time, current = pump_pulses(edges, [0, 560e-12, 280e-12, -560e-12, 0])
+    charges = measure.cycle_charges(time, current, edges)
+    assert charges == pytest.approx([15.12e-15, 7.56e-15, 15.12e-15], abs=0.05e-15)
 
 
-@pytest.mark.parametrize("edges, instants", [
-    ([], [8e-9]),
-    ([1e-9], [8e-9]),
-    ([1e-9, 2e-9, 3e-9], []),
-    ([1e-9, 3e-9, 2e-9], [2.5e-9]),
-    ([1e-9, np.nan, 3e-9], [2e-9]),
-    ([1e-9, 2e-9, 3e-9], [0.5e-9]),
-    ([1e-9, 2e-9, 3e-9], [2.5e-9, 2e-9]),
+def test_cycle_charges_keep_their_sign_and_cycle():
+    print("a sinking pulse reads negative, in the cycle of its own edge")
+    edges = PERIOD * np.arange(1, 6)
+    time, current = pump_pulses(edges, [0, 0, 1e-9, 0, 0], current=-10e-6)
+    charges = measure.cycle_charges(time, current, edges)
+    assert charges == pytest.approx([0, -10e-15, 0], abs=0.02e-15)
+
+
+def test_cycle_charges_follow_a_moved_edge():
+    print("an edge moved 560 ps early keeps its pulse and its neighbour's")
+    edges = PERIOD * np.arange(1, 6)
+    edges[2:] -= 560e-12
+    time, current = pump_pulses(edges, [0, -300e-12, 560e-12, 560e-12, 0])
+    charges = measure.cycle_charges(time, current, edges)
+    assert charges == pytest.approx([8.1e-15, 15.12e-15, 15.12e-15], abs=0.05e-15)
+
+
+@pytest.mark.parametrize("edges", [
+    [8e-9, 16e-9],
+    [8e-9, 24e-9, 16e-9],
+    [8e-9, np.nan, 24e-9],
+    [-40e-9, -8e-9, 16e-9],
+    [8e-9, 16e-9, 200e-9],
 ])
-def test_drift_refuses_garbled_edges(edges, instants):
-    print(f"no drift from edges {edges} at {instants}")
+def test_cycle_charges_refuse_garbled_edges(edges):
+    print(f"no charges for edges {edges}")
+    time, current = pump_pulses(PERIOD * np.arange(1, 6), [0] * 5)
     with pytest.raises(measure.MeasureError):
-        measure.oscillator_drift(edges, instants)
+        measure.cycle_charges(time, current, edges)
+
+
+def test_cycle_charges_refuse_a_garbled_waveform():
+    print("a current with a gap fails")
+    time, current = pump_pulses(PERIOD * np.arange(1, 6), [0] * 5)
+    current[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_charges(time, current, PERIOD * np.arange(1, 4))
+
+
+def test_charge_ratio_of_a_pump_at_its_current():
+    print("Icp times each error reads 1, twice that 2, and the wrong sense -1")
+    errors = np.array([560, 540, 515, 490]) * 1e-12
+    charges = -27e-6 * errors
+    assert measure.charge_ratio(charges, errors, 27e-6, -294e6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.charge_ratio(2 * charges, errors, 27e-6, -294e6) == pytest.approx(2.0, rel=1e-9)
+    assert measure.charge_ratio(-charges, errors, 27e-6, -294e6) == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_charge_ratio_follows_the_gain_sign():
+    print("with a positive gain the correcting charge has the error's sign")
+    errors = np.array([-560, -500]) * 1e-12
+    assert measure.charge_ratio(27e-6 * errors, errors, 27e-6, 200e6) == pytest.approx(1.0, rel=1e-9)
+    assert measure.charge_ratio(27e-6 * errors, errors, 27e-6, -200e6) == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_charge_ratio_sums_before_dividing():
+    print("unequal cycles in both orders give the ratio of the sums")
+    errors = np.array([500, 100]) * 1e-12
+    charges = np.array([-2 * 27e-6 * 500e-12, -27e-6 * 100e-12])
+    assert measure.charge_ratio(charges, errors, 27e-6, -1) == pytest.approx(1100 / 600, rel=1e-9)
+    assert measure.charge_ratio(charges[::-1], errors[::-1], 27e-6, -1) == pytest.approx(1100 / 600, rel=1e-9)
+
+
+@pytest.mark.parametrize("charges, errors, icp, gain", [
+    ([], [], 27e-6, -1),
+    ([1e-15], [1e-12, 2e-12], 27e-6, -1),
+    ([np.nan], [1e-12], 27e-6, -1),
+    ([1e-15], [0.0], 27e-6, -1),
+    ([1e-15], [1e-12], 0.0, -1),
+    ([1e-15], [1e-12], 27e-6, 0.0),
+])
+def test_charge_ratio_refuses_garbled_input(charges, errors, icp, gain):
+    print(f"no ratio from {charges}, {errors}, {icp}, {gain}")
+    with pytest.raises(measure.MeasureError):
+        measure.charge_ratio(charges, errors, icp, gain)
+
+
+def test_excess_charge_of_a_settled_pump_is_zero():
+    print("charges of exactly Icp times the errors leave nothing")
+    errors = np.array([3, -2, 1, 0]) * 1e-12
+    assert measure.excess_charge_pct(-27e-6 * errors, errors, 27e-6, -1, 560e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_excess_charge_picks_the_worst_cycle_in_both_orders():
+    print("1.5 fC over in one cycle is 10 % of 27 uA times 556 ps, wherever it sits")
+    errors = np.zeros(4)
+    charges = np.array([0.5e-15, 0, -1.5e-15, 0])
+    expected = 100 * 1.5e-15 / (27e-6 * 556e-12)
+    assert measure.excess_charge_pct(charges, errors, 27e-6, -1, 556e-12) == pytest.approx(expected, rel=1e-9)
+    assert measure.excess_charge_pct(charges[::-1], errors, 27e-6, -1, -556e-12) == pytest.approx(expected, rel=1e-9)
+
+
+def test_excess_charge_sees_a_pump_of_the_wrong_sense():
+    print("a pump that sinks where it should source shows twice its charge as excess")
+    errors = np.full(4, 5e-12)
+    assert measure.excess_charge_pct(27e-6 * errors, errors, 27e-6, -1, 500e-12) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_excess_charge_refuses_a_missing_step():
+    print("no step, no figure")
+    with pytest.raises(measure.MeasureError):
+        measure.excess_charge_pct([0.0], [0.0], 27e-6, -1, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.excess_charge_pct([0.0], [np.nan], 27e-6, -1, 560e-12)
+
+
+# Overshoot
+
+def test_overshoot_of_a_damped_step():
+    print("a step from +560 ps that swings to -80 ps overshoots 80 ps")
+    cycles = np.arange(200)
+    errors = 560e-12 * np.exp(-cycles / 40) * np.cos(2 * np.pi * cycles / 160)
+    errors[errors < 0] *= 80e-12 / -errors.min()
+    assert measure.overshoot(errors) == pytest.approx(80e-12, rel=1e-9)
+    assert measure.overshoot(-errors) == pytest.approx(80e-12, rel=1e-9)
+    assert measure.overshoot(2 * errors) == pytest.approx(160e-12, rel=1e-9)
+
+
+def test_overshoot_ignores_the_start_side():
+    print("a response that never crosses zero has no overshoot, however it wobbles")
+    assert measure.overshoot([560e-12, 300e-12, 320e-12, 10e-12]) == 0.0
+    assert measure.overshoot([-560e-12, -20e-12, 5e-12, 30e-12, 12e-12]) == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("errors", [[], [560e-12], [0.0, -10e-12], [560e-12, np.nan, -10e-12]])
+def test_overshoot_refuses_garbled_input(errors):
+    print(f"no overshoot of {errors}")
+    with pytest.raises(measure.MeasureError):
+        measure.overshoot(errors)
 
 
 # Decay fit
