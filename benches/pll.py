@@ -752,20 +752,18 @@ def loop_bench(args, settings):
         print(f"settled_charge_pct = {settle_charge:.2f}")
         print(f"start_charge_ratio = {ratio:.3f}")
 
-    # Print every figure before refusing an unsettled step, so that a refused run still shows them
-    refusals = []
-    for check, arguments in ((check_settled, (settle_charge, settle_ppm)), (check_start, (response,))):
-        try:
-            check(*arguments)
-        except BenchError as error:
-            log(f"refused: {error}")
-            refusals.append(str(error))
-    step_figures(args, settings, waves, errors, response, settled, params, start, gain, stand_ins)
-    if refusals:
-        raise BenchError("; ".join(refusals))
+    # An unsettled step withholds the comparison's figure, so that its row fails while the lock figures stand
+    check_start(response)
+    try:
+        check_settled(settle_charge, settle_ppm)
+        settled_step = True
+    except BenchError as error:
+        log(f"no comparison figure: {error}")
+        settled_step = False
+    step_figures(args, settings, waves, errors, response, settled, params, start, gain, stand_ins, settled_step)
 
 
-def step_figures(args, settings, waves, errors, response, settled, params, start, gain, stand_ins):
+def step_figures(args, settings, waves, errors, response, settled, params, start, gain, stand_ins, settled_step):
     """Lock figures at the end of the run, and the step response against the model's."""
     reference, divider, oscillator = edges_of(waves, settings["vdd"])
     stop = waves["time"][-1]
@@ -790,20 +788,32 @@ def step_figures(args, settings, waves, errors, response, settled, params, start
         return
     np.savetxt(settings["dir"] / "step_errors.txt", errors, header="detector error at each reference edge, s")
     write_step_case(settings["dir"] / "step_case.txt", response, params, start, gain, settled)
-    print(f"step_mismatch_pct = {step_mismatch_pct(response, params):.2f}")
-    for scale in PUMP_SCALES:
-        scaled = linear.LoopParameters(**{**vars(params), "icp_a": scale * params.icp_a})
-        label = f"{scale:g}".replace(".", "p")
-        print(f"step_mismatch_icp_{label}_pct = {step_mismatch_pct(response, scaled):.2f}")
-    transistors, model_value = overshoots(response, params)
-    print(f"overshoot_ps = {transistors * 1e12:.2f}")
-    print(f"model_overshoot_ps = {model_value * 1e12:.2f}")
+    for line in comparison_lines(response, params, settled_step):
+        print(line)
 
     # Fit the error's tail, so that the mean of the last cycles reads as a point on it
     tail = np.isfinite(errors) & (reference >= stop * TAIL_FROM)
     final, tau, _ = measure.decay_fit(reference[tail], errors[tail])
     print(f"phase_error_final_ps = {final * 1e12:.2f}")
     print(f"phase_error_tau_us = {tau * 1e6:.3f}")
+
+
+def comparison_lines(response, params, settled_step):
+    """The comparison's figures as printed lines. A step from an unsettled state gives no step_mismatch_pct."""
+    lines = []
+    mismatch = step_mismatch_pct(response, params)
+    if settled_step:
+        lines.append(f"step_mismatch_pct = {mismatch:.2f}")
+    else:
+        log(f"step_mismatch_pct is not printed, because the step was not settled; it reads {mismatch:.2f} %")
+    for scale in PUMP_SCALES:
+        scaled = linear.LoopParameters(**{**vars(params), "icp_a": scale * params.icp_a})
+        label = f"{scale:g}".replace(".", "p")
+        lines.append(f"step_mismatch_icp_{label}_pct = {step_mismatch_pct(response, scaled):.2f}")
+    transistors, model_value = overshoots(response, params)
+    lines.append(f"overshoot_ps = {transistors * 1e12:.2f}")
+    lines.append(f"model_overshoot_ps = {model_value * 1e12:.2f}")
+    return lines
 
 
 def model_parameters(settings, start, gain):

@@ -177,6 +177,19 @@ def test_operating_point_holds_vcp_at_the_run_code(tmp_path, monkeypatch):
     assert levels == {"vicp0": 1.2, "vicp1": 1.2, "vicp2": 1.2, "vicp3": 0.0, "vicp4": 0.0}
 
 
+@pytest.mark.parametrize("settled_step", [True, False])
+def test_unsettled_step_withholds_the_comparison_figure(settled_step):
+    print(f"settled step {settled_step}: the model against itself, with step_mismatch_pct only when settled")
+    _, _, params = recorded("loop_step_errors.txt")
+    response = 560e-12 * linear.phase_step_response_sampled(params, 230)
+    lines = dict(line.split(" = ") for line in pll.comparison_lines(response, params, settled_step))
+    assert ("step_mismatch_pct" in lines) == settled_step
+    if settled_step:
+        assert float(lines["step_mismatch_pct"]) == 0.0
+    assert float(lines["step_mismatch_icp_0p9_pct"]) > 1 and float(lines["step_mismatch_icp_1p1_pct"]) > 1
+    assert float(lines["overshoot_ps"]) == pytest.approx(float(lines["model_overshoot_ps"]), abs=0.01)
+
+
 def kept_state(nzero, vcp, vctrl):
     return {f"v({pll.LPF_ZERO_NODE})": np.array([0.5, nzero]), "v(vcp)": np.array([0.5, vcp]),
             "v(vctrl)": np.array([0.5, vctrl])}
@@ -229,3 +242,36 @@ def test_comparison_discriminates_the_pump_current():
     print("pump current times " + ", ".join(f"{scale}: {value:.2f} %" for scale, value in values.items()))
     assert values[0.9] > values[1.0]
     assert values[1.1] > values[1.0]
+
+
+# Recorded run from a settled start, on the extracted core
+
+SETTLED_CASE = "loop_step_settled_extracted.txt"
+
+
+def test_settled_case_gives_its_mismatch():
+    response, drift, params = recorded(SETTLED_CASE)
+    assert not drift.any()
+    value = pll.step_mismatch_pct(response, params)
+    print(f"{response.size} cycles from {response[0] * 1e12:.1f} ps: step_mismatch_pct = {value:.2f}")
+    assert value == pytest.approx(8.67, abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="on the extracted core's run of 25 December 2026 the step was taken with the "
+                   "oscillator 172.9 ppm fast, and the figure still falls as the model's pump current rises (14.48, "
+                   "8.67 and 5.04 % at 0.9, 1.0 and 1.1 times); doc/notes/loop.md, Design failures")
+def test_settled_case_discriminates_the_pump_current():
+    response, _, params = recorded(SETTLED_CASE)
+    values = {scale: pll.step_mismatch_pct(response, scaled(params, scale)) for scale in (0.9, 1.0, 1.1)}
+    print("pump current times " + ", ".join(f"{scale}: {value:.2f} %" for scale, value in values.items()))
+    assert values[0.9] > values[1.0]
+    assert values[1.1] > values[1.0]
+
+
+@pytest.mark.xfail(strict=True, reason="on the same run the transistors overshoot 108.17 ps against the model's "
+                   "80.03 ps, 35 % apart; doc/notes/loop.md, Design failures")
+def test_settled_case_overshoot_agrees_with_the_model():
+    response, _, params = recorded(SETTLED_CASE)
+    transistors, model_value = pll.overshoots(response, params)
+    print(f"overshoot {transistors * 1e12:.2f} ps, model {model_value * 1e12:.2f} ps")
+    assert abs(transistors - model_value) <= 0.15 * model_value
