@@ -1,6 +1,6 @@
 # Closed loop: the whole transistor PLL
 
-.PHONY: loop loop-tune cycles settle test-measure
+.PHONY: loop loop-tune loop-start cycles settle test-measure
 
 # Lock from a preset state at typical, with the plot
 loop: CORNER = typical
@@ -12,6 +12,12 @@ loop: setup
 loop-tune: setup
 	$(MAKE) bench-setup CORNER=$(CORNER)
 	$(BENCH_ENV) $(PYTHON) benches/pll.py loop --tune-only
+
+# The pump's charge after a start from presets, with its inner nodes from three operating points
+loop-start: CORNER = typical
+loop-start: setup
+	$(MAKE) bench-setup CORNER=typical
+	$(BENCH_ENV) $(PYTHON) benches/loop_start.py
 
 # Ten reference cycles on transistors, spread on, at CORNER
 cycles: setup

@@ -32,13 +32,13 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 30.3 ps, 29.4 ppm | typical | met, from band 5 at 0.525 V (tail's final value 16.7 ps, time constant 0.55 us) |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 65.6 ps, 35.5 ppm | typical | phase missed, from the settled start with fdiv made 560 ps late (tail's final value -41.3 ps, time constant 0.72 us; `make loop` outside signoff, 25 December 2026 12:24 to 13:30 UTC); the earlier start from presets with fdiv leading read 30.3 ps and 29.4 ppm (CI run of d573356) |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.218 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.227 ps | slow | met (model estimate, as above) |
 | loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.154 to 1.204 MHz | typical, slow | met (model) |
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | 11.3 % | typical | met, from the same start for both; the comparison does not yet tell a wrong loop gain (15.1 and 8.6 % with the model's pump current at 0.9 and 1.1 times), listed as `model-discrimination` (`doc/notes/loop.md`, Model comparison) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | none | typical | not met: the oscillator was 172.9 ppm fast at the step, so the bench prints no figure (8.67 % in its log, 14.48 and 5.04 % with the model's pump current at 0.9 and 1.1 times, same run), listed as `model-discrimination` (`doc/notes/loop.md`, Design failures) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 22, 0 | | met (two listed misses in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.298 ns, 0.061 ns | slow (setup), fast (hold) | met in `signoff sim signoff/taffrail.toml flow` of 25 December 2026, 09:47 UTC, not yet in a CI run (`doc/notes/logic.md`, Layout flow) |
@@ -51,7 +51,7 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
 
-The whole transistor loop locks at typical on the extracted core. From a -560 ps start (fdiv leading) in band 5 the error crosses zero after 0.37 us, overshoots to 92.1 ps at 0.63 us and is down to a mean of 30.3 ps and 29.4 ppm over the last 32 reference cycles at 1.8 us, on a tail whose fitted final value is 16.7 ps with a time constant of 0.55 us (loop bench in the CI run of d573356, 25 December 2026, 01:41 to 02:47 UTC, 2.058 s a simulated ns). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is that run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop locks at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (`make loop` outside signoff, 25 December 2026, 12:24 to 13:30 UTC, 1.718 s a simulated ns). The oscillator was still 172.9 ppm fast at the step, because its bias settles after the tuning runs have read it. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
@@ -86,7 +86,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at typical, spread off, from a preset state with a 560 ps phase error, for 1.8 us, with a timed 50 ns slice first and `doc/img/lock_transient.png` at the end (about 70 minutes) |
+| `make loop` | the main job: the whole transistor loop at typical, spread off, in lock from a preset state for 25 reference cycles and then a 560 ps step of the reference, for 2.0 us, with a timed 50 ns slice beside it and `doc/img/lock_transient.png` at the end (about 65 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
 CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench's corner sweep run with `--bands-only`). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit d573356) took 87.8 minutes and 344.8 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. Both figures are over CI's limits of 85 minutes and 240 CPU-minutes, which stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
@@ -117,6 +117,7 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make layout-plot` | `doc/img/vco_core_layout.png` from the drawn core |
 | `make loop` | the whole transistor loop at typical and `doc/img/lock_transient.png` |
 | `make loop-tune CORNER=...` | the loop bench's start-state search alone (three tuning runs side by side) |
+| `make loop-start` | the pump's charge over the first cycles after a start from presets, with its inner nodes from three operating points (typical, about 8 minutes) |
 | `make cycles CORNER=...` | ten reference cycles on transistors, spread on |
 | `make vco-tuning CORNER=...` | every bank code over the control window at -40, 25 and 125 C, the temperature and supply holds, the derated start run and the switch opening at a 2 ps step (`PLOT=1` redraws `doc/img/vco_tuning.png`) |
 | `make vco-noise CORNER=...` | the oscillator's phase-noise estimate |

@@ -4,7 +4,7 @@ The top level, spice/pll.spice, connects the blocks as the block diagram shows a
 
 | bench | command | what it prints |
 |---|---|---|
-| loop | `make loop` (`python3 benches/pll.py loop --plot`) | start_state_minutes, start_phase_error_ps, phase_error_ps, freq_error_ppm, phase_error_final_ps, phase_error_tau_us, step_mismatch_pct (with step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct and step_mismatch_no_drift_pct), run_s_per_ns, and doc/img/lock_transient.png |
+| loop | `make loop` (`python3 benches/pll.py loop --plot`) | start_state_minutes, settled_phase_error_ps, settled_freq_ppm, settled_charge_pct, start_phase_error_ps, start_charge_ratio, phase_error_ps, freq_error_ppm, step_mismatch_pct (with step_mismatch_icp_0p9_pct and step_mismatch_icp_1p1_pct), overshoot_ps, model_overshoot_ps, phase_error_final_ps, phase_error_tau_us, run_s_per_ns, and doc/img/lock_transient.png |
 | cycles | `make cycles CORNER=typical` (`python3 benches/pll.py cycles`) | ratio_min, ratio_max, ratios_seen, count_errors, correction_sign, power_mw, run_s_per_ns |
 
 Both read $SIGNOFF_HEADER and $SIGNOFF_NETLIST, include coil, vco, mmd, outdiv and spread_mod_cosim from spice/, and work in $SIGNOFF_DIR (else build/run/BENCH-CORNER/). They exit non-zero when ngspice fails, when a measure finds no event, or when the start state can't be found. `make test-measure` runs the tests of taffrail/measure.py, and `python3 -m pytest -q tests/test_loop_tuning.py` those of the tuning search.
@@ -29,20 +29,22 @@ Every deck uses trap with a maximum step of 1/50 of the oscillator period, KLU, 
 
 The loop starts at its lock point with a phase error, not from a cold start. The bench finds that state before the main run, with the pump's switch inputs tied off so that it holds the filter:
 
-1. The operating point is found for the analog blocks alone (bias, pump reference, pump, filter, preset and oscillator), with the pump idle and the tank damped by a resistor that carries no current at the balanced point. The clocked blocks (reference buffer, detector, dividers and modulator) are left out, because their latches defeat every method of finding an operating point, and the fast corner found none at all with them in.
+1. The operating point is found for the analog blocks alone (bias, pump reference, pump, filter, preset and oscillator), with the pump idle, vcp held at the first guess of vctrl by a source (Design failures), and the tank damped by a resistor that carries no current at the balanced point. The clocked blocks (reference buffer, detector, dividers and modulator) are left out, because their latches defeat every method of finding an operating point, and the fast corner found none at all with them in.
 2. Every node of the whole deck is listed from one short step of a transient. Each node takes its operating-point voltage, or zero in the clocked blocks. The filter nodes (with the internal nodes of their cap_cmim, which hold the charge behind 55 mOhm, and of the oscillator core's local cap on vctrl) are set to the first guess of vctrl, and the two varactor gates are set 10 mV either side of their bias, which starts the oscillator.
 3. A warm run of 40 ns from that state, with the pump idle, gives the dividers' nodes (mmd, outdiv, fdiv, ck and dqs) a running state. Every later run starts them from the warm run's last time point. The dividers' mirrors hang on vbn, and when they started from zero they kicked vbn up 19 mV, which bias_cgm took about 150 ns to pull back. The tail's reference follows vbn, so the oscillator crept 4000 ppm over 300 ns, and every tuning run ended before it settled.
 4. Every run holds every node at those values with .ic (without uic) for its own operating point, so the devices' internal nodes start consistent with them. A start with uic left those internal nodes at zero, and the varactors' wells, now on vctrl, then drew about 1 pC from the filter in the first nanoseconds.
 5. Tuning runs of 60 ns, with the pump idle, move the filter nodes by one shift each. Three run side by side, one ngspice each, at -20, 0 and +20 mV from the first guess of vctrl. Each gives the frequency and the mean vctrl over its last 12 ns. The gain is the slope of the least-squares line of frequency against those vctrl values, which must spread over at least 20 mV. The run nearest 3.000 GHz is kept when it is within 50 ppm (1000 ppm for the cycles bench). Otherwise the line of frequency against shift, stepped from the nearest run, gives the shift for 3.000 GHz, and a second round of three runs sits at that shift and 1.5 tolerance widths either side of it, so that one of them lands within tolerance where the curve bends. A band gets at most three rounds. If the line puts 3.000 GHz outside the control window, the bench moves one bank code and starts again, at most twice. These runs also give the reference's delay from source to detector input. A gain of the wrong sign stops the bench.
 6. The gain is taken against the runs' own vctrl and not against the shift. The varactors draw their start-up charge from the filter, so over the last 12 ns vctrl sits 2 to 4 mV below its preset level and moves 1.05 times the shift (typical, schematic, tuning runs of 23 December 05:09 UTC). Against the shift the same runs read -352.1 MHz/V, and against vctrl -335.7 MHz/V, as the tuning and model benches read the curve there. The loop bench sets the pump code from that gain as the loop-gain calibration does, so that Icp times the gain is 40 uA times 200 MHz/V (code 16 is 40 uA, about 4.4 % a step, clamped to 0 to 31).
-7. The main run starts from the same node voltages as the kept run. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. So the reference's first edges follow the divider edges of the kept run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
+7. The main run starts from the same node voltages as the kept run, with two changes. The pump's inner nodes come from a second operating point with vcp held at the kept preset and the pump at the run's own code. C1 (its top node and the internal node of its cap_cmim) moves so that the filter's charge, shared out over C1, C2, C3 and the control input at the end of the kept run, sits where the tuning line puts 3.000 GHz (`recentre`). The kept run reads 3.000 GHz while vctrl still sits a few mV under C1, and without the move the filter settled about 200 ppm away over the next 200 ns. Only C1 moves, so the tank and the dividers start exactly as in the kept run.
 
-8. The loop bench runs the kept start once more with the pump idle for 200 ns, under the main run's reference, beside the main run (one more ngspice). The model takes that run's drift as the start of its comparison (see Model comparison).
+8. The divider leaves its operating point with one or two short cycles (8 and 16 tank cycles) before it counts N, and an extra fdiv edge before the first reference edge would hold dn for most of a period. In the cycles bench the reference's first edges follow the divider edges of the kept run at the preset lag, and from the first full divider cycle the reference runs at exactly 8 ns. The detector then sees the preset error from its first edge.
 
-| bench | preset error at the detector | sign |
+9. The loop bench starts in lock instead (`settled_edges`). Its reference follows every divider edge of the kept run, so that it carries the divider's start-up cycles and the phase that the oscillator gathers while the varactors draw their start-up charge, and then runs at exactly 8 ns. The reference meets fdiv at the error that the loop holds in lock (lock_error in LOCK of benches/pll.py, fdiv late positive), because a loop started exactly in phase takes several hundred ns to build that error. From reference edge 25 (STEP_CYCLE) on, every edge comes 560 ps earlier, which is the step. The count is fixed in advance, and the bench checks from the run itself that the loop had settled before it (Measurements). In the runs of 25 December it had not (Design failures).
+
+| bench | start | error at the detector |
 |---|---|---|
-| loop | 560 ps, reference late | negative (fdiv leads) |
-| cycles | 1 ns, reference late | negative, so the pump must sink charge |
+| loop | in lock from the presets; reference edges 560 ps earlier from edge 25 on | +560 ps from the settled error (fdiv lags) |
+| cycles | the preset error from the first edge, reference late | -1 ns, so the pump must sink charge |
 
 Phase errors are fdiv's edge minus the reference's edge at the detector inputs, so they are positive when fdiv lags.
 
@@ -52,11 +54,16 @@ taffrail/measure.py takes edges at mid-supply (ref, fdiv) or at the zero crossin
 
 | figure | definition |
 |---|---|
-| start_phase_error_ps | error at the first reference edge. The loop bench stops when it is under 500 ps, after the 50 ns slice and again after the main run |
+| settled_phase_error_ps | mean error over the four reference edges before the step (edges 21 to 24). The loop bench takes every later error from it |
+| settled_freq_ppm | oscillator edges over the four reference periods before the step's edge, (count - 1) / span, against 24 x 125 MHz. Over 20 ppm, the step counts as unsettled |
+| settled_charge_pct | largest gap, over the four cycles before the step, between the pump's charge in a cycle and the charge that the cycle's error asks for (Icp times the error from the settled one, in the sense that corrects it), in % of Icp times the step. Over 10 %, the step counts as unsettled |
+| start_phase_error_ps | error at the step's reference edge, from the settled error. The loop bench stops when it is under 500 ps |
+| start_charge_ratio | the pump's charge over the ten cycles from the step on, against Icp times each cycle's error summed over them, in the sense that corrects it. A pump that delivers its current reads 1, and one that pumps the wrong way reads -1 |
+| overshoot_ps, model_overshoot_ps | largest error past zero, on the side away from the step, from the step to the end of the run, for the transistors and for the model from the same step |
 | phase_error_ps | mean error over the last 32 reference edges that are at least half a period before the end |
 | freq_error_ppm | oscillator edges over the last 32 reference periods, (count - 1) / span, against 24 x 125 MHz |
 | phase_error_final_ps, phase_error_tau_us | final value and time constant of final + A exp(-t/tau), fitted by least squares to the error at every reference edge of the run's second half. The fit fails when its best time constant lies at either end of 1/50 to 20 times the window, or when it leaves more than half the spread about the mean |
-| step_mismatch_pct | largest gap between the error at each reference edge and the model's, in % of the start error (Model comparison) |
+| step_mismatch_pct | largest gap between the error at each reference edge from the step on and the model's, in % of the start error (Model comparison). It is not printed after an unsettled step, so that model_agreement fails, and the log gives its value |
 | ratio_min, ratio_max, ratios_seen | lowest and highest ratio among the checked cycles, and how many of 20 to 28 they include. The cycles bench stops when one of 20 to 28 is missing |
 | count_errors | divider cycles whose length in oscillator cycles differs from 16 + P. The length is the oscillator's phase at one fdiv edge minus its phase at the one before, rounded, and a length more than 0.35 cycle from a whole count matches no ratio. P is read 2 ns after an fdiv edge and sets the cycle that starts two edges later, as the divider retimes it. The first two cycles of a run are left out because their P was written before the run |
 | correction_sign | 1 when the integral of the pump's output current over the run, times the sign of the oscillator's gain (negative), has the sign of the preset error, with fdiv late taken as positive |
@@ -160,7 +167,7 @@ Blocks went from stand-in to transistors at the typical corner, in this order.
 
 ## Run length and the model comparison
 
-The loop bench in signoff runs for 1.8 us (`--stop 1.8e-6`, also used by `make loop`). With the model, settle and logic benches added, a 2 us run would leave CI only a minute or two under its 100-minute cap. A second 2 us run of the same deck (`benches/pll.py loop` at typical, 22 December 19:05 to 20:13 UTC, 63.4 min at 1.903 s a simulated ns) repeated the figures above exactly, and its waveform gives the figures that shorter runs would have printed, each taken over the last 32 reference cycles before the stop:
+The loop bench in signoff runs for 2.0 us (`--stop 2.0e-6`, also used by `make loop`). The step comes at 0.2 us, so the response after it is as long as the whole run was before the settled start. Until then the bench ran for 1.8 us. With the model, settle and logic benches added, a 2 us run would leave CI only a minute or two under its 100-minute cap. A second 2 us run of the same deck (`benches/pll.py loop` at typical, 22 December 19:05 to 20:13 UTC, 63.4 min at 1.903 s a simulated ns) repeated the figures above exactly, and its waveform gives the figures that shorter runs would have printed, each taken over the last 32 reference cycles before the stop:
 
 | stop | phase_error_ps | freq_error_ppm |
 |---|---|---|
@@ -181,13 +188,11 @@ Until 24 December the comparison started the model in frequency lock. On the 19:
 
 ## Model comparison
 
-The loop bench compares the transistors' error at each reference edge with the linear model's (taffrail/model/linear.py, `phase_step_response_sampled`) at the run's own loop parameters. These are the gain from the tuning line through runs at least 20 mV apart, the pump current at the run's code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. step_mismatch_pct is the largest gap, in % of the start error.
+The loop bench compares the transistors' error at each reference edge from the step on with the linear model's (taffrail/model/linear.py, `phase_step_response_sampled`) at the run's own loop parameters. These are the gain from the tuning line through runs at least 20 mV apart, the pump current at the run's code from an operating point of cp with icp_ref, the filter read from the netlist and the control input from an ac run at the start state. Both start from the same step: the transistors' errors are taken from the settled error before the step, and the model starts from the step's own error. step_mismatch_pct is the largest gap, in % of the start error.
 
-Both start from the same state. After the preset the oscillator is not yet at its settled frequency, because the varactors draw their start-up charge from vctrl, which then recovers toward the charge held on C1. The bench therefore runs the kept start a second time with the pump idle for 200 ns (the drift run), under the main run's reference, and measures how late the oscillator's phase runs against an ideal 3.000 GHz clock at each reference edge of the main run (`measure.oscillator_drift`). While the reference follows the divider's start-up edges it carries their drift itself, so the drift counts from the first edge of the regular grid. Past 200 ns the drift continues at the frequency of the drift run's last reference period. The model takes that drift unfitted, as an open-loop disturbance of the divider's phase. Its error at edge k is the start error times the step response s(k), plus, for every earlier edge j, the drift's step from edge j - 1 to j times s(k - j).
+The bench also prints the figure with the model's pump current scaled by 0.9 and 1.1 (step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct). A comparison that can tell a wrong loop gain reads more at 0.9 and 1.1 than at 1.0. overshoot_ps and model_overshoot_ps compare the two responses' overshoots, which should agree within 15 %. `python3 -m pytest -q tests/test_loop_comparison.py` checks the settled start's edges and checks, the overshoots, the start-error refusal, and the discrimination on recorded errors (tests/cases/, written by the bench's write_step_case). Each loop run leaves start.json (band, code, preset, gain and the step's edge) and step_case.txt (the error at each edge from the step on, with the model's parameters) in its run folder, so that the comparison can be redone from the run's waveforms.
 
-The main run does not start from the node state at the end of the drift run, as the warm run does for the dividers. Every run holds its start nodes with .ic for its own operating point, where the coil is a short of 3.7 Ohm. A tank taken mid-swing would start with hundreds of mA in the coil (the kick across the tank in the swap record gave 3 kA), and a tank taken at balance restarts the oscillator and with it the varactors' draw on vctrl. A start with uic leaves the devices' internal nodes at zero, which drew 1 pC from the filter (Design failures). So the drift reaches the model instead.
-
-The bench also prints the figure with the model's pump current scaled by 0.9 and 1.1 (step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct), and without the drift (step_mismatch_no_drift_pct). A comparison that can tell a wrong loop gain reads more at 0.9 and 1.1 than at 1.0. `python3 -m pytest -q tests/test_loop_comparison.py` checks the disturbance's sign and size, the start-error refusal and that discrimination on the recorded errors of the run below (tests/cases/loop_step_same_start.txt, written by the bench's write_step_case). Each loop run leaves start.json (band, code, preset, gain and the first regular edge) and step_case.txt (error and drift at each edge, with the model's parameters) in its run folder, so that the comparison can be redone from the run's waveforms.
+Until the settled start, the comparison started at the preset itself, with the oscillator still drifting after the varactors' start-up draw and the pump delivering up to 2.8 times its charge (Design failures). A second run of the kept start with the pump idle for 200 ns (the drift run) gave the oscillator's lateness against an ideal 3.000 GHz clock at each edge, and the model took it as an open-loop disturbance of the divider's phase. Past 200 ns that drift was carried on at the last period's frequency. In the recorded case of 24 December it reads +36.6 ps at edge 24, near the end of the drift run, and then +78.0 ps at edge 50 and +355.6 ps at edge 224, none of which was simulated. The drift run is gone, and step_mismatch_pct keeps its drift argument only for the recorded case of 24 December (tests/cases/loop_step_same_start.txt). The runs below up to the CI run of d573356 used that method.
 
 ### Run of 24 December 2026
 
@@ -250,6 +255,43 @@ The clean-clone CI run of d573356 (25 December 2026, loop bench 01:41:33 to 02:4
 
 The error crossed zero at 0.37 us and overshot to +92.1 ps at 0.63 us, three times the overshoot of the run of 2ffa127, and then fell on a 0.553 us tail. Both lock rows are met, with 19.7 ps and 70.6 ppm of margin, and the model comparison with 8.7 points. The figure again falls as the model's pump current rises, so the comparison still does not discriminate. doc/img/lock_transient.png is drawn from this run's loop.raw by the bench's plot function, whose title now says whether the netlist holds the extracted core.
 
+### Pump charge after a start from presets
+
+benches/loop_start.py repeats the start of the CI run of d573356 for 64 ns (band 5, code 7, the filter at 0.525 V, the reference 560 ps late, the extracted core) with the pump's output current probed. Its three runs differ only in the pump's inner nodes. `make loop-start` runs it in build/run/loop_start-typical/ (about 8 minutes). The charge into vcp in each cycle, from the midpoint before its reference edge to the one after, reads as follows against Icp times the error (27.26 uA, 15.3 to 14.0 fC), at typical on the extracted core (25 December 2026, 12:15 to 12:23 UTC):
+
+| pump's inner nodes from | charge in cycles 0 to 5, fC | against Icp times the error |
+|---|---|---|
+| an operating point with vcp free, at the lock table's code 16 (the old start) | 31.8, 40.0, 41.7, 32.9, 18.0, 8.9 | 2.09, 2.68, 2.83, 2.26, 1.26, 0.64 |
+| vcp held at 0.525 V, code 16 | 21.0, 10.1, 5.2, 4.9, 7.8, 11.7 | 1.38, 0.68, 0.35, 0.33, 0.53, 0.80 |
+| vcp held at 0.525 V, code 7 (the run's) | 14.8, 13.5, 14.0, 14.7, 15.0, 14.7 | 0.97, 0.91, 0.95, 1.00, 1.02, 1.01 |
+
+The first row repeats the charge that the CI run's loop deck showed (30.8, 39.8, 41.5, 32.3, 17.7 and 8.8 fC) within 1 fC. With nothing holding vcp, the operating point left it to the pump's own leakage and found it at 0.110 V, with the dump node at 0.132 V and the replica's rep at 0.137 V. Every run set the filter back to the preset with .ic but kept the pump's nodes, so the dump buffer and the replica amplifier started 390 mV below vcp, each with 2 pF to charge. The dump node reached 0.308 V at 7 ns and 0.574 V at 24 ns. Until then each change-over of the switches shared charge from the dump side into the filter, and the replica trimmed UP for the wrong voltage. With vcp held but the pump at code 16, the segments' gate (nc) started at 330 mV instead of the 355 mV of code 7, and its 2 pF held it low for tens of ns (340.6 mV at 48 ns). In all three runs vctrl fell to 510.6 mV at 7 ns, so that dip is the varactors' start-up draw (Start state) and not the pump.
+
+### Settled start on the extracted core
+
+`make loop CORNER=typical` ran twice outside signoff on 25 December 2026, on the extracted core, beside a CI clean-clone run and other benches (load average about 15 on 8 cores). The first run (12:03 to 13:07 UTC) took the pump's nodes from an operating point at the lock table's code 16. The second (`SIGNOFF_DIR=build/run/loop-typical-2 PLL_JOBS=2`, 12:24 to 13:30 UTC) ran the bench of 8727c01, whose operating point uses the run's code 7. Both kept the same start: band 5, tune5_4 at +5 ppm (shift +0.81 mV), -294.1 MHz/V, code 7 (27.26 uA), and C1 moved by -4.309 mV. Each printed every figure and then exited non-zero on the frequency check. The bench now withholds step_mismatch_pct after an unsettled step instead (Measurements).
+
+| figure | code 16 operating point | 8727c01 |
+|---|---|---|
+| settled_phase_error_ps | -15.12 | -15.62 |
+| settled_freq_ppm | 170.98 | 172.91 |
+| settled_charge_pct | 1.09 | 1.10 |
+| start_phase_error_ps | 556.7 | 556.6 |
+| start_charge_ratio | 1.021 | 1.022 |
+| phase_error_ps (signed) | 65.61 (-65.61) | 65.58 (-65.58) |
+| freq_error_ppm (signed) | 35.59 (-35.59) | 35.50 (-35.50) |
+| phase_error_final_ps, phase_error_tau_us | -41.10, 0.723 | -41.30, 0.718 |
+| step_mismatch_pct | 8.68 | 8.67 |
+| step_mismatch_icp_0p9_pct, step_mismatch_icp_1p1_pct | 14.49, 5.12 | 14.48, 5.04 |
+| overshoot_ps, model_overshoot_ps | 108.59, 80.03 | 108.17, 80.03 |
+| main run | 58.1 min, 1.743 s a simulated ns | 57.3 min, 1.718 s a simulated ns |
+
+The pump now delivers its charge after the step. In the second run it gave 15.0, 15.4, 15.6, 15.5 and 15.3 fC over the first five cycles at errors of 541 to 527 ps, and 1.022 times Icp times the error over ten cycles. Before the step its charge matched Icp times the error within 1.1 % of Icp times the step.
+
+The oscillator had not settled, though. It ran 172.9 ppm fast over the four cycles before the step, and the error fell by 1.4 ps a cycle, from +16.4 ps at the first edge to -17.7 ps at edge 24. That drift carries on past the step and makes the loop look faster than the model. The transistors cross zero at the 49th edge after the step and the model at the 56th, and the first run's recorded errors read least near 1.1 to 1.2 times the model's pump current (8.68, 5.12 and 6.62 % at 1.0, 1.1 and 1.2 times, a calculation on its step_case.txt). These figures are therefore not a comparison from a settled state. The second run's errors are kept as tests/cases/loop_step_settled_extracted.txt, and its discrimination and overshoot tests stay in as listed misses.
+
+The lock row is missed at 65.58 ps. The step now makes fdiv late, so the error overshoots to about -124 ps and decays toward its static value on the slow tail of the zero at R1 C1. Over the last 32 cycles of the first run the pump's charge sits 0.47 fC a cycle below Icp times the error, a sink of about 58 nA, which would hold the error near -17 ps, on the same side as the overshoot (a calculation with measure.cycle_charges on the probe's current in that run's loop.raw). In the CI run of d573356 fdiv led at the start, the overshoot was positive, and the tail ran toward +16.70 ps. The oscillator was still slow at the end as well (-77, -46 and -36 ppm over 200 ns windows from 1.2, 1.5 and 1.75 us, the same calculation).
+
 ## Design failures
 
 The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The CI run of 2ffa127 locked from it at 7.94 ps (CI run of 2ffa127 above).
@@ -258,6 +300,9 @@ The first CI run with the drawable core and the 2.31 nH coil started the loop in
 |---|---|---|
 | the step comparison read less as the model's pump current rose (22.47, 18.51 and 15.40 % at 0.9, 1.0 and 1.1 times on the 22 December run), so it could not tell a wrong loop gain | the oscillator drifted after the preset (vctrl 25 mV under its preset over the first cycle) before the loop acted, which the model, started in frequency lock, did not have | the pump-idle drift from the same start reaches the model as a disturbance (16.17 % on the run of 24 December 05:56 UTC). It still does not discriminate (20.00 and 13.10 % at 0.9 and 1.1 times), probably through the pump's own start-up charge (Model comparison), which is open |
 | on the extracted core the loop read 300.86 ps and 234.50 ppm at 1.8 us, with the pump-idle oscillator 2200 ppm slow after 200 ns (CI run of 5c651eb, 24 December 2026) | the drawn core's vctrl cap is two squares, and the bench preset the inner node of one; the other's took 0.110 V from the operating point and drew its charge from vctrl, which sat about 26 mV low while the tuning runs measured and then recovered through R1 | both squares' inner nodes are preset, and the first guess at typical moved to 0.525 V; the CI run of d573356 locked at 30.26 ps and 29.41 ppm (doc/notes/ci.md) |
+| the pump delivered 2.0 to 2.8 times Icp times the error over the first four cycles of the loop run, and the model comparison followed that start rather than the loop gain (CI run of d573356) | the operating point left vcp floating at 0.110 V and set the dump buffer and the replica amplifier for it, so each run started them 390 mV under vcp. It also took the lock table's pump code (16), where the run used 7 | the operating point holds vcp at the preset with a source and takes the run's code, which gives 0.91 to 1.02 times from the same start (Pump charge after a start from presets). The loop bench also steps from a settled lock |
+| the loop bench's step at edge 25 found the oscillator 172.9 ppm fast against the 20 ppm of a settled step, so the comparison rests on a moving start (Settled start on the extracted core) | the 60 ns tuning runs read the oscillator before its bias settles. The operating point is found with the tank damped, and once the oscillator runs, vbn falls 0.54 mV and vbp rises 0.50 mV by 300 ns, while the tail's vref rises 0.7 mV and vtail falls 0.85 mV by 700 ns. At the tuning line's lock voltage the oscillator then runs about 80 ppm fast from 250 ns on. With only C1 moved, vctrl also recovers from the varactors' draw through R1 and sits 2.6 mV under its lock level at 40 to 48 ns (+240 ppm). The reference also starts at lock_error (+16.7 ps, the final value of the old start's run), while this start holds about -17 ps. These figures come from the second run's loop.spice, edited by hand and run with ngspice at 12:36 to 13:29 UTC: 240 ns as it is, then 240 ns and 700 ns with the pump's switch inputs tied off as in the tuning runs and the bias and oscillator nodes saved | not fixed. The bias and tail nodes (bias_cgm, icp_ref and vco_tail) should start from the end of a warm run of about 400 ns with the oscillator running, as the dividers' nodes do, before the tuning runs read the oscillator. Until then the bench withholds step_mismatch_pct |
+| lock_typical_phase missed at 65.58 ps with the settled start (Settled start on the extracted core) | probably the slow tail after a 108 ps overshoot on the side of the static error, which a 58 nA sink at the pump's output in lock holds near -17 ps, together with the oscillator's unsettled start. The source of the sink was not found | not fixed |
 | behavioural oscillator stuck at its operating point | ngspice's u(0) is 0.5, so the phase integrator's operating point ran to 1e21 V | integrate only for time > 0 |
 | modulator output stayed at P = 8 for 4000 cycles | rst_n held high from t = 0 gave the asynchronous reset no edge, so the registers stayed unknown | rst_n pulsed low at the start |
 | cycles run lost most of its first period to dn | the divider's first edge came at 0.03 ns, before the reference could lead it | preset error taken with the reference late, as in the loop run |
@@ -274,7 +319,7 @@ The first CI run with the drawable core and the 2.31 nH coil started the loop in
 
 ## Open problems
 
-1. The model comparison meets its row at 11.33 % on the extracted core (CI run of d573356, code 7 from the tuning line at -294.1 MHz/V; 14.07 % in the CI run of 2ffa127 and 16.17 % on the run of 24 December 05:56 UTC, both on the schematic), but it does not yet tell a wrong loop gain: it reads 15.07 and 8.60 % with the model's pump current at 0.9 and 1.1 times. The likely cause is the pump's own charge after the start (Model comparison), which the next loop run should probe. The runs of 22 December took the gain from two tuning runs 1.1 mV apart (-362 MHz/V, code 2), so their figures belong to code 2.
+1. The model comparison has no valid figure. From the settled start on the extracted core the pump delivers its charge (start_charge_ratio 1.022), but the oscillator runs 172.9 ppm fast at the step, the figure reads 8.67 % and still falls as the model's pump current rises (14.48 and 5.04 % at 0.9 and 1.1 times), and the overshoot is 108.17 ps against the model's 80.03 ps. The bias must be settled before the tuning runs read the oscillator (Design failures). The lock row lock_typical_phase reads 65.58 ps from the same start.
 2. The tail gate drifts when the settle switch opens (doc/notes/vco.md), which the loop bench does not see because it holds the switch closed.
 3. The gain in lock spreads from -221 to -436 MHz/V over the corners (cycles start states), so the pump code runs from 14 at fast down to 0 at slow, where the gain asks for about 2 codes less current than code 0 gives, and the filter resistors' jitter must be closed at each corner's gain.
 4. The bench's 6.7 ps step leaves a residue of 25 to 40 nA on vctrl (see Results on transistors).
@@ -311,7 +356,8 @@ Wall times on this machine with one ngspice. The first rows timed the closed tra
 | cycles runs with the ratio sequence, typical, slow and fast, same load (24 December 06:02 to 06:44 UTC) | all | 2.693, 1.828, 2.730 | 3.49, 3.24, 3.68 | about 150 |
 | whole 1.8 us loop run on the extracted core in the CI run of d573356, corner benches beside it for its first 20 minutes (25 December 01:46 to 02:47 UTC, 61.8 min) | all, the core extracted | 2.058 | 3.47 | 152 |
 | 200 ns drift run beside it (same run, 8.4 min) | all, the core extracted | 2.494 | 3.48 | 152 |
+| whole 2.0 us loop run from the settled start on the extracted core, beside a CI clean-clone run (25 December 12:33 to 13:30 UTC, 57.3 min) | all, the core extracted | 1.718 | 3.49 | 152 |
 
-From these, the loop bench at typical needs about 65 minutes: operating point and warm run about 1 minute, two rounds of three tuning runs side by side about 4 (289 s in all in the run of 23 December 05:09 UTC, against 400 s for three runs one after another on the same netlists at 04:33 UTC), and the 1.8 us run about 60 at the 1.993 s a simulated ns of the last CI clean-clone run. Each bench prints run_s_per_ns and run_minutes for its main run. The drift run adds 200 ns of CPU time (about 7 minutes at 2 s a simulated ns) but no wall time, since it runs beside the slice and the main run. The cycles bench takes about 8 minutes a corner (467 s at typical at 04:47 UTC: warm run 63 s, one round of tuning runs 100 s, the 186 ns run 301 s), or about 2 more minutes when the first round misses and about 5 more when it has to move one bank code.
+From these, the loop bench at typical needs about 65 minutes: operating point and warm run about 1 minute, two rounds of three tuning runs side by side about 4 (289 s in all in the run of 23 December 05:09 UTC, against 400 s for three runs one after another on the same netlists at 04:33 UTC), and the 2.0 us run about 57 at the 1.718 s a simulated ns of the settled-start runs of 25 December (about 66 at the 1.993 of the CI clean-clone run of 22 December). The 50 ns slice runs beside the main run and adds no wall time. Each bench prints run_s_per_ns and run_minutes for its main run. signoff gives the loop bench 160 minutes, more than twice that. The cycles bench takes about 8 minutes a corner (467 s at typical at 04:47 UTC: warm run 63 s, one round of tuning runs 100 s, the 186 ns run 301 s), or about 2 more minutes when the first round misses and about 5 more when it has to move one bank code.
 
 The start states of those runs at typical were the same: the old search kept its third run (shift -2.68 mV, -4 ppm) and the new one its round-two centre (shift -2.70 mV, -1 ppm). The old search took its gain from its last two runs, 0.49 mV apart, and read -379.4 MHz/V (pump code 1). The new line through the six runs reads -335.8 MHz/V (code 4).
