@@ -51,7 +51,7 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
 
-The whole transistor loop locks at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (`make loop` outside signoff, 25 December 2026, 12:24 to 13:30 UTC, 1.718 s a simulated ns). The oscillator was still 172.9 ppm fast at the step, because its bias settles after the tuning runs have read it. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop locks at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (`make loop` outside signoff, 25 December 2026, 12:24 to 13:30 UTC, 1.718 s a simulated ns). The oscillator was still 172.9 ppm fast at the step, for a cause not yet fully found (`doc/notes/loop.md`, Design failures), so the bench prints no step_mismatch_pct. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 

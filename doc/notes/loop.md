@@ -301,7 +301,7 @@ The first CI run with the drawable core and the 2.31 nH coil started the loop in
 | the step comparison read less as the model's pump current rose (22.47, 18.51 and 15.40 % at 0.9, 1.0 and 1.1 times on the 22 December run), so it could not tell a wrong loop gain | the oscillator drifted after the preset (vctrl 25 mV under its preset over the first cycle) before the loop acted, which the model, started in frequency lock, did not have | the pump-idle drift from the same start reaches the model as a disturbance (16.17 % on the run of 24 December 05:56 UTC). It still does not discriminate (20.00 and 13.10 % at 0.9 and 1.1 times), probably through the pump's own start-up charge (Model comparison), which is open |
 | on the extracted core the loop read 300.86 ps and 234.50 ppm at 1.8 us, with the pump-idle oscillator 2200 ppm slow after 200 ns (CI run of 5c651eb, 24 December 2026) | the drawn core's vctrl cap is two squares, and the bench preset the inner node of one; the other's took 0.110 V from the operating point and drew its charge from vctrl, which sat about 26 mV low while the tuning runs measured and then recovered through R1 | both squares' inner nodes are preset, and the first guess at typical moved to 0.525 V; the CI run of d573356 locked at 30.26 ps and 29.41 ppm (doc/notes/ci.md) |
 | the pump delivered 2.0 to 2.8 times Icp times the error over the first four cycles of the loop run, and the model comparison followed that start rather than the loop gain (CI run of d573356) | the operating point left vcp floating at 0.110 V and set the dump buffer and the replica amplifier for it, so each run started them 390 mV under vcp. It also took the lock table's pump code (16), where the run used 7 | the operating point holds vcp at the preset with a source and takes the run's code, which gives 0.91 to 1.02 times from the same start (Pump charge after a start from presets). The loop bench also steps from a settled lock |
-| the loop bench's step at edge 25 found the oscillator 172.9 ppm fast against the 20 ppm of a settled step, so the comparison rests on a moving start (Settled start on the extracted core) | the 60 ns tuning runs read the oscillator before its bias settles. The operating point is found with the tank damped, and once the oscillator runs, vbn falls 0.54 mV and vbp rises 0.50 mV by 300 ns, while the tail's vref rises 0.7 mV and vtail falls 0.85 mV by 700 ns. At the tuning line's lock voltage the oscillator then runs about 80 ppm fast from 250 ns on. With only C1 moved, vctrl also recovers from the varactors' draw through R1 and sits 2.6 mV under its lock level at 40 to 48 ns (+240 ppm). The reference also starts at lock_error (+16.7 ps, the final value of the old start's run), while this start holds about -17 ps. These figures come from the second run's loop.spice, edited by hand and run with ngspice at 12:36 to 13:29 UTC: 240 ns as it is, then 240 ns and 700 ns with the pump's switch inputs tied off as in the tuning runs and the bias and oscillator nodes saved | not fixed, and the cause is not fully found. A trial that started the nodes of bias_cgm, icp_ref and vco_tail from the end of a 400 ns warm run, as the dividers' nodes start, read +316.7 ppm at the step instead (the bench with WARM_UP_RUN and the warm run's node list changed by a script that was not kept, `--stop 3.1e-7`, 25 December 2026 13:37 to 14:00 UTC, extracted core; settled_charge_pct 2.07, start_charge_ratio 0.995). Until the start settles, the bench withholds step_mismatch_pct |
+| the loop bench's step at edge 25 found the oscillator 172.9 ppm fast against the 20 ppm of a settled step, so the comparison rests on a moving start (Settled start on the extracted core) | the oscillator's own frequency still moves after the 60 ns tuning runs have read it. The operating point is found with the tank damped, and once the oscillator runs, vbn falls 0.54 mV and vbp rises 0.50 mV by 300 ns, while the tail's vref rises 0.7 mV and vtail falls 0.85 mV by 700 ns. At the tuning line's lock voltage the oscillator then runs about 80 ppm fast from 250 ns on. With only C1 moved, vctrl also recovers from the varactors' draw through R1 and sits 2.6 mV under its lock level at 40 to 48 ns (+240 ppm). The reference also starts at lock_error (+16.7 ps, the final value of the old start's run), while this start holds about -17 ps. These figures come from the second run's loop.spice, edited by hand and run with ngspice at 12:36 to 13:29 UTC: 240 ns as it is, then 240 ns and 700 ns with the pump's switch inputs tied off as in the tuning runs and the bias and oscillator nodes saved | not fixed, and the cause is not fully found. A trial that started the nodes of bias_cgm, icp_ref and vco_tail from the end of a 400 ns warm run, as the dividers' nodes start, read +316.7 ppm at the step instead (the bench with WARM_UP_RUN and the warm run's node list changed by a script that was not kept, `--stop 3.1e-7`, 25 December 2026 13:37 to 14:00 UTC, extracted core; settled_charge_pct 2.07, start_charge_ratio 0.995). Until the start settles, the bench withholds step_mismatch_pct |
 | lock_typical_phase missed at 65.58 ps with the settled start (Settled start on the extracted core) | probably the slow tail after a 108 ps overshoot on the side of the static error, which a 58 nA sink at the pump's output in lock holds near -17 ps, together with the oscillator's unsettled start. The source of the sink was not found | not fixed |
 | behavioural oscillator stuck at its operating point | ngspice's u(0) is 0.5, so the phase integrator's operating point ran to 1e21 V | integrate only for time > 0 |
 | modulator output stayed at P = 8 for 4000 cycles | rst_n held high from t = 0 gave the asynchronous reset no edge, so the registers stayed unknown | rst_n pulsed low at the start |
