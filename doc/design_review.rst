@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 requirements and the plan. A second reading of the plan added four cases (R11 to R14), and a review of
 the first transistor landing and of its repairs added R15 to R28. A review of the second landing
 (logic, model and every corner) found R29 to R44, and a review of the third landing (the oscillator's
-repairs, CI's cuts and the slip-checked lock rule) found R45 to R57. Each row gives the failing case,
+repairs, CI's cuts and the slip-checked lock rule) found R45 to R57. A review of the fourth
+landing (the drawn core in every bench, the quadrature's third attempt and the loop's start) found
+R58 to R69. Each row gives the failing case,
 its severity, the fix taken into the plan or the reason for none, and the run that covers it. A row
 that waits names its entry in ``signoff/pending``, and a run marked *not built yet* stands there until
 it exists.
@@ -501,3 +503,124 @@ it exists.
        core's configuration beside the whole design's, took 87.8 minutes and 344.8 CPU-minutes
        (2ffa127: 90.7 and 311.5), and ``ci-cpu-time`` stays in ``signoff/pending``.
      - Wall and CPU time of ``.ci/run`` in ``doc/notes/ci.md``.
+   * - R58
+     - The quadrature row paired CK's rising edges with the strobe's rising edges only, and the
+       test helper always gave the strobe 50 % duty. From the same 30 samples the falling edges
+       give 7.40 degrees at 3 sigma at slow and 5.06 at typical.
+     - serious (row missed)
+     - The bench pairs both edges, prints phase_error_rise_deg, phase_error_fall_deg,
+       duty_ck_pct and duty_dqs_pct, and phase_error_deg is the worse edge with its sign. The row
+       now misses at every corner (5.61, 7.85 and 4.89 degrees) and stays pending with its three
+       attempts. The fourth attempt (falling-edge devices at twice the minimum length, duty
+       correction in each path) waits until the specification stands.
+     - ``tests/test_quadrature.py`` (a known answer on each edge, CK at 55 % with the strobe at
+       50 % and the reverse, garbled and missing waves); the quadrature row at every corner;
+       ``taffrail:spec:quadrature_error`` in ``signoff/pending``.
+   * - R59
+     - The rising edge met its row on CI's seeds alone: seeds 20001 to 20030 at slow give 4.43
+       degrees, and the last change of the third attempt was chosen against CI's seeds.
+     - serious
+     - Mismatch figures are judged on a second seed set and on 100 samples outside CI. At slow the
+       second set gives 9.39 degrees on the worse edge and 100 samples give 7.34 (rising edge 3.43,
+       its 95 % interval reaching 3.97). No size was changed.
+     - ``make quadrature-seeds`` (scripts/quadrature_seeds.py, ``tests/test_quadrature_seeds.py``);
+       ``doc/notes/output.md``, Second seed set and 100 samples.
+   * - R60
+     - At ss, wcs, -40 C and 1.14 V the output path gives no CK edge after 6 ns: the divider runs at
+       1.5 GHz, but ck_cmos falls only to 0.43 V. Nothing recorded it.
+     - serious
+     - Recorded with every figure of both crossings. The mend comes with R61.
+     - ``make quadrature-crossings``; ``crossings`` in ``signoff/pending``; ``doc/notes/output.md``,
+       Crossings.
+   * - R61
+     - The CML blocks' constant-gm bias gives 13.04 uA a unit at the cold crossing and 32.29 uA at
+       the hot one against 20.29 at typical, so the swings are too small cold and the driven pairs
+       triode hot. The feedback divider fails at both crossings.
+     - serious
+     - Waits until the specification stands: a swing-referenced bias (a preset-divider tap forced
+       across an rppd of the loads' type) for div23_cml, cml2cmos, div2_quad and quad2cmos.
+     - ``make mmd-crossings``; ``crossings`` in ``signoff/pending``; ``doc/notes/divider.md``,
+       Crossings.
+   * - R62
+     - CK and the strobe run at 57.4 to 58.8 % duty, outside the 48 to 52 % that a DRAM clock
+       needs, because the inverters after ab switch at 0.524 V against its 0.453 V centre.
+     - serious
+     - Waits until the specification stands: every inverter after ab as a scaled copy of the
+       self-bias inverter, and a slow duty-correction integrator in each path. The quadrature bench
+       now prints both duties.
+     - duty_ck_pct and duty_dqs_pct of the quadrature bench; ``output-duty`` in ``signoff/pending``.
+   * - R63
+     - The model comparison rested on a start where the pump delivered 2.0 to 2.8 times Icp times
+       the error for four cycles, so the best fit followed the start, not the loop gain (11.33 %
+       at the model's pump current, 15.07 and 8.60 % at 0.9 and 1.1 times).
+     - serious (row not discriminating)
+     - The cause was the start's operating point, which left vcp floating at 0.110 V and used pump
+       code 16 where the run used 7, so the dump and replica nodes started about 390 mV from vcp.
+       The operating point now holds vcp at the preset with the run's code (0.91 to 1.02 times in
+       the short deck). The loop runs in lock from its presets for 25 reference cycles, and then
+       the reference moves 560 ps earlier. The pump then delivers its charge (start_charge_ratio
+       1.022), but the oscillator was still 172.9 ppm fast at the step, against the 20 ppm that a
+       settled step needs, so the bench withholds step_mismatch_pct. Not met: the comparison still
+       reads less at 1.1 times the pump current (8.67, 14.48 and 5.04 %), and
+       ``model-discrimination``, ``taffrail:spec:model_agreement`` and
+       ``taffrail:spec:lock_typical_phase`` (65.58 ps) stay in ``signoff/pending``.
+     - ``make loop-start`` (benches/loop_start.py); ``tests/test_loop_comparison.py`` on
+       ``tests/cases/loop_step_settled_extracted.txt`` (discrimination, a listed miss); the loop
+       bench's settled_freq_ppm, settled_charge_pct and start_charge_ratio.
+   * - R64
+     - measure.py carried the 200 ns pump-idle drift run on at its last period's frequency, which
+       added +78 ps at edge 50 and +356 ps at edge 224 that were never simulated.
+     - moderate
+     - The drift run is gone. The model starts from the same step as the transistors, taken from
+       the settled error before the step.
+     - As R63.
+   * - R65
+     - The start drifted about 200 ppm on the extracted core, and the model with that drift
+       overshot 112 to 114 ps against 78 ps for the bare step.
+     - moderate
+     - C1 is moved so that the filter's charge, shared out at the end of the kept tuning run, sits
+       where the tuning line puts 3.000 GHz, and the bench checks the oscillator's frequency over
+       the four periods before the step. Not met: 172.9 ppm at the step, and the overshoot reads
+       108.17 ps against the model's 80.03 ps (35 % apart, against 15 %). Starting the bias and tail
+       from a 400 ns warm run gave +316.7 ppm, so the cause is not fully found.
+     - overshoot_ps and model_overshoot_ps of the loop bench; the overshoot test on
+       ``tests/cases/loop_step_settled_extracted.txt`` (a listed miss).
+   * - R66
+     - Over -40 to 125 C the bands keep only 31.4 MHz below 2.93 GHz at typical, 33.3 MHz at slow
+       (both cold) and 29.8 MHz above 3.07 GHz at fast (hot), about 1 %, and the crossings row
+       quoted an older core.
+     - serious
+     - Waits until the specification stands: a fourth bank bit with the coil re-centred, aiming at
+       3 % at each end. The tuning bench prints the lowest f_min and highest f_max over its three
+       temperatures, and the span that every temperature covers.
+     - f_min_over_temperature_ghz, f_max_over_temperature_ghz, f_min_worst_temperature_ghz and
+       f_max_worst_temperature_ghz of the tuning bench (``tests/test_tuning.py``);
+       ``band-margin-temperature`` and ``crossings`` in ``signoff/pending``.
+   * - R67
+     - CI ran the same band sweep twice (vco_tuning and the core's core_tuning), the noise bench
+       twice, and the pump reference's fault reran the model bench.
+     - moderate
+     - core_tuning runs each bank code at the control window's two ends on the extracted core
+       (57.4, 58.5 and 51.5 % against the full sweep's 57.7, 58.9 and 51.7 %). The phase-noise row
+       reads model.pn_1mhz_dbc, and the noise bench is left to ``make vco-noise``. The pump faults
+       aim at the project's row pump_current_typical (bench pump_nominal).
+     - Wall and CPU time of ``.ci/run`` and each bench's share in ``doc/notes/ci.md``;
+       ``ci-cpu-time`` in ``signoff/pending`` until a recorded run is under 240 CPU-minutes.
+   * - R68
+     - The core's Metal5 drain bus (1.9 to 2.0 Ohm at a unit's far end) and Metal3 source rails
+       (10.2 to 10.8 Ohm end to end) were missing from the records, the control input was given as
+       about 1.7 pF where the extracted core measures 2.44 pF behind 270 Ohm, and C3 was listed as
+       1.5 pF.
+     - moderate
+     - The records are corrected: ``core-branch-resistance`` with the hand estimate of 1 to 1.5 %
+       of tank Q, the README and ``doc/notes/pump.md`` with the extracted control input, and C3 as
+       drawn (0.505 pF, 0.605 pF with the wire load on vctrl). The typed 0.5 pF in
+       scripts/fit_corner.py is in ``fits-from-simulation``.
+     - None beyond the records.
+   * - R69
+     - R49 asked for 15 kOhm gate resistors on the varactors, but below the gate node's corner the
+       gate noise voltage is sqrt(4kTR), so it grows with R. Scaled from the noise runs, 15 kOhm
+       would carry 55 to 59 % of the noise at typical and about 3 dB more in all.
+     - correction
+     - 1.5 kOhm stays.
+     - ``doc/notes/vco.md``, Gate resistors.

@@ -59,7 +59,7 @@ The whole transistor loop runs at typical on the extracted core. The loop bench 
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
-The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carried about 1.7 pF instead of 9.2 pF on the schematic (2.44 pF behind 270 Ohm on the drawn and extracted core at typical, doc/notes/model.md, Fits) and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). The core was then made drawable and drawn: even finger counts split each pair and varactor about the centre line, and the bank is one unit switch and one unit capacitor repeated 1, 2 and 4 times. Magic's extraction put about 500 fF on each tank node, against the 50 fF that the schematic had estimated, so the coil went from 2.31 to 2.0 nH, and the TopMetal2 trunks' 0.13 Ohm a side, counted by hand, is in the coil's model. `doc/notes/vco.md` (Layout) and `doc/design_review.rst` (R15 to R57) give the details.
+The oscillator was repaired after its first cut. The varactors' well now sits on vctrl with their gates AC-coupled to the tank and held at vss, so the control input carried about 1.7 pF instead of 9.2 pF on the schematic (2.44 pF behind 270 Ohm on the drawn and extracted core at typical, doc/notes/model.md, Fits) and frequency falls as vctrl rises (the top level crosses up and down into the pump). The tail has a reference of its own behind a 5 kHz gate filter with a fast-settle switch, so the oscillator is within 100 ppm of its final frequency 86 to 126 ns after it starts. The filter's cap is drawn in short fingers, and a local cap on vctrl inside the core returns the varactors' 6 GHz current. With code and vctrl held the oscillator still moves about 126 MHz from -40 to 125 C, so one calibration does not yet hold lock over temperature (row temperature_hold, pending). The core was then made drawable and drawn: even finger counts split each pair and varactor about the centre line, and the bank is one unit switch and one unit capacitor repeated 1, 2 and 4 times. Magic's extraction put about 500 fF on each tank node, against the 50 fF that the schematic had estimated, so the coil went from 2.31 to 2.0 nH, and the TopMetal2 trunks' 0.13 Ohm a side, counted by hand, is in the coil's model. `doc/notes/vco.md` (Layout) and `doc/design_review.rst` (R15 to R69) give the details.
 
 `doc/img/vco_tuning.png` shows the extracted core's eight bands at typical and 25 C, drawn by the tuning bench's plot function from the sweep that the same CI run kept (its tuning.json), and `doc/img/vco_core_layout.png` the drawn core (`make layout-plot`).
 
