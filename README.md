@@ -18,7 +18,7 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of ea0cfa7 (25 December 2026, 11:57 to 12:59 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. Every figure of the oscillator, model, spur, settle, cycles, quadrature and loop rows equals that of the run of d573356 (01:24 to 02:52 UTC). Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
+The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of 31e79db (25 December 2026, 14:14 to 15:16 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. The oscillator, model, spur, settle and cycles rows read as in the runs of d573356 and ea0cfa7; the quadrature row now reads both edges and the loop steps from a settled start. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
@@ -28,17 +28,17 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
 | reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
-| CK-to-strobe error on both edges (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 7.85 degrees | slow | missed (typical 5.61, fast 4.89, 30 mismatch samples a corner, falling edges worse; rising edges alone 3.29, 3.74 and 2.95, but 4.43 at slow on a second seed set; `signoff sim` of 25 December 2026, 13:04 to 13:07 UTC, not yet in a CI run, `doc/notes/output.md`, Mismatch; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
+| CK-to-strobe error on both edges (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 7.85 degrees | slow | missed (typical 5.61, fast 4.89, 30 mismatch samples a corner, falling edges worse; rising edges alone 3.29, 3.74 and 2.95, but 4.43 at slow on a second seed set; `doc/notes/output.md`, Mismatch; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 65.6 ps, 35.5 ppm | typical | phase missed, from the settled start with fdiv made 560 ps late (tail's final value -41.3 ps, time constant 0.72 us; `make loop` outside signoff, 25 December 2026 12:24 to 13:30 UTC); the earlier start from presets with fdiv leading read 30.3 ps and 29.4 ppm (CI run of d573356) |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 65.6 ps, 35.5 ppm | typical | phase missed, from the settled start with fdiv made 560 ps late (tail's final value -41.3 ps, time constant 0.72 us), while the oscillator was still 172.9 ppm fast at the step; pending as `lock_typical_phase`; the earlier start from presets with fdiv leading read 30.3 ps and 29.4 ppm (CI run of d573356) |
 | random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.218 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
 | random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.227 ps | slow | met (model estimate, as above) |
 | loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.154 to 1.204 MHz | typical, slow | met (model) |
 | loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model) |
 | triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | none | typical | not met: the oscillator was 172.9 ppm fast at the step, so the bench prints no figure (8.67 % in its log, 14.48 and 5.04 % with the model's pump current at 0.9 and 1.1 times, same run), listed as `model-discrimination` (`doc/notes/loop.md`, Design failures) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | none | typical | not met: the oscillator was 172.9 ppm fast at the step, so the bench prints no figure (8.67 % in its log, 14.48 and 5.04 % with the model's pump current at 0.9 and 1.1 times, same run), pending as `model_agreement` and `model-discrimination` (`doc/notes/loop.md`, Design failures) |
 | lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 29, 0 | | met (two listed misses, cold_to_hot and hot_to_cold, in `doc/notes/logic.md`) |
 | logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.227 ns, 0.057 ns | slow (setup), fast (hold) | met (hold at slow 0.203 ns, setup at fast 0.942 ns; 7144 cells, 681 flops, 100763 um2 of cells; `doc/notes/logic.md`, Layout flow) |
@@ -51,11 +51,11 @@ The project adds three rows of its own on the tuning bench, at every corner:
 | supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
 | derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
 
-A fourth row of the project's own, pump_current_typical (`pump_nominal.icp_nominal_ua`), holds the pump's UP and DN currents at code 16 and vcp 0.55 V within 35.2 to 44.8 uA at typical, because the calibration never sees that current. It reads 39.79 uA on the schematic (`make pump-nominal`, 25 December 2026, 13:08 UTC) and has not yet run in CI. It is the short target of the pump faults (`doc/notes/pump.md`, Nominal current).
+A fourth row of the project's own, pump_current_typical (`pump_nominal.icp_nominal_ua`), holds the pump's UP and DN currents at code 16 and vcp 0.55 V within 35.2 to 44.8 uA at typical, because the calibration never sees that current. It reads 39.79 uA on the schematic. It is the short target of the pump faults (`doc/notes/pump.md`, Nominal current).
 
 The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.8986 and 2.8967 GHz) and the hot sweep's high edge at fast (3.0998 GHz), on the extracted core (full tuning bench, 25 December 2026, 13:04 to 13:33 UTC; `doc/notes/vco.md`, Band edges over temperature).
 
-The whole transistor loop runs at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (`make loop` outside signoff, 25 December 2026, 12:24 to 13:30 UTC, 1.718 s a simulated ns). The oscillator was still 172.9 ppm fast at the step, for a cause not yet fully found (`doc/notes/loop.md`, Design failures), so the bench prints no step_mismatch_pct. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop runs at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (loop bench in the CI run of 31e79db, 14:17 to 15:16 UTC, 1.607 s a simulated ns; a run outside signoff at 12:24 UTC printed the same figures). The oscillator was still 172.9 ppm fast at the step, for a cause not yet fully found (`doc/notes/loop.md`, Design failures), so the bench prints no step_mismatch_pct. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 
@@ -93,7 +93,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, in lock from a preset state for 25 reference cycles and then a 560 ps step of the reference, for 2.0 us, with a timed 50 ns slice beside it and `doc/img/lock_transient.png` at the end (about 65 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit ea0cfa7) took 62.1 minutes and 282.9 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes, which stays on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit 31e79db) took 61.5 minutes and 254.7 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes, which stays on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 

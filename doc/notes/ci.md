@@ -379,7 +379,7 @@ Unlike the runs of d573356 and 9d6fa47, the loop got its worker when the spec ch
 
 ## Repeats removed
 
-Three runs that the clean-clone run of d573356 made twice, or made where a row could learn nothing from them, are gone. Design review finding 67 read their cost from that run, and those figures stand in the second column. No clean-clone `.ci/run` has been made since, so CI's new totals are not measured, and `ci-cpu-time` stays on the pending list.
+Three runs that the clean-clone run of d573356 made twice, or made where a row could learn nothing from them, are gone. Design review finding 67 read their cost from that run, and those figures stand in the second column. The clean-clone run of 31e79db below is the first with these changes.
 
 | repeat | its cost in the run of d573356 | what replaced it |
 |---|---|---|
@@ -403,3 +403,27 @@ The replacements were timed on this machine on 25 December 2026 at commit e53df9
 | `signoff sim signoff/taffrail.toml pump_nominal --corner typical` at d81d785 (13:52:07 to 13:52:17) | 9.6 s | 10.1 s |
 
 At three corners the core's row therefore takes about 4.2 CPU-minutes on a quiet machine where the sweep it replaced took about 11.3, and the pump reference's fault about 0.2 CPU-minutes where the model bench took 10.48 (CPU time above). Under CI's load both take longer, as the 494 to 500 s of the old sweep show.
+
+## The run of 31e79db
+
+A clean-clone run of `.ci/run` on 25 December 2026 (commit 31e79db, with the repeats removed, the quadrature on both edges and the loop's settled start, started 14:14:41 UTC, empty HOME, nothing beside the clone and nothing else running on the machine) took 61.5 minutes of wall time and 254.7 CPU-minutes (`/usr/bin/time -v`: elapsed 1:01:28, user 15131.1 s, system 149.9 s) and exited 0. `make test` passed 771 tests with three listed misses in 148 s. signoff/taffrail.toml ended SIGNOFF OPEN: the spec check passed 28 of 32 items in 3512 s, with temperature_hold, quadrature_error, lock_typical_phase and model_agreement failing and on the pending list, and the faults check caught 4 of 4 in 20 s. signoff/vco_core.toml ended SIGNOFF PASS (spec check 244 s, core_band_overlap 57.4, 58.5 and 51.5 %).
+
+| part | start (UTC) | end (UTC) | simulator wall-minutes |
+|---|---|---|---|
+| `make test` | 14:14:41 | about 14:17:15 | |
+| core_tuning, three corners | 14:17:18 | 14:21:11 to 14:21:20 | 11.8 |
+| vco_tuning, three corners | 14:17:18 | 14:28:51 (slow), 14:28:59 (fast), 14:33:58 (typical) | 126.4 |
+| model, three corners | 14:17:18 | 14:30:01 to 14:30:23 | 38.5 |
+| spur | 14:17:18 (typical), 14:25:45 (slow), 14:28:52 (fast) | 14:25:45 to 14:32:42 | 16.3 |
+| quadrature, 90 samples | 14:28:59 | 14:31:35 | not counted |
+| settle | 14:31:32 | 14:40:18 to 14:40:26 | 26.4 |
+| cycles | 14:31:31 to 14:32:42 | 14:40:29 to 14:43:26 | 39.5 |
+| logic, logic_slip | 14:33:58, 14:40:26 | 14:42:27, 14:41:07 | |
+| pump_nominal | 14:40:26 | 14:40:37 | 0.2 |
+| flow | 14:40:18 | 14:51:03 | 1088 s of CPU by its own count |
+| loop | 14:17:18 | 15:15:48 | 65.9 (start state 4.9 minutes, 2.0 us run 53.6 minutes at 1.607 s a simulated ns) |
+| faults check | 15:15:49 | 15:16:09 | 0.7 |
+
+Simulator wall-minutes are, for each deck that a bench wrote, the time from the deck file to its ngspice log's last write, summed over the bench's folders. They add up to 325.7 minutes, more than the run's 254.7 CPU-minutes, because up to 16 simulators shared the 8 cores in the first 15 minutes. Read as shares, the tuning bench's three corners hold about 39 %, the loop about 20 %, cycles and the model bench 12 % each, the settle bench 8 %, spur 5 % and the core's row 4 %. The quadrature samples, the logic bench and `make test` were not counted this way.
+
+Against the run of ea0cfa7 (282.9 CPU-minutes), the core's row fell from 11.9 to 12.2 minutes a corner to 3.9 to 4.0, the faults check from 204 s to 20 s, and the loop lost its 200 ns drift run but runs 0.2 us longer. The wall time is under CI's 85 minutes. The CPU time is 14.7 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list; the tuning bench's full sweeps at three temperatures, which the band, overlap, hold and margin figures read, are the largest share.

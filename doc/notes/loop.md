@@ -292,6 +292,8 @@ The oscillator had not settled, though. It ran 172.9 ppm fast over the four cycl
 
 The lock row is missed at 65.58 ps. The step now makes fdiv late, so the error overshoots to about -124 ps and decays toward its static value on the slow tail of the zero at R1 C1. Over the last 32 cycles of the first run the pump's charge sits 0.47 fC a cycle below Icp times the error, a sink of about 58 nA, which would hold the error near -17 ps, on the same side as the overshoot (a calculation with measure.cycle_charges on the probe's current in that run's loop.raw). In the CI run of d573356 fdiv led at the start, the overshoot was positive, and the tail ran toward +16.70 ps. The oscillator was still slow at the end as well (-77, -46 and -36 ppm over 200 ns windows from 1.2, 1.5 and 1.75 us, the same calculation).
 
+The clean-clone CI run of 31e79db (loop bench 14:17 to 15:16 UTC, nothing else on the machine) printed every figure of the second column again, with the 2.0 us run at 1.607 s a simulated ns (53.6 minutes). signoff judged lock_typical_frequency met and lock_typical_phase missed, and model_agreement failed for want of its figure, as the bench intends after an unsettled step.
+
 ## Design failures
 
 The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The CI run of 2ffa127 locked from it at 7.94 ps (CI run of 2ffa127 above).
