@@ -427,3 +427,5 @@ A clean-clone run of `.ci/run` on 25 December 2026 (commit 31e79db, with the rep
 Simulator wall-minutes are, for each deck that a bench wrote, the time from the deck file to its ngspice log's last write, summed over the bench's folders. They add up to 325.7 minutes, more than the run's 254.7 CPU-minutes, because up to 16 simulators shared the 8 cores in the first 15 minutes. Read as shares, the tuning bench's three corners hold about 39 %, the loop about 20 %, cycles and the model bench 12 % each, the settle bench 8 %, spur 5 % and the core's row 4 %. The quadrature samples, the logic bench and `make test` were not counted this way.
 
 Against the run of ea0cfa7 (282.9 CPU-minutes), the core's row fell from 11.9 to 12.2 minutes a corner to 3.9 to 4.0, the faults check from 204 s to 20 s, and the loop lost its 200 ns drift run but runs 0.2 us longer. The wall time is under CI's 85 minutes. The CPU time is 14.7 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list; the tuning bench's full sweeps at three temperatures, which the band, overlap, hold and margin figures read, are the largest share.
+
+A further clean-clone run of b71f9d0, which adds only these records and pending texts to 31e79db (25 December 2026, started 15:26 UTC, nothing else on the machine), took 58.2 minutes of wall time and 250.8 CPU-minutes (`/usr/bin/time -v`: elapsed 58:09, user 14900.0 s, system 149.1 s) and exited 0, with the same verdicts: 771 tests passed with three listed misses, the spec check passed 28 of 32 items in 3310 s with the same four pending rows failing, the faults check caught 4 of 4 in 22 s, and the core ended SIGNOFF PASS. It is 10.8 CPU-minutes over CI's 240.
