@@ -233,17 +233,6 @@ def test_recorded_run_gives_its_mismatch():
     assert value == pytest.approx(16.17, abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="on the run of 24 December 2026 the figure still falls as the model's pump "
-                   "current rises (20.00, 16.17 and 13.10 % at 0.9, 1.0 and 1.1 times), so the comparison does not "
-                   "yet tell a wrong loop gain; doc/notes/loop.md, Model comparison")
-def test_comparison_discriminates_the_pump_current():
-    errors, drift, params = recorded("loop_step_same_start.txt")
-    values = {scale: pll.step_mismatch_pct(errors, scaled(params, scale), drift) for scale in (0.9, 1.0, 1.1)}
-    print("pump current times " + ", ".join(f"{scale}: {value:.2f} %" for scale, value in values.items()))
-    assert values[0.9] > values[1.0]
-    assert values[1.1] > values[1.0]
-
-
 # Recorded run from a settled start, on the extracted core
 
 SETTLED_CASE = "loop_step_settled_extracted.txt"
@@ -257,13 +246,22 @@ def test_settled_case_gives_its_mismatch():
     assert value == pytest.approx(8.67, abs=0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="on the extracted core's run of 25 December 2026 the step was taken with the "
-                   "oscillator 172.9 ppm fast, and the figure still falls as the model's pump current rises (14.48, "
-                   "8.67 and 5.04 % at 0.9, 1.0 and 1.1 times); doc/notes/loop.md, Design failures")
-def test_settled_case_discriminates_the_pump_current():
-    response, _, params = recorded(SETTLED_CASE)
-    values = {scale: pll.step_mismatch_pct(response, scaled(params, scale)) for scale in (0.9, 1.0, 1.1)}
-    print("pump current times " + ", ".join(f"{scale}: {value:.2f} %" for scale, value in values.items()))
+# A comparison that tells a wrong loop gain reads more at 0.9 and 1.1 times the pump current than at 1.0.
+# A case without drift carries zeros, which add nothing to the model.
+@pytest.mark.parametrize("name", [
+    pytest.param("loop_step_same_start.txt", marks=pytest.mark.xfail(
+        strict=True, reason="on the run of 24 December 2026 the figure still falls as the model's pump current rises "
+        "(20.00, 16.17 and 13.10 % at 0.9, 1.0 and 1.1 times), so the comparison does not yet tell a wrong loop "
+        "gain; doc/notes/loop.md, Model comparison")),
+    pytest.param(SETTLED_CASE, marks=pytest.mark.xfail(
+        strict=True, reason="on the extracted core's run of 25 December 2026 the step was taken with the oscillator "
+        "172.9 ppm fast, and the figure still falls as the model's pump current rises (14.48, 8.67 and 5.04 % at "
+        "0.9, 1.0 and 1.1 times); doc/notes/loop.md, Design failures")),
+])
+def test_comparison_discriminates_the_pump_current(name):
+    errors, drift, params = recorded(name)
+    values = {scale: pll.step_mismatch_pct(errors, scaled(params, scale), drift) for scale in (0.9, 1.0, 1.1)}
+    print(f"{name}, pump current times " + ", ".join(f"{scale}: {value:.2f} %" for scale, value in values.items()))
     assert values[0.9] > values[1.0]
     assert values[1.1] > values[1.0]
 
