@@ -27,3 +27,12 @@ $(BUILD)/header-fast_wcs.spice: $(BUILD)/header-fast.spice
 
 pump-crossings:
 	for crossing in $(PUMP_CROSSINGS); do $(MAKE) --no-print-directory pump CORNER=$$crossing || exit 1; done
+
+# The filter held on each Kvco count tap with the detector and pump wired as at the top level
+.PHONY: preset-hold preset-hold-corners
+preset-hold: setup
+	$(MAKE) bench-setup CORNER=$(CORNER)
+	$(BENCH_ENV) $(PYTHON) benches/preset_hold.py
+
+preset-hold-corners:
+	for corner in typical slow fast; do $(MAKE) --no-print-directory preset-hold CORNER=$$corner || exit 1; done

@@ -185,8 +185,6 @@ class TimeDomain:
 
     def pump_current(self):
         """Current into vcp from the pump, with the measured mismatch between source and sink."""
-        if self.preset:
-            return 0.0
         current = self.fit.icp(self.icp)
         mismatch = self.fit.pump_mismatch
         return (self.dn * current * (1 + mismatch / 2)) - (self.up * current * (1 - mismatch / 2))
