@@ -352,7 +352,7 @@ vfdiv fdiv_source 0 {clock}
 rfdiv fdiv_source fdiv_pad 50
 xpad_fdiv fdiv_pad 0 cparasitic C=120f
 xfdivbuf vdd 0 fdiv_pad fdiv refbuf
-xpfd vdd 0 ref fdiv up upb dn dnb pfd
+xpfd vdd 0 ref fdiv 0 up upb dn dnb pfd
 * pump switch gates as the load
 xgate_up vdd up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xgate_upb vdd upb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2

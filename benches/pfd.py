@@ -60,7 +60,7 @@ Xpad_fdiv fdiv_pad 0 cparasitic C=100f
 Xwire_fdiv fdiv_pad 0 cparasitic C=20f
 Xfdivbuf vdd 0 fdiv_pad fdiv refbuf
 
-Xpfd vdd_pfd 0 ref fdiv up upb dn dnb pfd
+Xpfd vdd_pfd 0 ref fdiv 0 up upb dn dnb pfd
 
 * Pump switch gates: copies of the pump's steering switches, channel tied to their rail
 Xgate_up vdd up vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2

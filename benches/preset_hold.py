@@ -35,9 +35,9 @@ RATIO = 24
 REFERENCE_HZ = 125e6
 
 FIRST_REFERENCE = 8e-9
-STOP = 1.5e-6
-MEASURE_FROM = 1.0e-6
-MAX_STEP = 20e-12
+STOP = 1.0e-6
+MEASURE_FROM = 0.5e-6
+MAX_STEP = 50e-12
 
 SAVED = ["ref", "fdiv", "vcp", "vctrl", "phase", "fghz", "up", "dn"]
 

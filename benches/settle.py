@@ -231,7 +231,7 @@ def divider_deck(settings, amplitude, bias, raw):
         "",
         "* the detector as the load, with its wire",
         "xwire_fdiv fdiv 0 cparasitic c=25f",
-        "xpfd vaux 0 0 fdiv up upb dn dnb pfd",
+        "xpfd vaux 0 0 fdiv 0 up upb dn dnb pfd",
         "",
         *bias,
         ".save v(clkp) v(clkn) v(fdiv)",

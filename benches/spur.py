@@ -206,7 +206,7 @@ Xwire_fdiv fdiv_pad 0 cparasitic C=20f
 Xfdivbuf vdd_dig 0 fdiv_pad fdiv refbuf
 
 * Detector, pump at code 16 connected as at the top level, preset off, filter
-Xpfd vdd_dig 0 ref fdiv up upb dn dnb pfd
+Xpfd vdd_dig 0 ref fdiv low up upb dn dnb pfd
 Xpreset vdd_ana 0 low low low low vcp vtap preset
 Xicp_ref vdd_ana 0 low vtap iref icp_ref
 {fixtures["pump"]}

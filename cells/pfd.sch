@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -540 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -510 0 0 {name=p3 lab=ref}
 C {devices/ipin.sym} -400 -490 0 0 {name=p4 lab=fdiv}
+C {devices/ipin.sym} -400 -470 0 0 {name=p9 lab=hold}
 C {devices/opin.sym} -300 -510 0 0 {name=p5 lab=up}
 C {devices/opin.sym} -300 -490 0 0 {name=p6 lab=upb}
 C {devices/opin.sym} -300 -470 0 0 {name=p7 lab=dn}
@@ -16,14 +17,14 @@ C {devices/opin.sym} -300 -450 0 0 {name=p8 lab=dnb}
 T {Edge flip-flops} -100 -480 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 -400 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -90 -420 0 0 {name=l1 lab=ref}
-C {devices/lab_pin.sym} -90 -400 0 0 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -90 -400 0 0 {name=l2 lab=holdb}
 C {devices/lab_pin.sym} -90 -380 0 0 {name=l3 lab=rstb}
 C {devices/lab_pin.sym} 90 -420 0 1 {name=l4 lab=qup}
 C {devices/lab_pin.sym} 90 -400 0 1 {name=l5 lab=qupn}
-T {dfrbp_1: smallest kit flop with reset, D tied high} -80 -360 0 0 0.15 0.15 {}
+T {dfrbp_1: smallest kit flop with reset, D high unless hold} -80 -360 0 0 0.15 0.15 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 -240 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -90 -260 0 0 {name=l6 lab=fdiv}
-C {devices/lab_pin.sym} -90 -240 0 0 {name=l7 lab=vdd}
+C {devices/lab_pin.sym} -90 -240 0 0 {name=l7 lab=holdb}
 C {devices/lab_pin.sym} -90 -220 0 0 {name=l8 lab=rstb}
 C {devices/lab_pin.sym} 90 -260 0 1 {name=l9 lab=qdn}
 C {devices/lab_pin.sym} 90 -240 0 1 {name=l10 lab=qdnn}
@@ -38,6 +39,11 @@ C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 520 -330 0 0 {name=x4 VDD=vdd VSS=v
 C {devices/lab_pin.sym} 480 -330 0 0 {name=l14 lab=rstn}
 C {devices/lab_pin.sym} 560 -330 0 1 {name=l15 lab=rstb}
 T {dlygate4sd1_1: shortest kit delay cell, holds RESET_B low until the slower flop has cleared} 440 -300 0 0 0.15 0.15 {}
+T {Hold} -100 -120 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 -60 0 0 {name=x5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 -60 0 0 {name=l120 lab=hold}
+C {devices/lab_pin.sym} 40 -60 0 1 {name=l121 lab=holdb}
+T {inv_1: D low while hold is high, so each flop clears at its next clock and stays clear while the preset drives the filter; the reset path keeps its timing} -80 -20 0 0 0.15 0.15 {}
 T {up driver} -100 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=M1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l16 lab=qup}

@@ -624,3 +624,9 @@ it exists.
      - correction
      - 1.5 kOhm stays.
      - ``doc/notes/vco.md``, Gate resistors.
+   * - R70
+     - The pump ran during preset, so each Kvco count read 3.000 GHz and calibration clamped the
+       pump code at 31.
+     - serious
+     - preset_en holds the detector's D pins low.
+     - Bench ``preset_hold``; ``logic`` lock cases.

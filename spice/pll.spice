@@ -9,7 +9,8 @@ xicpref vdd vss pd vtap iref icp_ref
 
 * detector and pump
 xrefbuf vdd vss refin ref refbuf
-xpfd vdd vss ref fdiv up upb dn dnb pfd
+* The preset's enable holds the detector in reset, so the pump idles while a tap holds the filter
+xpfd vdd vss ref fdiv preset_en up upb dn dnb pfd
 * The varactors' well is on vctrl, so frequency falls as vctrl rises and the detector's up
 * drives the pump's sink
 xcp vdd vss pd dn dnb up upb icp0 icp1 icp2 icp3 icp4 iref vcp cp
@@ -29,6 +30,7 @@ xmod vdd vss fdiv rst_n spread_en p0 p1 p2 p3 spread_mod_cosim
 xwire_outp outp vss cparasitic c=8f
 xwire_outn outn vss cparasitic c=8f
 xwire_ref ref vss cparasitic c=15f
+xwire_preset_en preset_en vss cparasitic c=15f
 xwire_fdiv fdiv vss cparasitic c=25f
 xwire_up up vss cparasitic c=4f
 xwire_upb upb vss cparasitic c=4f

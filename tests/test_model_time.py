@@ -136,6 +136,38 @@ def test_preset_pulls_to_the_tap():
     assert model.control_voltage() == pytest.approx(fit.tap_voltage(4), abs=1e-6)
 
 
+
+def test_preset_holds_the_detector_in_reset():
+    print("band 4 held on the 0.45 V tap, 20 MHz above 3.000 GHz, with the reference running for 400 cycles")
+    fit = Fit.from_dict(straight_fit())
+    tap = fit.tap_voltage(1)
+    model = TimeDomain(fit, band=4, icp=16, tap=1, preset=True, vctrl=tap)
+    edges = []
+    for cycle in range(1, 401):
+        edges += model.reference_edge(cycle * PERIOD)
+        assert not (model.up or model.dn)
+    assert model.control_voltage() == pytest.approx(tap, abs=1e-9)
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    assert max(abs(period - 24 / fit.frequency(4, tap)) for period in periods) < 1e-18
+    assert model.lost_edges == 0
+
+    print("released, the detector starts idle and the next reference edge sets up")
+    model.set_controls(preset=False)
+    assert not (model.up or model.dn) and model.reset_at is None
+    model.to_edge = 1e12
+    model.reference_edge(401 * PERIOD)
+    assert model.up and not model.dn
+
+    print("preset again: the pulse in flight ends at the next reference edge, and the tap pulls the filter back")
+    model.set_controls(preset=True)
+    assert model.up and model.pump_current() < 0
+    model.advance(402 * PERIOD - 1e-12)
+    assert model.up and model.control_voltage() < tap - 1e-4
+    model.reference_edge(402 * PERIOD)
+    assert not (model.up or model.dn) and model.pump_current() == 0.0
+    model.advance(402 * PERIOD + 50e-6)
+    assert model.control_voltage() == pytest.approx(tap, abs=1e-6)
+
 def test_settle_opening_steps_the_frequency():
     print("settle opens, then closes")
     fit = Fit.from_dict(straight_fit())

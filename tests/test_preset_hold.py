@@ -125,3 +125,17 @@ def test_stand_in_line_passes_3ghz_at_the_centre_tap():
     assert np.interp(9 / 24 * VDD, hold.settle.GRID, table) == pytest.approx(3.03e9, rel=1e-12)
     assert np.interp(13 / 24 * VDD, hold.settle.GRID, table) == pytest.approx(2.97e9, rel=1e-12)
 
+
+def test_deck_holds_a_tap_with_the_detector_wired_as_at_the_top_level():
+    print("deck for tap 3: preset on, select 3, the detector's hold on the preset's enable")
+    settings = {"corner": "typical", "vdd": VDD, "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    deck = hold.hold_deck(settings, 3, "hold.raw").splitlines()
+    levels = {line.split()[0]: float(line.split()[-1]) for line in deck if line.endswith(tuple("0123456789."))
+              and line.startswith("v") and "_level 0 " in line}
+    assert levels["vpreset_en"] == VDD
+    assert (levels["vsel0"], levels["vsel1"], levels["vsel2"]) == (VDD, VDD, 0.0)
+    detector = [line.split() for line in deck if line.lower().startswith("xpfd ")]
+    assert len(detector) == 1 and detector[0][-1] == "pfd"
+    assert detector[0][5] == "preset_en"
+    start = next(line for line in deck if line.startswith(".ic "))
+    assert f"v(vcp)={13 / 24 * VDD:.6f}" in start and f"v(vctrl)={13 / 24 * VDD:.6f}" in start

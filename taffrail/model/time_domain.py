@@ -87,8 +87,11 @@ class TimeDomain:
 
     Times are absolute seconds. The detector is tri-state with both outputs cleared
     detector_reset_s after both are set, and an edge that arrives while the reset is pending is
-    lost. The oscillator's gain is negative, so the detector's up makes the pump sink and its dn
-    makes it source, as the top level crosses them.
+    lost. The top level takes the preset's enable to the detector's hold, which holds both D pins
+    low, so while preset is high each edge clears its own output and none sets it, and the tap
+    alone drives the filter once a pulse in flight has ended. The oscillator's
+    gain is negative, so the detector's up makes the pump sink and its dn makes it source, as the
+    top level crosses them.
     """
 
     def __init__(self, fit: Fit, band=4, icp=16, tap=2, preset=True, settle=True, vctrl=None, time=0.0,
@@ -159,6 +162,9 @@ class TimeDomain:
     def reference_edge(self, time):
         """Advance to a reference edge and clock the detector; returns fdiv edges before it."""
         edges = self.advance(time)
+        if self.preset:
+            self.up = False
+            return edges
         if self.reset_at is not None:
             self.lost_edges += 1
         else:
@@ -173,6 +179,9 @@ class TimeDomain:
         else:
             self.starved += 1
         self.to_edge += self.ratio
+        if self.preset:
+            self.dn = False
+            return
         if self.reset_at is not None:
             self.lost_edges += 1
         else:

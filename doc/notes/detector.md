@@ -2,7 +2,9 @@
 
 The reference buffer (cells/refbuf.sch) squares up the 125 MHz CMOS reference from the pad with two kit inverters, an sg13g2_inv_2 that keeps the load on the pad line small and an sg13g2_inv_4 that drives the ref wire. Its output carries an estimated 10 fF of wire to the detector and the logic.
 
-The detector (cells/pfd.sch) is the usual tri-state design. Two sg13g2_dfrbp_1 flip-flops with D tied high are clocked by ref and fdiv. An sg13g2_nand2_1 of their Q outputs drives both RESET_B pins through one sg13g2_dlygate4sd1_1. up is asserted while ref leads fdiv, and dn while fdiv leads.
+The detector (cells/pfd.sch) is the usual tri-state design. Two sg13g2_dfrbp_1 flip-flops are clocked by ref and fdiv. An sg13g2_nand2_1 of their Q outputs drives both RESET_B pins through one sg13g2_dlygate4sd1_1. up is asserted while ref leads fdiv, and dn while fdiv leads.
+
+The top level drives the detector's hold input from the preset's enable. An sg13g2_inv_1 gives both D pins the complement of hold, so D is high in normal operation. While hold is high each flip-flop clocks in a low at its next edge and stays clear, so the pump idles while a tap holds the filter and the calibration counts the tap's own frequency. A pulse already in flight when hold rises ends at its flip-flop's next clock edge. The reset path does not see hold, so the reset pulse and the detector's gain keep their timing.
 
 Each Q output feeds its own driver, which makes the true and complement outputs with matched delay for the current-steering pump. The true path is two inverters. The complement path is an always-on pass gate followed by one inverter, and a weak cross-coupled inverter pair between the two inner nodes pulls their crossings together. The kit flop's own Q_N is not used because it is one inverter ahead of Q. With the pump's switches as load, every complement edge lands within 7 ps of its true edge at every corner.
 
@@ -16,6 +18,7 @@ Each Q output feeds its own driver, which makes the true and complement outputs 
 | pfd | vdd, vss | supply | 1.2 V supply |
 | pfd | ref | in | buffered reference |
 | pfd | fdiv | in | divider output |
+| pfd | hold | in | the preset's enable; high keeps up and dn low from each flip-flop's next clock edge |
 | pfd | up, upb | out | pump source switch and its complement, up high sources current into vcp |
 | pfd | dn, dnb | out | pump sink switch and its complement |
 
@@ -31,6 +34,7 @@ Every device in the detector has ng=1, so the kit computes AS, AD, PS and PD for
 | cross-coupled pair | 0.5 um NMOS and PMOS | weak enough to let the drivers switch, strong enough to align the crossings |
 | output inverters | 2 um PMOS, 1 um NMOS | drive a pump switch gate (4 um PMOS or 2 um NMOS) and 5 fF of wire in about 30 ps |
 | reset delay | sg13g2_dlygate4sd1_1 | shortest kit delay cell |
+| hold inverter | sg13g2_inv_1 | smallest kit inverter, it drives two D pins and switches only when the preset does |
 | refbuf input | sg13g2_inv_2 | small load on the pad line |
 | refbuf output | sg13g2_inv_4 | drives the ref wire, the detector's clock pin and the logic's clock input |
 
@@ -40,7 +44,7 @@ The reset pulse is longer than the 200 ps first aimed at, because the kit flop c
 
 ## Detector bench
 
-You run the detector bench with `make pfd CORNER=typical` (or slow, fast), or all three with `make pfd-corners`. benches/pfd.py feeds ref through a 50 Ohm PWL source with 100 ps edges and 45 % duty, 100 fF of pad and 20 fF of wire into refbuf. fdiv comes through the same network and a second refbuf, which stands in for the divider's CMOS output, so that both detector inputs see equal edges. Each output is loaded with a copy of the pump switch that it drives (sg13_lv_pmos 4 um, ng=2, on up and upb, and sg13_lv_nmos 2 um on dn and dnb).
+You run the detector bench with `make pfd CORNER=typical` (or slow, fast), or all three with `make pfd-corners`. benches/pfd.py feeds ref through a 50 Ohm PWL source with 100 ps edges and 45 % duty, 100 fF of pad and 20 fF of wire into refbuf. fdiv comes through the same network and a second refbuf, which stands in for the divider's CMOS output, so that both detector inputs see equal edges. Each output is loaded with a copy of the pump switch that it drives (sg13_lv_pmos 4 um, ng=2, on up and upb, and sg13_lv_nmos 2 um on dn and dnb). hold is tied low. The hold itself is checked in the loop's wiring by the preset hold bench (doc/notes/pump.md, Preset hold).
 
 The first run holds one reference cycle at each offset, since the detector returns to its idle state after each. The offsets are -500, -100, 0, +100 and +500 ps for the gain and ±2 to ±50 ps for the dead zone. The widths of up and dn are taken at half the supply in a window of one period around each reference edge. The second run drives fdiv at 126 MHz against the 125 MHz reference for one whole beat (126 cycles).
 
@@ -76,13 +80,15 @@ From the schematic (kit flops, own transistors, estimated wire loads), benches/p
 | refbuf_power_uw | 6.5 | 6.0 | 7.2 |
 | power_uw | 59.2 | 52.6 | 66.4 |
 
+With the hold inverter and hold tied low the bench gave every figure of the table again within its last digit, with reset pulses of 457.1, 652.7 and 334.0 ps (`make pfd-corners`, 26 December 2026, 02:37 to 02:44 UTC).
+
 The detector and buffer together draw 66 uW at most, against the budget of 0.3 mW. Note that the frequency detector slips for about one cycle in eight of the beat, when an fdiv edge falls inside the reset pulse and is lost. The net output over the beat still has the right sign at every corner, at 65 to 82 % of the -4 ns that an ideal detector gives.
 
 ## Spur bench
 
 You run the spur bench with `make spur CORNER=typical`, or `make spur-corners`. benches/spur.py measures its own corner's oscillator gain first. It runs spice/vco.spice with bias_cgm, the lock code on the bank and settle asserted (the tail's filter switch closed), all driven from kit inverters. The tank carries the top level's 8 fF wires and the tuning bench's divider loads (25 fF into an input held at mid-supply), and vctrl is set by a test source behind a kit resistor and capacitor. Two 120 ns transients hold vctrl 20 mV either side of a first guess at the lock point. The frequency of each is taken from the rising zero crossings between 80 and 120 ns, and the straight line through the two points gives Kvco and the vctrl of 3.000 GHz. When that vctrl lies more than 10 mV from the centre of the pair, the pair is run again around it, three times at most. The bench fails when frequency rises with vctrl, because the top level crosses the pump's inputs.
 
-The detector, the pump (cp at code 16, with icp_ref and the preset's tap, preset disabled) and the filter are then held at that lock point. The pump is connected as xcp in spice/pll.spice, so the detector's up drives the pump's sink. vctrl is loaded by vco_core and vco_tail from the netlist under test, with bias_cgm, the lock code on the bank and the filter switch open as in lock. A kit rppd of about 7 Ohm across the tank stands in for the coil's DC path, so the pairs sit at their operating point and cannot oscillate. vctrl then sees the varactors' channel and well, the 4 pF coupling caps to the tank and the 1.5 kOhm gate resistors exactly as the netlist has them. The bench fails when the held core swings more than 20 mV across its tank. The ref and fdiv networks are those of the detector bench, and every filter node starts at the lock voltage by .ic.
+The detector (its hold on the preset's enable, which is low), the pump (cp at code 16, with icp_ref and the preset's tap, preset disabled) and the filter are then held at that lock point. The pump is connected as xcp in spice/pll.spice, so the detector's up drives the pump's sink. vctrl is loaded by vco_core and vco_tail from the netlist under test, with bias_cgm, the lock code on the bank and the filter switch open as in lock. A kit rppd of about 7 Ohm across the tank stands in for the coil's DC path, so the pairs sit at their operating point and cannot oscillate. vctrl then sees the varactors' channel and well, the 4 pF coupling caps to the tank and the 1.5 kOhm gate resistors exactly as the netlist has them. The bench fails when the held core swings more than 20 mV across its tank. The ref and fdiv networks are those of the detector bench, and every filter node starts at the lock voltage by .ic.
 
 Note that signoff passes a bench only the netlists of the cells in its cell list. The spur bench needs bias_cgm, vco_tail and vco_core in that list in signoff/taffrail.toml, besides its six detector and pump cells. Without them it stops at its first deck, as `signoff sim signoff/taffrail.toml spur --corner typical` did on 22 December 2026 at 06:20 UTC.
 
@@ -163,6 +169,8 @@ The spur columns come from the bench as it was before the oscillator's repair, w
 | 15 cycles of net up in the 126 MHz beat at typical | an fdiv edge inside the reset pulse is lost, so up follows | none needed, since the mean is dn at every corner, and the count is printed |
 | spur bench stopped before its first ripple run | the last fdiv fall ran past the stop time | stop moved to 0.75 period after the last reference edge |
 | spur bench took 376 to 479 s a corner once it measured Kvco and held vco_core | 10 ps steps, and first guesses at the lock point up to 135 mV off, which took up to three gain pairs | 20 ps steps, within 0.3 dB of 10 ps, and first guesses at the lock points that the bench found |
+| the pump ran while the preset held the filter, so the loop pulled the oscillator to 3.000 GHz through the tap's source resistance: the preset hold bench read vctrl 89.9 mV above the 0.45 V tap and 102.0 mV below the 0.65 V tap at typical (-36.8 and +41.8 counts), and the logic bench on a time model with the pump running during preset chose pump code 31 against the fit's 9 at typical, 31 against 15 at fast and 15 against 7 at slow (runs of 26 December 2026 on commit 2398c41) | the detector had no reset or enable input, so nothing idled the pump between BIAS and OPEN, and every earlier bench held the pump idle during preset | hold input on the preset's enable at the top level; bench preset_hold reads 0.0001 counts at typical |
+| the first hold, an sg13g2_a21oi_1 in place of the reset NAND with hold on B1, lengthened the reset pulse from 457.0 to 485.8 ps at typical, 652.7 to 692.3 ps at slow and 334.0 to 355.2 ps at fast (detector bench, 26 December 2026) | with A1 and A2 high and B1 low the falling output also discharges the inner node of the gate's PMOS stack | hold reaches the D pins through an inverter, and the reset path is unchanged |
 
 ## Run times
 

@@ -23,7 +23,7 @@ taffrail_ctrl brings the loop up and keeps watch over it. It presets the loop fi
 | reg_rdata[31:0] | out | combinational read of reg_addr |
 | band[2:0] | out | bank code; frequency falls as the code rises |
 | icp[4:0] | out | pump code, 16 nominal, about 4.4 % a step |
-| preset | out | 1 while the selected tap drives the filter (pump idle) |
+| preset | out | 1 while the selected tap drives the filter; the top level also takes it to the detector's hold, which idles the pump |
 | tap[2:0] | out | tap select: 0 is 0.30 V, 1 is 0.45 V, 2 is 0.55 V, 3 is 0.65 V, 4 is 0.80 V (fractions 6, 9, 11, 13 and 16 of 24 of vdd) |
 | settle | out | 1 while the tail filter's switch is closed |
 | p[3:0] | out | divider control in the fdiv domain, ratio 16 + p |
@@ -33,7 +33,7 @@ lock_lost and the slip count have no pin and are read in STATUS. The status outp
 
 ## Start-up sequence
 
-After reset the sequencer waits in IDLE with the loop preset to the 0.55 V tap and the tail switch closed. Setting CTRL.enable starts the sequence below. Every count is a window of 4096 reference cycles in which the fdiv edges are counted, and every count is preceded by a wait of TAP_SETTLE cycles after the tap or the code has changed.
+After reset the sequencer waits in IDLE with the loop preset to the 0.55 V tap and the tail switch closed. Setting CTRL.enable starts the sequence below. Every count is a window of 4096 reference cycles in which the fdiv edges are counted, and every count is preceded by a wait of TAP_SETTLE cycles after the tap or the code has changed. Each count from SEARCH to KVCO is taken with preset high, so the detector is held and the count is the frequency at the tap itself (doc/notes/pump.md, Preset hold).
 
 | state | code | preset, tap | settle | band | duration (reference cycles) | at 125 MHz |
 |---|---|---|---|---|---|---|
@@ -349,14 +349,14 @@ In every locked cycle of cold_to_hot, hot_to_cold and slow_slip_0p05_counts:
 - Once vctrl is within 1 mV of an edge of the window, or past it, lock must drop within a bound. From that cycle on the frequency at the edge is known from the fits and the case's schedule (the curves move linearly with the weight, and the opening drift has settled), so the open-loop phase is their sum. The bound is the number of cycles until that phase has moved one whole reference period, twice what the detector needs. The clock is not restarted when vctrl moves back from the edge, because a loop that has run out of range and slips pulls vctrl to and fro.
 - Lock must not be lost before vctrl has reached an edge.
 
-The bench run of 25 December 2026 (`python3 benches/logic.py`, 09:08:42 to 09:12:45 UTC, 243 s wall on four cores beside the flow's jobs) printed failures 0, cases 29, listed_misses 2 and unknown_outputs 0. Its figures for the lock and loss cases:
+The bench run of 26 December 2026 (`python3 benches/logic.py`, 02:38:46 to 02:42:49 UTC, 243 s wall on four cores beside two ngspice runs) printed failures 0, cases 29, listed_misses 2 and unknown_outputs 0. The calibration set pump codes 9, 7 and 15 at typical, slow and fast, each the code of its fit's count. Its figures for the lock and loss cases:
 
 | case | figures |
 |---|---|
 | lock_typical_spread_off, lock_slow_spread_off, lock_fast_spread_off | locked after 74 754, 70 658 and 74 754 cycles |
-| railed_0p1pct, railed_0p075pct, railed_1p5_counts | never locked, cal_fail after 119 810 cycles, 1005.6, 749.7 and 371.6 ppm over the last closed window |
-| railed_0p02pct_high, railed_0p02pct_low | never locked, preset again after 39 938 cycles, 207.1 and -128.0 ppm |
-| railed_0p03pct_high, railed_0p03pct_low | never locked, preset again after 39 938 cycles, 302.6 and -264.2 ppm |
+| railed_0p1pct, railed_0p075pct, railed_1p5_counts | never locked, cal_fail after 119 810 cycles, 1005.1, 752.9 and 372.2 ppm over the last closed window |
+| railed_0p02pct_high, railed_0p02pct_low | never locked, preset again after 39 938 cycles, 195.8 and -128.0 ppm |
+| railed_0p03pct_high, railed_0p03pct_low | never locked, preset again after 39 938 cycles, 309.0 and -264.2 ppm |
 | steady_300ppm | lock lost 1 672 cycles after the error began |
 | fdiv_stopped | cal_fail 69 cycles after fdiv stopped |
 | lock_lost_hold | lock lost 5 cycles after the withheld pulse, locked again 8 190 cycles later |

@@ -8,8 +8,8 @@ TimeDomain holds the detector's state, the filter's node voltages, the oscillato
 
 | part | how it is modelled |
 |---|---|
-| detector | tri-state; up set by the reference edge, dn by the fdiv edge, both cleared `detector_reset_s` after both are set; an edge that arrives while the reset is pending is lost |
-| pump | detector up sinks and dn sources, as the top level crosses them for the negative oscillator gain; source Icp (1 + m/2), sink Icp (1 - m/2) with m = `pump_mismatch`; idle while preset is high; no current beyond the control window (tap 0 to tap 4) in the direction that would leave it |
+| detector | tri-state; up set by the reference edge, dn by the fdiv edge, both cleared `detector_reset_s` after both are set; an edge that arrives while the reset is pending is lost; while preset is high each edge clears its own output and sets none, as the top level's hold on the D pins does |
+| pump | detector up sinks and dn sources, as the top level crosses them for the negative oscillator gain; source Icp (1 + m/2), sink Icp (1 - m/2) with m = `pump_mismatch`; no current beyond the control window (tap 0 to tap 4) in the direction that would leave it |
 | filter | C1 behind R1, C2 on vcp, R3 to vctrl on C3, and the control input's capacitance behind its series resistance; solved exactly for piecewise-constant current in the network's modal form |
 | preset | the selected tap drives vcp through `preset_source_ohm` |
 | oscillator | `Fit.frequency(band, v)` of the control input's inner node, times (1 + offset) |
@@ -22,7 +22,7 @@ The tuning curve is a shape-preserving cubic (Fritsch and Carlson) through the f
 
 With the measured 0.31 % mismatch and the 457 ps reset pulse, the typical loop settles with a static error of m times the reset pulse (1.4 ps, fdiv late). That figure comes from the model, not from a transistor run.
 
-Run `python3 -m pytest -q tests/test_model_time.py` for the model's tests. They take a hand-made fit with straight tuning lines and check the open-loop divider period against N/f, a charge packet against Q over the total capacitance, the sign of the correction, settling from a 500 ps step to under 1 ps, the mismatch's static error, the preset, the settle offset, the ratio's latency and a set of garbled fits.
+Run `python3 -m pytest -q tests/test_model_time.py` for the model's tests. They take a hand-made fit with straight tuning lines and check the open-loop divider period against N/f, a charge packet against Q over the total capacitance, the sign of the correction, settling from a 500 ps step to under 1 ps, the mismatch's static error, the preset with the detector held, the settle offset, the ratio's latency and a set of garbled fits.
 
 ## Fits
 

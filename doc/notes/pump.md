@@ -73,7 +73,29 @@ Twenty-four equal rppd units (745 Ohm each, 17.9 kOhm in all) divide the supply,
 | 4 | tap4 | 16/24 | 0.80 V |
 | 5 to 7 | none | | |
 
-The three low taps pass through NMOS switches and the two high taps through PMOS switches. Transmission gates were tried first, and the drains of their five PMOS devices leaked 1.15 nA into vcp at the slow corner, so each tap now has one switch. While en is low every gate has a negative gate drive of at least 0.3 V. While en is high the pump must stay idle (detector in reset or pd high), because the tap's source resistance is about 4 kOhm and 40 uA of one-sided pump current would move vcp by 0.16 V.
+The three low taps pass through NMOS switches and the two high taps through PMOS switches. Transmission gates were tried first, and the drains of their five PMOS devices leaked 1.15 nA into vcp at the slow corner, so each tap now has one switch. While en is low every gate has a negative gate drive of at least 0.3 V. While en is high the pump must stay idle, because the tap's source resistance is about 4 kOhm and 40 uA of one-sided pump current would move vcp by 0.16 V. pd can't idle it, since pd also stops the bias of the oscillator and the dividers. The top level therefore takes en to the detector's hold input, which keeps up and dn low (doc/notes/detector.md).
+
+### Preset hold
+
+The preset hold bench, benches/preset_hold.py, checks that the filter stays on a tap while the reference and fdiv run. You run it with `make preset-hold CORNER=typical` (or slow, fast), or all three with `make preset-hold-corners`, and the whole design's configuration runs it at every corner as bench preset_hold for the project's row preset_hold. Its deck takes refbuf, pfd, cp, icp_ref, bias_cgm, preset and lpf from the body of spice/pll.spice, as the settling bench does, with preset_en high, the tap's select code and pump code 16, each behind 1 kOhm. The oscillator is the settling bench's stand-in (benches/behavioural/vco_fitted_behav.spice) on a straight line of -300 MHz/V through 3.000 GHz at the 0.55 V tap, so each count tap lies 1 % from the target, with the extracted core's control input at typical (2.44 pF behind 270 Ohm). The fitted divider stand-in divides it by 24 into fdiv, and the reference comes from a 50 Ohm source with 100 ps edges. Every filter node starts on the tap. The bench holds the 0.45 V and the 0.65 V tap (fractions 9 and 13 of 24 of vdd), where the logic counts Kvco, in two runs side by side of 1 us each, with 50 ps steps at most, and averages over the last 0.5 us.
+
+| figure | meaning |
+|---|---|
+| vcp_error_tapN_mv, vctrl_error_tapN_mv | mean of vcp or vctrl less the tap, for tap 1 (0.45 V) and tap 3 (0.65 V) |
+| count_error_tapN | fdiv edges in one 4096-cycle window at the stand-in's mean frequency, less those at the tap's own frequency on its line |
+| pulses_tapN | rising edges of up and dn over the run |
+| vctrl_error_mv, count_error | the larger magnitude of the two taps; count_error is the row's figure, at most 0.5 |
+
+The row's limit of half a count is half the resolution of the logic's window count, about 1.2 mV of vctrl on the stand-in's line. The last row of the table below is the same bench on the top level before the hold was wired, where the loop pulls the stand-in to 3.000 GHz. It shows what the row catches.
+
+| netlist | corner | tap 1 vctrl, counts | tap 3 vctrl, counts | detector pulses | wall time |
+|---|---|---|---|---|---|
+| the design | typical | -0.0003 mV, +0.0001 | -0.0003 mV, +0.0001 | 0, 0 | 83 s (02:37:49 to 02:39:12) |
+| the design | slow | +0.0027 mV, -0.0011 | +0.0034 mV, -0.0014 | 0, 0 | 87 s (02:39:20 to 02:40:47) |
+| the design | fast | -0.0003 mV, +0.0001 | -0.0004 mV, +0.0002 | 0, 0 | 85 s (02:40:48 to 02:42:13) |
+| top level before the hold (commit 2398c41) | typical | +89.95 mV, -36.84 | -101.98 mV, +41.77 | 249, 248 | 106 s (02:36:15 to 02:38:01) |
+
+The runs are `make preset-hold` on 26 December 2026 (UTC in the table) on the schematic cells, whose deck holds no oscillator core, each ngspice on one thread beside other benches. The last row ran the same bench script in a checkout of that commit with its netlist. The errors of the design are the pump's leakage and the run's numerical noise, more than two decades under the row's limit.
 
 ## Using the bench
 
