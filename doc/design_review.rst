@@ -630,3 +630,9 @@ it exists.
      - serious
      - preset_en holds the detector's D pins low.
      - Bench ``preset_hold``; ``logic`` lock cases.
+   * - R71
+     - Magic's netlist of one instance a finger reads every band several per cent low, and the notes
+       called the finger merge a speed-up.
+     - moderate
+     - The notes and README say to simulate the merged netlist and whose margins they give.
+     - ``doc/notes/vco.md``, Layout.

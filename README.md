@@ -55,7 +55,7 @@ A fourth row of the project's own, pump_current_typical (`pump_nominal.icp_nomin
 
 A fifth row, preset_hold (`preset_hold.count_error`), holds the filter on the 0.45 V and 0.65 V taps, where the logic counts Kvco, while the reference and fdiv run through the detector and pump as the top level wires them, and allows at most half a count of error in a 4096-cycle window at every corner. The top level takes the preset's enable to the detector's hold input, so the pump idles while a tap holds the filter. It reads 0.0001, 0.0014 and 0.0002 counts at typical, slow and fast on the schematic cells, with no detector pulse in either run, where the top level before the hold read 41.77 counts (`make preset-hold`, 26 December 2026, 02:36 to 02:42 UTC) (`doc/notes/pump.md`, Preset hold).
 
-The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.8986 and 2.8967 GHz) and the hot sweep's high edge at fast (3.0998 GHz), on the extracted core (full tuning bench, 25 December 2026, 13:04 to 13:33 UTC; `doc/notes/vco.md`, Band edges over temperature).
+The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.8986 and 2.8967 GHz) and the hot sweep's high edge at fast (3.0998 GHz), on the extracted core (full tuning bench, 25 December 2026, 13:04 to 13:33 UTC; `doc/notes/vco.md`, Band edges over temperature). These are the margins of the merged netlist, in which each device's drawn units are one instance. One instance per drawn unit reads the top band edge lower.
 
 The whole transistor loop runs at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (loop bench in the CI run of 31e79db, 14:17 to 15:16 UTC, 1.607 s a simulated ns; a run outside signoff at 12:24 UTC printed the same figures). The oscillator was still 172.9 ppm fast at the step, for a cause not yet fully found (`doc/notes/loop.md`, Design failures), so the bench prints no step_mismatch_pct. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
@@ -119,7 +119,7 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make test` | the pytest suite, including the modulator's Icarus bench and its planted faults |
 | `make signoff` | `signoff run signoff/taffrail.toml`, whole |
 | `make layout` | the oscillator core from `layout/vco_core.tcl` in Magic, into `build/layout/vco_core.gds` (`make setup` runs it once the script exists) |
-| `make extracted` | Magic's capacitance-only netlist of the drawn core (`signoff extract`) with its fingers merged and its devices named as in the schematic (`scripts/merge_fingers.py`), into `build/extracted/vco_core_merged.spice`, which both configurations and every bench simulate (`make setup` runs it) |
+| `make extracted` | Magic's capacitance-only netlist of the drawn core (`signoff extract`) with its fingers merged and its devices named as in the schematic (`scripts/merge_fingers.py`), into `build/extracted/vco_core_merged.spice`, which both configurations and every bench simulate (`make setup` runs it). Simulate this merged netlist. Magic's own netlist of one instance a finger is not a valid view, because the kit's models apply their per-instance terms to every finger and the bands then read several per cent low |
 | `make layout-plot` | `doc/img/vco_core_layout.png` from the drawn core |
 | `make loop` | the whole transistor loop at typical and `doc/img/lock_transient.png` |
 | `make loop-tune CORNER=...` | the loop bench's start-state search alone (three tuning runs side by side) |

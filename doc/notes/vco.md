@@ -73,7 +73,7 @@ Each pair unit has its sources on one Metal3 rail over the lower half of its fin
 
 Extraction is capacitance only, so the trunk's resistance is counted by hand. The farthest tap, the NMOS row's lower gate bus, is 139 um of 11.5 um TopMetal2 from the port, 12.1 squares at 11 mOhm/sq, or 0.13 Ohm a side, which spice/vco.spice carries as rlead (the budget was 0.2 Ohm). Most of the circulating current flows to the caps, which sit within 74 um of the ports. The Metal3 and Metal5 buses between a trunk and the far end of a row are not in any bench (signoff/pending, core-branch-resistance). Counted by hand from layout/vco_core.tcl at the kit's 88 mOhm/sq for Metal2 to Metal5, a pair unit at a row's far end sees 1.9 Ohm (NMOS row, 47.6 um of 2.2 um Metal5 from its trunk's tap) to 2.0 Ohm (PMOS row, 50 um) of drain bus. Each row's sources share one Metal3 rail 0.76 um high, tied to vss or vtail only by the Metal1 straps at the row's two ends, which measures 10.2 Ohm (NMOS, 88.4 um between the straps) and 10.8 Ohm (PMOS, 93.2 um) end to end. The A units sit at the ends and the B units in the middle, so the pair's fundamental current crosses about 2.5 Ohm of rail from an A unit's centre to its B neighbour's, and from their centres the B units' sources sit about 2.4 Ohm from the straps and the A units' about 1.2 Ohm (NMOS row). By hand, the drain bus in series with the pair's drain capacitance and the pair's current through the rails cost about 1 to 1.5 % of the tank's Q together, under 0.15 dB of phase noise. None of this is simulated.
 
-Magic writes one instance a finger, 760 in all. `scripts/merge_fingers.py` merges the fingers of each device into one instance with ng fingers and the summed junction areas, sums the parasitic capacitors between each pair of nets, and names each device after its schematic device (the benches probe XMN1 and XMP1 and group the noise by name). signoff checks the merged netlist against the schematic and against Magic's capacitance. With the fingers apart the bands-only sweep ran more than 2.5 times as long (stopped after 20 CPU minutes, against 321 s merged, typical, 24 December 2026 21:33 to 21:54 UTC).
+Magic writes one instance a finger, 760 in all. `scripts/merge_fingers.py` merges the fingers of each device into one instance with ng fingers and the summed junction areas, sums the parasitic capacitors between each pair of nets, and names each device after its schematic device (the benches probe XMN1 and XMP1 and group the noise by name). signoff checks the merged netlist against the schematic and against Magic's capacitance. With the fingers apart the bands-only sweep ran more than 2.5 times as long (stopped after 20 CPU minutes, against 321 s merged, typical, 24 December 2026 21:33 to 21:54 UTC). Simulate the merged netlist. Magic's netlist of one instance a finger is not a valid view of the drawn devices, because the kit's MOS models apply their per-instance terms (among them the RF varactor's length term for one or two fingers and its outer fringe divided by ng) to every finger. That puts more capacitance on the tank, and every band reads several per cent low. The band-edge margins in this note, in README.md and in signoff/pending are those of the merged netlist, in which each device's drawn units are one instance. With one instance per drawn unit (each varactor two units of 54 fingers, each NMOS of the pair two units of 36 and each PMOS four of 37) the top band edge reads lower.
 
 ### Extracted capacitance
 
