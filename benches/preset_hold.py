@@ -34,7 +34,6 @@ WINDOW_CYCLES = 4096
 RATIO = 24
 REFERENCE_HZ = 125e6
 
-FIRST_REFERENCE = 8e-9
 STOP = 1.0e-6
 MEASURE_FROM = 0.5e-6
 MAX_STEP = 50e-12
@@ -68,51 +67,13 @@ def control_levels(vdd, tap):
 
 def hold_deck(settings, tap, raw):
     vdd = settings["vdd"]
-    level = TAPS[tap] * vdd
     fit = {"table_hz": line_table(vdd), "input_ohm": INPUT_OHM, "input_farad": INPUT_FARAD,
            "delay_s": DIVIDER_DELAY}
-    phase = settle.preset_phase(TARGET_HZ, DIVIDER_DELAY, FIRST_REFERENCE)
-    filter_nodes = ["vcp", "vctrl", pll.LPF_ZERO_NODE, *pll.LPF_CAP_NODES, "xvco.input"]
-    start = [f"v({node})={level:.6f}" for node in filter_nodes]
-    start += [f"v({node})={value * vdd:g}" for node, value in pll.PUMP_IDLE.items()]
-    start.append(f"v(phase)={phase:.6f}")
-    lines = [
-        f"* taffrail-spread preset hold on tap {tap}, corner {settings['corner']}",
-        f".include {settings['SIGNOFF_HEADER']}",
-        f".include {settings['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'benches' / 'behavioural' / 'vco_fitted_behav.spice'}",
-        f".include {ROOT / 'benches' / 'behavioural' / 'mmd_fitted_behav.spice'}",
-        "",
-        "* supply and reference",
-        "vsupply vdd 0 {vdd}",
-        *pll.reference_source(pll.regular_edges(FIRST_REFERENCE, STOP), STOP, vdd),
-        "rreference refsource refin 50",
-        "",
-        "* control levels",
-        *control_levels(vdd, tap),
-        "",
-        "* top level, from spice/pll.spice, without oscillator, dividers and modulator",
-        *settle.top_lines(),
-        "",
-        "* oscillator on a straight tuning line and divider by 24",
-        *settle.stand_in_lines(fit),
-        "",
-        "* start: filter on the tap, detector idle",
-        ".ic " + " ".join(start),
-        "",
-        ".save " + " ".join(f"v({node})" for node in SAVED),
-        ".option method=trap klu",
-        ".control",
-        "set num_threads=1",
-        "optran 1 1 1 1n 500n 0",
-        f"tran {MAX_STEP:.3g} {STOP:.6g} 0 {MAX_STEP:.3g}",
-        "rusage all",
-        f"write {raw}",
-        "quit 0",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return settle.stand_in_deck(
+        settings, title=f"taffrail-spread preset hold on tap {tap}, corner {settings['corner']}", controls=control_levels(vdd, tap), fit=fit,
+        level=TAPS[tap] * vdd, phase=settle.preset_phase(TARGET_HZ, DIVIDER_DELAY, settle.FIRST_REFERENCE), stop=STOP,
+        max_step=MAX_STEP, saved=SAVED, raw=raw, stand_in="oscillator on a straight tuning line and divider by 24",
+        start="filter on the tap, detector idle")
 
 
 def count_of(hertz):

@@ -375,16 +375,16 @@ def top_lines():
     return kept
 
 
-def settle_deck(settings, fit, stop, raw):
+def stand_in_deck(settings, *, title, controls, fit, level, phase, stop, max_step, saved, raw, stand_in, start):
+    """A deck of the top level's kept blocks with the oscillator and divider stand-ins, every filter node
+    starting at level, the detector idle and the stand-in's phase at phase."""
     vdd = settings["vdd"]
-    v0 = fit["vctrl"]
-    phase0 = preset_phase(TARGET_HZ, fit["delay_s"], FIRST_REFERENCE - START_LAG)
     filter_nodes = ["vcp", "vctrl", pll.LPF_ZERO_NODE, *pll.LPF_CAP_NODES, "xvco.input"]
-    start = [f"v({node})={v0:.6f}" for node in filter_nodes]
-    start += [f"v({node})={level * vdd:g}" for node, level in pll.PUMP_IDLE.items()]
-    start.append(f"v(phase)={phase0:.6f}")
+    nodes = [f"v({node})={level:.6f}" for node in filter_nodes]
+    nodes += [f"v({node})={value * vdd:g}" for node, value in pll.PUMP_IDLE.items()]
+    nodes.append(f"v(phase)={phase:.6f}")
     lines = [
-        f"* taffrail-spread settling run, oscillator and divider fitted at corner {settings['corner']}",
+        f"* {title}",
         f".include {settings['SIGNOFF_HEADER']}",
         f".include {settings['SIGNOFF_NETLIST']}",
         f".include {ROOT / 'benches' / 'behavioural' / 'vco_fitted_behav.spice'}",
@@ -396,23 +396,23 @@ def settle_deck(settings, fit, stop, raw):
         "rreference refsource refin 50",
         "",
         "* control levels",
-        *control_levels(vdd, fit["code"]),
+        *controls,
         "",
         "* top level, from spice/pll.spice, without oscillator, dividers and modulator",
         *top_lines(),
         "",
-        "* oscillator and divider, fitted at the corner",
+        f"* {stand_in}",
         *stand_in_lines(fit),
         "",
-        "* start: filter at the lock point, detector idle, fdiv leading the reference",
-        ".ic " + " ".join(start),
+        f"* start: {start}",
+        ".ic " + " ".join(nodes),
         "",
-        ".save " + " ".join(f"v({node})" for node in SAVED),
+        ".save " + " ".join(f"v({node})" for node in saved),
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
         "optran 1 1 1 1n 500n 0",
-        f"tran {MAX_STEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+        f"tran {max_step:.3g} {stop:.6g} 0 {max_step:.3g}",
         "rusage all",
         f"write {raw}",
         "quit 0",
@@ -420,6 +420,15 @@ def settle_deck(settings, fit, stop, raw):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def settle_deck(settings, fit, stop, raw):
+    return stand_in_deck(
+        settings, title=f"taffrail-spread settling run, oscillator and divider fitted at corner {settings['corner']}",
+        controls=control_levels(settings["vdd"], fit["code"]), fit=fit, level=fit["vctrl"],
+        phase=preset_phase(TARGET_HZ, fit["delay_s"], FIRST_REFERENCE - START_LAG), stop=stop, max_step=MAX_STEP,
+        saved=SAVED, raw=raw, stand_in="oscillator and divider, fitted at the corner",
+        start="filter at the lock point, detector idle, fdiv leading the reference")
 
 
 def lock_figures(waves, vdd):
