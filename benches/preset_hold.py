@@ -70,9 +70,10 @@ def hold_deck(settings, tap, raw):
     fit = {"table_hz": line_table(vdd), "input_ohm": INPUT_OHM, "input_farad": INPUT_FARAD,
            "delay_s": DIVIDER_DELAY}
     return settle.stand_in_deck(
-        settings, title=f"taffrail-spread preset hold on tap {tap}, corner {settings['corner']}", controls=control_levels(vdd, tap), fit=fit,
-        level=TAPS[tap] * vdd, phase=settle.preset_phase(TARGET_HZ, DIVIDER_DELAY, settle.FIRST_REFERENCE), stop=STOP,
-        max_step=MAX_STEP, saved=SAVED, raw=raw, stand_in="oscillator on a straight tuning line and divider by 24",
+        settings, title=f"taffrail-spread preset hold on tap {tap}, corner {settings['corner']}",
+        controls=control_levels(vdd, tap), fit=fit, level=TAPS[tap] * vdd,
+        phase=settle.preset_phase(TARGET_HZ, DIVIDER_DELAY, settle.FIRST_REFERENCE), stop=STOP, max_step=MAX_STEP,
+        saved=SAVED, raw=raw, stand_in="oscillator on a straight tuning line and divider by 24",
         start="filter on the tap, detector idle")
 
 

@@ -95,7 +95,7 @@ The row's limit of half a count is half the resolution of the logic's window cou
 | the design | fast | -0.0003 mV, +0.0001 | -0.0004 mV, +0.0002 | 0, 0 | 85 s (02:40:48 to 02:42:13) |
 | top level before the hold (commit 2398c41) | typical | +89.95 mV, -36.84 | -101.98 mV, +41.77 | 249, 248 | 106 s (02:36:15 to 02:38:01) |
 
-The runs are `make preset-hold` on 26 December 2026 (UTC in the table) on the schematic cells, whose deck holds no oscillator core, each ngspice on one thread beside other benches. The last row ran the same bench script in a checkout of that commit with its netlist. The errors of the design are the pump's leakage and the run's numerical noise, more than two decades under the row's limit.
+The runs are `make preset-hold` on 26 December 2026 (UTC in the table) on the schematic cells, whose deck holds no oscillator core, each ngspice on one thread beside other benches. The last row ran the same bench script in a checkout of that commit with its netlist. The design's errors lie more than two decades under the row's limit. The bench does not separate the pump's leakage from the run's numerical error in them.
 
 ## Using the bench
 
