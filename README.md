@@ -27,7 +27,7 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on each code at the control window's two ends (`core_band_overlap`) |
 | phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
 | reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.0 dBc | fast | met (estimate; CI run of e85b01e, with the detector's hold input) |
 | CK-to-strobe error on both edges (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 7.85 degrees | slow | missed (typical 5.61, fast 4.89, 30 mismatch samples a corner, falling edges worse; rising edges alone 3.29, 3.74 and 2.95, but 4.43 at slow on a second seed set; `doc/notes/output.md`, Mismatch; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
@@ -95,7 +95,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, in lock from a preset state for 25 reference cycles and then a 560 ps step of the reference, for 2.0 us, with a timed 50 ns slice beside it and `doc/img/lock_transient.png` at the end (about 65 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit 31e79db) took 61.5 minutes and 254.7 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes, which stays on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit 31e79db) took 61.5 minutes and 254.7 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes. On the slower machine of 26 December 2026 the clean-clone run of e85b01e took 99.9 minutes and 407.5 CPU-minutes, with the same verdicts and figures, because the same decks ran about 1.6 to 1.7 times slower there; both limits stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 

@@ -429,3 +429,18 @@ Simulator wall-minutes are, for each deck that a bench wrote, the time from the 
 Against the run of ea0cfa7 (282.9 CPU-minutes), the core's row fell from 11.9 to 12.2 minutes a corner to 3.9 to 4.0, the faults check from 204 s to 20 s, and the loop lost its 200 ns drift run but runs 0.2 us longer. The wall time is under CI's 85 minutes. The CPU time is 14.7 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list; the tuning bench's full sweeps at three temperatures, which the band, overlap, hold and margin figures read, are the largest share.
 
 A further clean-clone run of b71f9d0, which adds only these records and pending texts to 31e79db (25 December 2026, started 15:26 UTC, nothing else on the machine), took 58.2 minutes of wall time and 250.8 CPU-minutes (`/usr/bin/time -v`: elapsed 58:09, user 14900.0 s, system 149.1 s) and exited 0, with the same verdicts: 771 tests passed with three listed misses, the spec check passed 28 of 32 items in 3310 s with the same four pending rows failing, the faults check caught 4 of 4 in 22 s, and the core ended SIGNOFF PASS. It is 10.8 CPU-minutes over CI's 240.
+
+## The run of e85b01e, on a slower machine
+
+A clean-clone run of `.ci/run` on 26 December 2026 (commit e85b01e, with the preset hold bench and the detector's hold input, started 03:49:31 UTC, empty HOME, nothing beside the clone and nothing else running on the machine) took 99.9 minutes of wall time (5996 s) and 407.5 CPU-minutes (bash `time`: real 99m56s, user 403m52s, system 3m37s) and exited 0. `make test` passed 781 tests with three listed misses in 232 s. signoff/taffrail.toml ended SIGNOFF OPEN: the spec check passed 29 of 33 items in 5706 s, with the same four rows as before failing and on the pending list (temperature_hold, quadrature_error, lock_typical_phase, model_agreement), and the faults check caught 4 of 4 in 31 s. signoff/vco_core.toml ended SIGNOFF PASS (spec check 350 s). Every figure is the one that the run of 31e79db printed, except preset_hold's new row (0.0001, 0.0014 and 0.0002 counts), the loop's frequency error (35.61 against 35.50 ppm, and 173.29 against 172.9 ppm before the step) and spur_on_dbc at fast (-106.0 against -106.1 dBc).
+
+| part | start (UTC) | end (UTC) |
+|---|---|---|
+| `make test` | 03:49:31 | about 03:53:50 |
+| vco_tuning, model, spur, loop start state | 03:53:53 | 04:12:14 (model), 04:17:20 (spur), 04:18:17 (vco_tuning) |
+| quadrature, settle, cycles, logic | 04:11:22 to 04:18:17 | 04:15:05 to 04:35:26 |
+| pump_nominal, preset_hold, flow | 04:29:03 to 04:29:32 | 04:29:33, 04:32:21, 04:45:34 |
+| loop | 03:53:54 | 05:28:56 (start state 7.5 minutes, 2.0 us run 87.5 minutes at 2.624 s a simulated ns) |
+| faults check | after 05:28:56 | 31 s later |
+
+The run is 38 minutes longer than that of 31e79db because this session's machine runs the same decks more slowly, not because the design changed. The loop's 2.0 us run took 2.624 s a simulated ns against 1.607. The cycles bench at typical, run idle at 05:32 UTC in two clones side by side, took 2.702 s a simulated ns on commit a8e6ab2, before the hold, and 2.761 on e85b01e (28306 points and 3.40 and 3.41 iterations a point in both, `make cycles CORNER=typical`), against 1.608 in the run of 23 December 04:47 UTC. The preset hold bench at typical took 113 s idle (05:30 UTC) against about 85 s beside other benches on 26 December at 02:37 UTC, on the same deck text. On this machine the wall time is 14.9 minutes over CI's 85 and the CPU time 167.5 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list. The loop's 2.0 us run sets the wall time, as before.
