@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pll  # noqa: E402
 import settle  # noqa: E402
 from taffrail import measure  # noqa: E402
+from taffrail.model import calibrate  # noqa: E402
 
 # The Kvco count's two taps, as fractions of vdd, and their select codes
 TAPS = {1: 9 / 24, 3: 13 / 24}
@@ -28,11 +29,6 @@ DIVIDER_DELAY = 0.3e-9
 
 # Pump code as the logic drives it before the Kvco count
 CODE = 16
-
-# The logic counts fdiv over windows of 4096 reference cycles
-WINDOW_CYCLES = 4096
-RATIO = 24
-REFERENCE_HZ = 125e6
 
 STOP = 1.0e-6
 MEASURE_FROM = 0.5e-6
@@ -54,24 +50,13 @@ def line_table(vdd):
     return TARGET_HZ + GAIN_HZ_PER_V * (settle.GRID - CENTRE_FRACTION * vdd)
 
 
-def control_levels(vdd, tap):
-    """Logic levels behind 1 kOhm: bias on, preset on the tap, pump code held."""
-    levels = {"pd": 0, "preset_en": 1}
-    levels.update({f"sel{bit}": (tap >> bit) & 1 for bit in range(3)})
-    levels.update({f"icp{bit}": (CODE >> bit) & 1 for bit in range(5)})
-    lines = []
-    for name, level in levels.items():
-        lines += [f"v{name} {name}_level 0 {vdd * level:g}", f"r{name} {name}_level {name} 1k"]
-    return lines
-
-
 def hold_deck(settings, tap, raw):
     vdd = settings["vdd"]
     fit = {"table_hz": line_table(vdd), "input_ohm": INPUT_OHM, "input_farad": INPUT_FARAD,
            "delay_s": DIVIDER_DELAY}
     return settle.stand_in_deck(
         settings, title=f"taffrail-spread preset hold on tap {tap}, corner {settings['corner']}",
-        controls=control_levels(vdd, tap), fit=fit, level=TAPS[tap] * vdd,
+        controls=settle.control_levels(vdd, CODE, tap), fit=fit, level=TAPS[tap] * vdd,
         phase=settle.preset_phase(TARGET_HZ, DIVIDER_DELAY, settle.FIRST_REFERENCE), stop=STOP, max_step=MAX_STEP,
         saved=SAVED, raw=raw, stand_in="oscillator on a straight tuning line and divider by 24",
         start="filter on the tap, detector idle")
@@ -79,7 +64,7 @@ def hold_deck(settings, tap, raw):
 
 def count_of(hertz):
     """fdiv edges in one window of the logic at the oscillator frequency hertz."""
-    return hertz / RATIO / REFERENCE_HZ * WINDOW_CYCLES
+    return hertz / calibrate.RATIO * settle.REFERENCE_PERIOD * calibrate.WINDOW
 
 
 def hold_figures(waves, tap_v, gain, centre_v, start, stop, vdd):

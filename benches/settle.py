@@ -344,9 +344,10 @@ def oscillator_edges(time, phase):
     return np.interp(cycles, phase, time)
 
 
-def control_levels(vdd, code):
-    """Static logic levels behind 1 kOhm: bias on, preset off, pump code."""
-    levels = {"pd": 0, "preset_en": 0, "sel0": 0, "sel1": 0, "sel2": 0}
+def control_levels(vdd, code, tap=None):
+    """Static logic levels behind 1 kOhm: bias on, pump code, and the preset off or, given a tap, on it."""
+    levels = {"pd": 0, "preset_en": int(tap is not None)}
+    levels.update({f"sel{bit}": ((tap or 0) >> bit) & 1 for bit in range(3)})
     levels.update({f"icp{bit}": (code >> bit) & 1 for bit in range(5)})
     lines = []
     for name, level in levels.items():
