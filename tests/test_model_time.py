@@ -136,7 +136,6 @@ def test_preset_pulls_to_the_tap():
     assert model.control_voltage() == pytest.approx(fit.tap_voltage(4), abs=1e-6)
 
 
-
 def test_preset_holds_the_detector_in_reset():
     print("band 4 held on the 0.45 V tap, 20 MHz above 3.000 GHz, with the reference running for 400 cycles")
     fit = Fit.from_dict(straight_fit())
@@ -167,6 +166,7 @@ def test_preset_holds_the_detector_in_reset():
     assert not (model.up or model.dn) and model.pump_current() == 0.0
     model.advance(402 * PERIOD + 50e-6)
     assert model.control_voltage() == pytest.approx(tap, abs=1e-6)
+
 
 def test_settle_opening_steps_the_frequency():
     print("settle opens, then closes")
