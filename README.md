@@ -95,7 +95,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, in lock from a preset state for 25 reference cycles and then a 560 ps step of the reference, for 2.0 us, with a timed 50 ns slice beside it and `doc/img/lock_transient.png` at the end (about 65 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit 31e79db) took 61.5 minutes and 254.7 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes. On the slower machine of 26 December 2026 the clean-clone run of e85b01e took 99.9 minutes and 407.5 CPU-minutes, with the same verdicts and figures, because the same decks ran about 1.6 to 1.7 times slower there; both limits stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit 31e79db) took 61.5 minutes and 254.7 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes. On the slower machine of 26 December 2026 the clean-clone run of e85b01e took 99.9 minutes and 407.5 CPU-minutes, and that of 40142df 106.8 minutes and 452.2 CPU-minutes, with the same verdicts and figures, because the same decks ran about 1.6 to 1.7 times slower there; both limits stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
 
 ## Layout of the project
 

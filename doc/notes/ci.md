@@ -444,3 +444,5 @@ A clean-clone run of `.ci/run` on 26 December 2026 (commit e85b01e, with the pre
 | faults check | after 05:28:56 | 31 s later |
 
 The run is 38 minutes longer than that of 31e79db because this session's machine runs the same decks more slowly, not because the design changed. The loop's 2.0 us run took 2.624 s a simulated ns against 1.607. The cycles bench at typical, run idle at 05:32 UTC in two clones side by side, took 2.702 s a simulated ns on commit a8e6ab2, before the hold, and 2.761 on e85b01e (28306 points and 3.40 and 3.41 iterations a point in both, `make cycles CORNER=typical`), against 1.608 in the run of 23 December 04:47 UTC. The preset hold bench at typical took 113 s idle (05:30 UTC) against about 85 s beside other benches on 26 December at 02:37 UTC, on the same deck text. On this machine the wall time is 14.9 minutes over CI's 85 and the CPU time 167.5 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list. The loop's 2.0 us run sets the wall time, as before.
+
+A further clean-clone run, of 40142df, which adds to e85b01e only these records and one shared helper for the benches' control levels (deck text unchanged), ran beside a copy of the shared folder with CI=true and an empty HOME (26 December 2026, started 05:56:44 UTC, nothing else running on the machine). It took 106.8 minutes of wall time (6407 s) and 452.2 CPU-minutes (bash `time`: real 106m47s, user 448m19s, system 3m53s) and exited 0, with the same verdicts and figures: 781 tests passed with three listed misses in 232 s, the lock check passed, the spec check passed 29 of 33 items in 6128 s with the same four pending rows failing, the faults check caught 4 of 4 in 33 s, and the core ended SIGNOFF PASS. The loop's 2.0 us run took 95.2 minutes at 2.854 s a simulated ns, and the cycles bench ran at 3.60 to 4.17 s a simulated ns beside the other corner benches. It is 21.8 minutes over CI's 85 and 212.2 CPU-minutes over its 240.
