@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Loop model bench"""
+import argparse
 import json
 import math
 import os
@@ -28,8 +29,8 @@ from taffrail.pump import MeasureError  # noqa: E402
 REFERENCE_HZ = 125e6
 TAP_FRACTIONS = [6 / 24, 9 / 24, 11 / 24, 13 / 24, 16 / 24]
 
-# Tuning levels as supply fractions: the five taps, and 0.5 and 0.6 V either side of the lock point
-LEVEL_FRACTIONS = [6 / 24, 9 / 24, 10 / 24, 11 / 24, 12 / 24, 13 / 24, 16 / 24]
+# Tuning levels as supply fractions: the five taps, and levels between them where the loop can lock
+LEVEL_FRACTIONS = [6 / 24, 7 / 24, 8 / 24, 9 / 24, 10 / 24, 11 / 24, 12 / 24, 13 / 24, 16 / 24]
 CODES = range(8)
 
 # The staircase is cut in two transients of four codes each, run side by side; each starts up on its first
@@ -553,7 +554,90 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main():
+def fit_data(corner, process, supply, temperature, source, curves, icp, filter_values_, reset_s):
+    """The fit's dictionary from the measured blocks, with no pump mismatch or input load yet."""
+    if sorted(curves) != list(CODES):
+        raise BenchError(f"the staircases gave codes {sorted(curves)}")
+    bands = [{"band": code, "vctrl": [level for level, _ in curves[code]],
+              "freq_hz": [hertz for _, hertz in curves[code]]} for code in CODES]
+    return {"corner": corner, "process": process, "vdd": supply, "temp": temperature, "source": source,
+            "reference_hz": REFERENCE_HZ, "tap_fractions": TAP_FRACTIONS, "bands": bands, "icp_a": icp,
+            "pump_mismatch": 0.0, "filter": filter_values_, "control_input": {"r_ohm": 0.0, "c_f": 0.0},
+            "preset_source_ohm": PRESET_SOURCE_OHM, "detector_reset_s": reset_s,
+            "settle_open_ppm": SETTLE_OPEN_PPM, "settle_open_tau_s": SETTLE_OPEN_TAU_S}
+
+
+def first_calibration(data):
+    try:
+        result = calibrate.calibrate(fits.Fit.from_dict(data))
+    except fits.FitError as error:
+        raise BenchError(f"the measured curves make no fit: {error}") from error
+    if result.failed:
+        print("cal_fail = 1")
+        raise BenchError(f"calibration failed: {result.reason}")
+    log(f"calibration: band {result.band}, code {result.code}{' (clamped)' if result.clamped else ''}, "
+        f"vctrl {result.vctrl_lock:.4f} V, {result.kvco_lock_hz_per_v / 1e6:.1f} MHz/V at lock, "
+        f"{result.kvco_counted_hz_per_v / 1e6:.1f} MHz/V counted")
+    return result
+
+
+def loop_gain(corner, header, netlist, supply, temperature, process, folder, common, stamp, started):
+    """Row 6 alone: filter, pump, detector and tuning curves, the calibration, the input load at lock and the
+    linear loop, with no noise runs."""
+    slots = cores.shared()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        try:
+            (filter_values_, _), (up, down) = gather(pool, [
+                pool.submit(slots.call, measure_filter, header, netlist, folder),
+                pool.submit(slots.call, pump_currents, header, netlist, folder, supply)])
+        except ReversedPump as error:
+            log(f"{error}: the loop has positive feedback, so it has no bandwidth or peaking")
+            print("pump_polarity = -1")
+            return 0
+        staircases = [pool.submit(slots.call, tuning_curves, folder, common, supply, codes, f"sweep{part}")
+                      for part, codes in enumerate(STAIRCASES)]
+        (reset_s,) = gather(pool, [pool.submit(slots.call, reset_pulse, folder, header, netlist, supply)])
+        parts = gather(pool, staircases)
+    icp = [(high + low) / 2 for high, low in zip(up, down)]
+    log(f"filter {', '.join(f'{name} {value:.4g}' for name, value in filter_values_.items())}; pump "
+        f"{icp[0] * 1e6:.2f}, {icp[16] * 1e6:.2f} and {icp[31] * 1e6:.2f} uA at codes 0, 16 and 31; "
+        f"reset pulse {reset_s * 1e12:.1f} ps")
+
+    # Calibrate, then measure the input load at the lock point
+    source = (f"benches/model.py --loop-only, {corner}, {supply:g} V, {temperature:g} C, {stamp}: tuning curves, "
+              f"control input, pump currents, filter and detector reset pulse; no pump mismatch or noise")
+    curves = {code: points for part in parts for code, points in part.items()}
+    data = fit_data(corner, process, supply, temperature, source, curves, icp, filter_values_, reset_s)
+    result = first_calibration(data)
+    farad, ohm = control_input(folder, common, supply, result.band, result.vctrl_lock)
+    log(f"control input {farad * 1e12:.3f} pF behind {ohm:.0f} Ohm")
+    data.update(control_input={"r_ohm": ohm, "c_f": farad})
+    fit = fits.Fit.from_dict(data)
+    final = calibrate.calibrate(fit)
+    if (final.band, final.code) != (result.band, result.code):
+        raise BenchError("calibration moved when the measured input load was added")
+    (folder / "fit.json").write_text(json.dumps(data, indent=1) + "\n")
+    params = linear.parameters_from_fit(fit, final.code, final.kvco_lock_hz_per_v)
+
+    print("model: loop gain from the linear model with block parameters measured on transistors at this corner")
+    print_figures({
+        "bandwidth_mhz": linear.bandwidth_hz(params) / 1e6, "peaking_db": linear.peaking_db(params),
+        "phase_margin_deg": linear.phase_margin_deg(params), "band": final.band, "icp_code": final.code,
+        "icp_clamped": int(final.clamped), "icp_ua": params.icp_a * 1e6, "vctrl_lock_v": final.vctrl_lock,
+        "kvco_lock_mhz_per_v": final.kvco_lock_hz_per_v / 1e6,
+        "kvco_counted_mhz_per_v": final.kvco_counted_hz_per_v / 1e6,
+        "gain_ratio": final.kvco_lock_hz_per_v / final.kvco_counted_hz_per_v,
+        "r1_kohm": params.r1 / 1e3, "c1_pf": params.c1 * 1e12, "input_load_pf": farad * 1e12,
+        "pump_polarity": 1, "run_seconds": time.monotonic() - started,
+    })
+    return 0
+
+
+def main(argv=()):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--loop-only", action="store_true",
+                        help="bandwidth and peaking alone, with no noise, modulator or pump mismatch runs")
+    args = parser.parse_args(argv)
     started = time.monotonic()
     corner, header, netlist, supply = vco_tuning.corner_settings()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / f"model-{corner}")
@@ -566,6 +650,9 @@ def main():
     common = {"corner": corner, "header": header, "netlist": netlist, "root": ROOT}
     stamp = now()
     log(f"{corner} corner, {supply:g} V, {temperature:g} C, runs in {folder}")
+    process = process.group(1) if process else corner
+    if args.loop_only:
+        return loop_gain(corner, header, netlist, supply, temperature, process, folder, common, stamp, started)
 
     # Measure the filter and the pump first. A pump that sinks on UP stops the bench, because the loop then
     # has no lock to take figures from, and with few free cores the long runs would hold its slot.
@@ -593,10 +680,6 @@ def main():
         log(f"detector reset pulse {reset_s * 1e12:.1f} ps")
         oscillator, *parts = gather(pool, long_runs)
     curves = {code: points for part in parts for code, points in part.items()}
-    if sorted(curves) != list(CODES):
-        raise BenchError(f"the staircases gave codes {sorted(curves)}")
-    bands = [{"band": code, "vctrl": [level for level, _ in curves[code]],
-              "freq_hz": [hertz for _, hertz in curves[code]]} for code in CODES]
 
     # Calibrate on a first fit with a placeholder input load, then measure the load at the lock point
     source = (f"benches/model.py, {corner}, {stamp}, schematic: tuning curves, control input, pump currents, "
@@ -605,20 +688,8 @@ def main():
               f"{SETTLE_OPEN_TAU_S * 1e6:g} us, vco.md) and the preset source ({PRESET_SOURCE_OHM / 1e3:g} kOhm, "
               f"pump.md). Reference and output path floors are not measured and are set to their jitter budgets "
               f"({REFERENCE_BUDGET_S * 1e12:g} and {OUTPUT_BUDGET_S * 1e12:g} ps)")
-    data = {"corner": corner, "process": process.group(1) if process else corner, "vdd": supply,
-            "temp": temperature, "source": source, "reference_hz": REFERENCE_HZ, "tap_fractions": TAP_FRACTIONS,
-            "bands": bands, "icp_a": icp, "pump_mismatch": 0.0, "filter": filter_values_,
-            "control_input": {"r_ohm": 0.0, "c_f": 0.0}, "preset_source_ohm": PRESET_SOURCE_OHM,
-            "detector_reset_s": reset_s, "settle_open_ppm": SETTLE_OPEN_PPM, "settle_open_tau_s": SETTLE_OPEN_TAU_S}
-    try:
-        result = calibrate.calibrate(fits.Fit.from_dict(data))
-    except fits.FitError as error:
-        raise BenchError(f"the measured curves make no fit: {error}") from error
-    if result.failed:
-        print("cal_fail = 1")
-        raise BenchError(f"calibration failed: {result.reason}")
-    log(f"calibration: band {result.band}, code {result.code}{' (clamped)' if result.clamped else ''}, "
-        f"vctrl {result.vctrl_lock:.4f} V, {result.kvco_lock_hz_per_v / 1e6:.1f} MHz/V at lock")
+    data = fit_data(corner, process, supply, temperature, source, curves, icp, filter_values_, reset_s)
+    result = first_calibration(data)
 
     # Control input, and pump mismatch and noise at the calibrated code and the lock voltage
     (farad, ohm), ((lock_up,), (lock_down,)), noise = side_by_side([
@@ -697,7 +768,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, MeasureError, vco_tuning.BenchError, fits.FitError, ValueError, OSError,
             subprocess.SubprocessError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr)

@@ -179,8 +179,47 @@ def test_staircases_cover_every_code_once():
     steps, sources = model.tuning_steps(1.2, model.STAIRCASES[1])
     assert [code for code, _ in steps[::len(model.LEVEL_FRACTIONS)]] == [4, 5, 6, 7]
     levels = [level for _, level in steps[:2 * len(model.LEVEL_FRACTIONS)]]
-    assert levels[:7] == sorted(levels[:7]) and levels[7:] == sorted(levels[7:], reverse=True)
+    count = len(model.LEVEL_FRACTIONS)
+    assert levels[:count] == sorted(levels[:count]) and levels[count:] == sorted(levels[count:], reverse=True)
     assert sorted(sources) == ["codeb0", "codeb1", "codeb2", "tune"]
     # code 4 is 100 in binary: bit 2 set, so its switch level is low; code 5 sets bit 0 too
     assert sources["codeb2"].startswith("pwl(0 0 ")
     assert sources["codeb0"].startswith("pwl(0 1.2 ")
+
+
+def test_loop_only_prints_the_loop_of_its_fit_and_runs_no_noise(monkeypatch, tmp_path, capsys):
+    print("the loop part alone: straight 200 MHz/V bands, code 4 at 3.000 GHz at 0.55 V, no noise or modulator run")
+    idle(monkeypatch)
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ff\n.temp 125\n.param vdd=1.2\n")
+    folder = tmp_path / "run"
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(model.vco_tuning, "corner_settings", lambda: ("fast", str(header), "netlist", 1.2))
+    monkeypatch.setattr(model.pump_bench, "run_deck", pump_readings(1))
+    parts = {"r1": 13e3, "c1": 130e-12, "c2": 2.7e-12, "r3": 8e3, "c3": 0.6e-12}
+    monkeypatch.setattr(model, "measure_filter", lambda header, netlist, folder: (parts, {}))
+    monkeypatch.setattr(model, "reset_pulse", lambda folder, header, netlist, vdd: 457e-12)
+    monkeypatch.setattr(model, "control_input", lambda *args: (2.4e-12, 300.0))
+
+    def straight(folder, common, supply, codes, name):
+        levels = [fraction * supply for fraction in model.LEVEL_FRACTIONS]
+        return {code: [(level, 3.2e9 - 50e6 * code - 200e6 * (level - 0.55)) for level in levels] for code in codes}
+
+    def never(*args):
+        raise AssertionError("a noise or modulator run was started")
+
+    monkeypatch.setattr(model, "tuning_curves", straight)
+    monkeypatch.setattr(model, "timed_oscillator_noise", never)
+    monkeypatch.setattr(model, "modulator_ratios", never)
+    assert model.main(["--loop-only"]) == 0
+    figures = model.read_figures(capsys.readouterr().out)
+    fit = model.fits.load(folder / "fit.json")
+    result = model.calibrate.calibrate(fit)
+    params = model.linear.parameters_from_fit(fit, result.code, result.kvco_lock_hz_per_v)
+    assert figures["band"] == 4 and figures["icp_code"] == result.code
+    assert figures["vctrl_lock_v"] == pytest.approx(0.55, abs=1e-4)
+    assert figures["kvco_lock_mhz_per_v"] == pytest.approx(-200, rel=1e-3)
+    assert figures["bandwidth_mhz"] == pytest.approx(model.linear.bandwidth_hz(params) / 1e6, rel=1e-5)
+    assert figures["peaking_db"] == pytest.approx(model.linear.peaking_db(params), rel=1e-5)
+    assert 0.6 < figures["bandwidth_mhz"] < 1.4
+    assert fit.temp == 125 and fit.process == "ff"

@@ -137,6 +137,7 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make quadrature CORNER=...` | CK-to-strobe phase error, duty cycle and power |
 | `make cosim-check` | the modulator running in ngspice through d_cosim |
 | `make model CORNER=...` | block measurements, calibration and the linear model (bandwidth, peaking, jitter by source, triangle error) |
+| `make loop-gain CORNER=...`, `make loop-gain-hot` | bandwidth and peaking alone from the model bench's loop part, at one corner or at 125 C with fast transistors at 1.14 and 1.26 V and with typical ones |
 | `make settle CORNER=...` | lock with the oscillator and divider fitted at the corner and every other block on transistors |
 | `make logic` | the control logic in Icarus with cocotb, closed around the time model |
 | `make ctrl-synth`, `make ctrl-smoke` | the control logic through Yosys (no latch) and its short Icarus smoke bench |

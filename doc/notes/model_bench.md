@@ -11,13 +11,15 @@ SPICE_USERINIT_DIR=$PWD/build/spiceinit SIGNOFF_DIR=/tmp/model-slow python3 benc
 
 Decks, logs, the oscillator noise bench's own folder (vco_noise/) and fit.json go into $SIGNOFF_DIR, or build/run/model-CORNER/. The bench exits non-zero when a simulation fails, a result is missing, the calibration fails (it then prints cal_fail = 1) or the fit is refused. A pump that sinks current on UP and sources it on DN at every code is a circuit that fails, not a bench that can't run: with the top level's crossing the loop then has positive feedback and no lock. The bench then stops its other runs, prints pump_polarity = -1 and no loop figures, and exits 0, so that signoff reports the loop rows as missed. `python3 -m pytest -q tests/test_model_bench.py tests/test_model_calibrate.py tests/test_model_side_by_side.py` runs the tests of its measurements, of the calibration replay and of the runs side by side.
 
+With `--loop-only` the bench measures only what row 6 needs: the filter, the pump currents, the detector's reset pulse and the tuning staircases, then the calibration, the control input at the lock point and the linear loop. It prints bandwidth_mhz, peaking_db, phase_margin_deg and the calibrated state, and leaves out the oscillator's noise bench, the modulator and the pump's mismatch and noise, so it takes about as long as one staircase. Sign-off runs it as the bench loop_gain at 125 C, with fast transistors at both supply ends and with typical ones (`make loop-gain-hot` runs the same three outside signoff).
+
 The independent runs go side by side, three at a time with one ngspice thread each. The tuning staircase and the oscillator's noise bench start at once, and the filter, pump currents, detector and modulator run one after another beside them. The control input, the pump's currents at the calibrated code and its noise follow the calibration, again side by side. Every deck is the same as in a run one after another, so the figures are too.
 
 ## Measurements
 
 | quantity | run | result |
 |---|---|---|
-| tuning curves | the tuning bench's deck (vco_tuning.BENCH) with one staircase over every code at 6, 9, 10, 11, 12, 13 and 16 twenty-fourths of vdd, 300 ns first step and 35 ns steps, frequency over the last 15 ns of each | the fit's bands. The five taps are the levels that the calibration counts at, and the two extra levels sit either side of the lock point |
+| tuning curves | the tuning bench's deck (vco_tuning.BENCH) with one staircase over every code at 6, 7, 8, 9, 10, 11, 12, 13 and 16 twenty-fourths of vdd, 300 ns first step and 35 ns steps, frequency over the last 15 ns of each | the fit's bands. The five taps (6, 9, 11, 13 and 16) are the levels that the calibration counts at, and the other four sit between them where the bands lock, from the hot corners' 0.32 of vdd to the cold ones' 0.46 |
 | control input | ac run at 1 MHz of the same deck at the calibrated band and lock voltage (vco_tuning.LOAD) | series C and R |
 | pump currents | operating points of cp with icp_ref and the preset (benches/pump.py's pump_core), UP alone and DN alone at every code, vcp held at 0.55 V | icp_a, the mean of UP and DN, and pump_polarity (1 when UP sources and DN sinks at every code, -1 when every code does the reverse) |
 | pump mismatch | the same at the calibrated code with vcp at the lock voltage | (UP - DN) / mean |
