@@ -577,7 +577,8 @@ def first_calibration(data):
         raise BenchError(f"calibration failed: {result.reason}")
     log(f"calibration: band {result.band}, code {result.code}{' (clamped)' if result.clamped else ''}, "
         f"vctrl {result.vctrl_lock:.4f} V, {result.kvco_lock_hz_per_v / 1e6:.1f} MHz/V at lock, "
-        f"{result.kvco_counted_hz_per_v / 1e6:.1f} MHz/V counted")
+        f"{result.kvco_counted_hz_per_v / 1e6:.1f} MHz/V counted between taps {result.kvco_taps[0]} and "
+        f"{result.kvco_taps[1]}")
     return result
 
 

@@ -15,7 +15,7 @@ import settle  # noqa: E402
 from taffrail import measure  # noqa: E402
 from taffrail.model import calibrate  # noqa: E402
 
-# The Kvco count's two taps, as fractions of vdd, and their select codes
+# The 0.45 V and 0.65 V taps, as fractions of vdd, and their select codes
 TAPS = {1: 9 / 24, 3: 13 / 24}
 CENTRE_FRACTION = 11 / 24
 
@@ -102,7 +102,7 @@ def worst(values):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tap", type=int, choices=sorted(TAPS), action="append",
-                        help="hold this tap alone (default: both count taps)")
+                        help="hold this tap alone (default: both)")
     args = parser.parse_args()
     started = time.monotonic()
     taps = args.tap or sorted(TAPS)
@@ -134,7 +134,7 @@ def main():
         print(f"preset_hold: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 
-    print("preset_hold: filter held on each Kvco count tap by the preset with the detector and pump wired as at "
+    print("preset_hold: filter held on the 0.45 V and 0.65 V taps by the preset with the detector and pump wired as at "
           "the top level, oscillator and divider stand-ins on a straight tuning line, schematic")
     for tap, figures in results.items():
         print(f"vcp_error_tap{tap}_mv = {figures['vcp_error_mv']:.4f}")

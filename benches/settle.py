@@ -2,6 +2,7 @@
 """Settling bench with oscillator and divider fitted at the corner"""
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -15,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pll  # noqa: E402
 import vco_tuning  # noqa: E402
 from taffrail import measure, tuning  # noqa: E402
+from taffrail.model import calibrate  # noqa: E402
 
 TARGET_HZ = 3.0e9
 SPREAD_LOW_HZ = 2.985e9
@@ -27,8 +29,6 @@ CONTROL_FRACTIONS = np.array([6, 8, 9, 10, 11, 12, 13, 14, 16]) / 24
 TAP_LOW = 6 / 24
 TAP_HIGH = 16 / 24
 GRID = np.round(0.25 + 0.02 * np.arange(31), 2)
-# The logic counts Kvco between the preset's 0.45 V and 0.65 V taps
-COUNT_TAPS = (0.45, 0.65)
 
 # Divider fit: a sine tank into the transistor divider, its first periods skipped
 MMD_SETTLE = 25e-9
@@ -175,10 +175,17 @@ def lock_point(grid, table, target=TARGET_HZ):
     return float(grid[index] + (target - table[index]) / slope), float(slope)
 
 
-def count_chord(grid, table, taps=COUNT_TAPS):
-    """Gain between the logic's Kvco count taps (Hz/V), from which its calibration sets the pump code."""
-    low, high = (float(np.interp(tap, grid, table)) for tap in taps)
-    return (high - low) / (taps[1] - taps[0])
+def count_code(grid, table, vdd):
+    """Pump code and chord (Hz/V) from the counts at the two preset taps that bracket the lock count, walked and
+    scaled as the logic's calibration does."""
+    def hertz(tap):
+        return float(np.interp(calibrate.TAP_UNITS[tap] / 24 * vdd, grid, table))
+
+    counted = calibrate.gain_taps(lambda tap: math.floor(hertz(tap) / RATIO * REFERENCE_PERIOD * calibrate.WINDOW))
+    (low, low_count), (high, high_count) = sorted(counted[-2:])
+    code, _ = calibrate.pump_code(calibrate.scaled_difference(low_count - high_count, (low, high)))
+    chord = (hertz(high) - hertz(low)) / ((calibrate.TAP_UNITS[high] - calibrate.TAP_UNITS[low]) / 24 * vdd)
+    return code, chord
 
 
 # Control input
@@ -471,8 +478,7 @@ def main():
             log(f"the calibration's rule keeps band {band}, not {lock_band}")
         table = tuning_table(curves[band])
         vctrl, gain = lock_point(GRID, table)
-        chord = count_chord(GRID, table)
-        code = pll.pump_code(chord)
+        code, chord = count_code(GRID, table, vdd)
         log(f"band {band}: 3.000 GHz at {vctrl:.4f} V, {gain / 1e6:+.1f} MHz/V; chord {chord / 1e6:+.1f} MHz/V "
             f"between the count taps, pump code {code}")
 

@@ -7,7 +7,7 @@ the first transistor landing and of its repairs added R15 to R28. A review of th
 (logic, model and every corner) found R29 to R44, and a review of the third landing (the oscillator's
 repairs, CI's cuts and the slip-checked lock rule) found R45 to R57. A review of the fourth
 landing (the drawn core in every bench, the quadrature's third attempt and the loop's start) found
-R58 to R69. Each row gives the failing case,
+R58 to R69, and later repairs R70 to R72. Each row gives the failing case,
 its severity, the fix taken into the plan or the reason for none, and the run that covers it. A row
 that waits names its entry in ``signoff/pending``, and a run marked *not built yet* stands there until
 it exists.
@@ -318,9 +318,8 @@ it exists.
      - The Kvco count's chord between the 0.45 V and 0.65 V taps is 14.5 % steeper than the slope at
        the lock point at fast, so the code comes out about three steps low and peaking reaches 1.33 dB.
      - moderate
-     - Waits until the specification stands: count on taps around the lock point, or correct the
-       chord for the curve's bend.
-     - ``model`` peaking at every corner; ``kvco-count-taps`` in ``signoff/pending``.
+     - The count walks to the two taps that bracket the lock point (R72).
+     - ``model`` peaking at every corner; the ``loop_gain`` rows at 125 C.
    * - R41
      - A loop railed 1.6 counts a window off was declared locked three times before cal_fail, because
        ACQUIRE judged only each window's count and the slip rule ran only once locked.
@@ -636,3 +635,9 @@ it exists.
      - moderate
      - The notes and README say to simulate the merged netlist and whose margins they give.
      - ``doc/notes/vco.md``, Layout.
+   * - R72
+     - Fast transistors at 1.26 V and 125 C lock at 0.54 V, where the curve is 1.25 times steeper
+       than the chord between the 0.45 and 0.65 V taps; bandwidth 1.409 MHz.
+     - serious
+     - The Kvco count brackets the lock point.
+     - Bench ``loop_gain`` at 125 C.

@@ -60,10 +60,10 @@ module ctrl_sequencer #(
         $error("DRAIN_EDGES must be 0 to 16383 fdiv edges");
     end
 
+    // Tap codes rise with the tap's voltage, and the Kvco count climbs them one code at a time
     localparam logic [2:0] TAP_030 = 3'd0;
     localparam logic [2:0] TAP_045 = 3'd1;
     localparam logic [2:0] TAP_055 = 3'd2;
-    localparam logic [2:0] TAP_065 = 3'd3;
     localparam logic [2:0] TAP_080 = 3'd4;
 
     localparam logic [3:0] IDLE      = 4'd0;
@@ -87,6 +87,7 @@ module ctrl_sequencer #(
     logic [2:0]         trial;
     logic [2:0]         chosen;
     logic [2:0]         neighbour;
+    logic [2:0]         gain_tap;
     logic [13:0]        first_count;
     logic signed [16:0] first_margin;
     logic [4:0]         icp_code;
@@ -159,14 +160,23 @@ module ctrl_sequencer #(
             search_next[step - 2'd1] = 1'b1;
     end
 
-    // Pump code from the Kvco count difference
+    // Pump code from the count difference between the two taps that bracket the lock point: the count at the
+    // lower tap minus the count at the upper one. Only the step down from 0.45 V counts the lower tap last.
+    logic               gain_down;
+    logic               gain_wide;
+    logic               gain_bracketed;
     logic signed [14:0] kvco_difference;
     logic [4:0]         gain_code;
     logic               gain_clamped;
-    assign kvco_difference = $signed({1'b0, first_count}) - $signed({1'b0, window_count});
+    assign gain_down = (gain_tap == TAP_030);
+    assign gain_wide = (gain_tap == TAP_030) || (gain_tap == TAP_080);
+    assign gain_bracketed = gain_down || (gain_tap == TAP_080) || (window_count < 14'(LOCK_COUNT));
+    assign kvco_difference = gain_down ? $signed({1'b0, window_count}) - $signed({1'b0, first_count})
+                                       : $signed({1'b0, first_count}) - $signed({1'b0, window_count});
 
     ctrl_gain_code gain (
         .difference(kvco_difference),
+        .wide(gain_wide),
         .code(gain_code),
         .clamped(gain_clamped)
     );
@@ -185,6 +195,7 @@ module ctrl_sequencer #(
             trial <= 3'd4;
             chosen <= 3'd4;
             neighbour <= 3'd5;
+            gain_tap <= TAP_045;
             first_count <= '0;
             first_margin <= '0;
             icp_code <= 5'd16;
@@ -262,6 +273,7 @@ module ctrl_sequencer #(
                                 chosen <= forced_band;
                                 state <= force_icp ? OPEN : KVCO;
                                 step <= 2'd0;
+                                gain_tap <= TAP_045;
                                 if (force_icp)
                                     timer <= 13'(WINDOW - 1);
                             end else begin
@@ -305,6 +317,7 @@ module ctrl_sequencer #(
                                         if (margin > first_margin)
                                             chosen <= neighbour;
                                         step <= 2'd0;
+                                        gain_tap <= TAP_045;
                                         if (force_icp) begin
                                             state <= OPEN;
                                             timer <= 13'(WINDOW - 1);
@@ -314,11 +327,16 @@ module ctrl_sequencer #(
                                     end
                                 end
 
-                                // Kvco between 0.45 V and 0.65 V
+                                // Kvco from 0.45 V: down to 0.3 V when the lock lies below it, else up a tap
+                                // at a time until the lock lies below the tap just counted
                                 default:
                                     if (step == 2'd0) begin
                                         first_count <= window_count;
                                         step <= 2'd1;
+                                        gain_tap <= (window_count < 14'(LOCK_COUNT)) ? TAP_030 : TAP_055;
+                                    end else if (!gain_bracketed) begin
+                                        first_count <= window_count;
+                                        gain_tap <= gain_tap + 3'd1;
                                     end else begin
                                         icp_code <= gain_code;
                                         clamped <= gain_clamped;
@@ -425,7 +443,7 @@ module ctrl_sequencer #(
                      : (state == PRESET) ? 3'd4
                      : chosen;
     assign tap_next = (state == CHECK) ? (step == 2'd1 || step == 2'd3 ? TAP_080 : TAP_030)
-                    : (state == KVCO) ? (step == 2'd1 ? TAP_065 : TAP_045)
+                    : (state == KVCO) ? gain_tap
                     : TAP_055;
 
     always_ff @(posedge clock or negedge reset_n)

@@ -12,7 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "logic_tb"))
 from checks import (BenchError, Case, FixedSource, LockWatch, PhaseTracker, control_for, decode_status,  # noqa: E402
-                    gain_code, gray, holds_spread, pulse_step_v, read_records, slip_bound, tally, unknown_names)
+                    gain_code, gain_taps, gray, holds_spread, pulse_step_v, read_records, slip_bound, tally,
+                    unknown_names)
 from taffrail.model.fits import Fit  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -57,13 +58,24 @@ def test_records_must_parse(tmp_path):
 
 
 def test_gain_code_from_count_difference():
-    print("54.6 counts is 200 MHz/V and code 16; twice that clamps at 0; a quarter clamps at 31")
-    assert gain_code(54.61) == (16, False)
-    assert gain_code(54.61 * 1.044 ** 3) == (13, False)
-    assert gain_code(54.61 / 1.044 ** 3) == (19, False)
-    assert gain_code(54.61 * 2.2) == (0, True)
-    assert gain_code(54.61 / 4) == (31, True)
-    assert gain_code(-5) == (31, True)
+    print("200 MHz/V is 27.31 counts on a 0.1 V span and 40.96 on a 0.15 V span, code 16; twice that clamps at 0, "
+          "a quarter at 31")
+    assert gain_code(27.31, (1, 2)) == (16, False)
+    assert gain_code(40.96, (0, 1)) == (16, False)
+    assert gain_code(40.96, (1, 2)) == (7, False)
+    assert gain_code(27.31 * 1.044 ** 3, (2, 3)) == (13, False)
+    assert gain_code(40.96 / 1.044 ** 3, (3, 4)) == (19, False)
+    assert gain_code(27.31 * 2.2, (1, 2)) == (0, True)
+    assert gain_code(40.96 / 4, (0, 1)) == (31, True)
+    assert gain_code(-5, (1, 2)) == (31, True)
+
+
+def test_gain_taps_bracket_the_lock_point():
+    fit = straight()
+    print("band 4 locks at 0.55 V, band 5 at 0.25 V and band 3 at 0.85 V")
+    assert gain_taps(fit, 4) == (2, 3)
+    assert gain_taps(fit, 5) == (0, 1)
+    assert gain_taps(fit, 3) == (3, 4)
 
 
 def test_gray_steps_one_bit():

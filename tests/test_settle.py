@@ -282,10 +282,20 @@ def test_stand_ins_divide_the_fitted_frequency(tmp_path):
     assert 1 / np.mean(np.diff(cycles)) == pytest.approx(frequency, rel=1e-6)
 
 
-def test_count_chord_reads_the_taps_not_the_lock_slope():
+def test_count_code_reads_the_taps_that_bracket_the_lock():
+    print("3.000 GHz at 0.40 V: the 0.30 and 0.45 V taps bracket it, and the 0.45 to 0.65 V chord is not read")
     grid = settle.GRID
-    table = 3.2e9 - 400e6 * grid + 200e6 * grid ** 2
-    chord = settle.count_chord(grid, table)
-    expected = ((3.2e9 - 400e6 * 0.65 + 200e6 * 0.65 ** 2) - (3.2e9 - 400e6 * 0.45 + 200e6 * 0.45 ** 2)) / 0.2
+    table = 3.0e9 - 400e6 * (grid - 0.4) + 200e6 * (grid - 0.4) ** 2
+    code, chord = settle.count_code(grid, table, 1.2)
+    expected = ((3.0e9 - 20e6 + 0.5e6) - (3.0e9 + 40e6 + 2e6)) / 0.15
     assert chord == pytest.approx(expected, rel=1e-3)
-    assert chord == pytest.approx(-180e6, rel=1e-3)
+    assert chord == pytest.approx(-410e6, rel=1e-3)
+
+    # 61.5 MHz is 83.97 counts, floored to 4153 and 4069, so M = 4 x 84 = 336 clamps at code 0
+    assert code == 0
+
+    print("200 MHz/V through 3.000 GHz at 0.60 V: code 16 at 1.2 V, and one code lower at 1.26 V, where the taps "
+          "sit 5 % further apart and the pump reference gives 5 % more at each code")
+    table = 3.0e9 - 200e6 * (grid - 0.6)
+    assert settle.count_code(grid, table, 1.2) == (16, pytest.approx(-200e6, rel=1e-3))
+    assert settle.count_code(grid, table, 1.26)[0] == 15

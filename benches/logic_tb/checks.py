@@ -15,6 +15,10 @@ SPREAD_TOP_HZ = 3.000e9
 GAIN_TARGET_HZ_PER_V = 200e6
 GAIN_STEP = 1.044
 
+# Preset taps in twenty-fourths of vdd, 0.05 V each at 1.2 V
+TAP_UNITS = (6, 9, 11, 13, 16)
+TAP_UNIT_V = 0.05
+
 OUTPUTS = ("reg_rdata", "band", "icp", "preset", "tap", "settle", "p", "locked", "cal_done", "cal_fail",
            "icp_clamped")
 
@@ -137,9 +141,22 @@ def between_codes(data, upper, label):
     return scaled_bands(data, target / middle, label)
 
 
-def gain_code(count_difference):
-    """Pump code from the count at the 0.45 V tap minus the count at 0.65 V, as the interface states it."""
-    per_volt = count_difference * 24 * REFERENCE_HZ / WINDOW / 0.2
+def gain_taps(fit, band):
+    """Adjacent taps that bracket 3.000 GHz, walked up from the 0.45 V tap or down to 0.3 V, as the interface
+    states it."""
+    hertz = [fit.frequency(band, fit.tap_voltage(tap)) for tap in range(len(TAP_UNITS))]
+    if hertz[1] < SPREAD_TOP_HZ:
+        return 0, 1
+    for tap in range(2, len(TAP_UNITS)):
+        if hertz[tap] < SPREAD_TOP_HZ:
+            return tap - 1, tap
+    return len(TAP_UNITS) - 2, len(TAP_UNITS) - 1
+
+
+def gain_code(count_difference, taps):
+    """Pump code from the count at the lower tap minus the count at the upper one, as the interface states it."""
+    span = (TAP_UNITS[taps[1]] - TAP_UNITS[taps[0]]) * TAP_UNIT_V
+    per_volt = count_difference * 24 * REFERENCE_HZ / WINDOW / span
     if per_volt <= 0:
         return 31, True
     code = 16 - math.log(per_volt / GAIN_TARGET_HZ_PER_V) / math.log(GAIN_STEP)

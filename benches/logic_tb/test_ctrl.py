@@ -6,8 +6,8 @@ from collections import deque
 import cocotb
 
 from checks import (STATES, WINDOW, Case, LockWatch, PhaseTracker, between_codes, control_for,
-                    decode_status, gain_code, holds_spread, load_fit_dict, pulse_step_v, scaled_bands, scaled_gain,
-                    slip_bound, unknown_names)
+                    decode_status, gain_code, gain_taps, holds_spread, load_fit_dict, pulse_step_v, scaled_bands,
+                    scaled_gain, slip_bound, unknown_names)
 from harness import PERIOD_FS, Fit, Harness, record
 
 CTRL, STATUS, SPREAD, OVERRIDE = range(4)
@@ -49,8 +49,9 @@ async def calibrate_forced(bench, fit, band, icp, control=ENABLE, cycles=CALIBRA
 
 def fit_code(fit, band):
     """Pump code and clamp that the Kvco count of the fit's band gives."""
-    low, high = fit.tap_voltage(1), fit.tap_voltage(3)
-    return gain_code((fit.frequency(band, low) - fit.frequency(band, high)) / 24 / 125e6 * WINDOW)
+    taps = gain_taps(fit, band)
+    low, high = (fit.tap_voltage(tap) for tap in taps)
+    return gain_code((fit.frequency(band, low) - fit.frequency(band, high)) / 24 / 125e6 * WINDOW, taps)
 
 
 def lock_figures(case, bench, fit):

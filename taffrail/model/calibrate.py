@@ -10,16 +10,22 @@ SPREAD_FOOT_HZ = 2.985e9
 LOCK_HZ = 3.000e9
 SEARCH_TAP = 2
 LOW_TAP, HIGH_TAP = 0, 4
-GAIN_TAPS = (1, 3)
+GAIN_START_TAP = 1
+LOCK_COUNT = 4096
 BAND_BITS = 3
 BAND_CODES = 1 << BAND_BITS
 
-# Pump code: Icp times |Kvco| held at 40 uA times 200 MHz/V, 4.4 % a code
+# Taps in twenty-fourths of vdd; a 0.2 V span at 1.2 V is four of them
+TAP_UNITS = (6, 9, 11, 13, 16)
+SCALED_UNITS = 12
+
+# Pump code: Icp times |Kvco| held at 40 uA times 200 MHz/V, 4.4 % a code. The ladder compares the count
+# difference times 12 over the span in tap units, so a 200 MHz/V oscillator gives 163.84 on any span.
 NOMINAL_CODE = 16
 CODE_STEP = 1.044
 CODE_RANGE = (0, 31)
 NOMINAL_KVCO = 200e6
-NOMINAL_DIFFERENCE = 54.613
+NOMINAL_SCALED = 163.84
 
 
 class CalibrationError(ValueError):
@@ -34,6 +40,7 @@ class Calibration:
     code: int = 0
     clamped: bool = False
     kvco_count_difference: int = 0
+    kvco_taps: tuple = ()
     kvco_counted_hz_per_v: float = math.nan
     kvco_lock_hz_per_v: float = math.nan
     vctrl_lock: float = math.nan
@@ -78,18 +85,48 @@ def spread_margin(fit, band, counts):
 
 
 def gain_limit(index):
-    """Largest count difference that still selects a code, as the logic's ladder holds it."""
-    return math.floor(NOMINAL_DIFFERENCE * CODE_STEP ** (NOMINAL_CODE + 0.5 - index))
+    """Largest scaled count difference that still selects a code, as the logic's ladder holds it."""
+    return math.floor(NOMINAL_SCALED * CODE_STEP ** (NOMINAL_CODE + 0.5 - index))
 
 
-def pump_code(difference):
-    """Pump code and clamp flag from the count difference between the 0.45 V and 0.65 V taps."""
+def scaled_difference(difference, taps):
+    """Count difference times 12 over the taps' span in twenty-fourths of vdd: 6 times on the 0.1 V spans and 4
+    times on the 0.15 V ones."""
+    units = TAP_UNITS[taps[1]] - TAP_UNITS[taps[0]]
+    if SCALED_UNITS % units:
+        raise CalibrationError(f"taps {taps} span {units} twenty-fourths, which the ladder does not scale")
+    return difference * (SCALED_UNITS // units)
+
+
+def pump_code(scaled):
+    """Pump code and clamp flag from the scaled count difference."""
     code = CODE_RANGE[0]
     for index in range(CODE_RANGE[0] + 1, CODE_RANGE[1] + 1):
-        if difference <= gain_limit(index):
+        if scaled <= gain_limit(index):
             code = index
-    clamped = difference > gain_limit(CODE_RANGE[0]) or difference <= gain_limit(CODE_RANGE[1] + 1)
+    clamped = scaled > gain_limit(CODE_RANGE[0]) or scaled <= gain_limit(CODE_RANGE[1] + 1)
     return code, clamped
+
+
+def gain_taps(count_at):
+    """The two adjacent taps whose counts bracket the lock count, walked as the logic walks them.
+
+    The walk starts at the 0.45 V tap. A count under 4096 puts the lock below the tap, so the 0.3 V tap is
+    counted next; otherwise the walk climbs one tap at a time until a count falls under 4096 or the 0.8 V tap
+    is reached. count_at(tap) gives the count at a tap; the taps and their counts are returned in the order
+    counted.
+    """
+    counted = [(GAIN_START_TAP, count_at(GAIN_START_TAP))]
+    if counted[0][1] < LOCK_COUNT:
+        counted.append((LOW_TAP, count_at(LOW_TAP)))
+        return counted
+    tap = GAIN_START_TAP
+    while tap < HIGH_TAP:
+        tap += 1
+        counted.append((tap, count_at(tap)))
+        if counted[-1][1] < LOCK_COUNT:
+            break
+    return counted
 
 
 def nominal_code(kvco_hz_per_v):
@@ -127,16 +164,18 @@ def calibrate(fit):
                            reason=f"neither code {chosen} nor {neighbour} holds 2.985 to 3.000 GHz")
     band = neighbour if margins[neighbour] > margins[chosen] else chosen
 
-    # Count the gain between the 0.45 V and 0.65 V taps
-    low_count, high_count = (count(fit, band, tap) for tap in GAIN_TAPS)
-    counts["kvco"] = (band, low_count, high_count)
+    # Count the gain between the two taps that bracket the lock point
+    counted = gain_taps(lambda tap: count(fit, band, tap))
+    (low_tap, low_count), (high_tap, high_count) = sorted(counted[-2:])
+    counts["kvco"] = (band, counted)
     difference = low_count - high_count
-    code, clamped = pump_code(difference)
-    span = fit.tap_voltage(GAIN_TAPS[1]) - fit.tap_voltage(GAIN_TAPS[0])
-    counted = -difference * RATIO * fit.reference_hz / WINDOW / span
+    code, clamped = pump_code(scaled_difference(difference, (low_tap, high_tap)))
+    span = fit.tap_voltage(high_tap) - fit.tap_voltage(low_tap)
+    counted_gain = -difference * RATIO * fit.reference_hz / WINDOW / span
 
     result = Calibration(band=band, failed=False, code=code, clamped=clamped, kvco_count_difference=difference,
-                         kvco_counted_hz_per_v=counted, margins=margins, counts=counts)
+                         kvco_taps=(low_tap, high_tap), kvco_counted_hz_per_v=counted_gain, margins=margins,
+                         counts=counts)
     vctrl = lock_point(fit, band)
     if vctrl is None:
         result.failed = True

@@ -33,15 +33,15 @@ The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates 
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
 | power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW | typical | met |
 | lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 65.6 ps, 35.5 ppm | typical | phase missed, from the settled start with fdiv made 560 ps late (tail's final value -41.3 ps, time constant 0.72 us), while the oscillator was still 172.9 ppm fast at the step; pending as `lock_typical_phase`; the earlier start from presets with fdiv leading read 30.3 ps and 29.4 ppm (CI run of d573356) |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.218 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.227 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.154 to 1.204 MHz | typical, slow | met (model) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.16 dB | fast | met (model) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 47.1 ppm | fast | met (model) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.303 ps | slow | met (model estimate; reference and output path at their budget shares, not measured; `make model`, 26 December 2026, 10:35 UTC) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.309 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.042 to 1.087 MHz | slow, fast | met (model, same runs; 1.048 to 1.113 MHz at 125 C, rows below) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.22 dB | fast | met (model, same runs) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 52.1 ppm | slow | met (model, same runs) |
 | model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | none | typical | not met: the oscillator was 172.9 ppm fast at the step, so the bench prints no figure (8.67 % in its log, 14.48 and 5.04 % with the model's pump current at 0.9 and 1.1 times, same run), pending as `model_agreement` and `model-discrimination` (`doc/notes/loop.md`, Design failures) |
-| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 43.1 ps, 21.7 ppm | slow, fast | met |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 49.6 ps, 27.1 ppm | slow, fast | met (0.43 ps to spare at slow; `python3 benches/settle.py`, 26 December 2026, 10:47 UTC) |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 29, 0 | | met (two listed misses, cold_to_hot and hot_to_cold, in `doc/notes/logic.md`) |
-| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.227 ns, 0.057 ns | slow (setup), fast (hold) | met (hold at slow 0.203 ns, setup at fast 0.942 ns; 7144 cells, 681 flops, 100763 um2 of cells; `doc/notes/logic.md`, Layout flow) |
+| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.258 ns, 0.061 ns | slow (setup), fast (hold) | met (hold at slow 0.213 ns, setup at fast 0.960 ns; 7580 cells, 684 flops, 105638 um2 of cells; flow bench, 26 December 2026, 10:37 UTC; `doc/notes/logic.md`, Layout flow) |
 
 The project adds three rows of its own on the tuning bench, at every corner:
 
@@ -53,7 +53,9 @@ The project adds three rows of its own on the tuning bench, at every corner:
 
 A fourth row of the project's own, pump_current_typical (`pump_nominal.icp_nominal_ua`), holds the pump's UP and DN currents at code 16 and vcp 0.55 V within 35.2 to 44.8 uA at typical, because the calibration never sees that current. It reads 39.79 uA on the schematic. It is the short target of the pump faults (`doc/notes/pump.md`, Nominal current).
 
-A fifth row, preset_hold (`preset_hold.count_error`), holds the filter on the 0.45 V and 0.65 V taps, where the logic counts Kvco, while the reference and fdiv run through the detector and pump as the top level wires them, and allows at most half a count of error in a 4096-cycle window at every corner. The top level takes the preset's enable to the detector's hold input, so the pump idles while a tap holds the filter. It reads 0.0001, 0.0014 and 0.0002 counts at typical, slow and fast on the schematic cells, with no detector pulse in either run, where the top level before the hold read 41.77 counts (`make preset-hold`, 26 December 2026, 02:36 to 02:42 UTC) (`doc/notes/pump.md`, Preset hold).
+A fifth row, preset_hold (`preset_hold.count_error`), holds the filter on the 0.45 V and 0.65 V taps, two of the five on which the logic counts, while the reference and fdiv run through the detector and pump as the top level wires them, and allows at most half a count of error in a 4096-cycle window at every corner. The top level takes the preset's enable to the detector's hold input, so the pump idles while a tap holds the filter. It reads 0.0001, 0.0014 and 0.0002 counts at typical, slow and fast on the schematic cells, with no detector pulse in either run, where the top level before the hold read 41.77 counts (`make preset-hold`, 26 December 2026, 02:36 to 02:42 UTC) (`doc/notes/pump.md`, Preset hold).
+
+Four rows hold row 6's bounds at 125 C, where the bands lock lowest on their curves: loop_bandwidth_fast_hot and loop_peaking_fast_hot with fast transistors and passives at 1.14 and 1.26 V, and loop_bandwidth_typical_hot and loop_peaking_typical_hot with typical ones (bench loop_gain, the model bench's loop part alone). They read 1.048 MHz and 1.22 dB at fast and 1.26 V, 1.086 MHz and 1.19 dB at fast and 1.14 V, and 1.113 MHz and 1.02 dB at typical (`make loop-gain-hot`, 26 December 2026, 10:32 UTC, model with block parameters from the extracted core and schematic cells). The calibration counts the oscillator's gain between the two preset taps that bracket the lock point, so the counted gain lies within 5 % of the slope at lock at all six corners (`doc/notes/logic.md`, Pump code; `doc/notes/model_bench.md`, Results).
 
 The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.8986 and 2.8967 GHz) and the hot sweep's high edge at fast (3.0998 GHz), on the extracted core (full tuning bench, 25 December 2026, 13:04 to 13:33 UTC; `doc/notes/vco.md`, Band edges over temperature). These are the margins of the merged netlist, in which each device's drawn units are one instance. One instance per drawn unit reads the top band edge lower.
 
@@ -71,7 +73,7 @@ The oscillator was repaired after its first cut. The varactors' well now sits on
 
 ## Control logic
 
-taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the 0.45 V and 0.65 V taps, sets the pump code, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096 in which the fdiv count, sampled half a reference period from the locked edges, advances by exactly one every cycle. Lock takes about 565 to 600 us from enable. A loss of lock sets a sticky flag and counts the slip, and the loop stays closed on its band and code until you restart it, unless automatic restart is set. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
+taffrail_ctrl (`rtl/`) runs the start-up and calibration on the reference clock and the modulator on fdiv. After enable it settles the bias with the tail's filter switch closed, searches the bank code on fdiv counts over 4096 reference cycles, counts the oscillator's gain between the two preset taps that bracket the lock point, sets the pump code from it, opens the switch, closes the loop and declares lock after two windows within 2 counts of 4096 in which the fdiv count, sampled half a reference period from the locked edges, advances by exactly one every cycle. Lock takes about 565 to 600 us from enable. A loss of lock sets a sticky flag and counts the slip, and the loop stays closed on its band and code until you restart it, unless automatic restart is set. `doc/notes/logic.md` gives the states, the lock and failure rules and the synchroniser.
 
 The register port is synchronous to the reference (reg_write, reg_addr, reg_wdata, with reg_rdata read combinationally).
 
@@ -131,7 +133,7 @@ CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `s
 | `make vco-lp` | the oscillator's linear program, which rewrites the results part of `doc/notes/vco_sizing.md` |
 | `make pump CORNER=...` | pump currents, mismatch, code range, leakage and bias |
 | `make pump-nominal CORNER=...` | the pump's UP and DN currents at code 16 and vcp 0.55 V alone |
-| `make preset-hold CORNER=...` | the filter held on each Kvco count tap by the preset while the reference and fdiv run, with the detector and pump wired as at the top level |
+| `make preset-hold CORNER=...` | the filter held on the 0.45 V and 0.65 V taps by the preset while the reference and fdiv run, with the detector and pump wired as at the top level |
 | `make pfd CORNER=...`, `make spur CORNER=...` | the detector's reset pulse, gain and dead zone, and the reference spur |
 | `make mmd CORNER=...` | divider counts over changing ratios, its speed and power |
 | `make quadrature CORNER=...` | CK-to-strobe phase error, duty cycle and power |

@@ -42,7 +42,7 @@ After reset the sequencer waits in IDLE with the loop preset to the 0.55 V tap a
 | PRESET | 2 | 1, 0.55 V | 1 | 4 | 2048, longer while the modulator drains | 16.4 us |
 | SEARCH | 3 | 1, 0.55 V | 1 | trial | 3 x (2048 + 4096) = 18432 | 147.5 us |
 | CHECK | 4 | 1, 0.30 then 0.80 V | 1 | each candidate | 4 x 6144 = 24576 | 196.6 us |
-| KVCO | 5 | 1, 0.45 then 0.65 V | 1 | chosen | 2 x 6144 = 12288 | 98.3 us |
+| KVCO | 5 | 1, 0.45 V, then 0.30 V, or 0.55 V and up | 1 | chosen | 2 to 4 x 6144, 12288 to 24576 | 98.3 to 196.6 us |
 | OPEN | 6 | 1, 0.55 V | 0 | chosen | 4096 | 32.8 us |
 | ACQUIRE | 7 | 0 | 0 | chosen | 2 to 8 windows, 8192 to 32768 | 65.5 to 262 us |
 | LOCKED | 8 | 0 | 0 | chosen | while lock holds, spread_en low | |
@@ -50,7 +50,7 @@ After reset the sequencer waits in IDLE with the loop preset to the 0.55 V tap a
 | FAILED | 10 | 1, 0.55 V | 1 | chosen | until restart or enable low | |
 | RELOCK | 11 | 0 | 0 | chosen | after a loss of lock with auto_restart at 0, until lock holds again (2 windows at least), restart or enable low | |
 
-From enable to locked takes 70 658 reference cycles (565 us) when the first two windows after closing hold no slip, and one window more (74 754 cycles, 598 us) when the pull-in after closing crosses the sampling edge once. The logic bench's lock cases show both: slow locks after two windows, typical and fast after three (run of 25 December 2026, see Logic bench).
+From enable to locked takes 70 658 reference cycles (565 us) when the Kvco count takes two windows and the first two windows after closing hold no slip, and one window more (74 754 cycles, 598 us) when the pull-in after closing crosses the sampling edge once. The logic bench's lock cases show both: typical and fast lock after two windows, slow after three (run of 26 December 2026, see Logic bench). A lock point above the 0.55 V tap adds one Kvco window (6144 cycles), and one above 0.65 V two.
 
 The waits come from measured figures. The preset reached 5 mV of its tap in 7.1, 9.3 and 5.0 us at typical, slow and fast (pump.md, schematic), a time constant of about 2 us at slow, because the tap's 4 kOhm and R1 charge C1 in series. TAP_SETTLE = 2048 cycles (16.4 us) adds 3.5 time constants to that, which leaves about 0.15 mV, or 0.1 count at 440 MHz/V. BIAS = 1024 cycles (8.2 us) covers the tail's fast-settle path (0.5 kOhm or less into at most 250 pF) many times over and the oscillator's 200 ns start.
 
@@ -65,28 +65,32 @@ The code with the larger margin is kept, the result of the search on a tie. If n
 
 ### Pump code
 
-The Kvco count difference D is count(0.45 V) minus count(0.65 V), positive because the frequency falls as vctrl rises. The target is D = 54.6 (200 MHz/V across the 0.2 V between the taps at 1.2 V), and it holds at every supply, since the taps and the pump reference both scale with vdd. The code is round(16 - ln(D / 54.613) / ln(1.044)), set by a ladder of 33 comparisons. icp_clamped is set when the rounded code would be below 0 or above 31, and the code is then held at 0 or 31. The loop still closes.
+The pump code is set from the count difference between the two adjacent taps that bracket the lock point, so that it follows the oscillator's gain where the loop will lock. The varactor's curve is steep below 0.45 V and flattens above 0.55 V, and the bands lock anywhere from 0.32 of vdd at 125 C to 0.46 of vdd at -40 C, so no fixed pair of taps reads the gain at every lock point.
 
-| code | D | code | D |
+The count walks the taps from 0.45 V. A count there under 4096 (below 3.000 GHz) puts the lock below the tap, so the 0.30 V tap is counted next. Otherwise the walk climbs one tap at a time (0.55, 0.65, then 0.80 V) until a count falls under 4096 or the 0.80 V tap has been counted. The difference D is the count at the lower of the last two taps minus the count at the upper one, positive because the frequency falls as vctrl rises. Every corner's fit locks between 0.30 and 0.55 V, where the walk takes two counts.
+
+The spans are not equal, so the ladder compares M = 12 D / s, where s is the span in twenty-fourths of vdd: 6 D on the 0.1 V spans (0.45 to 0.55 and 0.55 to 0.65 V) and 4 D on the 0.15 V spans (0.30 to 0.45 and 0.65 to 0.80 V). A 200 MHz/V oscillator gives M = 163.84 on any span, and at every supply, since the taps and the pump reference both scale with vdd. The code is round(16 - ln(M / 163.84) / ln(1.044)), set by a ladder of 33 comparisons against floor(163.84 x 1.044^(16.5 - code)). icp_clamped is set when the rounded code would be below 0 or above 31, and the code is then held at 0 or 31. The loop still closes.
+
+| code | M | code | M |
 |---|---|---|---|
-| 0 | 107 and above (over 111 flagged) | 16 | 54 to 55 |
-| 1 | 102 to 106 | 17 | 52 to 53 |
-| 2 | 98 to 101 | 18 | 50 to 51 |
-| 3 | 94 to 97 | 19 | 47 to 49 |
-| 4 | 90 to 93 | 20 | 45 to 46 |
-| 5 | 86 to 89 | 21 | 44 |
-| 6 | 83 to 85 | 22 | 42 to 43 |
-| 7 | 79 to 82 | 23 | 40 to 41 |
-| 8 | 76 to 78 | 24 | 38 to 39 |
-| 9 | 73 to 75 | 25 | 37 |
-| 10 | 70 to 72 | 26 | 35 to 36 |
-| 11 | 67 to 69 | 27 | 34 |
-| 12 | 64 to 66 | 28 | 32 to 33 |
-| 13 | 61 to 63 | 29 | 31 |
-| 14 | 59 to 60 | 30 | 30 |
-| 15 | 56 to 58 | 31 | 29 and below (28 and below flagged) |
+| 0 | 320 and above (over 333 flagged) | 16 | 161 to 167 |
+| 1 | 306 to 319 | 17 | 154 to 160 |
+| 2 | 294 to 305 | 18 | 148 to 153 |
+| 3 | 281 to 293 | 19 | 141 to 147 |
+| 4 | 269 to 280 | 20 | 135 to 140 |
+| 5 | 258 to 268 | 21 | 130 to 134 |
+| 6 | 247 to 257 | 22 | 124 to 129 |
+| 7 | 237 to 246 | 23 | 119 to 123 |
+| 8 | 227 to 236 | 24 | 114 to 118 |
+| 9 | 217 to 226 | 25 | 109 to 113 |
+| 10 | 208 to 216 | 26 | 105 to 108 |
+| 11 | 199 to 207 | 27 | 100 to 104 |
+| 12 | 191 to 198 | 28 | 96 to 99 |
+| 13 | 183 to 190 | 29 | 92 to 95 |
+| 14 | 175 to 182 | 30 | 88 to 91 |
+| 15 | 168 to 174 | 31 | 87 and below (84 and below flagged) |
 
-A difference of zero or less (an oscillator that does not tune, or tunes the wrong way) gives code 31 with icp_clamped set.
+One count of D moves M by 6 on a 0.1 V span and by 4 on a 0.15 V span, against about 7 for one code at code 16, so the count's one-edge resolution is worth about one code on the 0.1 V spans. Above code 26 M moves faster than the codes, and on a 0.1 V span code 29 cannot be reached. A difference of zero or less (an oscillator that does not tune, or tunes the wrong way) gives code 31 with icp_clamped set.
 
 ### Closing the loop
 
@@ -291,6 +295,8 @@ That run was of the flow's branch before it was merged with the phase-judged loc
 
 Routing and antenna violations were 0, the standard-cell area 100763 um^2 (core 210322 um^2), the cells 7144, and the power at the typical library 11.69 mW with OpenSTA's default activity. The rows read 0, 0.2269 and 0.0572 ns and were met. The fast corner's hold slack is only 0.0072 ns above the flow's 0.05 ns repair margin.
 
+With the Kvco count walking to the taps that bracket the lock point, the flow bench (`python3 benches/flow.py`, 26 December 2026, 10:37 to 10:47 UTC, 599 s of wall time and 1026 s of CPU time, beside the model, loop gain and settle benches) routed with 0 routing and 0 antenna violations. The worst setup slack is 0.2580 ns at slow (0.9602 ns at fast) and the worst hold slack 0.0608 ns at fast (0.2130 ns at slow), with 7580 cells, 684 flip-flops, 105638 um^2 of standard cells (core 220936 um^2) and 10.97 mW at the typical library. The rows read 0, 0.2580 and 0.0608 ns and are met.
+
 ## Verification
 
 `make ctrl-synth` runs `read_slang --top taffrail_ctrl rtl/*.sv; synth -top taffrail_ctrl; check -assert`, fails if any latch cell is left, writes a JSON netlist into build/rtl/ and checks that every output bit is driven and none is x or z. tests/test_ctrl_synth.py runs it on the design and on small latch, undriven, unknown, broken and missing sources, which must all fail.
@@ -344,16 +350,16 @@ The lock_lost cases withhold the pulse from the logic alone, so the loop model s
 
 In every locked cycle of cold_to_hot, hot_to_cold and slow_slip_0p05_counts:
 
-- vctrl must lie within 0.3 to 0.8 V, or past an edge by no more than one detector pulse of half a reference period, the longest that lock allows, with its charge shared by C2, C3 and the control input (20.5 and 26.6 mV at the codes of cold_to_hot and hot_to_cold). The time model stops the pump only at the start of a detector pulse that finds vcp at or past the tap, so such a pulse carries vctrl past it while the loop pushes into the rail.
+- vctrl must lie within 0.3 to 0.8 V, or past an edge by no more than one detector pulse of half a reference period, the longest that lock allows, with its charge shared by C2, C3 and the control input (19.7 and 20.6 mV at the codes of cold_to_hot and hot_to_cold). The time model stops the pump only at the start of a detector pulse that finds vcp at or past the tap, so such a pulse carries vctrl past it while the loop pushes into the rail.
 - The frequency error averaged over the last 4096 cycles, as the window count averages it, must lie within 2 counts (488 ppm).
 - Once vctrl is within 1 mV of an edge of the window, or past it, lock must drop within a bound. From that cycle on the frequency at the edge is known from the fits and the case's schedule (the curves move linearly with the weight, and the opening drift has settled), so the open-loop phase is their sum. The bound is the number of cycles until that phase has moved one whole reference period, twice what the detector needs. The clock is not restarted when vctrl moves back from the edge, because a loop that has run out of range and slips pulls vctrl to and fro.
 - Lock must not be lost before vctrl has reached an edge.
 
-The bench run of 26 December 2026 (`python3 benches/logic.py`, 02:38:46 to 02:42:49 UTC, 243 s wall on four cores beside two ngspice runs) printed failures 0, cases 29, listed_misses 2 and unknown_outputs 0. The calibration set pump codes 9, 7 and 15 at typical, slow and fast, each the code of its fit's count. Its figures for the lock and loss cases:
+The bench run of 26 December 2026 (`python3 benches/logic.py`, 10:32:40 to 10:36:39 UTC, 239 s wall on four cores beside up to six ngspice runs) printed failures 0, cases 29, listed_misses 2 and unknown_outputs 0. The calibration set pump codes 7, 3 and 12 at typical, slow and fast, each the code of its fit's count between the taps that bracket the lock point. Its figures for the lock and loss cases:
 
 | case | figures |
 |---|---|
-| lock_typical_spread_off, lock_slow_spread_off, lock_fast_spread_off | locked after 74 754, 70 658 and 74 754 cycles |
+| lock_typical_spread_off, lock_slow_spread_off, lock_fast_spread_off | locked after 70 658, 74 754 and 70 658 cycles |
 | railed_0p1pct, railed_0p075pct, railed_1p5_counts | never locked, cal_fail after 119 810 cycles, 1005.1, 752.9 and 372.2 ppm over the last closed window |
 | railed_0p02pct_high, railed_0p02pct_low | never locked, preset again after 39 938 cycles, 195.8 and -128.0 ppm |
 | railed_0p03pct_high, railed_0p03pct_low | never locked, preset again after 39 938 cycles, 309.0 and -264.2 ppm |
@@ -361,14 +367,14 @@ The bench run of 26 December 2026 (`python3 benches/logic.py`, 02:38:46 to 02:42
 | fdiv_stopped | cal_fail 69 cycles after fdiv stopped |
 | lock_lost_hold | lock lost 5 cycles after the withheld pulse, locked again 8 190 cycles later |
 | lock_lost_restart | lock lost after 5 cycles, locked again through the sequence 19 454 cycles later |
-| slow_slip_0p05_counts | lock lost 42 200 cycles after vctrl reached 0.8 V (bound 81 967), at -4.0004 ns of phase, with one slip counted; the window count was at most 0.186 counts off |
-| cold_to_hot | lock lost 17 988 cycles into the move, 1 173 cycles after vctrl reached 0.3 V (bound 1 594); the error over the last window was at most -122.3 ppm while locked |
-| hot_to_cold | lock lost 29 579 cycles into the move, 1 211 cycles after vctrl reached 0.8 V (bound 1 695); at most 121.7 ppm while locked |
+| slow_slip_0p05_counts | lock lost 44 316 cycles after vctrl reached 0.8 V (bound 81 971), at -4.0004 ns of phase, with one slip counted; the window count was at most 0.198 counts off |
+| cold_to_hot | lock lost 18 003 cycles into the move, 1 188 cycles after vctrl reached 0.3 V (bound 1 594); the error over the last window was at most -122.9 ppm while locked |
+| hot_to_cold | lock lost 29 575 cycles into the move, 1 208 cycles after vctrl reached 0.8 V (bound 1 696); at most 121.0 ppm while locked |
 
 The two listed misses are these:
 
-- cold_to_hot: calibrated at -40 C in band 6, lock was lost 17 988 cycles into the move to 125 C, where band 6 would need 0.144 V.
-- hot_to_cold: calibrated at 125 C in band 4, lock was lost after 29 579 cycles, where band 4 would need 0.903 V.
+- cold_to_hot: calibrated at -40 C in band 6, lock was lost 18 003 cycles into the move to 125 C, where band 6 would need 0.144 V.
+- hot_to_cold: calibrated at 125 C in band 4, lock was lost after 29 575 cycles, where band 4 would need 0.903 V.
 
 Neither case relocked in RELOCK, and the checks above held in every locked cycle of both.
 
@@ -397,3 +403,4 @@ Run in one simulator one after another, railed_0p1pct had printed 0.8005 V and 9
 | with the never-drop fault, hot_to_cold passed the bound from the window's edge | the clock restarted whenever vctrl moved more than 2 mV back from the edge, which the slipping loop's pulses did | the clock runs from the first time the locked stretch reaches the edge |
 | in the flow's first run the Gray-to-binary conversion missed setup by 0.44 ns at the slow corner | synthesis built it as a chain of 13 XORs (3.3 ns) inside the 3.6 ns low phase | a prefix tree of four XOR levels whose levels are kept through synthesis (rtl/ctrl_fdiv_counter.sv) |
 | the released fdiv reset failed recovery by 6.1 ns at the floorplan | one flip-flop releases 449 registers over one unbuffered net | the flow's placement step buffers it under the fanout limit of 8, and recovery then holds |
+| row 6 missed at fast, 1.26 V and 125 C: 1.409 MHz against 1.4 (code 19), and 1.329 and 1.380 MHz at fast, 1.14 V and typical at 125 C (`make loop-gain-hot`, 26 December 2026, 10:25 UTC) | the code came from the chord between the 0.45 and 0.65 V taps, which reads 1.22 to 1.32 times less gain than the slope at the hot corners' lock points, in the lower part of that span or below it | the count walks from 0.45 V to the two taps that bracket the lock point, and the ladder scales their difference by the span; the loop_gain rows at 125 C |

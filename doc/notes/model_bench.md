@@ -29,7 +29,7 @@ The independent runs go side by side, three at a time with one ngspice thread ea
 | oscillator noise | benches/vco_noise.py, run whole in its own folder | pn_1mhz_dbc and each share, kept as a source each. The pairs' flicker share is taken out of the nmos and pmos shares and given back as their flicker corner |
 | divider ratios | rtl/spread_mod.sv in Icarus (benches/model_tb/spread_ratios_tb.sv), 13100 fdiv cycles from reset with spreading on | one ratio a reference cycle for the triangle error |
 
-The calibration (taffrail/model/calibrate.py) replays the logic on the fit: counts are floored fdiv counts over 4096 reference cycles at N = 24, the binary search on the 0.55 V tap aims at 4085.76, the search's code and its neighbour are checked at 0.3 and 0.8 V in half counts as rtl/ctrl_sequencer.sv does, and the pump code comes from the count difference between the 0.45 and 0.65 V taps through the ladder of rtl/ctrl_gain_code.sv. The lock voltage is where the band's curve gives 3.000 GHz, and the loop gain is the curve's slope there.
+The calibration (taffrail/model/calibrate.py) replays the logic on the fit: counts are floored fdiv counts over 4096 reference cycles at N = 24, the binary search on the 0.55 V tap aims at 4085.76, the search's code and its neighbour are checked at 0.3 and 0.8 V in half counts as rtl/ctrl_sequencer.sv does, and the pump code comes from the count difference between the two taps that bracket the lock count, walked from the 0.45 V tap as rtl/ctrl_sequencer.sv walks them, scaled by their span through the ladder of rtl/ctrl_gain_code.sv. The lock voltage is where the band's curve gives 3.000 GHz, and the loop gain is the curve's slope there.
 
 ## Not measured
 
@@ -44,7 +44,26 @@ The bench prints reference_measured = 0 and output_measured = 0 while those two 
 
 ## Results
 
-From the schematic with estimated wire loads. Runs of 22 December 2026 in /tmp/runs/M2/CORNER, typical and slow together from 19:50 UTC and fast from 20:01 UTC, with four to seven other ngspice runs on the machine. A second typical run from 20:16 UTC, after the fit's source text and the switch-opening value had changed, printed the same figures in 442 s.
+On the drawn and extracted oscillator core with the 2.0 nH coil and every other block as schematic, with the Kvco count on the two taps that bracket the lock point. Runs of 26 December 2026 outside signoff: `make model` at each corner (three side by side, 10:35:53 UTC, 260 to 369 s each, beside the logic and flow benches) and `make loop-gain-hot` (three side by side, 10:32:40 UTC, 276 to 342 s).
+
+| figure | typical | slow | fast | fast, 1.26 V, 125 C | fast, 1.14 V, 125 C | typical, 125 C |
+|---|---|---|---|---|---|---|
+| band, icp_code | 5, 7 | 5, 3 | 4, 12 | 1, 12 | 2, 11 | 4, 8 |
+| vctrl_lock_v | 0.510 | 0.438 | 0.516 | 0.5375 | 0.4839 | 0.4229 |
+| taps counted | 0.45, 0.55 V | 0.45, 0.55 V | 0.45, 0.55 V | 0.45, 0.55 V | 0.45, 0.55 V | 0.45, 0.30 V |
+| kvco_lock_mhz_per_v (counted) | -295.3 (-293.0) | -372.2 (-362.4) | -222.2 (-223.2) | -213.1 (-223.2) | -259.2 (-262.1) | -295.0 (-283.2) |
+| icp_ua | 27.40 | 19.28 | 42.39 | 41.43 | 35.29 | 28.55 |
+| bandwidth_mhz | 1.048 | 1.042 | 1.087 | 1.048 | 1.086 | 1.113 |
+| peaking_db | 1.08 | 0.95 | 1.22 | 1.22 | 1.19 | 1.02 |
+| phase_margin_deg | 60.3 | 59.1 | 60.9 | 61.0 | 60.9 | 59.8 |
+| bandwidth_mhz at code -1 / +1 | 1.009 / 1.098 | 0.997 / 1.085 | 1.040 / 1.134 | | | |
+| jitter_off_ps, jitter_on_ps | 0.796, 0.811 | 1.303, 1.309 | 0.587, 0.619 | | | |
+| triangle_error_ppm | 47.5 | 52.1 | 40.8 | | | |
+| pn_1mhz_dbc | -114.33 | -113.42 | -112.94 | | | |
+
+The taps are named by their value at 1.2 V (9, 11 and 6 twenty-fourths of vdd). The counted gain lies within 5 % of the slope at the lock point at every one of the six corners, so the bandwidth stays within 1.04 to 1.11 MHz. The three columns at 125 C come from the `--loop-only` bench, which prints no jitter.
+
+The sections below are earlier runs, kept for the record. From the schematic with estimated wire loads. Runs of 22 December 2026 in /tmp/runs/M2/CORNER, typical and slow together from 19:50 UTC and fast from 20:01 UTC, with four to seven other ngspice runs on the machine. A second typical run from 20:16 UTC, after the fit's source text and the switch-opening value had changed, printed the same figures in 442 s.
 
 | figure | typical | slow | fast |
 |---|---|---|---|
@@ -121,7 +140,7 @@ Spread on, the modulator's shaped quantisation adds 0.8 to 4.3 % of the variance
 
 Every corner meets the specification's rows 5 to 7 in the model (1.5 and 3 ps, 0.6 to 1.4 MHz with peaking under 1.5 dB, 200 ppm). The slow corner's spread-off jitter is within 0.07 ps of its limit. The pump's noise while it is on is the largest share there, because the 653 ps reset pulse keeps both sources on for 8 % of each period and the calibration's code 2 gives only 18 uA, so the pump's noise is large against its signal. A shorter reset pulse or a lower-noise pump reference would give the most margin. At fast, the tail device and the MOS capacitor of the tail's gate filter take half of the variance.
 
-The counted gain differs from the gain at lock by -8.4 % at typical, -10.0 % at slow and +14.5 % at fast, because the calibration counts a secant between the 0.45 and 0.65 V taps and the curve is steeper or flatter at the lock point. At fast that is more than the ±12 % that the architecture allows for the whole calibration residual, which is why the bandwidth there is 0.95 MHz, but every corner still holds bandwidth and peaking.
+In those runs the counted gain differed from the gain at lock by -8.4 % at typical, -10.0 % at slow and +14.5 % at fast, because the calibration then counted a secant between the 0.45 and 0.65 V taps and the curve is steeper or flatter at the lock point. At fast that was more than the ±12 % that the architecture allows for the whole calibration residual, which is why the bandwidth there was 0.95 MHz.
 
 The staircase takes about 255 s and the oscillator's noise bench about 175 s, and everything else under 40 s. Side by side the bench takes about as long as its staircase: 257 s at typical against 479 s with every run after the other (23 December 2026, 05:05 and 04:13 UTC, on the same netlists, with two to five other ngspice runs on the machine in the first and none for most of the second). Both printed the same 72 figures and the same fit, but for its time stamp. A pump that sinks on UP (the planted fault cp_up_down_swapped) stops the bench after 19 s with pump_polarity = -1 (05:00 UTC).
 

@@ -77,7 +77,7 @@ The three low taps pass through NMOS switches and the two high taps through PMOS
 
 ### Preset hold
 
-The preset hold bench, benches/preset_hold.py, checks that the filter stays on a tap while the reference and fdiv run. You run it with `make preset-hold CORNER=typical` (or slow, fast), or all three with `make preset-hold-corners`, and the whole design's configuration runs it at every corner as bench preset_hold for the project's row preset_hold. Its deck takes refbuf, pfd, cp, icp_ref, bias_cgm, preset and lpf from the body of spice/pll.spice, as the settling bench does, with preset_en high, the tap's select code and pump code 16, each behind 1 kOhm. The oscillator is the settling bench's stand-in (benches/behavioural/vco_fitted_behav.spice) on a straight line of -300 MHz/V through 3.000 GHz at the 0.55 V tap, so each count tap lies 1 % from the target, with the extracted core's control input at typical (2.44 pF behind 270 Ohm). The fitted divider stand-in divides it by 24 into fdiv, and the reference comes from a 50 Ohm source with 100 ps edges. Every filter node starts on the tap. The bench holds the 0.45 V and the 0.65 V tap (fractions 9 and 13 of 24 of vdd), where the logic counts Kvco, in two runs side by side of 1 us each, with 50 ps steps at most, and averages over the last 0.5 us.
+The preset hold bench, benches/preset_hold.py, checks that the filter stays on a tap while the reference and fdiv run. You run it with `make preset-hold CORNER=typical` (or slow, fast), or all three with `make preset-hold-corners`, and the whole design's configuration runs it at every corner as bench preset_hold for the project's row preset_hold. Its deck takes refbuf, pfd, cp, icp_ref, bias_cgm, preset and lpf from the body of spice/pll.spice, as the settling bench does, with preset_en high, the tap's select code and pump code 16, each behind 1 kOhm. The oscillator is the settling bench's stand-in (benches/behavioural/vco_fitted_behav.spice) on a straight line of -300 MHz/V through 3.000 GHz at the 0.55 V tap, so each count tap lies 1 % from the target, with the extracted core's control input at typical (2.44 pF behind 270 Ohm). The fitted divider stand-in divides it by 24 into fdiv, and the reference comes from a 50 Ohm source with 100 ps edges. Every filter node starts on the tap. The bench holds the 0.45 V and the 0.65 V tap (fractions 9 and 13 of 24 of vdd) in two runs side by side of 1 us each, with 50 ps steps at most, and averages over the last 0.5 us. The logic also counts on the 0.30, 0.55 and 0.80 V taps (band search, spread check and the Kvco count's walk), which the bench does not run. The hold acts on the detector's flip-flops, whatever the tap.
 
 | figure | meaning |
 |---|---|

@@ -30,7 +30,7 @@ Each fit runs at the corner's own models, supply and temperature.
 |---|---|---|
 | tuning curve | the tuning bench's deck (vco_tuning.BENCH: oscillator with bias_cgm, code inverters, vctrl from 59 Ohm and 2.4 pF, two 25 fF divider loads a side) with the top level's 8 fF of wire on each tank node. One staircase visits 6, 8, 9, 10, 11, 12, 13, 14 and 16 twenty-fourths of vdd on the lock band of pll.LOCK and both neighbours (300 ns first step, then 35 ns steps, frequency over the last 15 ns of each) | the band kept by the calibration's rule, and a monotone cubic (PCHIP) through that band's nine points, sampled onto the table |
 | band | the calibration's final rule on those points | the band whose range between the outer taps (6/24 and 16/24 of vdd) holds 2.985 to 3.000 GHz with the larger margin |
-| lock point and gain | the table | vctrl at 3.000 GHz and the table's slope there; the pump code follows, as the logic's calibration sets it, from the chord between the 0.45 V and 0.65 V count taps, through pll.pump_code (Icp times the gain held at 40 uA times 200 MHz/V) |
+| lock point and gain | the table | vctrl at 3.000 GHz and the table's slope there; the pump code follows as the logic's calibration sets it: the floored counts at the two preset taps that bracket the lock count, walked from the 0.45 V tap, and their difference scaled by the span through the logic's ladder (settle.count_code, with taffrail.model.calibrate's gain_taps and pump_code) |
 | control input | ac run at 1 MHz of the same deck at the lock point, as the tuning bench takes it | series capacitance and resistance |
 | divider delay | bias_cgm settled for 1 us, then spice/mmd.spice at ratio 24 from two 3 GHz sines behind 200 Ohm at the fitted swing (a quarter of the differential peak-to-peak on each side), fdiv loaded with the pfd cell and 25 fF of wire, 89 ns at 50 steps a cycle with a 2 ns supply ramp | the lag of each fdiv rising edge behind the last rising zero crossing of clkp - clkn, averaged after 25 ns |
 
@@ -58,13 +58,15 @@ The bench exits non-zero when ngspice fails, a result file or figure is missing,
 
 ## Results
 
-On the extracted oscillator core with the 2.0 nH coil, with the pump code from the count chord (`signoff sim signoff/taffrail.toml settle --corner typical,slow,fast`, 25 December 2026, 00:02 to 00:15 UTC, beside a CI run):
+On the extracted oscillator core with the 2.0 nH coil, with the pump code from the counts at the two taps that bracket the lock point (`python3 benches/settle.py` at each corner, three side by side, 26 December 2026, 10:47 to 10:56 UTC, 493 to 500 s each):
 
 | corner | band, margin | lock vctrl | gain, chord | pump code | phase_error_ps | freq_error_ppm |
 |---|---|---|---|---|---|---|
-| typical | 5, 39.5 MHz | 0.4954 V | -293.0, -267.2 MHz/V | 9 | 36.29 | 10.48 |
-| slow | 5, 48.3 MHz | 0.4248 V | -368.4, -284.0 MHz/V | 8 | 43.13 | 8.14 |
-| fast | 4, 31.2 MHz | 0.4985 V | -220.4, -213.5 MHz/V | 14 | 30.34 | 21.69 |
+| typical | 5, 39.5 MHz | 0.4954 V | -293.0, -291.8 MHz/V | 7 | 38.87 | 23.62 |
+| slow | 5, 48.3 MHz | 0.4248 V | -368.4, -346.4 MHz/V | 4 | 49.57 | 25.94 |
+| fast | 4, 31.2 MHz | 0.4985 V | -220.4, -222.0 MHz/V | 12 | 33.25 | 27.12 |
+
+Slow keeps 0.43 ps under lock_corner_phase's 50 ps. The error left at 2.0 us grows as the pump code falls.
 
 With the code from the slope at the lock point (codes 7, 2 and 14), the CI run of 5c651eb read 38.88, 55.50 and 30.34 ps, and slow missed lock_corner_phase (Design failures).
 
