@@ -18,7 +18,7 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of 31e79db (25 December 2026, 14:14 to 15:16 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. The oscillator, model, spur, settle and cycles rows read as in the runs of d573356 and ea0cfa7; the quadrature row now reads both edges and the loop steps from a settled start. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
+The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of 31e79db (25 December 2026, 14:14 to 15:16 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. The oscillator, spur and cycles rows read as in the runs of d573356 and ea0cfa7; the quadrature row now reads both edges and the loop steps from a settled start. The model, settle, logic and flow rows read as the runs of 26 December 2026 that they name, after the Kvco count moved to the taps that bracket the lock point, and the clean-clone CI run of 0875de2 (11:06 to 12:07 UTC) printed the same figures. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
@@ -97,7 +97,7 @@ Each of these two commands does all of its own set-up on a fresh machine (Python
 | `make loop` | the main job: the whole transistor loop at typical, spread off, in lock from a preset state for 25 reference cycles and then a 560 ps step of the reference, for 2.0 us, with a timed 50 ns slice beside it and `doc/img/lock_transient.png` at the end (about 65 minutes) |
 | `make test` | builds everything from source and runs the tests that CI runs |
 
-CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 25 December 2026 (commit 31e79db) took 61.5 minutes and 254.7 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes. On the slower machine of 26 December 2026 the clean-clone run of e85b01e took 99.9 minutes and 407.5 CPU-minutes, and that of 40142df 106.8 minutes and 452.2 CPU-minutes, with the same verdicts and figures, because the same decks ran about 1.6 to 1.7 times slower there; both limits stay on the pending list as `ci-cpu-time` (`doc/notes/ci.md`).
+CI (`.ci/run`) runs `make test`, then `signoff run signoff/taffrail.toml` and `signoff run signoff/vco_core.toml` side by side, and prints both verdicts and `signoff/pending`. `signoff/vco_core.toml` signs off the drawn oscillator core alone, on one row: the band overlap of the extracted core with the coil, tail and bias (bench `core_tuning`, the tuning bench with `--window-ends`, which runs each bank code at 0.3 and 0.8 V alone). The loop bench runs beside the corner benches and sets CI's length: the clean-clone run of 26 December 2026 (commit 0875de2) took 60.8 minutes and 286.0 CPU-minutes and ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the core. The wall time is under CI's limit of 85 minutes, and the CPU time is over its 240 CPU-minutes, which stays on the pending list as `ci-cpu-time`. Earlier that day a slower machine ran the same decks 1.6 to 1.7 times slower, and CI took 99.9 to 106.8 minutes there (`doc/notes/ci.md`).
 
 ## Layout of the project
 

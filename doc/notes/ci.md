@@ -446,3 +446,21 @@ A clean-clone run of `.ci/run` on 26 December 2026 (commit e85b01e, with the pre
 The run is 38 minutes longer than that of 31e79db because this session's machine runs the same decks more slowly, not because the design changed. The loop's 2.0 us run took 2.624 s a simulated ns against 1.607. The cycles bench at typical, run idle at 05:32 UTC in two clones side by side, took 2.702 s a simulated ns on commit a8e6ab2, before the hold, and 2.761 on e85b01e (28306 points and 3.40 and 3.41 iterations a point in both, `make cycles CORNER=typical`), against 1.608 in the run of 23 December 04:47 UTC. The preset hold bench at typical took 113 s idle (05:30 UTC) against about 85 s beside other benches on 26 December at 02:37 UTC, on the same deck text. On this machine the wall time is 14.9 minutes over CI's 85 and the CPU time 167.5 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list. The loop's 2.0 us run sets the wall time, as before.
 
 A further clean-clone run, of 40142df, which adds to e85b01e only these records and one shared helper for the benches' control levels (deck text unchanged), ran beside a copy of the shared folder with CI=true and an empty HOME (26 December 2026, started 05:56:44 UTC, nothing else running on the machine). It took 106.8 minutes of wall time (6407 s) and 452.2 CPU-minutes (bash `time`: real 106m47s, user 448m19s, system 3m53s) and exited 0, with the same verdicts and figures: 781 tests passed with three listed misses in 232 s, the lock check passed, the spec check passed 29 of 33 items in 6128 s with the same four pending rows failing, the faults check caught 4 of 4 in 33 s, and the core ended SIGNOFF PASS. The loop's 2.0 us run took 95.2 minutes at 2.854 s a simulated ns, and the cycles bench ran at 3.60 to 4.17 s a simulated ns beside the other corner benches. It is 21.8 minutes over CI's 85 and 212.2 CPU-minutes over its 240.
+
+## The run of 0875de2, with the loop gain bench
+
+A clean-clone run of `.ci/run` on 26 December 2026 (commit 0875de2, with the loop gain bench at 125 C and the Kvco count on the taps that bracket the lock point, started 11:06:02 UTC, empty HOME, nothing beside the clone and nothing else running on the machine) took 60.8 minutes of wall time (3647 s) and 286.0 CPU-minutes (bash `time`: real 60m47s, user 284m26s, system 1m37s) and exited 0. `make test` passed 787 tests with three listed misses in 168 s. signoff/taffrail.toml ended SIGNOFF OPEN: the spec check passed 33 of 37 items in 3447 s, with the same four pending rows failing (temperature_hold, quadrature_error, lock_typical_phase, model_agreement), and the faults check caught 4 of 4 in 23 s. signoff/vco_core.toml ended SIGNOFF PASS (spec check 246 s). The machine ran the decks at the earlier speed again: the loop's 2.0 us run took 53.2 minutes at 1.594 s a simulated ns.
+
+| part | runs | last log written (UTC) |
+|---|---|---|
+| vco_tuning, model, spur, quadrature | 3, 3, 3, 90 | 11:28:05, 11:22:38, 11:23:29, 11:23:21 |
+| settle, cycles | 3, 3 | 11:32:53, 11:34:33 |
+| pump_nominal, preset_hold, logic_slip, logic | 1, 3, 1, 1 | 11:34:16, 11:37:46, 11:37:25, 11:39:02 |
+| loop_gain (fast at 125 C and 1.14 and 1.26 V, typical at 125 C) | 3 | 11:40:15 (412 to 445 s each) |
+| flow | 1 | 11:44:24 |
+| loop | 1 | 12:06:26 (start state 4.2 minutes) |
+
+Against the run of 31e79db (61.5 minutes and 254.7 CPU-minutes on a machine of the same speed) the CPU time grew by 31.3 CPU-minutes, mostly the loop gain bench's three runs of two tuning staircases each and the model bench's staircase, which visits nine levels a code instead of seven. The wall time is under CI's 85 minutes, and the CPU time 46.0 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list.
+
+Every figure that the runs outside signoff printed on 26 December 2026 came out the same here: the model bench's codes 7, 3 and 12, bandwidth 1.048, 1.042 and 1.087 MHz and peaking 1.08, 0.95 and 1.22 dB; the loop gain bench's 1.048, 1.086 and 1.113 MHz with 1.22, 1.19 and 1.02 dB; the settle bench's 38.87, 49.57 and 33.25 ps; the logic bench's 0 failures of 29 cases; and the flow's 0.2580 and 0.0608 ns. The rows that did not change read as in the run of e85b01e.
+
