@@ -65,7 +65,7 @@ The code with the larger margin is kept, the result of the search on a tie. If n
 
 ### Pump code
 
-The pump code is set from the count difference between the two adjacent taps that bracket the lock point, so that it follows the oscillator's gain where the loop will lock. The varactor's curve is steep below 0.45 V and flattens above 0.55 V, and the bands lock anywhere from 0.32 of vdd at 125 C to 0.46 of vdd at -40 C, so no fixed pair of taps reads the gain at every lock point.
+The pump code is set from the count difference between the two adjacent taps that bracket the lock point, so that it follows the oscillator's gain where the loop will lock. The varactor's curve is steep below 0.45 V and flattens above 0.55 V, and the lock point moves with the corner and the band (0.35 to 0.43 of vdd at the six corners in doc/notes/model_bench.md, Results), so no fixed pair of taps reads the gain at every lock point.
 
 The count walks the taps from 0.45 V. A count there under 4096 (below 3.000 GHz) puts the lock below the tap, so the 0.30 V tap is counted next. Otherwise the walk climbs one tap at a time (0.55, 0.65, then 0.80 V) until a count falls under 4096 or the 0.80 V tap has been counted. The difference D is the count at the lower of the last two taps minus the count at the upper one, positive because the frequency falls as vctrl rises. Every corner's fit locks between 0.30 and 0.55 V, where the walk takes two counts.
 
@@ -90,7 +90,7 @@ The spans are not equal, so the ladder compares M = 12 D / s, where s is the spa
 | 14 | 175 to 182 | 30 | 88 to 91 |
 | 15 | 168 to 174 | 31 | 87 and below (84 and below flagged) |
 
-One count of D moves M by 6 on a 0.1 V span and by 4 on a 0.15 V span, against about 7 for one code at code 16, so the count's one-edge resolution is worth about one code on the 0.1 V spans. Above code 26 M moves faster than the codes, and on a 0.1 V span code 29 cannot be reached. A difference of zero or less (an oscillator that does not tune, or tunes the wrong way) gives code 31 with icp_clamped set.
+One count of D moves M by 6 on a 0.1 V span and by 4 on a 0.15 V span, against about 7 for one code at code 16, so the count's one-edge resolution is worth about one code on the 0.1 V spans. From code 21 up a code spans fewer than 6, so on a 0.1 V span one count can step over a code, and code 29 is never reached there. A difference of zero or less (an oscillator that does not tune, or tunes the wrong way) gives code 31 with icp_clamped set.
 
 ### Closing the loop
 

@@ -19,7 +19,7 @@ The independent runs go side by side, three at a time with one ngspice thread ea
 
 | quantity | run | result |
 |---|---|---|
-| tuning curves | the tuning bench's deck (vco_tuning.BENCH) with one staircase over every code at 6, 7, 8, 9, 10, 11, 12, 13 and 16 twenty-fourths of vdd, 300 ns first step and 35 ns steps, frequency over the last 15 ns of each | the fit's bands. The five taps (6, 9, 11, 13 and 16) are the levels that the calibration counts at, and the other four sit between them where the bands lock, from the hot corners' 0.32 of vdd to the cold ones' 0.46 |
+| tuning curves | the tuning bench's deck (vco_tuning.BENCH) with one staircase over every code at 6, 7, 8, 9, 10, 11, 12, 13 and 16 twenty-fourths of vdd, 300 ns first step and 35 ns steps, frequency over the last 15 ns of each | the fit's bands. The five taps (6, 9, 11, 13 and 16) are the levels that the calibration counts at, and the other four sit between them, where the bands lock (0.35 to 0.43 of vdd at the six corners below) |
 | control input | ac run at 1 MHz of the same deck at the calibrated band and lock voltage (vco_tuning.LOAD) | series C and R |
 | pump currents | operating points of cp with icp_ref and the preset (benches/pump.py's pump_core), UP alone and DN alone at every code, vcp held at 0.55 V | icp_a, the mean of UP and DN, and pump_polarity (1 when UP sources and DN sinks at every code, -1 when every code does the reverse) |
 | pump mismatch | the same at the calibrated code with vcp at the lock voltage | (UP - DN) / mean |
