@@ -582,19 +582,38 @@ def first_calibration(data):
     return result
 
 
+def filter_and_pump(pool, slots, header, netlist, folder, supply):
+    """The filter and the pump, measured first. A pump that sinks on UP gives None after printing its polarity,
+    because with the top level's crossing the loop then has positive feedback and no lock to take figures from,
+    and with few free cores the long runs would hold its slot."""
+    try:
+        return gather(pool, [pool.submit(slots.call, measure_filter, header, netlist, folder),
+                             pool.submit(slots.call, pump_currents, header, netlist, folder, supply)])
+    except ReversedPump as error:
+        log(f"{error}: with the top level's crossing the loop has positive feedback, so it has no lock, "
+            f"bandwidth, peaking or jitter")
+        print("pump_polarity = -1")
+        return None
+
+
+def final_calibration(data, first):
+    """The fit with the measured input load, and its calibration, which must keep the first one's band and code."""
+    fit = fits.Fit.from_dict(data)
+    final = calibrate.calibrate(fit)
+    if (final.band, final.code) != (first.band, first.code):
+        raise BenchError("calibration moved when the measured input load was added")
+    return fit, final
+
+
 def loop_gain(corner, header, netlist, supply, temperature, process, folder, common, stamp, started):
     """Row 6 alone: filter, pump, detector and tuning curves, the calibration, the input load at lock and the
     linear loop, with no noise runs."""
     slots = cores.shared()
     with ThreadPoolExecutor(WORKERS) as pool:
-        try:
-            (filter_values_, _), (up, down) = gather(pool, [
-                pool.submit(slots.call, measure_filter, header, netlist, folder),
-                pool.submit(slots.call, pump_currents, header, netlist, folder, supply)])
-        except ReversedPump as error:
-            log(f"{error}: the loop has positive feedback, so it has no bandwidth or peaking")
-            print("pump_polarity = -1")
+        measured = filter_and_pump(pool, slots, header, netlist, folder, supply)
+        if measured is None:
             return 0
+        (filter_values_, _), (up, down) = measured
         staircases = [pool.submit(slots.call, tuning_curves, folder, common, supply, codes, f"sweep{part}")
                       for part, codes in enumerate(STAIRCASES)]
         (reset_s,) = gather(pool, [pool.submit(slots.call, reset_pulse, folder, header, netlist, supply)])
@@ -613,10 +632,7 @@ def loop_gain(corner, header, netlist, supply, temperature, process, folder, com
     farad, ohm = control_input(folder, common, supply, result.band, result.vctrl_lock)
     log(f"control input {farad * 1e12:.3f} pF behind {ohm:.0f} Ohm")
     data.update(control_input={"r_ohm": ohm, "c_f": farad})
-    fit = fits.Fit.from_dict(data)
-    final = calibrate.calibrate(fit)
-    if (final.band, final.code) != (result.band, result.code):
-        raise BenchError("calibration moved when the measured input load was added")
+    fit, final = final_calibration(data, result)
     (folder / "fit.json").write_text(json.dumps(data, indent=1) + "\n")
     params = linear.parameters_from_fit(fit, final.code, final.kvco_lock_hz_per_v)
 
@@ -655,19 +671,13 @@ def main(argv=()):
     if args.loop_only:
         return loop_gain(corner, header, netlist, supply, temperature, process, folder, common, stamp, started)
 
-    # Measure the filter and the pump first. A pump that sinks on UP stops the bench, because the loop then
-    # has no lock to take figures from, and with few free cores the long runs would hold its slot.
+    # Measure the filter and the pump first
     slots = cores.shared()
     with ThreadPoolExecutor(WORKERS) as pool:
-        try:
-            (filter_values_, _), (up, down) = gather(pool, [
-                pool.submit(slots.call, measure_filter, header, netlist, folder),
-                pool.submit(slots.call, pump_currents, header, netlist, folder, supply)])
-        except ReversedPump as error:
-            log(f"{error}: with the top level's crossing the loop has positive feedback, so it has no lock, "
-                f"bandwidth, peaking or jitter")
-            print("pump_polarity = -1")
+        measured = filter_and_pump(pool, slots, header, netlist, folder, supply)
+        if measured is None:
             return 0
+        (filter_values_, _), (up, down) = measured
         log("filter " + ", ".join(f"{name} {value:.4g}" for name, value in filter_values_.items()))
 
         # Start the oscillator's sweep and noise bench, and the detector and modulator beside them
@@ -709,10 +719,7 @@ def main(argv=()):
 
     # Assemble the fit and the loop
     data.update(pump_mismatch=mismatch, control_input={"r_ohm": ohm, "c_f": farad})
-    fit = fits.Fit.from_dict(data)
-    final = calibrate.calibrate(fit)
-    if (final.band, final.code) != (result.band, result.code):
-        raise BenchError("calibration moved when the measured input load was added")
+    fit, final = final_calibration(data, result)
     params = linear.parameters_from_fit(fit, final.code, final.kvco_lock_hz_per_v)
     sources = linear.NoiseSources(oscillator=oscillator, pump_current_a2_per_hz=pump_white,
                                   pump_flicker_corner_hz=pump_corner, pump_on_fraction=linear.pump_on_fraction(params),

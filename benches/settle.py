@@ -182,8 +182,7 @@ def count_code(grid, table, vdd):
         return float(np.interp(calibrate.TAP_UNITS[tap] / 24 * vdd, grid, table))
 
     counted = calibrate.gain_taps(lambda tap: math.floor(hertz(tap) / RATIO * REFERENCE_PERIOD * calibrate.WINDOW))
-    (low, low_count), (high, high_count) = sorted(counted[-2:])
-    code, _ = calibrate.pump_code(calibrate.scaled_difference(low_count - high_count, (low, high)))
+    (low, high), _, code, _ = calibrate.walk_code(counted)
     chord = (hertz(high) - hertz(low)) / ((calibrate.TAP_UNITS[high] - calibrate.TAP_UNITS[low]) / 24 * vdd)
     return code, chord
 

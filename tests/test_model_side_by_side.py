@@ -124,7 +124,8 @@ def test_side_by_side_raises_once_every_call_has_ended():
     assert ended == ["sweep"]
 
 
-def test_reversed_pump_starts_no_long_run(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("argv", [[], ["--loop-only"]])
+def test_reversed_pump_starts_no_long_run(monkeypatch, tmp_path, capsys, argv):
     print("a reversed pump prints its polarity and no loop figures, and starts neither staircase nor the noise run")
     idle(monkeypatch)
     header = tmp_path / "header.spice"
@@ -144,7 +145,7 @@ def test_reversed_pump_starts_no_long_run(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(model, "tuning_curves", long_run)
     monkeypatch.setattr(model, "timed_oscillator_noise", long_run)
     started = time.monotonic()
-    assert model.main() == 0
+    assert model.main(argv) == 0
     assert time.monotonic() - started < 20
     assert ended == []
     assert model.read_figures(capsys.readouterr().out) == {"pump_polarity": -1}

@@ -129,6 +129,14 @@ def gain_taps(count_at):
     return counted
 
 
+def walk_code(counted):
+    """The bracketing taps, their count difference, and the pump code and clamp flag, from the walk's counts."""
+    (low_tap, low_count), (high_tap, high_count) = sorted(counted[-2:])
+    difference = low_count - high_count
+    code, clamped = pump_code(scaled_difference(difference, (low_tap, high_tap)))
+    return (low_tap, high_tap), difference, code, clamped
+
+
 def nominal_code(kvco_hz_per_v):
     """Unrounded code 16 - ln(|Kvco| / 200 MHz/V) / ln(1.044)."""
     return NOMINAL_CODE - math.log(abs(kvco_hz_per_v) / NOMINAL_KVCO) / math.log(CODE_STEP)
@@ -166,10 +174,8 @@ def calibrate(fit):
 
     # Count the gain between the two taps that bracket the lock point
     counted = gain_taps(lambda tap: count(fit, band, tap))
-    (low_tap, low_count), (high_tap, high_count) = sorted(counted[-2:])
     counts["kvco"] = (band, counted)
-    difference = low_count - high_count
-    code, clamped = pump_code(scaled_difference(difference, (low_tap, high_tap)))
+    (low_tap, high_tap), difference, code, clamped = walk_code(counted)
     span = fit.tap_voltage(high_tap) - fit.tap_voltage(low_tap)
     counted_gain = -difference * RATIO * fit.reference_hz / WINDOW / span
 
