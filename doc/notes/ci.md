@@ -464,3 +464,5 @@ Against the run of 31e79db (61.5 minutes and 254.7 CPU-minutes on a machine of t
 
 Every figure that the runs outside signoff printed on 26 December 2026 came out the same here: the model bench's codes 7, 3 and 12, bandwidth 1.048, 1.042 and 1.087 MHz and peaking 1.08, 0.95 and 1.22 dB; the loop gain bench's 1.048, 1.086 and 1.113 MHz with 1.22, 1.19 and 1.02 dB; the settle bench's 38.87, 49.57 and 33.25 ps; the logic bench's 0 failures of 29 cases; and the flow's 0.2580 and 0.0608 ns. The rows that did not change read as in the run of e85b01e.
 
+A further clean-clone run, of a9775dd, which adds to 0875de2 these records, two notes' wording and one refactor of the model bench and the calibration replay (deck text and figures unchanged), ran beside a copy of the shared folder with CI=true and an empty HOME (26 December 2026, 12:29:01 to 13:27:52 UTC, nothing else running on the machine). It took 58.8 minutes of wall time (3531 s) and 276.7 CPU-minutes (bash `time`: real 58m50s, user 275m14s, system 1m31s) and exited 0. make test passed 788 tests with three listed misses, the lock check passed, the spec check passed 33 of 37 items in 3332 s with the same four pending rows failing, the faults check caught 4 of 4 in 21 s, and the core ended SIGNOFF PASS. Every figure is the one that the run of 0875de2 printed; the loop's 2.0 us run took 51.4 minutes at 1.540 s a simulated ns. It is under CI's 85 minutes and 36.7 CPU-minutes over its 240.
+
