@@ -56,6 +56,10 @@ proc ntap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
+# Metal3 space between a unit's source and drain rails: both are over 0.39 um wide and run
+# the unit's whole length, so the wide-line space (Mn.e, 0.24 um) holds, not the plain 0.21 um
+set rail_space 0.24
+
 # MOS geometry of the kit's generator: strip k of source or drain, gate pad j
 proc mos_pitch {length} { return [expr {$length + 0.38}] }
 proc strip_x {kind x length k} {
@@ -73,6 +77,7 @@ proc mos_width {kind length fingers} {
 # Wire one MOS unit: gate bar and plate below, source rail low, drain rail high
 # Returns the x span of its drain rail. Strips of even k are sources.
 proc mos_unit {kind generator name x y width length fingers gate_bottom} {
+    global rail_space
     device $generator $name $x $y w $width l $length nf $fingers m 1 topc 0 botc 1
     set first [expr {[gate_x $kind $x $length 0] - 0.1}]
     set last [expr {[gate_x $kind $x $length [expr {$fingers - 1}]] + 0.1}]
@@ -85,12 +90,12 @@ proc mos_unit {kind generator name x y width length fingers gate_bottom} {
         if {$k % 2 == 0} {
             rect via2 $left [expr {$y + 0.56}] [expr {$left + 0.2}] [expr {$split - 0.055}]
         } else {
-            rect via2 $left [expr {$split + 0.265}] [expr {$left + 0.2}] [expr {$top - 0.055}]
+            rect via2 $left [expr {$split + $rail_space + 0.055}] [expr {$left + 0.2}] [expr {$top - 0.055}]
         }
     }
     set drain_left [strip_x $kind $x $length 1]
     set drain_right [expr {[strip_x $kind $x $length [expr {$fingers - ($fingers % 2 == 0 ? 1 : 0)}]] + 0.2}]
-    rect m3 $drain_left [expr {$split + 0.21}] $drain_right $top
+    rect m3 $drain_left [expr {$split + $rail_space}] $drain_right $top
     return [list $first $last $drain_left $drain_right $split $top]
 }
 
@@ -137,6 +142,7 @@ proc row_rail {edge y top} {
 # Cross-coupled pair row, units A B B A
 # A's drain is the first drain net and its gate the first gate net
 proc pair_row {kind generator prefix y fingers length tapnet} {
+    global rail_space
     set width 2.0
     set unit [mos_width $kind $length $fingers]
     set gap 1.0
@@ -167,8 +173,8 @@ proc pair_row {kind generator prefix y fingers length tapnet} {
         set gate_bus [expr {$role eq "a" ? $bus_a : $bus_b}]
         set drain_bus [expr {$role eq "a" ? $bus_d1 : $bus_d2}]
         rect via2 $first [expr {[lindex $gate_bus 0] + 0.1}] $last [expr {[lindex $gate_bus 1] - 0.1}]
-        rect via3 $drain_left [expr {$split + 0.26}] $drain_right [expr {$top - 0.05}]
-        rect m4 $drain_left [expr {$split + 0.21}] $drain_right [lindex $bus_d2 1]
+        rect via3 $drain_left [expr {$split + $rail_space + 0.05}] $drain_right [expr {$top - 0.05}]
+        rect m4 $drain_left [expr {$split + $rail_space}] $drain_right [lindex $bus_d2 1]
         rect via4 [expr {$drain_left + 0.1}] [expr {[lindex $drain_bus 0] + 0.1}] \
             [expr {$drain_right - 0.1}] [expr {[lindex $drain_bus 1] - 0.1}]
     }
@@ -256,13 +262,13 @@ foreach index {0 1 2 3 4 5 6} bit $bank_bits {
     lassign [mos_unit n sg13_lv_nmos ms$index $xs $ys 2.04 0.13 14 [expr {$ys - 0.9}]] \
         first last drain_left drain_right split top
     rect m2 -4.35 [expr {$ys - 0.9}] 4.35 [expr {$ys + 0.295}]
-    rect m3 $link_left [expr {$split + 0.21}] $drain_right $top
+    rect m3 $link_left [expr {$split + $rail_space}] $drain_right $top
     rect m3 [strip_x n $xs 0.13 0] [expr {$ys + 0.505}] [expr {-$link_left}] $split
     for {set k 0} {$k <= 14} {incr k 2} {
         set left [strip_x n $xs 0.13 $k]
         rect via2 $left [expr {$ys + 0.56}] [expr {$left + 0.2}] [expr {$split - 0.055}]
     }
-    rect via3 $link_left [expr {$split + 0.26}] $link_right [expr {$top - 0.05}]
+    rect via3 $link_left [expr {$split + $rail_space + 0.05}] $link_right [expr {$top - 0.05}]
     rect via3 [expr {-$link_right}] [expr {$ys + 0.555}] [expr {-$link_left}] [expr {$split - 0.05}]
     rect via4 $link_left [expr {$y + 1.0}] $link_right [expr {$y + $cap_box - 1.0}]
     rect via4 [expr {-$link_right}] [expr {$y + 1.0}] [expr {-$link_left}] [expr {$y + $cap_box - 1.0}]

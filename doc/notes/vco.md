@@ -69,7 +69,7 @@ From the bottom up:
 | caps | the coupling caps as 2 by 2 squares of 25.9 um on each side, the bank in the middle column, the vctrl caps and gate resistors beside the varactors |
 | bank bias | six 10 kOhm rppd resistors above the bank and the three code inverters, drawn from kit devices |
 
-Each pair unit has its sources on one Metal3 rail over the lower half of its fingers and its drains on a Metal3 rail over the upper half, with the gates joined below the device. The drains rise on Metal4 to two Metal5 buses above the row, one a tank node, and the gates drop to two Metal3 buses below it. Every bus meets its tank trunk through a stack of vias at the trunk. The trunks are TopMetal2, 11.5 um wide and 140.6 um long from the coil's ports at the top to the lowest bus, and the coupling caps' top plates join them through TopMetal2 strips, each under 30 um wide so that no slits are needed. The bank caps lie under the trunks and reach them through TopVia2. A bank unit's switch sits on the centre line between its two caps, and each bit's two inner nodes run on their own Metal4 line, so the 1, 2 and 4 units of a bit share them as in the schematic.
+Each pair unit has its sources on one Metal3 rail over the lower half of its fingers and its drains on a Metal3 rail over the upper half, with the gates joined below the device. The two rails are 0.76 and 0.73 um high and 0.24 um apart, the kit's space beside a line wider than 0.39 um over a run of more than 1.0 um (Mn.e); a bank switch's rails are drawn the same way. The kit's KLayout deck, which signoff's drc check runs, reports no Mn.e pair even where the rails stood 0.21 um apart, so the rule was checked on build/layout/vco_core.gds with a KLayout space check of its own at 0.24 um over projections longer than 1.0 um, keeping the pairs with an edge on metal wider than 0.39 um: 0 on Metal1 to Metal5 (27 December 2026; 19 on Metal3 before the rails moved). That check is not in CI. The kit's run_drc.py with its defaults (27 December 2026) also reports the minimum densities of Metal1 to Metal4 and of Activ and GatPoly filler, which signoff runs only on cells marked for density; the core is not filled. The drains rise on Metal4 to two Metal5 buses above the row, one a tank node, and the gates drop to two Metal3 buses below it. Every bus meets its tank trunk through a stack of vias at the trunk. The trunks are TopMetal2, 11.5 um wide and 140.6 um long from the coil's ports at the top to the lowest bus, and the coupling caps' top plates join them through TopMetal2 strips, each under 30 um wide so that no slits are needed. The bank caps lie under the trunks and reach them through TopVia2. A bank unit's switch sits on the centre line between its two caps, and each bit's two inner nodes run on their own Metal4 line, so the 1, 2 and 4 units of a bit share them as in the schematic.
 
 Extraction is capacitance only, so the trunk's resistance is counted by hand. The farthest tap, the NMOS row's lower gate bus, is 139 um of 11.5 um TopMetal2 from the port, 12.1 squares at 11 mOhm/sq, or 0.13 Ohm a side, which spice/vco.spice carries as rlead (the budget was 0.2 Ohm). Most of the circulating current flows to the caps, which sit within 74 um of the ports. The Metal3 and Metal5 buses between a trunk and the far end of a row are not in any bench (signoff/pending, core-branch-resistance). Counted by hand from layout/vco_core.tcl at the kit's 88 mOhm/sq for Metal2 to Metal5, a pair unit at a row's far end sees 1.9 Ohm (NMOS row, 47.6 um of 2.2 um Metal5 from its trunk's tap) to 2.0 Ohm (PMOS row, 50 um) of drain bus. Each row's sources share one Metal3 rail 0.76 um high, tied to vss or vtail only by the Metal1 straps at the row's two ends, which measures 10.2 Ohm (NMOS, 88.4 um between the straps) and 10.8 Ohm (PMOS, 93.2 um) end to end. The A units sit at the ends and the B units in the middle, so the pair's fundamental current crosses about 2.5 Ohm of rail from an A unit's centre to its B neighbour's, and from their centres the B units' sources sit about 2.4 Ohm from the straps and the A units' about 1.2 Ohm (NMOS row). By hand, the drain bus in series with the pair's drain capacitance and the pair's current through the rails cost about 1 to 1.5 % of the tank's Q together, under 0.15 dB of phase noise. None of this is simulated.
 
@@ -77,15 +77,17 @@ Magic writes one instance a finger, 760 in all. `scripts/merge_fingers.py` merge
 
 ### Extracted capacitance
 
-The extracted netlist (`make extracted`, 24 December 2026) carries 1235 fF of wiring capacitance in all. Each tank node carries about 500 fF, against the 50 fF a node that the schematic estimated:
+The extracted netlist (`make extracted`, 27 December 2026) carries 1225 fF of wiring capacitance in all. Each tank node carries about 495 fF, against the 50 fF a node that the schematic estimated:
 
 | between | fF |
 |---|---|
-| outp and outn | 217.6 |
-| outp and vtail | 146.6 (outn 149.2) |
-| outp and vss | 111.6 (outn 109.5) |
+| outp and outn | 217.5 |
+| outp and vtail | 143.8 (outn 146.4) |
+| outp and vss | 110.2 (outn 108.2) |
 | gatep and vctrl, gatep and vss | 56.9, 44.6 (gaten the same) |
 | vctrl and vss | 7.4 |
+
+The runs in this note up to 26 December 2026, and the fits in taffrail/model/fits/, were made on the extraction before the source and drain rails were drawn 0.24 um apart (0.21 um before). That extraction carried 1235 fF in all, 499 and 500 fF on outp and outn, and 146.6 (149.2) and 111.6 (109.5) fF in the two rows above. The 4.3 fF taken off each tank node is 0.18 % of its 2.4 pF. On the present extraction `signoff run signoff/vco_core.toml` (27 December 2026, 08:22 to 08:24 UTC) printed core_band_overlap 57.2, 58.3 and 51.2 % at typical, slow and fast, with f_min_ghz and f_max_ghz 2.8834 and 3.2887, 2.8497 and 3.3167, and 2.8674 and 3.2009, each band end 2.1 to 4.4 MHz above the window-ends runs of e53df9b in the table under Window ends and bands only (57.4, 58.5 and 51.5 %).
 
 Most of it is the finger wiring of the pairs, whose gates carry one tank node and drains the other, 440 fingers in all. The kit's MOS models add their own estimate of that fringe capacitance while pre_layout is 1, as in the schematic, and drop it in the extracted netlist, where pre_layout is 0, so the net change is smaller than the table.
 
@@ -617,6 +619,7 @@ The kicks agree with the pushing. The mean of the tail node's kick sensitivity i
 | the loop's first tuning run read vctrl 60 mV below its preset | the new local cap's inner node was not preset and took its charge from vctrl | the loop bench presets it with the filter |
 | first drawing: 656 Metal2 area and 428 Metal1 spacing errors | the generator's default contacts on both ends of each gate put small pads 0.13 um apart at the devices' tops | gate contacts at the bottom only (topc 0), joined by a Metal1 bar and a Metal2 plate |
 | TopVia1 enclosure, TopMetal2 width and TopMetal1 spacing errors | a via box gives TopMetal1 only 0.1 um around a TopVia1; one TopMetal2 plate over the 54 um coupling caps; the caps' top plates 1.6 um apart | TopMetal1 grown by 0.35 um at each stack; TopMetal2 strips of 25 um; caps 0.2 um further apart, with their Metal5 bottom plates joined |
+| 19 places where a pair unit's or a bank switch's Metal3 source and drain rails ran 0.21 um apart (KLayout space check, Mn.e) | both rails are over 0.39 um wide and run the unit's length, where the kit asks 0.24 um, not Metal3's plain 0.21 um; the kit's KLayout deck, which signoff's drc check runs, reported none of them | the drain rail starts 0.24 um above the source rail (rail_space in layout/vco_core.tcl) |
 | LVS saw no rppd and one vctrl cap on its own | Magic writes rppd without its EXTBlock layer, and the right vctrl cap's Metal3 stub stopped 0.36 um short of the varactor rail | layout/extblock.py adds EXTBlock over each rppd body; the stub reaches the rail |
 | the tuning bench failed at start-up on the extracted core, and the sweep ran more than 2.5 times as long | Magic names and writes every finger as its own device, and the bench probes XMN1 and XMP1 | scripts/merge_fingers.py merges the fingers and takes the schematic's names |
 | the bands keep only about 1 % over -40 to 125 C at one end at each corner (31.4 and 33.3 MHz below 2.93 GHz cold at typical and slow, 29.8 MHz above 3.07 GHz hot at fast) | each band edge moves 49 to 108 MHz from -40 to 125 C, and the span of the eight bands at one temperature leaves little more than that at both ends across the corners | not fixed; a fourth bank bit with the coil re-centred is planned (Band edges over temperature) |
