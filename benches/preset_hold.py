@@ -26,6 +26,8 @@ GAIN_HZ_PER_V = -300e6
 INPUT_FARAD = 2.44e-12
 INPUT_OHM = 270.0
 DIVIDER_DELAY = 0.3e-9
+# fdiv's 20 to 80 % rise, that of a 30 ps ramp; the detector is held, so no fdiv edge reaches the pump
+DIVIDER_RISE = 18e-12
 
 # Pump code as the logic drives it before the Kvco count
 CODE = 16
@@ -53,7 +55,7 @@ def line_table(vdd):
 def hold_deck(settings, tap, raw):
     vdd = settings["vdd"]
     fit = {"table_hz": line_table(vdd), "input_ohm": INPUT_OHM, "input_farad": INPUT_FARAD,
-           "delay_s": DIVIDER_DELAY}
+           "delay_s": DIVIDER_DELAY, "rise_s": DIVIDER_RISE}
     return settle.stand_in_deck(
         settings, title=f"taffrail-spread preset hold on tap {tap}, corner {settings['corner']}",
         controls=settle.control_levels(vdd, CODE, tap), fit=fit, level=TAPS[tap] * vdd,

@@ -43,7 +43,8 @@ DELAY_SPREAD = 0.1
 FIRST_REFERENCE = 8e-9
 START_LAG = 600e-12
 START_MINIMUM = 500e-12
-EDGE = 30e-12
+# The stand-in's edge is a straight ramp across the rail, whose 20 to 80 % part is 0.6 of it
+RAMP_SHARE = 0.6
 MAX_STEP = 20e-12
 
 # Top-level instances that the stand-ins replace or that have nothing left to load
@@ -312,8 +313,32 @@ def divider_delay(clock_edges, divider_edges, after=0.0, ratio=RATIO):
     return float(mean / (2 * np.pi) * period)
 
 
+def rise_time(time, value, vdd, after=0.0):
+    """Mean 20 to 80 % time of a rail-to-rail wave's rising edges that start after after.
+
+    Each crossing of 20 % must reach 80 % before the next crossing of 20 %, and at least three edges
+    must agree within a tenth of their mean.
+    """
+    low = measure.rising_edges(time, value, 0.2 * vdd)
+    high = measure.rising_edges(time, value, 0.8 * vdd)
+    low = low[low > after]
+    if low.size < 3:
+        raise FitError(f"{low.size} rising edges after {after:g} s, at least 3 needed")
+    index = np.searchsorted(high, low)
+    low, index = low[index < high.size], index[index < high.size]
+    ends = high[index]
+    if low.size < 3 or np.any(ends[:-1] >= low[1:]):
+        raise FitError("a rising edge does not reach 80 % before the next one starts")
+    times = ends - low
+    mean = float(np.mean(times))
+    if np.max(np.abs(times - mean)) > 0.1 * mean:
+        raise FitError(f"rising edges of {', '.join(f'{t * 1e12:.1f}' for t in times)} ps disagree")
+    return mean
+
+
 def fit_divider(settings, swing):
-    """The transistor divider's delay at the oscillator's differential peak-to-peak swing."""
+    """The transistor divider's delay and its output's 20 to 80 % rise time at the oscillator's differential
+    peak-to-peak swing."""
     bias = settled_bias(settings)
     raw = settings["dir"] / "divider.raw"
     raw.unlink(missing_ok=True)
@@ -324,7 +349,7 @@ def fit_divider(settings, swing):
     t = waves["time"]
     clock = measure.rising_edges(t, waves["v(clkp)"] - waves["v(clkn)"], 0.0)
     divider = measure.rising_edges(t, waves["v(fdiv)"], settings["vdd"] / 2)
-    return divider_delay(clock, divider, MMD_SETTLE)
+    return divider_delay(clock, divider, MMD_SETTLE), rise_time(t, waves["v(fdiv)"], settings["vdd"], MMD_SETTLE)
 
 
 # Settling run
@@ -367,7 +392,8 @@ def stand_in_lines(fit):
         "xvco vdd 0 vctrl phase fghz vco_fitted_behav",
         f"+ rin={fit['input_ohm']:.6g} cin={fit['input_farad']:.6g}",
         f"+ {table}",
-        f"xmmd vdd 0 phase fghz fdiv mmd_fitted_behav ratio={RATIO} delay={fit['delay_s']:.6g} edge={EDGE:.3g}",
+        f"xmmd vdd 0 phase fghz fdiv mmd_fitted_behav ratio={RATIO} delay={fit['delay_s']:.6g} "
+        f"edge={fit['rise_s'] / RAMP_SHARE:.6g}",
     ]
 
 
@@ -486,10 +512,11 @@ def main():
         log(f"control input {farad * 1e12:.3f} pF behind {ohm:.0f} Ohm")
         nearest = min((control for control, _ in curves[band]), key=lambda control: abs(control - vctrl))
         swing = swings[(band, round(nearest, 6))]
-        delay = fit_divider(settings, swing)
-        log(f"divider delay {delay * 1e12:.1f} ps within one oscillator period, at {swing:.3f} V of swing")
+        delay, rise = fit_divider(settings, swing)
+        log(f"divider delay {delay * 1e12:.1f} ps within one oscillator period, fdiv rising 20 to 80 % in "
+            f"{rise * 1e12:.1f} ps, at {swing:.3f} V of swing")
         fit = {"corner": corner, "vdd": vdd, "band": band, "vctrl": vctrl, "gain_hz_per_v": gain, "code": code,
-               "input_farad": farad, "input_ohm": ohm, "delay_s": delay, "swing_v": swing,
+               "input_farad": farad, "input_ohm": ohm, "delay_s": delay, "rise_s": rise, "swing_v": swing,
                "grid_v": GRID.tolist(), "table_hz": table.tolist(),
                "curves_hz": {str(each): points for each, points in curves.items()}}
         (settings["dir"] / "settle_fit.json").write_text(json.dumps(fit, indent=1) + "\n")
@@ -521,6 +548,7 @@ def main():
     print(f"fit_input_pf = {farad * 1e12:.3f}")
     print(f"fit_input_kohm = {ohm / 1e3:.3f}")
     print(f"fit_divider_delay_ps = {delay * 1e12:.1f}")
+    print(f"fit_divider_rise_ps = {rise * 1e12:.1f}")
     print(f"pump_code = {code}")
     print(f"start_phase_error_ps = {start_error:.1f}")
     print(f"phase_error_signed_ps = {phase_error:.2f}")

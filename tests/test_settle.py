@@ -165,6 +165,50 @@ def test_divider_without_edges_fails():
         settle.divider_delay(clock[:10], divider)
 
 
+def trapezoid(rise, fall, period=8e-9, edges=6, step=1e-12, vdd=1.2):
+    """A rail-to-rail wave with straight rising and falling ramps across the rail, high for half a period."""
+    time = np.arange(0, edges * period, step)
+    phase = (time % period) - 1e-9
+    high = period / 2
+    value = vdd * (np.clip(phase / rise, 0, 1) - np.clip((phase - high) / fall, 0, 1))
+    return time, value
+
+
+def test_rise_time_of_known_ramps():
+    print("a 100 ps ramp rises 20 to 80 % in 60 ps, and a 200 ps ramp in twice that")
+    assert settle.rise_time(*trapezoid(100e-12, 100e-12), 1.2) == pytest.approx(60e-12, rel=1e-3)
+    assert settle.rise_time(*trapezoid(200e-12, 100e-12), 1.2) == pytest.approx(120e-12, rel=1e-3)
+
+
+def test_rise_time_reads_rising_edges_only():
+    print("slow falling edges, or slow rising ones, in either order: only the rising ramp is read")
+    assert settle.rise_time(*trapezoid(50e-12, 300e-12), 1.2) == pytest.approx(30e-12, rel=1e-3)
+    assert settle.rise_time(*trapezoid(300e-12, 50e-12), 1.2) == pytest.approx(180e-12, rel=1e-3)
+
+
+def test_rise_time_skips_edges_before_after():
+    time, value = trapezoid(100e-12, 100e-12)
+    value = np.where(time < 16e-9, value * 0, value)
+    with pytest.raises(settle.FitError):
+        settle.rise_time(time, value, 1.2, after=30e-9)
+    assert settle.rise_time(time, value, 1.2, after=10e-9) == pytest.approx(60e-12, rel=1e-3)
+
+
+def test_rise_time_of_too_few_unequal_or_garbled_edges_fails():
+    time, value = trapezoid(100e-12, 100e-12, edges=2)
+    with pytest.raises(settle.FitError):
+        settle.rise_time(time, value, 1.2)
+    time, value = trapezoid(100e-12, 100e-12)
+    uneven = np.where(time > 40e-9, np.clip(value * 1.3, 0, 1.2), value)
+    with pytest.raises(settle.FitError):
+        settle.rise_time(time, uneven, 1.2)
+    with pytest.raises(measure.MeasureError):
+        settle.rise_time(time, np.where(time > 20e-9, np.nan, value), 1.2)
+    print("a wave that never reaches 80 % has no edge to read")
+    with pytest.raises(settle.FitError):
+        settle.rise_time(time, value * 0.7, 1.2)
+
+
 def test_bias_state_needs_vbn():
     text = (CASES / "settle_bias.ic").read_text()
     lines = settle.bias_lines(text)
@@ -255,7 +299,8 @@ def test_stand_ins_divide_the_fitted_frequency(tmp_path):
     table = 3.0e9 - 300e6 * (grid - 0.5)
     frequency = 3.0e9 - 300e6 * 0.05
     delay, first = 100e-12, 5e-9
-    fit = {"input_ohm": 770, "input_farad": 1.7e-12, "delay_s": delay, "table_hz": table.tolist()}
+    rise = 60e-12
+    fit = {"input_ohm": 770, "input_farad": 1.7e-12, "delay_s": delay, "rise_s": rise, "table_hz": table.tolist()}
     deck = [
         "* stand-in check",
         f".include {ROOT / 'benches' / 'behavioural' / 'vco_fitted_behav.spice'}",
@@ -278,6 +323,7 @@ def test_stand_ins_divide_the_fitted_frequency(tmp_path):
     assert edges.size == 7
     assert edges[0] == pytest.approx(first, abs=1e-12)
     assert np.diff(edges) == pytest.approx(24 / frequency, abs=1e-12)
+    assert settle.rise_time(waves["time"], waves["v(fdiv)"], 1.2) == pytest.approx(rise, rel=0.03)
     cycles = settle.oscillator_edges(waves["time"], waves["v(phase)"])
     assert 1 / np.mean(np.diff(cycles)) == pytest.approx(frequency, rel=1e-6)
 

@@ -40,7 +40,7 @@ vco_tuning.py takes its temperature from the header's .temp and does not read SI
 | typical_cold | tt, 1.2 V, -40 C | 24 December 2026 22:23 to 22:56 UTC | 6, 0.470 V | -287.8 MHz/V | 2.340 pF, 249 Ohm | 0.2 ppm/us, +6 ppm |
 | typical_hot | tt, 1.2 V, 125 C | 24 December 2026 22:23 to 22:51 UTC | 4, 0.423 V | -290.4 MHz/V | 2.338 pF, 259 Ohm | 3.4 ppm/us, +108 ppm |
 
-Every run is of the drawn oscillator core as extracted (`make extracted`) with the 2.0 nH coil and its 0.13 Ohm leads, the tail and bias as schematics (doc/notes/vco.md, Layout), and the five ran side by side with the full tuning bench (`benches/vco_tuning.py` with both openings, three ngspice each at most) beside other simulations on the machine. The lock code and vctrl in the table are the tuning bench's own lock run; the calibration chooses on the fit itself. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
+Every run is of the drawn oscillator core as extracted (`make extracted`) before its source and drain rails were drawn 0.24 um apart, which has since taken 4.3 fF (0.18 %) off each tank node and raised the band edges at the control window's two ends by 2.1 to 4.4 MHz at typical, slow and fast (doc/notes/vco.md, Extracted capacitance); the fits were not made again. The runs had the 2.0 nH coil and its 0.13 Ohm leads, the tail and bias as schematics (doc/notes/vco.md, Layout), and the five ran side by side with the full tuning bench (`benches/vco_tuning.py` with both openings, three ngspice each at most) beside other simulations on the machine. The lock code and vctrl in the table are the tuning bench's own lock run; the calibration chooses on the fit itself. The tuning curves, the control input's load at the lock point and the switch's opening come from the run. The other keys are recorded figures, and each file's source text names them:
 
 | key | value | from |
 |---|---|---|

@@ -18,7 +18,7 @@ Both stand-ins are in benches/behavioural/ and take their fitted values as insta
 | file | model |
 |---|---|
 | vco_fitted_behav.spice | frequency from a table of 31 points of vctrl (0.25 to 0.85 V, 20 mV apart), straight at the end slopes beyond it, integrated into a phase node in oscillator cycles; the control input as a series R and C to ground |
-| mmd_fitted_behav.spice | fdiv rises when the phase, less the fitted delay, passes each multiple of 24 and falls 12 cycles later, with 30 ps linear edges centred on the crossing, behind 100 Ohm |
+| mmd_fitted_behav.spice | fdiv rises when the phase, less the fitted delay, passes each multiple of 24 and falls 12 cycles later, with linear edges centred on the crossing whose 20 to 80 % part is the fitted rise time (the ramp is that time over 0.6), behind 100 Ohm |
 
 The oscillator stand-in has no tail, so the tail's gate filter and its settle switch are not in the run. The tail's reference draws nothing from vbn but gate current, so bias_cgm carries only the top level's wire load on vbn. No tank waveform is simulated, and the divider counts the phase directly, so the run needs no 3 GHz time step.
 
@@ -32,9 +32,9 @@ Each fit runs at the corner's own models, supply and temperature.
 | band | the calibration's final rule on those points | the band whose range between the outer taps (6/24 and 16/24 of vdd) holds 2.985 to 3.000 GHz with the larger margin |
 | lock point and gain | the table | vctrl at 3.000 GHz and the table's slope there; the pump code follows as the logic's calibration sets it: the floored counts at the two preset taps that bracket the lock count, walked from the 0.45 V tap, and their difference scaled by the span through the logic's ladder (settle.count_code, with taffrail.model.calibrate's gain_taps and pump_code) |
 | control input | ac run at 1 MHz of the same deck at the lock point, as the tuning bench takes it | series capacitance and resistance |
-| divider delay | bias_cgm settled for 1 us, then spice/mmd.spice at ratio 24 from two 3 GHz sines behind 200 Ohm at the fitted swing (a quarter of the differential peak-to-peak on each side), fdiv loaded with the pfd cell and 25 fF of wire, 89 ns at 50 steps a cycle with a 2 ns supply ramp | the lag of each fdiv rising edge behind the last rising zero crossing of clkp - clkn, averaged after 25 ns |
+| divider delay | bias_cgm settled for 1 us, then spice/mmd.spice at ratio 24 from two 3 GHz sines behind 200 Ohm at the fitted swing (a quarter of the differential peak-to-peak on each side), fdiv loaded with the pfd cell and 25 fF of wire, 89 ns at 50 steps a cycle with a 2 ns supply ramp | the lag of each fdiv rising edge behind the last rising zero crossing of clkp - clkn, averaged after 25 ns, and fdiv's mean 20 to 80 % rise time over the same edges |
 
-Whole oscillator periods of divider delay cannot be told apart at the divider's ports, and they would only move the phase origin of the stand-in. The delay is therefore taken within one period, averaged on the circle so that a delay near a whole period does not split, and the fit fails if the fdiv edges wander by more than a tenth of a period or a divider period holds other than 24 oscillator periods.
+Whole oscillator periods of divider delay cannot be told apart at the divider's ports, and they would only move the phase origin of the stand-in. The delay is therefore taken within one period, averaged on the circle so that a delay near a whole period does not split, and the fit fails if the fdiv edges wander by more than a tenth of a period or a divider period holds other than 24 oscillator periods. The rise time is fitted because the detector's fdiv input does not switch at half the supply: at slow the stand-in's former fixed 30 ps ramp (23 ps from 20 to 80 %) against the divider's 90 ps moved the loop's static error by about 29 ps (Design failures).
 
 ## Settling run
 
@@ -52,9 +52,10 @@ The run starts from its own operating point with .ic holding the filter nodes (v
 | fit_f_low_tap_ghz, fit_f_high_tap_ghz | the band's frequency at the 6/24 and 16/24 taps |
 | fit_input_pf, fit_input_kohm | control input |
 | fit_divider_delay_ps | divider delay within one oscillator period |
+| fit_divider_rise_ps | fdiv's 20 to 80 % rise time in the divider run, which the stand-in's edge takes |
 | run_seconds | wall time of the whole bench |
 
-The bench exits non-zero when ngspice fails, a result file or figure is missing, the band's curve does not fall at every step, no band holds the spread, the table misses 3.000 GHz, the divider miscounts or wanders, the start is under 500 ps from lock, or fewer than 32 reference cycles have an fdiv edge beside them.
+The bench exits non-zero when ngspice fails, a result file or figure is missing, the band's curve does not fall at every step, no band holds the spread, the table misses 3.000 GHz, the divider miscounts or wanders or its rising edges disagree by more than a tenth, the start is under 500 ps from lock, or fewer than 32 reference cycles have an fdiv edge beside them.
 
 ## Results
 
@@ -137,4 +138,5 @@ No design failure was found by this bench. These faults of the bench itself were
 | failure | cause | fix |
 |---|---|---|
 | the slow corner read 55.50 ps against 50 ps after the oscillator core was drawn (CI run of 5c651eb, 24 December 2026) | the bench set the pump code from the table's slope at the lock point (-368.4 MHz/V at 0.425 V, code 2), where the logic's calibration counts the chord between its 0.45 V and 0.65 V taps, which is shallower on the extracted core's curves and gives a higher code (the model bench's calibration chose code 7 at slow) | the pump code comes from the chord between the count taps |
+| the slow corner read 50.58 ps against 50 ps after the core's drain rails moved 0.03 um (CI run of 5925fc8, 27 December 2026) | the bands rose about 2 MHz, so the lock point at slow rose from 0.4248 to 0.4321 V, above the 0.45 V tap (0.4275 V at 1.14 V); the calibration then counts the steeper 0.45 to 0.55 V chord (-361.6 against -346.4 MHz/V) and sets code 3, not 4. Beneath that, the divider stand-in's fixed 30 ps ramp (23 ps from 20 to 80 %) was four times faster than the divider's own fdiv at slow (90 ps), and the detector's fdiv input does not switch at half the supply: with the pump, detector and filter alone at slow and code 3, fdiv from a 30 ps or a 150 ps ramp behind 100 Ohm, the loop's static error is +8.1 or -20.7 ps (diagnostic decks outside the bench, 27 December 2026 09:40 to 09:52 UTC) | the stand-in takes fdiv's 20 to 80 % rise time from the divider run at its corner (fit_divider_rise_ps) |
 | the first settling deck stopped on "Warning: singular matrix" | the operating point passes through dynamic gmin stepping, which warns about an internal node of the preset's rppd, and the tuning bench's runner counts every singular-matrix line as a failure | the settling run uses the loop bench's runner, which fails on errors, aborts and time steps too small; the operating point then completes |
