@@ -18,48 +18,48 @@ A 125 MHz reference drives a tri-state phase-frequency detector and a current-st
 
 ## Results
 
-The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of 31e79db (25 December 2026, 14:14 to 15:16 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core. The oscillator, spur and cycles rows read as in the runs of d573356 and ea0cfa7; the quadrature row now reads both edges and the loop steps from a settled start. The model, settle, logic and flow rows read as the runs of 26 December 2026 that they name, after the Kvco count moved to the taps that bracket the lock point, and the clean-clone CI run of 0875de2 (11:06 to 12:07 UTC) printed the same figures. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
+The oscillator core is drawn (`layout/vco_core.tcl`), and every bench simulates its extracted netlist with the 2.0 nH coil; every other block is a schematic. The figures below are those that signoff printed in the clean-clone CI run of 16c786e (27 December 2026, 10:07 to 11:12 UTC), which ended SIGNOFF OPEN for the whole design and SIGNOFF PASS for the drawn core, after the core's source and drain rails were drawn 0.24 um apart (the kit's wide-line Metal3 space) and the settle bench's divider stand-in took fdiv's edge from the corner's divider run. Phase noise is an estimate from the impulse sensitivity function, the measured pushing and .noise device noise, the spurs are estimates from the detector and pump bench with the oscillator's own gain, and the jitter is the model's estimate from those sources.
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.881 GHz | typical | met (slow 2.848, fast 2.865) |
-| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.197 GHz | fast | met (typical 3.284, slow 3.312) |
-| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.7 % | fast | met (typical 57.7, slow 58.9); the core's own configuration holds the same bound on each code at the control window's two ends (`core_band_overlap`) |
-| phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -112.9 dBc/Hz | fast | met (estimate; typical -114.3, slow -113.4) |
-| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -113.0 dBc | slow | met (estimate) |
-| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.0 dBc | fast | met (estimate; CI run of e85b01e, with the detector's hold input) |
+| lowest band edge (`vco_tuning.f_min_ghz`) | at most 2.93 GHz | 2.883 GHz | typical | met (slow 2.850, fast 2.867) |
+| highest band edge (`vco_tuning.f_max_ghz`) | at least 3.07 GHz | 3.201 GHz | fast | met (typical 3.289, slow 3.317) |
+| band overlap (`vco_tuning.overlap_min_pct`) | at least 30 % | 51.4 % | fast | met (typical 57.4, slow 58.7); the core's own configuration holds the same bound on each code at the control window's two ends (`core_band_overlap`) |
+| phase noise at 1 MHz (`model.pn_1mhz_dbc`) | at most -106 dBc/Hz | -113.0 dBc/Hz | fast | met (estimate; typical -114.4, slow -113.4) |
+| reference spur, spread off (`spur.spur_off_dbc`) | at most -40 dBc | -112.9 dBc | slow | met (estimate) |
+| reference spur, spread on (`spur.spur_on_dbc`) | at most -40 dBc | -106.1 dBc | fast | met (estimate) |
 | CK-to-strobe error on both edges (`quadrature.phase_error_deg`) | within 4 degrees, 3 sigma | 7.85 degrees | slow | missed (typical 5.61, fast 4.89, 30 mismatch samples a corner, falling edges worse; rising edges alone 3.29, 3.74 and 2.95, but 4.43 at slow on a second seed set; `doc/notes/output.md`, Mismatch; CK's duty cycle is 57.4 to 58.8 %, listed as `output-duty`) |
 | divider count errors, ten cycles over ratios 20 to 28 (`cycles.count_errors`) | 0 | 0 | every corner | met |
 | pump correction sign (`cycles.correction_sign`) | 1 | 1 | every corner | met |
-| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.83 mW | typical | met |
-| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 65.6 ps, 35.5 ppm | typical | phase missed, from the settled start with fdiv made 560 ps late (tail's final value -41.3 ps, time constant 0.72 us), while the oscillator was still 172.9 ppm fast at the step; pending as `lock_typical_phase`; the earlier start from presets with fdiv leading read 30.3 ps and 29.4 ppm (CI run of d573356) |
-| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.303 ps | slow | met (model estimate; reference and output path at their budget shares, not measured; `make model`, 26 December 2026, 10:35 UTC) |
-| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.309 ps | slow | met (model estimate, as above) |
-| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.042 to 1.087 MHz | slow, fast | met (model, same runs; 1.048 to 1.113 MHz at 125 C, rows below) |
-| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.22 dB | fast | met (model, same runs) |
-| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 52.1 ppm | slow | met (model, same runs) |
-| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | none | typical | not met: the oscillator was 172.9 ppm fast at the step, so the bench prints no figure (8.67 % in its log, 14.48 and 5.04 % with the model's pump current at 0.9 and 1.1 times, same run), pending as `model_agreement` and `model-discrimination` (`doc/notes/loop.md`, Design failures) |
-| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 49.6 ps, 27.1 ppm | slow, fast | met (0.43 ps to spare at slow; `python3 benches/settle.py`, 26 December 2026, 10:47 UTC) |
+| power, spread on (`cycles.power_mw`) | at most 36 mW | 9.84 mW | typical | met |
+| lock at typical on the whole transistor loop (`loop.phase_error_ps`, `loop.freq_error_ppm`) | 50 ps, 100 ppm | 62.7 ps, 34.3 ppm | typical | phase missed, from the settled start with fdiv made 560 ps late (tail's final value -40.0 ps, time constant 0.71 us), while the oscillator was still 151.4 ppm fast at the step; pending as `lock_typical_phase`; the earlier start from presets with fdiv leading read 30.3 ps and 29.4 ppm (CI run of d573356) |
+| random jitter, spread off (`model.jitter_off_ps`) | at most 1.5 ps | 1.306 ps | slow | met (model estimate; reference and output path at their budget shares, not measured) |
+| random jitter, spread on (`model.jitter_on_ps`) | at most 3.0 ps | 1.312 ps | slow | met (model estimate, as above) |
+| loop bandwidth after calibration (`model.bandwidth_mhz`) | 0.6 to 1.4 MHz | 1.046 to 1.097 MHz | slow, fast | met (model; 1.113 to 1.149 MHz at 125 C, rows below) |
+| loop peaking after calibration (`model.peaking_db`) | at most 1.5 dB | 1.21 dB | fast | met (model) |
+| triangle error (`model.triangle_error_ppm`) | at most 200 ppm | 52.0 ppm | slow | met (model) |
+| model against transistors on the phase step (`loop.step_mismatch_pct`) | at most 20 % | none | typical | not met: the oscillator was 151.4 ppm fast at the step, so the bench prints no figure (8.03 % in its log, 13.83 and 4.94 % with the model's pump current at 0.9 and 1.1 times, same run), pending as `model_agreement` and `model-discrimination` (`doc/notes/loop.md`, Design failures) |
+| lock at every corner, oscillator and divider fitted at the corner (`settle.phase_error_ps`, `settle.freq_error_ppm`) | 50 ps, 100 ppm | 22.6 ps, 27.1 ppm | fast | met (typical 20.6 ps, slow 17.6 ps; the divider stand-in's edge is fdiv's rise time in the corner's divider run, `doc/notes/settle.md`) |
 | logic bench (`logic.failures`, `logic.cases`, `logic.unknown_outputs`) | 0, at least 6, 0 | 0, 29, 0 | | met (two listed misses, cold_to_hot and hot_to_cold, in `doc/notes/logic.md`) |
-| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.258 ns, 0.061 ns | slow (setup), fast (hold) | met (hold at slow 0.213 ns, setup at fast 0.960 ns; 7580 cells, 684 flops, 105638 um2 of cells; flow bench, 26 December 2026, 10:37 UTC; `doc/notes/logic.md`, Layout flow) |
+| logic through the OpenROAD flow: route and antenna violations, setup and hold slack with a 5 % derate (`flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns`) | 0, at least 0 ns, at least 0 ns | 0, 0.258 ns, 0.061 ns | slow (setup), fast (hold) | met (hold at slow 0.213 ns, setup at fast 0.960 ns; 7580 cells, 684 flops, 105638 um2 of cells; `doc/notes/logic.md`, Layout flow) |
 
 The project adds three rows of its own on the tuning bench, at every corner:
 
 | row | limit | worst figure | corner | status |
 |---|---|---|---|---|
-| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (extracted core: typical -0.271, slow +0.013; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
-| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.136 V | slow | met (extracted core) |
-| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.8 ns | slow | met (extracted core) |
+| temperature hold (`vco_tuning.hold_margin_v`): vctrl's distance from 0.3 or 0.8 V after a band choice at one end of -40 to 125 C and a run at the other end or at 25 C | at least 0 V | -0.500 V | fast | missed, pending after three attempts (extracted core: typical -0.302, slow -0.097; the centring loop, built on a side branch that was not kept, gave +0.009, -0.015 and -0.500 V but is not merged; `doc/notes/vco.md`, Temperature) |
+| supply hold (`vco_tuning.supply_hold_v`): the lock point's distance from the window's edges at 5 % above or below the supply | at least 0 V | 0.143 V | slow | met (extracted core) |
+| derated start (`vco_tuning.startup_derated_ns`): 90 % of the final swing from a 20 mV kick with the tank's conductance derated 1.5 times | at most 50 ns | 12.5 ns | slow | met (extracted core) |
 
 A fourth row of the project's own, pump_current_typical (`pump_nominal.icp_nominal_ua`), holds the pump's UP and DN currents at code 16 and vcp 0.55 V within 35.2 to 44.8 uA at typical, because the calibration never sees that current. It reads 39.79 uA on the schematic. It is the short target of the pump faults (`doc/notes/pump.md`, Nominal current).
 
 A fifth row, preset_hold (`preset_hold.count_error`), holds the filter on the 0.45 V and 0.65 V taps, two of the five on which the logic counts, while the reference and fdiv run through the detector and pump as the top level wires them, and allows at most half a count of error in a 4096-cycle window at every corner. The top level takes the preset's enable to the detector's hold input, so the pump idles while a tap holds the filter. It reads 0.0001, 0.0014 and 0.0002 counts at typical, slow and fast on the schematic cells, with no detector pulse in either run, where the top level before the hold read 41.77 counts (`make preset-hold`, 26 December 2026, 02:36 to 02:42 UTC) (`doc/notes/pump.md`, Preset hold).
 
-Four rows hold row 6's bounds at 125 C, where the bands lock lowest on their curves: loop_bandwidth_fast_hot and loop_peaking_fast_hot with fast transistors and passives at 1.14 and 1.26 V, and loop_bandwidth_typical_hot and loop_peaking_typical_hot with typical ones (bench loop_gain, the model bench's loop part alone). They read 1.048 MHz and 1.22 dB at fast and 1.26 V, 1.086 MHz and 1.19 dB at fast and 1.14 V, and 1.113 MHz and 1.02 dB at typical (`make loop-gain-hot`, 26 December 2026, 10:32 UTC, model with block parameters from the extracted core and schematic cells). The calibration counts the oscillator's gain between the two preset taps that bracket the lock point, so the counted gain lies within 5 % of the slope at lock at all six corners (`doc/notes/logic.md`, Pump code; `doc/notes/model_bench.md`, Results).
+Four rows hold row 6's bounds at 125 C, where the bands lock lowest on their curves: loop_bandwidth_fast_hot and loop_peaking_fast_hot with fast transistors and passives at 1.14 and 1.26 V, and loop_bandwidth_typical_hot and loop_peaking_typical_hot with typical ones (bench loop_gain, the model bench's loop part alone). They read 1.149 MHz and 1.15 dB at fast and 1.26 V (band 2, code 10), 1.139 MHz and 1.15 dB at fast and 1.14 V (band 3, code 10), and 1.113 MHz and 1.03 dB at typical (band 4, code 8) (model with block parameters from the extracted core and schematic cells). The calibration counts the oscillator's gain between the two preset taps that bracket the lock point, so the counted gain lies within 5 % of the slope at lock at all six corners (`doc/notes/logic.md`, Pump code; `doc/notes/model_bench.md`, Results).
 
-The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.8986 and 2.8967 GHz) and the hot sweep's high edge at fast (3.0998 GHz), on the extracted core (full tuning bench, 25 December 2026, 13:04 to 13:33 UTC; `doc/notes/vco.md`, Band edges over temperature). These are the margins of the merged netlist, in which each device's drawn units are one instance. One instance per drawn unit reads the top band edge lower.
+The bands hold 2.93 to 3.07 GHz at every process corner over -40 to 125 C, but with about 1 % to spare at one end at each corner: the cold sweep's low edge at typical and slow (2.9008 and 2.8990 GHz) and the hot sweep's high edge at fast (3.1034 GHz), on the extracted core (`doc/notes/vco.md`, Band edges over temperature). These are the margins of the merged netlist, in which each device's drawn units are one instance. One instance per drawn unit reads the top band edge lower.
 
-The whole transistor loop runs at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 108 ps past its settled value and reads a mean of -65.6 ps and -35.5 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -41.3 ps with a time constant of 0.72 us (loop bench in the CI run of 31e79db, 14:17 to 15:16 UTC, 1.607 s a simulated ns; a run outside signoff at 12:24 UTC printed the same figures). The oscillator was still 172.9 ppm fast at the step, for a cause not yet fully found (`doc/notes/loop.md`, Design failures), so the bench prints no step_mismatch_pct. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the 12:24 run's plot, drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
+The whole transistor loop runs at typical on the extracted core. The loop bench runs in lock from its presets for 25 reference cycles and then moves the reference 560 ps earlier. From that step the error overshoots to 107 ps past its settled value and reads a mean of -62.7 ps and -34.3 ppm over the last 32 reference cycles at 2.0 us, on a tail whose fitted final value is -40.0 ps with a time constant of 0.71 us (loop bench in the CI run of 16c786e, 1.688 s a simulated ns). The oscillator was still 151.4 ppm fast at the step, for a cause not yet fully found (`doc/notes/loop.md`, Design failures), so the bench prints no step_mismatch_pct. The earlier start from presets, with fdiv 560 ps ahead, read 30.3 ps and 29.4 ppm at 1.8 us (CI run of d573356). The bench starts the dividers from the state of a short warm run, because a start from zero kicked the bias and made every tuning run misread the oscillator by about 4000 ppm, and it presets the inner nodes of every cap on vctrl, both of the core's squares among them. `doc/img/lock_transient.png` is the plot of a run of the same bench outside signoff (25 December 2026, 12:24 UTC, on the core as drawn before its rails moved, which read 65.6 ps), drawn by the loop bench's plot function from the run's waveform, and `doc/notes/loop.md` records it with the earlier runs.
 
 ![lock transient at typical](doc/img/lock_transient.png)
 

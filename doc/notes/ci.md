@@ -466,3 +466,21 @@ Every figure that the runs outside signoff printed on 26 December 2026 came out 
 
 A further clean-clone run, of a9775dd, which adds to 0875de2 these records, two notes' wording and one refactor of the model bench and the calibration replay (deck text and figures unchanged), ran beside a copy of the shared folder with CI=true and an empty HOME (26 December 2026, 12:29:01 to 13:27:52 UTC, nothing else running on the machine). It took 58.8 minutes of wall time (3531 s) and 276.7 CPU-minutes (bash `time`: real 58m50s, user 275m14s, system 1m31s) and exited 0. make test passed 788 tests with three listed misses, the lock check passed, the spec check passed 33 of 37 items in 3332 s with the same four pending rows failing, the faults check caught 4 of 4 in 21 s, and the core ended SIGNOFF PASS. Every figure is the one that the run of 0875de2 printed; the loop's 2.0 us run took 51.4 minutes at 1.540 s a simulated ns. It is under CI's 85 minutes and 36.7 CPU-minutes over its 240.
 
+
+## The run of 16c786e, after the core's rails moved
+
+The core's drain rails were moved 0.03 um up so that each pair unit's and bank switch's Metal3 source and drain rails stand 0.24 um apart (commit 5925fc8). A clean-clone run of that commit beside a copy of the shared folder, with CI=true and an empty HOME (27 December 2026, 08:27:36 to 09:27:41 UTC, nothing else running on the machine), took 60.1 minutes of wall time (3605 s) and 273.2 CPU-minutes (the children's user and system time as CI prints it, 270m46s and 2m27s) and exited 1. make test passed 788 tests with three listed misses, the lock check passed, signoff/vco_core.toml ended SIGNOFF PASS, and signoff/taffrail.toml ended SIGNOFF FAIL: the spec check passed 32 of 37 items, with the four pending rows failing and lock_corner_phase missed at slow, 50.58 ps against 50 (typical 38.12 ps, fast 32.52 ps). The settle bench's fix is in doc/notes/settle.md, Design failures.
+
+A clean-clone run of 16c786e, which adds the settle bench's fitted fdiv edge, beside a copy of the shared folder with CI=true and an empty HOME (27 December 2026, 10:07:48 to 11:12:08 UTC, nothing else running on the machine), took 64.3 minutes of wall time (3860 s) and 281.1 CPU-minutes (`/usr/bin/time -v`: elapsed 1:04:19, user 16705.9 s, system 158.0 s) and exited 0. make test passed 792 tests with three listed misses in 157 s. signoff/taffrail.toml ended SIGNOFF OPEN: the spec check passed 33 of 37 items in 3672 s, with temperature_hold, quadrature_error, lock_typical_phase and model_agreement failing and on the pending list, and the faults check caught 4 of 4 in 20 s. signoff/vco_core.toml ended SIGNOFF PASS (spec check 197 s, core_band_overlap 57.2, 58.3 and 51.2 %).
+
+| part | runs | last log written (UTC) |
+|---|---|---|
+| spur, model, quadrature | 3, 3, 90 | 10:23:46, 10:23:08, 10:24:25 |
+| vco_tuning | 3 | 10:29:13 |
+| settle, cycles | 3, 3 | 10:33:16, 10:37:23 |
+| pump_nominal, preset_hold, logic_slip, logic | 1, 3, 1, 1 | 10:35:01, 10:39:03, 10:39:14, 10:39:48 |
+| loop_gain | 3 | 10:40:43 |
+| flow | 1 | 10:45:40 |
+| loop | 1 | 11:11:48 (start state 4.8 minutes, 2.0 us run 56.3 minutes at 1.688 s a simulated ns) |
+
+The settle bench now reads 20.60, 17.60 and 22.61 ps at typical, slow and fast. The figures that the rails' move changed are in README.md and the notes that name this run. The wall time is under CI's 85 minutes, and the CPU time 41.1 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list. Against the run of a9775dd (58.8 minutes, 276.7 CPU-minutes) the loop's 2.0 us run took 56.3 minutes at 1.688 s a simulated ns against 51.4 at 1.540.

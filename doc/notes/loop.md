@@ -294,6 +294,8 @@ The lock row is missed at 65.58 ps. The step now makes fdiv late, so the error o
 
 The clean-clone CI run of 31e79db (loop bench 14:17 to 15:16 UTC, nothing else on the machine) printed every figure of the second column again, with the 2.0 us run at 1.607 s a simulated ns (53.6 minutes). signoff judged lock_typical_frequency met and lock_typical_phase missed, and model_agreement failed for want of its figure, as the bench intends after an unsettled step.
 
+After the core's source and drain rails were drawn 0.24 um apart (4.3 fF less on each tank node, doc/notes/vco.md, Extracted capacitance), the clean-clone CI run of 16c786e (27 December 2026, start state 4.8 minutes, 2.0 us run 56.3 minutes at 1.688 s a simulated ns, nothing else on the machine) printed settled_freq_ppm 151.40, settled_charge_pct 2.02, start_phase_error_ps 557.0, start_charge_ratio 1.031, phase_error_ps 62.70 (-62.70), freq_error_ppm 34.28 (-34.28), phase_error_final_ps -39.96 with phase_error_tau_us 0.706, and overshoot_ps 107.10 against the model's 80.27. Its log gives step_mismatch_pct as 8.03 %, and 13.83 and 4.94 % at 0.9 and 1.1 times the model's pump current. The verdicts are those of 31e79db.
+
 ## Design failures
 
 The first CI run with the drawable core and the 2.31 nH coil started the loop in band 5 at 0.4386 V, where the model's calibration locks at typical. The error settled with a 0.784 us tail toward 22.4 ps and read 68.18 ps over the last 32 cycles at 1.8 us, against the 50 ps of lock_typical_phase (CI run of ce84c78, 24 December 2026 08:58 to 10:10 UTC). In band 5 the lock sits at 0.43 V, and the pump-idle drift was larger than in band 4 (25.94 % without it against 21.38 %). The typical start went back to band 4, where the previous core had locked at 25.0 ps. A start-state search there (`make loop-tune`, 24 December 2026 10:20 to 10:27 UTC) put 3.000 GHz at a 0.5895 V preset (+21 ppm, -314.8 MHz/V), which is the first guess now. The CI run of 2ffa127 locked from it at 7.94 ps (CI run of 2ffa127 above).

@@ -63,6 +63,8 @@ On the drawn and extracted oscillator core with the 2.0 nH coil and every other 
 
 The taps are named by their value at 1.2 V (9, 11 and 6 twenty-fourths of vdd). The counted gain lies within 5 % of the slope at the lock point at every one of the six corners, so the bandwidth stays within 1.04 to 1.11 MHz. The three columns at 125 C come from the `--loop-only` bench, which prints no jitter.
 
+The table's runs were made on the core as drawn before its source and drain rails were drawn 0.24 um apart, which raised the bands by about 2 to 4 MHz (doc/notes/vco.md, Extracted capacitance). On the present core the clean-clone CI run of 16c786e (27 December 2026) printed codes 7, 3 and 12 at typical, slow and fast with bandwidth 1.050, 1.046 and 1.097 MHz, peaking 1.08, 0.95 and 1.21 dB, jitter 0.797, 1.306 and 0.586 ps off and 0.811, 1.312 and 0.618 ps on, triangle error 47.5, 52.0 and 40.4 ppm and -114.38, -113.44 and -113.02 dBc/Hz. At 125 C the staircase now keeps band 2 at fast and 1.26 V (lock at 0.401 V, code 10, 1.149 MHz, 1.15 dB) and band 3 at fast and 1.14 V (0.376 V, code 10, 1.139 MHz, 1.15 dB), and typical reads as before (band 4, code 8, 1.113 MHz, 1.03 dB). The counted gain still lies within 5 % of the slope at lock at all six corners (gain_ratio 1.014 to 1.032).
+
 The sections below are earlier runs, kept for the record. From the schematic with estimated wire loads. Runs of 22 December 2026 in /tmp/runs/M2/CORNER, typical and slow together from 19:50 UTC and fast from 20:01 UTC, with four to seven other ngspice runs on the machine. A second typical run from 20:16 UTC, after the fit's source text and the switch-opening value had changed, printed the same figures in 442 s.
 
 | figure | typical | slow | fast |

@@ -59,15 +59,17 @@ The bench exits non-zero when ngspice fails, a result file or figure is missing,
 
 ## Results
 
-On the extracted oscillator core with the 2.0 nH coil, with the pump code from the counts at the two taps that bracket the lock point (`python3 benches/settle.py` at each corner, three side by side, 26 December 2026, 10:47 to 10:56 UTC, 493 to 500 s each):
+On the extracted oscillator core with the 2.0 nH coil, with the pump code from the counts at the two taps that bracket the lock point and the divider stand-in's edge fitted at the corner (settle bench in the clean-clone CI run of 16c786e, 27 December 2026, 10:24 to 10:33 UTC, 524 to 532 s each):
 
-| corner | band, margin | lock vctrl | gain, chord | pump code | phase_error_ps | freq_error_ppm |
-|---|---|---|---|---|---|---|
-| typical | 5, 39.5 MHz | 0.4954 V | -293.0, -291.8 MHz/V | 7 | 38.87 | 23.62 |
-| slow | 5, 48.3 MHz | 0.4248 V | -368.4, -346.4 MHz/V | 4 | 49.57 | 25.94 |
-| fast | 4, 31.2 MHz | 0.4985 V | -220.4, -222.0 MHz/V | 12 | 33.25 | 27.12 |
+| corner | band, margin | lock vctrl | gain, chord | pump code | fdiv rise, 20 to 80 % | phase_error_ps | freq_error_ppm |
+|---|---|---|---|---|---|---|---|
+| typical | 5, 37.0 MHz | 0.5043 V | -293.4, -292.2 MHz/V | 7 | 60.4 ps | 20.60 | 23.03 |
+| slow | 5, 51.0 MHz | 0.4321 V | -371.8, -361.6 MHz/V | 3 | 89.9 ps | 17.60 | 17.25 |
+| fast | 4, 28.6 MHz | 0.5109 V | -222.4, -222.2 MHz/V | 12 | 40.3 ps | 22.61 | 27.13 |
 
-Slow keeps 0.43 ps under lock_corner_phase's 50 ps. The error left at 2.0 us grows as the pump code falls.
+Every corner keeps more than 27 ps under lock_corner_phase's 50 ps. The error at 2.0 us is the slow tail of the zero at R1 C1 plus the loop's static error, which depends on fdiv's edge at the detector's input. At slow the linear model leaves about 41 ps of tail from the same start (a calculation with taffrail/model/linear.py from the slow fit's filter and this run's code, gain and control input), and the static error there is about -21 ps (Design failures). Every signed error is positive.
+
+Before the fitted edge, with the stand-in's fixed 30 ps ramp, the runs on the core as drawn before its rails moved read 38.87, 49.57 and 33.25 ps at codes 7, 4 and 12 (`python3 benches/settle.py` at each corner, three side by side, 26 December 2026, 10:47 to 10:56 UTC), and the CI run of 5925fc8 after the move read 38.12, 50.58 and 32.52 ps at codes 7, 3 and 12 (Design failures).
 
 With the code from the slope at the lock point (codes 7, 2 and 14), the CI run of 5c651eb read 38.88, 55.50 and 30.34 ps, and slow missed lock_corner_phase (Design failures).
 

@@ -89,6 +89,8 @@ The extracted netlist (`make extracted`, 27 December 2026) carries 1225 fF of wi
 
 The runs in this note up to 26 December 2026, and the fits in taffrail/model/fits/, were made on the extraction before the source and drain rails were drawn 0.24 um apart (0.21 um before). That extraction carried 1235 fF in all, 499 and 500 fF on outp and outn, and 146.6 (149.2) and 111.6 (109.5) fF in the two rows above. The 4.3 fF taken off each tank node is 0.18 % of its 2.4 pF. On the present extraction `signoff run signoff/vco_core.toml` (27 December 2026, 08:22 to 08:24 UTC) printed core_band_overlap 57.2, 58.3 and 51.2 % at typical, slow and fast, with f_min_ghz and f_max_ghz 2.8834 and 3.2887, 2.8497 and 3.3167, and 2.8674 and 3.2009, each band end 2.1 to 4.4 MHz above the window-ends runs of e53df9b in the table under Window ends and bands only (57.4, 58.5 and 51.5 %).
 
+The full tuning bench on the present extraction, in the clean-clone CI run of 16c786e (27 December 2026, `--no-openings`), printed at typical, slow and fast: f_min_ghz 2.8834, 2.8497 and 2.8674, f_max_ghz 3.2887, 3.3167 and 3.2009, overlap_min_pct 57.4, 58.7 and 51.4, lock code 5, 5 and 4 at 0.519, 0.445 and 0.528 V with -292.6, -367.0 and -224.0 MHz/V, hold_margin_v -0.302, -0.097 and -0.500, supply_hold_v 0.211, 0.143 and 0.209, startup_derated_ns 2.6, 12.5 and 1.8, and the cold sweep's low edge 2.9008, 2.8990 and 2.8674 GHz with the hot sweep's high edge 3.2165, 3.3167 and 3.1034 GHz (f_min_worst_temperature_ghz, f_max_worst_temperature_ghz).
+
 Most of it is the finger wiring of the pairs, whose gates carry one tank node and drains the other, 440 fingers in all. The kit's MOS models add their own estimate of that fringe capacitance while pre_layout is 1, as in the schematic, and drop it in the extracted netlist, where pre_layout is 0, so the net change is smaller than the table.
 
 ### Frequency shift
@@ -342,7 +344,7 @@ The bench prints the lowest f_min and the highest f_max as f_min_over_temperatur
 
 The low end keeps about 1 % at typical and slow, both at -40 C, and the high end about 1 % at fast at 125 C, so the bands hold the specification's 2.93 to 3.07 GHz at each process corner over -40 to 125 C, but with both ends tight across the corners. A 2 % error in the coil's inductance moves every band by about 1 %, which takes all of either margin, and no single coil value gives 3 % at both ends. The plan mends it with a fourth bank bit and the coil re-centred, aiming at 3 % or more at each end, which is not built.
 
-doc/img/vco_tuning.png shows the extracted core's typical curves at 25 C from the sweep of the clean-clone CI run of d573356 (25 December 2026, vco_tuning at typical 01:26 to 01:45 UTC), drawn by the bench's plot function from that run's tuning.json.
+doc/img/vco_tuning.png shows the extracted core's typical curves at 25 C from the sweep of the clean-clone CI run of 16c786e (27 December 2026), drawn by the bench's plot function from that run's tuning.json.
 
 ![tuning curves at typical, extracted core](../img/vco_tuning.png)
 
