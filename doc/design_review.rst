@@ -7,7 +7,7 @@ the first transistor landing and of its repairs added R15 to R28. A review of th
 (logic, model and every corner) found R29 to R44, and a review of the third landing (the oscillator's
 repairs, CI's cuts and the slip-checked lock rule) found R45 to R57. A review of the fourth
 landing (the drawn core in every bench, the quadrature's third attempt and the loop's start) found
-R58 to R69, and later repairs R70 to R72. Each row gives the failing case,
+R58 to R69, and later repairs R70 to R74. Each row gives the failing case,
 its severity, the fix taken into the plan or the reason for none, and the run that covers it. A row
 that waits names its entry in ``signoff/pending``, and a run marked *not built yet* stands there until
 it exists.
@@ -641,3 +641,18 @@ it exists.
      - serious
      - The Kvco count brackets the lock point.
      - Bench ``loop_gain`` at 125 C.
+   * - R73
+     - A KLayout space check found 19 places where a pair unit's or a bank switch's 0.76 um Metal3
+       source and drain rails run 0.21 um apart, under the kit's 0.24 um beside lines wider than
+       0.39 um (Mn.e); the kit's deck, which signoff runs, reports none.
+     - serious
+     - The drain rail starts 0.24 um above the source rail.
+     - ``signoff/vco_core.toml`` (drc, lvs, the layout fault, core_band_overlap); the space check was
+       run by hand and is not in CI (``doc/notes/vco.md``, Layout).
+   * - R74
+     - After R73 the settle bench read 50.58 ps at slow: the lock point passed the 0.45 V tap, and the
+       divider stand-in's fixed 30 ps ramp was four times faster than the divider's fdiv, which moved the
+       loop's static error by about 29 ps at the detector's input.
+     - serious
+     - The stand-in takes fdiv's rise time from the divider run at its corner.
+     - Bench ``settle`` at every corner.
