@@ -484,3 +484,5 @@ A clean-clone run of 16c786e, which adds the settle bench's fitted fdiv edge, be
 | loop | 1 | 11:11:48 (start state 4.8 minutes, 2.0 us run 56.3 minutes at 1.688 s a simulated ns) |
 
 The settle bench now reads 20.60, 17.60 and 22.61 ps at typical, slow and fast. The figures that the rails' move changed are in README.md and the notes that name this run. The wall time is under CI's 85 minutes, and the CPU time 41.1 CPU-minutes over its 240, so `ci-cpu-time` stays on the pending list. Against the run of a9775dd (58.8 minutes, 276.7 CPU-minutes) the loop's 2.0 us run took 56.3 minutes at 1.688 s a simulated ns against 51.4 at 1.540.
+
+A further clean-clone run, of 09dfffa, which adds to 16c786e only records (README, notes, the design review's R73 and R74, the pending list's figures and the tuning plot redrawn from the run of 16c786e), ran beside a copy of the shared folder with CI=true and an empty HOME (27 December 2026, 11:20:50 to 12:20:19 UTC, nothing else running on the machine). It took 59.5 minutes of wall time (3569 s) and 268.2 CPU-minutes (`/usr/bin/time -v`: elapsed 59:28, user 15945.8 s, system 144.0 s) and exited 0. make test passed 792 tests with three listed misses in 150 s, the lock check passed, the spec check passed 33 of 37 items in 3390 s with the same four pending rows failing, the faults check caught 4 of 4 in 20 s, and the core ended SIGNOFF PASS (spec check 219 s). Every figure that signoff judged is the one that the run of 16c786e printed; the loop's 2.0 us run took 51.7 minutes at 1.550 s a simulated ns. It is under CI's 85 minutes and 28.2 CPU-minutes over its 240.
